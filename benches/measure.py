@@ -1,0 +1,115 @@
+"""Edges, frequency, detector phase error, slips, counts, spur and power from simulated waveforms."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _checked(t, v):
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise MeasureError(f"time and signal differ in shape: {t.shape} against {v.shape}")
+    if t.size < 2:
+        raise MeasureError("fewer than two samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("the waveform holds a value that is not a number")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time runs backwards")
+    return t, v
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times at which v crosses level, rising or falling, by linear interpolation between samples."""
+    t, v = _checked(t, v)
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge is rise or fall, not {edge!r}")
+    above = v > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = v[index], v[index + 1]
+    share = (level - v0) / (v1 - v0)
+    return t[index] + share * (t[index + 1] - t[index])
+
+
+def frequency(edges, start=None, stop=None):
+    """Mean frequency of the edges between start and stop: whole periods over their span."""
+    edges = np.asarray(edges, dtype=float)
+    if start is not None:
+        edges = edges[edges >= start]
+    if stop is not None:
+        edges = edges[edges <= stop]
+    if edges.size < 3:
+        raise MeasureError(f"{edges.size} edges in the window, too few for a frequency")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def pair_edges(reference, divided, period):
+    """Detector phase error at each reference edge, as the divided edge's time less the reference edge's
+    (positive while the reference leads), with the pairing fixed by the first reference edge.
+
+    Returns (errors, slips). The errors are not wrapped, so a cycle slip shows as an error that passes half a
+    period; slips counts each whole period that the error gains or loses on its way."""
+    reference, divided = np.asarray(reference, dtype=float), np.asarray(divided, dtype=float)
+    if reference.size < 2 or divided.size < 2:
+        raise MeasureError(f"{reference.size} reference and {divided.size} divided edges, too few to pair")
+    if period <= 0:
+        raise MeasureError("the period must be positive")
+    first = int(np.argmin(np.abs(divided - reference[0])))
+    if abs(divided[first] - reference[0]) > period / 2:
+        raise MeasureError("the first divided edge is more than half a period from the first reference edge")
+    count = min(reference.size, divided.size - first)
+    errors = divided[first:first + count] - reference[:count]
+    slips = int(np.sum(np.abs(np.diff(np.round(errors / period)))))
+    return errors, slips
+
+
+def settled(errors, cycles=20):
+    """Peak-to-peak and mean of the last cycles errors."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < cycles:
+        raise MeasureError(f"{errors.size} detector errors, fewer than the {cycles} needed")
+    tail = errors[-cycles:]
+    return float(np.ptp(tail)), float(np.mean(tail))
+
+
+def count_between(edges, start, stop):
+    """Edges in [start, stop)."""
+    edges = np.asarray(edges, dtype=float)
+    return int(np.sum((edges >= start) & (edges < stop)))
+
+
+def spur_dbc(edges, f_spur, periods_of_spur):
+    """Level of each sideband at f_spur of the carrier whose rising edges are given, in dBc.
+
+    The edge times less a fitted quadratic (frequency and its drift) give the excess phase, and the spur is
+    the narrow-band FM sideband of its component at f_spur, taken over whole periods of the spur."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 20:
+        raise MeasureError(f"{edges.size} carrier edges, too few for a spur")
+    span = periods_of_spur / f_spur
+    edges = edges[edges < edges[0] + span]
+    if edges[-1] - edges[0] < span * 0.98:
+        raise MeasureError("the run is shorter than the spur window")
+    index = np.arange(edges.size)
+    fit = np.polyfit(index, edges, 2)
+    carrier_period = fit[1] + 2 * fit[0] * index.mean()
+    residual = edges - np.polyval(fit, index)
+    phase = 2 * np.pi * residual / carrier_period
+    tone = 2 / edges.size * abs(np.sum(phase * np.exp(-2j * np.pi * f_spur * edges)))
+    return float(20 * np.log10(max(tone / 2, 1e-12)))
+
+
+def average_power(t, v, i, start, stop):
+    """Mean of v*i between start and stop, taken as power delivered by the source (ngspice gives a source's
+    current flowing into its positive node, so a supply that delivers power has negative current)."""
+    t, v = _checked(t, v)
+    t, i = _checked(t, i)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError("the power window lies outside the run")
+    grid = np.linspace(start, stop, 20001)
+    p = -np.interp(grid, t, v) * np.interp(grid, t, i)
+    return float(np.trapezoid(p, grid) / (stop - start))

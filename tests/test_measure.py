@@ -1,0 +1,152 @@
+import numpy as np
+import pytest
+
+import measure
+from measure import MeasureError
+
+
+def sine(frequency, cycles, steps=50):
+    """Starts at its low peak, so it rises through mid-level a quarter period in."""
+    t = np.linspace(0, cycles / frequency, cycles * steps + 1)
+    return t, 0.35 - 0.35 * np.cos(2 * np.pi * frequency * t)
+
+
+def test_rising_crossings_of_a_sine():
+    t, v = sine(6e9, 20)
+    rises = measure.crossings(t, v, 0.35, "rise")
+    assert rises == pytest.approx((np.arange(20) + 0.25) / 6e9, abs=0.05e-12)
+
+
+def test_falling_edge_is_half_a_period_later():
+    t, v = sine(6e9, 20)
+    falls = measure.crossings(t, v, 0.35, "fall")
+    assert falls[0] == pytest.approx(0.75 / 6e9, abs=0.05e-12)
+
+
+def test_frequency_of_a_sine_and_of_its_double():
+    for f in (5e9, 10e9):
+        t, v = sine(f, 40)
+        assert measure.frequency(measure.crossings(t, v, 0.35)) == pytest.approx(f, rel=1e-6)
+
+
+def test_frequency_window():
+    edges = np.concatenate([np.arange(10) * 1e-9, 10e-9 + np.arange(1, 11) * 0.5e-9])
+    assert measure.frequency(edges, start=10.1e-9) == pytest.approx(2e9)
+    assert measure.frequency(edges, stop=9.5e-9) == pytest.approx(1e9)
+
+
+def test_too_few_edges_fail():
+    with pytest.raises(MeasureError):
+        measure.frequency([1e-9, 2e-9])
+
+
+@pytest.mark.parametrize("t, v", [
+    ([0, 1, 2], [0, 1]),
+    ([0, 1, np.nan], [0, 1, 0]),
+    ([0, 2, 1], [0, 1, 0]),
+    ([0], [0]),
+])
+def test_garbled_waveforms_fail(t, v):
+    with pytest.raises(MeasureError):
+        measure.crossings(t, v, 0.5)
+
+
+def test_unknown_edge_fails():
+    with pytest.raises(MeasureError):
+        measure.crossings([0, 1, 2], [0, 1, 0], 0.5, "up")
+
+
+def test_phase_error_sign_and_size():
+    period = 4e-9
+    reference = np.arange(30) * period + 1e-9
+    late = 400e-12 * np.exp(-np.arange(30) / 5)
+    errors, slips = measure.pair_edges(reference, reference + late, period)
+    assert errors == pytest.approx(late, abs=1e-18)
+    assert slips == 0
+    errors, _ = measure.pair_edges(reference, reference - late, period)
+    assert errors[0] == pytest.approx(-400e-12)
+
+
+def test_pairing_skips_an_early_divided_edge():
+    period = 4e-9
+    reference = np.arange(10) * period + 5e-9
+    divided = np.concatenate([[1.2e-9], reference + 100e-12])
+    errors, slips = measure.pair_edges(reference, divided, period)
+    assert errors == pytest.approx(np.full(10, 100e-12))
+    assert slips == 0
+
+
+def test_a_slow_divider_slips_once():
+    period = 4e-9
+    reference = np.arange(40) * period
+    divided = np.arange(40) * period * 1.04
+    _, slips = measure.pair_edges(reference, divided, period)
+    # 40 cycles 4 % slow: the error grows to 1.56 periods, so it passes half and one and a half periods
+    assert slips == 2
+
+
+def test_first_divided_edge_far_off_fails():
+    with pytest.raises(MeasureError):
+        measure.pair_edges([10e-9, 14e-9, 18e-9], [2e-9, 6e-9], 4e-9)
+
+
+def test_settled_wander_and_mean():
+    errors = np.concatenate([np.full(30, 50e-12), 10e-12 + 1e-12 * (-1) ** np.arange(20)])
+    wander, mean = measure.settled(errors)
+    assert wander == pytest.approx(2e-12)
+    assert mean == pytest.approx(10e-12, abs=0.2e-12)
+    with pytest.raises(MeasureError):
+        measure.settled(errors[:10])
+
+
+def test_count_between():
+    edges = np.arange(0, 100) * 1e-9
+    assert measure.count_between(edges, 10e-9, 20e-9) == 10
+
+
+def fm_edges(carrier, beta, f_spur, cycles, offset=0.0, drift=0.0):
+    """Rising edges of a carrier whose phase is beta sin(2 pi f_spur t), with a small offset and drift."""
+    edges, t = [], 0.0
+    period = 1 / carrier
+    for k in range(cycles):
+        # solve 2 pi carrier t + beta sin(2 pi f_spur t) = 2 pi k by a few fixed-point steps
+        for _ in range(8):
+            t = (k - beta / (2 * np.pi) * np.sin(2 * np.pi * f_spur * t)) * period
+        edges.append(t * (1 + offset) + drift * t * t)
+    return np.array(edges)
+
+
+@pytest.mark.parametrize("beta, expected", [(0.01, -46.02), (0.02, -40.0)])
+def test_spur_of_a_known_modulation(beta, expected):
+    edges = fm_edges(6e9, beta, 250e6, 6 * 24 * 10 + 24)
+    assert measure.spur_dbc(edges, 250e6, 6) == pytest.approx(expected, abs=0.2)
+
+
+def test_spur_ignores_frequency_offset_and_drift():
+    edges = fm_edges(6e9, 0.01, 250e6, 6 * 24 * 10 + 24, offset=1e-3, drift=2e3)
+    assert measure.spur_dbc(edges, 250e6, 6) == pytest.approx(-46.02, abs=0.3)
+
+
+def test_spur_of_a_clean_carrier_is_low():
+    edges = fm_edges(6e9, 0.0, 250e6, 6 * 24 * 10 + 24)
+    assert measure.spur_dbc(edges, 250e6, 6) < -150
+
+
+def test_spur_window_longer_than_run_fails():
+    edges = fm_edges(6e9, 0.01, 250e6, 100)
+    with pytest.raises(MeasureError):
+        measure.spur_dbc(edges, 250e6, 6)
+
+
+def test_power_of_a_supply():
+    t = np.linspace(0, 10e-9, 1001)
+    v = np.full_like(t, 0.7)
+    i = -1e-3 * (1 + 0.5 * np.sin(2 * np.pi * 1e9 * t))
+    assert measure.average_power(t, v, i, 0, 10e-9) == pytest.approx(0.7e-3, rel=1e-4)
+    assert measure.average_power(t, v, -i, 0, 10e-9) == pytest.approx(-0.7e-3, rel=1e-4)
+
+
+def test_power_window_outside_run_fails():
+    t = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasureError):
+        measure.average_power(t, t * 0 + 0.7, t * 0, 5e-9, 20e-9)

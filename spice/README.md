@@ -1,0 +1,27 @@
+# Circuit conventions
+
+Every analog block is one hand-written subcircuit in this folder, named as its file. pll_core.sp wires the
+blocks and ring.sp wires the three ring stages; the benches include both above the leaf cells.
+
+## Devices
+
+Transistors are the kit's BSIM-CMG devices (nmos_rvt, pmos_rvt, nmos_lvt, pmos_lvt, nmos_slvt, pmos_slvt) with
+l and nfin. Instance names start with N (n-type) or M (p-type and others), as the kit's cells do. A device that
+must match is built from repeated instances, never from m=.
+
+Junction areas follow one rule. Each source and drain is taken as its own diffusion of 27 nm a fin by 40 nm,
+so a device of nfin fins gets asej = adej = nfin x 1.08e-15 m2 and psej = pdej = nfin x 134 nm. Shared
+diffusions are not credited.
+
+## Passives and wire load
+
+Resistors and capacitors are ideal elements scaled by the corner: `{10k*rscale}`, `{11p*cscale}`. Every net
+a block drives, inside it or at an output port, carries `{cwire}` to vss, so every net of the core carries
+exactly one wire load. Input ports are loaded by the block that drives them.
+
+## Logic levels
+
+band, dac, m, cp_en, bias_en and the hold controls are static logic levels from the control logic, active
+high. Band code k sets b0..b(k-1), and code 0 (all units off) is the fastest band.
+
+<!-- DESIGNERS: before writing any block read DESIGNERS_READ_FIRST.md at the repository top: how to run dev decks (benches/devrun.py), file ownership, style and rules. -->
