@@ -182,8 +182,9 @@ def figure(name, value):
 
 
 def main_guard(function):
+    from measure import MeasureError
     try:
         function()
-    except SimulationError as error:
+    except (SimulationError, MeasureError) as error:
         print(f"bench failed: {error}", file=sys.stdout, flush=True)
         sys.exit(1)

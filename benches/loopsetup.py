@@ -1,0 +1,199 @@
+"""Decks around pll_core: ring measurements at the corner, band and pump code by the calibration's rules,
+the lock voltage, and the steady-state snapshot that every loop run starts from."""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+import measure
+import spicelib
+import tuning
+
+REF_PERIOD = 4e-9
+REF_EDGE = 20e-12
+REF_IMPEDANCE = 200
+LOGIC_IMPEDANCE = 1e3
+LOAD = 20e-15
+# default of the trim_target register: 8 times the count difference of the typical ring at N = 24
+TRIM_TARGET = 1152
+# windows of the ladder as shares of vdd
+TAPS = {"hold_low": 0.3, "hold_mid": 0.5, "hold_high": 0.7}
+TUNE_TIME = 3e-9
+TUNE_SETTLE = 1e-9
+TUNE_STEP = 2e-12
+# the snapshot is taken this long before a reference edge, while the detector is idle
+SNAPSHOT_LEAD = 1e-9
+ALIGN_CYCLES = 4
+SETTLE_CYCLES = 10
+
+PORTS = ("ref div fclk b0 b1 b2 b3 b4 b5 b6 b7 d0 d1 d2 d3 m0 m1 m2 m3 cp_en bias_en "
+         "hold_low hold_mid hold_high above_high below_low").split()
+INPUTS = [port for port in PORTS if port not in ("ref", "div", "fclk", "above_high", "below_low")]
+
+
+@dataclass
+class Setting:
+    """Codes and levels that the control logic would give the core."""
+
+    n: int
+    band: int = 4
+    code: int = 8
+    cp_en: int = 1
+    bias_en: int = 1
+    hold: str = ""
+
+    def levels(self):
+        m = self.n // 2
+        levels = {f"b{k}": int(k < self.band) for k in range(8)}
+        levels |= {f"d{k}": (self.code >> k) & 1 for k in range(4)}
+        levels |= {f"m{k}": (m >> k) & 1 for k in range(4)}
+        levels |= {"cp_en": self.cp_en, "bias_en": self.bias_en}
+        levels |= {name: int(name == self.hold) for name in TAPS}
+        return levels
+
+
+@dataclass
+class Calibration:
+    setting: Setting
+    mid_freqs: dict = field(default_factory=dict)
+    tap_freqs: dict = field(default_factory=dict)
+    delta_count: int = 0
+    lock_volts: float = 0.0
+
+
+def core_deck(setting, ref_delay, step, corner, stop, start=0.0, ic=None, save="all", pump_from=None):
+    """A transient of pll_core with the logic levels of setting, a reference whose first rising edge starts
+    at ref_delay, and the given time step. With pump_from, cp_en rises only at that time."""
+    if setting.n % 2 or not 20 <= setting.n <= 30:
+        raise spicelib.SimulationError(f"N = {setting.n} is not an even number from 20 to 30")
+    lines = ["vsupply vdd 0 {vdd}",
+             f"vrefgen s_ref 0 pulse(0 {{vdd}} {ref_delay:.6e} {REF_EDGE:g} {REF_EDGE:g} "
+             f"{REF_PERIOD / 2 - REF_EDGE:.6e} {REF_PERIOD:g})",
+             f"rref s_ref ref {REF_IMPEDANCE}"]
+    for name, level in setting.levels().items():
+        if name == "cp_en" and level and pump_from is not None:
+            lines.append(f"v{name} s_{name} 0 pwl(0 0 {pump_from:.6e} 0 {pump_from + REF_EDGE:.6e} {{vdd}})")
+            continue
+        lines.append(f"v{name} s_{name} 0 {'{vdd}' if level else 0}")
+        lines.append(f"r{name} s_{name} {name} {LOGIC_IMPEDANCE:g}")
+    lines.append("xcore " + " ".join(PORTS) + " vdd 0 pll_core")
+    lines.append(f"cload fclk 0 {LOAD:g}")
+    entries = [f"v({node})={value:.9g}" for node, value in (ic or {}).items()]
+    lines += [".ic " + " ".join(entries[k:k + 8]) for k in range(0, len(entries), 8)]
+    lines += [".options method=trap", f".tran {step:.4e} {stop:.6e} {start:.6e} {step:.4e}",
+              ".control", "run", f"write {{raw}} {save}" if save != "all" else "write {raw}",
+              'echo "ninebandclock run complete"', ".endc"]
+    return "\n".join(lines)
+
+
+def ring_kick(corner, vctrl):
+    """Initial values that start the ring at once, with Vctrl (and so the filter) at vctrl."""
+    return {"xcore.vctrl": vctrl, "xcore.n1": 0.0, "xcore.n2": corner.vdd, "xcore.n3": 0.0}
+
+
+def tune(folder, corner, setting, vctrl, name):
+    """The ring's frequency at fclk with Vctrl preset (and held where setting.hold names a tap)."""
+    deck = core_deck(setting, 1.0, TUNE_STEP, corner, TUNE_TIME, ic=ring_kick(corner, vctrl), save="v(fclk)")
+    spicelib.run(folder, name, deck, corner, stop_time=TUNE_TIME)
+    data = spicelib.read_raw(folder / f"{name}.raw")
+    edges = measure.crossings(data["time"], data["v(fclk)"], corner.vdd / 2)
+    return measure.frequency(edges, start=TUNE_SETTLE)
+
+
+def calibrate(folder, corner, n, log):
+    """Band search at mid-window and the two-point pump trim, both on held Vctrl, then the lock voltage."""
+    target = n * (1 / REF_PERIOD)
+    cal = Calibration(Setting(n=n, cp_en=0))
+    for band in range(9):
+        cal.setting.band, cal.setting.hold = band, "hold_mid"
+        cal.mid_freqs[band] = tune(folder, corner, cal.setting, TAPS["hold_mid"] * corner.vdd, f"band{band}")
+        log.write(f"band {band}: {cal.mid_freqs[band] / 1e9:.4f} GHz at mid-window\n")
+    cal.setting.band = tuning.nearest_band(cal.mid_freqs, target)
+    for tap, share in TAPS.items():
+        cal.setting.hold = tap
+        cal.tap_freqs[share] = (cal.mid_freqs[cal.setting.band] if tap == "hold_mid"
+                                else tune(folder, corner, cal.setting, share * corner.vdd, tap))
+    low, high = tuning.divided_count(cal.tap_freqs[0.3], n), tuning.divided_count(cal.tap_freqs[0.7], n)
+    cal.delta_count = high - low
+    cal.setting.code = tuning.pump_code(cal.delta_count, TRIM_TARGET)
+    volts = [share * corner.vdd for share in sorted(cal.tap_freqs)]
+    freqs = [cal.tap_freqs[share] for share in sorted(cal.tap_freqs)]
+    cal.lock_volts = tuning.voltage_for(volts, freqs, target)
+    # refine on the free-running ring, with the hold released as in lock
+    cal.setting.hold = ""
+    near = tune(folder, corner, cal.setting, cal.lock_volts, "lock_check")
+    slope = (freqs[-1] - freqs[0]) / (volts[-1] - volts[0])
+    cal.lock_volts += (target - near) / slope
+    cal.setting.cp_en = 1
+    log.write(f"band {cal.setting.band}, counts {low} and {high}, delta {cal.delta_count}, code {cal.setting.code}, "
+              f"lock at {cal.lock_volts * 1e3:.2f} mV ({near / 1e9:.4f} GHz before the refinement)\n")
+    return cal
+
+
+@dataclass
+class Snapshot:
+    ic: dict
+    next_ref: float
+    next_div: float
+
+
+def snapshot(folder, corner, cal, steps_per_cycle, log):
+    """Steady state of the loop in lock, taken SNAPSHOT_LEAD ahead of a reference edge.
+
+    A first run with the pump parked finds the divided edges. A second puts the reference on them, turns the
+    pump on a nanosecond after the first reference edge (so no stray detector state from the operating point
+    reaches the filter), runs SETTLE_CYCLES reference cycles and keeps every node near its end."""
+    step = 1 / (steps_per_cycle * cal.setting.n / REF_PERIOD)
+    kick = ring_kick(corner, cal.lock_volts)
+    parked = Setting(**{**cal.setting.__dict__, "cp_en": 0})
+    stop = (ALIGN_CYCLES + 1) * REF_PERIOD
+    spicelib.run(folder, "align", core_deck(parked, stop, step, corner, stop, ic=kick, save="v(div)"), corner,
+                 stop_time=stop)
+    data = spicelib.read_raw(folder / "align.raw")
+    divided = measure.crossings(data["time"], data["v(div)"], corner.vdd / 2)
+    if divided.size < 2:
+        raise spicelib.SimulationError("the divider gave fewer than two edges with the pump parked")
+    period = np.diff(divided).mean()
+    log.write(f"parked: divided period {period * 1e9:.4f} ns\n")
+
+    # reference on the first divided edge after 2 ns; its rising edge crosses mid-level half an edge late
+    first = divided[divided > 2e-9][0] if np.any(divided > 2e-9) else divided[-1] + period
+    delay = first - REF_EDGE / 2
+    stop = delay + SETTLE_CYCLES * REF_PERIOD - SNAPSHOT_LEAD + 0.5 * REF_PERIOD
+    start = stop - 1.5 * REF_PERIOD
+    deck = core_deck(cal.setting, delay, step, corner, stop, start=start, ic=kick, pump_from=delay + 1e-9)
+    spicelib.run(folder, "settle", deck, corner, stop_time=stop)
+    data = spicelib.read_raw(folder / "settle.raw")
+    half = corner.vdd / 2
+    reference = measure.crossings(data["time"], data["v(ref)"], half)
+    divided = measure.crossings(data["time"], data["v(div)"], half)
+    later = reference[reference > start + SNAPSHOT_LEAD]
+    if later.size == 0:
+        raise spicelib.SimulationError("no reference edge in the snapshot window")
+    taken = later[0] - SNAPSHOT_LEAD
+    next_div = divided[np.argmin(np.abs(divided - later[0]))]
+    if abs(next_div - later[0]) > REF_PERIOD / 2:
+        raise spicelib.SimulationError("the loop was not near lock when the snapshot was taken")
+    ic = {}
+    for name, values in data.items():
+        if name.startswith("v(") and "#" not in name and not name[2:-1].startswith("s_") and name != "v(vdd)":
+            ic[name[2:-1]] = float(np.interp(taken, data["time"], values))
+    log.write(f"snapshot at {taken * 1e9:.4f} ns: reference edge {1e12 * (later[0] - taken):.1f} ps later, "
+              f"divided edge {1e12 * (next_div - later[0]):+.1f} ps from it, {len(ic)} nodes\n")
+    return Snapshot(ic, later[0] - taken, next_div - taken)
+
+
+def delay_for_step(snap, step):
+    """The reference delay that makes the first detector error step (positive: the reference leads)."""
+    return snap.next_div - step - REF_EDGE / 2
+
+
+def check_initial_error(measured, intended, tolerance=0.1):
+    """Design review 4: a loop run is only worth reading if its first detector error is the intended step."""
+    if intended == 0:
+        if abs(measured) > 5e-12:
+            raise spicelib.SimulationError(f"initial error {measured * 1e12:.1f} ps where the loop should start in lock")
+        return
+    if abs(measured - intended) > tolerance * abs(intended):
+        raise spicelib.SimulationError(f"initial error {measured * 1e12:.1f} ps is more than {tolerance:.0%} off the "
+                                       f"intended {intended * 1e12:.1f} ps, so the snapshot is not the state meant")

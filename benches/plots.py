@@ -1,0 +1,56 @@
+"""Plots and the results table from a bench's run folder: plots.py lock|tuning RUN PNG, plots.py table LOG MD."""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+
+def lock(run, png):
+    errors = np.loadtxt(run / "errors.csv", delimiter=",", skiprows=1)
+    vctrl = np.loadtxt(run / "vctrl.csv", delimiter=",", skiprows=1)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    top.plot(errors[:, 0] * 1e9, errors[:, 1] * 1e12, ".-", markersize=3)
+    top.axhline(0, color="grey", linewidth=0.5)
+    top.set_ylabel("detector error (ps)")
+    top.set_title("Whole transistor loop, tt, 6.0 GHz, 400 ps step (schematic)")
+    bottom.plot(vctrl[:, 0] * 1e9, vctrl[:, 1] * 1e3, linewidth=0.8)
+    bottom.set_ylabel("Vctrl (mV)")
+    bottom.set_xlabel("time (ns)")
+    figure.tight_layout()
+    figure.savefig(png, dpi=90)
+
+
+def tuning(run, png):
+    table = np.loadtxt(run / "tuning.csv", delimiter=",", skiprows=1)
+    figure, axis = plt.subplots(figsize=(7, 5))
+    for temperature, style in ((0, "-"), (105, "--")):
+        for code in range(9):
+            rows = table[(table[:, 0] == temperature) & (table[:, 1] == code)]
+            axis.plot(rows[:, 2] * 1e3, rows[:, 3] / 1e9, style, color=plt.cm.viridis(code / 8),
+                      label=f"code {code}" if temperature == 0 else None)
+    axis.axhspan(5.0, 7.5, color="grey", alpha=0.1)
+    axis.set_xlabel("Vctrl (mV)")
+    axis.set_ylabel("frequency (GHz)")
+    axis.set_title("Ring tuning curves at 0 C (solid) and 105 C (dashed), schematic")
+    axis.legend(fontsize=7, ncol=3)
+    figure.tight_layout()
+    figure.savefig(png, dpi=90)
+
+
+def table(log, markdown):
+    rows = re.findall(r"(?m)^(\w+) = (\S+)$", Path(log).read_text())
+    if not rows:
+        raise SystemExit(f"{log} holds no figures")
+    lines = ["| figure | value |", "|---|---|"] + [f"| {name} | {value} |" for name, value in rows]
+    Path(markdown).write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    kind, source, target = sys.argv[1:4]
+    {"lock": lock, "tuning": tuning, "table": table}[kind](Path(source), Path(target))

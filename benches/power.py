@@ -1,0 +1,41 @@
+"""Supply power of the whole transistor loop in lock at 7.5 GHz (N = 30) with the 20 fF load."""
+
+import loopsetup
+import measure
+import spicelib
+
+N = 30
+CYCLES = 8
+AVERAGED = 5
+
+
+def main():
+    corner = spicelib.current_corner()
+    folder = spicelib.work_folder("power")
+    with open(folder / "power.txt", "w") as log:
+        cal = loopsetup.calibrate(folder, corner, N, log)
+        snap = loopsetup.snapshot(folder, corner, cal, 50, log)
+        delay = loopsetup.delay_for_step(snap, 0.0)
+        stop = delay + CYCLES * loopsetup.REF_PERIOD
+        step = loopsetup.REF_PERIOD / N / 50
+        deck = loopsetup.core_deck(cal.setting, delay, step, corner, stop, ic=snap.ic,
+                                   save="v(ref) v(div) v(vdd) i(vsupply)")
+        spicelib.run(folder, "power", deck, corner, stop_time=stop)
+        data = spicelib.read_raw(folder / "power.raw")
+        half = corner.vdd / 2
+        reference = measure.crossings(data["time"], data["v(ref)"], half)
+        divided = measure.crossings(data["time"], data["v(div)"], half)
+        errors, slips = measure.pair_edges(reference, divided, loopsetup.REF_PERIOD)
+        if slips or abs(errors).max() > 50e-12:
+            raise spicelib.SimulationError(f"the loop was not in lock during the power run "
+                                           f"({slips} slips, error up to {abs(errors).max() * 1e12:.0f} ps)")
+        start = reference[-AVERAGED - 1]
+        power = measure.average_power(data["time"], data["v(vdd)"], data["vsupply#branch"],
+                                      start, start + AVERAGED * loopsetup.REF_PERIOD)
+        spicelib.figure("total_mw", power * 1e3)
+        spicelib.figure("band", cal.setting.band)
+        spicelib.figure("pump_code", cal.setting.code)
+
+
+if __name__ == "__main__":
+    spicelib.main_guard(main)

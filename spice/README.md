@@ -6,8 +6,8 @@ blocks and ring.sp wires the three ring stages; the benches include both above t
 ## Devices
 
 Transistors are the kit's BSIM-CMG devices (nmos_rvt, pmos_rvt, nmos_lvt, pmos_lvt, nmos_slvt, pmos_slvt) with
-l and nfin. Instance names start with N (n-type) or M (p-type and others), as the kit's cells do. A device that
-must match is built from repeated instances, never from m=.
+l and nfin. Every transistor instance name starts with N, since ngspice takes the OSDI models only on N
+instances. A device that must match is built from repeated instances, never from m=.
 
 Junction areas follow one rule. Each source and drain is taken as its own diffusion of 27 nm a fin by 40 nm,
 so a device of nfin fins gets asej = adej = nfin x 1.08e-15 m2 and psej = pdej = nfin x 134 nm. Shared
