@@ -18,8 +18,8 @@ LOAD = 20e-15
 TRIM_TARGET = 1152
 # windows of the ladder as shares of vdd
 TAPS = {"hold_low": 0.3, "hold_mid": 0.5, "hold_high": 0.7}
-TUNE_TIME = 3e-9
-TUNE_SETTLE = 1e-9
+TUNE_TIME = 1.6e-9
+TUNE_SETTLE = 0.5e-9
 TUNE_STEP = 2e-12
 # the snapshot is taken this long before a reference edge, while the detector is idle
 SNAPSHOT_LEAD = 1e-9
@@ -86,15 +86,45 @@ def core_deck(setting, ref_delay, step, corner, stop, start=0.0, ic=None, save="
     return "\n".join(lines)
 
 
-def ring_kick(corner, vctrl):
+def ring_kick(corner, vctrl, prefix="xcore."):
     """Initial values that start the ring at once, with Vctrl (and so the filter) at vctrl."""
-    return {"xcore.vctrl": vctrl, "xcore.n1": 0.0, "xcore.n2": corner.vdd, "xcore.n3": 0.0}
+    kick = {"n1": 0.0, "n2": corner.vdd, "n3": 0.0}
+    if vctrl is not None:
+        kick["vctrl"] = vctrl
+    return {prefix + node: value for node, value in kick.items()}
 
 
-def tune(folder, corner, setting, vctrl, name):
-    """The ring's frequency at fclk with Vctrl preset (and held where setting.hold names a tap)."""
-    deck = core_deck(setting, 1.0, TUNE_STEP, corner, TUNE_TIME, ic=ring_kick(corner, vctrl), save="v(fclk)")
-    spicelib.run(folder, name, deck, corner, stop_time=TUNE_TIME)
+def oscillator_deck(band, hold="", source=None):
+    """The ring with its real loads (div2 on n1, a dummy div2 on n3, the clock buffer and its 20 fF on n2),
+    its bias, and the ladder. Vctrl is the loop filter node, held by the hold switches, or, with source,
+    driven by the source vvctrl at that voltage."""
+    levels = {f"b{k}": int(k < band) for k in range(8)} | {"bias_en": 1}
+    levels |= {name: int(name == hold) for name in TAPS}
+    lines = ["vsupply vdd 0 {vdd}"]
+    for name, level in levels.items():
+        lines += [f"v{name} s_{name} 0 {'{vdd}' if level else 0}", f"r{name} s_{name} {name} {LOGIC_IMPEDANCE:g}"]
+    lines += ["xladder vlow vmid vhigh vref vdd 0 ladder",
+              "xbias vctrl bias_en vbp vbn vdd 0 vco_bias",
+              "xring n1 n2 n3 vbp vbn b0 b1 b2 b3 b4 b5 b6 b7 vdd 0 ring",
+              "xdiv2 n1 half halfb vdd 0 div2",
+              "xdummy n3 dummy dummyb vdd 0 div2",
+              "xbuffer n2 fclk vdd 0 clock_buffer",
+              f"cload fclk 0 {LOAD:g}"]
+    if source is None:
+        lines += ["xfilter vctrl 0 loop_filter",
+                  "xhold vctrl vlow vmid vhigh hold_low hold_mid hold_high vdd 0 vctrl_hold"]
+    else:
+        lines.append(f"vvctrl vctrl 0 {source}")
+    return lines
+
+
+def tune(folder, corner, band, vctrl, hold, name):
+    """The ring's frequency at fclk with Vctrl preset on the filter, held there where hold names a tap."""
+    lines = oscillator_deck(band, hold)
+    lines += [".ic " + " ".join(f"v({node})={value:.9g}" for node, value in ring_kick(corner, vctrl, "").items()),
+              ".options method=trap", f".tran {TUNE_STEP:g} {TUNE_TIME:g} 0 {TUNE_STEP:g}",
+              ".control", "run", "write {raw} v(fclk)", 'echo "ninebandclock run complete"', ".endc"]
+    spicelib.run(folder, name, "\n".join(lines), corner, stop_time=TUNE_TIME)
     data = spicelib.read_raw(folder / f"{name}.raw")
     edges = measure.crossings(data["time"], data["v(fclk)"], corner.vdd / 2)
     return measure.frequency(edges, start=TUNE_SETTLE)
@@ -103,29 +133,27 @@ def tune(folder, corner, setting, vctrl, name):
 def calibrate(folder, corner, n, log):
     """Band search at mid-window and the two-point pump trim, both on held Vctrl, then the lock voltage."""
     target = n * (1 / REF_PERIOD)
-    cal = Calibration(Setting(n=n, cp_en=0))
-    for band in range(9):
-        cal.setting.band, cal.setting.hold = band, "hold_mid"
-        cal.mid_freqs[band] = tune(folder, corner, cal.setting, TAPS["hold_mid"] * corner.vdd, f"band{band}")
-        log.write(f"band {band}: {cal.mid_freqs[band] / 1e9:.4f} GHz at mid-window\n")
-    cal.setting.band = tuning.nearest_band(cal.mid_freqs, target)
+    cal = Calibration(Setting(n=n))
+    mid = TAPS["hold_mid"] * corner.vdd
+    band, cal.mid_freqs = tuning.search_band(lambda code: tune(folder, corner, code, mid, "hold_mid", f"band{code}"),
+                                             target)
+    for code, freq in sorted(cal.mid_freqs.items()):
+        log.write(f"band {code}: {freq / 1e9:.4f} GHz at mid-window\n")
+    cal.setting.band = band
     for tap, share in TAPS.items():
-        cal.setting.hold = tap
-        cal.tap_freqs[share] = (cal.mid_freqs[cal.setting.band] if tap == "hold_mid"
-                                else tune(folder, corner, cal.setting, share * corner.vdd, tap))
+        cal.tap_freqs[share] = (cal.mid_freqs[band] if tap == "hold_mid"
+                                else tune(folder, corner, band, share * corner.vdd, tap, tap))
     low, high = tuning.divided_count(cal.tap_freqs[0.3], n), tuning.divided_count(cal.tap_freqs[0.7], n)
     cal.delta_count = high - low
     cal.setting.code = tuning.pump_code(cal.delta_count, TRIM_TARGET)
     volts = [share * corner.vdd for share in sorted(cal.tap_freqs)]
     freqs = [cal.tap_freqs[share] for share in sorted(cal.tap_freqs)]
     cal.lock_volts = tuning.voltage_for(volts, freqs, target)
-    # refine on the free-running ring, with the hold released as in lock
-    cal.setting.hold = ""
-    near = tune(folder, corner, cal.setting, cal.lock_volts, "lock_check")
+    # one more point with the hold released, as in lock, to refine the lock voltage
+    near = tune(folder, corner, band, cal.lock_volts, "", "lock_check")
     slope = (freqs[-1] - freqs[0]) / (volts[-1] - volts[0])
     cal.lock_volts += (target - near) / slope
-    cal.setting.cp_en = 1
-    log.write(f"band {cal.setting.band}, counts {low} and {high}, delta {cal.delta_count}, code {cal.setting.code}, "
+    log.write(f"band {band}, counts {low} and {high}, delta {cal.delta_count}, code {cal.setting.code}, "
               f"lock at {cal.lock_volts * 1e3:.2f} mV ({near / 1e9:.4f} GHz before the refinement)\n")
     return cal
 

@@ -73,6 +73,20 @@ def nearest_band(mid_freqs, target):
     return min(mid_freqs, key=lambda code: abs(mid_freqs[code] - target))
 
 
+def search_band(frequency_of, target, start=4):
+    """Band search on monotonic bands (a higher code is slower): walk from start towards target until the
+    frequency passes it, and take the nearer of the two codes around it. Returns (code, {code: frequency})."""
+    seen = {start: frequency_of(start)}
+    direction = 1 if seen[start] > target else -1
+    code = start
+    while 0 <= code + direction <= 8:
+        code += direction
+        seen[code] = frequency_of(code)
+        if (seen[code] > target) != (seen[code - direction] > target):
+            break
+    return nearest_band(seen, target), seen
+
+
 def divided_count(f_vco, n, window_cycles=512, ref_period=4e-9):
     """Divided edges in a counting window of reference cycles, as the trim counter reads them."""
     return int(np.floor(f_vco / n * window_cycles * ref_period))

@@ -8,26 +8,15 @@ import spicelib
 import tuning
 
 TEMPS = (0, 105)
-VOLTS = np.round(np.arange(0.13, 0.5701, 0.04), 3)
-STOP = 3e-9
-SETTLE = 1e-9
-STEP = 2e-12
+VOLTS = np.round(np.arange(0.13, 0.5701, 0.055), 3)
+STOP = loopsetup.TUNE_TIME
+SETTLE = loopsetup.TUNE_SETTLE
+STEP = loopsetup.TUNE_STEP
 
 
-def deck(corner, code, temperature):
-    lines = [f".temp {temperature}", "vsupply vdd 0 {vdd}", "vvctrl vctrl 0 0.35",
-             "vbias s_bias_en 0 {vdd}", f"rbias s_bias_en bias_en {loopsetup.LOGIC_IMPEDANCE:g}"]
-    for k in range(8):
-        lines += [f"vb{k} s_b{k} 0 {'{vdd}' if k < code else 0}", f"rb{k} s_b{k} b{k} {loopsetup.LOGIC_IMPEDANCE:g}"]
-    lines += ["xladder vlow vmid vhigh vref vdd 0 ladder",
-              "xbias vctrl bias_en vbp vbn vdd 0 vco_bias",
-              "xring n1 n2 n3 vbp vbn b0 b1 b2 b3 b4 b5 b6 b7 vdd 0 ring",
-              "xdiv2 n1 half halfb vdd 0 div2",
-              "xdummy n3 dummy dummyb vdd 0 div2",
-              "xbuffer n2 fclk vdd 0 clock_buffer",
-              f"cload fclk 0 {loopsetup.LOAD:g}",
-              ".ic v(n1)=0 v(n2)={vdd} v(n3)=0",
-              ".options method=trap", ".control"]
+def deck(code, temperature):
+    lines = [f".temp {temperature}", *loopsetup.oscillator_deck(code, source=0.35),
+             ".ic v(n1)=0 v(n2)={vdd} v(n3)=0", ".options method=trap", ".control"]
     for k, volts in enumerate(VOLTS):
         lines += [f"alter vvctrl dc={volts}", f"tran {STEP:g} {STOP:g} 0 {STEP:g}",
                   f"write c{code}_t{temperature}_{k}.raw v(fclk) v(vlow) v(vhigh)"]
@@ -37,7 +26,7 @@ def deck(corner, code, temperature):
 
 def sweep(folder, corner, code, temperature):
     name = f"c{code}_t{temperature}"
-    spicelib.run(folder, name, deck(corner, code, temperature), corner)
+    spicelib.run(folder, name, deck(code, temperature), corner)
     freqs, window = [], None
     for k in range(len(VOLTS)):
         data = spicelib.read_raw(folder / f"{name}_{k}.raw")

@@ -72,6 +72,20 @@ def test_nearest_band():
         tuning.nearest_band({}, 6e9)
 
 
+@pytest.mark.parametrize("target", [4.0e9, 4.9e9, 5.5e9, 6.0e9, 6.3e9, 7.5e9, 8.3e9, 9e9])
+def test_band_walk_agrees_with_a_full_search(target):
+    mids = {code: 8.27e9 / 2 ** (code / 8) for code in range(9)}
+    asked = []
+
+    def measure(code):
+        asked.append(code)
+        return mids[code]
+
+    code, seen = tuning.search_band(measure, target)
+    assert code == tuning.nearest_band(mids, target)
+    assert len(asked) == len(set(asked)) <= 6
+
+
 def test_divided_count():
     # 6.0 GHz over 24 is 250 MHz, so 512 reference cycles hold 512 divided edges
     assert tuning.divided_count(6.0e9, 24) == 512

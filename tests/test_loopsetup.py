@@ -1,0 +1,58 @@
+import numpy as np
+import pytest
+
+import loopsetup
+import measure
+from spicelib import SimulationError
+
+
+def test_levels_of_a_setting():
+    levels = loopsetup.Setting(n=24, band=3, code=8, hold="hold_mid").levels()
+    assert [levels[f"b{k}"] for k in range(8)] == [1, 1, 1, 0, 0, 0, 0, 0]
+    assert [levels[f"d{k}"] for k in range(4)] == [0, 0, 0, 1]
+    # M = 12 is 1100 in binary
+    assert [levels[f"m{k}"] for k in range(4)] == [0, 0, 1, 1]
+    assert (levels["hold_low"], levels["hold_mid"], levels["hold_high"]) == (0, 1, 0)
+    assert levels["cp_en"] == 1 and levels["bias_en"] == 1
+
+
+def test_odd_or_out_of_range_n_is_refused():
+    corner = None
+    for n in (25, 18, 32):
+        with pytest.raises(SimulationError):
+            loopsetup.core_deck(loopsetup.Setting(n=n), 1e-9, 3e-12, corner, 10e-9)
+
+
+def test_initial_error_check():
+    loopsetup.check_initial_error(395e-12, 400e-12)
+    loopsetup.check_initial_error(-430e-12, -400e-12)
+    for measured in (350e-12, 445e-12, -400e-12):
+        with pytest.raises(SimulationError):
+            loopsetup.check_initial_error(measured, 400e-12)
+    loopsetup.check_initial_error(2e-12, 0.0)
+    with pytest.raises(SimulationError):
+        loopsetup.check_initial_error(20e-12, 0.0)
+
+
+def first_error(snap, true_next_div, step):
+    """The reference edges that the deck would make from the snapshot, against the divider's real edges."""
+    delay = loopsetup.delay_for_step(snap, step)
+    reference = delay + loopsetup.REF_EDGE / 2 + np.arange(5) * loopsetup.REF_PERIOD
+    divided = true_next_div + np.arange(5) * loopsetup.REF_PERIOD
+    errors, _ = measure.pair_edges(reference, divided, loopsetup.REF_PERIOD)
+    return errors[0]
+
+
+def test_a_true_snapshot_gives_the_intended_step():
+    snap = loopsetup.Snapshot({}, 1.0e-9, 1.012e-9)
+    for step in (400e-12, -100e-12):
+        assert first_error(snap, 1.012e-9, step) == pytest.approx(step)
+
+
+def test_a_snapshot_off_the_intended_step_fails_the_run():
+    # the snapshot says the next divided edge is 100 ps earlier than the divider really gives it
+    snap = loopsetup.Snapshot({}, 1.0e-9, 0.912e-9)
+    measured = first_error(snap, 1.012e-9, 400e-12)
+    assert measured == pytest.approx(500e-12)
+    with pytest.raises(SimulationError, match="off the intended"):
+        loopsetup.check_initial_error(measured, 400e-12)
