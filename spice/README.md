@@ -23,5 +23,3 @@ exactly one wire load. Input ports are loaded by the block that drives them.
 
 band, dac, m, cp_en, bias_en and the hold controls are static logic levels from the control logic, active
 high. Band code k sets b0..b(k-1), and code 0 (all units off) is the fastest band.
-
-<!-- DESIGNERS: before writing any block read DESIGNERS_READ_FIRST.md at the repository top: how to run dev decks (benches/devrun.py), file ownership, style and rules. -->
