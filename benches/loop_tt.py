@@ -10,7 +10,7 @@ import spicelib
 
 N = 24
 STEP = 400e-12
-CYCLES = 160
+CYCLES = 120
 STEPS_PER_CYCLE = 50
 
 

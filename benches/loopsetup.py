@@ -14,8 +14,8 @@ REF_EDGE = 20e-12
 REF_IMPEDANCE = 200
 LOGIC_IMPEDANCE = 1e3
 LOAD = 20e-15
-# default of the trim_target register: 8 times the count difference of the typical ring at N = 24
-TRIM_TARGET = 1152
+# default of the trim_target register: 8 times the count difference of the typical ring at N = 24 (167)
+TRIM_TARGET = 1336
 # windows of the ladder as shares of vdd
 TAPS = {"hold_low": 0.3, "hold_mid": 0.5, "hold_high": 0.7}
 TUNE_TIME = 1.6e-9
@@ -61,9 +61,10 @@ class Calibration:
     lock_volts: float = 0.0
 
 
-def core_deck(setting, ref_delay, step, corner, stop, start=0.0, ic=None, save="all", pump_from=None):
+def core_deck(setting, ref_delay, step, corner, stop, start=0.0, ic=None, save="all", pump_from=None, vctrl=None):
     """A transient of pll_core with the logic levels of setting, a reference whose first rising edge starts
-    at ref_delay, and the given time step. With pump_from, cp_en rises only at that time."""
+    at ref_delay, and the given time step. With pump_from, cp_en rises only at that time; with vctrl, Vctrl
+    is preset there."""
     if setting.n % 2 or not 20 <= setting.n <= 30:
         raise spicelib.SimulationError(f"N = {setting.n} is not an even number from 20 to 30")
     lines = ["vsupply vdd 0 {vdd}",
@@ -78,6 +79,8 @@ def core_deck(setting, ref_delay, step, corner, stop, start=0.0, ic=None, save="
         lines.append(f"r{name} s_{name} {name} {LOGIC_IMPEDANCE:g}")
     lines.append("xcore " + " ".join(PORTS) + " vdd 0 pll_core")
     lines.append(f"cload fclk 0 {LOAD:g}")
+    if vctrl is not None:
+        lines += preset("xcore.vctrl", vctrl)
     entries = [f"v({node})={value:.9g}" for node, value in (ic or {}).items()]
     lines += [".ic " + " ".join(entries[k:k + 8]) for k in range(0, len(entries), 8)]
     lines += [".options method=trap", f".tran {step:.4e} {stop:.6e} {start:.6e} {step:.4e}",
@@ -94,15 +97,24 @@ def ring_kick(corner, vctrl, prefix="xcore."):
     return {prefix + node: value for node, value in kick.items()}
 
 
-def oscillator_deck(band, hold="", source=None):
+def preset(node, vctrl):
+    """Vctrl on the filter alone has no DC path, and the operating point then fails to converge at some
+    voltages. A 1 Gohm resistor from the preset voltage gives it one, and carries picoamps in the run."""
+    return [f"vpreset s_preset 0 {vctrl:.9g}", f"rpreset s_preset {node} 1g"]
+
+
+def oscillator_deck(band, hold="", source=None, bias_from=None):
     """The ring with its real loads (div2 on n1, a dummy div2 on n3, the clock buffer and its 20 fF on n2),
     its bias, and the ladder. Vctrl is the loop filter node, held by the hold switches, or, with source,
-    driven by the source vvctrl at that voltage."""
+    driven by the source vvctrl at that voltage. With bias_from, bias_en rises only at that time."""
     levels = {f"b{k}": int(k < band) for k in range(8)} | {"bias_en": 1}
     levels |= {name: int(name == hold) for name in TAPS}
     lines = ["vsupply vdd 0 {vdd}"]
     for name, level in levels.items():
-        lines += [f"v{name} s_{name} 0 {'{vdd}' if level else 0}", f"r{name} s_{name} {name} {LOGIC_IMPEDANCE:g}"]
+        drive = f"{'{vdd}' if level else 0}"
+        if name == "bias_en" and bias_from is not None:
+            drive = f"pwl(0 0 {bias_from:.6e} 0 {bias_from + REF_EDGE:.6e} {{vdd}})"
+        lines += [f"v{name} s_{name} 0 {drive}", f"r{name} s_{name} {name} {LOGIC_IMPEDANCE:g}"]
     lines += ["xladder vlow vmid vhigh vref vdd 0 ladder",
               "xbias vctrl bias_en vbp vbn vdd 0 vco_bias",
               "xring n1 n2 n3 vbp vbn b0 b1 b2 b3 b4 b5 b6 b7 vdd 0 ring",
@@ -120,7 +132,7 @@ def oscillator_deck(band, hold="", source=None):
 
 def tune(folder, corner, band, vctrl, hold, name):
     """The ring's frequency at fclk with Vctrl preset on the filter, held there where hold names a tap."""
-    lines = oscillator_deck(band, hold)
+    lines = oscillator_deck(band, hold) + preset("vctrl", vctrl)
     lines += [".ic " + " ".join(f"v({node})={value:.9g}" for node, value in ring_kick(corner, vctrl, "").items()),
               ".options method=trap", f".tran {TUNE_STEP:g} {TUNE_TIME:g} 0 {TUNE_STEP:g}",
               ".control", "run", "write {raw} v(fclk)", 'echo "ninebandclock run complete"', ".endc"]
@@ -175,8 +187,8 @@ def snapshot(folder, corner, cal, steps_per_cycle, log):
     kick = ring_kick(corner, cal.lock_volts)
     parked = Setting(**{**cal.setting.__dict__, "cp_en": 0})
     stop = (ALIGN_CYCLES + 1) * REF_PERIOD
-    spicelib.run(folder, "align", core_deck(parked, stop, step, corner, stop, ic=kick, save="v(div)"), corner,
-                 stop_time=stop)
+    deck = core_deck(parked, stop, step, corner, stop, ic=kick, save="v(div)", vctrl=cal.lock_volts)
+    spicelib.run(folder, "align", deck, corner, stop_time=stop)
     data = spicelib.read_raw(folder / "align.raw")
     divided = measure.crossings(data["time"], data["v(div)"], corner.vdd / 2)
     if divided.size < 2:
@@ -189,7 +201,8 @@ def snapshot(folder, corner, cal, steps_per_cycle, log):
     delay = first - REF_EDGE / 2
     stop = delay + SETTLE_CYCLES * REF_PERIOD - SNAPSHOT_LEAD + 0.5 * REF_PERIOD
     start = stop - 1.5 * REF_PERIOD
-    deck = core_deck(cal.setting, delay, step, corner, stop, start=start, ic=kick, pump_from=delay + 1e-9)
+    deck = core_deck(cal.setting, delay, step, corner, stop, start=start, ic=kick, pump_from=delay + 1e-9,
+                     vctrl=cal.lock_volts)
     spicelib.run(folder, "settle", deck, corner, stop_time=stop)
     data = spicelib.read_raw(folder / "settle.raw")
     half = corner.vdd / 2

@@ -76,6 +76,16 @@ def settled(errors, cycles=20):
     return float(np.ptp(tail)), float(np.mean(tail))
 
 
+def settling_time(edges, tolerance):
+    """Time of the first edge from which every later period lies within tolerance of the last period."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 4:
+        raise MeasureError(f"{edges.size} edges, too few to see a period settle")
+    periods = np.diff(edges)
+    outside = np.nonzero(np.abs(periods / periods[-1] - 1) > tolerance)[0]
+    return float(edges[outside[-1] + 1] if outside.size else edges[0])
+
+
 def count_between(edges, start, stop):
     """Edges in [start, stop)."""
     edges = np.asarray(edges, dtype=float)

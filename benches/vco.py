@@ -12,6 +12,11 @@ VOLTS = np.round(np.arange(0.13, 0.5701, 0.055), 3)
 STOP = loopsetup.TUNE_TIME
 SETTLE = loopsetup.TUNE_SETTLE
 STEP = loopsetup.TUNE_STEP
+START_AT = 1e-9
+START_STOP = 8e-9
+# Vctrl creeps up through the hold switch during the start run (0.3 us time constant), so a period
+# counts as settled within 2 % of the last one
+START_TOLERANCE = 0.02
 
 
 def deck(code, temperature):
@@ -22,6 +27,23 @@ def deck(code, temperature):
                   f"write c{code}_t{temperature}_{k}.raw v(fclk) v(vlow) v(vhigh)"]
     lines += ['echo "ninebandclock run complete"', ".endc"]
     return "\n".join(lines)
+
+
+def start_deck(temperature):
+    """Every node discharged, hold_mid on, slowest band, bias_en rising at START_AT."""
+    lines = [f".temp {temperature}", *loopsetup.oscillator_deck(8, "hold_mid", bias_from=START_AT),
+             ".options method=trap", f".tran {STEP:g} {START_STOP:g} 0 {STEP:g} uic",
+             ".control", "run", "write {raw} v(fclk) v(bias_en)", 'echo "ninebandclock run complete"', ".endc"]
+    return "\n".join(lines)
+
+
+def start_time(folder, corner, temperature):
+    name = f"start_t{temperature}"
+    spicelib.run(folder, name, start_deck(temperature), corner, stop_time=START_STOP)
+    data = spicelib.read_raw(folder / f"{name}.raw")
+    enable = measure.crossings(data["time"], data["v(bias_en)"], corner.vdd / 2)
+    edges = measure.crossings(data["time"], data["v(fclk)"], corner.vdd / 2)
+    return measure.settling_time(edges, START_TOLERANCE) - enable[0]
 
 
 def sweep(folder, corner, code, temperature):
@@ -53,6 +75,7 @@ def main():
     spicelib.figure("cover_margin_mv", margin * 1e3)
     spicelib.figure("worst_freq_ghz", where / 1e9)
     spicelib.figure("worst_code", code)
+    spicelib.figure("start_ns", max(start_time(folder, corner, temperature) for temperature in TEMPS) * 1e9)
     for temperature in TEMPS:
         mid = 0.5 * sum(windows[temperature])
         for code in (0, 8):

@@ -150,3 +150,18 @@ def test_power_window_outside_run_fails():
     t = np.linspace(0, 10e-9, 11)
     with pytest.raises(MeasureError):
         measure.average_power(t, t * 0 + 0.7, t * 0, 5e-9, 20e-9)
+
+
+def test_settling_time_of_a_chirp():
+    # periods fall from 400 ps towards 200 ps; the first within 2 % of the last settles the run
+    periods = 200e-12 * (1 + np.exp(-np.arange(60) / 5))
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    first = next(k for k in range(60) if all(abs(periods[k:] / periods[-1] - 1) <= 0.02))
+    assert measure.settling_time(edges, 0.02) == pytest.approx(edges[first])
+    # a looser tolerance settles earlier, and twice as loose is not the same time
+    assert measure.settling_time(edges, 0.04) < measure.settling_time(edges, 0.02)
+
+
+def test_settling_time_needs_edges():
+    with pytest.raises(MeasureError):
+        measure.settling_time([0, 1e-9, 2e-9], 0.02)
