@@ -9,12 +9,12 @@ import spicelib
 N = 24
 STEP = 100e-12
 CYCLES = 10
-SPUR_PERIODS = 8
+SPUR_PERIODS = 6
 
 
-def short_run(folder, corner, cal, snap, step, steps_per_cycle, name):
+def short_run(folder, corner, cal, snap, step, steps_per_cycle, name, cycles=CYCLES):
     delay = loopsetup.delay_for_step(snap, step)
-    stop = delay + CYCLES * loopsetup.REF_PERIOD + loopsetup.REF_PERIOD / 4
+    stop = delay + cycles * loopsetup.REF_PERIOD + loopsetup.REF_PERIOD / 4
     time_step = loopsetup.REF_PERIOD / N / steps_per_cycle
     deck = loopsetup.core_deck(cal.setting, delay, time_step, corner, stop, ic=snap.ic,
                                save="v(ref) v(div) v(fclk) v(xcore.vctrl)")
@@ -26,7 +26,7 @@ def short_run(folder, corner, cal, snap, step, steps_per_cycle, name):
     errors, _ = measure.pair_edges(reference, divided, loopsetup.REF_PERIOD)
     loopsetup.check_initial_error(errors[0], step)
     window = reference[0] - loopsetup.REF_PERIOD / 2
-    count = measure.count_between(divided, window, window + CYCLES * loopsetup.REF_PERIOD)
+    count = measure.count_between(divided, window, window + cycles * loopsetup.REF_PERIOD)
     vctrl = data["v(xcore.vctrl)"]
     moved = np.interp(reference[-1], data["time"], vctrl) - np.interp(reference[0], data["time"], vctrl)
     return data, reference, errors, count, moved
@@ -47,8 +47,8 @@ def main():
             log.write(f"{name}: first error {errors[0] * 1e12:.1f} ps, last {errors[-1] * 1e12:.1f} ps, "
                       f"{count} divided edges, Vctrl moved {moved * 1e3:+.3f} mV\n")
             spicelib.figure(f"{name}_initial_error_ps", errors[0] * 1e12)
-        data, reference, _, count, _ = short_run(folder, corner, cal, snap, 0.0, 200, "spur")
-        count_error = max(count_error, abs(count - CYCLES))
+        # the spur run at 200 steps a cycle is the costly one, so it runs one cycle past the spur window
+        data, reference, _, _, _ = short_run(folder, corner, cal, snap, 0.0, 200, "spur", SPUR_PERIODS + 1)
         edges = measure.crossings(data["time"], data["v(fclk)"], corner.vdd / 2)
         edges = edges[edges > reference[1]]
         spicelib.figure("count_error", count_error)

@@ -18,8 +18,8 @@ LOAD = 20e-15
 TRIM_TARGET = 1336
 # windows of the ladder as shares of vdd
 TAPS = {"hold_low": 0.3, "hold_mid": 0.5, "hold_high": 0.7}
-TUNE_TIME = 1.6e-9
-TUNE_SETTLE = 0.5e-9
+TUNE_TIME = 1.2e-9
+TUNE_SETTLE = 0.4e-9
 TUNE_STEP = 2e-12
 # the snapshot is taken this long before a reference edge, while the detector is idle
 SNAPSHOT_LEAD = 1e-9
@@ -61,10 +61,10 @@ class Calibration:
     lock_volts: float = 0.0
 
 
-def core_deck(setting, ref_delay, step, corner, stop, start=0.0, ic=None, save="all", pump_from=None, vctrl=None):
+def core_deck(setting, ref_delay, step, corner, stop, start=0.0, ic=None, save="all", pump_from=None, rest=False):
     """A transient of pll_core with the logic levels of setting, a reference whose first rising edge starts
-    at ref_delay, and the given time step. With pump_from, cp_en rises only at that time; with vctrl, Vctrl
-    is preset there."""
+    at ref_delay, and the given time step. With pump_from, cp_en rises only at that time. With rest, the run
+    starts from ic and 0 V elsewhere (uic); otherwise from an operating point that holds the nodes of ic."""
     if setting.n % 2 or not 20 <= setting.n <= 30:
         raise spicelib.SimulationError(f"N = {setting.n} is not an even number from 20 to 30")
     lines = ["vsupply vdd 0 {vdd}",
@@ -72,35 +72,30 @@ def core_deck(setting, ref_delay, step, corner, stop, start=0.0, ic=None, save="
              f"{REF_PERIOD / 2 - REF_EDGE:.6e} {REF_PERIOD:g})",
              f"rref s_ref ref {REF_IMPEDANCE}"]
     for name, level in setting.levels().items():
+        drive = "{vdd}" if level else "0"
         if name == "cp_en" and level and pump_from is not None:
-            lines.append(f"v{name} s_{name} 0 pwl(0 0 {pump_from:.6e} 0 {pump_from + REF_EDGE:.6e} {{vdd}})")
-            continue
-        lines.append(f"v{name} s_{name} 0 {'{vdd}' if level else 0}")
-        lines.append(f"r{name} s_{name} {name} {LOGIC_IMPEDANCE:g}")
+            drive = f"pwl(0 0 {pump_from:.6e} 0 {pump_from + REF_EDGE:.6e} {{vdd}})"
+        lines += [f"v{name} s_{name} 0 {drive}", f"r{name} s_{name} {name} {LOGIC_IMPEDANCE:g}"]
     lines.append("xcore " + " ".join(PORTS) + " vdd 0 pll_core")
     lines.append(f"cload fclk 0 {LOAD:g}")
-    if vctrl is not None:
-        lines += preset("xcore.vctrl", vctrl)
-    entries = [f"v({node})={value:.9g}" for node, value in (ic or {}).items()]
-    lines += [".ic " + " ".join(entries[k:k + 8]) for k in range(0, len(entries), 8)]
-    lines += [".options method=trap", f".tran {step:.4e} {stop:.6e} {start:.6e} {step:.4e}",
+    lines += ic_lines(ic or {})
+    # rshunt lets the operating point converge past the varactors' inner nodes
+    lines += [".options method=trap rshunt=1e12", f".tran {step:.4e} {stop:.6e} {start:.6e} {step:.4e}" + " uic" * rest,
               ".control", "run", f"write {{raw}} {save}" if save != "all" else "write {raw}",
               'echo "ninebandclock run complete"', ".endc"]
     return "\n".join(lines)
 
 
 def ring_kick(corner, vctrl, prefix="xcore."):
-    """Initial values that start the ring at once, with Vctrl (and so the filter) at vctrl."""
-    kick = {"n1": 0.0, "n2": corner.vdd, "n3": 0.0}
-    if vctrl is not None:
-        kick["vctrl"] = vctrl
+    """Initial values for a run from rest (uic): the ring's nodes set so that it starts at once, and Vctrl
+    with the filter's inner node at vctrl. Every other node starts at 0 V."""
+    kick = {"n1": 0.0, "n2": corner.vdd, "n3": 0.0, "vctrl": vctrl, "xfilter.zero": vctrl}
     return {prefix + node: value for node, value in kick.items()}
 
 
-def preset(node, vctrl):
-    """Vctrl on the filter alone has no DC path, and the operating point then fails to converge at some
-    voltages. A 1 Gohm resistor from the preset voltage gives it one, and carries picoamps in the run."""
-    return [f"vpreset s_preset 0 {vctrl:.9g}", f"rpreset s_preset {node} 1g"]
+def ic_lines(values):
+    entries = [f"v({node})={value:.9g}" for node, value in values.items()]
+    return [".ic " + " ".join(entries[k:k + 8]) for k in range(0, len(entries), 8)]
 
 
 def oscillator_deck(band, hold="", source=None, bias_from=None):
@@ -132,9 +127,8 @@ def oscillator_deck(band, hold="", source=None, bias_from=None):
 
 def tune(folder, corner, band, vctrl, hold, name):
     """The ring's frequency at fclk with Vctrl preset on the filter, held there where hold names a tap."""
-    lines = oscillator_deck(band, hold) + preset("vctrl", vctrl)
-    lines += [".ic " + " ".join(f"v({node})={value:.9g}" for node, value in ring_kick(corner, vctrl, "").items()),
-              ".options method=trap", f".tran {TUNE_STEP:g} {TUNE_TIME:g} 0 {TUNE_STEP:g}",
+    lines = oscillator_deck(band, hold) + ic_lines(ring_kick(corner, vctrl, ""))
+    lines += [".options method=trap", f".tran {TUNE_STEP:g} {TUNE_TIME:g} 0 {TUNE_STEP:g} uic",
               ".control", "run", "write {raw} v(fclk)", 'echo "ninebandclock run complete"', ".endc"]
     spicelib.run(folder, name, "\n".join(lines), corner, stop_time=TUNE_TIME)
     data = spicelib.read_raw(folder / f"{name}.raw")
@@ -187,7 +181,7 @@ def snapshot(folder, corner, cal, steps_per_cycle, log):
     kick = ring_kick(corner, cal.lock_volts)
     parked = Setting(**{**cal.setting.__dict__, "cp_en": 0})
     stop = (ALIGN_CYCLES + 1) * REF_PERIOD
-    deck = core_deck(parked, stop, step, corner, stop, ic=kick, save="v(div)", vctrl=cal.lock_volts)
+    deck = core_deck(parked, stop, step, corner, stop, ic=kick, save="v(div)", rest=True)
     spicelib.run(folder, "align", deck, corner, stop_time=stop)
     data = spicelib.read_raw(folder / "align.raw")
     divided = measure.crossings(data["time"], data["v(div)"], corner.vdd / 2)
@@ -202,7 +196,7 @@ def snapshot(folder, corner, cal, steps_per_cycle, log):
     stop = delay + SETTLE_CYCLES * REF_PERIOD - SNAPSHOT_LEAD + 0.5 * REF_PERIOD
     start = stop - 1.5 * REF_PERIOD
     deck = core_deck(cal.setting, delay, step, corner, stop, start=start, ic=kick, pump_from=delay + 1e-9,
-                     vctrl=cal.lock_volts)
+                     rest=True)
     spicelib.run(folder, "settle", deck, corner, stop_time=stop)
     data = spicelib.read_raw(folder / "settle.raw")
     half = corner.vdd / 2

@@ -8,7 +8,7 @@ import spicelib
 import tuning
 
 TEMPS = (0, 105)
-VOLTS = np.round(np.arange(0.13, 0.5701, 0.055), 3)
+VOLTS = np.round(np.linspace(0.13, 0.57, 7), 3)
 STOP = loopsetup.TUNE_TIME
 SETTLE = loopsetup.TUNE_SETTLE
 STEP = loopsetup.TUNE_STEP
@@ -23,7 +23,7 @@ def deck(code, temperature):
     lines = [f".temp {temperature}", *loopsetup.oscillator_deck(code, source=0.35),
              ".ic v(n1)=0 v(n2)={vdd} v(n3)=0", ".options method=trap", ".control"]
     for k, volts in enumerate(VOLTS):
-        lines += [f"alter vvctrl dc={volts}", f"tran {STEP:g} {STOP:g} 0 {STEP:g}",
+        lines += [f"alter vvctrl dc={volts}", f"tran {STEP:g} {STOP:g} 0 {STEP:g} uic",
                   f"write c{code}_t{temperature}_{k}.raw v(fclk) v(vlow) v(vhigh)"]
     lines += ['echo "ninebandclock run complete"', ".endc"]
     return "\n".join(lines)

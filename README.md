@@ -1,0 +1,60 @@
+# ninebandclock
+
+ninebandclock is an integer-N charge-pump PLL on the ASAP7 predictive FinFET kit. It makes the 5.0 to 7.5 GHz
+forwarded clock of a die-to-die link from a 250 MHz reference (N even from 20 to 30) at 0.7 V +-5 % and 0 to
+105 C. At start-up it picks one of nine ring bands and trims the pump current so that the loop bandwidth is the
+same on every band, N and corner. The band then stays fixed while the die heats and cools, and a frequency
+monitor watches the divided clock against the reference.
+
+The loop gain is held by measurement rather than by design margin. The ring gain is counted after the divider
+while Vctrl is forced to the two ladder taps that also set the comparator window, so the difference of the two
+counts is proportional to Kvco/N, and the pump code whose product with that difference is nearest a fixed
+target gives a constant Icp*Kvco/N with no knowledge of N. The pump's unit current is a ladder voltage across a
+resistor of the filter's kind, so Icp*R holds over the resistor spread, and the supply drops out because the
+count difference and the ladder voltage both scale with it. This hardware (ladder, hold switches, comparators,
+pump DAC and its reference) is on transistors in this first loop.
+
+```
+ ref 250 MHz --> pfd --up/dn--> charge_pump --> vctrl --+-- loop_filter (R + C1, C2 = C1/20)
+                  ^            (dac[3:0], cp_en)        +-- vco_bias --vbp/vbn--> ring (3 stages, band[7:0]) --+--> clock_buffer --> fclk (20 fF)
+                  |                                     +-- vctrl_hold <-- ladder taps (hold_low/mid/high)     |
+                  |                                     +-- comparator x2 --> above_high, below_low            |
+                  +------------ div_counter /M (M = N/2) <---- div2 (TSPC) <--------------------------------------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+Every figure is from the schematic (transistor-level netlists with estimated wire loads, no layout) and names
+the `signoff` bench that made it. Rows not yet met or not yet built are listed in `signoff/pending`, which CI
+prints. The datasheet (doc/datasheet.rst) has the tuning curves, the lock transient and the CPU time of each
+bench.
+
+## Using it
+
+Two commands do all the set-up on a fresh machine:
+
+| command | what it does |
+|---|---|
+| `make` | makes the Python venv, runs the whole transistor loop at the typical corner (6.0 GHz, 400 ps step), writes doc/plots/lock_transient.png and prints the result table |
+| `make test` | runs the pytest suite and `signoff run` on every configuration in signoff/; CI runs exactly this through .ci/run |
+
+`make vco` writes the tuning curves of one corner (NBC_CORNER=tt, ss or ff) and `make behavioural` runs the
+sizing loop with ideal blocks. A block's development decks sit in benches/dev and run with
+`.venv/bin/python benches/devrun.py benches/dev/DECK.sp tt`.
+
+The project needs these tools on the machine: ngspice 45 with OSDI, the ASAP7 kit under PDK_ROOT (BSIM-CMG
+through bsimcmg.osdi), Python 3.11, make, and `signoff`, the sign-off command. `signoff run
+signoff/ninebandclock.toml` judges every row of the specification at every corner. Its last line is the verdict,
+and only SIGNOFF PASS is signed off. While rows are still pending it ends with SIGNOFF OPEN.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| spice/ | one subcircuit a block, pll_core.sp wires them, conventions in spice/README.md |
+| benches/ | the bench scripts that signoff runs, their measurement code, and development decks in benches/dev |
+| tests/ | pytest tests of the measurement code, test inputs in tests/cases, planted faults in tests/faults |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | datasheet, design review, design notes of failures met, plots |
