@@ -24,7 +24,7 @@ TUNE_STEP = 2e-12
 # the snapshot is taken this long before a reference edge, while the detector is idle
 SNAPSHOT_LEAD = 1e-9
 ALIGN_CYCLES = 4
-SETTLE_CYCLES = 10
+SETTLE_CYCLES = 6
 
 PORTS = ("ref div fclk b0 b1 b2 b3 b4 b5 b6 b7 d0 d1 d2 d3 m0 m1 m2 m3 cp_en bias_en "
          "hold_low hold_mid hold_high above_high below_low").split()

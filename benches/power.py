@@ -30,7 +30,7 @@ def main():
             raise spicelib.SimulationError(f"the loop was not in lock during the power run "
                                            f"({slips} slips, error up to {abs(errors).max() * 1e12:.0f} ps)")
         start = reference[-AVERAGED - 1]
-        power = measure.average_power(data["time"], data["v(vdd)"], data["vsupply#branch"],
+        power = measure.average_power(data["time"], data["v(vdd)"], data["i(vsupply)"],
                                       start, start + AVERAGED * loopsetup.REF_PERIOD)
         spicelib.figure("total_mw", power * 1e3)
         spicelib.figure("band", cal.setting.band)

@@ -1,6 +1,6 @@
 div_counter self-start from preset flop states
 * Each counter starts (uic) with its flops preset by .ic, master and slave set apart in cases d and f.
-* The 5.5 GHz clock comes through two kit-sized inverters and first rises at 0.3 ns.
+* The 5.5 GHz clock comes through 1 kohm and two kit-sized inverters and first rises at 0.3 ns.
 * first_edge_x counts clock edges before the first div edge; ratio_x is the mean div period over
 * the clock period from 0.2 ns on, exactly M when every div edge after start-up is M cycles apart.
 .options method=trap
@@ -8,8 +8,9 @@ div_counter self-start from preset flop states
 .param fin=5.5g
 vd vdd 0 {vdd}
 vsrc src 0 pulse(0 {vdd} {0.3n-0.15/fin} {0.3/fin} {0.3/fin} {0.2/fin} {1/fin})
-Ns1n sb src 0 0 nmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
-Ns1p sb src vdd vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
+rsrc src srcr {1k*rscale}
+Ns1n sb srcr 0 0 nmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
+Ns1p sb srcr vdd vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
 cs1 sb 0 {cwire}
 Ns2n ck sb 0 0 nmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
 Ns2p ck sb vdd vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
