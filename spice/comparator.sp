@@ -8,7 +8,8 @@ Nptail3 ptail vdd ptail2 vss nmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 p
 
 * preamplifier input pair
 * The pins see only these gates, at an operating point the clock does not move, so little charge is kicked
-* back onto vctrl. Repeated instances average the random offsets, and slvt keeps the pair alive at 0.2 V.
+* back onto vctrl. Eight instances a side average their random offsets, and slvt keeps the pair alive at 0.2 V.
+* The loads and the latch below are merged devices, which leaves about 38 mV of offset at 3 sigma.
 Nprep0 ampn inp ptail vss nmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
 Nprep1 ampn inp ptail vss nmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
 Nprep2 ampn inp ptail vss nmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
