@@ -18,7 +18,7 @@ LOAD = 20e-15
 TRIM_TARGET = 1336
 # windows of the ladder as shares of vdd
 TAPS = {"hold_low": 0.3, "hold_mid": 0.5, "hold_high": 0.7}
-TUNE_TIME = 1.2e-9
+TUNE_TIME = 1.6e-9
 TUNE_SETTLE = 0.4e-9
 TUNE_STEP = 2e-12
 # the snapshot is taken this long before a reference edge, while the detector is idle

@@ -8,7 +8,7 @@ import spicelib
 import tuning
 
 TEMPS = (0, 105)
-VOLTS = np.round(np.linspace(0.13, 0.57, 7), 3)
+VOLTS = np.round(np.linspace(0.16, 0.56, 7), 3)
 STOP = loopsetup.TUNE_TIME
 SETTLE = loopsetup.TUNE_SETTLE
 STEP = loopsetup.TUNE_STEP

@@ -1,5 +1,5 @@
 div_counter top frequency, M = 10 and 15
-* Each counter is clocked from a trapezoid source through 1 kohm and two kit-sized inverters,
+* Each counter is clocked from a trapezoid source through two kit-sized inverters,
 * and drives two inverters.
 * ratio_* is the mean div period over the clock period, exactly M when it counts.
 .options method=trap
@@ -8,9 +8,8 @@ div_counter top frequency, M = 10 and 15
 vd vdd 0 pwl(0 0 50p {vdd})
 
 vs0 s0 0 pulse(0 {vdd} 0 {0.3/5.5g} {0.3/5.5g} {0.2/5.5g} {1/5.5g})
-rs0 s0 sr0 {1k*rscale}
-Ni0an sb0 sr0 0 0 nmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
-Ni0ap sb0 sr0 vdd vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
+Ni0an sb0 s0 0 0 nmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
+Ni0ap sb0 s0 vdd vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
 ci0a sb0 0 {cwire}
 Ni0bn ck0 sb0 0 0 nmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
 Ni0bp ck0 sb0 vdd vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
@@ -31,9 +30,8 @@ Nlm15_5g5bp lb_m15_5g5 div_m15_5g5 vdd vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 a
 clm15_5g5b lb_m15_5g5 0 {cwire}
 
 vs1 s1 0 pulse(0 {vdd} 0 {0.3/7g} {0.3/7g} {0.2/7g} {1/7g})
-rs1 s1 sr1 {1k*rscale}
-Ni1an sb1 sr1 0 0 nmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
-Ni1ap sb1 sr1 vdd vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
+Ni1an sb1 s1 0 0 nmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
+Ni1ap sb1 s1 vdd vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
 ci1a sb1 0 {cwire}
 Ni1bn ck1 sb1 0 0 nmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
 Ni1bp ck1 sb1 vdd vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
@@ -54,9 +52,8 @@ Nlm15_7gbp lb_m15_7g div_m15_7g vdd vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 adej
 clm15_7gb lb_m15_7g 0 {cwire}
 
 vs2 s2 0 pulse(0 {vdd} 0 {0.3/8.5g} {0.3/8.5g} {0.2/8.5g} {1/8.5g})
-rs2 s2 sr2 {1k*rscale}
-Ni2an sb2 sr2 0 0 nmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
-Ni2ap sb2 sr2 vdd vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
+Ni2an sb2 s2 0 0 nmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
+Ni2ap sb2 s2 vdd vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
 ci2a sb2 0 {cwire}
 Ni2bn ck2 sb2 0 0 nmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
 Ni2bp ck2 sb2 vdd vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
