@@ -33,7 +33,7 @@ behavioural: venv
 vco: venv
 	mkdir -p build
 	$(PYTHON) benches/vco.py | tee build/vco.txt
-	$(PYTHON) benches/plots.py tuning build/runs/vco doc/plots/tuning_curves.png
+	$(PYTHON) benches/plots.py tuning build/runs/vco doc/plots/tuning_curves.png $${NBC_CORNER:-tt}
 
 test: pytest signoff
 

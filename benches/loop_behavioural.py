@@ -1,6 +1,5 @@
 """Behavioural loop at 6.0 GHz from a 400 ps phase step: the sizing run before the transistor loop."""
 
-import os
 from pathlib import Path
 
 import measure

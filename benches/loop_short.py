@@ -13,17 +13,8 @@ SPUR_PERIODS = 6
 
 
 def short_run(folder, corner, cal, snap, step, steps_per_cycle, name, cycles=CYCLES):
-    delay = loopsetup.delay_for_step(snap, step)
-    stop = delay + cycles * loopsetup.REF_PERIOD + loopsetup.REF_PERIOD / 4
-    time_step = loopsetup.REF_PERIOD / N / steps_per_cycle
-    deck = loopsetup.core_deck(cal.setting, delay, time_step, corner, stop, ic=snap.ic,
-                               save="v(ref) v(div) v(fclk) v(xcore.vctrl)")
-    spicelib.run(folder, name, deck, corner, stop_time=stop)
-    data = spicelib.read_raw(folder / f"{name}.raw")
-    half = corner.vdd / 2
-    reference = measure.crossings(data["time"], data["v(ref)"], half)
-    divided = measure.crossings(data["time"], data["v(div)"], half)
-    errors, _ = measure.pair_edges(reference, divided, loopsetup.REF_PERIOD)
+    data, reference, divided, errors, _ = loopsetup.loop_run(folder, corner, cal, snap, step, cycles, steps_per_cycle,
+                                                             name, ["v(fclk)", "v(xcore.vctrl)"])
     loopsetup.check_initial_error(errors[0], step)
     window = reference[0] - loopsetup.REF_PERIOD / 2
     count = measure.count_between(divided, window, window + cycles * loopsetup.REF_PERIOD)

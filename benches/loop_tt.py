@@ -20,33 +20,24 @@ def main():
     with open(folder / "loop_tt.txt", "w") as log:
         cal = loopsetup.calibrate(folder, corner, N, log)
         snap = loopsetup.snapshot(folder, corner, cal, STEPS_PER_CYCLE, log)
-        delay = loopsetup.delay_for_step(snap, STEP)
-        stop = delay + CYCLES * loopsetup.REF_PERIOD + loopsetup.REF_PERIOD / 2
-        step = loopsetup.REF_PERIOD / N / STEPS_PER_CYCLE
-        deck = loopsetup.core_deck(cal.setting, delay, step, corner, stop, ic=snap.ic,
-                                   save="v(ref) v(div) v(xcore.vctrl)")
-        spicelib.run(folder, "loop", deck, corner, stop_time=stop)
-        data = spicelib.read_raw(folder / "loop.raw")
-        half = corner.vdd / 2
-        reference = measure.crossings(data["time"], data["v(ref)"], half)
-        divided = measure.crossings(data["time"], data["v(div)"], half)
-        errors, slips = measure.pair_edges(reference, divided, loopsetup.REF_PERIOD)
-        np.savetxt(folder / "errors.csv", np.column_stack([reference[:errors.size], errors]), delimiter=",",
-                   header="reference_edge_s,detector_error_s", comments="")
-        np.savetxt(folder / "vctrl.csv", np.column_stack([data["time"][::50], data["v(xcore.vctrl)"][::50]]),
-                   delimiter=",", header="time_s,vctrl_v", comments="")
-        spicelib.figure("initial_error_ps", errors[0] * 1e12)
-        loopsetup.check_initial_error(errors[0], STEP)
-        wander, mean = measure.settled(errors)
-        spicelib.figure("settled_wander_ps", wander * 1e12)
-        spicelib.figure("static_error_ps", abs(mean) * 1e12)
-        spicelib.figure("slips", slips)
-        spicelib.figure("band", cal.setting.band)
-        spicelib.figure("pump_code", cal.setting.code)
-        spicelib.figure("delta_count", cal.delta_count)
-        spicelib.figure("lock_vctrl_mv", cal.lock_volts * 1e3)
-        used = resource.getrusage(resource.RUSAGE_CHILDREN)
-        spicelib.figure("cpu_minutes", (used.ru_utime + used.ru_stime) / 60)
+        data, reference, _, errors, slips = loopsetup.loop_run(folder, corner, cal, snap, STEP, CYCLES, STEPS_PER_CYCLE,
+                                                               "loop", ["v(xcore.vctrl)"])
+    np.savetxt(folder / "errors.csv", np.column_stack([reference[:errors.size], errors]), delimiter=",",
+               header="reference_edge_s,detector_error_s", comments="")
+    np.savetxt(folder / "vctrl.csv", np.column_stack([data["time"][::50], data["v(xcore.vctrl)"][::50]]),
+               delimiter=",", header="time_s,vctrl_v", comments="")
+    spicelib.figure("initial_error_ps", errors[0] * 1e12)
+    loopsetup.check_initial_error(errors[0], STEP)
+    wander, mean = measure.settled(errors)
+    spicelib.figure("settled_wander_ps", wander * 1e12)
+    spicelib.figure("static_error_ps", abs(mean) * 1e12)
+    spicelib.figure("slips", slips)
+    spicelib.figure("band", cal.setting.band)
+    spicelib.figure("pump_code", cal.setting.code)
+    spicelib.figure("delta_count", cal.delta_count)
+    spicelib.figure("lock_vctrl_mv", cal.lock_volts * 1e3)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spicelib.figure("cpu_minutes", (used.ru_utime + used.ru_stime) / 60)
 
 
 if __name__ == "__main__":

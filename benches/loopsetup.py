@@ -218,6 +218,22 @@ def snapshot(folder, corner, cal, steps_per_cycle, log):
     return Snapshot(ic, later[0] - taken, next_div - taken)
 
 
+def loop_run(folder, corner, cal, snap, step, cycles, steps_per_cycle, name, save):
+    """The whole loop from the snapshot with the reference moved step ahead of the divided edge, for cycles
+    reference cycles. Returns the saved data, the reference and divided edges and the detector errors."""
+    delay = delay_for_step(snap, step)
+    stop = delay + cycles * REF_PERIOD + REF_PERIOD / 4
+    time_step = REF_PERIOD / cal.setting.n / steps_per_cycle
+    deck = core_deck(cal.setting, delay, time_step, corner, stop, ic=snap.ic, save=" ".join(["v(ref) v(div)", *save]))
+    spicelib.run(folder, name, deck, corner, stop_time=stop)
+    data = spicelib.read_raw(folder / f"{name}.raw")
+    half = corner.vdd / 2
+    reference = measure.crossings(data["time"], data["v(ref)"], half)
+    divided = measure.crossings(data["time"], data["v(div)"], half)
+    errors, slips = measure.pair_edges(reference, divided, REF_PERIOD)
+    return data, reference, divided, errors, slips
+
+
 def delay_for_step(snap, step):
     """The reference delay that makes the first detector error step (positive: the reference leads)."""
     return snap.next_div - step - REF_EDGE / 2

@@ -1,4 +1,5 @@
-"""Plots and the results table from a bench's run folder: plots.py lock|tuning RUN PNG, plots.py table LOG MD."""
+"""Plots and the results table from a bench's run folder: plots.py lock RUN PNG, plots.py tuning RUN PNG [CORNER],
+plots.py table LOG MD."""
 
 import re
 import sys
@@ -26,7 +27,7 @@ def lock(run, png):
     figure.savefig(png, dpi=90)
 
 
-def tuning(run, png):
+def tuning(run, png, corner="tt"):
     table = np.loadtxt(run / "tuning.csv", delimiter=",", skiprows=1)
     figure, axis = plt.subplots(figsize=(7, 5))
     for temperature, style in ((0, "-"), (105, "--")):
@@ -37,7 +38,7 @@ def tuning(run, png):
     axis.axhspan(5.0, 7.5, color="grey", alpha=0.1)
     axis.set_xlabel("Vctrl (mV)")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title("Ring tuning curves at 0 C (solid) and 105 C (dashed), schematic")
+    axis.set_title(f"Ring tuning curves, {corner}, 0 C (solid) and 105 C (dashed), schematic")
     axis.legend(fontsize=7, ncol=3)
     figure.tight_layout()
     figure.savefig(png, dpi=90)
@@ -53,4 +54,4 @@ def table(log, markdown):
 
 if __name__ == "__main__":
     kind, source, target = sys.argv[1:4]
-    {"lock": lock, "tuning": tuning, "table": table}[kind](Path(source), Path(target))
+    {"lock": lock, "tuning": tuning, "table": table}[kind](Path(source), Path(target), *sys.argv[4:])

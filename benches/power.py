@@ -15,17 +15,8 @@ def main():
     with open(folder / "power.txt", "w") as log:
         cal = loopsetup.calibrate(folder, corner, N, log)
         snap = loopsetup.snapshot(folder, corner, cal, 50, log)
-        delay = loopsetup.delay_for_step(snap, 0.0)
-        stop = delay + CYCLES * loopsetup.REF_PERIOD
-        step = loopsetup.REF_PERIOD / N / 50
-        deck = loopsetup.core_deck(cal.setting, delay, step, corner, stop, ic=snap.ic,
-                                   save="v(ref) v(div) v(vdd) i(vsupply)")
-        spicelib.run(folder, "power", deck, corner, stop_time=stop)
-        data = spicelib.read_raw(folder / "power.raw")
-        half = corner.vdd / 2
-        reference = measure.crossings(data["time"], data["v(ref)"], half)
-        divided = measure.crossings(data["time"], data["v(div)"], half)
-        errors, slips = measure.pair_edges(reference, divided, loopsetup.REF_PERIOD)
+        data, reference, _, errors, slips = loopsetup.loop_run(folder, corner, cal, snap, 0.0, CYCLES, 50, "power",
+                                                               ["v(vdd)", "i(vsupply)"])
         if slips or abs(errors).max() > 50e-12:
             raise spicelib.SimulationError(f"the loop was not in lock during the power run "
                                            f"({slips} slips, error up to {abs(errors).max() * 1e12:.0f} ps)")
