@@ -17,7 +17,8 @@ def main():
         snap = loopsetup.snapshot(folder, corner, cal, 50, log)
         data, reference, _, errors, slips = loopsetup.loop_run(folder, corner, cal, snap, 0.0, CYCLES, 50, "power",
                                                                ["v(vdd)", "i(vsupply)"])
-        if slips or abs(errors).max() > 50e-12:
+        # locked: no slip, and the divided edge never a whole VCO cycle from the reference
+        if slips or abs(errors).max() > loopsetup.REF_PERIOD / N:
             raise spicelib.SimulationError(f"the loop was not in lock during the power run "
                                            f"({slips} slips, error up to {abs(errors).max() * 1e12:.0f} ps)")
         start = reference[-AVERAGED - 1]
