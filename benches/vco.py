@@ -19,9 +19,9 @@ START_STOP = 8e-9
 START_TOLERANCE = 0.02
 
 
-def deck(code, temperature):
+def deck(corner, code, temperature):
     lines = [f".temp {temperature}", *loopsetup.oscillator_deck(code, source=0.35),
-             ".ic v(n1)=0 v(n2)={vdd} v(n3)=0", ".options method=trap", ".control"]
+             f".ic v(n1)=0 v(n2)={corner.vdd:g} v(n3)=0", ".options method=trap", ".control"]
     for k, volts in enumerate(VOLTS):
         lines += [f"alter vvctrl dc={volts}", f"tran {STEP:g} {STOP:g} 0 {STEP:g} uic",
                   f"write c{code}_t{temperature}_{k}.raw v(fclk) v(vlow) v(vhigh)"]
@@ -48,7 +48,7 @@ def start_time(folder, corner, temperature):
 
 def sweep(folder, corner, code, temperature):
     name = f"c{code}_t{temperature}"
-    spicelib.run(folder, name, deck(code, temperature), corner)
+    spicelib.run(folder, name, deck(corner, code, temperature), corner)
     freqs, window = [], None
     for k in range(len(VOLTS)):
         data = spicelib.read_raw(folder / f"{name}_{k}.raw")
