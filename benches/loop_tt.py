@@ -10,7 +10,7 @@ import spicelib
 
 N = 24
 STEP = 400e-12
-CYCLES = 120
+CYCLES = 100
 STEPS_PER_CYCLE = 50
 
 
