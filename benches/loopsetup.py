@@ -61,10 +61,10 @@ class Calibration:
     lock_volts: float = 0.0
 
 
-def core_deck(setting, ref_delay, step, corner, stop, start=0.0, ic=None, save="all", pump_from=None, rest=False):
+def core_deck(setting, ref_delay, step, corner, stop, start=0.0, ic=None, save="all", rest=False):
     """A transient of pll_core with the logic levels of setting, a reference whose first rising edge starts
-    at ref_delay, and the given time step. With pump_from, cp_en rises only at that time. With rest, the run
-    starts from ic and 0 V elsewhere (uic); otherwise from an operating point that holds the nodes of ic."""
+    at ref_delay, and the given time step. With rest, the run starts from ic and 0 V elsewhere (uic);
+    otherwise from an operating point that holds the nodes of ic."""
     if setting.n % 2 or not 20 <= setting.n <= 30:
         raise spicelib.SimulationError(f"N = {setting.n} is not an even number from 20 to 30")
     lines = ["vsupply vdd 0 {vdd}",
@@ -72,10 +72,7 @@ def core_deck(setting, ref_delay, step, corner, stop, start=0.0, ic=None, save="
              f"{REF_PERIOD / 2 - REF_EDGE:.6e} {REF_PERIOD:g})",
              f"rref s_ref ref {REF_IMPEDANCE}"]
     for name, level in setting.levels().items():
-        drive = "{vdd}" if level else "0"
-        if name == "cp_en" and level and pump_from is not None:
-            drive = f"pwl(0 0 {pump_from:.6e} 0 {pump_from + REF_EDGE:.6e} {{vdd}})"
-        lines += [f"v{name} s_{name} 0 {drive}", f"r{name} s_{name} {name} {LOGIC_IMPEDANCE:g}"]
+        lines += [f"v{name} s_{name} 0 {'{vdd}' if level else 0}", f"r{name} s_{name} {name} {LOGIC_IMPEDANCE:g}"]
     lines.append("xcore " + " ".join(PORTS) + " vdd 0 pll_core")
     lines.append(f"cload fclk 0 {LOAD:g}")
     lines += ic_lines(ic or {})
@@ -172,11 +169,12 @@ class Snapshot:
 
 
 def snapshot(folder, corner, cal, steps_per_cycle, log):
-    """Steady state of the loop in lock, taken SNAPSHOT_LEAD ahead of a reference edge.
+    """Steady state of the ring, the dividers and the detector at the lock voltage, taken SNAPSHOT_LEAD ahead
+    of a reference edge.
 
-    A first run with the pump parked finds the divided edges. A second puts the reference on them, turns the
-    pump on a nanosecond after the first reference edge (so no stray detector state from the operating point
-    reaches the filter), runs SETTLE_CYCLES reference cycles and keeps every node near its end."""
+    Both runs keep the pump parked (cp_en low), so Vctrl stays at the lock voltage while the rest settles.
+    The first finds the divided edges. The second puts the reference on them, runs SETTLE_CYCLES reference
+    cycles and keeps every node near its end. The loop runs then start from it with the pump on."""
     step = 1 / (steps_per_cycle * cal.setting.n / REF_PERIOD)
     kick = ring_kick(corner, cal.lock_volts)
     parked = Setting(**{**cal.setting.__dict__, "cp_en": 0})
@@ -195,8 +193,7 @@ def snapshot(folder, corner, cal, steps_per_cycle, log):
     delay = first - REF_EDGE / 2
     stop = delay + SETTLE_CYCLES * REF_PERIOD - SNAPSHOT_LEAD + 0.5 * REF_PERIOD
     start = stop - 1.5 * REF_PERIOD
-    deck = core_deck(cal.setting, delay, step, corner, stop, start=start, ic=kick, pump_from=delay + 1e-9,
-                     rest=True)
+    deck = core_deck(parked, delay, step, corner, stop, start=start, ic=kick, rest=True)
     spicelib.run(folder, "settle", deck, corner, stop_time=stop)
     data = spicelib.read_raw(folder / "settle.raw")
     half = corner.vdd / 2
@@ -209,10 +206,13 @@ def snapshot(folder, corner, cal, steps_per_cycle, log):
     next_div = divided[np.argmin(np.abs(divided - later[0]))]
     if abs(next_div - later[0]) > REF_PERIOD / 2:
         raise spicelib.SimulationError("the loop was not near lock when the snapshot was taken")
+    # the bench's own sources drive the supply, the reference and the logic inputs, cp_en among them
+    driven = {"vdd", "ref", *INPUTS}
     ic = {}
     for name, values in data.items():
-        if name.startswith("v(") and "#" not in name and not name[2:-1].startswith("s_") and name != "v(vdd)":
-            ic[name[2:-1]] = float(np.interp(taken, data["time"], values))
+        node = name[2:-1]
+        if name.startswith("v(") and "#" not in name and not node.startswith("s_") and node not in driven:
+            ic[node] = float(np.interp(taken, data["time"], values))
     log.write(f"snapshot at {taken * 1e9:.4f} ns: reference edge {1e12 * (later[0] - taken):.1f} ps later, "
               f"divided edge {1e12 * (next_div - later[0]):+.1f} ps from it, {len(ic)} nodes\n")
     return Snapshot(ic, later[0] - taken, next_div - taken)
