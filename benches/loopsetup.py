@@ -205,7 +205,7 @@ def snapshot(folder, corner, cal, steps_per_cycle, log):
     taken = later[0] - SNAPSHOT_LEAD
     next_div = divided[np.argmin(np.abs(divided - later[0]))]
     if abs(next_div - later[0]) > REF_PERIOD / 2:
-        raise spicelib.SimulationError("the loop was not near lock when the snapshot was taken")
+        raise spicelib.SimulationError("the divided edge was more than half a period from the reference at the snapshot")
     # the bench's own sources drive the supply, the reference and the logic inputs, cp_en among them
     driven = {"vdd", "ref", *INPUTS}
     ic = {}
@@ -213,6 +213,9 @@ def snapshot(folder, corner, cal, steps_per_cycle, log):
         node = name[2:-1]
         if name.startswith("v(") and "#" not in name and not node.startswith("s_") and node not in driven:
             ic[node] = float(np.interp(taken, data["time"], values))
+    # The start from rest shares charge onto Vctrl (up to 1 % of frequency at 7.5 GHz), so the loop runs
+    # start from the measured lock voltage, as the calibration left it.
+    ic["xcore.vctrl"] = ic["xcore.xfilter.zero"] = cal.lock_volts
     log.write(f"snapshot at {taken * 1e9:.4f} ns: reference edge {1e12 * (later[0] - taken):.1f} ps later, "
               f"divided edge {1e12 * (next_div - later[0]):+.1f} ps from it, {len(ic)} nodes\n")
     return Snapshot(ic, later[0] - taken, next_div - taken)
