@@ -213,8 +213,8 @@ def snapshot(folder, corner, cal, steps_per_cycle, log):
         node = name[2:-1]
         if name.startswith("v(") and "#" not in name and not node.startswith("s_") and node not in driven:
             ic[node] = float(np.interp(taken, data["time"], values))
-    # The start from rest shares charge onto Vctrl (up to 1 % of frequency at 7.5 GHz), so the loop runs
-    # start from the measured lock voltage, as the calibration left it.
+    # After the start from rest the parked ring ran up to 1.2 % off the calibrated frequency (7.5 GHz, tt),
+    # so Vctrl had moved; the loop runs start from the measured lock voltage, as the calibration left it.
     ic["xcore.vctrl"] = ic["xcore.xfilter.zero"] = cal.lock_volts
     log.write(f"snapshot at {taken * 1e9:.4f} ns: reference edge {1e12 * (later[0] - taken):.1f} ps later, "
               f"divided edge {1e12 * (next_div - later[0]):+.1f} ps from it, {len(ic)} nodes\n")
