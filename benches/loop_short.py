@@ -17,7 +17,7 @@ CORRECTION_READ = 2e-9
 def short_run(folder, corner, cal, snap, step, steps_per_cycle, name, cycles=CYCLES):
     data, reference, divided, errors, _ = loopsetup.loop_run(folder, corner, cal, snap, step, cycles, steps_per_cycle,
                                                              name, ["v(fclk)", "v(xcore.vctrl)"])
-    loopsetup.check_initial_error(errors[0], step)
+    loopsetup.check_initial_error(errors[0], step, scale=STEP)
     window = reference[0] - loopsetup.REF_PERIOD / 2
     count = measure.count_between(divided, window, window + cycles * loopsetup.REF_PERIOD)
     # Vctrl once the first detector pulse is over, at one time for every run from this snapshot

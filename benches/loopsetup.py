@@ -242,12 +242,12 @@ def delay_for_step(snap, step):
     return snap.next_div - step - REF_EDGE / 2
 
 
-def check_initial_error(measured, intended, tolerance=0.1):
-    """Design review 4: a loop run is only worth reading if its first detector error is the intended step."""
-    if intended == 0:
-        if abs(measured) > 5e-12:
-            raise spicelib.SimulationError(f"initial error {measured * 1e12:.1f} ps where the loop should start in lock")
-        return
-    if abs(measured - intended) > tolerance * abs(intended):
-        raise spicelib.SimulationError(f"initial error {measured * 1e12:.1f} ps is more than {tolerance:.0%} off the "
+def check_initial_error(measured, intended, scale=None, tolerance=0.1):
+    """Design review 4: a loop run is only worth reading if its first detector error is the intended step,
+    within tolerance of the step, or of scale (the bench's step size) where the intended step is zero."""
+    allowed = tolerance * abs(intended or scale or 0)
+    if allowed == 0:
+        raise spicelib.SimulationError("a zero step needs the bench's step size to judge its first error by")
+    if abs(measured - intended) > allowed:
+        raise spicelib.SimulationError(f"initial error {measured * 1e12:.1f} ps is more than {allowed * 1e12:.1f} ps off the "
                                        f"intended {intended * 1e12:.1f} ps, so the snapshot is not the state meant")

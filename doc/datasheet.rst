@@ -45,11 +45,16 @@ Results
      - at most 14 mW
      - 0.38 mW
      - power bench, tt
+   * - Reference spur at 6.0 GHz
+     - at most -35 dBc
+     - -41.8 dBc
+     - loop_short spur run, tt, 200 steps a cycle
 
 The vco figures at tt and ff and the doubled-wire figure come from a ``signoff run`` in a clean clone, the ss
 figure from the vco bench script run by hand at ss. The loop_tt and power figures come from their bench scripts
-run by hand at tt, before the snapshot was taken with the pump parked and before loop_tt was cut from 120 to
-100 reference cycles. loop_short has given its first errors at every corner (99.8 to 99.9 ps for the 100 ps
+run by hand at tt, loop_tt before the snapshot was taken with the pump parked and before it was cut from 120
+to 100 reference cycles; power and the spur with the pump parked, before the snapshot's Vctrl was set to the
+lock voltage. loop_short has given its first errors at every corner (99.8 to 99.9 ps for the 100 ps
 lead) and 10 divided edges in 10 cycles, but no complete run of its present form has finished yet.
 
 Tuning

@@ -29,9 +29,11 @@ def test_initial_error_check():
     for measured in (350e-12, 445e-12, -400e-12):
         with pytest.raises(SimulationError):
             loopsetup.check_initial_error(measured, 400e-12)
-    loopsetup.check_initial_error(2e-12, 0.0)
+    loopsetup.check_initial_error(-4.8e-12, 0.0, scale=100e-12)
     with pytest.raises(SimulationError):
-        loopsetup.check_initial_error(20e-12, 0.0)
+        loopsetup.check_initial_error(20e-12, 0.0, scale=100e-12)
+    with pytest.raises(SimulationError):
+        loopsetup.check_initial_error(0.0, 0.0)
 
 
 def first_error(snap, true_next_div, step):

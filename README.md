@@ -34,7 +34,8 @@ pump DAC and its reference) is on transistors in this first loop.
 | lock_typical_slips | 0 | 0 | loop_tt, tt | met |
 | initial error of the 400 ps step | within 10 % | 398.3 ps | loop_tt, tt | met |
 | power at 7.5 GHz | at most 14 mW | 0.38 mW | power bench, tt | met |
-| lock_corner_count, lock_corner_sign, reference_spur | 0, 2, -35 dBc | see below | loop_short at each corner | see signoff/pending |
+| reference_spur | at most -35 dBc | -41.8 dBc tt | loop_short spur run, tt, 200 steps a cycle | met at tt |
+| lock_corner_count, lock_corner_sign | 0, 2 | 10 edges in 10 cycles at tt, ss, ff; signs not yet run in their final form | loop_short at each corner | open |
 | model, jitter, buffer, lock_fit, logic and flow rows | | | not built yet | signoff/pending |
 
 All figures are from the schematic. The vco figures at tt and ff and the doubled-wire figure come from a
@@ -42,7 +43,8 @@ All figures are from the schematic. The vco figures at tt and ff and the doubled
 the sweep that is committed. The loop_tt figures come from `benches/loop_tt.py` run by hand at tt with 120
 reference cycles, before the snapshot took its present form (the pump parked while it is taken) and the run
 was cut to 100 cycles; in that run the error over cycles 80 to 100 was already within 1.05 ps peak to peak. The
-power figure comes from `benches/power.py` run by hand at tt before the same change.
+power and spur figures come from `benches/power.py` and `benches/loop_short.py` run by hand at tt with the
+pump parked in the snapshot, before the snapshot's Vctrl was set to the lock voltage.
 
 Every figure is from the schematic (transistor-level netlists with estimated wire loads, no layout) and names
 the `signoff` bench that made it. Rows not yet met or not yet built are listed in `signoff/pending`, which CI
