@@ -164,7 +164,6 @@ def calibrate(folder, corner, n, log):
 @dataclass
 class Snapshot:
     ic: dict
-    next_ref: float
     next_div: float
 
 
@@ -218,7 +217,7 @@ def snapshot(folder, corner, cal, steps_per_cycle, log):
     ic["xcore.vctrl"] = ic["xcore.xfilter.zero"] = cal.lock_volts
     log.write(f"snapshot at {taken * 1e9:.4f} ns: reference edge {1e12 * (later[0] - taken):.1f} ps later, "
               f"divided edge {1e12 * (next_div - later[0]):+.1f} ps from it, {len(ic)} nodes\n")
-    return Snapshot(ic, later[0] - taken, next_div - taken)
+    return Snapshot(ic, next_div - taken)
 
 
 def loop_run(folder, corner, cal, snap, step, cycles, steps_per_cycle, name, save):

@@ -46,14 +46,14 @@ def first_error(snap, true_next_div, step):
 
 
 def test_a_true_snapshot_gives_the_intended_step():
-    snap = loopsetup.Snapshot({}, 1.0e-9, 1.012e-9)
+    snap = loopsetup.Snapshot({}, 1.012e-9)
     for step in (400e-12, -100e-12):
         assert first_error(snap, 1.012e-9, step) == pytest.approx(step)
 
 
 def test_a_snapshot_off_the_intended_step_fails_the_run():
     # the snapshot says the next divided edge is 100 ps earlier than the divider really gives it
-    snap = loopsetup.Snapshot({}, 1.0e-9, 0.912e-9)
+    snap = loopsetup.Snapshot({}, 0.912e-9)
     measured = first_error(snap, 1.012e-9, 400e-12)
     assert measured == pytest.approx(500e-12)
     with pytest.raises(SimulationError, match="off the intended"):
