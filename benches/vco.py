@@ -12,6 +12,10 @@ VOLTS = np.round(np.linspace(0.16, 0.56, 7), 3)
 STOP = loopsetup.TUNE_TIME
 SETTLE = loopsetup.TUNE_SETTLE
 STEP = loopsetup.TUNE_STEP
+# a point whose ring gives fewer rising edges than this after SETTLE in STOP is run again for LONG_STOP,
+# so that a slow ring is measured rather than lost; one still short of them there has stalled
+MIN_EDGES = 3
+LONG_STOP = 4 * STOP
 START_AT = 1e-9
 START_STOP = 8e-9
 # Vctrl creeps up through the hold switch during the start run (0.3 us time constant), so a period
@@ -19,12 +23,12 @@ START_STOP = 8e-9
 START_TOLERANCE = 0.02
 
 
-def deck(corner, code, temperature):
+def deck(corner, code, temperature, points, stop, tag=""):
     lines = [f".temp {temperature}", *loopsetup.oscillator_deck(code, source=0.35),
              f".ic v(n1)=0 v(n2)={corner.vdd:g} v(n3)=0", ".options method=trap", ".control"]
-    for k, volts in enumerate(VOLTS):
-        lines += [f"alter vvctrl dc={volts}", f"tran {STEP:g} {STOP:g} 0 {STEP:g} uic",
-                  f"write c{code}_t{temperature}_{k}.raw v(fclk) v(vlow) v(vhigh)"]
+    for k in points:
+        lines += [f"alter vvctrl dc={VOLTS[k]}", f"tran {STEP:g} {stop:g} 0 {STEP:g} uic",
+                  f"write c{code}_t{temperature}{tag}_{k}.raw v(fclk) v(vlow) v(vhigh)"]
     lines += ['echo "ninebandclock run complete"', ".endc"]
     return "\n".join(lines)
 
@@ -46,18 +50,28 @@ def start_time(folder, corner, temperature):
     return measure.settling_time(edges, START_TOLERANCE) - enable[0]
 
 
+def read_point(folder, name, stop, half):
+    """Rising edges of fclk after SETTLE and the ladder's window, from one point's raw file."""
+    data = spicelib.read_raw(folder / f"{name}.raw")
+    if data["time"][-1] < stop * (1 - 1e-6):
+        raise spicelib.SimulationError(f"{name} stopped at {data['time'][-1]:.3g} s")
+    edges = measure.crossings(data["time"], data["v(fclk)"], half)
+    return edges[edges >= SETTLE], (float(data["v(vlow)"][-1]), float(data["v(vhigh)"][-1]))
+
+
 def sweep(folder, corner, code, temperature):
     name = f"c{code}_t{temperature}"
-    spicelib.run(folder, name, deck(corner, code, temperature), corner)
-    freqs, window = [], None
-    for k in range(len(VOLTS)):
-        data = spicelib.read_raw(folder / f"{name}_{k}.raw")
-        if data["time"][-1] < STOP * (1 - 1e-6):
-            raise spicelib.SimulationError(f"{name}_{k} stopped at {data['time'][-1]:.3g} s")
-        edges = measure.crossings(data["time"], data["v(fclk)"], corner.vdd / 2)
-        freqs.append(measure.frequency(edges, start=SETTLE))
-        window = (float(data["v(vlow)"][-1]), float(data["v(vhigh)"][-1]))
-    return np.array(freqs), window
+    points = range(len(VOLTS))
+    spicelib.run(folder, name, deck(corner, code, temperature, points, STOP), corner)
+    edges, window = {}, None
+    for k in points:
+        edges[k], window = read_point(folder, f"{name}_{k}", STOP, corner.vdd / 2)
+    slow = [k for k in points if edges[k].size < MIN_EDGES]
+    if slow:
+        spicelib.run(folder, f"{name}_long", deck(corner, code, temperature, slow, LONG_STOP, "_long"), corner)
+        for k in slow:
+            edges[k], _ = read_point(folder, f"{name}_long_{k}", LONG_STOP, corner.vdd / 2)
+    return np.array([measure.frequency(edges[k]) for k in points]), window
 
 
 def main():
