@@ -25,6 +25,13 @@ TUNE_STEP = 2e-12
 SNAPSHOT_LEAD = 1e-9
 ALIGN_CYCLES = 4
 SETTLE_CYCLES = 6
+# The pump's replica and dump loops take about 50 ns from rest at ss (0.5 pF on the replica midpoint),
+# longer than the snapshot's runs, so the bias blocks settle first in a run of their own at a coarse step.
+BIAS_SETTLE = 300e-9
+BIAS_STEP = 20e-12
+# nets of pll_core that the bias run drives from sources; the core's own drivers set them in the loop
+BIAS_DRIVEN = {"vdd", "vctrl", "up", "upb", "dn", "dnb", "d0", "d1", "d2", "d3", "cp_en", "bias_en",
+               "hold_low", "hold_mid", "hold_high"}
 
 PORTS = ("ref div fclk b0 b1 b2 b3 b4 b5 b6 b7 d0 d1 d2 d3 m0 m1 m2 m3 cp_en bias_en "
          "hold_low hold_mid hold_high above_high below_low").split()
@@ -161,6 +168,36 @@ def calibrate(folder, corner, n, log):
     return cal
 
 
+def bias_deck(setting, vctrl):
+    """The blocks of pll_core that hold no clock (ladder, pump, ring bias and hold switches), named as in
+    pll_core, with Vctrl held at vctrl, the pump idle and the logic levels of setting, from rest."""
+    levels = setting.levels() | {"up": 0, "upb": 1, "dn": 0, "dnb": 1}
+    lines = ["vsupply vdd 0 {vdd}", f"vvctrl vctrl 0 {vctrl:.9g}"]
+    lines += [f"v{name} {name} 0 {'{vdd}' if level else 0}" for name, level in levels.items()
+              if name in BIAS_DRIVEN]
+    lines += ["xpump up upb dn dnb d0 d1 d2 d3 cp_en vref vctrl vdd 0 charge_pump",
+              "xladder vlow vmid vhigh vref vdd 0 ladder",
+              "xhold vctrl vlow vmid vhigh hold_low hold_mid hold_high vdd 0 vctrl_hold",
+              "xbias vctrl bias_en vbp vbn vdd 0 vco_bias",
+              ".options method=trap", f".tran {BIAS_STEP:g} {BIAS_SETTLE:g} 0 {BIAS_STEP:g} uic",
+              ".control", "run", "write {raw}", 'echo "ninebandclock run complete"', ".endc"]
+    return "\n".join(lines)
+
+
+def settled_bias(folder, corner, setting, vctrl):
+    """Node voltages of the bias blocks at the end of the bias run, named as inside xcore."""
+    spicelib.run(folder, "bias", bias_deck(setting, vctrl), corner, stop_time=BIAS_SETTLE)
+    data = spicelib.read_raw(folder / "bias.raw")
+    values = {}
+    for name, trace in data.items():
+        node = name[2:-1]
+        if name.startswith("v(") and "#" not in name and node not in BIAS_DRIVEN:
+            values["xcore." + node] = float(trace[-1])
+    if not any(node.startswith("xcore.xpump.") for node in values):
+        raise spicelib.SimulationError("the bias run wrote no node of the pump")
+    return values
+
+
 @dataclass
 class Snapshot:
     ic: dict
@@ -171,11 +208,12 @@ def snapshot(folder, corner, cal, steps_per_cycle, log):
     """Steady state of the ring, the dividers and the detector at the lock voltage, taken SNAPSHOT_LEAD ahead
     of a reference edge.
 
-    Both runs keep the pump parked (cp_en low), so Vctrl stays at the lock voltage while the rest settles.
+    The bias blocks start settled, from a run of their own at the lock voltage. Both runs keep the pump parked
+    (cp_en low), so Vctrl stays at the lock voltage while the rest settles.
     The first finds the divided edges. The second puts the reference on them, runs SETTLE_CYCLES reference
     cycles and keeps every node near its end. The loop runs then start from it with the pump on."""
     step = 1 / (steps_per_cycle * cal.setting.n / REF_PERIOD)
-    kick = ring_kick(corner, cal.lock_volts)
+    kick = settled_bias(folder, corner, cal.setting, cal.lock_volts) | ring_kick(corner, cal.lock_volts)
     parked = Setting(**{**cal.setting.__dict__, "cp_en": 0})
     stop = (ALIGN_CYCLES + 1) * REF_PERIOD
     deck = core_deck(parked, stop, step, corner, stop, ic=kick, save="v(div)", rest=True)
@@ -215,6 +253,8 @@ def snapshot(folder, corner, cal, steps_per_cycle, log):
     # After the start from rest the parked ring ran up to 1.2 % off the calibrated frequency (7.5 GHz, tt),
     # so Vctrl had moved; the loop runs start from the measured lock voltage, as the calibration left it.
     ic["xcore.vctrl"] = ic["xcore.xfilter.zero"] = cal.lock_volts
+    # parked, the pump's output node floats off Vctrl behind the open output gate; in lock it sits on Vctrl
+    ic["xcore.xpump.out"] = cal.lock_volts
     log.write(f"snapshot at {taken * 1e9:.4f} ns: reference edge {1e12 * (later[0] - taken):.1f} ps later, "
               f"divided edge {1e12 * (next_div - later[0]):+.1f} ps from it, {len(ic)} nodes\n")
     return Snapshot(ic, next_div - taken)

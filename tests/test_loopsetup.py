@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -58,3 +60,24 @@ def test_a_snapshot_off_the_intended_step_fails_the_run():
     assert measured == pytest.approx(500e-12)
     with pytest.raises(SimulationError, match="off the intended"):
         loopsetup.check_initial_error(measured, 400e-12)
+
+
+def instance_line(text, name):
+    lines = [line.split() for line in text.splitlines() if line.split() and line.split()[0] == name]
+    assert len(lines) == 1, f"{name} appears {len(lines)} times"
+    return lines[0]
+
+
+def test_bias_run_names_its_blocks_as_pll_core_does():
+    """The bias run's node names become .ic entries under xcore, so each of its blocks must sit on the same
+    nets as in pll_core, with only the ground named differently."""
+    core = (Path(__file__).parents[1] / "spice" / "pll_core.sp").read_text()
+    deck = loopsetup.bias_deck(loopsetup.Setting(n=24, band=2, code=10), 0.3129)
+    for name in ("xpump", "xladder", "xhold", "xbias"):
+        ours = ["vss" if net == "0" else net for net in instance_line(deck, name)]
+        assert ours == instance_line(core, name)
+    assert "vvctrl vctrl 0 0.3129" in deck
+    # code 10 on the pump, the detector idle: up and dn low, their complements high
+    for name, level in (("d0", "0"), ("d1", "{vdd}"), ("d3", "{vdd}"), ("up", "0"), ("upb", "{vdd}"),
+                        ("dn", "0"), ("dnb", "{vdd}"), ("cp_en", "{vdd}")):
+        assert f"v{name} {name} 0 {level}" in deck
