@@ -66,8 +66,9 @@ where that is a part still to be built, it says so.
      - loop_tt at 1 ps steps needs 16 to 33 minutes, and the CI estimate left out the doubled-wire rows and
        the fault runs.
      - serious
-     - loop_tt at 50 steps a VCO cycle with minutes = 60, loop_short with lead and lag at 50 steps and one
-       spur run at 200, planted faults aimed at short benches, CI stated as about 40 minutes.
+     - loop_tt at 50 steps a VCO cycle and 100 reference cycles, loop_short with lead and lag at 50 steps and
+       one spur run at 200, and planted faults aimed at short benches. loop_tt measured 72 CPU-minutes, so
+       its limit is 90 minutes, and a whole .ci/run took 91 minutes on 8 cores, faults included.
      - The measured CPU time of every bench is in the datasheet.
    * - 7
      - The crossover budget multiplied to 1.72 and 0.53, not 1.75 either way, the zero moves by +56 % and

@@ -24,31 +24,25 @@ pump DAC and its reference) is on transistors in this first loop.
 
 ## Results
 
-| Row | Limit | Figure | Run | State |
+| Row | Limit | Figure | Bench | State |
 |---|---|---|---|---|
-| coverage | at least 60 mV | 81.0 mV tt, 74.5 mV ss, 64.3 mV ff | vco bench at each corner | met |
-| coverage, wire loads doubled (stretch) | at least 60 mV | 80.4 mV tt | vco bench, cwire = 0.3 fF | met at tt |
-| bias start from off (project row) | at most 2304 ns | 3.0 ns tt and ss | vco bench, start runs at 0 and 105 C | met |
-| lock_typical_wander | at most 3 ps | 0.35 ps | loop_tt, tt, 120 reference cycles | met |
-| lock_typical_error | at most 20 ps | 0.52 ps | loop_tt, tt | met |
+| coverage | at least 60 mV | 81.3 mV tt, 74.5 mV ss, 64.2 mV ff | vco, each corner | met |
+| coverage, wire loads doubled (stretch) | at least 60 mV | 80.9 mV tt, 5.5 mV ss, 63.2 mV ff | vco, cwire = 0.3 fF | missed at ss |
+| bias start from off (project row) | at most 2304 ns | 3.0 ns tt, 3.0 ns ss, 2.3 ns ff | vco, start runs at 0 and 105 C | met |
+| lock_typical_wander | at most 3 ps | 0.88 ps | loop_tt, tt, 100 reference cycles | met |
+| lock_typical_error | at most 20 ps | 0.01 ps | loop_tt, tt | met |
 | lock_typical_slips | 0 | 0 | loop_tt, tt | met |
-| initial error of the 400 ps step | within 10 % | 398.3 ps | loop_tt, tt | met |
-| power at 7.5 GHz | at most 14 mW | 0.38 mW | power bench, tt | met |
-| reference_spur | at most -35 dBc | -41.8 dBc tt | loop_short spur run, tt, 200 steps a cycle | met at tt |
-| lock_corner_count, lock_corner_sign | 0, 2 | 10 edges in 10 cycles at tt, ss, ff; signs not yet run in their final form | loop_short at each corner | open |
+| initial error of the 400 ps step | within 10 % | 399.4 ps | loop_tt, tt | met |
+| lock_corner_count | 0 | 0 at tt, ss, ff | loop_short, each corner | met |
+| lock_corner_sign | 2 | 2 at tt, ss, ff | loop_short, each corner | met |
+| reference_spur | at most -35 dBc | -61.2 dBc tt, -59.5 dBc ss, -59.4 dBc ff | loop_short spur run, 200 steps a cycle | met |
+| power at 7.5 GHz | at most 14 mW | 0.38 mW | power, tt | met |
 | model, jitter, buffer, lock_fit, logic and flow rows | | | not built yet | signoff/pending |
 
-All figures are from the schematic. The vco figures at tt and ff and the doubled-wire figure come from a
-`signoff run` of the configuration in a clean clone; the ss figure from `benches/vco.py` run by hand at ss with
-the sweep that is committed. The loop_tt figures come from `benches/loop_tt.py` run by hand at tt with 120
-reference cycles, before the snapshot took its present form (the pump parked while it is taken) and the run
-was cut to 100 cycles; in that run the error over cycles 80 to 100 was already within 1.05 ps peak to peak. The
-power and spur figures come from `benches/power.py` and `benches/loop_short.py` run by hand at tt with the
-pump parked in the snapshot, before the snapshot's Vctrl was set to the lock voltage.
-
-Every figure is from the schematic (transistor-level netlists with estimated wire loads, no layout) and names
-the `signoff` bench that made it. Rows not yet met or not yet built are listed in `signoff/pending`, which CI
-prints. The datasheet (doc/datasheet.rst) has the tuning curves, the lock transient and the CPU time of each
+Every figure is from the schematic (transistor-level netlists with estimated wire loads, no layout) and comes
+from one `signoff run` of the configuration in a clean clone through .ci/run, on the commit that brought the
+bias run into the loop snapshot. Rows not yet met or not yet built are listed in `signoff/pending`, which CI
+prints. The datasheet (doc/datasheet.rst) has the tuning curves, the lock transient and the run time of each
 bench.
 
 ## Using it
