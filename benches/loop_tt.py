@@ -1,7 +1,5 @@
 """Whole transistor loop at 6.0 GHz (N = 24) from a 400 ps phase step until settled."""
 
-import resource
-
 import numpy as np
 
 import loopsetup
@@ -36,8 +34,7 @@ def main():
     spicelib.figure("pump_code", cal.setting.code)
     spicelib.figure("delta_count", cal.delta_count)
     spicelib.figure("lock_vctrl_mv", cal.lock_volts * 1e3)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spicelib.figure("cpu_minutes", (used.ru_utime + used.ru_stime) / 60)
+    spicelib.cpu_figure()
 
 
 if __name__ == "__main__":

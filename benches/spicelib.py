@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 import tomllib
@@ -179,6 +180,12 @@ def figure(name, value):
     if not np.isfinite(value):
         raise SimulationError(f"figure {name} is {value}")
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def cpu_figure():
+    """CPU time of the bench so far, its own and that of every simulator it has waited for."""
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    figure("cpu_minutes", sum(u.ru_utime + u.ru_stime for u in used) / 60)
 
 
 def main_guard(function):
