@@ -1,0 +1,5 @@
+"""Error raised on input the model can't use."""
+
+
+class ModelError(ValueError):
+    pass

@@ -1,0 +1,124 @@
+import math
+
+import numpy as np
+import pytest
+from scipy.linalg import expm
+
+from model import Filter, Loop, ModelError
+from model.pump import ConstantPump
+from model.timedomain import LinearRing, Plant, step_response
+
+TREF = 4e-9
+VDD = 0.7
+F0 = 24 / TREF
+
+
+def difference_loop(icp, kvco, n, filter, step, cycles):
+    """Detector errors of the sampled loop as a difference equation: charge Icp e_k on C2 at each reference
+    edge, exact relaxation of the filter over Tref, next edge moved by kvco Tref / N times the integral of
+    Vctrl over the cycle."""
+    r, c1, c2 = filter.r, filter.c1, filter.c2
+    a = np.array([[-1 / (r * c2), 1 / (r * c2)], [1 / (r * c1), -1 / (r * c1)]])
+    augmented = np.zeros((4, 4))
+    augmented[:2, :2], augmented[:2, 2:] = a, np.eye(2)
+    m = expm(augmented * TREF)
+    relax, integral = m[:2, :2], m[:2, 2:]
+    state, error, errors = np.zeros(2), step, []
+    for _ in range(cycles):
+        errors.append(error)
+        state = state + np.array([icp * error / c2, 0.0])
+        error -= kvco * TREF / n * (integral[0] @ state)
+        state = relax @ state
+    return np.array(errors)
+
+
+def controls(**changes):
+    return {"band": 0, "code": 1, "m": 12, "cp_en": 1, "bias_en": 1, "hold": None} | changes
+
+
+def linear_plant(f0=F0, icp=18e-6, **kwargs):
+    return Plant(LinearRing(f0, 6e9, 0.35), ConstantPump(icp), Filter.at(), VDD, 25.0, **kwargs)
+
+
+@pytest.mark.parametrize("icp, n", [(18e-6, 24), (40e-6, 20)])
+def test_step_matches_the_difference_equation(icp, n):
+    loop = Loop(icp, 6e9, n, Filter.at())
+    expected = difference_loop(icp, 6e9, n, Filter.at(), 20e-12, 150)
+    for sign in (1, -1):
+        errors = step_response(loop, sign * 20e-12, 0.0, 0.0, 150)
+        assert np.max(np.abs(errors - sign * expected)) < 0.005 * 20e-12
+    assert np.min(expected) < -0.1 * 20e-12
+
+
+def test_initial_error_and_static_offset_are_carried():
+    loop = Loop(18e-6, 6e9, 24, Filter.at())
+    errors = step_response(loop, 400e-12, 0.0, 5e-12, 600)
+    assert errors[0] == pytest.approx(400e-12, abs=1e-15)
+    assert errors[-1] == pytest.approx(5e-12, abs=0.05e-12)
+
+
+def test_initial_frequency_error_is_reproduced():
+    loop = Loop(18e-6, 6e9, 24, Filter.at())
+    for offset in (6e6, -3e6):
+        errors = step_response(loop, 0.0, offset, 0.0, 3)
+        # a ring fast by df brings the next divided edge Tref df / f earlier
+        assert errors[1] - errors[0] == pytest.approx(-TREF * offset / F0, rel=0.01)
+
+
+def test_free_ring_gives_its_own_count_of_edges():
+    plant = linear_plant(f0=F0 * 1.01)
+    plant.start(controls(cp_en=0), 0.35, 1e-9)
+    edges = []
+    for k in range(200):
+        edges += plant.cycle(controls(cp_en=0), k * TREF)
+    assert len(edges) == 202
+    assert np.diff(edges) == pytest.approx(TREF / 1.01, rel=1e-9)
+    plant = linear_plant()
+    plant.start(controls(), 0.35, 1e-9)
+    assert plant.cycle(controls(bias_en=0), 0.0) == []
+
+
+def test_pump_moves_vctrl_the_right_way():
+    for first_edge, sign in ((0.5e-9, 1), (-0.5e-9, -1)):
+        plant = linear_plant()
+        plant.start(controls(), 0.35, first_edge, time=-2e-9)
+        plant.cycle(controls(), 0.0)
+        # the reference leads an edge 0.5 ns late, so the pump charges; an edge 0.5 ns early discharges
+        assert sign * (plant.vctrl - 0.35) > 0.1 * 18e-6 * 0.5e-9 / Filter.at().c2
+
+
+def test_hold_pulls_vctrl_with_its_time_constant():
+    plant = linear_plant()
+    plant.start(controls(cp_en=0), 0.35, 1e-9)
+    left = []
+    for k in range(2000):
+        plant.cycle(controls(cp_en=0, hold="high"), k * TREF)
+        left.append(0.49 - plant.vctrl)
+    # past the first step across R, Vctrl closes on the tap with the 0.3 us time constant
+    assert left[149] / left[74] == pytest.approx(math.exp(-1), rel=0.02)
+    assert plant.vctrl == pytest.approx(0.49, abs=1e-4)
+
+
+@pytest.mark.parametrize("offset, vctrl, high, low", [
+    (0.0, 0.50, True, False), (0.0, 0.20, False, True), (0.0, 0.35, False, False),
+    (0.02, 0.48, True, False), (-0.02, 0.50, False, False), (-0.02, 0.22, False, True), (0.02, 0.20, False, False)])
+def test_comparators_with_offset(offset, vctrl, high, low):
+    plant = linear_plant(comparator_offset=offset)
+    plant.start(controls(cp_en=0), vctrl, 1e-9)
+    plant.cycle(controls(cp_en=0), 0.0)
+    assert (plant.above_high, plant.below_low) == (high, low)
+
+
+def test_garbled_controls_raise():
+    plant = linear_plant()
+    with pytest.raises(ModelError):
+        plant.cycle({"band": 0, "code": 1, "m": 12}, 0.0)
+    with pytest.raises(ModelError):
+        plant.cycle(controls(hold="top"), 0.0)
+    with pytest.raises(ModelError):
+        plant.cycle(controls(m=9), 0.0)
+    plant.cycle(controls(), 4e-9)
+    with pytest.raises(ModelError):
+        plant.cycle(controls(), 0.0)
+    with pytest.raises(ModelError):
+        step_response(Loop(18e-6, 6e9, 24, Filter.at()), 2.5e-9, 0.0, 0.0, 10)
