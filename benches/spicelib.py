@@ -114,27 +114,82 @@ def spice_environment(folder):
     return env
 
 
+PROGRESS_SECONDS = 60
+# ngspice ends each progress line with a carriage return; the last line may still be half written
+REACHED = re.compile(rb"Reference value\s*:\s*([-+0-9.eE]+)[\r\n]")
+TIME_POINTS = re.compile(r"Transient timepoints\s*=\s*(\d+)")
+# (name, time points, CPU seconds) of every run of this bench
+RUNS = []
+
+
+def reached_time(tail):
+    """The last simulated time that ngspice's progress output names in tail (bytes), or None."""
+    found = REACHED.findall(tail)
+    return float(found[-1]) if found else None
+
+
+def time_points(text):
+    """Time points that the transient computed, written or not, or None for a log that names none."""
+    found = TIME_POINTS.findall(text)
+    return int(found[-1]) if found else None
+
+
+def progress(line):
+    print(line, file=sys.stderr, flush=True)
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def wait_reporting(process, log, name, stop_time):
+    """Wait for ngspice, and once a PROGRESS_SECONDS print the time its log says it has reached. Only the
+    log's last few hundred bytes are read, so the wait costs no CPU to speak of."""
+    while True:
+        try:
+            return process.wait(timeout=PROGRESS_SECONDS)
+        except subprocess.TimeoutExpired:
+            with open(log, "rb") as stream:
+                stream.seek(max(0, log.stat().st_size - 400))
+                reached = reached_time(stream.read())
+            if reached is not None:
+                share = f" of {stop_time * 1e9:.1f}" if stop_time else ""
+                progress(f"ngspice {name}: {reached * 1e9:.1f}{share} ns")
+
+
 def run(folder, name, body, corner, stop_time=None, title=None):
     """Write the deck NAME.sp in folder and run it. body holds the circuit and a .control block that
     writes NAME.raw; the raw file must reach stop_time. Returns the log text."""
     folder = Path(folder)
     deck = folder / f"{name}.sp"
+    # the count of time points goes into the log ahead of the end mark
+    body = body.replace("{raw}", f"{name}.raw").replace(f'echo "{DONE_MARK}"', f'rusage tranpoints\necho "{DONE_MARK}"')
     text = "\n".join([f"* {title or name} at {corner.name}", header_text(corner), netlist_text(), levels_above(),
-                      body.replace("{raw}", f"{name}.raw"), ".end", ""])
+                      body, ".end", ""])
     deck.write_text(text)
     log = folder / f"{name}.log"
     raw = folder / f"{name}.raw"
     raw.unlink(missing_ok=True)
+    progress(f"ngspice {name}: started")
+    before = children_cpu()
     with open(log, "w") as stream:
-        code = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL, env=spice_environment(folder)).returncode
-    check_log(log.read_text(errors="replace"), code, log)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL, env=spice_environment(folder))
+        code = wait_reporting(process, log, name, stop_time)
+    cpu = children_cpu() - before
+    text = log.read_text(errors="replace")
+    check_log(text, code, log)
+    points = time_points(text)
+    RUNS.append((name, points, cpu))
+    counted = "" if points is None else f", {points} time points"
+    progress(f"ngspice {name}: done{counted}, {cpu:.1f} s CPU")
     if stop_time is not None:
         data = read_raw(raw)
         reached = data["time"][-1]
         if reached < stop_time * (1 - 1e-6):
             raise SimulationError(f"{log}: the run stopped at {reached:.4g} s of {stop_time:.4g} s")
-    return log.read_text(errors="replace")
+    return text
 
 
 def check_log(text, code, where="ngspice"):

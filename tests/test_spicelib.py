@@ -1,20 +1,13 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 import spicelib
 from spicelib import SimulationError
 
-RC_DECK = """
-v1 in 0 pulse(0 {vdd} 1n 1p 1p 10n 20n)
-r1 in out 1k
-c1 out 0 1p
-.tran 10p 6n
-.control
-run
-write {raw} v(in) v(out)
-echo "ninebandclock run complete"
-.endc
-"""
+CASES = Path(__file__).parent / "cases"
+RC_DECK = (CASES / "rc_step.sp").read_text()
 
 
 @pytest.fixture(scope="module")
@@ -23,6 +16,28 @@ def rc_run(tmp_path_factory):
     corner = spicelib.corner_from_limits("tt")
     spicelib.run(folder, "rc", RC_DECK, corner, stop_time=6e-9)
     return folder
+
+
+def test_run_reports_itself(tmp_path, capfd):
+    corner = spicelib.corner_from_limits("tt")
+    spicelib.run(tmp_path, "rc", RC_DECK, corner, stop_time=6e-9)
+    lines = capfd.readouterr().err.splitlines()
+    assert lines[0] == "ngspice rc: started"
+    assert lines[-1].startswith("ngspice rc: done, ") and "time points" in lines[-1]
+    name, points, cpu = spicelib.RUNS[-1]
+    # 6 ns at 10 ps is 600 steps, and the step at 1 ns adds some
+    assert name == "rc" and 600 <= points < 1200 and cpu >= 0
+
+
+def test_progress_reads_the_last_whole_line():
+    tail = (CASES / "ngspice_progress.log").read_bytes()
+    assert spicelib.reached_time(tail) == pytest.approx(2.04031e-9)
+    assert spicelib.reached_time(b"Doing analysis at TEMP = 25\n") is None
+
+
+def test_time_points_of_a_log():
+    assert spicelib.time_points("No. of Data Rows : 301\nTransient timepoints = 618\n") == 618
+    assert spicelib.time_points("No. of Data Rows : 301\n") is None
 
 
 def test_rc_step_has_its_time_constant(rc_run):
