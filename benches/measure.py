@@ -123,3 +123,74 @@ def average_power(t, v, i, start, stop):
     grid = np.linspace(start, stop, 20001)
     p = -np.interp(grid, t, v) * np.interp(grid, t, i)
     return float(np.trapezoid(p, grid) / (stop - start))
+
+
+def trajectory_difference(measured, modelled, step):
+    """Largest difference of two detector-error trajectories sampled at the same reference edges, in percent
+    of the step that started them."""
+    measured, modelled = np.asarray(measured, dtype=float), np.asarray(modelled, dtype=float)
+    if measured.ndim != 1 or measured.shape != modelled.shape or measured.size == 0:
+        raise MeasureError(f"trajectories of {measured.shape} and {modelled.shape} edges can't be compared")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled))):
+        raise MeasureError("a trajectory holds a value that is not a number")
+    if not np.isfinite(step) or step == 0:
+        raise MeasureError(f"a step of {step} s can't scale the difference")
+    return float(100 * np.max(np.abs(measured - modelled)) / abs(step))
+
+
+def _filter_area(r, c1, c2):
+    """Twice-integrated step response of the loop filter (series R and C1, shunt C2): the area under Vctrl
+    from time 0 to t after a unit current switched on at 0, in V s per A."""
+    total = c1 + c2
+    tau = r * c1 * c2 / total
+    share = c1 * tau / (total * c2)
+
+    def area(t):
+        t = np.maximum(t, 0.0)
+        return t * t / (2 * total) + share * (t - tau * (1 - np.exp(-t / tau)))
+    return area
+
+
+def initial_frequency_error(errors, period, n, r, c1, c2, cycles=8):
+    """Output frequency less n/period at the first reference edge, before the pump has acted, from the
+    detector errors of the first cycles, and the product of ring gain and pump current (Hz/V times A) that
+    they show. Positive: the oscillator is fast, so the divided edge comes earlier each cycle.
+
+    Between two divided edges the oscillator runs exactly n cycles, so each divided period less the
+    reference period is a constant (the frequency error) plus a gain times the area under Vctrl that the
+    pump's pulses so far leave between the two edges. Each pulse is taken as the detector error wide, from
+    the earlier edge of the pair, through the filter r, c1, c2. The constant and the gain are fitted."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < cycles + 1 or cycles < 3:
+        raise MeasureError(f"{errors.size} detector errors and {cycles} cycles, too few to fit")
+    errors = errors[:cycles + 1]
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("a detector error is not a number")
+    if not (period > 0 and r > 0 and c1 > 0 and c2 > 0):
+        raise MeasureError("period, resistance and capacitances must be positive")
+    area = _filter_area(r, c1, c2)
+    starts = np.arange(cycles + 1) * period + np.minimum(errors, 0)
+    widths, signs = np.abs(errors), np.sign(errors)
+    divided = np.arange(cycles + 1) * period + errors
+    areas = np.zeros(cycles)
+    for k in range(cycles):
+        for j in range(k + 2):
+            begin, end = divided[k] - starts[j], divided[k + 1] - starts[j]
+            areas[k] += signs[j] * (area(end) - area(begin) - area(end - widths[j]) + area(begin - widths[j]))
+    design = np.column_stack([np.ones(cycles), areas])
+    scale = np.linalg.norm(design, axis=0)
+    if np.any(scale == 0):
+        raise MeasureError("the first cycles do not tell the frequency error from the pump's action")
+    fit = np.linalg.lstsq(design / scale, np.diff(errors), rcond=None)[0] / scale
+    return float(-fit[0] * n / period ** 2), float(-fit[1] * n / period)
+
+
+def local_slope(x, y, at, span):
+    """Slope of the straight line fitted to the points with x within span of at."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("the points for a slope are garbled")
+    near = np.abs(x - at) <= span
+    if np.count_nonzero(near) < 3:
+        raise MeasureError(f"{np.count_nonzero(near)} points within {span} of {at}, too few for a slope")
+    return float(np.polyfit(x[near], y[near], 1)[0])

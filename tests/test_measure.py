@@ -165,3 +165,95 @@ def test_settling_time_of_a_chirp():
 def test_settling_time_needs_edges():
     with pytest.raises(MeasureError):
         measure.settling_time([0, 1e-9, 2e-9], 0.02)
+
+
+def test_trajectory_difference_is_the_worst_edge():
+    measured = np.array([400e-12, 200e-12, 50e-12, 0.0])
+    modelled = np.array([400e-12, 240e-12, 40e-12, -4e-12])
+    assert measure.trajectory_difference(measured, modelled, 400e-12) == pytest.approx(10.0)
+    assert measure.trajectory_difference(modelled, measured, 400e-12) == pytest.approx(10.0)
+    # the worst edge late in the run as well as early, and a lag step scales alike
+    assert measure.trajectory_difference(measured[::-1], modelled[::-1], -400e-12) == pytest.approx(10.0)
+    assert measure.trajectory_difference(measured, measured, 400e-12) == 0.0
+
+
+@pytest.mark.parametrize("measured, modelled, step", [
+    ([1e-12, 2e-12], [1e-12], 400e-12),
+    ([1e-12, np.nan], [1e-12, 2e-12], 400e-12),
+    ([], [], 400e-12),
+    ([1e-12], [1e-12], 0.0),
+])
+def test_garbled_trajectories_fail(measured, modelled, step):
+    with pytest.raises(MeasureError):
+        measure.trajectory_difference(measured, modelled, step)
+
+
+def pump_loop(step, freq_error, cycles=10, icp=20e-6, kvco=3e9, n=24, period=4e-9, r=10e3, c1=11e-12, c2=0.55e-12,
+              dt=0.25e-12):
+    """Detector errors of a charge-pump loop stepped finely in time: a detector of two flip-flops, a pump of
+    icp, the filter r, c1, c2 and an oscillator of kvco that starts freq_error off n / period."""
+    f_vco = n / period
+    outer = inner = 0.0
+    # from half a period ahead of the first reference edge, so that a lag's first pulse is whole
+    t = -period / 2
+    phase = (t - step) * f_vco
+    up = down = False
+    errors, next_ref, next_div = [], 0, 0
+    while next_div < cycles:
+        if t >= next_ref * period - 1e-18:
+            up, next_ref = True, next_ref + 1
+        freq = f_vco + freq_error + kvco * outer
+        if phase + freq * dt >= next_div * n:
+            errors.append(t + (next_div * n - phase) / freq - next_div * period)
+            down, next_div = True, next_div + 1
+        if up and down:
+            up = down = False
+        through = (outer - inner) / r
+        outer += dt * (icp * (up - down) - through) / c2
+        inner += dt * through / c1
+        phase += freq * dt
+        t += dt
+    return np.array(errors)
+
+
+FILTER = (10e3, 11e-12, 0.55e-12)
+
+
+@pytest.mark.parametrize("freq_error", [5e6, -5e6, 20e6])
+def test_initial_frequency_error_of_a_known_loop(freq_error):
+    errors = pump_loop(400e-12, freq_error, kvco=6e9)
+    found, gain = measure.initial_frequency_error(errors, 4e-9, 24, *FILTER)
+    assert found == pytest.approx(freq_error, abs=0.3e6)
+    assert gain == pytest.approx(6e9 * 20e-6, rel=0.02)
+
+
+def test_initial_frequency_error_of_a_lag_and_a_slow_ring():
+    errors = pump_loop(-300e-12, -8e6, kvco=2e9)
+    found, gain = measure.initial_frequency_error(errors, 4e-9, 24, *FILTER)
+    assert found == pytest.approx(-8e6, abs=0.3e6)
+    assert gain == pytest.approx(2e9 * 20e-6, rel=0.02)
+
+
+def test_initial_frequency_error_needs_its_cycles():
+    errors = pump_loop(400e-12, 0.0)
+    with pytest.raises(MeasureError):
+        measure.initial_frequency_error(errors[:5], 4e-9, 24, *FILTER)
+    with pytest.raises(MeasureError):
+        measure.initial_frequency_error(np.where(np.arange(10) == 3, np.nan, errors), 4e-9, 24, *FILTER)
+    with pytest.raises(MeasureError):
+        measure.initial_frequency_error(errors, 4e-9, 24, 0.0, 11e-12, 0.55e-12)
+    # a loop whose pump never acts can't show its gain apart from the frequency error
+    with pytest.raises(MeasureError):
+        measure.initial_frequency_error(np.zeros(10), 4e-9, 24, *FILTER)
+
+
+def test_local_slope_of_a_bent_curve():
+    volts = np.linspace(0.19, 0.51, 17)
+    freqs = 6e9 + 4e9 * (volts - 0.35) - 10e9 * (volts - 0.35) ** 2
+    # the slope of the parabola at 0.30 V is 4 + 20 * 0.05 = 5 GHz/V
+    assert measure.local_slope(volts, freqs, 0.30, 0.04) == pytest.approx(5e9, rel=1e-6)
+    assert measure.local_slope(volts[::-1], freqs[::-1], 0.40, 0.04) == pytest.approx(3e9, rel=1e-6)
+    with pytest.raises(MeasureError):
+        measure.local_slope(volts, freqs, 0.30, 0.01)
+    with pytest.raises(MeasureError):
+        measure.local_slope(volts, freqs[:-1], 0.30, 0.04)
