@@ -30,13 +30,13 @@ def parse_log(text):
     return checks, unknown, names
 
 
-def run(folder):
+def run(folder, rtl=ROOT / "rtl"):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise spicelib.SimulationError(f"{tool} is not on the path")
     image = folder / "reset_tb.vvp"
     image.unlink(missing_ok=True)
-    sources = [str(ROOT / "rtl" / name) for name in RTL] + [str(TESTBENCH)]
+    sources = [str(Path(rtl) / name) for name in RTL] + [str(TESTBENCH)]
     build = subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources], capture_output=True, text=True,
                            timeout=TIMEOUT)
     (folder / "build.log").write_text(build.stdout + build.stderr)

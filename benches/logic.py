@@ -1,0 +1,218 @@
+"""logic bench: the control logic in Icarus under cocotb, its loop closed around the model fitted here."""
+
+import json
+import os
+import re
+import shutil
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+import blocks
+import loopsetup
+import spicelib
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+RTL = ["nbc_sync.sv", "nbc_div_sampler.sv", "nbc_sequencer.sv", "ninebandclock_logic.sv"]
+BENCH_DIR = ROOT / "tests" / "cocotb"
+TOPLEVEL = "logic_tb"
+CASES = ["start_n20", "start_n22", "start_n24", "start_n26", "start_n28", "start_n30",
+         "spread_ss_n20", "spread_ss_n30", "spread_ff_n20", "spread_ff_n30",
+         "out_of_range_fast", "out_of_range_slow", "manual_band0", "illegal_writes",
+         "offset_plus_0p5", "offset_minus_0p5", "offset_plus_1", "offset_minus_1", "offset_plus_5",
+         "offset_minus_5", "slip_0p15", "temperature_ramp", "drift_warn_only", "drift_recalibrate",
+         "reset_in_calibration"]
+# worst comparator offset measured so far, in V
+COMPARATOR_OFFSET = 0.038
+RAMP_SECONDS = 1e-3
+
+
+class LogicError(RuntimeError):
+    pass
+
+
+# fitted model
+
+def fitted_setup(folder, corner):
+    """Ring and pump swept at the corner by the block benches."""
+    with open(folder / "sweeps.log", "w") as log:
+        ring = blocks.ring_sweep(folder, corner, log=log)
+    return setup_from_sweeps(ring, blocks.pump_sweep(folder, corner), corner)
+
+
+def setup_from_sweeps(ring_sweep, pump_sweep, corner):
+    """The ring and pump fitted by the model, as the fitted points, with the loop's constants."""
+    from model.loop import Filter
+    from model.pump import PumpModel
+    from model.ring import RingModel
+
+    ring = RingModel.fit(ring_sweep)
+    pump = PumpModel.fit(pump_sweep)
+    filter = Filter.at(corner.rscale, corner.cscale)
+    return {
+        "root": str(ROOT),
+        "corner": corner.name,
+        "vdd": corner.vdd,
+        "filter": {"r": filter.r, "c1": filter.c1, "c2": filter.c2},
+        "ring": {str(temp): {str(band): [curve.volts.tolist(), curve.freqs.tolist()]
+                             for band, curve in curves.items()} for temp, curves in ring.curves.items()},
+        "pump": {str(code): {direction: [volts.tolist(), amps.tolist()]
+                             for direction, (volts, amps) in pair.items()} for code, pair in pump.curves.items()},
+        "trim_target": loopsetup.TRIM_TARGET,
+        "comparator_offset": COMPARATOR_OFFSET,
+        "ramp_seconds": RAMP_SECONDS,
+    }
+
+
+# Icarus under cocotb
+
+def run_cases(folder, setup, cases=CASES):
+    """Builds the RTL and its testbench and runs the cases. Returns the paths of the case records and of
+    cocotb's results file."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise spicelib.SimulationError("Icarus (iverilog, vvp) is not on the path")
+    from cocotb_tools.runner import get_runner
+
+    setup_path = folder / "setup.json"
+    setup_path.write_text(json.dumps(setup))
+    records = folder / "cases.jsonl"
+    records.unlink(missing_ok=True)
+    results = folder / "results.xml"
+    results.unlink(missing_ok=True)
+    build = folder / "sim_build"
+
+    runner = get_runner("icarus")
+    runner.build(sources=[ROOT / "rtl" / name for name in RTL] + [BENCH_DIR / "logic_tb.sv"],
+                 hdl_toplevel=TOPLEVEL, build_dir=build, build_args=["-g2012"], timescale=("1ns", "1ps"),
+                 always=True, log_file=folder / "build.log")
+    # the runner hands its own sys.path to the simulator's Python as PYTHONPATH
+    for folder_path in (str(ROOT / "benches"), str(ROOT), str(BENCH_DIR)):
+        if folder_path not in sys.path:
+            sys.path.insert(0, folder_path)
+    try:
+        runner.test(test_module="logic_cases", hdl_toplevel=TOPLEVEL, build_dir=build, test_dir=folder,
+                    testcase=list(cases), results_xml=results, log_file=folder / "cases.log",
+                    extra_env={"NBC_LOGIC_SETUP": str(setup_path), "NBC_LOGIC_RESULTS": str(records)})
+    except SystemExit as error:
+        raise spicelib.SimulationError(f"cocotb's run ended with {error.code}") from None
+    return records, results
+
+
+# results
+
+def rtl_trim_target(path=ROOT / "rtl" / "ninebandclock_logic.sv"):
+    """Reset value of trim_target in the RTL, from its one localparam."""
+    path = Path(path)
+    if not path.exists():
+        raise LogicError(f"{path}: no such RTL file")
+    found = re.findall(r"\bTRIM_TARGET_RESET\s*=\s*16'd(\d+)\s*;", path.read_text())
+    if len(found) != 1:
+        raise LogicError(f"{path}: {len(found)} reset values of trim_target, not one")
+    return int(found[0])
+
+
+def read_records(path):
+    """{case: record} from the cases' JSON lines. A line that is not a whole record raises."""
+    path = Path(path)
+    if not path.exists():
+        raise LogicError(f"{path}: no case records, so the cases did not run")
+    records = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            record = json.loads(line)
+            name, finished, checks = record["case"], record["finished"], record["checks"]
+            missed, false_flags = int(record["monitor_missed"]), int(record["monitor_false_flags"])
+            if not all(isinstance(check["ok"], bool) and "check" in check for check in checks):
+                raise KeyError("ok")
+        except (ValueError, KeyError, TypeError) as error:
+            raise LogicError(f"{path}:{number}: not a case record ({error})") from None
+        if name in records:
+            raise LogicError(f"{path}:{number}: case {name} recorded twice")
+        if missed < 0 or false_flags < 0:
+            raise LogicError(f"{path}:{number}: negative count")
+        records[name] = record
+    return records
+
+
+def failed_tests(path):
+    """Names of the tests that cocotb's results file lists as failed or errored."""
+    path = Path(path)
+    if not path.exists():
+        raise LogicError(f"{path}: no results file, so cocotb did not finish")
+    try:
+        tree = ElementTree.parse(path)
+    except ElementTree.ParseError as error:
+        raise LogicError(f"{path}: {error}") from None
+    failed = set()
+    seen = 0
+    for test in tree.iter("testcase"):
+        seen += 1
+        if test.find("failure") is not None or test.find("error") is not None:
+            failed.add(test.get("name"))
+    if seen == 0:
+        raise LogicError(f"{path}: lists no test")
+    return failed
+
+
+def summary(records, failed, cases=CASES):
+    """Figures of the bench and the lines that list every miss. A case that did not finish, or that cocotb
+    failed, counts once more on top of its failed checks."""
+    lines = []
+    failures = cases_done = missed = false_flags = 0
+    for name in cases:
+        record = records.get(name)
+        if record is None:
+            failures += 1
+            lines.append(f"miss: {name} did not run")
+            continue
+        bad = [check for check in record["checks"] if not check["ok"]]
+        failures += len(bad)
+        for check in bad:
+            lines.append(f"miss: {name}: {check['check']} ({check['detail']})")
+        if not record["finished"]:
+            failures += 1
+            lines.append(f"miss: {name} stopped: {record['error']}")
+        elif name in failed and not bad:
+            failures += 1
+            lines.append(f"miss: {name} failed in cocotb")
+        else:
+            cases_done += 1
+        missed += record["monitor_missed"]
+        false_flags += record["monitor_false_flags"]
+    unknown = sorted(set(records) - set(cases))
+    if unknown:
+        raise LogicError(f"records of cases that were not asked for: {unknown}")
+    figures = {"failures": failures, "cases": cases_done, "monitor_missed": missed,
+               "monitor_false_flags": false_flags}
+    return figures, lines
+
+
+def main():
+    corner = spicelib.current_corner()
+    folder = spicelib.work_folder("logic")
+    setup = fitted_setup(folder, corner)
+    records, results = run_cases(folder, setup)
+    figures, lines = summary(read_records(records), failed_tests(results))
+    for line in lines:
+        print(line)
+    for record in read_records(records).values():
+        if record["notes"]:
+            print(f"case {record['case']}: {json.dumps(record['notes'])}")
+    for name, value in figures.items():
+        spicelib.figure(name, value)
+    spicelib.cpu_figure()
+
+
+def guarded_main():
+    try:
+        main()
+    except LogicError as error:
+        raise spicelib.SimulationError(str(error)) from None
+
+
+if __name__ == "__main__":
+    spicelib.main_guard(guarded_main)

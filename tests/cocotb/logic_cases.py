@@ -1,0 +1,588 @@
+"""Cases of the logic bench: the RTL in Icarus with its loop closed around the phase-domain plant."""
+
+import json
+import os
+import sys
+import traceback
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.triggers import RisingEdge, Timer
+
+SETUP = json.loads(Path(os.environ["NBC_LOGIC_SETUP"]).read_text())
+RESULTS = Path(os.environ["NBC_LOGIC_RESULTS"])
+sys.path.insert(0, SETUP["root"])
+
+REF_PERIOD = 4e-9
+TICKS = 4000
+NO_EDGE = 0xFFFF
+WINDOW = 512
+FLAG_LIMIT = 1250
+STATUS_ADDRESS = 6
+
+# register map
+CONTROL, DIVIDE, BAND, PUMP, TRIM_TARGET, SEARCH_LIMIT, STATUS, MEASURE = range(8)
+ENABLE, START, RECALIBRATE, MANUAL = 1, 2, 4, 8
+BUSY, LOCKED, LOCK_LOST, LOCK_FAILED, DRIFT, MONITOR_FLAG, SEARCH_FAILED, TRIM_FAILED = (1 << k for k in range(8))
+STICKY = 0xFC
+
+
+# models
+
+def load_models():
+    from model.loop import Filter
+    from model.pump import PumpModel
+    from model.ring import RingModel
+    from model.timedomain import Plant
+    ring = RingModel.fit({float(temp): {int(band): tuple(curve) for band, curve in bands.items()}
+                          for temp, bands in SETUP["ring"].items()})
+    pump = PumpModel.fit({int(code): {direction: tuple(curve) for direction, curve in pair.items()}
+                          for code, pair in SETUP["pump"].items()})
+    return ring, pump, Plant, Filter(**SETUP["filter"])
+
+
+RING, PUMP_MODEL, PLANT, FILTER = load_models()
+VDD = SETUP["vdd"]
+VL, VH = 0.3 * VDD, 0.7 * VDD
+
+
+class ScaledRing:
+    """The fitted ring with every band moved by one factor, for the corner spread."""
+
+    def __init__(self, ring, scale):
+        self.ring, self.scale = ring, scale
+
+    def __getattr__(self, name):
+        return getattr(self.ring, name)
+
+    def frequency(self, band, vctrl, temp_c):
+        return self.scale * self.ring.frequency(band, vctrl, temp_c)
+
+    def gain(self, band, vctrl, temp_c):
+        return self.scale * self.ring.gain(band, vctrl, temp_c)
+
+    def table(self, band, temp_c, low, high, step):
+        first, step, freqs = self.ring.table(band, temp_c, low, high, step)
+        return first, step, self.scale * np.asarray(freqs, dtype=float)
+
+
+class RailRing:
+    """The fitted ring seen through the rails: Vctrl beyond 0 or vdd runs it as at the rail, as the pump
+    can drive Vctrl no further. The plant itself has no rails."""
+
+    def __init__(self, ring):
+        self.ring = ring
+
+    def __getattr__(self, name):
+        return getattr(self.ring, name)
+
+    def frequency(self, band, vctrl, temp_c):
+        return self.ring.frequency(band, np.clip(vctrl, 0.0, VDD), temp_c)
+
+    def gain(self, band, vctrl, temp_c):
+        inside = (np.asarray(vctrl) >= 0.0) & (np.asarray(vctrl) <= VDD)
+        return np.where(inside, self.ring.gain(band, vctrl, temp_c), 0.0)
+
+    def table(self, band, temp_c, low, high, step):
+        volts = np.arange(low, high + step / 2, step)
+        return float(volts[0]), step, np.asarray(self.frequency(band, volts, temp_c), dtype=float)
+
+
+def make_plant(ring=None, temp_c=25.0, ref_period=REF_PERIOD, comparator_offset=0.0):
+    return PLANT(RailRing(RING if ring is None else ring), PUMP_MODEL, FILTER, VDD, temp_c, comparator_offset=comparator_offset,
+                 ref_period=ref_period)
+
+
+# bench
+
+class Bench:
+    """Steps the RTL and the plant one reference cycle at a time and keeps what the checks need."""
+
+    def __init__(self, dut, plant):
+        self.dut, self.plant = dut, plant
+        self.cycle = 0
+        self.observed = 0
+        self.status = 0
+        self.status_valid = True
+        self.controls = None
+        self.control_bits = None
+        self.comparators = (0, 0)
+        self.offset = None
+        self.pinned_phase = 0.0
+        self.flags = []
+        self.lost = []
+        self.lock_changes = []
+        self.control_log = []
+        self.was_locked = False
+        self.plant_time = 0.0
+
+    def decode(self, bits):
+        holds = {1: "high", 2: "mid", 4: "low"}
+        hold_bits = bits & 7
+        if hold_bits not in (0, 1, 2, 4):
+            raise AssertionError(f"more than one hold at cycle {self.cycle}: {hold_bits:03b}")
+        band_bits = (bits >> 13) & 0xFF
+        band = bin(band_bits).count("1")
+        if band_bits != (1 << band) - 1:
+            raise AssertionError(f"band output {band_bits:08b} is not a thermometer code at cycle {self.cycle}")
+        return {"band": band, "code": (bits >> 9) & 15, "m": (bits >> 5) & 15, "cp_en": (bits >> 4) & 1,
+                "bias_en": (bits >> 3) & 1, "hold": holds.get(hold_bits)}
+
+    def divided_edges(self):
+        """Edge offsets in ps of the coming reference period."""
+        if self.offset is not None:
+            rate = 1 + self.offset
+            offsets = []
+            next_edge = int(self.pinned_phase) + 1
+            while (next_edge - self.pinned_phase) / rate < 1:
+                offsets.append((next_edge - self.pinned_phase) / rate * TICKS)
+                next_edge += 1
+            self.pinned_phase += rate
+            return offsets
+        period = self.plant.ref_period
+        edges = self.plant.cycle(self.controls, self.plant_time)
+        offsets = [(edge - self.plant_time) / period * TICKS for edge in edges]
+        self.plant_time += period
+        return offsets
+
+    async def step(self, count=1):
+        dut = self.dut
+        for _ in range(count):
+            await RisingEdge(dut.ref_clk)
+            bits = int(dut.observe.value)
+            self.observed = bits
+            control_bits = bits & 0x1FFFFF
+            if control_bits != self.control_bits:
+                self.control_bits = control_bits
+                self.controls = self.decode(bits)
+                self.control_log.append((self.cycle, dict(self.controls)))
+                if self.controls["m"] not in range(10, 16):
+                    raise AssertionError(f"m = {self.controls['m']} reached the core at cycle {self.cycle}")
+            if self.status_valid:
+                self.status = (bits >> 23) & 0xFFFF
+            locked = bool((bits >> 22) & 1)
+            if locked != self.was_locked:
+                self.lock_changes.append((self.cycle, locked))
+                self.was_locked = locked
+            if (bits >> 40) & 1:
+                self.flags.append(self.cycle)
+            if (bits >> 39) & 1:
+                self.lost.append(self.cycle)
+
+            offsets = self.divided_edges()
+            if len(offsets) > 4:
+                raise AssertionError(f"{len(offsets)} divided edges in one reference period at cycle {self.cycle}")
+            word = 0
+            for k in range(4):
+                tick = NO_EDGE if k >= len(offsets) else min(max(int(round(offsets[k])), 0), TICKS - 1)
+                word |= tick << (16 * k)
+            dut.edges.value = word
+            comparators = (int(self.plant.above_high), int(self.plant.below_low))
+            if comparators != self.comparators:
+                self.comparators = comparators
+                dut.above_high.value, dut.below_low.value = comparators
+            self.cycle += 1
+
+    @property
+    def locked(self):
+        return bool((self.observed >> 22) & 1)
+
+    async def write(self, address, value):
+        dut = self.dut
+        dut.reg_addr.value = address
+        dut.reg_wdata.value = value
+        dut.reg_write.value = 1
+        self.status_valid = address == STATUS_ADDRESS
+        await self.step()
+        dut.reg_write.value = 0
+        dut.reg_addr.value = STATUS_ADDRESS
+        await self.step()
+        self.status_valid = True
+
+    async def read(self, address):
+        self.dut.reg_addr.value = address
+        self.status_valid = address == STATUS_ADDRESS
+        await self.step(2)
+        value = (self.observed >> 23) & 0xFFFF
+        self.dut.reg_addr.value = STATUS_ADDRESS
+        await self.step()
+        self.status_valid = True
+        return value
+
+    async def until(self, condition, limit):
+        """Steps until condition() holds, at most limit cycles. Returns the cycles taken, or None."""
+        for taken in range(limit):
+            if condition():
+                return taken
+            await self.step()
+        return taken + 1 if condition() else None
+
+
+async def reset(dut, cycles=8):
+    dut.rst_n.value = 0
+    dut.reg_write.value = 0
+    dut.reg_addr.value = STATUS_ADDRESS
+    dut.reg_wdata.value = 0
+    dut.above_high.value = 0
+    dut.below_low.value = 0
+    dut.edges.value = (NO_EDGE << 48) | (NO_EDGE << 32) | (NO_EDGE << 16) | NO_EDGE
+    for _ in range(cycles):
+        await RisingEdge(dut.ref_clk)
+    dut.rst_n.value = 1
+    # the release passes a two-flop synchroniser before the registers take writes
+    for _ in range(4):
+        await RisingEdge(dut.ref_clk)
+
+
+class Case:
+    """Checks of one case, written out as one JSON line when the case ends."""
+
+    def __init__(self, name):
+        self.name = name
+        self.checks = []
+        self.missed = 0
+        self.false_flags = 0
+        self.notes = {}
+
+    def check(self, what, ok, detail=""):
+        self.checks.append({"check": what, "ok": bool(ok), "detail": str(detail)})
+        if not ok:
+            cocotb.log.warning(f"{self.name}: {what} failed {detail}")
+
+    def write(self, finished, error=""):
+        record = {"case": self.name, "finished": finished, "error": error, "checks": self.checks,
+                  "monitor_missed": self.missed, "monitor_false_flags": self.false_flags, "notes": self.notes}
+        with open(RESULTS, "a") as stream:
+            stream.write(json.dumps(record) + "\n")
+
+
+def case(function):
+    """A cocotb test that records its checks, and a crash as an unfinished case."""
+    async def wrapper(dut):
+        record = Case(function.__name__)
+        try:
+            await function(dut, record)
+        except Exception as error:
+            record.write(False, "".join(traceback.format_exception_only(error)).strip())
+            raise
+        record.write(True)
+    wrapper.__name__ = function.__name__
+    wrapper.__qualname__ = function.__name__
+    return cocotb.test()(wrapper)
+
+
+# start-up
+
+async def start(bench, n, manual=False, recalibrate=False):
+    await bench.write(DIVIDE, n // 2)
+    await bench.write(CONTROL, ENABLE | (MANUAL if manual else 0) | (RECALIBRATE if recalibrate else 0))
+
+
+def search_codes(bench, since=0):
+    """Band codes the core saw while the search held Vctrl at mid-window with bias on and pump off."""
+    return [controls["band"] for cycle, controls in bench.control_log
+            if cycle >= since and controls["hold"] == "mid" and controls["bias_en"] and not controls["cp_en"]]
+
+
+def first_cycle(bench, key, value, since=0):
+    for cycle, controls in bench.control_log:
+        if cycle >= since and controls[key] == value:
+            return cycle
+    return None
+
+
+async def locked_start(dut, record, n, ring=None, temp_c=25.0, comparator_offset=0.0, recalibrate=False,
+                       limit=12000):
+    """Reset, start in automatic mode and wait for lock. Checks the sequence on the way."""
+    await reset(dut)
+    bench = Bench(dut, make_plant(ring, temp_c, comparator_offset=comparator_offset))
+    await start(bench, n, recalibrate=recalibrate)
+    begin = bench.cycle
+    taken = await bench.until(lambda: bench.locked, limit)
+    record.check("locks", taken is not None, f"status {bench.status:#06x} after {bench.cycle - begin} cycles")
+    record.notes["lock_us"] = None if taken is None else round((bench.cycle - begin) * REF_PERIOD * 1e6, 2)
+    return bench
+
+
+async def check_start(bench, record, n):
+    """Sequence timing, the search's walk, the trim's pick and a quiet monitor for two windows in lock."""
+    bias_on = first_cycle(bench, "bias_en", 1)
+    low_on = first_cycle(bench, "hold", "low")
+    closed = first_cycle(bench, "cp_en", 1)
+    record.check("bias and hold settle take 576 cycles",
+                 bias_on is not None and low_on is not None and
+                 (low_on - bias_on - 576) % 260 == 0, f"bias at {bias_on}, hold_low at {low_on}")
+    record.check("trim takes 2050 cycles and closing one",
+                 low_on is not None and closed is not None and closed - low_on == 2051,
+                 f"hold_low at {low_on}, cp_en at {closed}")
+    codes = search_codes(bench)
+    band = await bench.read(BAND)
+    pump = await bench.read(PUMP)
+    measure = await bench.read(MEASURE)
+    delta = measure & 0x3FF
+    record.notes |= {"band": band, "pump": pump, "delta_count": delta, "search_codes": sorted(set(codes))}
+    record.check("search starts at code 4", codes[:1] == [4], codes[:1])
+    record.check("search visits no code more than one step faster than the pick",
+                 min(codes) >= min(4, band - 1), f"visited {sorted(set(codes))}, picked {band}")
+    record.check("m reaches the core", bench.controls["m"] == n // 2, bench.controls["m"])
+    best = min(range(1, 16), key=lambda code: (abs(code * delta - SETUP["trim_target"]), code))
+    record.check("pump code is nearest trim_target", pump == best and bench.controls["code"] == pump,
+                 f"code {pump}, delta {delta}, nearest {best}")
+    flags_before = len(bench.flags)
+    await bench.step(2 * WINDOW + 8)
+    false_flags = len(bench.flags) - flags_before
+    record.false_flags += false_flags
+    record.check("no monitor flag in lock", false_flags == 0, bench.flags)
+    record.check("stays locked", bench.locked and not bench.lost, bench.lost)
+    record.check("no sticky status bit", bench.status & STICKY == 0, f"status {bench.status:#06x}")
+    record.check("alarm low", not (bench.observed >> 21) & 1)
+
+
+# cases
+
+def normal_start(n):
+    async def body(dut, record):
+        bench = await locked_start(dut, record, n)
+        if bench.locked:
+            await check_start(bench, record, n)
+    body.__name__ = f"start_n{n}"
+    return case(body)
+
+
+start_n20, start_n22, start_n24, start_n26, start_n28, start_n30 = (normal_start(n) for n in range(20, 31, 2))
+
+
+def spread_start(n, scale, label):
+    async def body(dut, record):
+        bench = await locked_start(dut, record, n, ring=ScaledRing(RING, scale))
+        if bench.locked:
+            await check_start(bench, record, n)
+    body.__name__ = f"spread_{label}_n{n}"
+    return case(body)
+
+
+spread_ss_n20 = spread_start(20, 0.8, "ss")
+spread_ss_n30 = spread_start(30, 0.8, "ss")
+spread_ff_n20 = spread_start(20, 1.2, "ff")
+spread_ff_n30 = spread_start(30, 1.2, "ff")
+
+
+def out_of_range(n, band, vctrl, temp_c, share, label):
+    """A reference a share beyond what the end band reaches at the window's edge."""
+    async def body(dut, record):
+        await reset(dut)
+        reach = float(RING.frequency(band, vctrl, temp_c))
+        period = n / (reach * (1 + share))
+        record.notes["reference_mhz"] = round(1e-6 / period, 3)
+        bench = Bench(dut, make_plant(temp_c=temp_c, ref_period=period))
+        await start(bench, n)
+        taken = await bench.until(lambda: bench.status & (SEARCH_FAILED | TRIM_FAILED) or bench.locked, 8000)
+        record.check("search_failed set", bench.status & SEARCH_FAILED, f"status {bench.status:#06x}")
+        record.check("never locks", not bench.lock_changes, bench.lock_changes)
+        await bench.step(8)
+        controls = bench.controls
+        record.check("loop parked", controls["cp_en"] == 0 and controls["hold"] == "mid", controls)
+        record.check("alarm set", (bench.observed >> 21) & 1)
+        record.check("done within the start-up", taken is not None, taken)
+    body.__name__ = f"out_of_range_{label}"
+    return case(body)
+
+
+out_of_range_fast = out_of_range(30, 0, VH, 105.0, 0.02, "fast")
+out_of_range_slow = out_of_range(20, 8, VL, 0.0, -0.02, "slow")
+
+
+@case
+async def manual_band0(dut, record):
+    await reset(dut)
+    bench = Bench(dut, make_plant())
+    await bench.write(BAND, 0)
+    await bench.write(PUMP, 8)
+    await start(bench, 20, manual=True)
+    await bench.until(lambda: bench.controls and bench.controls["cp_en"], 2000)
+    closed = bench.cycle
+    await bench.until(lambda: bench.status & LOCK_FAILED, 12 * WINDOW)
+    flagged = [cycle - closed for cycle in bench.flags if cycle >= closed]
+    in_time = bool(flagged) and flagged[0] <= FLAG_LIMIT
+    record.missed += not in_time
+    record.notes["flag_us"] = flagged[0] * REF_PERIOD * 1e6 if flagged else None
+    record.check("flagged within 5 us of close", in_time, flagged[:1])
+    record.check("band 0 reached the core", bench.control_log and
+                 any(c["band"] == 0 and c["cp_en"] for _, c in bench.control_log))
+    record.check("lock_failed set", bench.status & LOCK_FAILED, f"status {bench.status:#06x}")
+    record.check("never locks", not bench.lock_changes, bench.lock_changes)
+    await bench.step(4)
+    record.check("loop parked", bench.controls["cp_en"] == 0 and bench.controls["hold"] == "mid", bench.controls)
+
+
+@case
+async def illegal_writes(dut, record):
+    await reset(dut)
+    bench = Bench(dut, make_plant())
+    defaults = {DIVIDE: 12, BAND: 4, PUMP: 8, TRIM_TARGET: SETUP["trim_target"], SEARCH_LIMIT: 31}
+    for address, value in defaults.items():
+        got = await bench.read(address)
+        record.check(f"reset value of register {address}", got == value, f"{got} against {value}")
+    refused = [(DIVIDE, 9), (DIVIDE, 16), (DIVIDE, 0), (DIVIDE, 0x800C), (BAND, 9), (BAND, 15), (BAND, 0x8004),
+               (PUMP, 0), (PUMP, 16), (PUMP, 0x8008)]
+    for address, value in refused:
+        before = await bench.read(address)
+        await bench.write(address, value)
+        after = await bench.read(address)
+        record.check(f"write of {value:#x} to register {address} refused", after == before, f"{before} -> {after}")
+    accepted = [(DIVIDE, 10), (DIVIDE, 15), (BAND, 8), (BAND, 0), (PUMP, 15), (PUMP, 1)]
+    for address, value in accepted:
+        await bench.write(address, value)
+        after = await bench.read(address)
+        record.check(f"write of {value} to register {address} taken", after == value, after)
+
+    # a new M reaches the core only at the next start
+    await bench.write(DIVIDE, 11)
+    record.check("m waits for a start", bench.controls["m"] == 12, bench.controls["m"])
+    await bench.write(CONTROL, ENABLE)
+    await bench.step(4)
+    record.check("m taken at the start", bench.controls["m"] == 11, bench.controls["m"])
+    await bench.write(CONTROL, 0)
+    await bench.step(4)
+    record.check("enable off parks everything", bench.controls["bias_en"] == 0 and bench.controls["cp_en"] == 0
+                 and bench.controls["hold"] is None, bench.controls)
+
+
+def pinned_offset(share, label, expect_flag=True):
+    """Lock, then the divided clock runs a fixed share off the reference, as a loop pinned at a rail."""
+    async def body(dut, record):
+        bench = await locked_start(dut, record, 24)
+        if not bench.locked:
+            record.missed += expect_flag
+            return
+        await bench.step(WINDOW // 3)
+        record.false_flags += len(bench.flags)
+        flags_before = len(bench.flags)
+        bench.offset = share
+        bench.pinned_phase = 1 - 1e-3
+        begin = bench.cycle
+        if expect_flag:
+            await bench.until(lambda: len(bench.flags) > flags_before, 2 * FLAG_LIMIT)
+            taken = bench.flags[flags_before] - begin if len(bench.flags) > flags_before else None
+            in_time = taken is not None and taken <= FLAG_LIMIT
+            record.missed += not in_time
+            record.notes["flag_us"] = None if taken is None else round(taken * REF_PERIOD * 1e6, 3)
+            record.check("flagged within 5 us", in_time, taken)
+            await bench.step(2)
+            record.check("lock dropped", bench.lost and not bench.locked, bench.lost)
+            record.check("monitor_flag set", bench.status & MONITOR_FLAG, f"status {bench.status:#06x}")
+        else:
+            await bench.until(lambda: not bench.locked, 20 * WINDOW)
+            taken = bench.cycle - begin
+            record.notes["lock_lost_us"] = round(taken * REF_PERIOD * 1e6, 3)
+            record.check("locked falls", not bench.locked, taken)
+            await bench.step(2)
+            record.check("lock_lost set", bench.status & LOCK_LOST, f"status {bench.status:#06x}")
+    body.__name__ = label if label.startswith("slip") else f"offset_{label}"
+    return case(body)
+
+
+offset_plus_0p5 = pinned_offset(0.005, "plus_0p5")
+offset_minus_0p5 = pinned_offset(-0.005, "minus_0p5")
+offset_plus_1 = pinned_offset(0.01, "plus_1")
+offset_minus_1 = pinned_offset(-0.01, "minus_1")
+offset_plus_5 = pinned_offset(0.05, "plus_5")
+offset_minus_5 = pinned_offset(-0.05, "minus_5")
+slip_0p15 = pinned_offset(0.0015, "slip_0p15", expect_flag=False)
+
+
+@case
+async def temperature_ramp(dut, record):
+    """1 ms from 0 to 105 C and 1 ms back, in lock, with recalibration on drift enabled and the worst
+    comparator offset against the window."""
+    offset = SETUP["comparator_offset"]
+    bench = await locked_start(dut, record, 24, temp_c=0.0, comparator_offset=-offset, recalibrate=True)
+    if not bench.locked:
+        return
+    flags_before = len(bench.flags)
+    cycles = int(round(SETUP["ramp_seconds"] / REF_PERIOD))
+    busy_seen = 0
+    for first, last in ((0.0, 105.0), (105.0, 0.0)):
+        for k in range(cycles):
+            bench.plant.temp_c = first + (last - first) * k / cycles
+            await bench.step()
+            busy_seen |= bench.status & BUSY
+    false_flags = len(bench.flags) - flags_before
+    record.false_flags += false_flags
+    record.notes["drift_warning"] = bool(bench.status & DRIFT)
+    record.check("no monitor flag through the ramp", false_flags == 0, bench.flags[flags_before:][:4])
+    record.check("lock held through the ramp", bench.locked and not bench.lost, bench.lost[:4])
+    record.check("no recalibration during the ramp", not busy_seen, f"status {bench.status:#06x}")
+
+
+def drift(recalibrate):
+    """Lock at N = 24, then the reference slowly rises until Vctrl leaves the window."""
+    async def body(dut, record):
+        offset = SETUP["comparator_offset"]
+        bench = await locked_start(dut, record, 24, comparator_offset=offset, recalibrate=recalibrate)
+        if not bench.locked:
+            return
+        band = bench.controls["band"]
+        flags_before = len(bench.flags)
+        base_period = bench.plant.ref_period
+        step_share = 2e-6
+        rises = 0
+        while not bench.status & DRIFT and rises < 60000:
+            rises += 1
+            bench.plant.ref_period = base_period / (1 + step_share * rises)
+            await bench.step()
+        record.notes["reference_rise_pct"] = round(100 * step_share * rises, 3)
+        record.check("drift_warning set", bench.status & DRIFT, f"status {bench.status:#06x}")
+        if recalibrate:
+            await bench.step(2)
+            record.check("calibration starts again", bench.status & BUSY, f"status {bench.status:#06x}")
+            flags_at_recalibration = len(bench.flags)
+            taken = await bench.until(lambda: bench.locked, 12000)
+            record.check("locks again", taken is not None, f"status {bench.status:#06x}")
+            record.notes["bands"] = [band, bench.controls["band"]]
+            record.check("a faster band", bench.controls["band"] < band, record.notes["bands"])
+            record.false_flags += len(bench.flags) - flags_at_recalibration
+            await bench.step(2 * WINDOW)
+            record.false_flags += 0
+            record.check("no flag after relock", len(bench.flags) == flags_at_recalibration,
+                         bench.flags[flags_at_recalibration:][:4])
+        else:
+            await bench.step(2 * WINDOW)
+            false_flags = len(bench.flags) - flags_before
+            record.false_flags += false_flags
+            record.check("no monitor flag", false_flags == 0, bench.flags[flags_before:][:4])
+            record.check("stays locked with no recalibration", bench.locked and not bench.status & BUSY,
+                         f"status {bench.status:#06x}")
+            record.check("band kept", bench.controls["band"] == band, bench.controls["band"])
+    body.__name__ = "drift_recalibrate" if recalibrate else "drift_warn_only"
+    return case(body)
+
+
+drift_warn_only = drift(False)
+drift_recalibrate = drift(True)
+
+
+@case
+async def reset_in_calibration(dut, record):
+    await reset(dut)
+    bench = Bench(dut, make_plant())
+    await bench.write(TRIM_TARGET, 1000)
+    await start(bench, 24)
+    await bench.until(lambda: bench.controls["hold"] == "low", 4000)
+    record.check("reached the trim", bench.controls["hold"] == "low", bench.controls)
+    dut.rst_n.value = 0
+    await bench.step(3)
+    outputs = (bench.controls["bias_en"], bench.controls["cp_en"], bench.controls["hold"], bench.locked,
+               (bench.observed >> 21) & 1)
+    record.check("reset parks the core at once", outputs == (0, 0, None, False, 0), outputs)
+    dut.rst_n.value = 1
+    await bench.step(4)
+    target = await bench.read(TRIM_TARGET)
+    record.check("registers back to reset values", target == SETUP["trim_target"], target)
+    bench.plant = make_plant()
+    bench.plant_time = 0.0
+    await start(bench, 24)
+    taken = await bench.until(lambda: bench.locked, 12000)
+    record.check("locks after the reset", taken is not None, f"status {bench.status:#06x}")
+    record.check("no sticky status bit", bench.status & STICKY == 0, f"status {bench.status:#06x}")

@@ -1,0 +1,98 @@
+import json
+from pathlib import Path
+
+import pytest
+
+import logic
+import loopsetup
+
+CASES = Path(__file__).parent / "cases"
+NAMES = ["start_n20", "offset_plus_0p5", "temperature_ramp", "manual_band0"]
+
+
+def test_rtl_trim_target_matches_benches():
+    assert logic.rtl_trim_target() == loopsetup.TRIM_TARGET
+
+
+def test_rtl_trim_target_needs_exactly_one(tmp_path):
+    twice = tmp_path / "twice.sv"
+    twice.write_text("localparam logic [15:0] TRIM_TARGET_RESET = 16'd1336;\n"
+                     "localparam logic [15:0] TRIM_TARGET_RESET = 16'd1200;\n")
+    with pytest.raises(logic.LogicError):
+        logic.rtl_trim_target(twice)
+    none = tmp_path / "none.sv"
+    none.write_text("localparam logic [15:0] SEARCH_LIMIT_RESET = 16'd31;\n")
+    with pytest.raises(logic.LogicError):
+        logic.rtl_trim_target(none)
+    with pytest.raises(logic.LogicError):
+        logic.rtl_trim_target(tmp_path / "missing.sv")
+
+
+def test_rtl_trim_target_reads_the_value(tmp_path):
+    path = tmp_path / "one.sv"
+    path.write_text("    localparam logic [15:0] TRIM_TARGET_RESET  = 16'd1200;\n")
+    assert logic.rtl_trim_target(path) == 1200
+
+
+def test_summary_counts_every_miss():
+    records = logic.read_records(CASES / "logic_records.jsonl")
+    failed = logic.failed_tests(CASES / "logic_results.xml")
+    assert failed == {"manual_band0"}
+    figures, lines = logic.summary(records, failed, NAMES + ["reset_in_calibration"])
+    # two failed checks, one failed check, one case stopped, one case that never ran
+    assert figures == {"failures": 5, "cases": 3, "monitor_missed": 1, "monitor_false_flags": 2}
+    assert any("reset_in_calibration did not run" in line for line in lines)
+    assert any("manual_band0 stopped" in line for line in lines)
+
+
+def test_summary_of_a_clean_run():
+    records = {name: {"case": name, "finished": True, "error": "", "checks": [{"check": "x", "ok": True}],
+                      "monitor_missed": 0, "monitor_false_flags": 0, "notes": {}} for name in NAMES}
+    figures, lines = logic.summary(records, set(), NAMES)
+    assert figures == {"failures": 0, "cases": 4, "monitor_missed": 0, "monitor_false_flags": 0}
+    assert lines == []
+
+
+def test_case_failed_only_in_cocotb_counts():
+    records = {"start_n20": {"case": "start_n20", "finished": True, "error": "", "checks": [],
+                             "monitor_missed": 0, "monitor_false_flags": 0, "notes": {}}}
+    figures, _ = logic.summary(records, {"start_n20"}, ["start_n20"])
+    assert figures["failures"] == 1 and figures["cases"] == 0
+
+
+def test_records_of_unknown_cases_raise():
+    records = logic.read_records(CASES / "logic_records.jsonl")
+    with pytest.raises(logic.LogicError):
+        logic.summary(records, set(), ["start_n20"])
+
+
+def test_garbled_or_missing_records_raise(tmp_path):
+    with pytest.raises(logic.LogicError):
+        logic.read_records(tmp_path / "none.jsonl")
+    garbled = tmp_path / "garbled.jsonl"
+    garbled.write_text('{"case": "start_n20", "finished": true, "checks": [{"check": "locks", "ok": "yes"}],'
+                       ' "monitor_missed": 0, "monitor_false_flags": 0}\n')
+    with pytest.raises(logic.LogicError):
+        logic.read_records(garbled)
+    cut = tmp_path / "cut.jsonl"
+    cut.write_text((CASES / "logic_records.jsonl").read_text()[:150])
+    with pytest.raises(logic.LogicError):
+        logic.read_records(cut)
+    record = json.loads((CASES / "logic_records.jsonl").read_text().splitlines()[0])
+    twice = tmp_path / "twice.jsonl"
+    twice.write_text(json.dumps(record) + "\n" + json.dumps(record) + "\n")
+    with pytest.raises(logic.LogicError):
+        logic.read_records(twice)
+
+
+def test_garbled_or_missing_results_raise(tmp_path):
+    with pytest.raises(logic.LogicError):
+        logic.failed_tests(tmp_path / "none.xml")
+    cut = tmp_path / "cut.xml"
+    cut.write_text((CASES / "logic_results.xml").read_text()[:200])
+    with pytest.raises(logic.LogicError):
+        logic.failed_tests(cut)
+    empty = tmp_path / "empty.xml"
+    empty.write_text("<testsuites name='results'></testsuites>")
+    with pytest.raises(logic.LogicError):
+        logic.failed_tests(empty)
