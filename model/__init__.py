@@ -2,3 +2,4 @@
 
 from model.errors import ModelError
 from model.loop import Filter, Loop
+from model.rows import bench_rows

@@ -1,5 +1,6 @@
 """Pump current against Vctrl, per code and direction, fitted from the pump sweep."""
 
+import bisect
 import math
 
 import numpy as np
@@ -16,6 +17,8 @@ class PumpModel:
     def __init__(self, curves):
         self.curves = curves
         self.codes = sorted(curves)
+        self.lists = {code: {direction: (volts.tolist(), amps.tolist()) for direction, (volts, amps) in pair.items()}
+                      for code, pair in curves.items()}
 
     @classmethod
     def fit(cls, sweep):
@@ -42,15 +45,12 @@ class PumpModel:
             raise ModelError(f"direction is up or down, not {direction!r}")
         if code not in self.curves:
             raise ModelError(f"pump code {code} was not swept")
-        volts, amps = self.curves[code][direction]
+        volts, amps = self.lists[code][direction]
         v = float(vctrl)
         if not math.isfinite(v):
             raise ModelError("Vctrl is not a number")
-        if v < volts[0]:
-            return float(amps[0] + (amps[1] - amps[0]) / (volts[1] - volts[0]) * (v - volts[0]))
-        if v > volts[-1]:
-            return float(amps[-1] + (amps[-1] - amps[-2]) / (volts[-1] - volts[-2]) * (v - volts[-1]))
-        return float(np.interp(v, volts, amps))
+        k = min(max(bisect.bisect_right(volts, v) - 1, 0), len(volts) - 2)
+        return amps[k] + (amps[k + 1] - amps[k]) / (volts[k + 1] - volts[k]) * (v - volts[k])
 
     def icp(self, code, vctrl):
         """(I_up + I_down) / 2"""

@@ -81,12 +81,13 @@ class RingModel:
     def bracket(self, temp_c):
         """(cold end, hot end, weight of the hot end) around temp_c"""
         temp_c = float(temp_c)
-        low, high = self.temps[0], self.temps[-1]
-        if not (low - 1e-9 <= temp_c <= high + 1e-9):
-            raise ModelError(f"{temp_c} C lies outside the measured {low:g} to {high:g} C")
-        index = min(int(np.searchsorted(self.temps, temp_c, side="right")) - 1, len(self.temps) - 2)
-        index = max(index, 0)
-        cold, hot = self.temps[index], self.temps[index + 1]
+        temps = self.temps
+        if not (temps[0] - 1e-9 <= temp_c <= temps[-1] + 1e-9):
+            raise ModelError(f"{temp_c} C lies outside the measured {temps[0]:g} to {temps[-1]:g} C")
+        index = 0
+        while index < len(temps) - 2 and temp_c > temps[index + 1]:
+            index += 1
+        cold, hot = temps[index], temps[index + 1]
         return cold, hot, (temp_c - cold) / (hot - cold)
 
     def _curves(self, band):

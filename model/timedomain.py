@@ -76,6 +76,8 @@ class Plant:
         self.reset_at = None
         self.above_high = self.below_low = False
         self._tables = {}
+        self._band = None
+        self._bracket_temp = None
 
         c1, c2, r = filter.c1, filter.c2, filter.r
         self.total = c1 + c2
@@ -95,25 +97,34 @@ class Plant:
         key = (band, temp)
         if key not in self._tables:
             low, step, freqs = self.ring.table(band, temp, -TABLE_REACH, self.vdd + TABLE_REACH, TABLE_STEP)
-            self._tables[key] = (low, step, np.asarray(freqs, dtype=float).tolist())
+            self._tables[key] = (low, step, np.asarray(freqs, dtype=float).tolist(), band, temp)
         return self._tables[key]
 
-    def _lookup(self, table, band, temp, v):
-        low, step, freqs = table
+    def _lookup(self, table, v):
+        low, step, freqs, band, temp = table
         x = (v - low) / step
-        k = int(math.floor(x))
-        if 0 <= k < len(freqs) - 1:
+        k = int(x) if x >= 0 else -1
+        if k < len(freqs) - 1 and k >= 0:
             return freqs[k] + (x - k) * (freqs[k + 1] - freqs[k])
         return float(self.ring.frequency(band, v, temp))
 
     def frequency(self, band, v):
         if not self._bias_en:
             return 0.0
-        cold, hot, weight = self._bracket
-        f = self._lookup(self._table(band, cold), band, cold, v)
-        if weight:
-            f += weight * (self._lookup(self._table(band, hot), band, hot, v) - f)
-        return max(f, 0.0)
+        if band != self._band:
+            self._band = band
+            self._bracket_temp = None
+        self._select()
+        f = self._lookup(self._cold, v)
+        if self._weight:
+            f += self._weight * (self._lookup(self._hot, v) - f)
+        return f if f > 0 else 0.0
+
+    def _select(self):
+        if self._bracket_temp != self.temp_c:
+            cold, hot, weight = self.ring.bracket(self.temp_c)
+            self._cold, self._hot = self._table(self._band, cold), self._table(self._band, hot)
+            self._weight, self._bracket_temp = weight, self.temp_c
 
     # filter
     def _advance_filter(self, v, z, dt, current):
@@ -168,9 +179,10 @@ class Plant:
                 stop = min(stop, self.reset_at)
             current = self._current()
             edge = None
+            f1 = self.frequency(band, self.vctrl)
             while self.time < stop:
                 h = min(longest, stop - self.time)
-                f0 = self.frequency(band, self.vctrl)
+                f0 = f1
                 v1, z1 = self._advance_filter(self.vctrl, self.zero, h, current)
                 f1 = self.frequency(band, v1)
                 gained = (f0 + f1) / 2 * h
@@ -213,7 +225,7 @@ class Plant:
         self._band, self._code, self._n = band, code, 2 * m
         self._cp_en, self._bias_en = cp_en, bias_en
         self._hold = None if hold is None else TAPS[hold] * self.vdd
-        self._bracket = self.ring.bracket(self.temp_c)
+        self._bracket_temp = None
 
     def advance(self, controls, until):
         """Run to until with no reference edge. Returns the divided edges on the way."""
@@ -342,7 +354,7 @@ def locked_plant(ring, pump, filter, vdd, temp_c, n, band, code, ref_period=REF_
     """A plant in lock at temp_c: filter at rest at the lock voltage, divided edge on the reference."""
     plant = Plant(ring, pump, filter, vdd, temp_c, ref_period=ref_period)
     controls = {"band": band, "code": code, "m": n // 2, "cp_en": 1, "bias_en": 1, "hold": None}
-    plant.start(controls, plant.lock_voltage(band, n / ref_period), 0.0, time=-ref_period)
+    plant.start(controls, plant.lock_voltage(band, n / ref_period), 0.0, time=-ref_period / 2)
     return plant, controls
 
 
@@ -373,6 +385,7 @@ def lock_time(ring, pump, filter, vdd, temp_c, n, band, code, step=0.01, ref_per
     the band at the end reads as the whole run."""
     plant, controls = locked_plant(ring, pump, filter, vdd, temp_c, n, band, code, ref_period)
     new_period = ref_period / (1 + step)
+    plant.ref_period = new_period
     cycles = int(LOCK_RUN / new_period)
     reference = new_period * np.arange(cycles)
     divided = plant.advance(controls, 0.0)

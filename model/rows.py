@@ -1,0 +1,90 @@
+"""Figures of the model bench from the fitted ring and pump, the filter and the corner."""
+
+import math
+
+import numpy as np
+
+from model.calibration import TAPS, calibrate
+from model.errors import ModelError
+from model.loop import Loop
+from model.timedomain import lock_time, temperature_ramp
+
+DIVIDES = range(20, 31, 2)
+WINDOW_STEP = 0.02
+RAMP_TIME = 1e-3
+
+
+def window_points(vdd, step=WINDOW_STEP):
+    """VL to VH every step, VH included"""
+    low, high = TAPS["low"] * vdd, TAPS["high"] * vdd
+    points = np.arange(low, high - step / 4, step)
+    return np.append(points, high)
+
+
+def bench_rows(ring, pump, filter, corner, trim_target, log=None, ramp_time=RAMP_TIME):
+    """Figures of the model bench at the corner (vdd from corner.vdd):
+
+    crossover_min_mhz, crossover_max_mhz, phase_margin_min_deg over every N, with the band and pump code
+    that the search and trim give at one temperature end and the loop at either end, at every point of
+    the window every 20 mV; ramp_phase_error_ps and ramp_slips over the 1 ms ramps 0 to 105 C and 105 to
+    0 C for every N, band and code from the calibration at the starting end; lock_time_us, the longest
+    lock after a 1 % step of the reference either way at either end; search_failures, the count of N whose
+    search or trim fails at either end.
+
+    Phase margins carry the detector's sampling delay of Tref / 2. log, if given, gets a line a case."""
+    vdd = corner.vdd
+    ends = (ring.temps[0], ring.temps[-1])
+    points = window_points(vdd)
+    crossovers, margins, ramp_errors, lock_times = [], [], [], []
+    slips = failures = 0
+
+    def note(text):
+        if log is not None:
+            log.write(text + "\n")
+
+    for n in DIVIDES:
+        calibrations = {end: calibrate(ring, n, end, vdd, trim_target) for end in ends}
+        for end, cal in calibrations.items():
+            note(f"N {n}, trim at {end:g} C: band {cal.band}, counts {cal.counts}, taps {cal.low_count} and "
+                 f"{cal.high_count}, code {cal.code}, search_failed {cal.search_failed}, "
+                 f"trim_failed {cal.trim_failed}")
+        if any(cal.failed for cal in calibrations.values()):
+            failures += 1
+
+        for trim_end, cal in calibrations.items():
+            if cal.failed:
+                continue
+            for loop_end in ends:
+                cases = []
+                for v in points:
+                    loop = Loop(pump.icp(cal.code, v), ring.gain(cal.band, v, loop_end), n, filter)
+                    cases.append(loop.margins())
+                low, high = min(c[0] for c in cases), max(c[0] for c in cases)
+                worst = min(c[1] for c in cases)
+                crossovers += [low, high]
+                margins.append(worst)
+                note(f"N {n}, trim at {trim_end:g} C, loop at {loop_end:g} C: crossover {low / 1e6:.2f} to "
+                     f"{high / 1e6:.2f} MHz, phase margin at least {worst:.1f} deg")
+
+            start = trim_end
+            stop = ends[1] if start == ends[0] else ends[0]
+            error, slipped = temperature_ramp(ring, pump, filter, vdd, n, cal.band, cal.code, start, stop,
+                                              duration=ramp_time)
+            ramp_errors.append(error)
+            slips += slipped
+            note(f"N {n}, ramp {start:g} to {stop:g} C: largest error {error * 1e12:.2f} ps, {slipped} slips")
+
+            for step in (0.01, -0.01):
+                taken = lock_time(ring, pump, filter, vdd, start, n, cal.band, cal.code, step)
+                lock_times.append(taken)
+                note(f"N {n} at {start:g} C, reference step {step:+.0%}: lock in {taken * 1e6:.3f} us")
+
+    if not margins:
+        raise ModelError("no N calibrated at either temperature end, so no loop was judged")
+    rows = {"crossover_min_mhz": min(crossovers) / 1e6, "crossover_max_mhz": max(crossovers) / 1e6,
+            "phase_margin_min_deg": min(margins), "ramp_phase_error_ps": max(ramp_errors) * 1e12,
+            "ramp_slips": slips, "lock_time_us": max(lock_times) * 1e6, "search_failures": failures}
+    for name, value in rows.items():
+        if not math.isfinite(value):
+            raise ModelError(f"{name} came out as {value}")
+    return rows
