@@ -110,8 +110,3 @@ class RingModel:
         result = ((1 - weight) * self.curves[cold][band].gain(vctrl)
                   + weight * self.curves[hot][band].gain(vctrl))
         return float(result) if np.ndim(result) == 0 else result
-
-    def table(self, band, temp_c, low, high, step=0.5e-3):
-        """(first volt, step, frequencies) on a regular grid, for the time-domain plant's fast lookup"""
-        volts = np.arange(low, high + step / 2, step)
-        return float(volts[0]), step, np.asarray(self.frequency(band, volts, temp_c), dtype=float)

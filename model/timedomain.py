@@ -35,10 +35,6 @@ class LinearRing:
     def gain(self, band, vctrl, temp_c):
         return self.kvco
 
-    def table(self, band, temp_c, low, high, step=TABLE_STEP):
-        volts = np.arange(low, high + step / 2, step)
-        return float(volts[0]), step, self.frequency(band, volts, temp_c)
-
 
 def _expm_apply(a, t, x):
     """exp(A t) x for a 2 x 2 matrix A with real distinct eigenvalues (an RC network), by Sylvester."""
@@ -96,8 +92,11 @@ class Plant:
     def _table(self, band, temp):
         key = (band, temp)
         if key not in self._tables:
-            low, step, freqs = self.ring.table(band, temp, -TABLE_REACH, self.vdd + TABLE_REACH, TABLE_STEP)
-            self._tables[key] = (low, step, np.asarray(freqs, dtype=float).tolist(), band, temp)
+            volts = np.arange(-TABLE_REACH, self.vdd + TABLE_REACH + TABLE_STEP / 2, TABLE_STEP)
+            freqs = np.asarray(self.ring.frequency(band, volts, temp), dtype=float)
+            if freqs.shape != volts.shape or not np.all(np.isfinite(freqs)):
+                raise ModelError(f"the ring gave no usable curve for band {band} at {temp} C")
+            self._tables[key] = (float(volts[0]), TABLE_STEP, freqs.tolist(), band, temp)
         return self._tables[key]
 
     def _lookup(self, table, v):

@@ -122,3 +122,25 @@ def test_garbled_controls_raise():
         plant.cycle(controls(), 0.0)
     with pytest.raises(ModelError):
         step_response(Loop(18e-6, 6e9, 24, Filter.at()), 2.5e-9, 0.0, 0.0, 10)
+
+
+class Scaled:
+    """A ring whose every band runs a share faster, wrapped as a bench would wrap the fitted one."""
+
+    def __init__(self, ring, scale):
+        self.ring, self.scale = ring, scale
+
+    def __getattr__(self, name):
+        return getattr(self.ring, name)
+
+    def frequency(self, band, vctrl, temp_c):
+        return self.scale * self.ring.frequency(band, vctrl, temp_c)
+
+
+def test_plant_reads_the_ring_through_its_frequency():
+    plant = Plant(Scaled(LinearRing(F0, 6e9, 0.35), 1.02), ConstantPump(18e-6), Filter.at(), VDD, 25.0)
+    plant.start(controls(cp_en=0), 0.35, 1e-9)
+    edges = []
+    for k in range(100):
+        edges += plant.cycle(controls(cp_en=0), k * TREF)
+    assert len(edges) == 102
