@@ -6,7 +6,7 @@ from scipy.linalg import expm
 
 from model import Filter, Loop, ModelError
 from model.pump import ConstantPump
-from model.timedomain import LinearRing, Plant, step_response
+from model.timedomain import LinearRing, Plant, pair_errors, step_response
 
 TREF = 4e-9
 VDD = 0.7
@@ -144,3 +144,25 @@ def test_plant_reads_the_ring_through_its_frequency():
     for k in range(100):
         edges += plant.cycle(controls(cp_en=0), k * TREF)
     assert len(edges) == 102
+
+
+class UnequalPump:
+    def __init__(self, up, down):
+        self.amps = {"up": up, "down": down}
+
+    def current(self, code, vctrl, direction):
+        return self.amps[direction]
+
+
+@pytest.mark.parametrize("up, down, settled", [(20e-6, 18e-6, -30e-12 * 2 / 18), (18e-6, 20e-6, 30e-12 * 2 / 18)])
+def test_reset_pulse_with_unequal_currents_sets_the_static_error(up, down, settled):
+    # in lock the net charge of a cycle is zero: the longer pulse goes to the weaker current
+    plant = Plant(LinearRing(F0, 6e9, 0.35), UnequalPump(up, down), Filter.at(), VDD, 25.0)
+    plant.reset_delay = 30e-12
+    plant.start(controls(), 0.35, 0.0, time=-TREF / 2)
+    divided = plant.advance(controls(), 0.0)
+    for k in range(1500):
+        divided += plant.cycle(controls(), k * TREF)
+    errors, slips = pair_errors(TREF * np.arange(1500), divided, TREF)
+    assert slips == 0
+    assert errors[-1] == pytest.approx(settled, abs=0.02e-12)
