@@ -1,0 +1,79 @@
+# Control logic
+
+The control logic (rtl/, top module `ninebandclock_logic`) runs on the reference clock. It brings the core up
+in a fixed sequence, picks the band and the pump code by counting the divided clock, and then watches the
+closed loop with a frequency monitor, a lock detector and a drift watch. The reference port is called
+`ref_clk` in the RTL because `ref` is a SystemVerilog keyword.
+
+## Counting the divided clock
+
+div clocks a 12-bit Gray counter of its own. The counter is sampled through two flops on the falling reference
+edge, which in lock sits half a period away from the divided edge, and it is decoded to binary on the next
+rising edge. Every count (search, trim and monitor) is the difference of two samples, so a window that starts
+where the last one ended shares its boundary sample and every divided edge is counted once. The comparator
+outputs pass through a two-flop synchroniser.
+
+## Start-up sequence
+
+| Step | Core controls | Reference cycles |
+|---|---|---|
+| Idle (reset, or enable low) | bias off, pump off, no hold | until enable is set |
+| Bias settle | bias on, hold_mid | 64 |
+| Hold settle | hold_mid | 512 |
+| Band search | hold_mid, a code every 260 cycles (4 to settle, 256 counted) | at most 5 × 260 |
+| Gain trim | hold_low 512 + 512, hold_high 512 + 512, pick, range check | 2050 |
+| Close | hold released, cp_en on | 1 |
+| Acquire | monitor windows of 512 | until lock, or 8 windows |
+
+The search starts at code 4 and steps towards the target, one code slower while the count is above 256 and one
+faster while it is below, until the count passes 256 or an end code is reached. It keeps the nearer of the last
+two codes, and the earlier one on a tie. It fails (search_failed) when that code's error exceeds
+search_limit. Because it stops at the first code past the target, it never runs a code more than one step
+faster than the one it picks.
+
+The trim takes Δcount = high − low and sets the pump code to the nearest integer to trim_target/Δcount,
+computed as the number of codes c from 1 to 16 with (2c − 1)·Δcount ≤ 2·trim_target. A result of 0 or 16 is
+clipped and sets trim_failed. The range check then asks for 100·(512 − low) ≥ 21·Δcount and
+100·(high − 512) ≥ 21·Δcount, which keeps Vctrl 0.21 of the window (60 mV at 0.7 V) inside both taps, and sets
+search_failed when either fails. A failure parks the loop (bias on, pump off, hold_mid) until the next start.
+
+In manual mode the search and trim are skipped, and the band and pump registers go to the core at the start.
+
+## Monitor, lock and drift
+
+The monitor runs in Acquire and Locked. It compares the count of every 512-cycle window with 512, ignores the
+first window after the loop closes, and flags a difference of 2 or more. Lock needs two clean windows in a row
+(difference within ±1) whose sum is also within ±1. In lock the detector keeps the running sum of the
+differences and drops lock when a window is flagged or the sum reaches ±2, which catches a loop that slips
+slowly (a 0.15 % offset reads 0 or +1 a window). After a drop the loop is back in Acquire, and 8 windows
+without lock set lock_failed and park it.
+
+In lock, four consecutive comparator samples outside the window set drift_warning. With recalibrate_on_drift
+set, the sequence goes back to the hold settle and runs both calibrations again. The band, pump code and M
+registers reach the core only at a start, so a write while the loop runs changes nothing until then.
+
+## Registers
+
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0 | control | 0 enable, 1 start (self-clearing, reads 0), 2 recalibrate_on_drift, 3 manual | 0 |
+| 1 | divide | M, 10 to 15 | 12 |
+| 2 | band | code 0 to 8, written by the search or in manual mode | 4 |
+| 3 | pump | code 1 to 15, written by the trim or in manual mode | 8 |
+| 4 | trim_target | 16 bits | 1336 |
+| 5 | search_limit | 16 bits | 31 |
+| 6 | status | 0 busy, 1 locked, 2 lock_lost, 3 lock_failed, 4 drift_warning, 5 monitor_flag, 6 search_failed, 7 trim_failed | 0 |
+| 7 | measure | 15:10 last monitor difference (signed, saturated), 9:0 last Δcount (saturated) | 0 |
+
+A write of M outside 10 to 15, a band above 8 or a pump code of 0 or above 15 is refused and keeps the old
+value. The status bits 2 to 7 are sticky and are cleared by writing a one to them, and alarm is their OR.
+busy is high from the start until lock or a park. The reset value of trim_target must equal TRIM_TARGET in
+benches/loopsetup.py, and tests/test_logic.py checks that the two agree.
+
+## Testbenches
+
+The logic bench (benches/logic.py) sweeps the ring and the pump at the corner through the block benches, fits
+the model to them, and runs cocotb cases on Icarus in which the plant of the model gives the divided edges of
+every reference cycle. The reset bench (benches/reset.py) runs a plain Icarus testbench that checks every output
+for X or Z on every cycle after reset, through a start-up, a manual close and a reset in the middle of the
+search.
