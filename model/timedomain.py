@@ -56,7 +56,8 @@ class Plant:
     The filter's two states (vctrl on C2, zero on C1) are solved exactly while the pump current and the
     hold stay the same. The ring runs at the frequency of the present Vctrl, taken as linear in time over
     each piece of at most a quarter reference period, and a divided edge falls each time its phase
-    passes N ring cycles."""
+    passes N ring cycles. The ring needs frequency(band, volts, temp_c) on an array of volts and
+    bracket(temp_c), as RingModel gives them; the pump needs current(code, vctrl, direction)."""
 
     def __init__(self, ring, pump, filter, vdd, temp_c, comparator_offset=0.0, ref_period=REF_PERIOD):
         self.ring, self.pump, self.filter = ring, pump, filter
@@ -65,6 +66,7 @@ class Plant:
         self.comparator_offset = float(comparator_offset)
         self.ref_period = float(ref_period)
         self.reset_delay = 0.0
+        self.pieces = PIECES_PER_CYCLE
         self.vctrl = self.zero = TAPS["mid"] * self.vdd
         self.phase = 0.0
         self.time = None
@@ -171,7 +173,7 @@ class Plant:
     def _run(self, until, edges):
         """Advance to until, appending the divided edges on the way."""
         band, n = self._band, self._n
-        longest = self.ref_period / PIECES_PER_CYCLE
+        longest = self.ref_period / self.pieces
         while self.time < until:
             stop = until
             if self.reset_at is not None:
@@ -362,6 +364,9 @@ def temperature_ramp(ring, pump, filter, vdd, n, band, code, start_c, stop_c, du
     """Lock at start_c, then the die moves linearly to stop_c over duration with the band and code fixed.
     Returns (largest |detector error| in s, cycle slips)."""
     plant, controls = locked_plant(ring, pump, filter, vdd, start_c, n, band, code, ref_period)
+    # In lock, half-period pieces give the same largest error as quarter periods (within 0.01 fs over
+    # 0.2 ms) in three quarters of the time.
+    plant.pieces = 2
     cycles = int(round(duration / ref_period))
     divided = plant.advance(controls, 0.0)
     reference = ref_period * np.arange(cycles + 1)
