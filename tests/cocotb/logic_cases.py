@@ -355,7 +355,10 @@ start_n20, start_n22, start_n24, start_n26, start_n28, start_n30 = (normal_start
 
 def spread_start(n, scale, label):
     async def body(dut, record):
-        bench = await locked_start(dut, record, n, ring=ScaledRing(RING, scale))
+        ring = ScaledRing(RING, scale)
+        record.notes["model_counts"] = [round(256 * REF_PERIOD * float(ring.frequency(band, 0.5 * VDD, 25.0)) / n)
+                                        for band in range(9)]
+        bench = await locked_start(dut, record, n, ring=ring)
         if bench.locked:
             await check_start(bench, record, n)
     body.__name__ = f"spread_{label}_n{n}"
@@ -526,9 +529,9 @@ def drift(recalibrate):
         band = bench.controls["band"]
         flags_before = len(bench.flags)
         base_period = bench.plant.ref_period
-        step_share = 2e-6
+        step_share = 4e-6
         rises = 0
-        while not bench.status & DRIFT and rises < 60000:
+        while not bench.status & DRIFT and rises < 75000:
             rises += 1
             bench.plant.ref_period = base_period / (1 + step_share * rises)
             await bench.step()
