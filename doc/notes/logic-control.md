@@ -32,7 +32,8 @@ search_limit. Because it stops at the first code past the target, it never runs 
 faster than the one it picks.
 
 The trim takes Δcount = high − low and sets the pump code to the nearest integer to trim_target/Δcount,
-computed as the number of codes c from 1 to 16 with (2c − 1)·Δcount ≤ 2·trim_target. A result of 0 or 16 is
+computed as the number of codes c from 1 to 16 with (2c − 1)·Δcount < 2·trim_target, so a tie goes to the
+lower code. A result of 0 or 16 is
 clipped and sets trim_failed. The range check then asks for 100·(512 − low) ≥ 21·Δcount and
 100·(high − 512) ≥ 21·Δcount, which keeps Vctrl 0.21 of the window (60 mV at 0.7 V) inside both taps, and sets
 search_failed when either fails. A failure parks the loop (bias on, pump off, hold_mid) until the next start.
