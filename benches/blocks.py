@@ -124,3 +124,201 @@ def ring_sweep(folder, corner, temps=(0, 105), bands=range(9), log=None):
                 log.write(f"ring band {band} at {temperature:g} C: {freqs[0] / 1e9:.4f} to {freqs[-1] / 1e9:.4f} GHz, "
                           f"up and down {100 * split:.2f} % apart\n")
     return sweep
+
+
+# pump currents by a DC sweep of Vctrl
+
+PUMP_STEP = 0.005
+LADDER = "xladder vlow vmid vhigh vref vdd 0 ladder"
+
+
+def level_sources(levels, suffix=""):
+    """Static logic levels through the logic's source impedance."""
+    lines = []
+    for name, level in levels.items():
+        lines += [f"v{name}{suffix} s_{name}{suffix} 0 {'{vdd}' if level else 0}",
+                  f"r{name}{suffix} s_{name}{suffix} {name}{suffix} {loopsetup.LOGIC_IMPEDANCE:g}"]
+    return lines
+
+
+def code_bits(code):
+    if not 1 <= code <= 15:
+        raise spicelib.SimulationError(f"pump code {code} is not 1 to 15")
+    return [(code >> k) & 1 for k in range(4)]
+
+
+def pump_deck(corner, codes):
+    """One pump a code and direction on the one ladder, each on its own probe to the swept Vctrl."""
+    low, high = window(corner)
+    lines = ["vsupply vdd 0 {vdd}", LADDER, "vsweep vctrl 0 0.35",
+             *level_sources({"high": 1, "low": 0})]
+    for code in codes:
+        bits = " ".join("high" if bit else "low" for bit in code_bits(code))
+        for direction, steer in (("up", "high low low high"), ("down", "low high high low")):
+            tag = f"{direction}{code}"
+            lines += [f"xpump_{tag} {steer} {bits} high vref out_{tag} vdd 0 charge_pump",
+                      f"vprobe_{tag} out_{tag} vctrl 0"]
+    start, stop = low - REACH, high + REACH
+    lines += [".options rshunt=1e12", ".control",
+              f"dc vsweep {start:.6g} {stop + PUMP_STEP / 2:.6g} {PUMP_STEP:g}", "write {raw}",
+              'echo "ninebandclock run complete"', ".endc"]
+    return "\n".join(lines)
+
+
+def pump_currents(data, codes):
+    """{code: {"up": (volts, amps), "down": (volts, amps)}} from the sweep, as magnitudes. The probe reads
+    current out of the pump, so up must be positive and down negative everywhere."""
+    volts = data.get("v(vctrl)", data.get("v-sweep"))
+    if volts is None:
+        raise MeasureError("the pump sweep holds no Vctrl")
+    result = {}
+    for code in codes:
+        result[code] = {}
+        for direction, sign in (("up", 1), ("down", -1)):
+            name = f"i(vprobe_{direction}{code})"
+            if name not in data:
+                raise MeasureError(f"the pump sweep holds no {name}")
+            amps = sign * np.asarray(data[name], dtype=float)
+            if amps.shape != volts.shape or not np.all(np.isfinite(amps)):
+                raise MeasureError(f"{name} is garbled")
+            if np.any(amps <= 0):
+                raise MeasureError(f"code {code} {direction}: the current runs the wrong way at "
+                                   f"{volts[np.argmin(amps)] * 1e3:.0f} mV")
+            result[code][direction] = (np.array(volts, dtype=float), amps)
+    return result
+
+
+def pump_sweep(folder, corner, codes=range(1, 16)):
+    """Up and down currents of the pump against Vctrl from VL - REACH to VH + REACH, with the ladder's vref,
+    for every code, at the corner's temperature."""
+    codes = list(codes)
+    spicelib.run(folder, "pump", pump_deck(corner, codes), corner)
+    data = spicelib.read_raw(folder / "pump.raw")
+    low, high = window(corner)
+    volts = data.get("v(vctrl)", data.get("v-sweep"))
+    if volts is None or volts[0] > low - REACH + 1e-6 or volts[-1] < high + REACH - 1e-6:
+        raise spicelib.SimulationError("the pump sweep does not span the window")
+    return pump_currents(data, codes)
+
+
+# detector and pump: charge a reference cycle against phase error
+
+DETECTOR_STEP = 1e-12
+DETECTOR_START = 2e-9
+# cycles run at zero error ahead of the offsets, so the latches and the pump's dump start from a cycle
+# like those of lock
+WARM_CYCLES = 2
+# a cycle's charge is integrated from this far ahead of its reference edge to the same point of the next
+LEAD = 1e-9
+
+
+def edge_train(first, delays, period, vdd):
+    """PWL of a clock whose k-th rising edge starts at first + k period + delays[k], half a period high."""
+    points = []
+    for k, delay in enumerate(delays):
+        rise = first + k * period + delay
+        fall = rise + period / 2
+        points += [(rise, 0.0), (rise + loopsetup.REF_EDGE, vdd), (fall, vdd), (fall + loopsetup.REF_EDGE, 0.0)]
+    return "pwl(0 0 " + " ".join(f"{t:.9e} {v:.6g}" for t, v in points) + ")"
+
+
+def detector_errors(offsets):
+    """Phase error of every cycle of the detector run: zeros to warm up, the offsets, and a zero again so
+    that the run shows how much one cycle remembers of the last."""
+    return np.concatenate([np.zeros(WARM_CYCLES), np.asarray(offsets, dtype=float), [0.0]])
+
+
+def detector_deck(corner, errors, code, vctrl):
+    """Reference and divided clock through the reference's source impedance into the detector, which drives
+    the pump at code into Vctrl held at vctrl through a probe. A positive error makes the divided edge late,
+    so the reference leads."""
+    period = loopsetup.REF_PERIOD
+    stop = DETECTOR_START + len(errors) * period
+    bits = {f"d{k}": bit for k, bit in enumerate(code_bits(code))}
+    lines = ["vsupply vdd 0 {vdd}", LADDER, f"vhold held 0 {vctrl:.6g}",
+             f"vref_clock s_ref 0 {edge_train(DETECTOR_START, np.zeros(len(errors)), period, corner.vdd)}",
+             f"vdiv_clock s_div 0 {edge_train(DETECTOR_START, errors, period, corner.vdd)}",
+             f"rref s_ref ref {loopsetup.REF_IMPEDANCE}", f"rdiv s_div div {loopsetup.REF_IMPEDANCE}",
+             *level_sources(bits | {"cp_en": 1}),
+             "xpfd ref div up upb dn dnb vdd 0 pfd",
+             "xpump up upb dn dnb d0 d1 d2 d3 cp_en vref out vdd 0 charge_pump",
+             "vprobe out held 0",
+             ".options method=trap rshunt=1e12",
+             f".tran {DETECTOR_STEP:g} {stop:.6e} 0 {DETECTOR_STEP:g}",
+             ".control", "run", "write {raw} v(ref) v(div) i(vprobe)", 'echo "ninebandclock run complete"', ".endc"]
+    return "\n".join(lines), stop
+
+
+def cycle_charges(time, current, edges, lead=LEAD):
+    """Charge of current over each reference cycle, from lead ahead of one edge to lead ahead of the next
+    (the last cycle runs as long as the period before it)."""
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
+        raise MeasureError("time and current differ in shape or are empty")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))) or np.any(np.diff(time) < 0):
+        raise MeasureError("the current or its time is garbled")
+    if edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise MeasureError("a cycle needs two or more rising reference edges in order")
+    bounds = np.append(edges, 2 * edges[-1] - edges[-2]) - lead
+    if bounds[0] < time[0] or bounds[-1] > time[-1] * (1 + 1e-9):
+        raise MeasureError("a cycle reaches outside the run")
+    charge = np.concatenate([[0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
+    return np.diff(np.interp(bounds, time, charge))
+
+
+def detector_charge(folder, corner, offsets_s, code, vctrl=None, log=None):
+    """(offsets, charge into Vctrl a reference cycle) at each phase error, with Vctrl held at vctrl
+    (mid-window by default)."""
+    vctrl = 0.5 * corner.vdd if vctrl is None else vctrl
+    offsets = np.asarray(offsets_s, dtype=float)
+    errors = detector_errors(offsets)
+    deck, stop = detector_deck(corner, errors, code, vctrl)
+    spicelib.run(folder, "detector", deck, corner, stop_time=stop)
+    data = spicelib.read_raw(folder / "detector.raw")
+    edges = measure.crossings(data["time"], data["v(ref)"], corner.vdd / 2)
+    divided = measure.crossings(data["time"], data["v(div)"], corner.vdd / 2)
+    if edges.size != errors.size or divided.size != errors.size:
+        raise spicelib.SimulationError(f"{edges.size} reference and {divided.size} divided edges in the detector run, "
+                                       f"{errors.size} expected")
+    charges = cycle_charges(data["time"], data["i(vprobe)"], edges)
+    measured = divided - edges
+    if np.max(np.abs(measured - errors)) > 0.2e-12:
+        raise spicelib.SimulationError("the detector's inputs are not at the intended phase errors")
+    if log is not None:
+        log.write(f"detector at code {code}, Vctrl {vctrl * 1e3:.0f} mV: zero-error charge {charges[WARM_CYCLES - 1] * 1e15:.3f} fC "
+                  f"before the offsets and {charges[-1] * 1e15:.3f} fC after them\n")
+        for error, charge in zip(offsets, charges[WARM_CYCLES:-1]):
+            log.write(f"  {error * 1e12:+6.1f} ps: {charge * 1e15:+8.3f} fC\n")
+    return offsets, charges[WARM_CYCLES:-1]
+
+
+def gain_error_pct(offsets, charges, small=(2e-12, 5e-12), large=20e-12):
+    """Worst deviation in percent of the gain (Q(e) - Q(0)) / e at every error e from small[0] to small[1]
+    either side of zero, from the gain at the same side's large error."""
+    offsets, charges = np.asarray(offsets, dtype=float), np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape:
+        raise MeasureError("offsets and charges differ in shape")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise MeasureError("an offset or a charge is not a number")
+
+    def at(error):
+        hits = np.nonzero(np.abs(offsets - error) < 1e-15)[0]
+        if hits.size == 0:
+            raise MeasureError(f"no charge at {error * 1e12:+.1f} ps")
+        return charges[hits[0]]
+
+    zero = at(0.0)
+    worst = 0.0
+    for sign in (1, -1):
+        reference = (at(sign * large) - zero) / (sign * large)
+        if reference <= 0:
+            raise MeasureError(f"the charge at {sign * large * 1e12:+.0f} ps has the wrong sign")
+        near = [e for e in offsets if sign * e > 0 and small[0] - 1e-15 <= abs(e) <= small[1] + 1e-15]
+        if not near:
+            raise MeasureError(f"no error from {small[0] * 1e12:g} to {small[1] * 1e12:g} ps on the "
+                               f"{'lead' if sign > 0 else 'lag'} side")
+        for error in near:
+            gain = (at(error) - zero) / error
+            worst = max(worst, abs(gain / reference - 1))
+    return 100 * worst

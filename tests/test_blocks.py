@@ -108,3 +108,165 @@ def test_a_stalled_clock_fails():
     t = np.linspace(0, 1e-9, 1000)
     with pytest.raises(MeasureError):
         blocks.ramp_periods(t, np.zeros(t.size), np.full(t.size, 0.3), 0.35)
+
+
+# pump sweep
+
+def pump_data(codes, unit=2.2e-6):
+    volts = np.linspace(0.19, 0.51, 65)
+    data = {"v(vctrl)": volts}
+    for code in codes:
+        data[f"i(vprobe_up{code})"] = code * unit * (1 - 0.1 * (volts - 0.35))
+        data[f"i(vprobe_down{code})"] = -code * unit * (1 + 0.1 * (volts - 0.35))
+    return data
+
+
+def test_pump_currents_as_magnitudes():
+    result = blocks.pump_currents(pump_data([1, 8]), [1, 8])
+    volts, up = result[8]["up"]
+    _, down = result[8]["down"]
+    assert up[np.argmin(np.abs(volts - 0.35))] == pytest.approx(17.6e-6)
+    assert down[0] == pytest.approx(8 * 2.2e-6 * (1 - 0.016))
+    assert result[1]["up"][1][0] == pytest.approx(2.2e-6 * 1.016)
+
+
+def test_pump_current_the_wrong_way_fails():
+    data = pump_data([4])
+    data["i(vprobe_up4)"] = -data["i(vprobe_up4)"]
+    with pytest.raises(MeasureError):
+        blocks.pump_currents(data, [4])
+    data = pump_data([4])
+    data["i(vprobe_down4)"][10] = 1e-9
+    with pytest.raises(MeasureError):
+        blocks.pump_currents(data, [4])
+
+
+def test_pump_code_missing_or_garbled_fails():
+    with pytest.raises(MeasureError):
+        blocks.pump_currents(pump_data([1]), [1, 2])
+    data = pump_data([3])
+    data["i(vprobe_up3)"] = data["i(vprobe_up3)"][:-1]
+    with pytest.raises(MeasureError):
+        blocks.pump_currents(data, [3])
+    with pytest.raises(MeasureError):
+        blocks.pump_currents({"i(vprobe_up3)": np.ones(3)}, [3])
+
+
+def test_pump_deck_names_every_probe_and_the_codes_bits():
+    deck = blocks.pump_deck(CORNER, [1, 10])
+    assert "xpump_up10 high low low high low high low high high vref" in deck
+    assert "xpump_down1 low high high low high low low low high vref" in deck
+    assert deck.count("vprobe_") == 4
+    with pytest.raises(spicelib.SimulationError):
+        blocks.pump_deck(CORNER, [0])
+
+
+# detector charge
+
+def test_charge_of_pulses_in_each_cycle():
+    period = 4e-9
+    edges = 2e-9 + period * np.arange(4)
+    t = np.linspace(0, 2e-9 + 4 * period, 400001)
+    current = np.zeros(t.size)
+    widths = [20e-12, 10e-12, -30e-12, 0]
+    for edge, width in zip(edges, widths):
+        inside = (t >= edge) & (t < edge + abs(width))
+        current[inside] = np.sign(width) * 20e-6
+    charges = blocks.cycle_charges(t, current, edges)
+    assert charges == pytest.approx([400e-18, 200e-18, -600e-18, 0], abs=2e-18)
+
+
+def test_charge_window_outside_the_run_fails():
+    t = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(MeasureError):
+        blocks.cycle_charges(t, np.zeros(t.size), [0.5e-9, 4.5e-9])
+    with pytest.raises(MeasureError):
+        blocks.cycle_charges(t, np.zeros(t.size), [6e-9, 9e-9])
+    with pytest.raises(MeasureError):
+        blocks.cycle_charges(t, np.zeros(t.size), [5e-9])
+    garbled = np.zeros(t.size)
+    garbled[5] = np.nan
+    with pytest.raises(MeasureError):
+        blocks.cycle_charges(t, garbled, [2e-9, 6e-9])
+
+
+def test_error_sequence_warms_up_and_ends_on_zero():
+    errors = blocks.detector_errors([5e-12, -5e-12])
+    assert list(errors) == [0.0] * blocks.WARM_CYCLES + [5e-12, -5e-12, 0.0]
+
+
+def test_edge_train_delays_each_rising_edge():
+    text = blocks.edge_train(2e-9, [0, 3e-12], 4e-9, 0.7)
+    values = [float(x) for x in text[4:-1].split()]
+    times = values[0::2]
+    assert times[1] == pytest.approx(2e-9)
+    assert times[5] == pytest.approx(6.003e-9)
+    assert np.all(np.diff(times) > 0)
+
+
+OFFSETS = np.array([-20, -10, -5, -3, -2, 0, 2, 3, 5, 10, 20]) * 1e-12
+
+
+def linear_charge(gain=1e-6, offset=0.0):
+    return OFFSETS, offset + gain * OFFSETS
+
+
+def test_linear_detector_has_no_gain_error():
+    assert blocks.gain_error_pct(*linear_charge()) == pytest.approx(0, abs=1e-9)
+    # a constant offset and a factor of 2 in gain leave it alone too
+    assert blocks.gain_error_pct(*linear_charge(2e-6, 3e-18)) == pytest.approx(0, abs=1e-9)
+
+
+def test_dead_zone_shows_at_small_errors():
+    offsets = OFFSETS
+    # no charge within 1 ps of zero, full gain outside it
+    charges = 1e-6 * np.sign(offsets) * np.maximum(np.abs(offsets) - 1e-12, 0)
+    # at 2 ps half the gain is lost, at 20 ps a twentieth: (1/2) / (19/20) - 1
+    assert blocks.gain_error_pct(offsets, charges) == pytest.approx(100 * (1 - 0.5 / 0.95))
+
+
+def test_worst_side_in_either_order():
+    lead = 1e-6 * OFFSETS
+    lead[OFFSETS == 3e-12] *= 0.7
+    lag = 1e-6 * OFFSETS
+    lag[OFFSETS == -2e-12] *= 0.6
+    assert blocks.gain_error_pct(OFFSETS, lead) == pytest.approx(30)
+    assert blocks.gain_error_pct(OFFSETS, lag) == pytest.approx(40)
+    both = lead.copy()
+    both[OFFSETS == -2e-12] *= 0.6
+    assert blocks.gain_error_pct(OFFSETS, both) == pytest.approx(40)
+    both = lag.copy()
+    both[OFFSETS == 3e-12] *= 0.5
+    assert blocks.gain_error_pct(OFFSETS, both) == pytest.approx(50)
+
+
+def test_each_side_against_its_own_large_gain():
+    # down current 10 % short of up: no dead zone, so no error
+    charges = np.where(OFFSETS > 0, 1e-6, 0.9e-6) * OFFSETS
+    assert blocks.gain_error_pct(OFFSETS, charges) == pytest.approx(0, abs=1e-9)
+
+
+def test_swapped_sign_fails():
+    with pytest.raises(MeasureError):
+        blocks.gain_error_pct(*linear_charge(-1e-6))
+
+
+@pytest.mark.parametrize("drop", [0, 20e-12, -20e-12, 2e-12])
+def test_missing_error_fails(drop):
+    keep = np.abs(OFFSETS - drop) > 1e-15
+    offsets, charges = OFFSETS[keep], 1e-6 * OFFSETS[keep]
+    if drop == 2e-12:
+        keep = (offsets != 3e-12) & (offsets != 5e-12)
+        offsets, charges = offsets[keep], charges[keep]
+    with pytest.raises(MeasureError):
+        blocks.gain_error_pct(offsets, charges)
+
+
+def test_garbled_charge_fails():
+    offsets, charges = linear_charge()
+    charges = charges.copy()
+    charges[3] = np.nan
+    with pytest.raises(MeasureError):
+        blocks.gain_error_pct(offsets, charges)
+    with pytest.raises(MeasureError):
+        blocks.gain_error_pct(offsets, charges[:-1])
