@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.linalg import expm
 from scipy.optimize import brentq
 
 from model.errors import ModelError
@@ -106,6 +107,45 @@ class Loop:
         w = 2 * math.pi * crossover
         phase = math.degrees(np.angle(self._rational(1j * w))) - math.degrees(w * self.delay)
         return crossover, 180 + phase
+
+    def _sampled_system(self):
+        """(A, B) of the loop a reference cycle at a time: the pump's charge Icp e_k lands on C2 at the edge,
+        the filter relaxes over Tref, and the next divided edge moves by Kvco Tref / N times the area under
+        Vctrl. The state is (Vctrl, V(C1), correction so far)."""
+        f, period = self.filter, self.ref_period
+        a = np.array([[-1 / (f.r * f.c2), 1 / (f.r * f.c2)], [1 / (f.r * f.c1), -1 / (f.r * f.c1)]])
+        augmented = np.zeros((4, 4))
+        augmented[:2, :2], augmented[:2, 2:] = a, np.eye(2)
+        exponential = expm(augmented * period)
+        relax, area = exponential[:2, :2], exponential[:2, 2:][0]
+        kick = np.array([self.icp / f.c2, 0.0])
+        scale = self.kvco * period / self.n
+        state = np.zeros((3, 3))
+        state[:2, :2], state[2, :2], state[2, 2] = relax, scale * area, 1.0
+        drive = np.concatenate([relax @ kick, [scale * area @ kick]])
+        return state, drive
+
+    def sampled_open_loop(self, f, system=None):
+        """L(z) = C (z I - A)^-1 B at z = exp(j 2 pi f Tref), the exact open loop of the sampled detector
+        (extra_delay left out)"""
+        state, drive = system or self._sampled_system()
+        z = np.exp(2j * np.pi * np.atleast_1d(np.asarray(f, dtype=float)) * self.ref_period)
+        values = np.array([np.linalg.solve(zk * np.eye(3) - state, drive)[2] for zk in z])
+        return values[0] if np.ndim(f) == 0 else values
+
+    def sampled_margins(self):
+        """(crossover in Hz, phase margin in degrees) of the exact sampled loop, below half the reference"""
+        system = self._sampled_system()
+        nyquist = 0.5 / self.ref_period
+
+        def level(log_f):
+            return math.log(abs(self.sampled_open_loop(math.exp(log_f), system)))
+
+        low, high = math.log(1.0), math.log(0.999 * nyquist)
+        if level(low) <= 0 or level(high) >= 0:
+            raise ModelError("the sampled loop gain does not cross unity below half the reference frequency")
+        crossover = math.exp(brentq(level, low, high, xtol=1e-12, rtol=1e-13))
+        return crossover, 180 + math.degrees(np.angle(self.sampled_open_loop(crossover, system)))
 
     def _closed(self, f):
         g = self.open_loop(f)

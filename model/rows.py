@@ -31,11 +31,12 @@ def bench_rows(ring, pump, filter, corner, trim_target, log=None, ramp_time=RAMP
     lock after a 1 % step of the reference either way at either end; search_failures, the count of N whose
     search or trim fails at either end.
 
-    Phase margins carry the detector's sampling delay of Tref / 2. log, if given, gets a line a case."""
+    Phase margins carry the detector's sampling delay of Tref / 2. sampled_margin_min_deg is the margin of
+    the exact sampled loop at the point of each case's lowest margin, the lowest of them, for comparison. log, if given, gets a line a case."""
     vdd = corner.vdd
     ends = (ring.temps[0], ring.temps[-1])
     points = window_points(vdd)
-    crossovers, margins, ramp_errors, lock_times = [], [], [], []
+    crossovers, margins, sampled_margins, ramp_errors, lock_times = [], [], [], [], []
     slips = failures = 0
 
     def note(text):
@@ -55,16 +56,17 @@ def bench_rows(ring, pump, filter, corner, trim_target, log=None, ramp_time=RAMP
             if cal.failed:
                 continue
             for loop_end in ends:
-                cases = []
-                for v in points:
-                    loop = Loop(pump.icp(cal.code, v), ring.gain(cal.band, v, loop_end), n, filter)
-                    cases.append(loop.margins())
+                loops = [Loop(pump.icp(cal.code, v), ring.gain(cal.band, v, loop_end), n, filter) for v in points]
+                cases = [loop.margins() for loop in loops]
                 low, high = min(c[0] for c in cases), max(c[0] for c in cases)
                 worst = min(c[1] for c in cases)
+                exact = loops[[c[1] for c in cases].index(worst)].sampled_margins()[1]
                 crossovers += [low, high]
                 margins.append(worst)
+                sampled_margins.append(exact)
                 note(f"N {n}, trim at {trim_end:g} C, loop at {loop_end:g} C: crossover {low / 1e6:.2f} to "
-                     f"{high / 1e6:.2f} MHz, phase margin at least {worst:.1f} deg")
+                     f"{high / 1e6:.2f} MHz, phase margin at least {worst:.1f} deg ({exact:.1f} deg in the "
+                     f"exact sampled loop there)")
 
             start = trim_end
             stop = ends[1] if start == ends[0] else ends[0]
@@ -82,7 +84,8 @@ def bench_rows(ring, pump, filter, corner, trim_target, log=None, ramp_time=RAMP
     if not margins:
         raise ModelError("no N calibrated at either temperature end, so no loop was judged")
     rows = {"crossover_min_mhz": min(crossovers) / 1e6, "crossover_max_mhz": max(crossovers) / 1e6,
-            "phase_margin_min_deg": min(margins), "ramp_phase_error_ps": max(ramp_errors) * 1e12,
+            "phase_margin_min_deg": min(margins), "sampled_margin_min_deg": min(sampled_margins),
+            "ramp_phase_error_ps": max(ramp_errors) * 1e12,
             "ramp_slips": slips, "lock_time_us": max(lock_times) * 1e6, "search_failures": failures}
     for name, value in rows.items():
         if not math.isfinite(value):

@@ -3,7 +3,6 @@ import math
 import control
 import numpy as np
 import pytest
-from scipy.linalg import expm
 from scipy.optimize import brentq
 
 from model import Filter, Loop, ModelError
@@ -69,29 +68,16 @@ def test_sampling_delay_costs_half_a_period():
     assert g / g0 == pytest.approx(np.exp(-2j * np.pi * fc * TREF / 2))
 
 
-def discrete_margin(icp, kvco, n, filter):
-    """Phase margin of the sampled loop as a difference equation over reference cycles: the pump's charge
-    Icp e_k lands on C2 at the reference edge, the filter relaxes over Tref, and the ring's extra phase over
-    the cycle moves the next divided edge by kvco Tref / N times the integral of Vctrl."""
-    r, c1, c2 = filter.r, filter.c1, filter.c2
-    a = np.array([[-1 / (r * c2), 1 / (r * c2)], [1 / (r * c1), -1 / (r * c1)]])
-    augmented = np.zeros((4, 4))
-    augmented[:2, :2], augmented[:2, 2:] = a, np.eye(2)
-    m = expm(augmented * TREF)
-    relax, integral = m[:2, :2], m[:2, 2:]
-    kick = np.array([icp / c2, 0.0])
-    state = np.zeros((3, 3))
-    state[:2, :2] = relax
-    state[2, :2] = kvco * TREF / n * integral[0]
-    state[2, 2] = 1
-    drive = np.concatenate([relax @ kick, [kvco * TREF / n * integral[0] @ kick]])
-    out = np.array([0, 0, 1.0])
-
-    def gain(w):
-        return out @ np.linalg.solve(np.exp(1j * w * TREF) * np.eye(3) - state, drive)
-
-    w = math.exp(brentq(lambda x: abs(gain(math.exp(x))) - 1, math.log(2 * math.pi * 1e5), math.log(2 * math.pi * 1e8)))
-    return w / (2 * math.pi), 180 + math.degrees(np.angle(gain(w)))
+@pytest.mark.parametrize("icp, n", [(18e-6, 24), (40e-6, 20)])
+def test_sampled_loop_is_the_alias_sum_of_the_continuous_one(icp, n):
+    # The loop's impulse response starts at zero with zero slope (three poles, one zero), so sampling it
+    # at the edges gives the sum of the continuous open loop over every alias of f.
+    loop = Loop(icp, 6e9, n, Filter.at())
+    bare = Loop(icp, 6e9, n, Filter.at(), sampled=False)
+    aliases = np.arange(-20000, 20001) / TREF
+    for f in (0.3e6, 3e6, 10e6, 60e6):
+        expected = np.sum(bare.open_loop(f + aliases))
+        assert loop.sampled_open_loop(f) == pytest.approx(expected, rel=1e-4)
 
 
 def test_sampled_loop_lies_between_the_bare_and_delayed_models():
@@ -99,11 +85,12 @@ def test_sampled_loop_lies_between_the_bare_and_delayed_models():
     # spreads the pump's charge over about a period; the half-period delay of the model is the bound.
     f = Filter.at()
     for icp, n in ((18e-6, 24), (40e-6, 20), (8e-6, 30)):
-        crossover, exact = discrete_margin(icp, 6e9, n, f)
+        crossover, exact = Loop(icp, 6e9, n, f).sampled_margins()
         fc, delayed = Loop(icp, 6e9, n, f).margins()
         _, bare = Loop(icp, 6e9, n, f, sampled=False).margins()
         assert crossover == pytest.approx(fc, rel=0.02)
         assert delayed < exact < bare
+    assert Loop(18e-6, 6e9, 24, f).sampled_margins()[1] == pytest.approx(64.80, abs=0.01)
 
 
 def test_noise_transfer_limits():

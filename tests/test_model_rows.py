@@ -29,6 +29,12 @@ def flat_pump(unit=2.2e-6):
                                  "down": (VOLTS_PUMP, np.full(9, code * unit))} for code in range(1, 16)})
 
 
+@pytest.fixture(autouse=True)
+def short_lock_runs(monkeypatch):
+    # the loops here lock in about 0.4 us, so 2 us runs are enough and keep the tests quick
+    monkeypatch.setattr("model.timedomain.LOCK_RUN", 2e-6)
+
+
 def rows(ring, pump=None):
     return bench_rows(ring, pump or flat_pump(), Filter.at(), Corner, 1336, ramp_time=2e-6)
 

@@ -166,3 +166,35 @@ def test_reset_pulse_with_unequal_currents_sets_the_static_error(up, down, settl
     errors, slips = pair_errors(TREF * np.arange(1500), divided, TREF)
     assert slips == 0
     assert errors[-1] == pytest.approx(settled, abs=0.02e-12)
+
+
+def drifting_ring(drift=0.04, kvco=6e9):
+    """One band, f = F0 + kvco (V - 0.35) at 0 C and drift lower at 105 C, linear in both."""
+    from model.ring import RingModel
+    volts = np.linspace(0.1, 0.6, 11)
+    cold = F0 + kvco * (volts - 0.35)
+    return RingModel.fit({0: {0: (volts, cold)}, 105: {0: (volts, cold - drift * F0)}})
+
+
+@pytest.mark.parametrize("start, stop", [(0, 105), (105, 0)])
+def test_ramp_error_is_the_type_two_lag(start, stop):
+    # A ring drifting at df/dt needs a mean pump current (C1 + C2) df/dt / kvco, so the detector holds
+    # e = Tref (C1 + C2) df/dt / (kvco Icp).
+    from model.timedomain import temperature_ramp
+    duration = 1e-4
+    error, slips = temperature_ramp(drifting_ring(), ConstantPump(18e-6), Filter.at(), VDD, 24, 0, 1,
+                                    start, stop, duration=duration)
+    expected = TREF * Filter.at().c1 * 21 / 20 * 0.04 * F0 / duration / (6e9 * 18e-6)
+    assert slips == 0
+    assert error == pytest.approx(expected, rel=0.05)
+
+
+def test_lock_time_matches_the_settling_of_the_step_response():
+    from model.timedomain import LOCK_BAND, lock_time
+    ring = drifting_ring(drift=0.0)
+    taken = lock_time(ring, ConstantPump(18e-6), Filter.at(), VDD, 0.0, 24, 0, 1, step=0.01)
+    # the same loop from a ring 1 % slow against the new reference
+    errors = step_response(Loop(18e-6, 6e9, 24, Filter.at(), TREF / 1.01), 0.0, -0.01 * F0, 0.0, 600)
+    outside = np.nonzero(np.abs(errors) > LOCK_BAND)[0]
+    assert taken == pytest.approx((outside[-1] + 1) * TREF / 1.01, abs=2 * TREF)
+    assert 0.2e-6 < taken < 1.5e-6

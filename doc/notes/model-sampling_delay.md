@@ -17,6 +17,9 @@ moves the ring's phase in a step at the edge (R alone, no C2). Here C2 spreads t
 (C1 + C2) = 5.2 ns, more than a period, so the loop's response is already smooth when the next edge samples
 it. The cycle-by-cycle plant agrees with the difference equation within 0.1 % of a 20 ps step.
 
-We kept the half-period delay in the model's margins, as the plan asks, because it reads low. Our margin
+We kept the half-period delay in the model's margins, as the plan asks and because it reads low. Our margin
 rows are therefore pessimistic by about 4 deg at the nominal crossover and by about 10 deg near 15 MHz.
-A test holds the exact sampled margin between the delayed and the undelayed model at three loops.
+The model also gives the exact sampled loop's open loop and margins. A test checks that open loop against
+the sum of the continuous open loop over its aliases, and holds its margin between the delayed and the
+undelayed model at three loops. The model bench prints the lowest exact margin beside the row's figure as
+sampled_margin_min_deg.
