@@ -8,7 +8,7 @@ from pathlib import Path
 
 import cocotb
 import numpy as np
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.triggers import RisingEdge
 
 SETUP = json.loads(Path(os.environ["NBC_LOGIC_SETUP"]).read_text())
 RESULTS = Path(os.environ["NBC_LOGIC_RESULTS"])
@@ -52,19 +52,13 @@ class ScaledRing:
 
     def __init__(self, ring, scale):
         self.ring, self.scale = ring, scale
-
-    def __getattr__(self, name):
-        return getattr(self.ring, name)
+        self.bracket = ring.bracket
 
     def frequency(self, band, vctrl, temp_c):
         return self.scale * self.ring.frequency(band, vctrl, temp_c)
 
     def gain(self, band, vctrl, temp_c):
         return self.scale * self.ring.gain(band, vctrl, temp_c)
-
-    def table(self, band, temp_c, low, high, step):
-        first, step, freqs = self.ring.table(band, temp_c, low, high, step)
-        return first, step, self.scale * np.asarray(freqs, dtype=float)
 
 
 class RailRing:
@@ -73,9 +67,7 @@ class RailRing:
 
     def __init__(self, ring):
         self.ring = ring
-
-    def __getattr__(self, name):
-        return getattr(self.ring, name)
+        self.bracket = ring.bracket
 
     def frequency(self, band, vctrl, temp_c):
         return self.ring.frequency(band, np.clip(vctrl, 0.0, VDD), temp_c)
@@ -84,14 +76,10 @@ class RailRing:
         inside = (np.asarray(vctrl) >= 0.0) & (np.asarray(vctrl) <= VDD)
         return np.where(inside, self.ring.gain(band, vctrl, temp_c), 0.0)
 
-    def table(self, band, temp_c, low, high, step):
-        volts = np.arange(low, high + step / 2, step)
-        return float(volts[0]), step, np.asarray(self.frequency(band, volts, temp_c), dtype=float)
-
 
 def make_plant(ring=None, temp_c=25.0, ref_period=REF_PERIOD, comparator_offset=0.0):
-    return PLANT(RailRing(RING if ring is None else ring), PUMP_MODEL, FILTER, VDD, temp_c, comparator_offset=comparator_offset,
-                 ref_period=ref_period)
+    return PLANT(RailRing(RING if ring is None else ring), PUMP_MODEL, FILTER, VDD, temp_c,
+                 comparator_offset=comparator_offset, ref_period=ref_period)
 
 
 # bench
@@ -310,13 +298,13 @@ async def check_start(bench, record, n):
     bias_on = first_cycle(bench, "bias_en", 1)
     low_on = first_cycle(bench, "hold", "low")
     closed = first_cycle(bench, "cp_en", 1)
-    record.check("bias and hold settle take 576 cycles",
-                 bias_on is not None and low_on is not None and
-                 (low_on - bias_on - 576) % 260 == 0, f"bias at {bias_on}, hold_low at {low_on}")
+    codes = search_codes(bench)
+    record.check("bias 64, hold 512 and 260 cycles a searched code",
+                 bias_on is not None and low_on is not None and low_on - bias_on == 576 + 260 * len(codes),
+                 f"bias at {bias_on}, hold_low at {low_on}, {len(codes)} codes")
     record.check("trim takes 2050 cycles and closing one",
                  low_on is not None and closed is not None and closed - low_on == 2051,
                  f"hold_low at {low_on}, cp_en at {closed}")
-    codes = search_codes(bench)
     band = await bench.read(BAND)
     pump = await bench.read(PUMP)
     measure = await bench.read(MEASURE)
@@ -497,18 +485,28 @@ slip_0p15 = pinned_offset(0.0015, "slip_0p15", expect_flag=False)
 
 @case
 async def temperature_ramp(dut, record):
-    """1 ms from 0 to 105 C and 1 ms back, in lock, with recalibration on drift enabled and the worst
-    comparator offset against the window."""
-    offset = SETUP["comparator_offset"]
-    bench = await locked_start(dut, record, 24, temp_c=0.0, comparator_offset=-offset, recalibrate=True)
+    """1 ms from 0 to 105 C and 1 ms back, in lock, with recalibration on drift enabled. The comparator
+    offset is applied against the side of the window that Vctrl comes nearest to in the ramp."""
+    bench = await locked_start(dut, record, 24, temp_c=0.0, recalibrate=True)
     if not bench.locked:
         return
+    plant, band = bench.plant, bench.controls["band"]
+    frequency = 24 / plant.ref_period
+    ends = []
+    for temp_c in (0.0, 105.0):
+        plant.temp_c = temp_c
+        ends.append(plant.lock_voltage(band, frequency))
+    plant.temp_c = 0.0
+    high_side = VH - max(ends) < min(ends) - VL
+    plant.comparator_offset = SETUP["comparator_offset"] if high_side else -SETUP["comparator_offset"]
+    record.notes |= {"lock_volts": [round(v, 4) for v in ends], "comparator_offset": plant.comparator_offset}
+
     flags_before = len(bench.flags)
     cycles = int(round(SETUP["ramp_seconds"] / REF_PERIOD))
     busy_seen = 0
     for first, last in ((0.0, 105.0), (105.0, 0.0)):
         for k in range(cycles):
-            bench.plant.temp_c = first + (last - first) * k / cycles
+            plant.temp_c = first + (last - first) * k / cycles
             await bench.step()
             busy_seen |= bench.status & BUSY
     false_flags = len(bench.flags) - flags_before
@@ -520,10 +518,11 @@ async def temperature_ramp(dut, record):
 
 
 def drift(recalibrate):
-    """Lock at N = 24, then the reference slowly rises until Vctrl leaves the window."""
+    """Lock at N = 24, then the reference slowly rises until Vctrl leaves the window. The comparator offset
+    delays the trip, so Vctrl must pass VH by the offset."""
     async def body(dut, record):
-        offset = SETUP["comparator_offset"]
-        bench = await locked_start(dut, record, 24, comparator_offset=offset, recalibrate=recalibrate)
+        bench = await locked_start(dut, record, 24, comparator_offset=-SETUP["comparator_offset"],
+                                   recalibrate=recalibrate)
         if not bench.locked:
             return
         band = bench.controls["band"]
@@ -535,28 +534,25 @@ def drift(recalibrate):
             rises += 1
             bench.plant.ref_period = base_period / (1 + step_share * rises)
             await bench.step()
-        record.notes["reference_rise_pct"] = round(100 * step_share * rises, 3)
+        record.notes |= {"reference_rise_pct": round(100 * step_share * rises, 3),
+                         "vctrl_at_warning": round(bench.plant.vctrl, 4)}
         record.check("drift_warning set", bench.status & DRIFT, f"status {bench.status:#06x}")
         if recalibrate:
             await bench.step(2)
             record.check("calibration starts again", bench.status & BUSY, f"status {bench.status:#06x}")
-            flags_at_recalibration = len(bench.flags)
             taken = await bench.until(lambda: bench.locked, 12000)
             record.check("locks again", taken is not None, f"status {bench.status:#06x}")
             record.notes["bands"] = [band, bench.controls["band"]]
             record.check("a faster band", bench.controls["band"] < band, record.notes["bands"])
-            record.false_flags += len(bench.flags) - flags_at_recalibration
-            await bench.step(2 * WINDOW)
-            record.false_flags += 0
-            record.check("no flag after relock", len(bench.flags) == flags_at_recalibration,
-                         bench.flags[flags_at_recalibration:][:4])
         else:
-            await bench.step(2 * WINDOW)
-            false_flags = len(bench.flags) - flags_before
-            record.false_flags += false_flags
-            record.check("no monitor flag", false_flags == 0, bench.flags[flags_before:][:4])
             record.check("stays locked with no recalibration", bench.locked and not bench.status & BUSY,
                          f"status {bench.status:#06x}")
+        await bench.step(2 * WINDOW)
+        false_flags = len(bench.flags) - flags_before
+        record.false_flags += false_flags
+        record.check("no monitor flag", false_flags == 0, bench.flags[flags_before:][:4])
+        record.check("locked at the end", bench.locked, f"status {bench.status:#06x}")
+        if not recalibrate:
             record.check("band kept", bench.controls["band"] == band, bench.controls["band"])
     body.__name__ = "drift_recalibrate" if recalibrate else "drift_warn_only"
     return case(body)
