@@ -293,7 +293,19 @@ async def locked_start(dut, record, n, ring=None, temp_c=25.0, comparator_offset
     return bench
 
 
-async def check_start(bench, record, n):
+def agrees_with_replica(band, ring, n, temp_c):
+    """The band against the model's replica of the calibration. A near tie of the replica's last two
+    codes (within one count) may go either way, since the plant's counts carry a count of quantisation."""
+    from model.calibration import SEARCH_CYCLES, calibrate
+    replica = calibrate(ring, n, temp_c, VDD, SETUP["trim_target"])
+    if band == replica.band:
+        return True, replica.band
+    errors = {code: abs(count - SEARCH_CYCLES) for code, count in replica.counts.items()}
+    near_tie = band in errors and abs(errors[band] - errors[replica.band]) <= 1 and abs(band - replica.band) == 1
+    return near_tie, replica.band
+
+
+async def check_start(bench, record, n, ring=None, temp_c=25.0):
     """Sequence timing, the search's walk, the trim's pick and a quiet monitor for two windows in lock."""
     bias_on = first_cycle(bench, "bias_en", 1)
     low_on = first_cycle(bench, "hold", "low")
@@ -311,6 +323,8 @@ async def check_start(bench, record, n):
     delta = measure & 0x3FF
     record.notes |= {"band": band, "pump": pump, "delta_count": delta, "search_codes": sorted(set(codes))}
     record.check("search starts at code 4", codes[:1] == [4], codes[:1])
+    agrees, replica_band = agrees_with_replica(band, RING if ring is None else ring, n, temp_c)
+    record.check("band agrees with the model's calibration", agrees, f"logic {band}, model {replica_band}")
     record.check("search visits no code more than one step faster than the pick",
                  min(codes) >= min(4, band - 1), f"visited {sorted(set(codes))}, picked {band}")
     record.check("m reaches the core", bench.controls["m"] == n // 2, bench.controls["m"])
@@ -348,7 +362,7 @@ def spread_start(n, scale, label):
                                         for band in range(9)]
         bench = await locked_start(dut, record, n, ring=ring)
         if bench.locked:
-            await check_start(bench, record, n)
+            await check_start(bench, record, n, ring)
     body.__name__ = f"spread_{label}_n{n}"
     return case(body)
 
