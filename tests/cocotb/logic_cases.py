@@ -363,6 +363,9 @@ def spread_start(n, scale, label):
         bench = await locked_start(dut, record, n, ring=ring)
         if bench.locked:
             await check_start(bench, record, n, ring)
+        else:
+            record.notes |= {"status": bench.status, "band": bench.controls["band"],
+                             "delta_count": await bench.read(MEASURE) & 0x3FF}
     body.__name__ = f"spread_{label}_n{n}"
     return case(body)
 
