@@ -6,8 +6,7 @@ band-centre current). At +20 % and N = 20 the search walks from code 4 to code 8
 285 against 256 in the model's replica of the calibration, inside search_limit (31). The replica's trim counts
 475 at hold_low and 672 at hold_high, so the target of 512 lies only 37 counts above the low count against the
 41 (0.21 of 197) that the range check asks for. The logic in the bench ends the same way, on code 8 with a
-count difference of 197, search_failed
-set and the loop parked.
+count difference of 197, search_failed set and the loop parked.
 
 The logic does what it must here. Read on a straight line between the taps, 37 of the 197 counts put the lock
 point of code 8 about 53 mV above VL, short of the 60 mV that the coverage row asks for. The case stays in the
