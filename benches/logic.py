@@ -197,8 +197,9 @@ def main():
     setup = fitted_setup(folder, corner)
     records, results = run_cases(folder, setup)
     figures, lines = summary(read_records(records), failed_tests(results))
+    # an '=' in a listed miss could read as a figure, so it is printed as ':'
     for line in lines:
-        print(line)
+        print(line.replace("=", ":"))
     for record in read_records(records).values():
         if record["notes"]:
             print(f"case {record['case']}: {json.dumps(record['notes'])}")
