@@ -14,7 +14,8 @@ REF_EDGE = 20e-12
 REF_IMPEDANCE = 200
 LOGIC_IMPEDANCE = 1e3
 LOAD = 20e-15
-# default of the trim_target register: 8 times the count difference of the typical ring at N = 24 (167)
+# default of the trim_target register: 8 times the count difference of the typical ring at N = 24 (167); the
+# logic's reset value is this same number and changes with it
 TRIM_TARGET = 1336
 # windows of the ladder as shares of vdd
 TAPS = {"hold_low": 0.3, "hold_mid": 0.5, "hold_high": 0.7}
@@ -23,8 +24,13 @@ TUNE_SETTLE = 0.4e-9
 TUNE_STEP = 2e-12
 # the snapshot is taken this long before a reference edge, while the detector is idle
 SNAPSHOT_LEAD = 1e-9
-ALIGN_CYCLES = 4
-SETTLE_CYCLES = 6
+# The align run needs two divided edges past the start from rest, and the settle run two reference edges
+# for the detector to leave the state that the align run's divided edges left it in.
+ALIGN_CYCLES = 3
+ALIGN_START = 2e-9
+SETTLE_START = 0.5e-9
+SETTLE_CYCLES = 2
+SNAPSHOT_WINDOW = 0.1e-9
 # The pump's replica and dump loops take about 50 ns from rest at ss (0.5 pF on the replica midpoint),
 # longer than the snapshot's runs, so the bias blocks settle first in a run of their own at a coarse step.
 BIAS_SETTLE = 300e-9
@@ -184,15 +190,24 @@ def bias_deck(setting, vctrl):
     return "\n".join(lines)
 
 
+def node_voltages(data, time, driven):
+    """Every node voltage of a raw file at time, for an .ic: the v( vectors, without the simulator's own
+    branch nodes (named with #), the bench's source nodes (s_...) and the nets in driven."""
+    values = {}
+    for name, trace in data.items():
+        node = name[2:-1]
+        if name.startswith("v(") and "#" not in name and not node.startswith("s_") and node not in driven:
+            values[node] = float(np.interp(time, data["time"], trace))
+    if not values:
+        raise spicelib.SimulationError("the run wrote no node voltage to start from")
+    return values
+
+
 def settled_bias(folder, corner, setting, vctrl):
     """Node voltages of the bias blocks at the end of the bias run, named as inside xcore."""
     spicelib.run(folder, "bias", bias_deck(setting, vctrl), corner, stop_time=BIAS_SETTLE)
     data = spicelib.read_raw(folder / "bias.raw")
-    values = {}
-    for name, trace in data.items():
-        node = name[2:-1]
-        if name.startswith("v(") and "#" not in name and node not in BIAS_DRIVEN:
-            values["xcore." + node] = float(trace[-1])
+    values = {"xcore." + node: value for node, value in node_voltages(data, data["time"][-1], BIAS_DRIVEN).items()}
     if not any(node.startswith("xcore.xpump.") for node in values):
         raise spicelib.SimulationError("the bias run wrote no node of the pump")
     return values
@@ -208,50 +223,53 @@ def snapshot(folder, corner, cal, steps_per_cycle, log):
     """Steady state of the ring, the dividers and the detector at the lock voltage, taken SNAPSHOT_LEAD ahead
     of a reference edge.
 
-    The bias blocks start settled, from a run of their own at the lock voltage. Both runs keep the pump parked
-    (cp_en low), so Vctrl stays at the lock voltage while the rest settles.
-    The first finds the divided edges. The second puts the reference on them, runs SETTLE_CYCLES reference
-    cycles and keeps every node near its end. The loop runs then start from it with the pump on."""
+    The bias blocks start settled, from a run of their own at the lock voltage. The align run starts the core
+    from rest with the reference held low and finds the divided edges. The settle run goes on from the align
+    run's last state with the reference on the divided edges for SETTLE_CYCLES reference cycles. Both keep the
+    pump parked (cp_en low), so Vctrl stays at the lock voltage. The loop runs start from it with the pump on."""
     step = 1 / (steps_per_cycle * cal.setting.n / REF_PERIOD)
     kick = settled_bias(folder, corner, cal.setting, cal.lock_volts) | ring_kick(corner, cal.lock_volts)
     parked = Setting(**{**cal.setting.__dict__, "cp_en": 0})
-    stop = (ALIGN_CYCLES + 1) * REF_PERIOD
-    deck = core_deck(parked, stop, step, corner, stop, ic=kick, save="v(div)", rest=True)
+    # the bench's own sources drive the supply, the reference and the logic inputs, cp_en among them
+    driven = {"vdd", "ref", *INPUTS}
+
+    # align: the reference stays low past the end of the run
+    stop = ALIGN_CYCLES * REF_PERIOD
+    deck = core_deck(parked, 2 * stop, step, corner, stop, ic=kick, rest=True)
     spicelib.run(folder, "align", deck, corner, stop_time=stop)
     data = spicelib.read_raw(folder / "align.raw")
     divided = measure.crossings(data["time"], data["v(div)"], corner.vdd / 2)
+    divided = divided[divided > ALIGN_START]
     if divided.size < 2:
         raise spicelib.SimulationError("the divider gave fewer than two edges with the pump parked")
     period = np.diff(divided).mean()
+    state = node_voltages(data, stop, driven)
+    # After the start from rest the parked ring ran up to 1.2 % off the calibrated frequency (7.5 GHz, tt),
+    # so Vctrl had moved; the settle and loop runs start from the measured lock voltage, as the calibration
+    # left it.
+    state["xcore.vctrl"] = state["xcore.xfilter.zero"] = cal.lock_volts
     log.write(f"parked: divided period {period * 1e9:.4f} ns\n")
 
-    # reference on the first divided edge after 2 ns; its rising edge crosses mid-level half an edge late
-    first = divided[divided > 2e-9][0] if np.any(divided > 2e-9) else divided[-1] + period
+    # settle: the first reference edge on the first divided edge after SETTLE_START; its rising edge crosses
+    # mid-level half an edge late
+    first = divided[-1] - stop
+    first += period * np.ceil((SETTLE_START - first) / period)
     delay = first - REF_EDGE / 2
-    stop = delay + SETTLE_CYCLES * REF_PERIOD - SNAPSHOT_LEAD + 0.5 * REF_PERIOD
-    start = stop - 1.5 * REF_PERIOD
-    deck = core_deck(parked, delay, step, corner, stop, start=start, ic=kick, rest=True)
+    taken = first + SETTLE_CYCLES * REF_PERIOD - SNAPSHOT_LEAD
+    stop = taken + SNAPSHOT_LEAD + REF_PERIOD / 4
+    deck = core_deck(parked, delay, step, corner, stop, start=taken - SNAPSHOT_WINDOW, ic=state)
     spicelib.run(folder, "settle", deck, corner, stop_time=stop)
     data = spicelib.read_raw(folder / "settle.raw")
     half = corner.vdd / 2
     reference = measure.crossings(data["time"], data["v(ref)"], half)
     divided = measure.crossings(data["time"], data["v(div)"], half)
-    later = reference[reference > start + SNAPSHOT_LEAD]
-    if later.size == 0:
-        raise spicelib.SimulationError("no reference edge in the snapshot window")
-    taken = later[0] - SNAPSHOT_LEAD
+    later = reference[reference > taken]
+    if later.size == 0 or divided.size == 0:
+        raise spicelib.SimulationError("no reference or divided edge after the snapshot")
     next_div = divided[np.argmin(np.abs(divided - later[0]))]
     if abs(next_div - later[0]) > REF_PERIOD / 2:
         raise spicelib.SimulationError("the divided edge was more than half a period from the reference at the snapshot")
-    # the bench's own sources drive the supply, the reference and the logic inputs, cp_en among them
-    driven = {"vdd", "ref", *INPUTS}
-    ic = {}
-    for name, values in data.items():
-        node = name[2:-1]
-        if name.startswith("v(") and "#" not in name and not node.startswith("s_") and node not in driven:
-            ic[node] = float(np.interp(taken, data["time"], values))
-    # After the start from rest the parked ring ran up to 1.2 % off the calibrated frequency (7.5 GHz, tt),
-    # so Vctrl had moved; the loop runs start from the measured lock voltage, as the calibration left it.
+    ic = node_voltages(data, taken, driven)
     ic["xcore.vctrl"] = ic["xcore.xfilter.zero"] = cal.lock_volts
     # parked, the pump's output node floats off Vctrl behind the open output gate; in lock it sits on Vctrl
     ic["xcore.xpump.out"] = cal.lock_volts
@@ -260,11 +278,12 @@ def snapshot(folder, corner, cal, steps_per_cycle, log):
     return Snapshot(ic, next_div - taken)
 
 
-def loop_run(folder, corner, cal, snap, step, cycles, steps_per_cycle, name, save):
+def loop_run(folder, corner, cal, snap, step, cycles, steps_per_cycle, name, save, tail=REF_PERIOD / 4):
     """The whole loop from the snapshot with the reference moved step ahead of the divided edge, for cycles
-    reference cycles. Returns the saved data, the reference and divided edges and the detector errors."""
+    reference cycles and tail past the last. Returns the saved data, the reference and divided edges and the
+    detector errors."""
     delay = delay_for_step(snap, step)
-    stop = delay + cycles * REF_PERIOD + REF_PERIOD / 4
+    stop = delay + cycles * REF_PERIOD + tail
     time_step = REF_PERIOD / cal.setting.n / steps_per_cycle
     deck = core_deck(cal.setting, delay, time_step, corner, stop, ic=snap.ic, save=" ".join(["v(ref) v(div)", *save]))
     spicelib.run(folder, name, deck, corner, stop_time=stop)

@@ -81,3 +81,18 @@ def test_bias_run_names_its_blocks_as_pll_core_does():
     for name, level in (("d0", "0"), ("d1", "{vdd}"), ("d3", "{vdd}"), ("up", "0"), ("upb", "{vdd}"),
                         ("dn", "0"), ("dnb", "{vdd}"), ("cp_en", "{vdd}")):
         assert f"v{name} {name} 0 {level}" in deck
+
+
+def test_node_voltages_keep_the_circuit_nodes_only():
+    time = np.array([0.0, 1e-9, 2e-9])
+    data = {"time": time, "v(xcore.n1)": np.array([0.0, 0.2, 0.6]), "v(xcore.xpump.mid)": np.full(3, 0.3),
+            "v(vdd)": np.full(3, 0.7), "v(s_ref)": np.full(3, 0.7), "v(ref)": np.full(3, 0.7),
+            "v(xcore.xring.n#internal)": np.ones(3), "i(vsupply)": np.ones(3), "v(cp_en)": np.zeros(3)}
+    values = loopsetup.node_voltages(data, 1.5e-9, {"vdd", "ref", "cp_en"})
+    assert values == {"xcore.n1": pytest.approx(0.4), "xcore.xpump.mid": pytest.approx(0.3)}
+    assert loopsetup.node_voltages(data, 2e-9, set())["v(ref)"[2:-1]] == pytest.approx(0.7)
+
+
+def test_node_voltages_of_a_run_without_nodes_fail():
+    with pytest.raises(SimulationError):
+        loopsetup.node_voltages({"time": np.arange(3.0), "i(vsupply)": np.ones(3)}, 1.0, set())
