@@ -31,8 +31,10 @@ def bench_rows(ring, pump, filter, corner, trim_target, log=None, ramp_time=RAMP
     lock after a 1 % step of the reference either way at either end; search_failures, the count of N whose
     search or trim fails at either end.
 
-    Phase margins carry the detector's sampling delay of Tref / 2. sampled_margin_min_deg is the margin of
-    the exact sampled loop at the point of each case's lowest margin, the lowest of them, for comparison. log, if given, gets a line a case."""
+    Phase margins carry the detector's sampling delay of Tref / 2. For comparison, sampled_margin_min_deg
+    is the exact sampled loop's margin at the point where each case's margin is lowest, the lowest of
+    them. The band is the one each N searches to, so the bands covered are those the N reach. log, if
+    given, gets a line a case."""
     vdd = corner.vdd
     ends = (ring.temps[0], ring.temps[-1])
     points = window_points(vdd)
