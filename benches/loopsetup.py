@@ -34,7 +34,7 @@ SNAPSHOT_WINDOW = 0.1e-9
 # The pump's replica and dump loops take about 50 ns from rest at ss (0.5 pF on the replica midpoint),
 # longer than the snapshot's runs, so the bias blocks settle first in a run of their own at a coarse step.
 BIAS_SETTLE = 300e-9
-BIAS_STEP = 20e-12
+BIAS_STEP = 200e-12
 # nets of pll_core that the bias run drives from sources; the core's own drivers set them in the loop
 BIAS_DRIVEN = {"vdd", "vctrl", "up", "upb", "dn", "dnb", "d0", "d1", "d2", "d3", "cp_en", "bias_en",
                "hold_low", "hold_mid", "hold_high"}

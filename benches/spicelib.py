@@ -49,12 +49,14 @@ def corner_from_limits(name, cwire=None):
 
 
 def current_corner():
-    """The corner that signoff set, or the one named by NBC_CORNER (default tt) for a run by hand."""
+    """The corner that signoff set, or the one named by NBC_CORNER (default tt) for a run by hand, with its wire
+    load replaced by NBC_CWIRE if that is set."""
     if "SIGNOFF_CORNER" in os.environ:
         params = {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("rscale", "cscale", "cwire")}
         return Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"], os.environ["SIGNOFF_VDD"],
                       os.environ["SIGNOFF_TEMP"], params)
-    return corner_from_limits(os.environ.get("NBC_CORNER", "tt"))
+    cwire = float(os.environ["NBC_CWIRE"]) if "NBC_CWIRE" in os.environ else None
+    return corner_from_limits(os.environ.get("NBC_CORNER", "tt"), cwire=cwire)
 
 
 def work_folder(name):
@@ -182,7 +184,7 @@ def run(folder, name, body, corner, stop_time=None, title=None):
     check_log(text, code, log)
     points = time_points(text)
     RUNS.append((name, points, cpu))
-    counted = "" if points is None else f", {points} time points"
+    counted = f", {points} time points" if points else ""
     progress(f"ngspice {name}: done{counted}, {cpu:.1f} s CPU")
     if stop_time is not None:
         data = read_raw(raw)
