@@ -1,4 +1,8 @@
-"""Whole transistor loop at 6.0 GHz (N = 24) from a 400 ps phase step until settled."""
+"""Whole transistor loop at 6.0 GHz (N = 24) from a 400 ps phase step until settled, and the phase-domain model
+of the same step from the loop's own measured pump and ring."""
+
+import sys
+import traceback
 
 import numpy as np
 
@@ -10,6 +14,40 @@ N = 24
 STEP = 400e-12
 CYCLES = 100
 STEPS_PER_CYCLE = 50
+# detector errors that the initial frequency error is fitted over
+FIT_CYCLES = 8
+# ring gain: the sweep's points within this of the lock voltage
+GAIN_SPAN = 0.04
+
+
+def agreement(folder, corner, cal, errors, static, log):
+    """Largest difference of the model's detector errors from the transistor loop's, in % of the step."""
+    sys.path.insert(0, str(spicelib.ROOT))
+    import blocks
+    from model.loop import Filter, Loop
+    from model.pump import PumpModel
+    from model.timedomain import step_response
+
+    band, code, lock = cal.setting.band, cal.setting.code, cal.lock_volts
+    pump = PumpModel.fit(blocks.pump_sweep(folder, corner, [code]))
+    up, down = (abs(pump.current(code, lock, direction)) for direction in ("up", "down"))
+    volts, freqs = blocks.ring_sweep(folder, corner, temps=(corner.temp,), bands=[band])[corner.temp][band]
+    kvco = measure.local_slope(volts, freqs, lock, GAIN_SPAN)
+    loop_filter = Filter.at(corner.rscale, corner.cscale)
+    freq_error, gain = measure.initial_frequency_error(errors, loopsetup.REF_PERIOD, N, loop_filter.r,
+                                                       loop_filter.c1, loop_filter.c2, FIT_CYCLES)
+    icp = (up + down) / 2
+    log.write(f"pump code {code} at {lock * 1e3:.1f} mV: up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA; "
+              f"ring gain {kvco / 1e9:.3f} GHz/V; first cycles: frequency error {freq_error / 1e6:+.2f} MHz, "
+              f"gain times current {gain / 1e3:.2f} kHz/V A against {kvco * icp / 1e3:.2f} from the blocks\n")
+    modelled = np.asarray(step_response(Loop(icp, kvco, N, loop_filter, loopsetup.REF_PERIOD), errors[0], freq_error,
+                                        static, errors.size), dtype=float)
+    np.savetxt(folder / "model_errors.csv", np.column_stack([errors, modelled]), delimiter=",",
+               header="transistor_error_s,model_error_s", comments="")
+    spicelib.figure("model_pump_ua", icp * 1e6)
+    spicelib.figure("model_kvco_ghz_per_v", kvco / 1e9)
+    spicelib.figure("initial_frequency_error_mhz", freq_error / 1e6)
+    return measure.trajectory_difference(errors, modelled, STEP)
 
 
 def main():
@@ -20,21 +58,32 @@ def main():
         snap = loopsetup.snapshot(folder, corner, cal, STEPS_PER_CYCLE, log)
         data, reference, _, errors, slips = loopsetup.loop_run(folder, corner, cal, snap, STEP, CYCLES, STEPS_PER_CYCLE,
                                                                "loop", ["v(xcore.vctrl)"])
-    np.savetxt(folder / "errors.csv", np.column_stack([reference[:errors.size], errors]), delimiter=",",
-               header="reference_edge_s,detector_error_s", comments="")
-    np.savetxt(folder / "vctrl.csv", np.column_stack([data["time"][::50], data["v(xcore.vctrl)"][::50]]),
-               delimiter=",", header="time_s,vctrl_v", comments="")
-    spicelib.figure("initial_error_ps", errors[0] * 1e12)
-    loopsetup.check_initial_error(errors[0], STEP)
-    wander, mean = measure.settled(errors)
-    spicelib.figure("settled_wander_ps", wander * 1e12)
-    spicelib.figure("static_error_ps", abs(mean) * 1e12)
-    spicelib.figure("slips", slips)
-    spicelib.figure("band", cal.setting.band)
-    spicelib.figure("pump_code", cal.setting.code)
-    spicelib.figure("delta_count", cal.delta_count)
-    spicelib.figure("lock_vctrl_mv", cal.lock_volts * 1e3)
+        np.savetxt(folder / "errors.csv", np.column_stack([reference[:errors.size], errors]), delimiter=",",
+                   header="reference_edge_s,detector_error_s", comments="")
+        np.savetxt(folder / "vctrl.csv", np.column_stack([data["time"][::50], data["v(xcore.vctrl)"][::50]]),
+                   delimiter=",", header="time_s,vctrl_v", comments="")
+        spicelib.figure("initial_error_ps", errors[0] * 1e12)
+        loopsetup.check_initial_error(errors[0], STEP)
+        wander, mean = measure.settled(errors)
+        spicelib.figure("settled_wander_ps", wander * 1e12)
+        spicelib.figure("static_error_ps", abs(mean) * 1e12)
+        spicelib.figure("slips", slips)
+        spicelib.figure("band", cal.setting.band)
+        spicelib.figure("pump_code", cal.setting.code)
+        spicelib.figure("delta_count", cal.delta_count)
+        spicelib.figure("lock_vctrl_mv", cal.lock_volts * 1e3)
+
+        # The transistor figures stand whatever happens to the model, so a failure here is reported after them
+        # and still fails the bench.
+        failure = None
+        try:
+            spicelib.figure("agreement_pct", agreement(folder, corner, cal, errors, mean, log))
+        except Exception as error:
+            traceback.print_exc(file=sys.stderr)
+            failure = error
     spicelib.cpu_figure()
+    if failure is not None:
+        raise spicelib.SimulationError(f"the model comparison failed: {failure!r}")
 
 
 if __name__ == "__main__":

@@ -92,25 +92,31 @@ def count_between(edges, start, stop):
     return int(np.sum((edges >= start) & (edges < stop)))
 
 
-def spur_dbc(edges, f_spur, periods_of_spur):
+def spur_dbc(edges, f_spur, periods_of_spur, harmonics=4):
     """Level of each sideband at f_spur of the carrier whose rising edges are given, in dBc.
 
-    The edge times less a fitted quadratic (frequency and its drift) give the excess phase, and the spur is
-    the narrow-band FM sideband of its component at f_spur, taken over whole periods of the spur."""
+    The edge times are fitted over whole periods of the spur by a quadratic in the edge count (the carrier's
+    period and its drift) together with a sine and a cosine at f_spur and at its next harmonics. The excess
+    phase of the tone at f_spur gives the narrow-band FM sideband. Fitted together, the quadratic and the
+    tones keep apart even over one period of the spur."""
     edges = np.asarray(edges, dtype=float)
-    if edges.size < 20:
-        raise MeasureError(f"{edges.size} carrier edges, too few for a spur")
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("the carrier edges are garbled")
     span = periods_of_spur / f_spur
-    edges = edges[edges < edges[0] + span]
-    if edges[-1] - edges[0] < span * 0.98:
+    if edges.size < 2 or edges[-1] < edges[0] + span - np.median(np.diff(edges)):
         raise MeasureError("the run is shorter than the spur window")
+    edges = edges[edges < edges[0] + span]
+    if edges.size < 2 * (3 + 2 * harmonics):
+        raise MeasureError(f"{edges.size} carrier edges in the spur window, too few for a spur")
     index = np.arange(edges.size)
-    fit = np.polyfit(index, edges, 2)
-    carrier_period = fit[1] + 2 * fit[0] * index.mean()
-    residual = edges - np.polyval(fit, index)
-    phase = 2 * np.pi * residual / carrier_period
-    tone = 2 / edges.size * abs(np.sum(phase * np.exp(-2j * np.pi * f_spur * edges)))
-    return float(20 * np.log10(max(tone / 2, 1e-12)))
+    centred = (index - index.mean()) / edges.size
+    angle = 2 * np.pi * f_spur * (edges - edges[0])
+    tones = [wave(h * angle) for h in range(1, harmonics + 1) for wave in (np.cos, np.sin)]
+    design = np.column_stack([np.ones(edges.size), centred, centred ** 2, *tones])
+    fit = np.linalg.lstsq(design, edges, rcond=None)[0]
+    carrier_period = fit[1] / edges.size
+    phase = 2 * np.pi * np.hypot(fit[3], fit[4]) / carrier_period
+    return float(20 * np.log10(max(phase / 2, 1e-12)))
 
 
 def average_power(t, v, i, start, stop):

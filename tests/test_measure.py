@@ -104,14 +104,16 @@ def test_count_between():
     assert measure.count_between(edges, 10e-9, 20e-9) == 10
 
 
-def fm_edges(carrier, beta, f_spur, cycles, offset=0.0, drift=0.0):
-    """Rising edges of a carrier whose phase is beta sin(2 pi f_spur t), with a small offset and drift."""
+def fm_edges(carrier, beta, f_spur, cycles, offset=0.0, drift=0.0, second=0.0):
+    """Rising edges of a carrier whose phase is beta sin(2 pi f_spur t) + second sin(4 pi f_spur t + 1), with a
+    small offset and drift."""
     edges, t = [], 0.0
     period = 1 / carrier
     for k in range(cycles):
-        # solve 2 pi carrier t + beta sin(2 pi f_spur t) = 2 pi k by a few fixed-point steps
+        # solve 2 pi carrier t + phase(t) = 2 pi k by a few fixed-point steps
         for _ in range(8):
-            t = (k - beta / (2 * np.pi) * np.sin(2 * np.pi * f_spur * t)) * period
+            phase = beta * np.sin(2 * np.pi * f_spur * t) + second * np.sin(4 * np.pi * f_spur * t + 1)
+            t = (k - phase / (2 * np.pi)) * period
         edges.append(t * (1 + offset) + drift * t * t)
     return np.array(edges)
 
@@ -125,6 +127,22 @@ def test_spur_of_a_known_modulation(beta, expected):
 def test_spur_ignores_frequency_offset_and_drift():
     edges = fm_edges(6e9, 0.01, 250e6, 6 * 24 * 10 + 24, offset=1e-3, drift=2e3)
     assert measure.spur_dbc(edges, 250e6, 6) == pytest.approx(-46.02, abs=0.3)
+
+
+@pytest.mark.parametrize("periods", [1, 2])
+def test_spur_over_one_or_two_periods(periods):
+    edges = fm_edges(6e9, 0.01, 250e6, 24 * periods + 1, offset=1e-3, drift=2e3, second=0.02)
+    assert measure.spur_dbc(edges, 250e6, periods) == pytest.approx(-46.02, abs=0.3)
+    edges = fm_edges(6e9, 0.02, 250e6, 24 * periods + 1, drift=-2e3, second=0.005)
+    assert measure.spur_dbc(edges, 250e6, periods) == pytest.approx(-40.0, abs=0.3)
+
+
+def test_spur_of_garbled_edges_fails():
+    edges = fm_edges(6e9, 0.01, 250e6, 100)
+    with pytest.raises(MeasureError):
+        measure.spur_dbc(np.where(np.arange(100) == 50, np.nan, edges), 250e6, 2)
+    with pytest.raises(MeasureError):
+        measure.spur_dbc(edges[::-1], 250e6, 2)
 
 
 def test_spur_of_a_clean_carrier_is_low():
