@@ -1,5 +1,5 @@
 """Plots and the results table from a bench's run folder: plots.py lock RUN PNG, plots.py tuning RUN PNG [CORNER],
-plots.py table LOG MD."""
+plots.py phase_noise RUN PNG, plots.py table LOG MD."""
 
 import re
 import sys
@@ -44,6 +44,31 @@ def tuning(run, png, corner="tt"):
     figure.savefig(png, dpi=90)
 
 
+def phase_noise(run, png):
+    path = run / "phase_noise.csv"
+    lines = path.read_text().splitlines()
+    if len(lines) < 4 or not lines[0].startswith("# estimate"):
+        raise SystemExit(f"{path} is not a phase-noise table of the jitter bench")
+    names = lines[1].split(",")
+    table = np.loadtxt(path, delimiter=",", skiprows=2)
+    if table.ndim != 2 or table.shape[1] != len(names):
+        raise SystemExit(f"{path}: {table.shape} values under {len(names)} names")
+    offsets = table[:, 0]
+    figure, axis = plt.subplots(figsize=(7, 4.5))
+    for index, name in enumerate(names[1:], 1):
+        label = name.removesuffix("_dbc").replace("_", " ")
+        style = {"total": dict(color="black", linewidth=2), "ring free": dict(color="grey", linestyle=":")}
+        axis.semilogx(offsets, table[:, index], label=label, **style.get(label, {}))
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8)
+    run_name = lines[0].removeprefix("# estimate, ").split(", reference")[0]
+    axis.set_title(f"Phase noise at 6.0 GHz by source, an estimate (no reference noise)\n{run_name}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(png, dpi=80)
+
+
 def table(log, markdown):
     rows = re.findall(r"(?m)^(\w+) = (\S+)$", Path(log).read_text())
     if not rows:
@@ -54,4 +79,4 @@ def table(log, markdown):
 
 if __name__ == "__main__":
     kind, source, target = sys.argv[1:4]
-    {"lock": lock, "tuning": tuning, "table": table}[kind](Path(source), Path(target), *sys.argv[4:])
+    {"lock": lock, "tuning": tuning, "phase_noise": phase_noise, "table": table}[kind](Path(source), Path(target), *sys.argv[4:])

@@ -1,0 +1,408 @@
+"""Random jitter at 6.0 GHz (N = 24), 10 kHz to 125 MHz: an estimate from the ring's impulse sensitivity, .noise
+of the ring, its bias, the pump and the filter resistor, and the loop's shaping. Reference noise is excluded."""
+
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+import loopsetup
+import measure
+import noise
+import spicelib
+
+sys.path.insert(0, str(spicelib.ROOT))
+
+N = 24
+CARRIER = N / loopsetup.REF_PERIOD
+LOW, HIGH = 10e3, 125e6
+OFFSETS = np.logspace(np.log10(LOW), np.log10(HIGH), 241)
+
+# kicks
+STEPS_PER_CYCLE = 200
+KICK_PHASES = 16
+KICK_SPACING = 3
+WARM_CYCLES = 10
+KICK_SHARE = 0.01
+# the pulse ramps for one time step, stays flat for one and falls for one
+KICK_RAMP_STEPS = 1
+
+# .noise
+NOISE_POINTS = 24
+NOISE_SWEEP = "dec 5 1k 100meg"
+PUMP_SWEEP = "dec 5 1k 1g"
+BIAS_SWEEP = "dec 10 1k 1g"
+BIAS_STEP_V = 0.01
+# KLU breaks .noise, so the noise decks solve with sparse 1.3; rshunt lets their operating points converge past
+# the varactors' inner nodes
+NOISE_OPTIONS = ".options sparse rshunt=1e12"
+KVCO_STEP_V = 0.02
+
+# The detector holds up and dn high together for about 29 ps a reference cycle at zero offset (tt, pump as load,
+# from the detector's offset bench), and the pump's on-state noise flows for that share of the cycle.
+PUMP_ON_TIME = 29e-12
+# Stated figure, not simulated: about twenty gates in the divided path and the detector at about 30 fs of thermal
+# edge jitter each, added in power and rounded up.
+DIVIDER_JITTER = 150e-15
+
+SOURCES = ("ring", "bias", "pump", "resistor", "divider")
+
+
+def instance(lines, name):
+    """Nets of one instance line of a deck."""
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == name:
+            return words[1:-1]
+    raise spicelib.SimulationError(f"the deck has no instance {name}")
+
+
+def subckt_ports(text, name):
+    match = re.search(rf"(?im)^\.subckt\s+{name}\s+([^\n]*(?:\n\+[^\n]*)*)", text)
+    if not match:
+        raise spicelib.SimulationError(f"no subcircuit {name} in the netlist")
+    return match[1].replace("\n+", " ").split()
+
+
+def ring_nets(lines, ring_text):
+    """The ring's own nodes and its bias nets, as named in the oscillator deck: the bias nets are those the
+    ring shares with its bias block, and the nodes are the rest but the band lines and the supplies."""
+    ring = instance(lines, "xring")
+    if len(ring) != len(subckt_ports(ring_text, "ring")):
+        raise spicelib.SimulationError("the ring's instance and its subcircuit differ in port count")
+    shared = set(instance(lines, "xbias")) & set(ring)
+    bias = [net for net in ring if net in shared and net not in ("vdd", "0")]
+    nodes = [net for net in ring if net not in shared and not re.fullmatch(r"b\d+|vdd|0", net)]
+    if len(nodes) < 3 or not bias:
+        raise spicelib.SimulationError(f"ring nodes {nodes} and bias nets {bias} can't be a ring")
+    return nodes, bias
+
+
+def run_title():
+    try:
+        commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=spicelib.ROOT, capture_output=True,
+                                text=True, timeout=30).stdout.strip()
+    except (OSError, subprocess.SubprocessError):
+        commit = ""
+    return commit or "no git commit"
+
+
+# impulse sensitivity
+
+class Kicks:
+    def __init__(self, nodes, period):
+        self.period = period
+        self.step = period / STEPS_PER_CYCLE
+        self.count = KICK_PHASES * len(nodes)
+        self.nodes = [nodes[k % len(nodes)] for k in range(self.count)]
+        phases = (np.arange(self.count) // len(nodes) + 0.5) / KICK_PHASES
+        self.times = (WARM_CYCLES + KICK_SPACING * np.arange(self.count) + phases) * period
+        self.stop = self.times[-1] + KICK_SPACING * period
+        self.width = 2 * KICK_RAMP_STEPS * self.step
+
+    def sources(self, charge):
+        """One PWL current source a node. A zero charge keeps every corner, so the clean run meets the same
+        breakpoints as the kicked one."""
+        ramp = KICK_RAMP_STEPS * self.step
+        peak = charge / self.width
+        lines = []
+        for node in dict.fromkeys(self.nodes):
+            points = ["0 0"]
+            for time, target in zip(self.times, self.nodes):
+                if target == node:
+                    points += [f"{time:.6e} 0", f"{time + ramp:.6e} {peak:.6e}", f"{time + 2 * ramp:.6e} {peak:.6e}",
+                               f"{time + 3 * ramp:.6e} 0"]
+            rows = [" ".join(points[k:k + 8]) for k in range(0, len(points), 8)]
+            lines.append(f"ikick_{node} 0 {node} pwl(" + "\n+ ".join(rows) + ")")
+        return lines
+
+
+def isf_runs(folder, corner, cal, nodes, bias, log):
+    """Clean run, then a kicked run of the same time points. Returns {node: (kick phases, Gamma, q_max)} and the
+    clean run's data and edges."""
+    kicks = Kicks(nodes, 1 / CARRIER)
+    traces = " ".join(f"v({net})" for net in nodes + bias) + " i(vring_supply)"
+    lines = loopsetup.oscillator_deck(cal.setting.band, source=f"{cal.lock_volts:.9g}")
+    ring_line = next(k for k, line in enumerate(lines) if line.split()[0].lower() == "xring")
+    # the ring alone draws from vdd_ring, so that the kick can be sized from its charge a cycle
+    lines[ring_line] = " ".join("vdd_ring" if word == "vdd" else word for word in lines[ring_line].split())
+    lines.append("vring_supply vdd vdd_ring 0")
+    start = " ".join(f"v({node})={corner.vdd if k == 1 else 0:g}" for k, node in enumerate(nodes))
+    control = [".options method=trap", f".ic {start}",
+               f".tran {kicks.step:.6e} {kicks.stop:.6e} 0 {kicks.step:.6e} uic",
+               ".control", "run", f"write {{raw}} {traces}", 'echo "ninebandclock run complete"', ".endc"]
+    data = {}
+    for name in ("clean", "kicked"):
+        charge = KICK_SHARE * supply_charge(data["clean"], nodes, corner, kicks) if data else 0.0
+        spicelib.run(folder, name, "\n".join(lines + kicks.sources(charge) + control), corner, stop_time=kicks.stop)
+        data[name] = spicelib.read_raw(folder / f"{name}.raw")
+    if data["clean"]["time"].size != data["kicked"]["time"].size:
+        raise spicelib.SimulationError("the kicked and clean runs took different time points")
+
+    half = corner.vdd / 2
+    edges = {name: measure.crossings(data[name]["time"], data[name][f"v({nodes[0]})"], half) for name in data}
+    clean = edges["clean"][edges["clean"] < kicks.stop - kicks.period / 4]
+    kicked = edges["kicked"][:clean.size]
+    if kicked.size != clean.size or np.max(np.abs(kicked - clean)) > kicks.period / 4:
+        raise spicelib.SimulationError("a kick moved the ring by more than a quarter cycle, so it is not small")
+    phases, steps = noise.kick_response(kicks.times, kicked, clean, kicks.stop)
+    log.write(f"kick {charge * 1e18:.1f} aC\n")
+    result = {}
+    for node in nodes:
+        chosen = np.array([target == node for target in kicks.nodes])
+        capacitance = np.median(noise.kick_capacitance(data["clean"]["time"], data["kicked"][f"v({node})"],
+                                                       data["clean"][f"v({node})"], kicks.times[chosen],
+                                                       3 * kicks.width / 2, charge))
+        cycle = (data["clean"]["time"] >= clean[-3]) & (data["clean"]["time"] <= clean[-2])
+        swing = np.ptp(data["clean"][f"v({node})"][cycle])
+        q_max = capacitance * swing
+        gamma = noise.isf(steps[chosen], charge, q_max)
+        result[node] = (phases[chosen], gamma, q_max)
+        log.write(f"{node}: C {capacitance * 1e15:.2f} fF, swing {swing * 1e3:.0f} mV, q_max {q_max * 1e15:.2f} fC, "
+                  "Gamma " + " ".join(f"{p:.3f}:{g:+.3f}" for p, g in zip(phases[chosen], gamma)) + "\n")
+    return result, data["clean"], clean
+
+
+def supply_charge(data, nodes, corner, kicks):
+    """The ring's supply charge a cycle over its last warm cycles, shared among its nodes: the size of the kicks.
+    It includes the crowbar current, so it reads somewhat above C V of a node."""
+    time = data["time"]
+    window = (time > (WARM_CYCLES - 4) * kicks.period) & (time < kicks.times[0] - kicks.period / 4)
+    edges = measure.crossings(time[window], data[f"v({nodes[0]})"][window], corner.vdd / 2)
+    if edges.size < 2:
+        raise spicelib.SimulationError("the ring gave fewer than two edges before the first kick")
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    charge = abs(np.trapezoid(data["i(vring_supply)"][inside], time[inside])) / (edges.size - 1)
+    if charge <= 0:
+        raise spicelib.SimulationError("the ring drew no charge from its supply")
+    return charge / len(nodes)
+
+
+# device noise of the ring
+
+def cycle_points(data, edges, nets):
+    """Net voltages at NOISE_POINTS equal steps of the last whole cycle of the clean run before the first kick."""
+    period = edges[-1] - edges[-2]
+    times = edges[-2] + np.arange(NOISE_POINTS) / NOISE_POINTS * period
+    return {net: np.interp(times, data["time"], data[f"v({net})"]) for net in nets}
+
+
+def ring_noise(folder, corner, cal, nodes, bias, points):
+    """Short-circuit current noise into each ring node at each point of the cycle, with the ring's nodes and bias
+    nets held there by noiseless sources. Returns {node: (white A^2/Hz, flicker A^2) arrays over the points}."""
+    lines = bare(loopsetup.oscillator_deck(cal.setting.band, source="0"), ["xring"])
+    lines = [line for line in lines if not line.startswith("vvctrl")]
+    for net in nodes + bias:
+        lines.append(f"vhold_{net} {net} 0 dc {points[net][0]:.6f} ac 1")
+    for node in nodes:
+        lines.append(f"hsense_{node} sense_{node} 0 vhold_{node} 1")
+    control = [NOISE_OPTIONS, ".control"]
+    for k in range(NOISE_POINTS):
+        control += [f"alter vhold_{net} dc={points[net][k]:.6f}" for net in nodes + bias]
+        for node in nodes:
+            control += [f"noise v(sense_{node}) vhold_{node} {NOISE_SWEEP}", *keep(f"ring_{k}_{node}.raw")]
+    control += ['echo "ninebandclock run complete"', ".endc"]
+    spicelib.run(folder, "ring_noise", "\n".join(lines + control), corner)
+    result = {}
+    for node in nodes:
+        fits = [noise.white_and_flicker(*spectrum(folder / f"ring_{k}_{node}.raw")) for k in range(NOISE_POINTS)]
+        result[node] = tuple(np.array(column) for column in zip(*fits))
+    return result
+
+
+def bare(lines, blocks):
+    """The oscillator deck's sources and the named blocks alone. The ring's loads are gates, which add no noise
+    current to a node held by a source, and with a ring node held the dividers' latches made the operating point
+    fail to converge."""
+    return [line for line in lines if line[0].lower() in "vr" or line.split()[0].lower() in blocks]
+
+
+def keep(path, vectors="frequency onoise_spectrum"):
+    """Control lines that write the spectral plot of the .noise just run and drop every plot, so that the next
+    .noise is noise1 again."""
+    return ["setplot noise1", f"write {path} {vectors}", "destroy all"]
+
+
+def spectrum(path):
+    """Frequencies and one-sided density (unit^2/Hz) of a .noise run written as frequency and onoise_spectrum."""
+    data = spicelib.read_raw(path)
+    if "frequency" not in data or "onoise_spectrum" not in data:
+        raise spicelib.SimulationError(f"{path} holds no noise spectrum")
+    return data["frequency"], data["onoise_spectrum"] ** 2
+
+
+# bias, pump
+
+def ring_gains(folder, corner, cal, nodes, bias, levels):
+    """Frequency against Vctrl at the lock voltage (Hz/V), and against each bias net with the bias block replaced by
+    sources at levels."""
+    start = ".ic " + " ".join(f"v({node})={corner.vdd if k == 1 else 0:g}" for k, node in enumerate(nodes))
+    tran = f"tran {loopsetup.TUNE_STEP:g} {loopsetup.TUNE_TIME:g} 0 {loopsetup.TUNE_STEP:g} uic"
+    probe = f"v({nodes[0]})"
+
+    base = loopsetup.oscillator_deck(cal.setting.band, source=f"{cal.lock_volts:.9g}")
+    runs = {"low": cal.lock_volts - KVCO_STEP_V, "high": cal.lock_volts + KVCO_STEP_V}
+    control = [start, ".options method=trap", ".control"]
+    for name, volts in runs.items():
+        control += [f"alter vvctrl dc={volts:.6f}", tran, f"write kvco_{name}.raw {probe}"]
+    control += ['echo "ninebandclock run complete"', ".endc"]
+    spicelib.run(folder, "kvco", "\n".join(base + control), corner)
+    freqs = {name: frequency(folder / f"kvco_{name}.raw", probe, corner) for name in runs}
+    kvco = (freqs["high"] - freqs["low"]) / (2 * KVCO_STEP_V)
+
+    lines = [line for line in base if line.split()[0].lower() not in ("xbias", "vvctrl")]
+    lines += [f"vheld_{net} {net} 0 dc {levels[net]:.6f}" for net in bias]
+    control = [start, ".options method=trap", ".control", tran, f"write bias_nominal.raw {probe}"]
+    for net in bias:
+        control += [f"alter vheld_{net} dc={levels[net] + BIAS_STEP_V:.6f}", tran, f"write bias_{net}.raw {probe}",
+                    f"alter vheld_{net} dc={levels[net]:.6f}"]
+    control += ['echo "ninebandclock run complete"', ".endc"]
+    spicelib.run(folder, "bias_gain", "\n".join(lines + control), corner)
+    nominal = frequency(folder / "bias_nominal.raw", probe, corner)
+    gains = {net: (frequency(folder / f"bias_{net}.raw", probe, corner) - nominal) / BIAS_STEP_V for net in bias}
+    return kvco, nominal, gains
+
+
+def frequency(path, probe, corner):
+    data = spicelib.read_raw(path)
+    if data["time"][-1] < loopsetup.TUNE_TIME * (1 - 1e-6):
+        raise spicelib.SimulationError(f"{path} stopped at {data['time'][-1]:.3g} s")
+    edges = measure.crossings(data["time"], data[probe], corner.vdd / 2)
+    return measure.frequency(edges, start=loopsetup.TUNE_SETTLE)
+
+
+def bias_noise(folder, corner, cal, nodes, bias, gains):
+    """Frequency noise of the ring from its bias block (Hz^2/Hz), through the ring's gain to each bias net, with the
+    ring's nodes held at mid-supply, and the gain from Vctrl to that frequency (Hz/V)."""
+    lines = bare(loopsetup.oscillator_deck(cal.setting.band, source=f"dc {cal.lock_volts:.9g} ac 1"), ["xring", "xbias"])
+    lines += [f"vmid_{node} {node} 0 {corner.vdd / 2:g}" for node in nodes]
+    # noiseless controlled sources add the nets' voltages weighted by the ring's gains, in GHz to keep the
+    # operating point's numbers small
+    sums = ["0"] + [f"fsum{k}" for k in range(1, len(bias) + 1)]
+    lines += [f"efreq{k} {sums[k]} {sums[k - 1]} {net} 0 {gains[net] / 1e9:.6e}" for k, net in enumerate(bias, 1)]
+    control = [NOISE_OPTIONS, ".control", f"noise v({sums[-1]}) vvctrl {BIAS_SWEEP}",
+               *keep("bias_noise.raw", "frequency onoise_spectrum inoise_spectrum"), 'echo "ninebandclock run complete"',
+               ".endc"]
+    spicelib.run(folder, "bias_noise", "\n".join(lines + control), corner)
+    data = spicelib.read_raw(folder / "bias_noise.raw")
+    freqs, density = spectrum(folder / "bias_noise.raw")
+    gain = 1e9 * data["onoise_spectrum"][0] / data["inoise_spectrum"][0]
+    return freqs, 1e18 * density, gain
+
+
+def pump_noise(folder, corner, cal):
+    """Pump at the lock voltage and the calibrated code: mean of up and down current (A) and the current noise into
+    Vctrl (A^2/Hz) with both outputs on and both off."""
+    levels = cal.setting.levels()
+    lines = ["vsupply vdd 0 {vdd}", f"vhold vctrl 0 dc {cal.lock_volts:.9g} ac 1", "hsense sense 0 vhold 1"]
+    lines += [f"v{name} {name} 0 dc {corner.vdd if levels[name] else 0:g}" for name in ("d0", "d1", "d2", "d3", "cp_en")]
+    lines += [f"v{name} {name} 0 dc 0" for name in ("up", "upb", "dn", "dnb")]
+    lines += ["xpump up upb dn dnb d0 d1 d2 d3 cp_en vref vctrl vdd 0 charge_pump",
+              "xladder vlow vmid vhigh vref vdd 0 ladder"]
+    states = {"off": (0, 0), "up": (1, 0), "down": (0, 1), "both": (1, 1)}
+    control = [NOISE_OPTIONS, ".control"]
+    for name, (up, down) in states.items():
+        control += [f"alter vup dc={corner.vdd * up:g}", f"alter vupb dc={corner.vdd * (1 - up):g}",
+                    f"alter vdn dc={corner.vdd * down:g}", f"alter vdnb dc={corner.vdd * (1 - down):g}",
+                    "op", f"write pump_{name}_op.raw i(vhold)", "destroy all"]
+        if name in ("off", "both"):
+            control += [f"noise v(sense) vhold {PUMP_SWEEP}", *keep(f"pump_{name}.raw")]
+    control += ['echo "ninebandclock run complete"', ".endc"]
+    spicelib.run(folder, "pump", "\n".join(lines + control), corner)
+    current = {name: float(spicelib.read_raw(folder / f"pump_{name}_op.raw")["i(vhold)"][0]) for name in states}
+    up, down = abs(current["up"] - current["off"]), abs(current["down"] - current["off"])
+    if min(up, down) <= 0:
+        raise spicelib.SimulationError("the pump gave no current")
+    return 0.5 * (up + down), spectrum(folder / "pump_both.raw"), spectrum(folder / "pump_off.raw")
+
+
+def log_interp(freqs, values, where):
+    if where[0] < freqs[0] * (1 - 1e-9) or where[-1] > freqs[-1] * (1 + 1e-9):
+        raise spicelib.SimulationError("a noise sweep does not cover the offsets")
+    return np.exp(np.interp(np.log(where), np.log(freqs), np.log(values)))
+
+
+def main():
+    from model.loop import Filter, Loop
+
+    corner = spicelib.current_corner()
+    if corner.name != "tt":
+        raise spicelib.SimulationError(f"the jitter estimate is made at tt only, not at {corner.name}")
+    folder = spicelib.work_folder("jitter")
+    with open(folder / "jitter.txt", "w") as log:
+        cal = loopsetup.calibrate(folder, corner, N, log)
+        deck = loopsetup.oscillator_deck(cal.setting.band, source="0")
+        nodes, bias = ring_nets(deck, spicelib.levels_above())
+        log.write(f"ring nodes {nodes}, bias nets {bias}\n")
+
+        sensitivity, clean_data, clean_edges = isf_runs(folder, corner, cal, nodes, bias, log)
+        points = cycle_points(clean_data, clean_edges[clean_edges < WARM_CYCLES / CARRIER], nodes + bias)
+        device = ring_noise(folder, corner, cal, nodes, bias, points)
+        ring_free = np.zeros_like(OFFSETS)
+        for node in nodes:
+            phases, samples, q_max = sensitivity[node]
+            gamma = noise.on_grid(phases, samples, NOISE_POINTS)
+            white, flicker = device[node]
+            ring_free += noise.ring_phase_noise(OFFSETS, gamma, white, flicker, q_max)
+            log.write(f"{node}: Gamma rms {noise.gamma_rms(gamma):.3f}, dc {noise.gamma_dc(gamma):+.4f}, "
+                      f"white {np.sqrt(white.mean()) * 1e12:.2f} pA/rtHz mean\n")
+
+        levels = {net: float(np.mean(points[net])) for net in bias}
+        kvco, nominal, gains = ring_gains(folder, corner, cal, nodes, bias, levels)
+        log.write(f"Kvco {kvco / 1e9:.3f} GHz/V, ring on held bias {nominal / 1e9:.4f} GHz, gains "
+                  + ", ".join(f"{net} {gain / 1e9:.2f} GHz/V" for net, gain in gains.items()) + "\n")
+        bias_freqs, bias_density, bias_gain = bias_noise(folder, corner, cal, nodes, bias, gains)
+        # the bias path's gain from Vctrl must agree with the ring's Kvco, or the gains to the nets are wrong
+        if not 0.7 < bias_gain / kvco < 1.4:
+            raise spicelib.SimulationError(f"the bias path gives {bias_gain / 1e9:.3f} GHz/V against a Kvco of "
+                                           f"{kvco / 1e9:.3f} GHz/V")
+        log.write(f"bias path gain from Vctrl {bias_gain / 1e9:.3f} GHz/V\n")
+        icp, pump_on, pump_off = pump_noise(folder, corner, cal)
+        for name, (freqs, density) in (("on", pump_on), ("off", pump_off)):
+            log.write(f"pump {name}: " + ", ".join(f"{np.sqrt(log_interp(freqs, density, [f]))[0] * 1e12:.3g} pA/rtHz at "
+                                                   f"{f:.0e} Hz" for f in (1e4, 1e6, 1e8)) + "\n")
+        log.write(f"Icp {icp * 1e6:.2f} uA\n")
+
+    loop = Loop(icp=icp, kvco=kvco, n=N, filter=Filter.at(corner.rscale, corner.cscale), ref_period=loopsetup.REF_PERIOD)
+    crossover, margin = loop.margins()
+    with open(folder / "jitter.txt", "a") as log:
+        log.write(f"crossover {crossover / 1e6:.2f} MHz, phase margin {margin:.1f} deg\n")
+    to_output = loop.vco_to_output(OFFSETS)
+    duty = PUMP_ON_TIME / loopsetup.REF_PERIOD
+    pump_density = duty * log_interp(*pump_on, OFFSETS) + (1 - duty) * log_interp(*pump_off, OFFSETS)
+    resistance = float(Filter.at(corner.rscale, corner.cscale).r)
+    parts = {
+        "ring": noise.through(ring_free, to_output),
+        "bias": noise.through(noise.frequency_noise(OFFSETS, log_interp(bias_freqs, bias_density, OFFSETS)),
+                              to_output),
+        "pump": noise.shaped(pump_density, loop.pump_to_output(OFFSETS)),
+        "resistor": noise.shaped(np.full_like(OFFSETS, noise.resistor_density(resistance, corner.temp)),
+                                 loop.filter_voltage_to_output(OFFSETS)),
+        "divider": noise.shaped(np.full_like(OFFSETS, noise.edge_jitter_density(DIVIDER_JITTER, loopsetup.REF_PERIOD)),
+                                loop.ref_to_output(OFFSETS)),
+    }
+    total = sum(parts.values())
+    table = np.column_stack([OFFSETS, noise.dbc(ring_free), *(noise.dbc(parts[name]) for name in SOURCES),
+                             noise.dbc(total)])
+    np.savetxt(folder / "phase_noise.csv", table, delimiter=",", comments="",
+               header=f"# estimate, jitter bench at {corner.name}, band {cal.setting.band}, code {cal.setting.code}, "
+                      f"{run_title()}, reference noise excluded\n"
+                      "offset_hz,ring_free_dbc," + ",".join(f"{name}_dbc" for name in SOURCES) + ",total_dbc")
+
+    print("# estimate from .noise and the ring's impulse sensitivity; reference noise excluded", flush=True)
+    for name in SOURCES:
+        spicelib.figure(f"{name}_ps", noise.rms_jitter(OFFSETS, parts[name], CARRIER, LOW, HIGH) * 1e12)
+    spicelib.figure("rms_ps", noise.rms_jitter(OFFSETS, total, CARRIER, LOW, HIGH) * 1e12)
+    spicelib.figure("l1mhz_dbc", float(noise.dbc(np.interp(1e6, OFFSETS, total))))
+    spicelib.figure("ring_free_l1mhz_dbc", float(noise.dbc(np.interp(1e6, OFFSETS, ring_free))))
+    spicelib.figure("crossover_mhz", crossover / 1e6)
+    spicelib.figure("phase_margin_deg", margin)
+    spicelib.figure("kvco_ghz_per_v", kvco / 1e9)
+    spicelib.figure("icp_ua", icp * 1e6)
+    spicelib.figure("band", cal.setting.band)
+    spicelib.cpu_figure()
+
+
+if __name__ == "__main__":
+    spicelib.main_guard(main)

@@ -1,0 +1,62 @@
+import numpy as np
+import pytest
+
+import jitter
+import loopsetup
+import spicelib
+
+RING = """* ring
+.subckt ring n1 n2 n3 vbp vbn b0 b1 b2 b3 b4 b5 b6 b7 vdd vss
+.ends ring
+"""
+
+
+def test_ring_nets_come_from_the_deck_and_the_subcircuit():
+    deck = loopsetup.oscillator_deck(4, source="0.35")
+    nodes, bias = jitter.ring_nets(deck, RING)
+    assert nodes == ["n1", "n2", "n3"]
+    assert bias == ["vbp", "vbn"]
+
+
+def test_renamed_or_longer_ring_is_read_as_it_stands():
+    deck = ["xbias vctrl bias_en pb nb cas vdd 0 vco_bias",
+            "xring a b c d e pb nb cas b0 b1 b2 b3 b4 b5 b6 b7 vdd 0 ring"]
+    text = ".subckt ring x1 x2 x3 x4 x5 vbp vbn vcas b0 b1 b2 b3 b4 b5 b6 b7 vdd vss\n.ends ring\n"
+    nodes, bias = jitter.ring_nets(deck, text)
+    assert nodes == ["a", "b", "c", "d", "e"]
+    assert bias == ["pb", "nb", "cas"]
+
+
+def test_missing_or_mismatched_ring_fails():
+    deck = loopsetup.oscillator_deck(4, source="0.35")
+    with pytest.raises(spicelib.SimulationError):
+        jitter.ring_nets([line for line in deck if not line.startswith("xring")], RING)
+    with pytest.raises(spicelib.SimulationError):
+        jitter.ring_nets(deck, RING.replace(" vdd vss", " extra vdd vss"))
+    with pytest.raises(spicelib.SimulationError):
+        jitter.ring_nets(deck, "* no ring here\n")
+
+
+def test_kicks_cover_every_node_and_the_cycle():
+    period = 1 / 6e9
+    kicks = jitter.Kicks(["n1", "n2", "n3"], period)
+    assert kicks.count == 3 * jitter.KICK_PHASES
+    for node in ("n1", "n2", "n3"):
+        times = kicks.times[[target == node for target in kicks.nodes]]
+        phases = np.sort(times / period % 1)
+        assert phases == pytest.approx((np.arange(jitter.KICK_PHASES) + 0.5) / jitter.KICK_PHASES, abs=1e-9)
+    assert np.diff(kicks.times).min() > (jitter.KICK_SPACING - 1) * period
+    assert kicks.stop > kicks.times[-1] + 2 * period
+
+
+def test_kick_sources_carry_the_charge_and_a_clean_run_keeps_the_corners():
+    kicks = jitter.Kicks(["n1", "n2", "n3"], 1 / 6e9)
+    charge = 80e-18
+    lines = kicks.sources(charge)
+    assert len(lines) == 3 and lines[0].startswith("ikick_n1 0 n1 pwl(")
+    values = np.array(lines[0].split("pwl(")[1].rstrip(")").replace("\n+", " ").split(), dtype=float).reshape(-1, 2)
+    assert np.trapezoid(values[:, 1], values[:, 0]) == pytest.approx(charge * jitter.KICK_PHASES, rel=1e-6)
+    clean = kicks.sources(0.0)
+    corners = np.array(clean[0].split("pwl(")[1].rstrip(")").replace("\n+", " ").split(), dtype=float).reshape(-1, 2)
+    assert corners[:, 0] == pytest.approx(values[:, 0])
+    assert not corners[:, 1].any()
