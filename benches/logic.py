@@ -22,8 +22,8 @@ CASES = ["start_n20", "start_n22", "start_n24", "start_n26", "start_n28", "start
          "spread_ss_n20", "spread_ss_n30", "spread_ff_n20", "spread_ff_n30",
          "out_of_range_fast", "out_of_range_slow", "manual_band0", "illegal_writes",
          "offset_plus_0p5", "offset_minus_0p5", "offset_plus_1", "offset_minus_1", "offset_plus_5",
-         "offset_minus_5", "slip_0p15", "temperature_ramp", "drift_warn_only", "drift_recalibrate",
-         "reset_in_calibration"]
+         "offset_minus_5", "slip_0p15", "trim_clipped_low", "trim_clipped_high", "temperature_ramp",
+         "drift_warn_only", "drift_recalibrate", "reset_in_calibration"]
 # worst comparator offset measured so far, in V
 COMPARATOR_OFFSET = 0.038
 RAMP_SECONDS = 1e-3

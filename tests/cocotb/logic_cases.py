@@ -457,14 +457,16 @@ async def illegal_writes(dut, record):
                  and bench.controls["hold"] is None, bench.controls)
 
 
-def pinned_offset(share, label, expect_flag=True):
-    """Lock, then the divided clock runs a fixed share off the reference, as a loop pinned at a rail."""
+def pinned_offset(share, label, delay, expect_flag=True):
+    """Lock, then, delay cycles into a monitor window, the divided clock runs a fixed share off the
+    reference, as a loop pinned at a rail."""
     async def body(dut, record):
         bench = await locked_start(dut, record, 24)
         if not bench.locked:
             record.missed += expect_flag
             return
-        await bench.step(WINDOW // 3)
+        # lock is declared at the end of a window
+        await bench.step(delay)
         record.false_flags += len(bench.flags)
         flags_before = len(bench.flags)
         bench.offset = share
@@ -491,13 +493,46 @@ def pinned_offset(share, label, expect_flag=True):
     return case(body)
 
 
-offset_plus_0p5 = pinned_offset(0.005, "plus_0p5")
-offset_minus_0p5 = pinned_offset(-0.005, "minus_0p5")
-offset_plus_1 = pinned_offset(0.01, "plus_1")
-offset_minus_1 = pinned_offset(-0.01, "minus_1")
-offset_plus_5 = pinned_offset(0.05, "plus_5")
-offset_minus_5 = pinned_offset(-0.05, "minus_5")
-slip_0p15 = pinned_offset(0.0015, "slip_0p15", expect_flag=False)
+offset_plus_0p5 = pinned_offset(0.005, "plus_0p5", WINDOW // 3)
+offset_minus_0p5 = pinned_offset(-0.005, "minus_0p5", 7 * WINDOW // 8)
+offset_plus_1 = pinned_offset(0.01, "plus_1", WINDOW - 4)
+offset_minus_1 = pinned_offset(-0.01, "minus_1", WINDOW // 2)
+offset_plus_5 = pinned_offset(0.05, "plus_5", WINDOW // 8)
+offset_minus_5 = pinned_offset(-0.05, "minus_5", 2 * WINDOW // 3)
+slip_0p15 = pinned_offset(0.0015, "slip_0p15", WINDOW // 3, expect_flag=False)
+
+
+def trim_clipped(target, label):
+    """A trim_target far outside what 1 to 15 times the count difference can meet."""
+    async def body(dut, record):
+        await reset(dut)
+        bench = Bench(dut, make_plant())
+        await bench.write(TRIM_TARGET, target)
+        await start(bench, 24)
+        taken = await bench.until(lambda: bench.status & (TRIM_FAILED | SEARCH_FAILED) or bench.locked, 8000)
+        record.check("trim_failed set", taken is not None and bench.status & TRIM_FAILED,
+                     f"status {bench.status:#06x}")
+        record.check("never locks", not bench.lock_changes, bench.lock_changes)
+        await bench.step(4)
+        record.check("loop parked", bench.controls["cp_en"] == 0 and bench.controls["hold"] == "mid",
+                     bench.controls)
+        record.check("alarm set", (bench.observed >> 21) & 1)
+        pump = await bench.read(PUMP)
+        record.check("pump register kept", pump == 8, pump)
+
+        # sticky bits clear by writing ones to them, and only those
+        await bench.write(STATUS, LOCK_LOST)
+        record.check("other sticky bits kept", bench.status & TRIM_FAILED, f"status {bench.status:#06x}")
+        await bench.write(STATUS, TRIM_FAILED | SEARCH_FAILED)
+        await bench.step(2)
+        record.check("cleared by a write of ones", bench.status & STICKY == 0, f"status {bench.status:#06x}")
+        record.check("alarm falls", not (bench.observed >> 21) & 1)
+    body.__name__ = f"trim_clipped_{label}"
+    return case(body)
+
+
+trim_clipped_low = trim_clipped(40, "low")
+trim_clipped_high = trim_clipped(5000, "high")
 
 
 @case
