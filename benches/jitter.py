@@ -190,7 +190,8 @@ def cycle_points(data, edges, nets):
 
 def ring_noise(folder, corner, cal, nodes, bias, points):
     """Short-circuit current noise into each ring node at each point of the cycle, with the ring's nodes and bias
-    nets held there by noiseless sources. Returns {node: (white A^2/Hz, flicker A^2) arrays over the points}."""
+    nets held there by noiseless sources. Returns {node: (white A^2/Hz over the points, flicker A^2 a device
+    and point)}."""
     lines = bare(loopsetup.oscillator_deck(cal.setting.band, source="0"), ["xring"])
     lines = [line for line in lines if not line.startswith("vvctrl")]
     for net in nodes + bias:
@@ -201,13 +202,24 @@ def ring_noise(folder, corner, cal, nodes, bias, points):
     for k in range(NOISE_POINTS):
         control += [f"alter vhold_{net} dc={points[net][k]:.6f}" for net in nodes + bias]
         for node in nodes:
-            control += [f"noise v(sense_{node}) vhold_{node} {NOISE_SWEEP}", *keep(f"ring_{k}_{node}.raw")]
+            # the trailing 1 lists each device's own noise, so that its flicker can be kept apart
+            control += [f"noise v(sense_{node}) vhold_{node} {NOISE_SWEEP} 1", *keep(f"ring_{k}_{node}.raw", "")]
     control += ['echo "ninebandclock run complete"', ".endc"]
     spicelib.run(folder, "ring_noise", "\n".join(lines + control), corner)
     result = {}
     for node in nodes:
-        fits = [noise.white_and_flicker(*spectrum(folder / f"ring_{k}_{node}.raw")) for k in range(NOISE_POINTS)]
-        result[node] = tuple(np.array(column) for column in zip(*fits))
+        white, flicker = [], {}
+        for k in range(NOISE_POINTS):
+            path = folder / f"ring_{k}_{node}.raw"
+            white.append(noise.white_and_flicker(*spectrum(path))[0])
+            data = spicelib.read_raw(path)
+            # a device's flicker is exactly 1/f (BSIM-CMG defaults), so K is read at the sweep's first frequency
+            for name, trace in data.items():
+                if name.endswith("_1overf") and trace[0] > 0:
+                    flicker.setdefault(name, np.zeros(NOISE_POINTS))[k] = trace[0] ** 2 * data["frequency"][0]
+        if not flicker:
+            raise spicelib.SimulationError(f"the noise runs of {node} list no device flicker")
+        result[node] = (np.array(white), np.array(list(flicker.values())))
     return result
 
 
@@ -219,9 +231,9 @@ def bare(lines, blocks):
 
 
 def keep(path, vectors="frequency onoise_spectrum"):
-    """Control lines that write the spectral plot of the .noise just run and drop every plot, so that the next
-    .noise is noise1 again."""
-    return ["setplot noise1", f"write {path} {vectors}", "destroy all"]
+    """Control lines that write the spectral plot of the .noise just run (every vector where vectors is empty) and
+    drop every plot, so that the next .noise is noise1 again."""
+    return ["setplot noise1", f"write {path} {vectors}".rstrip(), "destroy all"]
 
 
 def spectrum(path):
@@ -345,8 +357,10 @@ def main():
             gamma = noise.on_grid(phases, samples, NOISE_POINTS)
             white, flicker = device[node]
             ring_free += noise.ring_phase_noise(OFFSETS, gamma, white, flicker, q_max)
-            log.write(f"{node}: Gamma rms {noise.gamma_rms(gamma):.3f}, dc {noise.gamma_dc(gamma):+.4f}, "
-                      f"white {np.sqrt(white.mean()) * 1e12:.2f} pA/rtHz mean\n")
+            effective = np.sqrt(np.sum(np.mean(gamma * np.sqrt(flicker), axis=1) ** 2) / np.sum(flicker.mean(axis=1)))
+            log.write(f"{node}: Gamma rms {noise.gamma_rms(gamma):.3f}, dc {noise.gamma_dc(gamma):+.4f}, flicker-weighted "
+                      f"{effective:.3f}, white {np.sqrt(white.mean()) * 1e12:.2f} pA/rtHz mean, "
+                      f"{flicker.shape[0]} flicker sources\n")
 
         levels = {net: float(np.mean(points[net])) for net in bias}
         kvco, nominal, gains = ring_gains(folder, corner, cal, nodes, bias, levels)

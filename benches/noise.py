@@ -127,18 +127,20 @@ def resistor_density(resistance, temp_c):
 # phase noise, as L(f) in 1/Hz (dBc/Hz through dbc)
 
 def ring_phase_noise(offsets, gamma, white, flicker, q_max):
-    """Free-running phase noise of one node from the sensitivity and the noise of its devices, each sampled at
-    equal steps of one cycle (cyclostationary). White noise enters through the mean of Gamma^2 S, flicker
-    through the square of the mean of Gamma sqrt(K). L = that / (2 q_max^2 (2 pi f)^2)."""
+    """Free-running phase noise of one node from its sensitivity and the noise of its devices, each sampled at
+    equal steps of one cycle (cyclostationary). White noise enters through the mean of Gamma^2 S. Flicker holds
+    one row of K (S = K / f) a device, or a single row, and each device upconverts through the mean of
+    Gamma sqrt(K) over the cycle, added in power over devices. L = that / (2 q_max^2 (2 pi f)^2)."""
     offsets = _finite("offsets", offsets)
     gamma = _finite("isf", gamma, 2)
-    white, flicker = _finite("white density", white, 2), _finite("flicker density", flicker, 2)
-    if not gamma.size == white.size == flicker.size:
+    white = _finite("white density", white, 2)
+    flicker = np.atleast_2d(np.asarray(flicker, dtype=float))
+    if not gamma.size == white.size == flicker.shape[1] or flicker.ndim != 2:
         raise MeasureError("sensitivity and noise are sampled at different points of the cycle")
-    if np.any(white < 0) or np.any(flicker < 0) or q_max <= 0:
-        raise MeasureError("a noise density or q_max is negative")
+    if not np.all(np.isfinite(flicker)) or np.any(white < 0) or np.any(flicker < 0) or q_max <= 0:
+        raise MeasureError("a noise density is negative or not a number, or q_max is not positive")
     effective_white = np.mean(gamma ** 2 * white)
-    effective_flicker = np.mean(gamma * np.sqrt(flicker)) ** 2
+    effective_flicker = np.sum(np.mean(gamma * np.sqrt(flicker), axis=1) ** 2)
     return (effective_white + effective_flicker / offsets) / (2 * q_max ** 2 * (2 * np.pi * offsets) ** 2)
 
 

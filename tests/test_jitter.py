@@ -60,3 +60,44 @@ def test_kick_sources_carry_the_charge_and_a_clean_run_keeps_the_corners():
     corners = np.array(clean[0].split("pwl(")[1].rstrip(")").replace("\n+", " ").split(), dtype=float).reshape(-1, 2)
     assert corners[:, 0] == pytest.approx(values[:, 0])
     assert not corners[:, 1].any()
+
+
+def noise_raw(path, names, columns):
+    head = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real", f"No. Variables: {len(names)}",
+            f"No. Points: {len(columns[0])}", "Variables:"]
+    head += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    path.write_bytes(("\n".join(head) + "\nBinary:\n").encode() + np.column_stack(columns).astype("<f8").tobytes())
+    return path
+
+
+def test_spectrum_squares_the_density(tmp_path):
+    freqs = np.array([1e3, 1e6, 1e9])
+    path = noise_raw(tmp_path / "ok.raw", ["frequency", "onoise_spectrum"], [freqs, [2e-12, 1e-12, 1e-12]])
+    got_freqs, density = jitter.spectrum(path)
+    assert got_freqs == pytest.approx(freqs)
+    assert density == pytest.approx([4e-24, 1e-24, 1e-24])
+
+
+def test_missing_or_wrong_spectrum_fails(tmp_path):
+    with pytest.raises(spicelib.SimulationError):
+        jitter.spectrum(tmp_path / "absent.raw")
+    # the integrated-noise plot has no frequency vector
+    path = noise_raw(tmp_path / "integrated.raw", ["onoise_total", "inoise_total"], [[1e-6], [1e-6]])
+    with pytest.raises(spicelib.SimulationError):
+        jitter.spectrum(path)
+
+
+def test_noise_sweep_must_cover_the_offsets():
+    freqs = np.array([1e3, 1e8])
+    with pytest.raises(spicelib.SimulationError):
+        jitter.log_interp(freqs, [1.0, 1e-5], jitter.OFFSETS)
+    wide = np.array([1e3, 1e9])
+    assert jitter.log_interp(wide, [1.0, 1e-6], [1e6])[0] == pytest.approx(1e-3)
+
+
+def test_noise_decks_keep_the_sources_and_the_named_blocks_only():
+    deck = loopsetup.oscillator_deck(4, source="0.35")
+    lines = jitter.bare(deck, ["xring"])
+    assert any(line.startswith("xring") for line in lines)
+    assert not any(line.split()[0] in ("xbias", "xdiv2", "xdummy", "xbuffer", "cload", "xladder") for line in lines)
+    assert "vsupply vdd 0 {vdd}" in lines and any(line.startswith("rb0 ") for line in lines)

@@ -87,6 +87,20 @@ def test_flicker_upconverts_through_the_mean_of_the_isf_only():
     assert got == pytest.approx(0.01 * 1e-18 / OFFSETS / (2e-28 * (2 * np.pi * OFFSETS) ** 2), rel=1e-9)
 
 
+def test_flicker_of_separate_devices_adds_in_power():
+    # one device conducts while Gamma is +1 and another while it is -1: taken as one source they would cancel,
+    # but they are independent, so each gives (0.5 sqrt K)^2
+    points = 40
+    gamma = np.r_[np.ones(20), -np.ones(20)]
+    rising = np.r_[np.full(20, 4e-18), np.zeros(20)]
+    falling = rising[::-1]
+    got = noise.ring_phase_noise(OFFSETS, gamma, np.zeros(points), np.vstack([rising, falling]), 1e-14)
+    expected = 2 * 0.25 * 4e-18 / OFFSETS / (2e-28 * (2 * np.pi * OFFSETS) ** 2)
+    assert got == pytest.approx(expected, rel=1e-9)
+    single = noise.ring_phase_noise(OFFSETS, gamma, np.zeros(points), rising + falling, 1e-14)
+    assert np.max(single) < 1e-9 * np.max(got)
+
+
 def test_cyclostationary_noise_weights_the_isf_where_it_flows():
     # noise only in the half cycle where Gamma is +1 counts, not the half where it is 0
     points = 40
@@ -104,6 +118,10 @@ def test_mismatched_or_garbled_noise_inputs_fail():
         noise.ring_phase_noise(OFFSETS, np.ones(8), -np.ones(8), np.ones(8), 1e-14)
     with pytest.raises(MeasureError):
         noise.ring_phase_noise(OFFSETS, np.full(8, np.nan), np.ones(8), np.ones(8), 1e-14)
+    with pytest.raises(MeasureError):
+        noise.ring_phase_noise(OFFSETS, np.ones(8), np.ones(8), np.ones((2, 7)), 1e-14)
+    with pytest.raises(MeasureError):
+        noise.ring_phase_noise(OFFSETS, np.ones(8), np.ones(8), np.full((2, 8), np.nan), 1e-14)
 
 
 # sensitivity from edge shifts
