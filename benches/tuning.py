@@ -7,6 +7,7 @@ from measure import MeasureError
 LOW_EDGE = 5.0e9
 HIGH_EDGE = 7.5e9
 GRID_STEP = 5e6
+GAIN_GAP = 5e-3
 
 
 def _curve(volts, freqs):
@@ -97,3 +98,77 @@ def pump_code(delta_count, target):
     if delta_count <= 0:
         raise MeasureError(f"the count difference is {delta_count}, so the ring gain is not positive")
     return min(range(1, 16), key=lambda code: (abs(code * delta_count - target), code))
+
+
+def _pair_of_temperatures(curves, windows):
+    if set(curves) != set(windows) or len(curves) < 2:
+        raise MeasureError("a replay needs curves and windows at the same two or more temperatures")
+    for temperature, (vl, vh) in windows.items():
+        if not (np.isfinite(vl) and np.isfinite(vh) and vl < vh):
+            raise MeasureError(f"the window at {temperature} C is not a rising pair of voltages")
+
+
+def mid_frequencies(curves, windows, temperature):
+    vl, vh = windows[temperature]
+    return {code: frequency_at(*curve, 0.5 * (vl + vh)) for code, curve in curves[temperature].items()}
+
+
+def search_margin(curves, windows, dividers=range(20, 31, 2), search_cycles=256, ref_period=4e-9):
+    """Band search replayed at each temperature on the measured curves, and the worst Vctrl margin inside the
+    window at every other temperature for the band it picks.
+
+    The search compares divided counts at mid-window against search_cycles, walking from code 4 as the
+    control logic does. Returns (margin in volts, N, start temperature, code)."""
+    _pair_of_temperatures(curves, windows)
+    worst = (np.inf, None, None, None)
+    for start in curves:
+        mids = mid_frequencies(curves, windows, start)
+        for n in dividers:
+            counts = {code: divided_count(f, n, search_cycles, ref_period) for code, f in mids.items()}
+            if set(counts) != set(range(9)):
+                raise MeasureError(f"the replay needs all nine codes at {start} C")
+            code, _ = search_band(counts.get, search_cycles)
+            target = n / ref_period
+            for other in curves:
+                if other == start:
+                    continue
+                vl, vh = windows[other]
+                vctrl = voltage_for(*curves[other][code], target)
+                margin = min(vctrl - vl, vh - vctrl)
+                if margin < worst[0]:
+                    worst = (margin, n, start, code)
+    return worst
+
+
+def band_drift(curves, windows):
+    """Largest change of a code's mid-window frequency from the coldest to the hottest temperature, as a share
+    of the cold one. Returns (drift, code)."""
+    _pair_of_temperatures(curves, windows)
+    cold, hot = min(curves), max(curves)
+    low, high = mid_frequencies(curves, windows, cold), mid_frequencies(curves, windows, hot)
+    if set(low) != set(high):
+        raise MeasureError("the two temperatures hold different codes")
+    return max((abs(high[code] / low[code] - 1), code) for code in sorted(low))
+
+
+def gain_ratios(volts, freqs, window):
+    """Smallest and largest local Kvco across the window (segments between the window's ends and the sweep
+    points inside it) over the two-point Kvco between the window's ends."""
+    volts, freqs = _curve(volts, freqs)
+    vl, vh = window
+    if not (volts[0] <= vl < vh <= volts[-1]):
+        raise MeasureError("the sweep does not span the window")
+    # a sweep point within GAIN_GAP of a window end would make a segment too short to give a slope
+    inside = volts[(volts > vl + GAIN_GAP) & (volts < vh - GAIN_GAP)]
+    grid = np.concatenate(([vl], inside, [vh]))
+    values = np.interp(grid, volts, freqs)
+    two_point = (values[-1] - values[0]) / (vh - vl)
+    local = np.diff(values) / np.diff(grid) / two_point
+    return float(local.min()), float(local.max())
+
+
+def two_point_gain(volts, freqs, window):
+    """Two-point Kvco over the window, in shares of the mid-window frequency per volt."""
+    vl, vh = window
+    low, high, mid = (frequency_at(volts, freqs, v) for v in (vl, vh, 0.5 * (vl + vh)))
+    return (high - low) / (vh - vl) / mid

@@ -1,4 +1,5 @@
-"""Tuning curves of the ring with its real loads, for all nine codes at 0 and 105 C, and the coverage margin."""
+"""Tuning curves of the ring with its real loads, for all nine codes at 0 and 105 C: coverage, band search replay,
+drift, gain and the start from off."""
 
 import numpy as np
 
@@ -8,35 +9,99 @@ import spicelib
 import tuning
 
 TEMPS = (0, 105)
-VOLTS = np.round(np.linspace(0.16, 0.56, 7), 3)
-STOP = loopsetup.TUNE_TIME
-SETTLE = loopsetup.TUNE_SETTLE
-STEP = loopsetup.TUNE_STEP
-# a point whose ring gives fewer rising edges than this after SETTLE in STOP is run again for LONG_STOP,
-# so that a slow ring is measured rather than lost; one still short of them there has stalled
+# sweep points as shares of vdd, a little past the window (0.3 to 0.7 of vdd) at both ends
+SHARES = (0.24, 0.3, 0.37, 0.44, 0.5, 0.56, 0.63, 0.7, 0.76)
+
+# Vctrl steps through the points in one run a code. Dwell and time step grow with the code as its period does,
+# so every code costs the same number of time points. The first point also covers the start from the kick.
+DWELL = 0.8e-9
+FIRST_EXTRA = 0.6e-9
+STEP = 1.6e-12
+GROWTH = 1.09
+# share of each dwell left for the bias and ring to settle after a Vctrl step
+SETTLE_SHARE = 0.25
+# a code with a point that gives fewer rising edges than this is run again with LONG times the dwell, so that a
+# slow ring is measured rather than lost; one still short of them there has stalled
 MIN_EDGES = 3
-LONG_STOP = 4 * STOP
+LONG = 3
+
 START_AT = 1e-9
 START_STOP = 8e-9
 # Vctrl creeps up through the hold switch during the start run (0.3 us time constant), so a period
 # counts as settled within 2 % of the last one
 START_TOLERANCE = 0.02
 
+SEARCH_N = 24
+TRIM_CYCLES = 512
 
-def deck(corner, code, temperature, points, stop, tag=""):
-    lines = [f".temp {temperature}", *loopsetup.oscillator_deck(code, source=0.35),
-             f".ic v(n1)=0 v(n2)={corner.vdd:g} v(n3)=0", ".options method=trap", ".control"]
-    for k in points:
-        lines += [f"alter vvctrl dc={VOLTS[k]}", f"tran {STEP:g} {stop:g} 0 {STEP:g} uic",
-                  f"write c{code}_t{temperature}{tag}_{k}.raw v(fclk) v(vlow) v(vhigh)"]
-    lines += ['echo "ninebandclock run complete"', ".endc"]
-    return "\n".join(lines)
+
+def timing(code, stretch=1):
+    """Dwell a point, extra time on the first point and time step of a code's run."""
+    scale = GROWTH ** code
+    return DWELL * scale * stretch, FIRST_EXTRA * scale, STEP * scale
+
+
+def schedule(code, stretch=1):
+    """(start, stop) of each point's dwell."""
+    dwell, extra, _ = timing(code, stretch)
+    spans, start = [], 0.0
+    for index in range(len(SHARES)):
+        stop = start + dwell + (extra if index == 0 else 0.0)
+        spans.append((start, stop))
+        start = stop
+    return spans
+
+
+def staircase(corner, code, stretch=1):
+    points = []
+    for (start, stop), share in zip(schedule(code, stretch), SHARES):
+        volts = share * corner.vdd
+        points += [f"{start + 1e-12:.6e} {volts:.6g}", f"{stop:.6e} {volts:.6g}"]
+    return f"pwl(0 {SHARES[0] * corner.vdd:.6g} " + " ".join(points) + ")"
+
+
+def deck(corner, name, code, temperature, stretch=1):
+    _, _, step = timing(code, stretch)
+    stop = schedule(code, stretch)[-1][1]
+    lines = [f".temp {temperature}", *loopsetup.oscillator_deck(code, source=staircase(corner, code, stretch)),
+             f".ic v(n1)=0 v(n2)={corner.vdd:g} v(n3)=0", ".options method=trap",
+             f".tran {step:.4g} {stop:.6e} 0 {step:.4g} uic", ".control", "run",
+             "write {raw} v(fclk) v(vlow) v(vhigh)", 'echo "ninebandclock run complete"', ".endc"]
+    return "\n".join(lines), stop
+
+
+def read_sweep(folder, name, corner, code, stretch, stop):
+    """Frequency at each point and the ladder's window, from one code's raw file. Points with too few edges
+    come back as None."""
+    data = spicelib.read_raw(folder / f"{name}.raw")
+    if data["time"][-1] < stop * (1 - 1e-6):
+        raise spicelib.SimulationError(f"{name} stopped at {data['time'][-1]:.3g} s")
+    edges = measure.crossings(data["time"], data["v(fclk)"], corner.vdd / 2)
+    freqs = []
+    for start, end in schedule(code, stretch):
+        settled = start + SETTLE_SHARE * (end - start) if start > 0 else FIRST_EXTRA * GROWTH ** code
+        inside = edges[(edges >= settled) & (edges <= end)]
+        freqs.append(measure.frequency(inside) if inside.size >= MIN_EDGES else None)
+    return freqs, (float(data["v(vlow)"][-1]), float(data["v(vhigh)"][-1]))
+
+
+def sweep(folder, corner, code, temperature):
+    for stretch in (1, LONG):
+        name = f"c{code}_t{temperature}" + ("_long" if stretch > 1 else "")
+        text, stop = deck(corner, name, code, temperature, stretch)
+        spicelib.run(folder, name, text, corner, stop_time=stop)
+        freqs, window = read_sweep(folder, name, corner, code, stretch, stop)
+        if None not in freqs:
+            return np.array([share * corner.vdd for share in SHARES]), np.array(freqs), window
+    raise measure.MeasureError(f"code {code} at {temperature} C gave fewer than {MIN_EDGES} edges at some point "
+                               f"even over {LONG} times the dwell")
 
 
 def start_deck(temperature):
     """Every node discharged, hold_mid on, slowest band, bias_en rising at START_AT."""
+    _, _, step = timing(8)
     lines = [f".temp {temperature}", *loopsetup.oscillator_deck(8, "hold_mid", bias_from=START_AT),
-             ".options method=trap", f".tran {STEP:g} {START_STOP:g} 0 {STEP:g} uic",
+             ".options method=trap", f".tran {step:.4g} {START_STOP:g} 0 {step:.4g} uic",
              ".control", "run", "write {raw} v(fclk) v(bias_en)", 'echo "ninebandclock run complete"', ".endc"]
     return "\n".join(lines)
 
@@ -50,28 +115,16 @@ def start_time(folder, corner, temperature):
     return measure.settling_time(edges, START_TOLERANCE) - enable[0]
 
 
-def read_point(folder, name, stop, half):
-    """Rising edges of fclk after SETTLE and the ladder's window, from one point's raw file."""
-    data = spicelib.read_raw(folder / f"{name}.raw")
-    if data["time"][-1] < stop * (1 - 1e-6):
-        raise spicelib.SimulationError(f"{name} stopped at {data['time'][-1]:.3g} s")
-    edges = measure.crossings(data["time"], data["v(fclk)"], half)
-    return edges[edges >= SETTLE], (float(data["v(vlow)"][-1]), float(data["v(vhigh)"][-1]))
-
-
-def sweep(folder, corner, code, temperature):
-    name = f"c{code}_t{temperature}"
-    points = range(len(VOLTS))
-    spicelib.run(folder, name, deck(corner, code, temperature, points, STOP), corner)
-    edges, window = {}, None
-    for k in points:
-        edges[k], window = read_point(folder, f"{name}_{k}", STOP, corner.vdd / 2)
-    slow = [k for k in points if edges[k].size < MIN_EDGES]
-    if slow:
-        spicelib.run(folder, f"{name}_long", deck(corner, code, temperature, slow, LONG_STOP, "_long"), corner)
-        for k in slow:
-            edges[k], _ = read_point(folder, f"{name}_long_{k}", LONG_STOP, corner.vdd / 2)
-    return np.array([measure.frequency(edges[k]) for k in points]), window
+def trim_delta(curves, windows, temperature, n=SEARCH_N):
+    """Count difference of the trim (hold_high less hold_low) on the band that the search picks for n."""
+    vl, vh = windows[temperature]
+    mids = tuning.mid_frequencies(curves, windows, temperature)
+    counts = {code: tuning.divided_count(f, n, 256) for code, f in mids.items()}
+    code, _ = tuning.search_band(counts.get, 256)
+    volts, freqs = curves[temperature][code]
+    low = tuning.divided_count(tuning.frequency_at(volts, freqs, vl), n, TRIM_CYCLES)
+    high = tuning.divided_count(tuning.frequency_at(volts, freqs, vh), n, TRIM_CYCLES)
+    return high - low
 
 
 def main():
@@ -81,20 +134,40 @@ def main():
     for temperature in TEMPS:
         curves[temperature] = {}
         for code in range(9):
-            freqs, windows[temperature] = sweep(folder, corner, code, temperature)
-            curves[temperature][code] = (VOLTS, freqs)
-            rows += [(temperature, code, v, f) for v, f in zip(VOLTS, freqs)]
+            volts, freqs, windows[temperature] = sweep(folder, corner, code, temperature)
+            curves[temperature][code] = (volts, freqs)
+            rows += [(temperature, code, v, f) for v, f in zip(volts, freqs)]
     np.savetxt(folder / "tuning.csv", np.array(rows), delimiter=",", header="temp_c,code,vctrl_v,freq_hz", comments="")
+
+    # coverage and the band search
     margin, where, code = tuning.cover_margin(curves, windows)
     spicelib.figure("cover_margin_mv", margin * 1e3)
     spicelib.figure("worst_freq_ghz", where / 1e9)
     spicelib.figure("worst_code", code)
-    spicelib.figure("start_ns", max(start_time(folder, corner, temperature) for temperature in TEMPS) * 1e9)
+    margin, n, start, code = tuning.search_margin(curves, windows)
+    spicelib.figure("search_margin_mv", margin * 1e3)
+    spicelib.figure("search_worst_n", n)
+    spicelib.figure("search_worst_start_c", start)
+    spicelib.figure("search_worst_code", code)
+
+    # drift and gain
+    drift, code = tuning.band_drift(curves, windows)
+    spicelib.figure("drift_pct", drift * 100)
+    spicelib.figure("drift_code", code)
+    ratios = [tuning.gain_ratios(*curves[t][c], windows[t]) for t in TEMPS for c in range(9)]
+    spicelib.figure("gain_ratio_min", min(low for low, _ in ratios))
+    spicelib.figure("gain_ratio_max", max(high for _, high in ratios))
     for temperature in TEMPS:
-        mid = 0.5 * sum(windows[temperature])
+        gains = [tuning.two_point_gain(*curves[temperature][c], windows[temperature]) for c in range(9)]
+        spicelib.figure(f"kvco_min_fpv_t{temperature}", min(gains))
+        spicelib.figure(f"kvco_max_fpv_t{temperature}", max(gains))
+        spicelib.figure(f"trim_delta_n{SEARCH_N}_t{temperature}", trim_delta(curves, windows, temperature))
+        mids = tuning.mid_frequencies(curves, windows, temperature)
         for code in (0, 8):
-            f = tuning.frequency_at(VOLTS, curves[temperature][code][1], mid)
-            spicelib.figure(f"code{code}_mid_ghz_t{temperature}", f / 1e9)
+            spicelib.figure(f"code{code}_mid_ghz_t{temperature}", mids[code] / 1e9)
+
+    spicelib.figure("start_ns", max(start_time(folder, corner, temperature) for temperature in TEMPS) * 1e9)
+    spicelib.cpu_figure()
 
 
 if __name__ == "__main__":

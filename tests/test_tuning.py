@@ -101,3 +101,81 @@ def test_pump_code_two_point_rule():
         tuning.pump_code(0, 1152)
     with pytest.raises(MeasureError):
         tuning.pump_code(-10, 1152)
+
+
+def test_search_margin_of_a_known_plan():
+    # Code 4 sits on 6.0 GHz at 0 C and 5 % lower at 105 C. Started hot, N = 24 counts 243 on code 4 and 265 on
+    # code 3, so the search takes code 3, which needs 0.35 + (6.0 / 6.543 - 1) V at 0 C, 57.0 mV above VL.
+    # Started cold it takes code 4, which holds 6.0 GHz at 105 C 87.4 mV below VH.
+    step = 2 ** (1 / 8)
+    curves = {0: bands(6e9 * step ** 4), 105: bands(0.95 * 6e9 * step ** 4)}
+    windows = {0: (0.21, 0.49), 105: (0.21, 0.49)}
+    margin, n, start, code = tuning.search_margin(curves, windows, dividers=[24])
+    assert margin == pytest.approx(0.0570, abs=0.0002)
+    assert (n, start, code) == (24, 105, 3)
+    swapped = tuning.search_margin({105: curves[0], 0: curves[105]}, windows, dividers=[24])
+    assert swapped[0] == pytest.approx(margin)
+    assert swapped[2] == 0
+
+
+def test_search_margin_over_every_divider_is_the_worst():
+    step = 2 ** (1 / 8)
+    curves = {0: bands(6e9 * step ** 4), 105: bands(0.95 * 6e9 * step ** 4)}
+    windows = {0: (0.21, 0.49), 105: (0.21, 0.49)}
+    every = tuning.search_margin(curves, windows)[0]
+    assert every <= tuning.search_margin(curves, windows, dividers=[24])[0]
+    # a plan far too slow for the top leaves Vctrl past VH
+    slow = {0: bands(6e9), 105: bands(0.95 * 6e9)}
+    assert tuning.search_margin(slow, windows)[0] < 0
+
+
+def test_search_margin_garbled_input_fails():
+    curves = {0: bands(7.5e9), 105: bands(7.5e9)}
+    with pytest.raises(MeasureError):
+        tuning.search_margin({0: curves[0]}, {0: (0.21, 0.49)})
+    with pytest.raises(MeasureError):
+        tuning.search_margin(curves, {0: (0.21, 0.49), 25: (0.21, 0.49)})
+    with pytest.raises(MeasureError):
+        tuning.search_margin(curves, {0: (0.49, 0.21), 105: (0.21, 0.49)})
+    broken = {0: curves[0], 105: {**curves[105], 2: (VOLTS, np.full(11, np.nan))}}
+    with pytest.raises(MeasureError):
+        tuning.search_margin(broken, {0: (0.21, 0.49), 105: (0.21, 0.49)})
+    missing = {0: curves[0], 105: {code: curves[105][code] for code in range(8)}}
+    with pytest.raises(MeasureError):
+        tuning.search_margin(missing, {0: (0.21, 0.49), 105: (0.21, 0.49)})
+
+
+def test_band_drift_takes_the_worst_code_in_either_order():
+    cold = bands(8e9)
+    hot = {code: (volts, freqs * (0.96 if code != 5 else 0.93)) for code, (volts, freqs) in cold.items()}
+    windows = {0: (0.21, 0.49), 105: (0.21, 0.49)}
+    assert tuning.band_drift({0: cold, 105: hot}, windows) == (pytest.approx(0.07), 5)
+    assert tuning.band_drift({105: hot, 0: cold}, windows) == (pytest.approx(0.07), 5)
+    faster = {code: (volts, freqs * (1.05 if code == 1 else 1.0)) for code, (volts, freqs) in cold.items()}
+    assert tuning.band_drift({0: cold, 105: faster}, windows) == (pytest.approx(0.05), 1)
+    with pytest.raises(MeasureError):
+        tuning.band_drift({0: cold}, {0: windows[0]})
+
+
+def test_gain_ratios_of_a_bent_curve():
+    volts = np.array([0.14, 0.21, 0.28, 0.35, 0.42, 0.49, 0.56])
+    # slope 1 below 0.35 V and 2 above it: the two-point slope is 1.5
+    freqs = 5e9 + 1e9 * np.where(volts < 0.35, volts, 0.35 + 2 * (volts - 0.35))
+    low, high = tuning.gain_ratios(volts, freqs, (0.21, 0.49))
+    assert low == pytest.approx(1 / 1.5)
+    assert high == pytest.approx(2 / 1.5)
+    assert tuning.gain_ratios(VOLTS, 6e9 * (1 + VOLTS - 0.35), (0.21, 0.49)) == (pytest.approx(1), pytest.approx(1))
+    # 0.7 * 0.7 V lands a hair below VH = 0.49 V, which must not leave a sliver of a segment with no slope
+    shares = np.array([0.24, 0.3, 0.5, 0.7, 0.76]) * 0.7
+    assert tuning.gain_ratios(shares, 6e9 * (1 + shares - 0.35), (0.21, 0.49)) == (pytest.approx(1), pytest.approx(1))
+
+
+def test_gain_ratios_need_the_whole_window():
+    with pytest.raises(MeasureError):
+        tuning.gain_ratios(VOLTS, 6e9 * (1 + VOLTS - 0.35), (0.05, 0.49))
+    with pytest.raises(MeasureError):
+        tuning.gain_ratios(VOLTS, np.full(11, np.nan), (0.21, 0.49))
+
+
+def test_two_point_gain():
+    assert tuning.two_point_gain(VOLTS, 6e9 * (1 + 0.8 * (VOLTS - 0.35)), (0.21, 0.49)) == pytest.approx(0.8)
