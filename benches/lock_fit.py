@@ -90,12 +90,7 @@ def snapshot(folder, corner, cal, subcircuit, vlock, delay, max_step, scale, log
                         scale=scale)
     spicelib.run(folder, "settle", deck, corner, stop_time=taken)
     data = spicelib.read_raw(folder / "settle.raw")
-    driven = {"vdd", "ref", *loopsetup.INPUTS}
-    values = {}
-    for name, trace in data.items():
-        node = name[2:-1]
-        if name.startswith("v(") and "#" not in name and not node.startswith("s_") and node not in driven:
-            values[node] = float(trace[-1])
+    values = loopsetup.node_voltages(data, taken, {"vdd", "ref", *loopsetup.INPUTS})
     reference = measure.crossings(data["time"], data["v(ref)"], corner.vdd / 2)
     divided = measure.crossings(data["time"], data["v(div)"], corner.vdd / 2)
     errors, _ = measure.pair_edges(reference, divided, loopsetup.REF_PERIOD)
@@ -112,8 +107,17 @@ def agreement(folder, corner, cal, vlock, kvco, errors, static, log):
     from model.pump import PumpModel
     from model.timedomain import step_response
 
+    # The pump's block deck and reading, without pump_sweep's check that the sweep spans the window: its DC
+    # sweep stops one point short of VH + 20 mV where the span is not a whole number of its steps (ss, ff).
+    # Only the points around the lock voltage are read here.
     code = cal.setting.code
-    pump = PumpModel.fit(blocks.pump_sweep(folder, corner, [code]))
+    spicelib.run(folder, "pump", blocks.pump_deck(corner, [code]), corner)
+    sweep = blocks.pump_currents(spicelib.read_raw(folder / "pump.raw"), [code])
+    volts = sweep[code]["up"][0]
+    if not (volts[0] < vlock - FIT_REACH and volts[-1] > vlock + FIT_REACH):
+        raise spicelib.SimulationError(f"the pump sweep from {volts[0] * 1e3:.0f} to {volts[-1] * 1e3:.0f} mV "
+                                       f"does not reach {FIT_REACH * 1e3:.0f} mV round the lock voltage")
+    pump = PumpModel.fit(sweep)
     up, down = (abs(pump.current(code, vlock, direction)) for direction in ("up", "down"))
     icp = (up + down) / 2
     log.write(f"model: pump code {code} at {vlock * 1e3:.1f} mV: up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA; "
