@@ -74,7 +74,38 @@ benches/loopsetup.py, and tests/test_logic.py checks that the two agree.
 ## Testbenches
 
 The logic bench (benches/logic.py) sweeps the ring and the pump at the corner through the block benches, fits
-the model to them, and runs cocotb cases on Icarus in which the plant of the model gives the divided edges of
-every reference cycle. The reset bench (benches/reset.py) runs a plain Icarus testbench that checks every output
-for X or Z on every cycle after reset, through a start-up, a manual close and a reset in the middle of the
-search.
+the model to them, and runs cocotb cases on Icarus in which the model's plant gives the divided edges of every
+reference cycle. The RTL sees every cycle, the ramp included. The plant has no rails, so the bench hands it the
+ring as seen through them (see the note on the plant's rails). Every case writes its checks to a record, and a
+failed check stays in the figures as a listed miss.
+
+| Case | What it checks |
+|---|---|
+| start_n20 to start_n30 | lock at every N, step lengths (64, 512, 260 a code, 2050, 1), walk from code 4, band as the model's replica picks it, pump code nearest trim_target, two quiet windows in lock |
+| spread_ss, spread_ff at N = 20 and 30 | the same with every band 20 % slow or fast |
+| out_of_range_fast, out_of_range_slow | a reference 2 % past code 0 at VH and 105 C (N = 30), and 2 % below code 8 at VL and 0 C (N = 20): search_failed, parked, never locked |
+| manual_band0 | manual band 0 at N = 20: flagged within 5 us of closing, lock_failed, parked |
+| illegal_writes | reset values, refused and accepted writes, M taken only at a start |
+| offset cases | ±0.5, ±1 and ±5 % from lock, started at six points of a monitor window: flagged within 5 us |
+| slip_0p15 | a 0.15 % offset from lock: locked falls |
+| trim_clipped_low, trim_clipped_high | trim_target of 40 and 5000: trim_failed, and the sticky bits clear only where ones are written |
+| temperature_ramp | 1 ms from 0 to 105 C and back in lock, 38 mV comparator offset on the side Vctrl nears, recalibrate_on_drift set: no flag, lock held, no recalibration |
+| drift_warn_only, drift_recalibrate | the reference rises slowly until Vctrl passes VH by the 38 mV offset: drift_warning, then either lock kept on the same band or a new calibration on a faster band |
+| reset_in_calibration | reset during the trim parks the core at once, and the next start locks |
+
+The reset bench (benches/reset.py) runs a plain Icarus testbench that checks every output for X or Z on every
+cycle after reset, through a start-up, a manual close and a reset in the middle of the search.
+
+One run of the logic bench at tt, on the ring and pump swept and fitted in the same run, gave these figures:
+
+| Figure | Value |
+|---|---|
+| failures | 1 (spread_ff_n20, see the note on the fast spread) |
+| cases run to the end | 27 |
+| monitor_missed | 0 (first flag 0.68 to 2.30 us after the offset starts, 4.09 us after closing on manual band 0) |
+| monitor_false_flags | 0 |
+| lock from enable | 18.7 to 21.9 us |
+| cpu_minutes | 6.4, of which about 5 for the ring and pump sweeps |
+
+At N = 20 to 30 the search picks bands 7, 6, 5, 4, 3 and 3 and the trim pump code 8 (9 at N = 30), from
+count differences of 153 to 177. The reset bench reports no unknown output over 13917 checked cycles.
