@@ -15,7 +15,8 @@ MAX_SPACING = 0.02
 
 # Ring ramp. Vctrl sits RAMP_START at the bottom, then ramps up past the window by RAMP_MARGIN and back.
 # The ring follows Vctrl about 0.1 ns late through its bias, so the up and down curves are averaged,
-# and the margin keeps the turn out of the bias's memory at the window's ends.
+# and the margin keeps the turn out of the bias's memory at the window's ends. At tt and 0 C the mean
+# came within 0.06 % of runs held at 0.19 to 0.51 V on bands 0 and 8, and a ramp 1.5 ns long within 0.2 %.
 RING_STEP = 2e-12
 RAMP_START = 0.5e-9
 RAMP_MARGIN = 0.06
@@ -203,6 +204,7 @@ def pump_sweep(folder, corner, codes=range(1, 16)):
 
 # detector and pump: charge a reference cycle against phase error
 
+# At tt the charges at 1 ps steps came within 1 aC of those at 0.5 ps; at 2 ps they moved by 4 aC
 DETECTOR_STEP = 1e-12
 DETECTOR_START = 2e-9
 # cycles run at zero error ahead of the offsets, so the latches and the pump's dump start from a cycle
