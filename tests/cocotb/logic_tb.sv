@@ -1,5 +1,4 @@
-// Testbench top of the logic: reference clock, divided-clock pulses placed by the cocotb plant, one packed
-// vector of everything the plant and the checks read each cycle.
+// Testbench top for the cocotb cases of the logic bench
 
 `timescale 1ns / 1ps
 

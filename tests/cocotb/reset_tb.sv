@@ -1,5 +1,4 @@
-// Reset test of the logic: every output is checked for X or Z on every reference cycle after reset is
-// released, through a start-up, a manual close and a second reset in the middle of the band search.
+// Reset test of the logic in plain Icarus
 
 `timescale 1ns / 1ps
 
