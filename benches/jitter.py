@@ -329,6 +329,18 @@ def pump_noise(folder, corner, cal):
     return 0.5 * (up + down), spectrum(folder / "pump_both.raw"), spectrum(folder / "pump_off.raw")
 
 
+def output_noise(loop, ring_free, bias_free, pump_density, resistor_density, divider_density):
+    """Output phase noise of each source at OFFSETS: the ring's and its bias's free-running L(f) through
+    1 / (1 + G), the pump's current density, the filter resistor's voltage density and the dividers' and
+    detector's phase density at the reference through their own transfers."""
+    flat = np.ones_like(OFFSETS)
+    return {"ring": noise.through(ring_free, loop.vco_to_output(OFFSETS)),
+            "bias": noise.through(bias_free, loop.vco_to_output(OFFSETS)),
+            "pump": noise.shaped(pump_density * flat, loop.pump_to_output(OFFSETS)),
+            "resistor": noise.shaped(resistor_density * flat, loop.filter_voltage_to_output(OFFSETS)),
+            "divider": noise.shaped(divider_density * flat, loop.ref_to_output(OFFSETS))}
+
+
 def log_interp(freqs, values, where):
     if where[0] < freqs[0] * (1 - 1e-9) or where[-1] > freqs[-1] * (1 + 1e-9):
         raise spicelib.SimulationError("a noise sweep does not cover the offsets")
@@ -382,20 +394,11 @@ def main():
     crossover, margin = loop.margins()
     with open(folder / "jitter.txt", "a") as log:
         log.write(f"crossover {crossover / 1e6:.2f} MHz, phase margin {margin:.1f} deg\n")
-    to_output = loop.vco_to_output(OFFSETS)
     duty = PUMP_ON_TIME / loopsetup.REF_PERIOD
-    pump_density = duty * log_interp(*pump_on, OFFSETS) + (1 - duty) * log_interp(*pump_off, OFFSETS)
-    resistance = float(Filter.at(corner.rscale, corner.cscale).r)
-    parts = {
-        "ring": noise.through(ring_free, to_output),
-        "bias": noise.through(noise.frequency_noise(OFFSETS, log_interp(bias_freqs, bias_density, OFFSETS)),
-                              to_output),
-        "pump": noise.shaped(pump_density, loop.pump_to_output(OFFSETS)),
-        "resistor": noise.shaped(np.full_like(OFFSETS, noise.resistor_density(resistance, corner.temp)),
-                                 loop.filter_voltage_to_output(OFFSETS)),
-        "divider": noise.shaped(np.full_like(OFFSETS, noise.edge_jitter_density(DIVIDER_JITTER, loopsetup.REF_PERIOD)),
-                                loop.ref_to_output(OFFSETS)),
-    }
+    parts = output_noise(loop, ring_free, noise.frequency_noise(OFFSETS, log_interp(bias_freqs, bias_density, OFFSETS)),
+                         duty * log_interp(*pump_on, OFFSETS) + (1 - duty) * log_interp(*pump_off, OFFSETS),
+                         noise.resistor_density(loop.filter.r, corner.temp),
+                         noise.edge_jitter_density(DIVIDER_JITTER, loopsetup.REF_PERIOD))
     total = sum(parts.values())
     table = np.column_stack([OFFSETS, noise.dbc(ring_free), *(noise.dbc(parts[name]) for name in SOURCES),
                              noise.dbc(total)])

@@ -53,12 +53,20 @@ def phase_noise(run, png):
     table = np.loadtxt(path, delimiter=",", skiprows=2)
     if table.ndim != 2 or table.shape[1] != len(names):
         raise SystemExit(f"{path}: {table.shape} values under {len(names)} names")
+    import noise
+
     offsets = table[:, 0]
     figure, axis = plt.subplots(figsize=(7, 4.5))
+    styles = {"total": dict(color="black", linewidth=2), "ring free": dict(color="grey", linestyle=":")}
     for index, name in enumerate(names[1:], 1):
-        label = name.removesuffix("_dbc").replace("_", " ")
-        style = {"total": dict(color="black", linewidth=2), "ring free": dict(color="grey", linestyle=":")}
-        axis.semilogx(offsets, table[:, index], label=label, **style.get(label, {}))
+        source = name.removesuffix("_dbc").replace("_", " ")
+        if source == "ring free":
+            label = "ring, free-running"
+        else:
+            # the table runs over the integration band, 10 kHz to 125 MHz at 6.0 GHz
+            rms = noise.rms_jitter(offsets, 10 ** (table[:, index] / 10), 6e9, offsets[0], offsets[-1])
+            label = f"{source}, {rms * 1e12:.2f} ps"
+        axis.semilogx(offsets, table[:, index], label=label, **styles.get(source, {}))
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
     axis.grid(True, which="both", linewidth=0.3)

@@ -101,3 +101,23 @@ def test_noise_decks_keep_the_sources_and_the_named_blocks_only():
     assert any(line.startswith("xring") for line in lines)
     assert not any(line.split()[0] in ("xbias", "xdiv2", "xdummy", "xbuffer", "cload", "xladder") for line in lines)
     assert "vsupply vdd 0 {vdd}" in lines and any(line.startswith("rb0 ") for line in lines)
+
+
+def test_loop_shaping_of_each_source():
+    from model.loop import Filter, Loop
+
+    loop = Loop(icp=17.5e-6, kvco=8e9, n=24, filter=Filter.at(1.0, 1.0))
+    flat = np.full_like(jitter.OFFSETS, 1e-10)
+    parts = jitter.output_noise(loop, flat, 2 * flat, 1e-24, 1.6e-16, 1e-14)
+    low, high = 0, -1
+    # deep inside the loop the pump's current is read as phase error: 2 pi N i / Icp at the output
+    assert parts["pump"][low] == pytest.approx((2 * np.pi * 24 / 17.5e-6) ** 2 * 1e-24 / 2, rel=0.02)
+    # and the divided path is multiplied by N
+    assert parts["divider"][low] == pytest.approx(24 ** 2 * 1e-14 / 2, rel=0.02)
+    # the ring is suppressed inside the loop and passes far outside it
+    assert parts["ring"][low] < 1e-4 * 1e-10
+    assert parts["ring"][high] == pytest.approx(1e-10, rel=0.1)
+    assert parts["bias"] == pytest.approx(2 * parts["ring"])
+    # the resistor's noise is high-passed by the loop and low-passed by the VCO's integration
+    assert parts["resistor"][low] < 1e-3 * parts["resistor"].max()
+    assert parts["resistor"][high] < 1e-2 * parts["resistor"].max()

@@ -1,0 +1,74 @@
+# Jitter estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter is an
+estimate. It is built from the ring's impulse sensitivity function (ISF), measured with small charge kicks, and
+from the device noise that .noise gives at bias points of the cycle. The bench (benches/jitter.py, tt only)
+runs it at 6.0 GHz with N = 24 on the band and pump code that the calibration picks, and integrates from
+10 kHz to 125 MHz. Reference noise is left out, and the bench says so in its output.
+
+## How the bench works
+
+1. The calibration of the loop benches (band search, two-point trim, lock voltage) sets the band, the pump code
+   and Vctrl.
+2. The oscillator deck (ring, bias, ladder and the ring's real loads) runs with Vctrl driven at the lock
+   voltage, at 200 steps a VCO cycle, twice over the same time points. The second run carries 48 kicks, 16 on
+   each ring node, spread over the cycle and three cycles apart. Each kick is a trapezoid of current of
+   about 1 % of the node's charge swing. The first run has the same PWL sources at zero, so both runs take
+   exactly the same time points. The phase step of each kick is read from the rising edges of the first ring
+   node against the clean run, just before the next kick, and gives
+   Gamma = 2 pi dphi q_max / dq. q_max is C_node times the swing, with C_node read from the voltage step each
+   kick makes on its node (3.7 fF on the first ring). The phase noise does not depend on q_max, since it
+   enters Gamma and the formula below alike.
+3. The ring's nodes and bias nets are taken at 24 equal steps of one clean cycle and held there by sources,
+   and .noise gives the short-circuit current noise into each node (thermal and flicker, with BSIM-CMG's
+   default noise parameters, since the kit's model cards carry none). Each node's phase noise is
+   L(f) = mean(Gamma^2 S_white) / (2 q_max^2 (2 pi f)^2) for the white part. The flicker of each device is
+   upconverted through its own effective Gamma_dc, the mean over the cycle of Gamma sqrt(K), and the devices
+   add in power. A single Gamma_dc of the node would let the pmos starve device (conducting while the node
+   rises) partly cancel the nmos one (while it falls), and read the upconverted flicker 9 dB low on the first
+   ring.
+4. The ring's frequency gain to each bias net is measured with the bias block replaced by sources. The bias
+   block's output noise, summed through those gains by noiseless controlled sources, gives the frequency noise
+   directly, and its gain from Vctrl must agree with the ring's measured Kvco within a factor of 1.4 (it is
+   7.93 against 8.00 GHz/V on the first ring).
+5. The pump's current noise into Vctrl at the lock voltage is taken with up and dn both on (weighted by the
+   29 ps that the detector keeps them on at zero offset, from the detector's offset bench) and both off. The
+   filter resistor gives 4kTR. The dividers and detector are a stated 150 fs of white edge jitter on every
+   reference edge, about twenty gates at about 30 fs each.
+6. The loop model (Loop from the model package, with the measured Icp and Kvco) shapes each source with its
+   own transfer to the output phase, and each is integrated to rms jitter, sigma = sqrt(2 integral L df) /
+   (2 pi f0).
+
+## Results on the first ring
+
+Run by hand at tt, on the ring and bias of the tree (band 5, code 8, Vctrl 346.5 mV, Icp 17.5 uA, Kvco
+8.00 GHz/V, crossover 8.6 MHz, phase margin 58 deg), in 4.9 CPU-minutes:
+
+| Source | rms jitter |
+|---|---|
+| ring | 4.9 ps |
+| ring bias | 4.5 ps |
+| pump | 0.63 ps |
+| filter resistor | 1.2 ps |
+| dividers and detector (stated) | 0.06 ps |
+| total | 6.8 ps |
+
+The free-running ring gives -71.7 dBc/Hz at 1 MHz. The budget is 2.5 ps for the ring, 2.0 ps for the pump
+and detector, 1.0 ps for the resistor and 0.7 ps for the dividers, against the specification's 5 ps, so the
+ring and its bias must both come down. The resistor's 1.2 ps is just over its share at this crossover.
+
+## Running it on a candidate ring
+
+`NBC_CORNER=tt .venv/bin/python benches/jitter.py` runs the whole estimate on whatever ring_stage, ring and
+vco_bias are in spice/, and `make jitter` adds the plot (doc/plots/phase_noise.png). The ring's nodes and bias
+nets are read from the oscillator deck and the ring's subcircuit: the bias nets are those that the ring shares
+with vco_bias, and the nodes are the other ring ports except the band lines and supplies. A ring with more
+stages gets 16 kicks a node, and its run grows in proportion. The log (build/runs/jitter/jitter.txt) lists
+Gamma at every kick, the noise a node, the gains and the pump's currents and noise.
+
+## What the estimate leaves out
+
+The hold switches, comparators and ladder add noise on Vctrl that is not counted. The bias points are
+quasi-static (the internal nodes settle at DC to the held ring nodes), and the bias block's noise is taken
+with the ring's nodes held at mid-supply. The kicks sit at 16 phases a node, and Gamma is interpolated
+linearly between them.
