@@ -23,3 +23,14 @@ exactly one wire load. Input ports are loaded by the block that drives them.
 
 band, dac, m, cp_en, bias_en and the hold controls are static logic levels from the control logic, active
 high. Band code k sets b0..b(k-1), and code 0 (all units off) is the fastest band.
+
+## Unit sizes of matched devices
+
+A block's matched devices are merged into one instance a node in these netlists. The mismatch benches split
+each into repeated instances of the unit below, with a delvtrand each.
+
+| Block | Devices | Unit |
+|---|---|---|
+| ring_stage, vco_bias | Np_starve, Np_bp, Np_mirror (96 fins each) | pmos_slvt, l = 80 nm, 8 fins |
+| ring_stage, vco_bias | Nn_starve, Nn_bn (72 fins each) | nmos_slvt, l = 80 nm, 8 fins |
+| vco_bias | Nn_div (40 fins), Nn_ref (136 fins) | nmos_lvt, l = 100 nm, 8 fins |
