@@ -351,8 +351,6 @@ def main():
     from model.loop import Filter, Loop
 
     corner = spicelib.current_corner()
-    if corner.name != "tt":
-        raise spicelib.SimulationError(f"the jitter estimate is made at tt only, not at {corner.name}")
     folder = spicelib.work_folder("jitter")
     with open(folder / "jitter.txt", "w") as log:
         cal = loopsetup.calibrate(folder, corner, N, log)

@@ -39,6 +39,11 @@ runs it at 6.0 GHz with N = 24 on the band and pump code that the calibration pi
    own transfer to the output phase, and each is integrated to rms jitter, sigma = sqrt(2 integral L df) /
    (2 pi f0).
 
+Two checks were run on the first ring. In a run with kicks four cycles apart, the edge shift settled within
+one cycle of each kick, and the shifts two to four cycles after it agreed within 0.02 millicycles, so three
+cycles apart is enough. Kicks of twice the charge (57 aC) moved Gamma_rms by less than 1 % on every node
+(1.341 against 1.334 on n1), so the kicks are in the linear range.
+
 ## Results on the first ring
 
 Run by hand at tt, on the ring and bias of the tree (band 5, code 8, Vctrl 346.5 mV, Icp 17.5 uA, Kvco
