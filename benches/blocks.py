@@ -159,9 +159,11 @@ def pump_deck(corner, codes):
             tag = f"{direction}{code}"
             lines += [f"xpump_{tag} {steer} {bits} high vref out_{tag} vdd 0 charge_pump",
                       f"vprobe_{tag} out_{tag} vctrl 0"]
-    start, stop = low - REACH, high + REACH
+    # whole steps from the bottom, so the last point reaches the top
+    start = low - REACH
+    stop = start + PUMP_STEP * np.ceil((high + REACH - start) / PUMP_STEP - 1e-9)
     lines += [".options rshunt=1e12", ".control",
-              f"dc vsweep {start:.6g} {stop + PUMP_STEP / 2:.6g} {PUMP_STEP:g}", "write {raw}",
+              f"dc vsweep {start:.9g} {stop + PUMP_STEP / 4:.9g} {PUMP_STEP:g}", "write {raw}",
               'echo "ninebandclock run complete"', ".endc"]
     return "\n".join(lines)
 

@@ -270,3 +270,14 @@ def test_garbled_charge_fails():
         blocks.gain_error_pct(offsets, charges)
     with pytest.raises(MeasureError):
         blocks.gain_error_pct(offsets, charges[:-1])
+
+
+@pytest.mark.parametrize("vdd", [0.665, 0.7, 0.735])
+def test_pump_sweep_reaches_past_both_ends(vdd):
+    corner = spicelib.Corner("x", "tt", vdd, 25, {"rscale": 1, "cscale": 1, "cwire": 0.15e-15})
+    words = next(line for line in blocks.pump_deck(corner, [1]).splitlines() if line.startswith("dc ")).split()
+    start, stop, step = (float(word) for word in words[2:])
+    points = np.arange(start, stop, step)
+    assert start == pytest.approx(0.3 * vdd - 0.02)
+    assert points[-1] >= 0.7 * vdd + 0.02 - 1e-9
+    assert points[-1] < 0.7 * vdd + 0.02 + step
