@@ -112,6 +112,8 @@ def oscillator_lines(coefficients, vlock, n, divider_delay, pacer_step, vdd):
     dv = f"(v(vctrl)-{vlock:.9g})"
     poly = "+".join(f"({c:.9g})" + f"*{dv}" * k if k else f"({c - n * fref:.9g})"
                     for k, c in enumerate(coefficients))
+    # The delay moves the reference-rate part of the phase only. That is exact in lock, and off by the delay
+    # times the frequency error in the first cycles of a step (under 2 ps at 400 ps and 130 MHz).
     divided = f"({fref:.9g}*(time-{divider_delay:.6e})+v(phase)/{n})"
     sharpness = 1 / (math.pi * fref * EDGE_TIME)
     lines = ["* fitted oscillator and dividers",
