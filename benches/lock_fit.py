@@ -16,8 +16,8 @@ import spicelib
 N = 24
 STEP = 400e-12
 CYCLES = 100
-# the sweep's points within FIT_SPAN of the calibrated lock voltage are fitted, and the run must keep Vctrl
-# within FIT_REACH of the fitted lock voltage
+# The sweep's points within FIT_SPAN of the calibrated lock voltage are fitted, the fitted lock voltage must lie
+# within FIT_REACH of it, and the run must keep Vctrl inside the fitted points.
 FIT_SPAN = 0.05
 FIT_REACH = 0.04
 # Between the edges the detector is idle and only the filter moves, so the step may grow to MAX_STEP. Around
@@ -169,11 +169,11 @@ def main():
         if errors.size < CYCLES:
             raise spicelib.SimulationError(f"{errors.size} detector errors in a run of {CYCLES} reference cycles")
         errors = errors[:CYCLES]
-        excursion = np.abs(data["v(xcore.vctrl)"] - vlock).max()
-        log.write(f"run: {data['time'].size} time points, Vctrl within {excursion * 1e3:.2f} mV of the lock voltage\n")
-        if excursion > FIT_REACH:
-            raise spicelib.SimulationError(f"Vctrl moved {excursion * 1e3:.1f} mV, past the fitted "
-                                           f"{FIT_REACH * 1e3:.0f} mV")
+        lowest, highest = data["v(xcore.vctrl)"].min(), data["v(xcore.vctrl)"].max()
+        log.write(f"run: {data['time'].size} time points, Vctrl from {lowest * 1e3:.2f} to {highest * 1e3:.2f} mV\n")
+        if lowest < volts.min() or highest > volts.max():
+            raise spicelib.SimulationError(f"Vctrl ran from {lowest * 1e3:.1f} to {highest * 1e3:.1f} mV, outside the "
+                                           f"fitted {volts.min() * 1e3:.1f} to {volts.max() * 1e3:.1f} mV")
         np.savetxt(folder / "errors.csv", np.column_stack([reference[:errors.size], errors]), delimiter=",",
                    header="reference_edge_s,detector_error_s", comments="")
 
