@@ -96,7 +96,8 @@ failed check stays in the figures as a listed miss.
 The reset bench (benches/reset.py) runs a plain Icarus testbench that checks every output for X or Z on every
 cycle after reset, through a start-up, a manual close and a reset in the middle of the search.
 
-One run of the logic bench at tt, on the ring and pump swept and fitted in the same run, gave these figures:
+One run of the logic bench at tt, on the second cut of the ring and its bias, swept and fitted in the same run,
+gave these figures:
 
 | Figure | Value |
 |---|---|
@@ -105,7 +106,7 @@ One run of the logic bench at tt, on the ring and pump swept and fitted in the s
 | monitor_missed | 0 (first flag 0.68 to 2.30 us after the offset starts, 4.09 us after closing on manual band 0) |
 | monitor_false_flags | 0 |
 | lock from enable | 18.7 to 21.9 us |
-| cpu_minutes | 6.4, of which about 5 for the ring and pump sweeps |
+| cpu_minutes | 5.9, of which about 4.5 for the ring and pump sweeps |
 
-At N = 20 to 30 the search picks bands 7, 6, 5, 4, 3 and 3 and the trim pump code 8 (9 at N = 30), from
-count differences of 153 to 177. The reset bench reports no unknown output over 13917 checked cycles.
+At N = 20 to 30 the search picks bands 7, 6, 5, 4, 4 and 3 and the trim pump codes 7, 8, 8, 8, 9 and 9, from
+count differences of 179 down to 141. The reset bench reports no unknown output over 13917 checked cycles.
