@@ -106,7 +106,7 @@ gave these figures:
 | monitor_missed | 0 (first flag 0.68 to 2.30 us after the offset starts, 4.09 us after closing on manual band 0) |
 | monitor_false_flags | 0 |
 | lock from enable | 18.7 to 21.9 us |
-| cpu_minutes | 5.9, of which about 4.5 for the ring and pump sweeps |
+| cpu_minutes | 5.9, of which 4.2 for the ring and pump sweeps in ngspice |
 
 At N = 20 to 30 the search picks bands 7, 6, 5, 4, 4 and 3 and the trim pump codes 7, 8, 8, 8, 9 and 9, from
 count differences of 179 down to 141. The reset bench reports no unknown output over 13917 checked cycles.
