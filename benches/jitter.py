@@ -137,8 +137,10 @@ def isf_runs(folder, corner, cal, nodes, bias, log):
         charge = KICK_SHARE * supply_charge(data["clean"], nodes, corner, kicks) if data else 0.0
         spicelib.run(folder, name, "\n".join(lines + kicks.sources(charge) + control), corner, stop_time=kicks.stop)
         data[name] = spicelib.read_raw(folder / f"{name}.raw")
-    if data["clean"]["time"].size != data["kicked"]["time"].size:
-        raise spicelib.SimulationError("the kicked and clean runs took different time points")
+    shared = np.isin(data["kicked"]["time"], data["clean"]["time"]).mean()
+    log.write(f"{shared:.1%} of the kicked run's time points are the clean run's\n")
+    if shared < 0.9:
+        raise spicelib.SimulationError(f"only {shared:.1%} of the kicked run's time points are the clean run's")
 
     half = corner.vdd / 2
     edges = {name: measure.crossings(data[name]["time"], data[name][f"v({nodes[0]})"], half) for name in data}
@@ -405,7 +407,8 @@ def main():
                       f"{run_title()}, reference noise excluded\n"
                       "offset_hz,ring_free_dbc," + ",".join(f"{name}_dbc" for name in SOURCES) + ",total_dbc")
 
-    print("# estimate from .noise and the ring's impulse sensitivity; reference noise excluded", flush=True)
+    print("# estimate from .noise (BSIM-CMG default noise parameters, since the kit's cards carry none) and the ring's "
+          "impulse sensitivity; reference noise excluded", flush=True)
     for name in SOURCES:
         spicelib.figure(f"{name}_ps", noise.rms_jitter(OFFSETS, parts[name], CARRIER, LOW, HIGH) * 1e12)
     spicelib.figure("rms_ps", noise.rms_jitter(OFFSETS, total, CARRIER, LOW, HIGH) * 1e12)

@@ -2,9 +2,9 @@
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter is an
 estimate. It is built from the ring's impulse sensitivity function (ISF), measured with small charge kicks, and
-from the device noise that .noise gives at bias points of the cycle. The bench (benches/jitter.py, tt only)
-runs it at 6.0 GHz with N = 24 on the band and pump code that the calibration picks, and integrates from
-10 kHz to 125 MHz. Reference noise is left out, and the bench says so in its output.
+from the device noise that .noise gives at bias points of the cycle. The bench (benches/jitter.py, whose rows
+are at tt only) runs it at 6.0 GHz with N = 24 on the band and pump code that the calibration picks, and
+integrates from 10 kHz to 125 MHz. Reference noise is left out, and the bench says so in its output.
 
 ## How the bench works
 
@@ -12,13 +12,14 @@ runs it at 6.0 GHz with N = 24 on the band and pump code that the calibration pi
    and Vctrl.
 2. The oscillator deck (ring, bias, ladder and the ring's real loads) runs with Vctrl driven at the lock
    voltage, at 200 steps a VCO cycle, twice over the same time points. The second run carries 48 kicks, 16 on
-   each ring node, spread over the cycle and three cycles apart. Each kick is a trapezoid of current of
-   about 1 % of the node's charge swing. The first run has the same PWL sources at zero, so both runs take
+   each ring node, spread over the cycle and three cycles apart. Each kick is a trapezoid of current that
+   carries 1 % of the ring's supply charge a cycle and node, which came to 1.2 % of the node's C V on the
+   first ring and 1.5 % on the second cut. The first run has the same PWL sources at zero, so both runs take
    exactly the same time points. The phase step of each kick is read from the rising edges of the first ring
-   node against the clean run, just before the next kick, and gives
-   Gamma = 2 pi dphi q_max / dq. q_max is C_node times the swing, with C_node read from the voltage step each
-   kick makes on its node (3.7 fF on the first ring). The phase noise does not depend on q_max, since it
-   enters Gamma and the formula below alike.
+   node against the clean run, just before the next kick, and gives Gamma = 2 pi dphi q_max / dq. q_max is
+   C_node times the swing, with C_node read from the voltage step that each kick makes on its node (3.7 fF on
+   the first ring, 22 fF on the second cut). The phase noise does not depend on q_max, since it enters Gamma
+   and the formula below alike.
 3. The ring's nodes and bias nets are taken at 24 equal steps of one clean cycle and held there by sources,
    and .noise gives the short-circuit current noise into each node (thermal and flicker, with BSIM-CMG's
    default noise parameters, since the kit's model cards carry none). Each node's phase noise is
@@ -29,8 +30,8 @@ runs it at 6.0 GHz with N = 24 on the band and pump code that the calibration pi
    ring.
 4. The ring's frequency gain to each bias net is measured with the bias block replaced by sources. The bias
    block's output noise, summed through those gains by noiseless controlled sources, gives the frequency noise
-   directly, and its gain from Vctrl must agree with the ring's measured Kvco within a factor of 1.4 (it is
-   7.93 against 8.00 GHz/V on the first ring).
+   directly, and its gain from Vctrl must agree with the ring's measured Kvco within a factor of 1.4 (it was
+   7.93 against 8.00 GHz/V on the first ring and 7.23 against 7.40 GHz/V on the second cut).
 5. The pump's current noise into Vctrl at the lock voltage is taken with up and dn both on (weighted by the
    29 ps that the detector keeps them on at zero offset, from the detector's offset bench) and both off. The
    filter resistor gives 4kTR. The dividers and detector are a stated 150 fs of white edge jitter on every
@@ -44,23 +45,32 @@ one cycle of each kick, and the shifts two to four cycles after it agreed within
 cycles apart is enough. Kicks of twice the charge (57 aC) moved Gamma_rms by less than 1 % on every node
 (1.341 against 1.334 on n1), so the kicks are in the linear range.
 
-## Results on the first ring
+## Results
 
-Run by hand at tt, on the ring and bias of the tree (band 5, code 8, Vctrl 346.5 mV, Icp 17.5 uA, Kvco
-8.00 GHz/V, crossover 8.6 MHz, phase margin 58 deg), in 4.9 CPU-minutes:
+Both runs were made by hand at tt with `NBC_CORNER=tt .venv/bin/python benches/jitter.py`. The first is on
+the first ring and bias, the second on the second cut of the ring and its bias (every ring device eight times
+larger, starve and mirror devices at 80 nm), which is the one in the tree.
 
-| Source | rms jitter |
-|---|---|
-| ring | 4.9 ps |
-| ring bias | 4.5 ps |
-| pump | 0.63 ps |
-| filter resistor | 1.2 ps |
-| dividers and detector (stated) | 0.06 ps |
-| total | 6.8 ps |
+| | first ring | second cut |
+|---|---|---|
+| band, pump code, Vctrl | 5, 8, 346.5 mV | 5, 8, 326.3 mV |
+| Icp, Kvco | 17.5 uA, 8.00 GHz/V | 17.5 uA, 7.40 GHz/V |
+| crossover, phase margin | 8.6 MHz, 58 deg | 8.0 MHz, 59 deg |
+| node capacitance, q_max | 3.7 fF, 2.3 fC | 22 fF, 13 fC |
+| free-running ring at 1 MHz | -71.7 dBc/Hz | -75.6 dBc/Hz |
+| ring | 4.9 ps | 3.3 ps |
+| ring bias | 4.5 ps | 3.1 ps |
+| pump | 0.63 ps | 0.60 ps |
+| filter resistor | 1.2 ps | 1.15 ps |
+| dividers and detector (stated) | 0.06 ps | 0.06 ps |
+| total | 6.8 ps | 4.7 ps |
+| CPU | 5.1 min | 4.2 min |
 
-The free-running ring gives -71.7 dBc/Hz at 1 MHz. The budget is 2.5 ps for the ring, 2.0 ps for the pump
-and detector, 1.0 ps for the resistor and 0.7 ps for the dividers, against the specification's 5 ps, so the
-ring and its bias must both come down. The resistor's 1.2 ps is just over its share at this crossover.
+The budget is 2.5 ps for the ring, 2.0 ps for the pump and detector, 1.0 ps for the resistor and 0.7 ps for
+the dividers. The second cut meets the specification's 5 ps with little margin, while the ring and its bias
+are still over the ring's 2.5 ps share and the resistor is just over its own at this crossover. The same
+second cut with every wire load doubled (0.3 fF) gave 4.66 ps (ring 3.27, bias 3.05), in a run made by hand
+with the corner's cwire set to 0.3 fF.
 
 ## Running it on a candidate ring
 
