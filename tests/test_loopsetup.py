@@ -90,7 +90,7 @@ def test_node_voltages_keep_the_circuit_nodes_only():
             "v(xcore.xring.n#internal)": np.ones(3), "i(vsupply)": np.ones(3), "v(cp_en)": np.zeros(3)}
     values = loopsetup.node_voltages(data, 1.5e-9, {"vdd", "ref", "cp_en"})
     assert values == {"xcore.n1": pytest.approx(0.4), "xcore.xpump.mid": pytest.approx(0.3)}
-    assert loopsetup.node_voltages(data, 2e-9, set())["v(ref)"[2:-1]] == pytest.approx(0.7)
+    assert loopsetup.node_voltages(data, 2e-9, set())["ref"] == pytest.approx(0.7)
 
 
 def test_node_voltages_of_a_run_without_nodes_fail():
