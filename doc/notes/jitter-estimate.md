@@ -43,7 +43,9 @@ integrates from 10 kHz to 125 MHz. Reference noise is left out, and the bench sa
 Two checks were run on the first ring. In a run with kicks four cycles apart, the edge shift settled within
 one cycle of each kick, and the shifts two to four cycles after it agreed within 0.02 millicycles, so three
 cycles apart is enough. Kicks of twice the charge (57 aC) moved Gamma_rms by less than 1 % on every node
-(1.341 against 1.334 on n1), so the kicks are in the linear range.
+(1.341 against 1.334 on n1), so the kicks are in the linear range. On the second cut, recomputing the
+free-running ring from the same runs with every other kick (8 a node) read 0.4 dB lower at 1 MHz, and with
+every other noise point (12 a cycle) 0.02 dB higher, so the grids are close enough.
 
 ## Results
 
