@@ -54,8 +54,11 @@ def main():
         ring, pump, code, offsets, charges = measure_blocks(folder, corner, log)
         filter = Filter.at(corner.rscale, corner.cscale)
         rows = bench_rows(ring, pump, filter, corner, loopsetup.TRIM_TARGET, log=log)
-    for name in ROWS:
-        spicelib.figure(name, rows[name])
+    missing = [name for name in ROWS if name not in rows]
+    if missing:
+        raise ModelError(f"the model gave no {', '.join(missing)}")
+    for name, value in rows.items():
+        spicelib.figure(name, value)
     spicelib.figure("detector_gain_error_pct", blocks.gain_error_pct(offsets, charges))
     spicelib.figure("detector_code", code)
     spicelib.cpu_figure()

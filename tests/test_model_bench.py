@@ -103,3 +103,10 @@ def test_a_dead_zone_shows_in_the_figure(stand_ins, monkeypatch, capsys):
 def test_bench_finds_the_model_package_not_itself():
     assert bench.RingModel.__module__ == "model.ring"
     assert blocks.ring_sweep is not None
+
+
+def test_a_missing_row_fails(stand_ins, monkeypatch):
+    monkeypatch.setattr(bench, "bench_rows", lambda *args, **kwargs: {"crossover_min_mhz": 5.0})
+    with pytest.raises(SystemExit) as exit:
+        spicelib.main_guard(bench.guarded)
+    assert exit.value.code != 0
