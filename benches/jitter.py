@@ -1,5 +1,4 @@
-"""Random jitter at 6.0 GHz (N = 24), 10 kHz to 125 MHz: an estimate from the ring's impulse sensitivity, .noise
-of the ring, its bias, the pump and the filter resistor, and the loop's shaping. Reference noise is excluded."""
+"""Random-jitter estimate at 6.0 GHz, 10 kHz to 125 MHz, from charge kicks, .noise and the loop's shaping."""
 
 import re
 import subprocess

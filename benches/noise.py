@@ -1,5 +1,4 @@
-"""Phase-noise arithmetic of the jitter estimate: the ring's impulse sensitivity from kick-induced edge shifts,
-phase noise from sensitivity and device noise, loop shaping and integration to rms jitter."""
+"""Impulse sensitivity, phase noise and rms jitter: the arithmetic of the jitter estimate."""
 
 import numpy as np
 from scipy.optimize import nnls
