@@ -19,9 +19,10 @@ or less across the edge.
 With the switches turning off near the control's trough instead of at the falling edge, a 50 ps step then
 landed in the divided clock's falling edge at 3.36 ns, and the detector's input stage stalled the run in the
 same way. The control now rises through zero at both edges of the divided clock, so the falling edge is paced
-too. At tt the loop run takes about 306 time points a reference cycle.
+too. At tt the loop run takes about 307 time points a reference cycle.
 
 A run at tt with every step halved (maximum 25 ps, pacer thresholds every 2 ps reaching 0.5 ps, chgtol
-1.25e-18 C, set by NBC_STEP_SCALE=0.5) took 511 time points a cycle. Its detector errors were within 0.11 ps of
-the normal run's at every reference edge and within 0.02 ps over the last 20, and its figures matched to
-0.01 ps (wander 1.153 against 1.160 ps, static error 2.069 against 2.077 ps, agreement 2.77 against 2.78 %).
+1.25e-18 C, set by NBC_STEP_SCALE=0.5) took 512 time points a cycle against 307. On the second cut of the
+ring its detector errors were within 0.11 ps of the normal run's at every reference edge and within 0.03 ps
+over the last 20, and its figures moved by 0.04 ps or less (wander 1.169 against 1.210 ps, static error 1.836
+against 1.847 ps, agreement 2.02 against 2.04 %). The same check on the first ring gave the same spread.
