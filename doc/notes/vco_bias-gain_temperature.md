@@ -29,3 +29,23 @@ A tuning slope that rises by about 35 % over the range would cancel the loss. De
 that, but their current is exponential in Vctrl, and the complementary sum of two exponentials is far from
 flat across the window. A tuning current taken as a share of the band-centre current (a steered copy of
 it) would follow the band-centre current's rise, and is the next thing to try.
+
+## Trim range at ss
+
+The trim needs a count difference of at least 86 (1336 / 15.5) for the pump code to stay within 15, which
+at ss is a two-point Kvco of about 0.63 times f per volt. The fast bands at ss and 105 °C reach only 0.53 to
+0.62, so the model bench's trim replay clips the code at N = 28 and 30 (its own note gives the counts).
+
+We tried a larger nmos tuning device (20 fins against 13), which raises every band's gain by about a fifth.
+It moved the rows both ways, so it was not kept:
+
+| Figure | 13 fins (kept) | 20 fins |
+|---|---|---|
+| two-point Kvco at ss, 105 °C (f/V) | 0.53 to 0.98 | 0.64 to 1.14 |
+| cover_margin_mv, tt / ss / ff | 84.4 / 66.6 / 90.7 | 93.8 / 83.9 / 74.5 |
+| search_margin_mv, tt / ss / ff | 86.1 / 73.6 / 92.5 | 91.7 / 61.0 / 74.5 |
+| local over two-point, worst, tt / ss / ff | 0.64 / 0.37 / 0.74 | 0.59 / 0.33 / 0.70 |
+
+At ss the higher gain lifts band 0 at mid-window, so a search at 0 °C for N = 30 leaves 7.5 GHz lower in
+band 0's window at 105 °C, where the knee limits its reach. Curing the trim range therefore waits for the
+gain's temperature slope itself.
