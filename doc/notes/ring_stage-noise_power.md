@@ -53,3 +53,7 @@ give, and ring and bias together (4.5 ps) are still well over their 2.5 ps. The 
 the ring. The ring frequency moves 36 GHz/V with vbn against 13 GHz/V with vbp, so the vbn diode and its
 pmos mirror are the first place to look, with longer and larger devices there (at the cost of a mirror that
 no longer copies the ring's starve device exactly). We have not split the bias noise by device.
+
+We also tried the starve devices and their mirrors at 160 nm with twice the fins, for four times the gate
+area. The calibration of the jitter bench at tt then failed on a tuning curve that did not rise across the
+three taps, so the larger drains on the top and bottom nodes upset the ring, and it was not kept.
