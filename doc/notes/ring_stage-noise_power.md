@@ -56,4 +56,5 @@ no longer copies the ring's starve device exactly). We have not split the bias n
 
 We also tried the starve devices and their mirrors at 160 nm with twice the fins, for four times the gate
 area. The calibration of the jitter bench at tt then failed on a tuning curve that did not rise across the
-three taps, so the larger drains on the top and bottom nodes upset the ring, and it was not kept.
+three taps (most likely the larger drains on the top and bottom nodes upset the ring; we did not look
+further), and it was not kept.
