@@ -18,6 +18,7 @@ MAX_SPACING = 0.02
 # and the margin keeps the turn out of the bias's memory at the window's ends. At tt and 0 C the mean
 # came within 0.06 % of runs held at 0.19 to 0.51 V on bands 0 and 8, and a ramp 1.5 ns long within 0.2 %.
 RING_STEP = 2e-12
+STEPS_PER_CYCLE = 50
 RAMP_START = 0.5e-9
 RAMP_MARGIN = 0.06
 # ramp time each way for band 0; a band k ramps 2^(k/8) times longer, so every band gives the same
@@ -49,11 +50,19 @@ def ramp_source(corner, band):
     return text, turn, stop
 
 
-def ramp_deck(corner, band, temperature):
+def ring_step(fastest):
+    """RING_STEP, or less where the ring runs so fast that it would get fewer than STEPS_PER_CYCLE steps a
+    cycle, rounded down to 10 fs."""
+    if not fastest > 0:
+        raise MeasureError(f"a ring at {fastest} Hz has no cycle to step")
+    return min(RING_STEP, np.floor(1e14 / (STEPS_PER_CYCLE * fastest)) / 1e14)
+
+
+def ramp_deck(corner, band, temperature, step=RING_STEP):
     source, turn, stop = ramp_source(corner, band)
     lines = [f".temp {temperature:g}", *loopsetup.oscillator_deck(band, source=source),
              f".ic v(n1)=0 v(n2)={corner.vdd:g} v(n3)=0", ".options method=trap",
-             f".tran {RING_STEP:g} {stop:.6e} 0 {RING_STEP:g} uic",
+             f".tran {step:g} {stop:.6e} 0 {step:g} uic",
              ".control", "run", "write {raw} v(fclk) v(vctrl)", 'echo "ninebandclock run complete"', ".endc"]
     return "\n".join(lines), turn, stop
 
@@ -116,14 +125,23 @@ def ring_sweep(folder, corner, temps=(0, 105), bands=range(9), log=None):
         sweep[temperature] = {}
         for band in bands:
             name = f"ring_b{band}_t{temperature:g}"
-            deck, turn, stop = ramp_deck(corner, band, temperature)
-            spicelib.run(folder, name, deck, corner, stop_time=stop)
-            data = spicelib.read_raw(folder / f"{name}.raw")
-            freqs, split = ramp_curve(data["time"], data["v(fclk)"], data["v(vctrl)"], corner.vdd / 2, turn, grid)
+            step = RING_STEP
+            # the fastest bands at ff pass 10 GHz, so they run again at a finer step
+            for _ in range(3):
+                deck, turn, stop = ramp_deck(corner, band, temperature, step)
+                spicelib.run(folder, name, deck, corner, stop_time=stop)
+                data = spicelib.read_raw(folder / f"{name}.raw")
+                freqs, split = ramp_curve(data["time"], data["v(fclk)"], data["v(vctrl)"], corner.vdd / 2, turn, grid)
+                if ring_step(freqs.max()) >= step:
+                    break
+                step = ring_step(1.02 * freqs.max())
+            else:
+                raise spicelib.SimulationError(f"band {band} at {temperature:g} C still runs faster than "
+                                               f"{STEPS_PER_CYCLE} steps a cycle at {step:g} s")
             sweep[temperature][band] = (grid.copy(), freqs)
             if log is not None:
                 log.write(f"ring band {band} at {temperature:g} C: {freqs[0] / 1e9:.4f} to {freqs[-1] / 1e9:.4f} GHz, "
-                          f"up and down {100 * split:.2f} % apart\n")
+                          f"up and down {100 * split:.2f} % apart, step {step * 1e12:.2f} ps\n")
     return sweep
 
 

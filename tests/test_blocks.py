@@ -281,3 +281,14 @@ def test_pump_sweep_reaches_past_both_ends(vdd):
     assert start == pytest.approx(0.3 * vdd - 0.02)
     assert points[-1] >= 0.7 * vdd + 0.02 - 1e-9
     assert points[-1] < 0.7 * vdd + 0.02 + step
+
+
+def test_ring_step_keeps_fifty_steps_a_cycle():
+    assert blocks.ring_step(6e9) == blocks.RING_STEP
+    assert blocks.ring_step(10e9) == pytest.approx(2e-12)
+    step = blocks.ring_step(14.2e9)
+    assert step < 2e-12
+    assert 1 / (14.2e9 * step) >= 50
+    assert 1 / (14.2e9 * step) < 50.5
+    with pytest.raises(MeasureError):
+        blocks.ring_step(0.0)
