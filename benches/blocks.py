@@ -16,7 +16,7 @@ MAX_SPACING = 0.02
 # Ring ramp. Vctrl sits RAMP_START at the bottom, then ramps up past the window by RAMP_MARGIN and back.
 # The ring follows Vctrl about 0.1 ns late through its bias, so the up and down curves are averaged,
 # and the margin keeps the turn out of the bias's memory at the window's ends. At tt and 0 C the mean
-# came within 0.06 % of runs held at 0.19 to 0.51 V on bands 0 and 8, and a ramp 1.5 ns long within 0.2 %.
+# came within 0.08 % of runs held at 0.19 to 0.51 V on bands 0 and 8.
 RING_STEP = 2e-12
 STEPS_PER_CYCLE = 50
 RAMP_START = 0.5e-9
