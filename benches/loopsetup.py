@@ -14,9 +14,9 @@ REF_EDGE = 20e-12
 REF_IMPEDANCE = 200
 LOGIC_IMPEDANCE = 1e3
 LOAD = 20e-15
-# default of the trim_target register: 8 times the count difference of the typical ring at N = 24 (167); the
+# default of the trim_target register: 8 times the count difference of the typical ring at N = 24 (164); the
 # logic's reset value is this same number and changes with it
-TRIM_TARGET = 1336
+TRIM_TARGET = 1312
 # windows of the ladder as shares of vdd
 TAPS = {"hold_low": 0.3, "hold_mid": 0.5, "hold_high": 0.7}
 TUNE_TIME = 1.6e-9
