@@ -17,6 +17,7 @@ import loopsetup  # noqa: E402
 import spicelib  # noqa: E402
 from model import Filter  # noqa: E402
 from model.calibration import calibrate  # noqa: E402
+from model.detector import DetectorModel  # noqa: E402
 from model.errors import ModelError  # noqa: E402
 from model.pump import PumpModel  # noqa: E402
 from model.ring import RingModel  # noqa: E402
@@ -53,7 +54,10 @@ def main():
     with open(folder / "model.txt", "w") as log:
         ring, pump, code, offsets, charges = measure_blocks(folder, corner, log)
         filter = Filter.at(corner.rscale, corner.cscale)
-        rows = bench_rows(ring, pump, filter, corner, loopsetup.TRIM_TARGET, log=log)
+        detector = DetectorModel.fit(offsets, charges)
+        detector_gain = detector.gain_near_zero() / detector.far_gain()
+        log.write(f"detector gain near zero over its gain at 20 ps: {detector_gain:.3f}\n")
+        rows = bench_rows(ring, pump, filter, corner, loopsetup.TRIM_TARGET, log=log, detector_gain=detector_gain)
     missing = [name for name in ROWS if name not in rows]
     if missing:
         raise ModelError(f"the model gave no {', '.join(missing)}")
@@ -61,6 +65,7 @@ def main():
         spicelib.figure(name, value)
     spicelib.figure("detector_gain_error_pct", blocks.gain_error_pct(offsets, charges))
     spicelib.figure("detector_code", code)
+    spicelib.figure("detector_gain_ratio", detector_gain)
     spicelib.cpu_figure()
 
 

@@ -21,7 +21,7 @@ def window_points(vdd, step=WINDOW_STEP):
     return np.append(points, high)
 
 
-def bench_rows(ring, pump, filter, corner, trim_target, log=None, ramp_time=RAMP_TIME):
+def bench_rows(ring, pump, filter, corner, trim_target, log=None, ramp_time=RAMP_TIME, detector_gain=1.0):
     """Figures of the model bench at the corner (vdd from corner.vdd):
 
     crossover_min_mhz, crossover_max_mhz, phase_margin_min_deg over every N, with the band and pump code
@@ -31,10 +31,16 @@ def bench_rows(ring, pump, filter, corner, trim_target, log=None, ramp_time=RAMP
     lock after a 1 % step of the reference either way at either end; search_failures, the count of N whose
     search or trim fails at either end.
 
+    detector_gain is the detector and pump's gain within 5 ps of zero error over their gain at 20 ps. It
+    scales the pump current in the crossover and phase margin, which are small-signal figures of a loop in
+    lock. The ramp and lock-time runs keep the pump's own current, which gives them the lower gain.
+
     Phase margins carry the detector's sampling delay of Tref / 2. For comparison, sampled_margin_min_deg
     is the exact sampled loop's margin at the point where each case's margin is lowest, the lowest of
     them. The band is the one each N searches to, so the bands covered are those the N reach. log, if
     given, gets a line a case."""
+    if not (math.isfinite(detector_gain) and detector_gain > 0):
+        raise ModelError(f"a detector gain of {detector_gain} is not a positive number")
     vdd = corner.vdd
     ends = (ring.temps[0], ring.temps[-1])
     points = window_points(vdd)
@@ -58,7 +64,7 @@ def bench_rows(ring, pump, filter, corner, trim_target, log=None, ramp_time=RAMP
             if cal.failed:
                 continue
             for loop_end in ends:
-                loops = [Loop(pump.icp(cal.code, v), ring.gain(cal.band, v, loop_end), n, filter) for v in points]
+                loops = [Loop(detector_gain * pump.icp(cal.code, v), ring.gain(cal.band, v, loop_end), n, filter) for v in points]
                 cases = [loop.margins() for loop in loops]
                 low, high = min(c[0] for c in cases), max(c[0] for c in cases)
                 worst = min(c[1] for c in cases)

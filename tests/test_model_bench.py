@@ -32,8 +32,8 @@ def detector_charge(folder, corner, offsets, code, vctrl=None, log=None):
     return offsets, code * 2.2e-6 * offsets
 
 
-def rows(ring, pump, filter, corner, trim_target, log=None):
-    return {name: 1.0 for name in bench.ROWS}
+def rows(ring, pump, filter, corner, trim_target, log=None, detector_gain=1.0):
+    return {name: detector_gain for name in bench.ROWS}
 
 
 @pytest.fixture
@@ -110,3 +110,17 @@ def test_a_missing_row_fails(stand_ins, monkeypatch):
     with pytest.raises(SystemExit) as exit:
         spicelib.main_guard(bench.guarded)
     assert exit.value.code != 0
+
+
+def test_the_loop_rows_carry_the_gain_near_zero(stand_ins, monkeypatch, capsys):
+    # half again as much charge a picosecond within 5 ps of zero: slope 1.5 k there, (20 + 2.5) / 20 k at
+    # 20 ps, so the loop sees 1.5 / 1.125 of the pump's gain
+    def steep(folder, corner, offsets, code, vctrl=None, log=None):
+        offsets = np.asarray(offsets, dtype=float)
+        return offsets, 1e-6 * (offsets + 0.5 * np.clip(offsets, -5e-12, 5e-12))
+
+    monkeypatch.setattr(bench.blocks, "detector_charge", steep)
+    bench.guarded()
+    printed = figures(capsys.readouterr().out)
+    assert printed["detector_gain_ratio"] == pytest.approx(4 / 3, rel=1e-3)
+    assert printed["crossover_max_mhz"] == pytest.approx(4 / 3, rel=1e-3)

@@ -71,6 +71,19 @@ def test_trim_at_one_end_and_loop_at_the_other(cold, hot):
     assert result["crossover_max_mhz"] / flat["crossover_max_mhz"] == pytest.approx(1.3 / 0.8, rel=0.12)
 
 
+def test_detector_gain_scales_the_pump_in_the_loop_rows_only():
+    ring = ring_with(1.0, 1.0)
+    flat = rows(ring)
+    steep = bench_rows(ring, flat_pump(), Filter.at(), Corner, 1336, ramp_time=2e-6, detector_gain=1.4)
+    double = bench_rows(ring, flat_pump(unit=1.4 * 2.2e-6), Filter.at(), Corner, 1336, ramp_time=2e-6)
+    assert steep["crossover_max_mhz"] == pytest.approx(double["crossover_max_mhz"], rel=1e-9)
+    assert steep["crossover_min_mhz"] > 1.2 * flat["crossover_min_mhz"]
+    assert steep["ramp_phase_error_ps"] == pytest.approx(flat["ramp_phase_error_ps"], rel=1e-9)
+    for bad in (0.0, -1.0, float("nan")):
+        with pytest.raises(ModelError):
+            bench_rows(ring, flat_pump(), Filter.at(), Corner, 1336, ramp_time=2e-6, detector_gain=bad)
+
+
 def test_search_failures_are_counted_per_n():
     # Hot bands 20 % slow: at 105 C band 0 counts 218 for N = 30 (search fails) and 234 for N = 28, which
     # passes the search but holds 7.0 GHz too near VH.
