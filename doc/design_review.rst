@@ -3,9 +3,11 @@ Design review
 
 The plan was read by reviewers who had no part in it, each hunting one kind of failure: ordinary operation,
 limits and mode changes, and the budgets. They worked concrete cases through it and reported only faults they
-could show. A second reading of the plan added the start-up case at the end of the table. Every case was fixed
-in the plan before design work began. The last column says what covers each case in this project today, and
-where that is a part still to be built, it says so.
+could show. A second reading of the plan added the start-up case (10). Every case was fixed in the plan before
+design work began. After the first whole transistor loop, its netlists, its CI run and its tuning curves were
+read again, with the search and trim rules replayed on the measured curves, and cases 11 to 22 came from that
+reading. The last column says what covers each case in this project today. Where a case is still open, it
+says so and the row is in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -22,9 +24,11 @@ where that is a part still to be built, it says so.
        at ss for N = 30 on code 0.
      - serious
      - search_limit defaults to 31 counts (12 %), inside the 14 % reach of the full window.
-     - Comes with the logic and the model: the model bench's search replica at every corner, and the logic
-       bench at N = 20 and N = 30 on the model shifted to the ends of the corner spread, with the
-       out-of-range reference that must fail. Listed in signoff/pending.
+     - The search_replica row (model bench, every corner, every N, trim at either temperature end) and the
+       logic bench's spread cases at N = 20 and 30 with every band moved by -20 % and +20 %, the measured
+       spread, beyond the plan's 12 %. Open: the replica fails two N at ss and the logic case at +20 % and
+       N = 20 fails the range check (case 19). Both wait for a band-centre current that follows the
+       process less.
    * - 2
      - The band plan had no room for the off-state capacitance of the switched units, and a band-centre
        current set by an ideal resistor moves the bands by -17 % and +25 %, beyond what eight equal units
@@ -33,17 +37,16 @@ where that is a part still to be built, it says so.
      - Graded units with equal 9 % steps and a span of 2.0 that counts the off-state residual, a band-centre
        reference of transistors only, a corner spread of at most 12 %, div2 up to 11 GHz and the counter up
        to 5.5 GHz.
-     - The vco bench and its coverage row at every corner (81.0, 74.5 and 64.3 mV at tt, ss and ff). The
-       top-frequency runs of div2 and the counter are development decks (benches/dev); the crossings have
-       not been run yet. The corner spread of the bands is wider than planned, see the datasheet.
+     - The vco bench and its coverage row at every corner. The top-frequency runs of div2 and the counter
+       are development decks (benches/dev). The crossings have not been run yet, and the corner spread of
+       the bands is still wider than planned (case 13).
    * - 3
      - With band 0 forced at N = 20 the ring runs 7 % fast at Vctrl = 0, Acquire never sees two clean
        windows and waits for ever, and the monitor, then running only in lock, never flags the offset.
      - serious
      - The monitor runs whenever the loop is closed, after one blanking window. Acquire gives up after 8
        windows with lock_failed and alarm. Band above 8 and pump code 0 are refused like an illegal M.
-     - Comes with the logic: logic bench cases for manual band 0 at N = 20 and for refused writes. Listed
-       in signoff/pending.
+     - Logic bench cases manual_band0 (flagged, lock_failed set) and illegal_writes.
    * - 4
      - A loop deck that presets only codes and Vctrl leaves the counter, div2 and the detector latches in any
        state, so the first divided edge can come up to 4 ns off and the intended step is not what runs.
@@ -60,8 +63,8 @@ where that is a part still to be built, it says so.
      - serious
      - The model starts from the measured initial phase and frequency errors of the transistor run and
        carries its static offset. The step is 400 ps.
-     - The step is 400 ps in loop_tt. The rest comes with the model (agreement rows, listed in
-       signoff/pending).
+     - The step is 400 ps in loop_tt. The agreement rows of loop_tt and lock_fit start the model from the
+       transistor run's measured errors, and a model test reproduces a known initial frequency error.
    * - 6
      - loop_tt at 1 ps steps needs 16 to 33 minutes, and the CI estimate left out the doubled-wire rows and
        the fault runs.
@@ -69,28 +72,31 @@ where that is a part still to be built, it says so.
      - loop_tt at 50 steps a VCO cycle and 100 reference cycles, loop_short with lead and lag at 50 steps and
        one spur run at 200, and planted faults aimed at short benches. loop_tt measured 72 CPU-minutes, so
        its limit is 90 minutes, and a whole .ci/run took 91 minutes on 8 cores, faults included.
-     - The measured CPU time of every bench is in the datasheet.
+     - Every bench prints cpu_minutes, and the datasheet gives them with the wall time of the CI run.
+       Case 11 has the later budget.
    * - 7
      - The crossover budget multiplied to 1.72 and 0.53, not 1.75 either way, the zero moves by +56 % and
        -31 %, and the sampled detector costs up to 7.7 degrees at 10.6 MHz.
      - minor
      - Budget redone without the factors that cancel: crossover 3.9 to 10.6 MHz and a phase margin of at
        least 54.8 degrees, about 50 degrees with the sampling delay, which the model carries.
-     - Comes with the model: crossover and phase margin rows and a test of the sampling delay against a
-       known discrete-time loop. Listed in signoff/pending.
+     - The crossover and phase margin rows of the model bench, and a test of the sampling delay against
+       the exact discrete-time loop (the exact loop loses less than the delay of Tref / 2 that the rows
+       carry).
    * - 8
      - A loop pinned at a rail with a 0.15 % offset reads 0 or +1 count a window and stays locked while it
        slips a cycle every 2.7 us.
      - minor
      - The lock detector keeps the running sum of window differences and drops lock at plus or minus 2.
-     - Comes with the logic: a logic bench case with a 0.15 % offset. Listed in signoff/pending.
+     - Logic bench case slip_0p15: locked falls.
    * - 9
      - With 10 mV sigma on each device a single comparator pair has a 42 mV offset at 3 sigma, against
        15 mV budgeted. At 0.665 V that trips the drift warning during a normal temperature ramp.
      - minor
      - The input pair is made of 8 or more repeated instances a side.
-     - spice/comparator.sp is built so. The offset spread over 30 seeds comes with the buffer bench, and the
-       ramp case with the logic bench. Listed in signoff/pending.
+     - spice/comparator.sp has single devices in its preamplifier loads, so this case is open
+       (comparator_offset in signoff/pending). The logic bench's ramp case runs with recalibration on and a
+       comparator offset applied in the plant. The offset spread over 30 seeds comes with the buffer bench.
    * - 10
      - No bench starts the oscillator bias from its off state. A self-biased reference can rest at zero
        current, and every loop deck starts from a running ring, so a bias that never starts would pass
@@ -102,3 +108,99 @@ where that is a part still to be built, it says so.
        discharged with hold_mid on, at 0 and 105 C at every corner, and requires its period to settle
        within the 576 reference cycles of bias and hold settling (3.0 ns at tt and ss). The 8 ns start
        runs do not reach the settling of Vctrl through the hold, whose time constant is about 0.3 us.
+   * - 11
+     - CI took 98 of its 120 minutes with only vco, loop_tt, loop_short, power and one fault. A time point of
+       the whole core costs 22 to 30 ms of CPU, signoff runs a bench again for each doubled-wire row, and
+       loop_tt with the fault reruns after it is the longest path. The model, lock_fit, jitter, logic and
+       reset benches would take CI past its time.
+     - serious
+     - Every run's time points are counted (rusage tranpoints) and budgeted at 30 ms. The bias run takes
+       200 ps steps, the snapshot settles from the align run's last state, the spur is fitted jointly with
+       the drift over two reference periods, and the power run averages periods 1 and 2. loop_tt keeps its
+       100 cycles. Matched units stay merged into one device a node.
+     - Every bench prints cpu_minutes. The CI run's wall time and each bench's CPU time are in the
+       datasheet (doc/notes/loop-bench_time.md has the runs cut).
+   * - 12
+     - The first ring and its bias drew 124 uW. The estimate at tt gave L(1 MHz) = -71.8 dBc/Hz and 5.2 ps
+       from the ring alone after the loop, and the unfiltered bias added 3.9 to 4.9 ps, about 7 ps against
+       the 5 ps row.
+     - serious
+     - The second cut scales the ring's devices by eight, with 80 nm starve devices and a 1:1 mirror in
+       vco_bias. Ring and bias draw about 0.70 mW at tt.
+     - The jitter row (bench jitter, tt) and its doubled-wire stretch row. The row is met, but ring and
+       bias together still take more than their 2.5 ps share (oscillator_noise_budget, open).
+   * - 13
+     - The bands ran 17 to 24 % slow at ss and 13 to 27 % fast at ff against 12 %. Coverage held at ff by
+       4 mV over its 60 mV, and with every wire load doubled it was 5.5 mV at ss.
+     - serious
+     - The larger ring makes the wire a small share of each node, the complementary tuning pair widens the
+       slow bands' reach, and the band plan spans 2.18 at tt, centred so that code 0 holds 7.5 GHz at ss
+       and code 8 holds 5.0 GHz at ff. The current's own spread (-21 % and +20 % at mid-window) is not
+       cut.
+     - The coverage row and its doubled-wire stretch row (vco bench, every corner). The spread itself
+       stays open with cases 1 and 19.
+   * - 14
+     - At ff, N = 22, a search at 0 C picks band 8, which at 105 C needs Vctrl 16 mV above VH, because
+       the band drifted 6.5 % over temperature.
+     - serious
+     - The band-centre current copies an lvt diode, which sits below its zero-temperature-coefficient
+       point, so it rises with temperature and holds the bands.
+     - search_margin and search_margin_2x rows: the vco bench replays the search at 0 and 105 C for every
+       N and prints the worst Vctrl margin at the other end. The drift itself is still 5.5 % at ss
+       (oscillator_drift, open).
+   * - 15
+     - Below about 0.28 V the tuning device turned off, so the gain at VL was 0.45 to 0.85 of the two-point
+       value, and at ss, 0 C, N = 26 the crossover at VL was 2.95 MHz.
+     - serious
+     - A pmos tuning device with Vctrl on its gate, beside the nmos, keeps the summed slope near flat.
+       The model fits every band every 20 mV from VL - 20 mV to VH + 20 mV and judges the loop at every
+       20 mV of the window.
+     - crossover_low, crossover_high and phase_margin (model bench, every corner). The knee at ss is
+       smaller but not gone (oscillator_gain_knee, open).
+   * - 16
+     - The two-point gain at 105 C was 0.74 to 0.90 of f per volt against 1.05 to 1.31 at 0 C, so a trim
+       at one end and a loop at the other moved the crossover by 0.7 to 1.4.
+     - serious
+     - Not fixed in vco_bias (0.68 to 0.83 at 105 C against 0 C). The crossover was re-centred from the
+       measured gain factors, and the rows judge the trim at either end with the loop at the other.
+     - The model bench's crossover and margin rows, both ways (oscillator_gain_temperature, open).
+   * - 17
+     - The detector's reset pulse was 20.6 ps at ff, at the bottom of its range, and no bench looked at
+       the detector and pump near zero error.
+     - serious
+     - The model bench measures the charge a cycle from -20 to +20 ps at every corner. There is no dead
+       zone, but the gain within 5 ps of zero is 27 to 54 % above the gain at 20 ps.
+     - detector_gain row (model bench, every corner). The crossover and margin rows carry the measured
+       gain near zero. Open until the detector and pump are changed.
+   * - 18
+     - At tt, 105 C, code 0 reached only 9.8 % above mid-window, but the search accepted 12 %, so a 340 MHz
+       reference at N = 30 passed the search and ended in lock_failed, never search_failed.
+     - serious
+     - After the trim, 512 must lie at least 0.21 of the count difference inside the low and high counts,
+       or the calibration reports search_failed. The model's replica uses the same rule.
+     - Logic bench cases out_of_range_fast (just past code 0 at VH, 105 C) and out_of_range_slow (just
+       below code 8 at VL, 0 C), and the search_replica row.
+   * - 19
+     - With every band 20 % fast (the measured ff spread) the search at N = 20 ends on code 8, and 512 lies
+       32 counts above the low count against the 42 that the range check asks for.
+     - serious
+     - None yet. The range check does what it must, since the lock point would sit about 45 mV above VL.
+     - Logic bench case spread_ff_n20, a listed miss (logic_bench in signoff/pending).
+   * - 20
+     - The benches trimmed to 1336 and the register's reset value was about 1150, so the RTL and the
+       benches would pick pump codes 14 % apart.
+     - minor
+     - One trim target of 1312, eight times the second cut's count difference of 164 at N = 24.
+     - tests/test_logic.py checks that the RTL's reset value equals the benches' constant.
+   * - 21
+     - The node filter in the loop setup and the run names in the vco bench were written twice.
+     - minor
+     - One helper each.
+     - The duplicates listing of the change.
+   * - 22
+     - ``make`` ran for about an hour and printed nothing until it ended, and the README listed a
+       tests/cases folder that was not in the tree.
+     - minor
+     - Every ngspice run prints a progress line with its name and the simulated time reached. tests/cases
+       holds the test inputs written here.
+     - tests/test_spicelib.py reads a recorded progress log from tests/cases.
