@@ -3,7 +3,6 @@ the phase domain, around the transistor detector, pump, filter, ladder, hold swi
 
 import os
 import sys
-import traceback
 
 import numpy as np
 
@@ -189,17 +188,9 @@ def main():
         spicelib.figure("divider_delay_ps", delay * 1e12)
         spicelib.figure("time_points", data["time"].size)
 
-        # The run's figures stand whatever happens to the model, so a failure there is reported after them and
-        # still fails the bench.
-        failure = None
-        try:
-            spicelib.figure("agreement_pct", agreement(folder, corner, cal, vlock, kvco, errors, mean, log))
-        except Exception as error:
-            traceback.print_exc(file=sys.stderr)
-            failure = error
-    spicelib.cpu_figure()
-    if failure is not None:
-        raise spicelib.SimulationError(f"the model comparison failed: {failure!r}")
+        spicelib.last_figures("agreement_pct",
+                              lambda: agreement(folder, corner, cal, vlock, kvco, errors, mean, log),
+                              "the model comparison")
 
 
 if __name__ == "__main__":

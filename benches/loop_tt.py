@@ -2,7 +2,6 @@
 of the same step from the loop's own measured pump and ring."""
 
 import sys
-import traceback
 
 import numpy as np
 
@@ -73,17 +72,8 @@ def main():
         spicelib.figure("delta_count", cal.delta_count)
         spicelib.figure("lock_vctrl_mv", cal.lock_volts * 1e3)
 
-        # The transistor figures stand whatever happens to the model, so a failure here is reported after them
-        # and still fails the bench.
-        failure = None
-        try:
-            spicelib.figure("agreement_pct", agreement(folder, corner, cal, errors, mean, log))
-        except Exception as error:
-            traceback.print_exc(file=sys.stderr)
-            failure = error
-    spicelib.cpu_figure()
-    if failure is not None:
-        raise spicelib.SimulationError(f"the model comparison failed: {failure!r}")
+        spicelib.last_figures("agreement_pct", lambda: agreement(folder, corner, cal, errors, mean, log),
+                              "the model comparison")
 
 
 if __name__ == "__main__":

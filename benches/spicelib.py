@@ -6,6 +6,7 @@ import resource
 import subprocess
 import sys
 import tomllib
+import traceback
 from pathlib import Path
 
 import numpy as np
@@ -243,6 +244,20 @@ def cpu_figure():
     """CPU time of the bench so far, its own and that of every simulator it has waited for."""
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     figure("cpu_minutes", sum(u.ru_utime + u.ru_stime for u in used) / 60)
+
+
+def last_figures(name, compute, what):
+    """Prints the figure that compute() gives, then cpu_minutes. A failure in compute() is raised after them,
+    so the figures printed before stand and the bench still fails."""
+    failure = None
+    try:
+        figure(name, compute())
+    except Exception as error:
+        traceback.print_exc(file=sys.stderr)
+        failure = error
+    cpu_figure()
+    if failure is not None:
+        raise SimulationError(f"{what} failed: {failure!r}")
 
 
 def main_guard(function):

@@ -110,3 +110,20 @@ def test_figure_refuses_nan(capsys):
         spicelib.figure("x", float("nan"))
     spicelib.figure("y", 1.5)
     assert capsys.readouterr().out == "y = 1.5\n"
+
+
+def test_last_figures_print_the_figure_then_cpu(capsys):
+    spicelib.last_figures("agreement_pct", lambda: 1.25, "the comparison")
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "agreement_pct = 1.25" and lines[1].startswith("cpu_minutes = ")
+
+
+def test_a_failed_last_figure_still_prints_cpu_and_fails(capsys):
+    def broken():
+        raise ValueError("no model")
+
+    spicelib.figure("wander_ps", 0.5)
+    with pytest.raises(spicelib.SimulationError, match="the comparison failed"):
+        spicelib.last_figures("agreement_pct", broken, "the comparison")
+    printed = capsys.readouterr().out
+    assert "wander_ps = 0.5" in printed and "cpu_minutes = " in printed and "agreement_pct" not in printed
