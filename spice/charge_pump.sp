@@ -118,18 +118,23 @@ Xenb cp_en cp_enb vdd vss charge_pump_inv
 * of the window, where the sources have headroom to spare. 12 fins on the sink side, whose
 * gate drive is weakest at the top of the window.
 NPuv out upb pu vdd pmos_slvt l=21n nfin=16 asej=17.28e-15 adej=17.28e-15 psej=2144n pdej=2144n
-NPud dsw up pu vdd pmos_slvt l=21n nfin=16 asej=17.28e-15 adej=17.28e-15 psej=2144n pdej=2144n
+NPud dswu up pu vdd pmos_slvt l=21n nfin=16 asej=17.28e-15 adej=17.28e-15 psej=2144n pdej=2144n
 NNdv out dn pd vss nmos_slvt l=21n nfin=12 asej=12.96e-15 adej=12.96e-15 psej=1608n pdej=1608n
-NNdd dsw dnb pd vss nmos_slvt l=21n nfin=12 asej=12.96e-15 adej=12.96e-15 psej=1608n pdej=1608n
-NPup dsw cp_en pu vdd pmos_slvt l=21n nfin=16 asej=17.28e-15 adej=17.28e-15 psej=2144n pdej=2144n
-NNdp dsw cp_enb pd vss nmos_slvt l=21n nfin=12 asej=12.96e-15 adej=12.96e-15 psej=1608n pdej=1608n
+NNdd dswd dnb pd vss nmos_slvt l=21n nfin=12 asej=12.96e-15 adej=12.96e-15 psej=1608n pdej=1608n
+NPup dswu cp_en pu vdd pmos_slvt l=21n nfin=16 asej=17.28e-15 adej=17.28e-15 psej=2144n pdej=2144n
+NNdp dswd cp_enb pd vss nmos_slvt l=21n nfin=12 asej=12.96e-15 adej=12.96e-15 psej=1608n pdej=1608n
 * Output gate, 16 fins to keep its drop near 20 mV at code 15. lvt keeps its off leakage in pA.
 NNtg vctrl cp_en out vss nmos_lvt l=20n nfin=16 asej=17.28e-15 adej=17.28e-15 psej=2144n pdej=2144n
 NPtg vctrl cp_enb out vdd pmos_lvt l=20n nfin=16 asej=17.28e-15 adej=17.28e-15 psej=2144n pdej=2144n
-* always-on copy in the dump path, so pu and pd sit at the same voltage whichever way they steer
-NNtgd dump vdd dsw vss nmos_lvt l=20n nfin=16 asej=17.28e-15 adej=17.28e-15 psej=2144n pdej=2144n
-NPtgd dump vss dsw vdd pmos_lvt l=20n nfin=16 asej=17.28e-15 adej=17.28e-15 psej=2144n pdej=2144n
-Cdsw dsw vss {cwire}
+* Always-on copies of the output gate in the dump path, so pu and pd sit at the same voltage
+* whichever way they steer. One copy a side, because a shared copy let the idle side's drain
+* drift while only the leading side was on, which raised the gain near zero phase.
+NNtgu dump vdd dswu vss nmos_lvt l=20n nfin=16 asej=17.28e-15 adej=17.28e-15 psej=2144n pdej=2144n
+NPtgu dump vss dswu vdd pmos_lvt l=20n nfin=16 asej=17.28e-15 adej=17.28e-15 psej=2144n pdej=2144n
+NNtgd dump vdd dswd vss nmos_lvt l=20n nfin=16 asej=17.28e-15 adej=17.28e-15 psej=2144n pdej=2144n
+NPtgd dump vss dswd vdd pmos_lvt l=20n nfin=16 asej=17.28e-15 adej=17.28e-15 psej=2144n pdej=2144n
+Cdswu dswu vss {cwire}
+Cdswd dswd vss {cwire}
 Cpu pu vss {cwire}
 Cpd pd vss {cwire}
 Cout out vss {cwire}

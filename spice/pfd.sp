@@ -16,7 +16,7 @@ NNy y a vss vss nmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pde
 Cy y vss {cwire}
 .ends pfd_big
 
-* reset driver for four gate loads. Its size trims the reset pulse.
+* Reset driver for four gate loads, and first complement inverter. Its size trims the reset pulse.
 .subckt pfd_mid a y vdd vss
 NPy y a vdd vdd pmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
 NNy y a vss vss nmos_slvt l=20n nfin=3 asej=3.24e-15 adej=3.24e-15 psej=402n pdej=402n
@@ -104,13 +104,14 @@ Xdl2 dl1 rst vdd vss pfd_mid
 Xu1 qrb u1 vdd vss pfd_inv
 Xu2 u1 u2 vdd vss pfd_inv
 Xu3 u2 up vdd vss pfd_big
-Xub1 qrb ub1 vdd vss pfd_inv
+* pfd_mid here and in Xnb1 for the pass gate's load, which otherwise ends the leading pulse about 2 ps late
+Xub1 qrb ub1 vdd vss pfd_mid
 Xub2 ub1 ub2 vdd vss pfd_tg
 Xub3 ub2 upb vdd vss pfd_big
 Xn1 qdb n1 vdd vss pfd_inv
 Xn2 n1 n2 vdd vss pfd_inv
 Xn3 n2 dn vdd vss pfd_big
-Xnb1 qdb nb1 vdd vss pfd_inv
+Xnb1 qdb nb1 vdd vss pfd_mid
 Xnb2 nb1 nb2 vdd vss pfd_tg
 Xnb3 nb2 dnb vdd vss pfd_big
 
