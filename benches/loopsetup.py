@@ -14,9 +14,10 @@ REF_EDGE = 20e-12
 REF_IMPEDANCE = 200
 LOGIC_IMPEDANCE = 1e3
 LOAD = 20e-15
-# default of the trim_target register: 8 times the count difference of the typical ring at N = 24 (164); the
-# logic's reset value is this same number and changes with it
-TRIM_TARGET = 1312
+# Default of the trim_target register, the same number as the logic's reset value. It puts the crossover
+# from the model bench, with the detector's measured gain near zero, at 3.7 to 13.6 MHz over the corners,
+# about equally inside 3 and 15 MHz on a log scale.
+TRIM_TARGET = 1200
 # windows of the ladder as shares of vdd
 TAPS = {"hold_low": 0.3, "hold_mid": 0.5, "hold_high": 0.7}
 TUNE_TIME = 1.6e-9

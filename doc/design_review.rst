@@ -190,7 +190,8 @@ says so and the row is in signoff/pending.
      - The benches trimmed to 1336 and the register's reset value was about 1150, so the RTL and the
        benches would pick pump codes 14 % apart.
      - minor
-     - One trim target of 1312, eight times the second cut's count difference of 164 at N = 24.
+     - One trim target, in the RTL's reset value and the benches. It is 1200, which centres the crossover
+       over the corners once the detector's measured gain near zero is counted (case 17).
      - tests/test_logic.py checks that the RTL's reset value equals the benches' constant.
    * - 21
      - The node filter in the loop setup and the run names in the vco bench were written twice.
