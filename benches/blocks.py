@@ -230,6 +230,8 @@ DETECTOR_START = 2e-9
 # cycles run at zero error ahead of the offsets, so the latches and the pump's dump start from a cycle
 # like those of lock
 WARM_CYCLES = 2
+# phase errors of the detector run, with three or more within 5 ps of zero for the slope there
+DETECTOR_OFFSETS = np.array([-20, -10, -5, -3, -2, 0, 2, 3, 5, 10, 20]) * 1e-12
 # a cycle's charge is integrated from this far ahead of its reference edge to the same point of the next
 LEAD = 1e-9
 
@@ -344,3 +346,20 @@ def gain_error_pct(offsets, charges, small=(2e-12, 5e-12), large=20e-12):
             gain = (at(error) - zero) / error
             worst = max(worst, abs(gain / reference - 1))
     return 100 * worst
+
+
+def small_signal_icp(icp, offsets, charges):
+    """Pump current that gives the loop the detector and pump's measured gain within 5 ps of zero: icp times
+    that gain over their gain at -20 and +20 ps. Returns (current, ratio)."""
+    from model.detector import DetectorModel
+    from model.errors import ModelError
+
+    try:
+        detector = DetectorModel.fit(np.asarray(offsets, dtype=float), np.asarray(charges, dtype=float))
+    except ModelError as error:
+        raise MeasureError(f"the detector run gives no gain: {error}") from error
+    near, far = detector.gain_near_zero(), detector.far_gain()
+    if not (near > 0 and far > 0):
+        raise MeasureError(f"the detector's charge does not rise with the phase error ({near:.3g} A near zero, "
+                           f"{far:.3g} A at 20 ps)")
+    return icp * near / far, near / far

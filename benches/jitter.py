@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+import blocks
 import loopsetup
 import measure
 import noise
@@ -389,7 +390,13 @@ def main():
                                                    f"{f:.0e} Hz" for f in (1e4, 1e6, 1e8)) + "\n")
         log.write(f"Icp {icp * 1e6:.2f} uA\n")
 
-    loop = Loop(icp=icp, kvco=kvco, n=N, filter=Filter.at(corner.rscale, corner.cscale), ref_period=loopsetup.REF_PERIOD)
+        # the loop in lock sees the detector and pump's gain near zero error, not the pump's own current
+        offsets, charges = blocks.detector_charge(folder, corner, blocks.DETECTOR_OFFSETS, cal.setting.code,
+                                                  vctrl=cal.lock_volts, log=log)
+        loop_icp, detector_ratio = blocks.small_signal_icp(icp, offsets, charges)
+        log.write(f"detector gain near zero over its gain at 20 ps {detector_ratio:.3f}\n")
+
+    loop = Loop(icp=loop_icp, kvco=kvco, n=N, filter=Filter.at(corner.rscale, corner.cscale), ref_period=loopsetup.REF_PERIOD)
     crossover, margin = loop.margins()
     with open(folder / "jitter.txt", "a") as log:
         log.write(f"crossover {crossover / 1e6:.2f} MHz, phase margin {margin:.1f} deg\n")
@@ -417,6 +424,7 @@ def main():
     spicelib.figure("phase_margin_deg", margin)
     spicelib.figure("kvco_ghz_per_v", kvco / 1e9)
     spicelib.figure("icp_ua", icp * 1e6)
+    spicelib.figure("detector_gain_ratio", detector_ratio)
     spicelib.figure("band", cal.setting.band)
     spicelib.cpu_figure()
 

@@ -17,13 +17,12 @@ import loopsetup  # noqa: E402
 import spicelib  # noqa: E402
 from model import Filter  # noqa: E402
 from model.calibration import calibrate  # noqa: E402
-from model.detector import DetectorModel  # noqa: E402
 from model.errors import ModelError  # noqa: E402
 from model.pump import PumpModel  # noqa: E402
 from model.ring import RingModel  # noqa: E402
 from model.rows import bench_rows  # noqa: E402
 
-OFFSETS = np.array([-20, -10, -5, -3, -2, 0, 2, 3, 5, 10, 20]) * 1e-12
+OFFSETS = blocks.DETECTOR_OFFSETS
 # the detector runs at the code that the trim gives at N = 24 at the corner's temperature
 DETECTOR_N = 24
 ROWS = ("crossover_min_mhz", "crossover_max_mhz", "phase_margin_min_deg", "ramp_phase_error_ps", "ramp_slips",
@@ -54,8 +53,7 @@ def main():
     with open(folder / "model.txt", "w") as log:
         ring, pump, code, offsets, charges = measure_blocks(folder, corner, log)
         filter = Filter.at(corner.rscale, corner.cscale)
-        detector = DetectorModel.fit(offsets, charges)
-        detector_gain = detector.gain_near_zero() / detector.far_gain()
+        _, detector_gain = blocks.small_signal_icp(1.0, offsets, charges)
         log.write(f"detector gain near zero over its gain at 20 ps: {detector_gain:.3f}\n")
         rows = bench_rows(ring, pump, filter, corner, loopsetup.TRIM_TARGET, log=log, detector_gain=detector_gain)
     missing = [name for name in ROWS if name not in rows]

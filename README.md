@@ -11,8 +11,9 @@ while Vctrl is forced to the two ladder taps that also set the comparator window
 counts is proportional to Kvco/N, and the pump code whose product with that difference is nearest a fixed
 target gives a constant Icp*Kvco/N with no knowledge of N. The pump's unit current is a ladder voltage across a
 resistor of the filter's kind, so Icp*R holds over the resistor spread, and the supply drops out because the
-count difference and the ladder voltage both scale with it. This hardware (ladder, hold switches, comparators,
-pump DAC and its reference) is on transistors in this first loop.
+count difference and the ladder voltage both scale with it. The control logic (rtl/) runs the search, the trim
+and a range check at start-up, then watches the closed loop with a frequency monitor, a lock detector and a
+drift watch on the two window comparators.
 
 ```
  ref 250 MHz --> pfd --up/dn--> charge_pump --> vctrl --+-- loop_filter (R + C1, C2 = C1/20)
@@ -54,12 +55,14 @@ Two commands do all the set-up on a fresh machine:
 | `make` | makes the Python venv, runs the whole transistor loop at the typical corner (6.0 GHz, 400 ps step), writes doc/plots/lock_transient.png and prints the result table |
 | `make test` | runs the pytest suite and `signoff run` on every configuration in signoff/; CI runs exactly this through .ci/run |
 
-`make vco` writes the tuning curves of one corner (NBC_CORNER=tt, ss or ff) and `make behavioural` runs the
-sizing loop with ideal blocks. A block's development decks sit in benches/dev and run with
+`make vco` writes the tuning curves of one corner (NBC_CORNER=tt, ss or ff), `make jitter` runs the jitter
+estimate at tt and writes its phase-noise plot, and `make behavioural` runs the sizing loop with ideal blocks.
+Every ngspice run prints a progress line with its name and the simulated time it has reached. A block's development decks sit in benches/dev and run with
 `.venv/bin/python benches/devrun.py benches/dev/DECK.sp tt`.
 
 The project needs these tools on the machine: ngspice 45 with OSDI, the ASAP7 kit under PDK_ROOT (BSIM-CMG
-through bsimcmg.osdi), Python 3.11, make, and `signoff`, the sign-off command. `signoff run
+through bsimcmg.osdi), Python 3.11, Icarus Verilog (the logic bench runs cocotb on it), make, and `signoff`, the
+sign-off command. `signoff run
 signoff/ninebandclock.toml` judges every row of the specification at every corner. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. While rows are still pending it ends with SIGNOFF OPEN.
 
@@ -69,6 +72,8 @@ and only SIGNOFF PASS is signed off. While rows are still pending it ends with S
 |---|---|
 | spice/ | one subcircuit a block, pll_core.sp wires them, conventions in spice/README.md |
 | benches/ | the bench scripts that signoff runs, their measurement code, and development decks in benches/dev |
-| tests/ | pytest tests of the measurement code, test inputs in tests/cases, planted faults in tests/faults |
+| model/ | the phase-domain model: ring, pump and detector fits, the loop, the calibration replica, time-domain runs |
+| rtl/ | the control logic in SystemVerilog, top module ninebandclock_logic |
+| tests/ | pytest tests, the cocotb logic bench in tests/cocotb, test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes of failures met, plots |
