@@ -83,6 +83,17 @@ with vco_bias, and the nodes are the other ring ports except the band lines and 
 stages gets 16 kicks a node, and its run grows in proportion. The log (build/runs/jitter/jitter.txt) lists
 Gamma at every kick, the noise a node, the gains and the pump's currents and noise.
 
+## The loop's gain near zero error
+
+The model bench found the detector and pump's gain within 5 ps of zero 13 to 20 % above their gain at 20 ps,
+and the loop in lock runs on the first. The bench now measures the detector's charge a cycle at the trimmed code
+and the lock voltage (the model bench's run, -20 to +20 ps) and shapes every source with Icp times that ratio.
+With the trim target at 1200, tt trims band 5 to code 7 (15.4 uA). On the pump's own current the loop crosses
+over at 7.13 MHz and the estimate is 4.92 ps (ring 3.45, bias 3.25 ps), from the CI run of the commit that moved
+the target. With the ratio of 1.154 it crosses over at 8.13 MHz and the estimate is 4.66 ps (ring 3.28, bias
+3.08, pump 0.46, resistor 1.14 ps), from a run by hand at tt on the commit that added the detector run. The
+detector run adds about 2 CPU-minutes.
+
 ## What the estimate leaves out
 
 The hold switches, comparators and ladder add noise on Vctrl that is not counted. The bias points are
