@@ -25,26 +25,38 @@ drift watch on the two window comparators.
 
 ## Results
 
-| Row | Limit | Figure | Bench | State |
+| Row | Limit | tt / ss / ff | Bench | State |
 |---|---|---|---|---|
-| coverage | at least 60 mV | 81.3 mV tt, 74.5 mV ss, 64.2 mV ff | vco, each corner | met |
-| coverage, wire loads doubled (stretch) | at least 60 mV | 80.9 mV tt, 5.5 mV ss, 63.2 mV ff | vco, cwire = 0.3 fF | missed at ss |
-| bias start from off (project row) | at most 2304 ns | 3.0 ns tt, 3.0 ns ss, 2.3 ns ff | vco, start runs at 0 and 105 C | met |
-| lock_typical_wander | at most 3 ps | 0.88 ps | loop_tt, tt, 100 reference cycles | met |
-| lock_typical_error | at most 20 ps | 0.01 ps | loop_tt, tt | met |
-| lock_typical_slips | 0 | 0 | loop_tt, tt | met |
-| initial error of the 400 ps step | within 10 % | 399.4 ps | loop_tt, tt | met |
-| lock_corner_count | 0 | 0 at tt, ss, ff | loop_short, each corner | met |
-| lock_corner_sign | 2 | 2 at tt, ss, ff | loop_short, each corner | met |
-| reference_spur | at most -35 dBc | -61.2 dBc tt, -59.5 dBc ss, -59.4 dBc ff | loop_short spur run, 200 steps a cycle | met |
-| power at 7.5 GHz | at most 14 mW | 0.38 mW | power, tt | met |
-| model, jitter, buffer, lock_fit, logic and flow rows | | | not built yet | signoff/pending |
+| coverage | at least 60 mV | 84.4 / 66.6 / 90.7 mV | vco | met |
+| search margin (project row) | at least 60 mV | 86.1 / 73.6 / 92.5 mV | vco | met |
+| bias start from off (project row) | at most 2304 ns | 3.6 / 4.6 / 2.6 ns | vco | met |
+| crossover_low | at least 3 MHz | 3.90 / 3.67 / 4.56 MHz | model | met |
+| crossover_high | at most 15 MHz | 12.67 / 11.55 / 13.56 MHz | model | met |
+| phase_margin | at least 45 deg | 51.7 / 48.0 / 54.8 deg | model | met |
+| ramp_phase_error, ramp_slips | at most 50 ps, 0 | 0.10 / 0.24 / 0.07 ps, 0 | model | met |
+| lock_time (stretch) | at most 1.5 us | 0.37 / 0.55 / 0.21 us | model | met |
+| search replica (project row) | 0 | 0 / 1 / 0 | model | missed at ss |
+| detector gain near zero (project row) | within 20 % | 17.9 / 13.8 / 23.3 % | model | missed at ff |
+| jitter (estimate) | at most 5 ps | 4.66 ps at tt | jitter | met |
+| lock_typical_wander, error, slips | 3 ps, 20 ps, 0 | 1.14 ps, 1.74 ps, 0 at tt | loop_tt | met |
+| agreement_typical | at most 20 % | 2.05 % at tt | loop_tt | met |
+| lock_corner_wander, error | 3 ps, 20 ps | 1.59 / 2.10 / 0.21 ps, 0.61 / 2.28 / 0.22 ps | lock_fit | met |
+| agreement_corner | at most 20 % | 1.77 / 2.93 / 1.68 % | lock_fit | met |
+| lock_corner_count, sign | 0, 2 | 0, 2 at every corner | loop_short | met |
+| reference_spur | at most -35 dBc | -62.9 / -64.3 / -62.2 dBc | loop_short | met |
+| power at 7.5 GHz | at most 14 mW | 0.99 mW at tt | power | met |
+| logic_bench, logic_cases | 0 failed, at least 6 | 1 failed of 27 at tt | logic | missed (one case) |
+| monitor_detect, monitor_quiet | 0, 0 | 0, 0 at tt | logic | met |
+| reset_known | 0 | 0 at tt | reset | met |
+| model_known_answer | 64.9 to 65.9 deg | 65.38 deg | model_kat | met |
+| duty_low, duty_high, flow rows | | | not built yet | signoff/pending |
 
-Every figure is from the schematic (transistor-level netlists with estimated wire loads, no layout) and comes
-from one `signoff run` of the configuration in a clean clone through .ci/run, on the commit that brought the
-bias run into the loop snapshot. Rows not yet met or not yet built are listed in `signoff/pending`, which CI
-prints. The datasheet (doc/datasheet.rst) has the tuning curves, the lock transient and the run time of each
-bench.
+Every figure is from the schematic (transistor netlists with estimated wire loads, no layout) or from the model
+fitted to it at the same corner, and comes from one `signoff run` of the configuration in a clean clone through .ci/run at commit 6fbad25 (87 minutes
+wall time on 8 cores, faults included). The jitter figure is an estimate from device noise,
+with reference noise excluded. Rows not yet met or not yet built are listed in `signoff/pending`, which CI
+prints. The datasheet (doc/datasheet.rst) has the tuning curves, the lock transient, the phase noise by source,
+the calibration and registers, the doubled-wire figures and the run time of each bench.
 
 ## Using it
 
