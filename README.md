@@ -45,18 +45,18 @@ drift watch on the two window comparators.
 | lock_corner_count, sign | 0, 2 | 0, 2 at every corner | loop_short | met |
 | reference_spur | at most -35 dBc | -62.9 / -64.3 / -62.2 dBc | loop_short | met |
 | power at 7.5 GHz | at most 14 mW | 0.99 mW at tt | power | met |
-| logic_bench, logic_cases | 0 failed, at least 6 | 1 failed of 27 at tt | logic | missed (one case) |
+| logic_bench, logic_cases | 0 failed, at least 6 | 1 failed of 27 at tt | logic | logic_bench missed (one listed case), logic_cases met |
 | monitor_detect, monitor_quiet | 0, 0 | 0, 0 at tt | logic | met |
 | reset_known | 0 | 0 at tt | reset | met |
 | model_known_answer | 64.9 to 65.9 deg | 65.38 deg | model_kat | met |
 | duty_low, duty_high, flow rows | | | not built yet | signoff/pending |
 
 Every figure is from the schematic (transistor netlists with estimated wire loads, no layout) or from the model
-fitted to it at the same corner, and comes from one `signoff run` of the configuration in a clean clone through .ci/run at commit 6fbad25 (87 minutes
-wall time on 8 cores, faults included). The jitter figure is an estimate from device noise,
-with reference noise excluded. Rows not yet met or not yet built are listed in `signoff/pending`, which CI
-prints. The datasheet (doc/datasheet.rst) has the tuning curves, the lock transient, the phase noise by source,
-the calibration and registers, the doubled-wire figures and the run time of each bench.
+fitted to it at the same corner, and comes from one `signoff run` of the configuration in a clean clone through
+.ci/run at commit 6fbad25 (87 minutes wall time on 8 cores, faults included). The jitter figure is an estimate
+from device noise, with reference noise excluded. Rows not yet met or not yet built are listed in
+`signoff/pending`, which CI prints. The datasheet (doc/datasheet.rst) has the tuning curves, the lock transient,
+the phase noise by source, the calibration and registers, the doubled-wire figures and the run time of each bench.
 
 ## Using it
 
