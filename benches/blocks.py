@@ -348,9 +348,9 @@ def gain_error_pct(offsets, charges, small=(2e-12, 5e-12), large=20e-12):
     return 100 * worst
 
 
-def small_signal_icp(icp, offsets, charges):
-    """Pump current that gives the loop the detector and pump's measured gain within 5 ps of zero: icp times
-    that gain over their gain at -20 and +20 ps. Returns (current, ratio)."""
+def detector_gain_ratio(offsets, charges):
+    """The detector and pump's measured gain within 5 ps of zero over their gain at -20 and +20 ps, the factor
+    by which the loop in lock sees the pump current."""
     from model.detector import DetectorModel
     from model.errors import ModelError
 
@@ -362,4 +362,4 @@ def small_signal_icp(icp, offsets, charges):
     if not (near > 0 and far > 0):
         raise MeasureError(f"the detector's charge does not rise with the phase error ({near:.3g} A near zero, "
                            f"{far:.3g} A at 20 ps)")
-    return icp * near / far, near / far
+    return near / far

@@ -393,7 +393,8 @@ def main():
         # the loop in lock sees the detector and pump's gain near zero error, not the pump's own current
         offsets, charges = blocks.detector_charge(folder, corner, blocks.DETECTOR_OFFSETS, cal.setting.code,
                                                   vctrl=cal.lock_volts, log=log)
-        loop_icp, detector_ratio = blocks.small_signal_icp(icp, offsets, charges)
+        detector_ratio = blocks.detector_gain_ratio(offsets, charges)
+        loop_icp = icp * detector_ratio
         log.write(f"detector gain near zero over its gain at 20 ps {detector_ratio:.3f}\n")
 
     loop = Loop(icp=loop_icp, kvco=kvco, n=N, filter=Filter.at(corner.rscale, corner.cscale), ref_period=loopsetup.REF_PERIOD)

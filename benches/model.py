@@ -53,7 +53,7 @@ def main():
     with open(folder / "model.txt", "w") as log:
         ring, pump, code, offsets, charges = measure_blocks(folder, corner, log)
         filter = Filter.at(corner.rscale, corner.cscale)
-        _, detector_gain = blocks.small_signal_icp(1.0, offsets, charges)
+        detector_gain = blocks.detector_gain_ratio(offsets, charges)
         log.write(f"detector gain near zero over its gain at 20 ps: {detector_gain:.3f}\n")
         rows = bench_rows(ring, pump, filter, corner, loopsetup.TRIM_TARGET, log=log, detector_gain=detector_gain)
     missing = [name for name in ROWS if name not in rows]

@@ -294,14 +294,11 @@ def test_ring_step_keeps_fifty_steps_a_cycle():
         blocks.ring_step(0.0)
 
 
-def test_small_signal_icp_carries_the_gain_near_zero():
+def test_detector_gain_ratio_carries_the_gain_near_zero():
     # half again as much charge a picosecond within 5 ps of zero: slope 1.5 k, and (20 + 2.5) / 20 k at 20 ps
     charges = 1e-6 * (OFFSETS + 0.5 * np.clip(OFFSETS, -5e-12, 5e-12))
-    current, ratio = blocks.small_signal_icp(15e-6, OFFSETS, charges)
-    assert ratio == pytest.approx(4 / 3, rel=1e-9)
-    assert current == pytest.approx(20e-6, rel=1e-9)
-    flat_current, flat_ratio = blocks.small_signal_icp(15e-6, OFFSETS, 1e-6 * OFFSETS)
-    assert flat_ratio == pytest.approx(1.0) and flat_current == pytest.approx(15e-6)
+    assert blocks.detector_gain_ratio(OFFSETS, charges) == pytest.approx(4 / 3, rel=1e-9)
+    assert blocks.detector_gain_ratio(OFFSETS, 1e-6 * OFFSETS) == pytest.approx(1.0)
 
 
 @pytest.mark.parametrize("offsets, charges", [
@@ -309,6 +306,6 @@ def test_small_signal_icp_carries_the_gain_near_zero():
     (OFFSETS, -1e-6 * OFFSETS),                                # falls with the error
     (OFFSETS, np.where(OFFSETS == 0, np.nan, 1e-6 * OFFSETS)),  # a charge is missing
 ])
-def test_small_signal_icp_fails_on_a_garbled_run(offsets, charges):
+def test_detector_gain_ratio_fails_on_a_garbled_run(offsets, charges):
     with pytest.raises(blocks.MeasureError):
-        blocks.small_signal_icp(15e-6, offsets, charges)
+        blocks.detector_gain_ratio(offsets, charges)
