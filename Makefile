@@ -9,8 +9,12 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIG := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIG))
+CROSSINGS := ss_cold ff_hot_low ff_passives_high ss_passives_low
+# empty runs the default benches of benches/crossings.py
+CROSSING_BENCHES ?=
 
-.PHONY: all venv loop behavioural vco jitter test pytest signoff plots clean
+.PHONY: all venv loop behavioural vco jitter crossings $(addprefix crossing-,$(CROSSINGS)) test pytest signoff \
+        plots clean
 
 all: loop
 
@@ -45,6 +49,16 @@ jitter: venv
 	mkdir -p build
 	NBC_CORNER=tt $(PYTHON) benches/jitter.py | tee build/jitter.txt
 	$(PYTHON) benches/plots.py phase_noise build/runs/jitter doc/plots/phase_noise.png
+
+# shortest block benches at the four crossings, outside CI, then doc/crossings.rst; make -j4 runs the
+# crossings side by side. A failed bench is recorded, so the table is still written, and the table step then
+# fails the target.
+crossings: venv
+	-$(MAKE) -k $(addprefix crossing-,$(CROSSINGS))
+	$(PYTHON) benches/crossings.py --table
+
+$(addprefix crossing-,$(CROSSINGS)): crossing-%: venv
+	$(PYTHON) benches/crossings.py $* $(CROSSING_BENCHES)
 
 test: pytest signoff
 
