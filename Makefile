@@ -13,7 +13,7 @@ CROSSINGS := ss_cold ff_hot_low ff_passives_high ss_passives_low
 # empty runs the default benches of benches/crossings.py
 CROSSING_BENCHES ?=
 
-.PHONY: all venv loop behavioural vco jitter crossings $(addprefix crossing-,$(CROSSINGS)) test pytest signoff \
+.PHONY: all venv loop behavioural vco jitter pump_spur crossings $(addprefix crossing-,$(CROSSINGS)) test pytest signoff \
         plots clean
 
 all: loop
@@ -59,6 +59,11 @@ crossings: venv
 
 $(addprefix crossing-,$(CROSSINGS)): crossing-%: venv
 	$(PYTHON) benches/crossings.py $* $(CROSSING_BENCHES)
+
+# spur of the whole loop at 6.0 GHz with the pump of the worst of the buffer bench's 30 seeds (tt)
+pump_spur: venv
+	mkdir -p build
+	NBC_CORNER=tt $(PYTHON) benches/pump_spur.py | tee build/pump_spur.txt
 
 test: pytest signoff
 

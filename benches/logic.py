@@ -24,8 +24,9 @@ CASES = ["start_n20", "start_n22", "start_n24", "start_n26", "start_n28", "start
          "offset_plus_0p5", "offset_minus_0p5", "offset_plus_1", "offset_minus_1", "offset_plus_5",
          "offset_minus_5", "slip_0p15", "trim_clipped_low", "trim_clipped_high", "temperature_ramp",
          "drift_warn_only", "drift_recalibrate", "reset_in_calibration"]
-# worst comparator offset measured so far, in V
-COMPARATOR_OFFSET = 0.038
+# worst comparator offset of the buffer bench's 60 comparators at tt, ss and ff (preamplifier, 6.55 mV at ss),
+# in V
+COMPARATOR_OFFSET = 0.0066
 RAMP_SECONDS = 1e-3
 
 

@@ -200,3 +200,29 @@ def local_slope(x, y, at, span):
     if np.count_nonzero(near) < 3:
         raise MeasureError(f"{np.count_nonzero(near)} points within {span} of {at}, too few for a slope")
     return float(np.polyfit(x[near], y[near], 1)[0])
+
+
+def duty_pct(t, v, level, start):
+    """Share of the whole periods after start that v spends above level, in percent: high time over period,
+    each taken from a rising edge to the next."""
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    rises = rises[rises >= start]
+    if rises.size < 2:
+        raise MeasureError(f"{rises.size} rising edges after {start:.4g} s, too few for a duty cycle")
+    highs = []
+    for begin, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > begin) & (falls < end)]
+        if inside.size != 1:
+            raise MeasureError(f"{inside.size} falling edges in the period from {begin:.4g} s")
+        highs.append(inside[0] - begin)
+    return float(100 * np.sum(highs) / (rises[-1] - rises[0]))
+
+
+def extremes(values):
+    """(lowest, index, highest, index) of a list of figures, one a seed."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("the figures over the seeds are missing or garbled")
+    low, high = int(np.argmin(values)), int(np.argmax(values))
+    return float(values[low]), low, float(values[high]), high

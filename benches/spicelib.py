@@ -233,6 +233,14 @@ def read_raw(path):
     return {name.lower(): table[:, index] for index, name in enumerate(names)}
 
 
+def printed(text, name):
+    """The value that ngspice's print gave for name in a log, which must name it exactly once."""
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", text)
+    if len(found) != 1:
+        raise SimulationError(f"the log prints {name} {len(found)} times, not once")
+    return float(found[0])
+
+
 def figure(name, value):
     """A figure for signoff, as a 'name = number' line on stdout."""
     if not np.isfinite(value):

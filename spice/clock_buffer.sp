@@ -2,8 +2,9 @@
 .subckt clock_buffer in out vdd vss
 
 * stage 1, the gate load of one 2-fin inverter like div2 and the dummy on the other ring nodes
-* One device a stage and polarity for the loop runs. The duty under mismatch needs each stage split into
-* repeated instances, which comes with the buffer bench.
+* Each stage is merged into one device a polarity here. As drawn it is repeated 1-fin units (2-fin in the
+* output stage), which the buffer bench splits out with an offset each. Stage 1 sees the ring's slow edges,
+* so its two units a side set most of the duty spread.
 Nstage1n stage1 in vss vss nmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
 Nstage1p stage1 in vdd vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
 

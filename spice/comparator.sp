@@ -8,24 +8,10 @@ Nptail3 ptail vdd ptail2 vss nmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 p
 
 * preamplifier input pair
 * The pins see only these gates, at an operating point the clock does not move, so little charge is kicked
-* back onto vctrl. Eight instances a side average their random offsets, and slvt keeps the pair alive at 0.2 V.
-* The loads and the latch below are merged devices, which leaves about 38 mV of offset at 3 sigma.
-Nprep0 ampn inp ptail vss nmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
-Nprep1 ampn inp ptail vss nmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
-Nprep2 ampn inp ptail vss nmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
-Nprep3 ampn inp ptail vss nmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
-Nprep4 ampn inp ptail vss nmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
-Nprep5 ampn inp ptail vss nmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
-Nprep6 ampn inp ptail vss nmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
-Nprep7 ampn inp ptail vss nmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
-Npren0 ampp inn ptail vss nmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
-Npren1 ampp inn ptail vss nmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
-Npren2 ampp inn ptail vss nmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
-Npren3 ampp inn ptail vss nmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
-Npren4 ampp inn ptail vss nmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
-Npren5 ampp inn ptail vss nmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
-Npren6 ampp inn ptail vss nmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
-Npren7 ampp inn ptail vss nmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
+* back onto vctrl. slvt keeps the pair alive at 0.2 V. Drawn as 32 one-fin units a side, merged here, whose
+* random offsets average to about 2.5 mV of the pair's sigma.
+Nprep ampn inp ptail vss nmos_slvt l=20n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n
+Npren ampp inn ptail vss nmos_slvt l=20n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n
 
 * preamplifier loads: slvt diodes with a half-size cross-coupled pair, gain 2 to 2.9, output near 0.55 V
 * so the input pair stays saturated up to 0.5 V
@@ -45,15 +31,9 @@ Nck3p eval clk2 vdd vdd pmos_rvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=5
 * latch tail
 Ntail tail eval vss vss nmos_lvt l=20n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n
 
-* latch input pair, repeated so its offset stays small after the preamplifier gain
-Ninp0 fp ampp tail vss nmos_slvt l=20n nfin=3 asej=3.24e-15 adej=3.24e-15 psej=402n pdej=402n
-Ninp1 fp ampp tail vss nmos_slvt l=20n nfin=3 asej=3.24e-15 adej=3.24e-15 psej=402n pdej=402n
-Ninp2 fp ampp tail vss nmos_slvt l=20n nfin=3 asej=3.24e-15 adej=3.24e-15 psej=402n pdej=402n
-Ninp3 fp ampp tail vss nmos_slvt l=20n nfin=3 asej=3.24e-15 adej=3.24e-15 psej=402n pdej=402n
-Ninn0 fn ampn tail vss nmos_slvt l=20n nfin=3 asej=3.24e-15 adej=3.24e-15 psej=402n pdej=402n
-Ninn1 fn ampn tail vss nmos_slvt l=20n nfin=3 asej=3.24e-15 adej=3.24e-15 psej=402n pdej=402n
-Ninn2 fn ampn tail vss nmos_slvt l=20n nfin=3 asej=3.24e-15 adej=3.24e-15 psej=402n pdej=402n
-Ninn3 fn ampn tail vss nmos_slvt l=20n nfin=3 asej=3.24e-15 adej=3.24e-15 psej=402n pdej=402n
+* latch input pair, twelve one-fin units a side, so its offset stays small after the preamplifier gain
+Ninp fp ampp tail vss nmos_slvt l=20n nfin=12 asej=1.296e-14 adej=1.296e-14 psej=1608n pdej=1608n
+Ninn fn ampn tail vss nmos_slvt l=20n nfin=12 asej=1.296e-14 adej=1.296e-14 psej=1608n pdej=1608n
 
 * cross-coupled pair, x falls when inp wins
 Nlatx x y fp vss nmos_slvt l=20n nfin=6 asej=6.48e-15 adej=6.48e-15 psej=804n pdej=804n

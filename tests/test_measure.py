@@ -275,3 +275,45 @@ def test_local_slope_of_a_bent_curve():
         measure.local_slope(volts, freqs, 0.30, 0.01)
     with pytest.raises(MeasureError):
         measure.local_slope(volts, freqs[:-1], 0.30, 0.04)
+
+
+def square(duty, period=133.333e-12, cycles=6, edge=10e-12, steps=400):
+    """Trapezoid from 0 to 0.7 V whose mid-level crossings are duty of a period apart."""
+    t = np.linspace(0, cycles * period, cycles * steps + 1)
+    phase = np.mod(t, period)
+    high = duty * period
+    rise = np.clip((phase + edge / 2) / edge, 0, 1)
+    fall = np.clip((phase - high + edge / 2) / edge, 0, 1)
+    return t, 0.7 * np.where(phase < period - edge / 2, rise - fall, (phase - period + edge / 2) / edge)
+
+
+def test_duty_of_known_trapezoids():
+    for duty in (0.40, 0.50, 0.53):
+        t, v = square(duty)
+        assert measure.duty_pct(t, v, 0.35, 50e-12) == pytest.approx(100 * duty, abs=0.02)
+
+
+def test_duty_of_the_inverse_is_the_complement():
+    t, v = square(0.46)
+    assert measure.duty_pct(t, 0.7 - v, 0.35, 50e-12) == pytest.approx(54.0, abs=0.02)
+
+
+def test_duty_needs_whole_periods():
+    t, v = square(0.5, cycles=2)
+    with pytest.raises(MeasureError):
+        measure.duty_pct(t, v, 0.35, 150e-12)
+    with pytest.raises(MeasureError):
+        measure.duty_pct(t, np.full_like(t, 0.7), 0.35, 0.0)
+    garbled = v.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.duty_pct(t, garbled, 0.35, 0.0)
+
+
+def test_extremes_in_both_orders():
+    assert measure.extremes([48.0, 51.5, 49.0]) == (48.0, 0, 51.5, 1)
+    assert measure.extremes([49.0, 51.5, 48.0]) == (48.0, 2, 51.5, 1)
+    assert measure.extremes([51.5, 48.0]) == (48.0, 1, 51.5, 0)
+    for bad in ([], [50.0, float("nan")]):
+        with pytest.raises(MeasureError):
+            measure.extremes(bad)

@@ -127,3 +127,13 @@ def test_a_failed_last_figure_still_prints_cpu_and_fails(capsys):
         spicelib.last_figures("agreement_pct", broken, "the comparison")
     printed = capsys.readouterr().out
     assert "wander_ps = 0.5" in printed and "cpu_minutes = " in printed and "agreement_pct" not in printed
+
+
+def test_printed_value_must_appear_once():
+    log = "i(vprobe_up1) = 1.750931e-05\ni(vprobe_up12) = -2.5e-06\n"
+    assert spicelib.printed(log, "i(vprobe_up1)") == pytest.approx(1.750931e-05)
+    assert spicelib.printed(log, "i(vprobe_up12)") == pytest.approx(-2.5e-06)
+    with pytest.raises(spicelib.SimulationError):
+        spicelib.printed(log, "i(vprobe_up2)")
+    with pytest.raises(spicelib.SimulationError):
+        spicelib.printed(log + log, "i(vprobe_up1)")

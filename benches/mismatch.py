@@ -1,0 +1,97 @@
+"""Matched devices split into repeated instances, each with its own seeded threshold offset."""
+
+import re
+import zlib
+
+import numpy as np
+
+from measure import MeasureError
+
+SIGMA = 10e-3
+SEEDS = tuple(range(1, 31))
+
+# Unit of each merged device, in fins, as spice/README.md states it. A device not listed is drawn as one
+# instance, and still gets an offset of its own.
+UNITS = {
+    "clock_buffer": {"Nstage1n": 1, "Nstage1p": 1, "Nstage2n": 1, "Nstage2p": 1, "Nstage3n": 1, "Nstage3p": 1,
+                     "Nstage4n": 2, "Nstage4p": 2},
+    "comparator": {"Nprep": 1, "Npren": 1, "Nloadn": 1, "Nloadp": 1, "Ncrossn": 1, "Ncrossp": 1, "Ninp": 1,
+                   "Ninn": 1, "Nlatx": 1, "Nlaty": 1, "Nlupx": 1, "Nlupy": 1},
+    "charge_pump": {"NPmaster": 4, "NPru": 4, "NNrd": 4, "NNnm": 4, "NNfsb": 4, "NPu0": 4, "NPu1": 4, "NPu2": 4,
+                    "NPu3": 4, "NNn0": 4, "NNn1": 4, "NNn2": 4, "NNn3": 4, "NNra1": 4, "NNra2": 4},
+}
+
+# junction areas and perimeters scale with the fins
+SCALED = ("asej", "adej", "psej", "pdej")
+DEVICE = re.compile(r"^(N\w*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\w+)\s+(.*)$")
+
+
+def subcircuit(netlist, name):
+    """The lines of .subckt name through its .ends."""
+    lines = netlist.splitlines()
+    start = [k for k, line in enumerate(lines) if re.match(rf"(?i)^\.subckt\s+{name}\s", line)]
+    if len(start) != 1:
+        raise MeasureError(f"{len(start)} definitions of subcircuit {name} in the netlist")
+    for end in range(start[0], len(lines)):
+        if re.match(r"(?i)^\.ends\b", lines[end]):
+            return lines[start[0]:end + 1]
+    raise MeasureError(f"subcircuit {name} has no .ends")
+
+
+def number(text):
+    """A SPICE number with an optional scale suffix."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    match = re.fullmatch(r"([-+0-9.eE]+?)([fpnumk]?)", text.strip().lower())
+    if not match:
+        raise MeasureError(f"{text!r} is not a number")
+    return float(match[1]) * scale.get(match[2], 1.0)
+
+
+def offsets(block, seed, count, instance=""):
+    """count threshold offsets of sigma SIGMA, fixed by the seed and the block's and instance's names."""
+    generator = np.random.default_rng([seed, zlib.crc32(block.encode()), zlib.crc32(instance.encode())])
+    return generator.normal(0.0, SIGMA, count)
+
+
+def split(netlist, block, seed, name=None, instance=""):
+    """The block's subcircuit with every listed device split into its units, every transistor instance with
+    its own delvtrand, renamed to name (the block's own name by default). Two instances of a block on one die
+    differ by their instance names."""
+    lines = subcircuit(netlist, block)
+    units = UNITS.get(block, {})
+    devices = []
+    for line in lines:
+        match = DEVICE.match(line)
+        if not match:
+            devices.append((line, None))
+            continue
+        device, *nodes, model, rest = match.groups()
+        params = dict(word.split("=", 1) for word in rest.split())
+        fins = int(params["nfin"])
+        unit = units.get(device, fins)
+        if fins % unit:
+            raise MeasureError(f"{block} {device}: {fins} fins are not a whole number of {unit}-fin units")
+        devices.append((line, (device, nodes, model, params, fins, unit)))
+    unknown = set(units) - {device[0] for _, device in devices if device}
+    if unknown:
+        raise MeasureError(f"{block} has no device {', '.join(sorted(unknown))}")
+
+    count = sum(device[4] // device[5] for _, device in devices if device)
+    shifts = iter(offsets(block, seed, count, instance))
+    out = []
+    for line, device in devices:
+        if device is None:
+            if re.match(r"(?i)^\.(subckt|ends)\b", line) and name:
+                line = re.sub(rf"(?i)\b{block}\b", name, line, count=1)
+            out.append(line)
+            continue
+        device_name, nodes, model, params, fins, unit = device
+        for k in range(fins // unit):
+            words = dict(params, nfin=str(unit))
+            for key in SCALED:
+                if key in params:
+                    words[key] = f"{number(params[key]) * unit / fins:.6g}"
+            words["delvtrand"] = f"{next(shifts):.6g}"
+            label = device_name if fins == unit else f"{device_name}_{k}"
+            out.append(" ".join([label, *nodes, model, *(f"{key}={value}" for key, value in words.items())]))
+    return "\n".join(out)

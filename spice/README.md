@@ -34,3 +34,12 @@ each into repeated instances of the unit below, with a delvtrand each.
 | ring_stage, vco_bias | Np_starve, Np_bp, Np_mirror (96 fins each) | pmos_slvt, l = 80 nm, 8 fins |
 | ring_stage, vco_bias | Nn_starve, Nn_bn (72 fins each) | nmos_slvt, l = 80 nm, 8 fins |
 | vco_bias | Nn_div (40 fins), Nn_ref (136 fins) | nmos_lvt, l = 100 nm, 8 fins |
+| clock_buffer | stages 1 to 3 (2, 4 and 10 fins) | 1 fin |
+| clock_buffer | output stage, 26 fins | 2 fins |
+| comparator | preamplifier input pair Nprep, Npren (32 fins), its loads Nloadn, Nloadp (20 fins) and Ncrossn, Ncrossp (10 fins); latch input pair Ninp, Ninn (12 fins) and latch Nlatx, Nlaty, Nlupx, Nlupy (6 fins) | 1 fin |
+| charge_pump | current sources and sinks, master and replica mirrors, NNfsb (lvt, l = 84 nm) | 4 fins |
+| charge_pump | replica amplifier pair NNra1, NNra2 (8 fins) | 4 fins |
+
+Every other transistor of these blocks is one instance with its own offset in the mismatch benches. The
+pump's bit inverters and gate switches sit in helper subcircuits and get none, because they carry no DC
+current.

@@ -89,8 +89,8 @@ failed check stays in the figures as a listed miss.
 | offset cases | ±0.5, ±1 and ±5 % from lock, started at six points of a monitor window: flagged within 5 us |
 | slip_0p15 | a 0.15 % offset from lock: locked falls |
 | trim_clipped_low, trim_clipped_high | trim_target of 40 and 5000: trim_failed, and the sticky bits clear only where ones are written |
-| temperature_ramp | 1 ms from 0 to 105 C and back in lock, 38 mV comparator offset on the side Vctrl nears, recalibrate_on_drift set: no flag, lock held, no recalibration |
-| drift_warn_only, drift_recalibrate | the reference rises slowly until Vctrl passes VH by the 38 mV offset: drift_warning, then either lock kept on the same band or a new calibration on a faster band |
+| temperature_ramp | 1 ms from 0 to 105 C and back in lock, 6.6 mV comparator offset (the worst of the buffer bench's comparators) on the side Vctrl nears, recalibrate_on_drift set: no flag, lock held, no recalibration |
+| drift_warn_only, drift_recalibrate | the reference rises slowly until Vctrl passes VH by that offset: drift_warning, then either lock kept on the same band or a new calibration on a faster band |
 | reset_in_calibration | reset during the trim parks the core at once, and the next start locks |
 
 The reset bench (benches/reset.py) runs a plain Icarus testbench that checks every output for X or Z on every

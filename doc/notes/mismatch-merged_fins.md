@@ -15,5 +15,7 @@ The clock buffer, one device a stage and polarity, gave a duty of 46.2 to 52.1 %
 misses the 47 % row. Split into 2, 4, 10 and 13 instances a stage it gave 48.2 to 50.5 % at ss and 49.3 to
 50.8 % at tt (ff not run).
 
-Neither is fixed yet. Both budgets belong to benches still to come (the buffer bench with its 30 seeds and the
-comparator offset over the same seeds), and the matched versions cost the loop runs about 200 transistors.
+The buffer bench now keeps the netlists merged and splits the units itself, as the ring's mismatch runs do,
+so the loop runs pay nothing for the matching. The units are stated in spice/README.md. The buffer meets its
+duty rows that way, and the comparator met its 15 mV once its input pair was drawn as 1-fin units too (see the
+note on comparator offset units).
