@@ -205,3 +205,28 @@ says so and the row is in signoff/pending.
      - Every ngspice run prints a progress line with its name and the simulated time reached. tests/cases
        holds the test inputs written here.
      - tests/test_spicelib.py reads a recorded progress log from tests/cases.
+   * - 23
+     - The buffer bench splits the pump's mirror units with 10 mV of offset each. At code 8 and
+       mid-window the up and down currents then differ by up to 57 % at tt, 46 % at ss and 60 % at ff (one
+       seed of 30), and that seed's pump gives 7.7 and 4.3 uA where the nominal pump gives about 17.6.
+     - serious
+     - None yet. The mirrors run near weak inversion so that the sources keep their current at the top of
+       the window, and strong inversion needs about 200 mV more than they have. The spur of the whole loop
+       with the worst seed's pump stays far inside its row. The model does not carry the pump's spread.
+     - pump_mismatch_worst_pct of the buffer bench at every corner, ``make pump_spur`` (recorded in the
+       datasheet), pump_matching in signoff/pending.
+   * - 24
+     - Drawn as eight 4-fin instances a side, the comparator's preamplifier pair gave a mean plus 3 sigma
+       of 16.2 to 16.4 mV over the 30 seeds, against 15 mV.
+     - minor
+     - The pair is drawn as 32 one-fin units a side, merged in the netlist, like its loads. About 10 mV.
+     - comparator_offset row (buffer bench, every corner). The logic bench's drift cases use the bench's
+       worst offset.
+   * - 25
+     - At the crossing of the ff process with 105 C and 0.665 V, the band searched at 0 C for N = 28 runs
+       4.4 % faster at 105 C, and the search margin falls to 34 mV.
+     - serious
+     - None yet. The lvt reference's current rises with temperature at the low supply. A band-centre
+       reference whose slope follows neither the threshold nor the supply is the fix that the drift note
+       names.
+     - vco bench at ff_hot_low (``make crossing-ff_hot_low``), crossing_ff_hot_low in signoff/pending.

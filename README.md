@@ -44,19 +44,24 @@ drift watch on the two window comparators.
 | agreement_corner | at most 20 % | 1.77 / 2.93 / 1.68 % | lock_fit | met |
 | lock_corner_count, sign | 0, 2 | 0, 2 at every corner | loop_short | met |
 | reference_spur | at most -35 dBc | -62.9 / -64.3 / -62.2 dBc | loop_short | met |
+| duty_low, duty_high, over 30 mismatch seeds | 47 to 53 % | 49.44-51.68 / 48.00-50.94 / 49.96-51.96 % | buffer | met |
+| comparator offset, mean plus 3 sigma (project row) | at most 15 mV | 9.93 / 9.74 / 9.93 mV | buffer | met |
 | power at 7.5 GHz | at most 14 mW | 0.99 mW at tt | power | met |
 | logic_bench, logic_cases | 0 failed, at least 6 | 1 failed of 27 at tt | logic | logic_bench missed (one listed case), logic_cases met |
 | monitor_detect, monitor_quiet | 0, 0 | 0, 0 at tt | logic | met |
 | reset_known | 0 | 0 at tt | reset | met |
 | model_known_answer | 64.9 to 65.9 deg | 65.38 deg | model_kat | met |
-| duty_low, duty_high, flow rows | | | not built yet | signoff/pending |
+| flow_setup, flow_hold, flow_route | | | not built yet | signoff/pending |
 
 Every figure is from the schematic (transistor netlists with estimated wire loads, no layout) or from the model
 fitted to it at the same corner, and comes from one `signoff run` of the configuration in a clean clone through
-.ci/run at commit 6fbad25 (87 minutes wall time on 8 cores, faults included). The jitter figure is an estimate
+.ci/run at commit 3be759a (42 minutes wall time on 8 cores, faults included). The buffer bench's figures are
+over 30 mismatch seeds of 10 mV sigma on every device. All 16 binding rows that have a doubled-wire stretch row
+hold with every wire load doubled (table in the datasheet). The jitter figure is an estimate
 from device noise, with reference noise excluded. Rows not yet met or not yet built are listed in
 `signoff/pending`, which CI prints. The datasheet (doc/datasheet.rst) has the tuning curves, the lock transient,
-the phase noise by source, the calibration and registers, the doubled-wire figures and the run time of each bench.
+the phase noise by source, the calibration and registers, the doubled-wire table, the buffer and matching
+figures, the crossings and the run time of each bench.
 
 ## Using it
 
@@ -69,6 +74,9 @@ Two commands do all the set-up on a fresh machine:
 
 `make vco` writes the tuning curves of one corner (NBC_CORNER=tt, ss or ff), `make jitter` runs the jitter
 estimate at tt and writes its phase-noise plot, and `make behavioural` runs the sizing loop with ideal blocks.
+Two runs stay outside CI and are recorded in the datasheet: `make crossings` runs the vco, model and buffer
+benches at the four crossings of the specification's ranges and writes doc/crossings.rst, and `make pump_spur`
+runs the whole loop's spur at tt with the pump of the worst of the buffer bench's 30 mismatch seeds.
 Every ngspice run prints a progress line with its name and the simulated time it has reached. A block's development decks sit in benches/dev and run with
 `.venv/bin/python benches/devrun.py benches/dev/DECK.sp tt`.
 

@@ -13,5 +13,7 @@ through three, so the spread is about 20 % a side.
 
 Nothing is changed yet. Strong inversion would need about 200 mV more than the source has at VH, and averaging
 alone would need some 70 units a device for 10 %. A resistor under each unit, of the filter's kind, would trade
-part of the same headroom. The spur of the whole loop with seed 17's pump is recorded by `make pump_spur`,
-and the model does not carry the pump's spread, so the crossover rows do not see it either.
+part of the same headroom. With seed 17's pump the whole loop at tt (`make pump_spur`) keeps its count and
+corrects both ways, with first corrections of +0.75 and -0.53 mV against +1.96 and -1.88 mV, and its spur is
+-56.3 dBc against -62.9 dBc with the nominal pump, far inside -35 dBc. The model does not carry the pump's
+spread, so the crossover rows do not see the lower current either.
