@@ -81,8 +81,8 @@ Nn_ndrive7 ncap_sd7 b7 vss vss nmos_rvt l=20n nfin=3 asej=3.24e-15 adej=3.24e-15
 Np_ndrive7 ncap_sd7 b7 vdd vdd pmos_rvt l=20n nfin=3 asej=3.24e-15 adej=3.24e-15 psej=402n pdej=402n  $ static, returns the channel charge each cycle
 Nn_pdrive7 pcap_sd7 ncap_sd7 vss vss nmos_rvt l=20n nfin=3 asej=3.24e-15 adej=3.24e-15 psej=402n pdej=402n  $ static, returns the channel charge each cycle
 Np_pdrive7 pcap_sd7 ncap_sd7 vdd vdd pmos_rvt l=20n nfin=3 asej=3.24e-15 adej=3.24e-15 psej=402n pdej=402n  $ static, returns the channel charge each cycle
-Nn_cap7 ncap_sd7 out ncap_sd7 vss nmos_rvt l=213n nfin=6 asej=6.48e-15 adej=6.48e-15 psej=804n pdej=804n  $ length graded for equal steps
-Np_cap7 pcap_sd7 out pcap_sd7 vdd pmos_rvt l=213n nfin=6 asej=6.48e-15 adej=6.48e-15 psej=804n pdej=804n  $ length graded for equal steps
+Nn_cap7 ncap_sd7 out ncap_sd7 vss nmos_rvt l=320n nfin=6 asej=6.48e-15 adej=6.48e-15 psej=804n pdej=804n  $ longer than the grading, so band 8 sits 3 % lower for the fast corner's 5.0 GHz
+Np_cap7 pcap_sd7 out pcap_sd7 vdd pmos_rvt l=320n nfin=6 asej=6.48e-15 adej=6.48e-15 psej=804n pdej=804n  $ longer than the grading, so band 8 sits 3 % lower for the fast corner's 5.0 GHz
 C_ncap_sd7 ncap_sd7 vss {cwire}
 C_pcap_sd7 pcap_sd7 vss {cwire}
 

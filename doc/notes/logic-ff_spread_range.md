@@ -12,3 +12,17 @@ The logic does what it must here. Read on a straight line between the taps, 32 o
 point of code 8 about 45 mV above VL, short of the 60 mV that the coverage row asks for. The case stays in the
 bench as a listed miss until the band-centre current follows the process less, and search_limit and the range
 share are not changed for it. The three other spread cases (ss at N = 20 and 30, ff at N = 30) lock.
+
+## Mended by a longer last band unit
+
+Band 8 is the only band that the fast corner needs for 5.0 GHz, so the last varactor unit (b7, used by band 8
+alone) is drawn longer than the grading asks: 320 nm against 213 nm. That moves band 8 down by 3.3 % at tt
+(mid-window at 0 C, 4.46 GHz against 4.61), which makes the step from band 7 to band 8 about 12 % against the
+9 % of the others. With every band 20 % fast the search at N = 20 still ends on code 8 (mid-window count 275),
+and the range check passes, so the case locks and the logic bench has no failed case.
+
+We ran the vco bench at every corner and the model bench at ff with 270, 300, 320 and 340 nm (hand runs).
+Only ff moves: its coverage margin falls from 90.7 to 79.4 mV and its search margin from 92.5 to 74.4 mV (N = 22,
+band 8) at 320 nm, both still well past 60 mV, and the ff crossover and margin stay at 4.53 to 13.48 MHz and
+54.8 deg. By the counts above, the range check needs band 8 about 1.9 % lower in this case. 300 nm moved it
+2.7 %, close to that, and 340 nm took the ff coverage margin down to 77.4 mV, so 320 nm sits between them. The drift of band 8 at ss rises from 5.5 to 5.8 %.
