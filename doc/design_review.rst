@@ -184,8 +184,10 @@ says so and the row is in signoff/pending.
      - With every band 20 % fast (the measured ff spread) the search at N = 20 ends on code 8, and 512 lies
        32 counts above the low count against the 42 that the range check asks for.
      - serious
-     - None yet. The range check does what it must, since the lock point would sit about 45 mV above VL.
-     - Logic bench case spread_ff_n20, a listed miss (logic_bench in signoff/pending).
+     - The range check stays as it is. The last band unit (b7) is drawn 320 nm long against the grading's
+       213 nm, so band 8 sits 3.3 % lower at tt, and the case locks on code 8. The ff coverage and search
+       margins fall to 79.4 and 74.4 mV.
+     - Logic bench case spread_ff_n20; coverage and search_margin at ff.
    * - 20
      - The benches trimmed to 1336 and the register's reset value was about 1150, so the RTL and the
        benches would pick pump codes 14 % apart.
