@@ -150,6 +150,26 @@ def mismatch_pct(up, down):
     return 200 * (up - down) / (up + down)
 
 
+def worst_mismatch(currents):
+    """(seed, up less down in percent) of the seed whose pump currents differ most, either way."""
+    if not currents:
+        raise measure.MeasureError("no pump currents over the seeds")
+    shares = {seed: mismatch_pct(*pair) for seed, pair in currents.items()}
+    if not all(np.isfinite(list(shares.values()))):
+        raise measure.MeasureError("a pump current is not a number")
+    seed = max(shares, key=lambda key: abs(shares[key]))
+    return seed, shares[seed]
+
+
+def offset_figures(offsets):
+    """Worst, sigma, and mean plus 3 sigma of the comparators' offsets, all in mV."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or offsets.size < 2 or not np.all(np.isfinite(offsets)):
+        raise measure.MeasureError("the comparator offsets are missing or garbled")
+    sigma = np.std(offsets)
+    return 1e3 * np.max(np.abs(offsets)), 1e3 * sigma, 1e3 * (abs(np.mean(offsets)) + 3 * sigma)
+
+
 def main():
     corner = spicelib.current_corner()
     folder = spicelib.work_folder("buffer")
@@ -165,14 +185,13 @@ def main():
     spicelib.figure("duty_max_pct", high)
     spicelib.figure("duty_min_seed", mismatch.SEEDS[low_at])
     spicelib.figure("duty_max_seed", mismatch.SEEDS[high_at])
-    every = np.concatenate([np.asarray(side) for side in offsets.values()])
-    spicelib.figure("comparator_offset_worst_mv", 1e3 * np.max(np.abs(every)))
-    spicelib.figure("comparator_offset_sigma_mv", 1e3 * np.std(every))
-    spicelib.figure("comparator_offset_3sigma_mv", 1e3 * (abs(np.mean(every)) + 3 * np.std(every)))
-    shares = {seed: mismatch_pct(*pair) for seed, pair in currents.items()}
-    worst = max(shares, key=lambda seed: abs(shares[seed]))
-    spicelib.figure("pump_mismatch_worst_pct", abs(shares[worst]))
-    spicelib.figure("pump_mismatch_seed", worst)
+    worst, sigma, spread = offset_figures(np.concatenate([np.asarray(side) for side in offsets.values()]))
+    spicelib.figure("comparator_offset_worst_mv", worst)
+    spicelib.figure("comparator_offset_sigma_mv", sigma)
+    spicelib.figure("comparator_offset_3sigma_mv", spread)
+    seed, share = worst_mismatch(currents)
+    spicelib.figure("pump_mismatch_worst_pct", abs(share))
+    spicelib.figure("pump_mismatch_seed", seed)
     spicelib.cpu_figure()
 
 

@@ -15,13 +15,12 @@ def main():
     netlist = spicelib.netlist_text()
     with open(folder / "pump_seeds.txt", "w") as log:
         currents = buffer.pump_currents(folder, corner, netlist, log)
-    shares = {seed: buffer.mismatch_pct(*pair) for seed, pair in currents.items()}
-    seed = int(sys.argv[1]) if len(sys.argv) > 1 else max(shares, key=lambda key: abs(shares[key]))
+    seed = int(sys.argv[1]) if len(sys.argv) > 1 else buffer.worst_mismatch(currents)[0]
     up, down = currents[seed]
     spicelib.figure("pump_seed", seed)
     spicelib.figure("pump_up_ua", up * 1e6)
     spicelib.figure("pump_down_ua", down * 1e6)
-    spicelib.figure("pump_mismatch_pct", shares[seed])
+    spicelib.figure("pump_mismatch_pct", buffer.mismatch_pct(up, down))
 
     # the loop decks read the cells from SIGNOFF_NETLIST, so the seed's pump goes in under the pump's own name
     pump = "\n".join(mismatch.subcircuit(netlist, "charge_pump"))

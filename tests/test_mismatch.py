@@ -99,3 +99,27 @@ def test_preamplifier_keeps_only_its_devices():
     assert kept.splitlines()[0].startswith(".subckt comparator_above1")
     with pytest.raises(MeasureError):
         buffer.preamplifier(CASE)
+
+
+def test_worst_pump_seed_in_both_orders():
+    currents = {1: (11e-6, 9e-6), 2: (9e-6, 12e-6), 3: (10e-6, 10e-6)}
+    seed, share = buffer.worst_mismatch(currents)
+    assert seed == 2 and share == pytest.approx(-200 * 3 / 21)
+    assert buffer.worst_mismatch(dict(reversed(list(currents.items())))) == (seed, share)
+    assert buffer.worst_mismatch({4: (12e-6, 9e-6), 5: (9e-6, 11e-6)})[0] == 4
+    with pytest.raises(MeasureError):
+        buffer.worst_mismatch({})
+    with pytest.raises(MeasureError):
+        buffer.worst_mismatch({1: (float("nan"), 9e-6)})
+
+
+def test_offset_figures_of_known_offsets():
+    worst, sigma, spread = buffer.offset_figures([0.002, -0.002])
+    assert worst == pytest.approx(2.0) and sigma == pytest.approx(2.0) and spread == pytest.approx(6.0)
+    worst, sigma, spread = buffer.offset_figures([0.001, 0.003])
+    assert worst == pytest.approx(3.0) and spread == pytest.approx(2.0 + 3.0)
+    assert buffer.offset_figures([-0.005, 0.001])[0] == pytest.approx(5.0)
+    assert buffer.offset_figures([0.001, -0.005])[0] == pytest.approx(5.0)
+    for bad in ([], [0.001], [0.001, float("nan")]):
+        with pytest.raises(MeasureError):
+            buffer.offset_figures(bad)
