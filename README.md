@@ -55,8 +55,7 @@ drift watch on the two window comparators.
 
 Every figure is from the schematic (transistor netlists with estimated wire loads, no layout) or from the model
 fitted to it at the same corner, and comes from one `signoff run` of the configuration in a clean clone through
-.ci/run at commit e43e051 (58 minutes wall time on 8 cores, faults included, with the crossings running beside
-it; 42 minutes alone at 3be759a). The buffer bench's figures are
+.ci/run at commit 57e97ad (65 minutes wall time on 8 cores, faults included). The buffer bench's figures are
 over 30 mismatch seeds of 10 mV sigma on every device. All 16 binding rows that have a doubled-wire stretch row
 hold with every wire load doubled (table in the datasheet). The jitter figure is an estimate
 from device noise, with reference noise excluded. Rows not yet met or not yet built are listed in
