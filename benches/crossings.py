@@ -25,9 +25,7 @@ CROSSINGS = {
 }
 CWIRE = 0.15e-15
 
-# the buffer bench joins the default once its script is there
 BENCHES = ("vco", "model", "buffer")
-REQUIRED = ("vco", "model")
 TAIL_LINES = 20
 WIDTH = 112
 
@@ -45,14 +43,13 @@ def bench_script(bench):
 
 
 def chosen_benches(names):
-    if not names:
-        return [bench for bench in BENCHES if bench in REQUIRED or bench_script(bench).exists()]
+    names = list(names) or list(BENCHES)
     for bench in names:
         if bench not in BENCHES:
             raise SystemExit(f"no bench {bench!r} at the crossings (known: {', '.join(BENCHES)})")
         if not bench_script(bench).exists():
             raise SystemExit(f"benches/{bench}.py is not there yet")
-    return list(names)
+    return names
 
 
 def commit():
@@ -152,9 +149,6 @@ def run(crossing, names):
     if crossing not in CROSSINGS:
         raise SystemExit(f"no crossing {crossing!r} (known: {', '.join(CROSSINGS)})")
     benches = chosen_benches(names)
-    missing = [bench for bench in BENCHES if bench not in benches and not bench_script(bench).exists()]
-    if missing and not names:
-        print(f"{crossing}: {', '.join(missing)} not run, no script yet", file=sys.stderr)
     revision = commit()
     failed = [bench for bench in benches if run_bench(crossing, bench, revision) != 0]
     if failed:

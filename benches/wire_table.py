@@ -5,7 +5,6 @@ and margin at 0.15 fF beside those of its doubled-wire stretch row (NAME_2x) at 
 what stands between the datasheet's two marker comments."""
 
 import csv
-import re
 import sys
 import tomllib
 from pathlib import Path
@@ -22,7 +21,7 @@ class TableError(ValueError):
 
 
 def rows(limits_text):
-    """{name: (min, max, unit, bench)} of every row of the locked limits, in their order."""
+    """{name: (min, max, unit, bench, stretch)} of every row of the locked limits, in their order."""
     found = {}
     for entry in tomllib.loads(limits_text).get("spec", []):
         bench = entry.get("figure", "").split(".")[0]
@@ -41,7 +40,7 @@ def margin(value, low, high):
 
 
 def read_values(path):
-    """{(row, corner): worst value} from signoff's values.csv, where 'where' names the corner first."""
+    """{(row, corner): [values]} from signoff's values.csv, where 'where' names the corner first."""
     path = Path(path)
     if not path.exists():
         raise TableError(f"{path}: no values file")
