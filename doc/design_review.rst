@@ -232,3 +232,11 @@ says so and the row is in signoff/pending.
        reference whose slope follows neither the threshold nor the supply is the fix that the drift note
        names.
      - vco bench at ff_hot_low (``make crossing-ff_hot_low``), crossing_ff_hot_low in signoff/pending.
+   * - 26
+     - The trim's pump code pick formed sixteen products and comparisons in one cycle. It was half of the
+       logic's 3,935 cells, and the first run of the stock flow spent 9.5 of its 12.3 CPU-minutes routing,
+       close to the flow bench's 15-minute budget.
+     - minor
+     - A five-step restoring division gives the same code in the same cycle (note logic-pump_code_area).
+     - tests/test_pump_code.py proves the two equal for every input. The logic bench and the reset test
+       run on the new code, and the flow bench prints the cell count and its own CPU time.

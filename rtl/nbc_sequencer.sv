@@ -101,7 +101,6 @@ module nbc_sequencer (
     logic signed [12:0] trim_delta;
     logic [4:0]         nearest_code;
     logic [4:0]         picked_code;
-    logic [17:0]        twice_target;
     logic signed [23:0] low_room;
     logic signed [23:0] high_room;
     logic signed [23:0] needed;
@@ -152,15 +151,13 @@ module nbc_sequencer (
     end
 
     // pump code nearest trim_target / delta, 0 and 16 meaning clipped; ties go to the lower code
-    always_comb begin
-        trim_delta   = $signed({1'b0, high_count}) - $signed({1'b0, low_count});
-        twice_target = {1'b0, trim_target, 1'b0};
-        nearest_code = 5'd0;
-        for (int c = 1; c <= 16; c++) begin
-            if (!trim_delta[12] && (18'(2 * c - 1) * 18'(trim_delta[11:0])) < twice_target)
-                nearest_code = nearest_code + 5'd1;
-        end
-    end
+    always_comb trim_delta = $signed({1'b0, high_count}) - $signed({1'b0, low_count});
+
+    nbc_pump_code pump_code (
+        .target  (trim_target),
+        .delta   (trim_delta),
+        .code    (nearest_code)
+    );
 
     // Vctrl at least 0.21 delta inside the window: 100 (512 - low) >= 21 delta and 100 (high - 512) >= 21 delta
     always_comb begin
@@ -429,6 +426,43 @@ module nbc_sequencer (
         hold_high = state == HIGH_SETTLE || state == HIGH_COUNT || state == TRIM_PICK || state == TRIM_CHECK;
         busy      = !(state == IDLE || state == LOCKED || state == PARKED);
         locked    = state == LOCKED;
+    end
+
+endmodule
+
+
+// Pump code nearest target / delta: the number of codes c from 1 to 16 with (2c - 1) delta < 2 target, so 0
+// and 16 mean clipped and a tie goes to the lower code. That count is (q + 1) / 2 for q = (2 target - 1) / delta
+// rounded down, and only q up to 31 matters, so five steps of a restoring division replace sixteen products.
+
+module nbc_pump_code (
+    input  logic [15:0]        target,
+    input  logic signed [12:0] delta,
+    output logic [4:0]         code
+);
+
+    logic [16:0] remainder;
+    logic [16:0] divisor;
+    logic [4:0]  quotient;
+
+    always_comb begin
+        remainder = {target, 1'b0} - 17'd1;
+        divisor   = {5'd0, delta[11:0]};
+        quotient  = '0;
+
+        for (int bit_index = 4; bit_index >= 0; bit_index--) begin
+            if (remainder >= (divisor << bit_index)) begin
+                remainder           = remainder - (divisor << bit_index);
+                quotient[bit_index] = 1'b1;
+            end
+        end
+
+        if (delta[12] || target == 16'd0)
+            code = 5'd0;
+        else if (delta == 13'sd0 || {1'b0, target, 1'b0} - 18'd1 >= {divisor, 5'd0})
+            code = 5'd16;
+        else
+            code = 5'((6'(quotient) + 6'd1) >> 1);
     end
 
 endmodule
