@@ -13,7 +13,7 @@ CROSSINGS := ss_cold ff_hot_low ff_passives_high ss_passives_low
 # empty runs the default benches of benches/crossings.py
 CROSSING_BENCHES ?=
 
-.PHONY: all venv loop behavioural vco jitter pump_spur crossings $(addprefix crossing-,$(CROSSINGS)) test pytest signoff \
+.PHONY: all venv loop behavioural vco jitter flow pump_spur crossings $(addprefix crossing-,$(CROSSINGS)) test pytest signoff \
         plots clean
 
 all: loop
@@ -49,6 +49,12 @@ jitter: venv
 	mkdir -p build
 	NBC_CORNER=tt $(PYTHON) benches/jitter.py | tee build/jitter.txt
 	$(PYTHON) benches/plots.py phase_noise build/runs/jitter doc/plots/phase_noise.png
+
+# the control logic through the stock OpenROAD flow (flow/), its figures, and the picture of the routed logic
+flow: venv
+	mkdir -p build
+	$(PYTHON) benches/flow.py | tee build/flow.txt
+	$(PYTHON) benches/plots.py layout build/runs/flow doc/plots/logic_layout.png
 
 # shortest block benches at the four crossings, outside CI, then doc/crossings.rst; make -j4 runs the
 # crossings side by side. A failed bench is recorded, so the table is still written, and the table step then

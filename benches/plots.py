@@ -1,5 +1,5 @@
 """Plots and the results table from a bench's run folder: plots.py lock RUN PNG, plots.py tuning RUN PNG [CORNER],
-plots.py phase_noise RUN PNG, plots.py table LOG MD."""
+plots.py phase_noise RUN PNG, plots.py layout RUN PNG, plots.py table LOG MD."""
 
 import re
 import sys
@@ -7,6 +7,7 @@ from pathlib import Path
 
 import matplotlib
 import numpy as np
+from PIL import Image
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -77,6 +78,20 @@ def phase_noise(run, png):
     figure.savefig(png, dpi=80)
 
 
+def layout(run, png):
+    """The routed logic as the stock flow's own picture of its final routing shows it, made smaller."""
+    picture = run / "reports" / "asap7" / "ninebandclock_logic" / "base" / "final_routing.webp.png"
+    image = plt.imread(picture)
+    figure, axis = plt.subplots(figsize=(5.5, 5.8))
+    axis.imshow(image, interpolation="antialiased")
+    axis.set_axis_off()
+    axis.set_title("Control logic routed by the stock flow, ASAP7 (layout)")
+    figure.tight_layout()
+    figure.savefig(png, dpi=90)
+    # a picture of wires needs few colours: kept small in the repository
+    Image.open(png).convert("RGB").quantize(colors=48).save(png, optimize=True)
+
+
 def table(log, markdown):
     rows = re.findall(r"(?m)^(\w+) = (\S+)$", Path(log).read_text())
     if not rows:
@@ -87,4 +102,4 @@ def table(log, markdown):
 
 if __name__ == "__main__":
     kind, source, target = sys.argv[1:4]
-    {"lock": lock, "tuning": tuning, "phase_noise": phase_noise, "table": table}[kind](Path(source), Path(target), *sys.argv[4:])
+    {"lock": lock, "tuning": tuning, "phase_noise": phase_noise, "layout": layout, "table": table}[kind](Path(source), Path(target), *sys.argv[4:])

@@ -73,7 +73,8 @@ Two commands do all the set-up on a fresh machine:
 | `make test` | runs the pytest suite and `signoff run` on every configuration in signoff/; CI runs exactly this through .ci/run |
 
 `make vco` writes the tuning curves of one corner (NBC_CORNER=tt, ss or ff), `make jitter` runs the jitter
-estimate at tt and writes its phase-noise plot, and `make behavioural` runs the sizing loop with ideal blocks.
+estimate at tt and writes its phase-noise plot, `make flow` runs the control logic through the stock OpenROAD
+flow and writes the picture of the routed logic, and `make behavioural` runs the sizing loop with ideal blocks.
 Two runs stay outside CI and are recorded in the datasheet: `make crossings` runs the vco, model and buffer
 benches at the four crossings of the specification's ranges and writes doc/crossings.rst, and `make pump_spur`
 runs the whole loop's spur at tt with the pump of the worst of the buffer bench's 30 mismatch seeds.
@@ -81,8 +82,9 @@ Every ngspice run prints a progress line with its name and the simulated time it
 `.venv/bin/python benches/devrun.py benches/dev/DECK.sp tt`.
 
 The project needs these tools on the machine: ngspice 45 with OSDI, the ASAP7 kit under PDK_ROOT (BSIM-CMG
-through bsimcmg.osdi), Python 3.11, Icarus Verilog (the logic bench runs cocotb on it), make, and `signoff`, the
-sign-off command. `signoff run
+through bsimcmg.osdi), Python 3.11, Icarus Verilog (the logic bench runs cocotb on it), make, Yosys with its
+built-in slang front end, OpenROAD and KLayout with the OpenROAD flow scripts under FLOW_HOME (the flow bench
+runs their stock ASAP7 platform), and `signoff`, the sign-off command. `signoff run
 signoff/ninebandclock.toml` judges every row of the specification at every corner. Its last line is the verdict,
 and only SIGNOFF PASS is signed off. While rows are still pending it ends with SIGNOFF OPEN.
 
@@ -94,6 +96,7 @@ and only SIGNOFF PASS is signed off. While rows are still pending it ends with S
 | benches/ | the bench scripts that signoff runs, their measurement code, and development decks in benches/dev |
 | model/ | the phase-domain model: ring, pump and detector fits, the loop, the calibration replica, time-domain runs |
 | rtl/ | the control logic in SystemVerilog, top module ninebandclock_logic |
+| flow/ | the script that runs the stock OpenROAD flow on the logic, its configuration and SDC, and the routed timing script |
 | tests/ | pytest tests, the cocotb logic bench in tests/cocotb, test inputs in tests/cases, planted faults in tests/faults |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes of failures met, plots |
