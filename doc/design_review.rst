@@ -233,10 +233,11 @@ says so and the row is in signoff/pending.
        names.
      - vco bench at ff_hot_low (``make crossing-ff_hot_low``), crossing_ff_hot_low in signoff/pending.
    * - 26
-     - The trim's pump code pick formed sixteen products and comparisons in one cycle. It was half of the
-       logic's 3,935 cells, and the first run of the stock flow spent 9.5 of its 12.3 CPU-minutes routing,
-       close to the flow bench's 15-minute budget.
+     - The trim's pump code pick formed sixteen products and comparisons in one cycle, for a result used
+       once a start. It was half of the logic's 3,935 cells.
      - minor
-     - A five-step restoring division gives the same code in the same cycle (note logic-pump_code_area).
+     - A five-step restoring division gives the same code in the same cycle, in 2,776 cells in all (note
+       logic-pump_code_area). It is now the longest path, with 214 ps of setup slack at the slow corner. The
+       flow's CPU time stayed near 12 minutes, since the router's repair iterations set it.
      - tests/test_pump_code.py proves the two equal for every input. The logic bench and the reset test
        run on the new code, and the flow bench prints the cell count and its own CPU time.

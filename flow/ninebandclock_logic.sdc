@@ -45,7 +45,7 @@ set_false_path -hold -from [get_clocks div] -to [get_clocks ref]
 set_max_delay 1800 -ignore_clock_latency -from [get_clocks ref] -to [get_clocks div]
 set_false_path -hold -from [get_clocks ref] -to [get_clocks div]
 
-# drive of a small buffer at every input but the clocks; loads of a few gate inputs
+# drive of a small buffer at every input, clocks too; loads of a few gate inputs
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
 set_load 2 $register_outputs
 set_load 5 $core_outputs

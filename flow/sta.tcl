@@ -21,7 +21,7 @@ foreach corner $::env(CORNERS) {
   puts $out "power_w $corner $total"
 }
 
-# logic cells: what the netlist keeps, without fillers, taps and decaps
+# logic cells: without fillers, decaps, taps and tie cells
 set cells 0
 set area 0.0
 foreach inst [[ord::get_db_block] getInsts] {

@@ -25,43 +25,46 @@ drift watch on the two window comparators.
 
 ## Results
 
-| Row | Limit | tt / ss / ff | Bench | State |
-|---|---|---|---|---|
-| coverage | at least 60 mV | 84.4 / 66.6 / 79.4 mV | vco | met |
-| search margin (project row) | at least 60 mV | 86.2 / 73.6 / 74.4 mV | vco | met |
-| bias start from off (project row) | at most 2304 ns | 3.7 / 4.4 / 2.7 ns | vco | met |
-| crossover_low | at least 3 MHz | 3.90 / 3.67 / 4.53 MHz | model | met |
-| crossover_high | at most 15 MHz | 12.66 / 11.58 / 13.48 MHz | model | met |
-| phase_margin | at least 45 deg | 51.7 / 48.0 / 54.8 deg | model | met |
-| ramp_phase_error, ramp_slips | at most 50 ps, 0 | 0.10 / 0.24 / 0.09 ps, 0 | model | met |
-| lock_time (stretch) | at most 1.5 us | 0.37 / 0.56 / 0.21 us | model | met |
-| search replica (project row) | 0 | 0 / 1 / 0 | model | missed at ss |
-| detector gain near zero (project row) | within 20 % | 17.9 / 13.8 / 23.3 % | model | missed at ff |
-| jitter (estimate) | at most 5 ps | 4.66 ps at tt | jitter | met |
-| lock_typical_wander, error, slips | 3 ps, 20 ps, 0 | 1.14 ps, 1.74 ps, 0 at tt | loop_tt | met |
-| agreement_typical | at most 20 % | 2.05 % at tt | loop_tt | met |
-| lock_corner_wander, error | 3 ps, 20 ps | 1.59 / 2.10 / 0.21 ps, 0.61 / 2.28 / 0.22 ps | lock_fit | met |
-| agreement_corner | at most 20 % | 1.77 / 2.94 / 1.68 % | lock_fit | met |
-| lock_corner_count, sign | 0, 2 | 0, 2 at every corner | loop_short | met |
-| reference_spur | at most -35 dBc | -62.9 / -64.3 / -62.2 dBc | loop_short | met |
-| duty_low, duty_high, over 30 mismatch seeds | 47 to 53 % | 49.44-51.68 / 48.00-50.94 / 49.96-51.96 % | buffer | met |
-| comparator offset, mean plus 3 sigma (project row) | at most 15 mV | 9.93 / 9.74 / 9.93 mV | buffer | met |
-| power at 7.5 GHz | at most 14 mW | 0.99 mW at tt | power | met |
-| logic_bench, logic_cases | 0 failed, at least 6 | 0 failed of 27 at tt | logic | met |
-| monitor_detect, monitor_quiet | 0, 0 | 0, 0 at tt | logic | met |
-| reset_known | 0 | 0 at tt | reset | met |
-| model_known_answer | 64.9 to 65.9 deg | 65.38 deg | model_kat | met |
-| flow_setup, flow_hold, flow_route | | | not built yet | signoff/pending |
+| Row | Limit | tt / ss / ff | Bench | Source | State |
+|---|---|---|---|---|---|
+| coverage | at least 60 mV | 84.4 / 66.6 / 79.4 mV | vco | schematic | met |
+| search margin (project row) | at least 60 mV | 86.2 / 73.6 / 74.4 mV | vco | schematic | met |
+| bias start from off (project row) | at most 2304 ns | 3.7 / 4.4 / 2.7 ns | vco | schematic | met |
+| crossover_low | at least 3 MHz | 3.90 / 3.67 / 4.53 MHz | model | model | met |
+| crossover_high | at most 15 MHz | 12.66 / 11.58 / 13.48 MHz | model | model | met |
+| phase_margin | at least 45 deg | 51.7 / 48.0 / 54.8 deg | model | model | met |
+| ramp_phase_error, ramp_slips | at most 50 ps, 0 | 0.10 / 0.24 / 0.09 ps, 0 | model | model | met |
+| lock_time (stretch) | at most 1.5 us | 0.37 / 0.56 / 0.21 us | model | model | met |
+| search replica (project row) | 0 | 0 / 1 / 0 | model | model | missed at ss, out of reach after three tries |
+| detector gain near zero (project row) | within 20 % | 17.9 / 13.8 / 23.3 % | model | model | missed at ff, out of reach after three tries |
+| jitter | at most 5 ps | 4.66 ps at tt | jitter | estimate | met |
+| lock_typical_wander, error, slips | 3 ps, 20 ps, 0 | 1.14 ps, 1.74 ps, 0 at tt | loop_tt | schematic | met |
+| agreement_typical | at most 20 % | 2.05 % at tt | loop_tt | schematic and model | met |
+| lock_corner_wander, error | 3 ps, 20 ps | 1.59 / 2.10 / 0.21 ps, 0.61 / 2.28 / 0.22 ps | lock_fit | schematic, ring fitted | met |
+| agreement_corner | at most 20 % | 1.77 / 2.94 / 1.68 % | lock_fit | schematic, ring fitted | met |
+| lock_corner_count, sign | 0, 2 | 0, 2 at every corner | loop_short | schematic | met |
+| reference_spur | at most -35 dBc | -62.9 / -64.3 / -62.2 dBc | loop_short | schematic | met |
+| duty_low, duty_high, over 30 mismatch seeds | 47 to 53 % | 49.44-51.68 / 48.00-50.94 / 49.96-51.96 % | buffer | schematic | met |
+| comparator offset, mean plus 3 sigma (project row) | at most 15 mV | 9.93 / 9.74 / 9.93 mV | buffer | schematic | met |
+| power at 7.5 GHz | at most 14 mW | 0.99 mW at tt | power | schematic | met |
+| logic_bench, logic_cases | 0 failed, at least 6 | 0 failed of 27 at tt | logic | RTL on the model | met |
+| monitor_detect, monitor_quiet | 0, 0 | 0, 0 at tt | logic | RTL on the model | met |
+| reset_known | 0 | 0 at tt | reset | RTL | met |
+| model_known_answer | 64.9 to 65.9 deg | 65.38 deg | model_kat | model | met |
+| flow_setup, flow_hold, worst of the slow and fast Liberty corners | at least 0 ns | 0.214 ns, 0.011 ns | flow | layout of the logic | met |
+| flow_route | 0 | 0 | flow | layout of the logic | met |
 
-Every figure is from the schematic (transistor netlists with estimated wire loads, no layout) or from the model
-fitted to it at the same corner, and comes from one `signoff run` of the configuration in a clean clone through
-.ci/run at commit 57e97ad (65 minutes wall time on 8 cores, faults included). The buffer bench's figures are
-over 30 mismatch seeds of 10 mV sigma on every device. All 16 binding rows that have a doubled-wire stretch row
-hold with every wire load doubled (table in the datasheet). The jitter figure is an estimate
-from device noise, with reference noise excluded. Rows not yet met or not yet built are listed in
-`signoff/pending`, which CI prints. The datasheet (doc/datasheet.rst) has the tuning curves, the lock transient,
-the phase noise by source, the calibration and registers, the doubled-wire table, the buffer and matching
-figures, the crossings and the run time of each bench.
+The analog figures are from the schematic (transistor netlists with estimated wire loads, no layout) or from
+the model fitted to it at the same corner; the logic's flow figures are from its routed layout. All come from
+one `signoff run` of the configuration in a clean clone through .ci/run at commit d0b88eb (58 minutes wall
+time on 8 cores, the four planted faults included, each caught). The buffer bench's figures are over 30
+mismatch seeds of 10 mV sigma on every device. All 16 binding rows that have a doubled-wire stretch row hold
+with every wire load doubled. The jitter figure is an estimate from device noise, with reference noise
+excluded. Every row of the specification is met. Two project rows are missed after three recorded tries each,
+and they and the plan budgets not yet met are listed in `signoff/pending`, which CI prints. The datasheet
+(doc/datasheet.rst) has the ports, registers, a results table with margins, the tuning curves, the lock
+transient, the phase noise by source, the spur, the power, the routed logic, the doubled-wire table, the
+matching figures, the crossings and the run time of each bench.
 
 ## Using it
 
