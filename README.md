@@ -89,7 +89,8 @@ through bsimcmg.osdi), Python 3.11, Icarus Verilog (the logic bench runs cocotb 
 built-in slang front end, OpenROAD and KLayout with the OpenROAD flow scripts under FLOW_HOME (the flow bench
 runs their stock ASAP7 platform), and `signoff`, the sign-off command. `signoff run
 signoff/ninebandclock.toml` judges every row of the specification at every corner. Its last line is the verdict,
-and only SIGNOFF PASS is signed off. While rows are still pending it ends with SIGNOFF OPEN.
+and only SIGNOFF PASS is signed off. The two project rows that stay missed keep it at SIGNOFF OPEN, so this
+IP is not signed off.
 
 ## Layout of the repository
 
