@@ -110,12 +110,14 @@ def results_table(values, limits, pending, commit):
     for name, (low, high, unit, bench, stretch, out_of_reach, own) in limits.items():
         if name.endswith("_2x"):
             continue
+        if bench not in SOURCES:
+            raise TableError(f"{name}: no source known for bench {bench}")
         label = f"{name} (project row)" if own else name
         found = [(corner, value) for corner in CORNERS for value in values.get((name, corner), [])]
         if not found:
             if name in pending:
                 lines += [f"   * - {label}", f"     - {bound(low, high, unit)}", "     - --", "     - --",
-                          "     - --", "     - --", f"     - {SOURCES.get(bench, bench)}", "     - not built"]
+                          "     - --", "     - --", f"     - {SOURCES[bench]}", "     - not built"]
                 continue
             raise TableError(f"no value for {name}")
         corner, value = min(found, key=lambda item: margin(item[1], low, high))
@@ -128,8 +130,6 @@ def results_table(values, limits, pending, commit):
             state = "missed, pending"
         else:
             state = "missed"
-        if bench not in SOURCES:
-            raise TableError(f"{name}: no source known for bench {bench}")
         lines += [f"   * - {label}", f"     - {bound(low, high, unit)}", f"     - {value:.4g} {unit}".rstrip(),
                   f"     - {room:+.4g}", f"     - {corner}", f"     - {bench}", f"     - {SOURCES[bench]}",
                   f"     - {state}"]

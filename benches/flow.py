@@ -85,36 +85,23 @@ def flow_folders(work):
     return {kind: work / kind / tail for kind in ("results", "reports", "logs")}
 
 
-def run_flow(work, overrides=()):
-    """The stock flow to the final layout, then flow/sta.tcl, whose figures go to WORK/figures.txt."""
+def run_flow(work):
+    """flow/run_flow.sh: the stock flow to the final layout, then flow/sta.tcl's figures in WORK/figures.txt."""
     for tool in TOOLS:
         if shutil.which(tool) is None:
             raise FlowError(f"{tool} is not on the path")
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not (Path(flow_home) / "Makefile").exists():
         raise FlowError("FLOW_HOME does not hold the OpenROAD flow scripts")
-    env = dict(os.environ)
-    env["VERILOG_FILES"] = " ".join(str(ROOT / "rtl" / name) for name in reset.RTL)
+    env = dict(os.environ, VERILOG_FILES=" ".join(str(ROOT / "rtl" / name) for name in reset.RTL))
     # the flow's make steps are incremental: a run starts from nothing
     for kind in ("results", "reports", "logs", "objects"):
         shutil.rmtree(work / kind, ignore_errors=True)
-    figures = work / "figures.txt"
-    figures.unlink(missing_ok=True)
+    (work / "figures.txt").unlink(missing_ok=True)
     with open(work / "flow.log", "w") as log:
-        done = subprocess.run([str(FLOW / "run_flow.sh"), str(work), *overrides], stdout=log,
-                              stderr=subprocess.STDOUT, env=env)
+        done = subprocess.run([str(FLOW / "run_flow.sh"), str(work)], stdout=log, stderr=subprocess.STDOUT, env=env)
     if done.returncode != 0:
         raise FlowError(f"the flow exited with {done.returncode} (flow.log)")
-    env.update(NBC_FLOW_DIR=str(FLOW), WORK_HOME=str(work), NBC_SDC=str(FLOW / f"{DESIGN}.sdc"),
-               NBC_FIGURES=str(figures))
-    with open(work / "sta.log", "w") as log:
-        done = subprocess.run(["make", "--no-print-directory", "-C", flow_home, f"DESIGN_CONFIG={FLOW / 'config.mk'}",
-                               *overrides, "run", f"RUN_SCRIPT={FLOW / 'sta.tcl'}", "RUN_LOG_NAME_STEM=7_nbc_sta"],
-                              stdout=log, stderr=subprocess.STDOUT, env=env)
-    if done.returncode != 0:
-        raise FlowError(f"the timing run exited with {done.returncode} (sta.log)")
-    if not figures.exists():
-        raise FlowError("the timing run wrote no figures (sta.log)")
 
 
 def read_reports(work):

@@ -9,6 +9,8 @@ import matplotlib
 import numpy as np
 from PIL import Image
 
+import flow
+
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
@@ -80,7 +82,7 @@ def phase_noise(run, png):
 
 def layout(run, png):
     """The routed logic as the stock flow's own picture of its final routing shows it, made smaller."""
-    picture = run / "reports" / "asap7" / "ninebandclock_logic" / "base" / "final_routing.webp.png"
+    picture = flow.flow_folders(run)["reports"] / "final_routing.webp.png"
     image = plt.imread(picture)
     figure, axis = plt.subplots(figsize=(5.5, 5.8))
     axis.imshow(image, interpolation="antialiased")
