@@ -56,7 +56,7 @@ drift watch on the two window comparators.
 
 The analog figures are from the schematic (transistor netlists with estimated wire loads, no layout) or from
 the model fitted to it at the same corner; the logic's flow figures are from its routed layout. All come from
-one `signoff run` of the configuration in a clean clone through .ci/run at commit d0b88eb (58 minutes wall
+one `signoff run` of the configuration in a clean clone through .ci/run at commit 4403854 (47 minutes wall
 time on 8 cores, the four planted faults included, each caught). The buffer bench's figures are over 30
 mismatch seeds of 10 mV sigma on every device. All 16 binding rows that have a doubled-wire stretch row hold
 with every wire load doubled. The jitter figure is an estimate from device noise, with reference noise
