@@ -16,17 +16,18 @@ NNy y a vss vss nmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pde
 Cy y vss {cwire}
 .ends pfd_big
 
-* Reset driver for four gate loads, and first complement inverter. Its size trims the reset pulse.
+* first complement inverter, 4:3 for the load of the pass gate's path beside it
 .subckt pfd_mid a y vdd vss
 NPy y a vdd vdd pmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
 NNy y a vss vss nmos_slvt l=20n nfin=3 asej=3.24e-15 adej=3.24e-15 psej=402n pdej=402n
 Cy y vss {cwire}
 .ends pfd_mid
 
-* always-on pass gate, about one inverter delay
+* Always-on pass gate in the true chain, about one inverter delay. The 1-fin nmos slows the
+* falling edge that starts a pulse, so that up and upb cross within 0.3 ps at tt.
 .subckt pfd_tg a y vdd vss
 NPt y vss a vdd pmos_slvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
-NNt y vdd a vss nmos_slvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
+NNt y vdd a vss nmos_slvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n
 Cy y vss {cwire}
 .ends pfd_tg
 
@@ -39,12 +40,12 @@ Cs1 s1 vss {cwire}
 Cy y vss {cwire}
 .ends pfd_nand2
 
-* Output latch gate. The wide pull-down lets the output finish its swing before the reset
-* returns, which keeps the pulse full near zero phase.
+* Output latch gate. The wide pull-down lets the output finish its swing early. The reset's
+* pull-up NPc sets the pulse width: 6 fins gives 28 ps at tt, 7 fins 27 ps and 8 fins 26 ps.
 .subckt pfd_nand3 a b c y vdd vss
 NPa y a vdd vdd pmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
 NPb y b vdd vdd pmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
-NPc y c vdd vdd pmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
+NPc y c vdd vdd pmos_slvt l=20n nfin=6 asej=6.48e-15 adej=6.48e-15 psej=804n pdej=804n
 NNa y a s1 vss nmos_slvt l=20n nfin=6 asej=6.48e-15 adej=6.48e-15 psej=804n pdej=804n
 NNb s1 b s2 vss nmos_slvt l=20n nfin=6 asej=6.48e-15 adej=6.48e-15 psej=804n pdej=804n
 NNc s2 c vss vss nmos_slvt l=20n nfin=6 asej=6.48e-15 adej=6.48e-15 psej=804n pdej=804n
@@ -53,29 +54,20 @@ Cs2 s2 vss {cwire}
 Cy y vss {cwire}
 .ends pfd_nand3
 
-* Two pull-down stacks with the inputs in mirrored order, so that ref and div see the same
-* reset delay whichever arrives last.
-.subckt pfd_nand4 a b c d y vdd vss
-NPa y a vdd vdd pmos_slvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
-NPb y b vdd vdd pmos_slvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
-NPc y c vdd vdd pmos_slvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
-NPd y d vdd vdd pmos_slvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
-NNa y a s1 vss nmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
-NNc s1 c s2 vss nmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
-NNb s2 b s3 vss nmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
-NNd s3 d vss vss nmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
-NNc2 y c t1 vss nmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
-NNa2 t1 a t2 vss nmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
-NNd2 t2 d t3 vss nmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
-NNb2 t3 b vss vss nmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
+* Reset gate. Two pull-down stacks with the inputs in mirrored order, so that up and dn see the
+* same delay whichever arrives last. The 1-fin pull-ups hold rst low 11 to 14 ps after the
+* outputs fall, so the latches' r3 and d3 are low 10 ps or more before it returns (ff).
+.subckt pfd_nand2r a b y vdd vss
+NPa y a vdd vdd pmos_slvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n
+NPb y b vdd vdd pmos_slvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n
+NNa y a s1 vss nmos_slvt l=20n nfin=3 asej=3.24e-15 adej=3.24e-15 psej=402n pdej=402n
+NNb s1 b vss vss nmos_slvt l=20n nfin=3 asej=3.24e-15 adej=3.24e-15 psej=402n pdej=402n
+NNb2 y b t1 vss nmos_slvt l=20n nfin=3 asej=3.24e-15 adej=3.24e-15 psej=402n pdej=402n
+NNa2 t1 a vss vss nmos_slvt l=20n nfin=3 asej=3.24e-15 adej=3.24e-15 psej=402n pdej=402n
 Cs1 s1 vss {cwire}
-Cs2 s2 vss {cwire}
-Cs3 s3 vss {cwire}
 Ct1 t1 vss {cwire}
-Ct2 t2 vss {cwire}
-Ct3 t3 vss {cwire}
 Cy y vss {cwire}
-.ends pfd_nand4
+.ends pfd_nand2r
 
 .subckt pfd ref div up upb dn dnb vdd vss
 
@@ -93,26 +85,18 @@ Xd2 d1 d3 rst qdb vdd vss pfd_nand3
 Xd3 d1 d4 d3 vdd vss pfd_nand2
 Xd4 d3 rst d4 vdd vss pfd_nand2
 
-* Reset. The delay holds both outputs high long enough for the pump to switch fully,
-* which removes the dead zone.
-Xrst r1 r3 d1 d3 rstn vdd vss pfd_nand4
-Xdl1 rstn dl1 vdd vss pfd_inv
-Xdl2 dl1 rst vdd vss pfd_mid
+* Reset from the outputs. It arrives only once the lagging output has crossed, so its latch
+* has finished its edge, and the reset gate, latch and output stage make the pulse's delay.
+Xrst up dn rst vdd vss pfd_nand2r
 
-* Outputs. The true output has three inverters and the complement two plus a pass gate,
-* so that up and upb cross together.
-Xu1 qrb u1 vdd vss pfd_inv
-Xu2 u1 u2 vdd vss pfd_inv
-Xu3 u2 up vdd vss pfd_big
-* pfd_mid here and in Xnb1 for the pass gate's load, which otherwise ends the leading pulse about 2 ps late
+* Outputs. The true chain has a pass gate and one inverter, the complement two inverters.
+Xu1 qrb u1 vdd vss pfd_tg
+Xu3 u1 up vdd vss pfd_big
 Xub1 qrb ub1 vdd vss pfd_mid
-Xub2 ub1 ub2 vdd vss pfd_tg
-Xub3 ub2 upb vdd vss pfd_big
-Xn1 qdb n1 vdd vss pfd_inv
-Xn2 n1 n2 vdd vss pfd_inv
-Xn3 n2 dn vdd vss pfd_big
+Xub3 ub1 upb vdd vss pfd_big
+Xn1 qdb n1 vdd vss pfd_tg
+Xn3 n1 dn vdd vss pfd_big
 Xnb1 qdb nb1 vdd vss pfd_mid
-Xnb2 nb1 nb2 vdd vss pfd_tg
-Xnb3 nb2 dnb vdd vss pfd_big
+Xnb3 nb1 dnb vdd vss pfd_big
 
 .ends pfd
