@@ -58,6 +58,89 @@ def duties(folder, corner, netlist, log):
     return source, values
 
 
+# Detector reset pulse at zero phase error: one rising edge of ref and div together through the reference's
+# source impedance, every detector driving a pump at PUMP_CODE into Vctrl held at mid-window. Every latch
+# starts idle from an .ic on its output, since the operating point may as well leave one waiting with its
+# output on, and the pumps start from their operating point, as in lock between pulses.
+PULSE_START = 0.1e-9
+PULSE_TAIL = 0.25e-9
+PULSE_STEP = 1e-12
+PULSE_TAGS = ("nominal", *(f"seed{seed}" for seed in mismatch.SEEDS))
+
+
+def pulse_deck(corner, netlist):
+    edge = blocks.edge_train(PULSE_START, np.zeros(1), loopsetup.REF_PERIOD, corner.vdd)
+    stop = PULSE_START + PULSE_TAIL
+    bits = {f"d{k}": bit for k, bit in enumerate(blocks.code_bits(PUMP_CODE))}
+    lines = ["vsupply vdd 0 {vdd}", blocks.LADDER, f"vhold held 0 {0.5 * corner.vdd:.6g}",
+             f"vref_clock s_ref 0 {edge}", f"vdiv_clock s_div 0 {edge}",
+             *blocks.level_sources(bits | {"cp_en": 1})]
+    for tag in PULSE_TAGS:
+        detector = "pfd"
+        if tag != "nominal":
+            detector = f"pfd_{tag}"
+            lines.append(mismatch.split_tree(netlist, "pfd", int(tag[4:]), detector))
+        lines += [f"rref_{tag} s_ref ref_{tag} {loopsetup.REF_IMPEDANCE}",
+                  f"rdiv_{tag} s_div div_{tag} {loopsetup.REF_IMPEDANCE}",
+                  f"xpfd_{tag} ref_{tag} div_{tag} up_{tag} upb_{tag} dn_{tag} dnb_{tag} vdd 0 {detector}",
+                  f"xpump_{tag} up_{tag} upb_{tag} dn_{tag} dnb_{tag} d0 d1 d2 d3 cp_en vref held vdd 0 charge_pump",
+                  f".ic v(xpfd_{tag}.qrb)={corner.vdd:g} v(xpfd_{tag}.qdb)={corner.vdd:g}"]
+    saved = " ".join(f"v(up_{tag}) v(dn_{tag})" for tag in PULSE_TAGS)
+    lines += [".options method=trap rshunt=1e12", f".tran {PULSE_STEP:g} {stop:.6e} 0 {PULSE_STEP:g}",
+              ".control", "run", f"write {{raw}} {saved}", 'echo "ninebandclock run complete"', ".endc"]
+    return "\n".join(lines), stop
+
+
+def overlap(time, up, dn, level, start):
+    """Time that up and dn are both above level after start: the reset pulse. Each must be low at start, and
+    rise and fall once after it."""
+    edges = {}
+    for name, wave in (("up", up), ("dn", dn)):
+        times, wave = measure._checked(time, wave)
+        if not times[0] <= start < times[-1]:
+            raise measure.MeasureError(f"{start * 1e9:.3f} ns is outside the run")
+        if np.interp(start, times, wave) > level:
+            raise measure.MeasureError(f"{name} is high at {start * 1e9:.3f} ns, so its pulse started earlier")
+        rises = measure.crossings(times, wave, level, "rise")
+        falls = measure.crossings(times, wave, level, "fall")
+        rises, falls = rises[rises > start], falls[falls > start]
+        if rises.size != 1 or falls.size != 1:
+            raise measure.MeasureError(f"{name} rises {rises.size} and falls {falls.size} times after "
+                                       f"{start * 1e9:.3f} ns, not once each")
+        edges[name] = (rises[0], falls[0])
+    width = min(edges["up"][1], edges["dn"][1]) - max(edges["up"][0], edges["dn"][0])
+    if width <= 0:
+        raise measure.MeasureError("up and dn are never high together")
+    return width
+
+
+def reset_pulses(folder, corner, netlist, log):
+    """{tag: reset pulse in seconds} of the nominal detector and of every seed's."""
+    deck, stop = pulse_deck(corner, netlist)
+    spicelib.run(folder, "pulse", deck, corner, stop_time=stop, title="detector reset pulse over the seeds")
+    data = spicelib.read_raw(folder / "pulse.raw")
+    start = PULSE_START / 2
+    widths = {}
+    for tag in PULSE_TAGS:
+        up, dn = data.get(f"v(up_{tag})"), data.get(f"v(dn_{tag})")
+        if up is None or dn is None:
+            raise spicelib.SimulationError(f"the pulse run saved no up or dn of {tag}")
+        widths[tag] = overlap(data["time"], up, dn, corner.vdd / 2, start)
+        log.write(f"{tag}: reset pulse {widths[tag] * 1e12:.2f} ps\n")
+    return widths
+
+
+def pulse_extremes(widths):
+    """(shortest, its seed, longest, its seed) of {seed: pulse}."""
+    if not widths:
+        raise measure.MeasureError("no reset pulses over the seeds")
+    values = np.array(list(widths.values()), dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise measure.MeasureError("a reset pulse is missing or not a number")
+    seeds = list(widths)
+    return values.min(), seeds[int(values.argmin())], values.max(), seeds[int(values.argmax())]
+
+
 def preamplifier(text):
     """The comparator's subcircuit with only its preamplifier's transistors. The latch's gates draw no current,
     so the preamplifier's operating point is the same without it, and the latch's two stable states no longer
@@ -177,6 +260,7 @@ def main():
     with open(folder / "buffer.txt", "w") as log:
         source, values = duties(folder, corner, netlist, log)
         low, low_at, high, high_at = measure.extremes(values)
+        pulses = reset_pulses(folder, corner, netlist, log)
         offsets = comparator_offsets(folder, corner, netlist, log)
         currents = pump_currents(folder, corner, netlist, log)
 
@@ -185,6 +269,13 @@ def main():
     spicelib.figure("duty_max_pct", high)
     spicelib.figure("duty_min_seed", mismatch.SEEDS[low_at])
     spicelib.figure("duty_max_seed", mismatch.SEEDS[high_at])
+    shortest, shortest_seed, longest, longest_seed = pulse_extremes(
+        {seed: pulses[f"seed{seed}"] for seed in mismatch.SEEDS})
+    spicelib.figure("reset_pulse_nominal_ps", 1e12 * pulses["nominal"])
+    spicelib.figure("reset_pulse_min_ps", 1e12 * shortest)
+    spicelib.figure("reset_pulse_max_ps", 1e12 * longest)
+    spicelib.figure("reset_pulse_min_seed", shortest_seed)
+    spicelib.figure("reset_pulse_max_seed", longest_seed)
     worst, sigma, spread = offset_figures(np.concatenate([np.asarray(side) for side in offsets.values()]))
     spicelib.figure("comparator_offset_worst_mv", worst)
     spicelib.figure("comparator_offset_sigma_mv", sigma)

@@ -95,3 +95,24 @@ def split(netlist, block, seed, name=None, instance=""):
             label = device_name if fins == unit else f"{device_name}_{k}"
             out.append(" ".join([label, *nodes, model, *(f"{key}={value}" for key, value in words.items())]))
     return "\n".join(out)
+
+
+def split_tree(netlist, block, seed, name=None, instance=""):
+    """The block split as split() does, and every subcircuit it instantiates split into a copy of its own for
+    each instance, so that no two instances share an offset. Returns the copies' definitions ahead of the
+    block's. One level deep, as the detector is drawn."""
+    name = name or block
+    top = split(netlist, block, seed, name, instance)
+    children, out = [], []
+    for line in top.splitlines():
+        words = line.split()
+        if not words or not words[0][:1].lower() == "x":
+            out.append(line)
+            continue
+        if any("=" in word for word in words):
+            raise MeasureError(f"{block} {words[0]}: parameters on a subcircuit instance can't be split")
+        child = words[-1]
+        copy = f"{name}_{words[0].lower()}"
+        children.append(split(netlist, child, seed, copy, instance=f"{instance}/{block}/{words[0].lower()}"))
+        out.append(" ".join([*words[:-1], copy]))
+    return "\n".join([*children, *out])
