@@ -39,7 +39,10 @@ each into repeated instances of the unit below, with a delvtrand each.
 | comparator | preamplifier input pair Nprep, Npren (32 fins), its loads Nloadn, Nloadp (20 fins) and Ncrossn, Ncrossp (10 fins); latch input pair Ninp, Ninn (12 fins) and latch Nlatx, Nlaty, Nlupx, Nlupy (6 fins) | 1 fin |
 | charge_pump | current sources and sinks, master and replica mirrors, NNfsb (lvt, l = 84 nm) | 4 fins |
 | charge_pump | replica amplifier pair NNra1, NNra2 (8 fins) | 4 fins |
+| pfd | none merged: every gate is its own helper subcircuit instance | each device as drawn |
 
 Every other transistor of these blocks is one instance with its own offset in the mismatch benches. The
 pump's bit inverters and gate switches sit in helper subcircuits and get none, because they carry no DC
 current.
+The detector is split one level deeper: every gate instance gets a copy of its helper subcircuit of its
+own, so each of its 62 devices has its own offset.
