@@ -35,19 +35,29 @@ before rst crosses back.
 ## Results
 
 The figures come from the model bench's detector deck (blocks.detector_deck, blocks.gain_error_pct) run by
-benches/dev/pfd_gain.py at the pump codes that the model bench logs: 8 at tt, 13 at ss and 7 at ff. The
-model bench itself was not run.
+benches/dev/pfd_gain.py at pump codes 8 (tt), 13 (ss) and 7 (ff), the codes named in the note on the gain
+near zero. The model bench itself, run as a script at commit 664c627, trims to codes one lower on this ring
+and gives the last column.
 
-| Corner | Code | Gain error at 2 to 5 ps | Before | Overlap at zero error | Q(0) |
-|---|---|---|---|---|---|
-| tt | 8 | 9.33 % | 17.9 % | 27.93 ps | +0.050 fC |
-| ss | 13 | 7.90 % | 13.8 % | 37.07 ps | +0.088 fC |
-| ff | 7 | 12.68 % | 23.3 % | 22.67 ps | +0.038 fC |
+| Corner | Code | Gain error at 2 to 5 ps | Before | Overlap at zero error | Q(0) | Model bench (code) |
+|---|---|---|---|---|---|---|
+| tt | 8 | 9.33 % | 17.9 % | 27.93 ps | +0.050 fC | 8.98 % (7) |
+| ss | 13 | 7.90 % | 13.8 % | 37.07 ps | +0.088 fC | 7.67 % (12) |
+| ff | 7 | 12.68 % | 23.3 % | 22.67 ps | +0.038 fC | 12.19 % (6) |
+
+The model bench's loop rows on the same runs: crossover 3.67 to 11.91 MHz at tt, 3.50 to 11.08 MHz at ss
+and 4.24 to 12.51 MHz at ff, phase margin at least 53.1, 49.1 and 53.8 degrees. search_failures is 1 at ss,
+as before this change (the band plan's case at N = 30).
 
 Q(0) was -0.029 fC at tt before, so the static phase offset changes sign. Interpolated between the
 charges at -3 to 0 ps, the loop settles with the divided edge about 2.4 ps early at tt (3.2 ps at ss,
 1.6 ps at ff), where it settled 1.4 ps late before. Both pulses are as wide as before within 0.4 ps, so the
 change is mostly in the charge that the switches inject, which we did not take apart.
+
+At tt the whole transistor loop (loop_short, run as a script at commit 664c627) counted no extra or missing
+divided edge in ten cycles, corrected a 100 ps lead and lag with the right sign (+1.90 and -1.84 mV) and
+gave a reference spur of -72.0 dBc, against -61.9 dBc with the first detector. Its 8.1 CPU-minutes are
+within the bench's budget. loop_short was not run at ss or ff, nor were loop_tt, lock_fit and jitter.
 
 The crossings of up with upb and of dn with dnb, at the start and the end of the pulse at tt:
 

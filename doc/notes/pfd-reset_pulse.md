@@ -23,8 +23,12 @@ through the reference's 200 ohm source impedance and 20 ps edges, and each detec
 | ss | 37.07 ps | 37.07 ps | 35.62 to 37.77 ps (seeds 20 and 14) | 20 to 40 ps |
 | ff | 22.76 ps | 22.67 ps | 21.95 to 23.28 ps (seeds 20 and 17) | 20 to 40 ps |
 
-The seed figures come from the buffer bench's pulse deck, run by hand at each corner on the committed
-netlists. ff is 1.95 ps inside the limit and ss 2.23 ps.
+The buffer bench's figures come from `signoff sim` of that bench at each corner, and the detector deck's
+from the model bench's detector run at the trimmed pump code. ff is 1.95 ps inside the limit and ss 2.23 ps.
+
+The pulse follows the wire load. With every wire doubled (the same runs' second pass) it is 29.11 to
+30.85 ps at tt, 38.73 to 41.14 ps at ss and 23.50 to 24.90 ps at ff, so ss would pass 40 ps. No row holds
+the pulse with doubled wire.
 
 The overlap is longest at zero error. Between 5 and 10 ps of error either way it falls to 26.6 ps at tt,
 35.2 ps at ss and 21.7 ps at ff (model bench's detector deck).
