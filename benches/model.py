@@ -26,7 +26,8 @@ OFFSETS = blocks.DETECTOR_OFFSETS
 # the detector runs at the code that the trim gives at N = 24 at the corner's temperature
 DETECTOR_N = 24
 ROWS = ("crossover_min_mhz", "crossover_max_mhz", "phase_margin_min_deg", "ramp_phase_error_ps", "ramp_slips",
-        "lock_time_us", "search_failures")
+        "lock_time_us", "search_failures", "crossover_min_spread_mhz", "crossover_max_spread_mhz",
+        "phase_margin_min_spread_deg")
 
 
 def detector_code(ring, corner):

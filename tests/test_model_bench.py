@@ -1,3 +1,4 @@
+import functools
 import importlib.util
 from pathlib import Path
 
@@ -6,6 +7,7 @@ import pytest
 
 import blocks
 import spicelib
+from model.rows import bench_rows
 
 PATH = Path(__file__).resolve().parent.parent / "benches" / "model.py"
 spec = importlib.util.spec_from_file_location("model_bench", PATH)
@@ -124,3 +126,23 @@ def test_the_loop_rows_carry_the_gain_near_zero(stand_ins, monkeypatch, capsys):
     printed = figures(capsys.readouterr().out)
     assert printed["detector_gain_ratio"] == pytest.approx(4 / 3, rel=1e-3)
     assert printed["crossover_max_mhz"] == pytest.approx(4 / 3, rel=1e-3)
+
+
+def test_every_row_is_printed_when_some_n_fails_to_calibrate(stand_ins, monkeypatch, capsys):
+    # hot bands 20 % slow, so N = 30 can't calibrate at 105 C; short ramp and lock runs keep it quick
+    def slow_hot_ring(folder, corner, temps=(0, 105), bands=range(9), log=None):
+        sweep = ring_sweep(folder, corner, temps, bands)
+        if 105 in sweep:
+            sweep[105] = {band: (volts, 8.0 / 8.6 * 0.8 * freqs) for band, (volts, freqs) in sweep[105].items()}
+        return sweep
+
+    monkeypatch.setattr(bench.blocks, "ring_sweep", slow_hot_ring)
+    monkeypatch.setattr(bench, "bench_rows", functools.partial(bench_rows, ramp_time=2e-6))
+    monkeypatch.setattr("model.timedomain.LOCK_RUN", 2e-6)
+    bench.guarded()
+    printed = figures(capsys.readouterr().out)
+    assert set(bench.ROWS) <= set(printed)
+    assert printed["search_failures"] >= 1
+    assert printed["crossover_min_mhz"] == 0 and printed["crossover_min_spread_mhz"] == 0
+    assert printed["crossover_max_mhz"] == pytest.approx(250) and printed["phase_margin_min_spread_deg"] == 0
+    assert printed["ramp_slips"] >= 1 and printed["lock_time_us"] == pytest.approx(2.0)

@@ -17,11 +17,11 @@ class Corner:
     vdd = 0.7
 
 
-def ring_with(share_cold, share_hot, fastest=8.6e9, slow_hot=1.0):
+def ring_with(share_cold, share_hot, fastest=8.6e9, slow_hot=1.0, slow_cold=1.0):
     def bands(share, scale):
         return {band: (VOLTS, scale * fastest / 2 ** (band / 8) * (1 + share * (VOLTS - 0.35)))
                 for band in range(9)}
-    return RingModel.fit({0: bands(share_cold, 1.0), 105: bands(share_hot, slow_hot)})
+    return RingModel.fit({0: bands(share_cold, slow_cold), 105: bands(share_hot, slow_hot)})
 
 
 def flat_pump(unit=2.2e-6):
@@ -101,3 +101,85 @@ def test_ramp_error_grows_with_a_faster_drift():
                       ramp_time=4e-6)
     assert fast["ramp_phase_error_ps"] == pytest.approx(2 * slow["ramp_phase_error_ps"], rel=0.1)
     assert "ramp 0 to 105 C" in log.getvalue()
+
+
+LOOP_ROWS = ("crossover_min_mhz", "crossover_max_mhz", "phase_margin_min_deg", "sampled_margin_min_deg",
+             "crossover_min_spread_mhz", "crossover_max_spread_mhz", "phase_margin_min_spread_deg",
+             "sampled_margin_min_spread_deg")
+
+
+@pytest.mark.parametrize("ring_args, failing", [
+    # hot bands 20 % slow: N = 28 and 30 fail at 105 C, the last N
+    ({"fastest": 8.0e9, "slow_hot": 0.8}, [(28, 105.0), (30, 105.0)]),
+    # hot bands 30 % fast: N = 20 fails at 105 C, the first N
+    ({"slow_hot": 1.3}, [(20, 105.0)]),
+    # cold bands 30 % fast: N = 20 fails at 0 C, the first end
+    ({"slow_cold": 1.3}, [(20, 0.0)]),
+])
+def test_a_failed_calibration_fails_every_loop_row(ring_args, failing):
+    ring = ring_with(1.0, 1.0, **ring_args)
+    for n in range(20, 31, 2):
+        for end in (0.0, 105.0):
+            assert calibrate(ring, n, end, 0.7, 1336).failed == ((n, end) in failing)
+    log = io.StringIO()
+    result = bench_rows(ring, flat_pump(), Filter.at(), Corner, 1336, log=log, ramp_time=2e-6)
+
+    # every other case locks well inside the rows, so only the failed case can fail them
+    assert result["search_failures"] == len({n for n, _ in failing})
+    for name in ("crossover_min_mhz", "crossover_min_spread_mhz"):
+        assert result[name] == 0.0
+    for name in ("crossover_max_mhz", "crossover_max_spread_mhz"):
+        assert result[name] == pytest.approx(250.0)
+    for name in ("phase_margin_min_deg", "sampled_margin_min_deg", "phase_margin_min_spread_deg",
+                 "sampled_margin_min_spread_deg"):
+        assert result[name] == 0.0
+    assert result["ramp_phase_error_ps"] == pytest.approx(4000.0)
+    assert result["ramp_slips"] == len(failing)
+    assert result["lock_time_us"] == pytest.approx(2.0)
+    assert log.getvalue().count("calibration failed") == len(failing)
+
+
+def test_rows_of_a_clean_ring_stay_inside_the_failed_figures():
+    result = rows(ring_with(1.0, 1.0))
+    assert 3 < result["crossover_min_mhz"] < result["crossover_max_mhz"] < 15
+    assert result["phase_margin_min_deg"] > 45 and result["ramp_slips"] == 0
+    assert result["ramp_phase_error_ps"] < 1 and result["lock_time_us"] < 1
+
+
+def crossover(icp, kvco, n, filter):
+    """|G| = Icp Kvco |Z(jw)| / (w N) = 1, from the filter's own impedance on a fine grid"""
+    f = np.geomspace(1e5, 1e9, 400001)
+    w = 2 * np.pi * f
+    total = filter.c1 + filter.c2
+    z = (1 + 1j * w * filter.r * filter.c1) / (1j * w * total * (1 + 1j * w * filter.r * filter.c1 * filter.c2 / total))
+    gain = icp * kvco * np.abs(z) / (w * n)
+    return float(np.interp(0.0, -np.log(gain), f))
+
+
+def test_pump_at_0_9_lowers_the_crossover_of_a_known_loop():
+    filter = Filter.at()
+    for icp, kvco, n in ((17.6e-6, 6e9, 24), (8e-6, 4e9, 30), (40e-6, 6e9, 20)):
+        nominal = crossover(icp, kvco, n, filter)
+        expected = crossover(0.9 * icp, kvco, n, filter) / nominal
+        assert Loop(icp, kvco, n, filter).margins()[0] == pytest.approx(nominal, rel=1e-4)
+        assert Loop(0.9 * icp, kvco, n, filter).margins()[0] / nominal == pytest.approx(expected, rel=1e-4)
+        # above the zero and below the pole the crossover follows the pump almost in proportion
+        assert 0.86 < expected < 0.93
+
+
+@pytest.mark.parametrize("unit, weaker_is_worse", [(1.0e-6, True), (4.0e-6, False)])
+def test_spread_rows_are_the_loop_at_0_9_and_1_1_of_the_pump(unit, weaker_is_worse):
+    ring = ring_with(1.3, 0.8)
+    result = rows(ring, flat_pump(unit))
+    weak, strong = rows(ring, flat_pump(0.9 * unit)), rows(ring, flat_pump(1.1 * unit))
+    assert result["crossover_min_spread_mhz"] == pytest.approx(weak["crossover_min_mhz"], rel=1e-9)
+    assert result["crossover_max_spread_mhz"] == pytest.approx(strong["crossover_max_mhz"], rel=1e-9)
+    assert result["crossover_min_spread_mhz"] < 0.93 * result["crossover_min_mhz"]
+    assert result["crossover_max_spread_mhz"] > 1.07 * result["crossover_max_mhz"]
+
+    # a loop crossing near the zero loses margin with less pump, one near the pole with more
+    worse, better = (weak, strong) if weaker_is_worse else (strong, weak)
+    assert worse["phase_margin_min_deg"] < better["phase_margin_min_deg"]
+    assert result["phase_margin_min_spread_deg"] == pytest.approx(worse["phase_margin_min_deg"], abs=1e-9)
+    assert result["sampled_margin_min_spread_deg"] == pytest.approx(worse["sampled_margin_min_deg"], abs=1e-9)
+    assert result["phase_margin_min_spread_deg"] < result["phase_margin_min_deg"]
