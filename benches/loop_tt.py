@@ -5,9 +5,16 @@ import sys
 
 import numpy as np
 
+import blocks
 import loopsetup
 import measure
 import spicelib
+
+# benches/model.py would shadow the model package
+sys.path.insert(0, str(spicelib.ROOT))
+from model.loop import Filter, Loop  # noqa: E402
+from model.pump import PumpModel  # noqa: E402
+from model.timedomain import step_response  # noqa: E402
 
 N = 24
 STEP = 400e-12
@@ -19,34 +26,52 @@ FIT_CYCLES = 8
 GAIN_SPAN = 0.04
 
 
-def agreement(folder, corner, cal, errors, static, log):
-    """Largest difference of the model's detector errors from the transistor loop's, in % of the step."""
-    sys.path.insert(0, str(spicelib.ROOT))
-    import blocks
-    from model.loop import Filter, Loop
-    from model.pump import PumpModel
-    from model.timedomain import step_response
+def model_errors(errors, icp, kvco, loop_filter, freq_error, static, scale=1.0):
+    """The model's detector errors at the run's edges, from its first error, with Icp Kvco scaled by scale"""
+    loop = Loop(scale * icp, kvco, N, loop_filter, loopsetup.REF_PERIOD)
+    return np.asarray(step_response(loop, errors[0], freq_error, static, errors.size), dtype=float)
 
+
+def first_cycles(errors, loop_filter):
+    """(initial frequency error, gain times current) from the first FIT_CYCLES detector errors"""
+    return measure.initial_frequency_error(errors, loopsetup.REF_PERIOD, N, loop_filter.r, loop_filter.c1,
+                                           loop_filter.c2, FIT_CYCLES)
+
+
+def gain_ratio(errors, icp, kvco, loop_filter, freq_error, static):
+    """Icp Kvco of the run over the model's, fitted over the whole trajectory with the frequency error of the
+    first cycles and the run's static offset"""
+    errors = np.asarray(errors, dtype=float)
+    return measure.gain_scale(errors, lambda scale: model_errors(errors, icp, kvco, loop_filter, freq_error,
+                                                                  static, scale))
+
+
+def compare(folder, corner, cal, errors, static, log):
+    """Prints agreement_pct, the largest difference of the model's detector errors from the transistor loop's
+    in % of the step, and returns the fitted loop gain over the model's."""
     band, code, lock = cal.setting.band, cal.setting.code, cal.lock_volts
     pump = PumpModel.fit(blocks.pump_sweep(folder, corner, [code]))
     up, down = (abs(pump.current(code, lock, direction)) for direction in ("up", "down"))
     volts, freqs = blocks.ring_sweep(folder, corner, temps=(corner.temp,), bands=[band])[corner.temp][band]
     kvco = measure.local_slope(volts, freqs, lock, GAIN_SPAN)
     loop_filter = Filter.at(corner.rscale, corner.cscale)
-    freq_error, gain = measure.initial_frequency_error(errors, loopsetup.REF_PERIOD, N, loop_filter.r,
-                                                       loop_filter.c1, loop_filter.c2, FIT_CYCLES)
     icp = (up + down) / 2
+    spicelib.figure("model_pump_ua", icp * 1e6)
+    spicelib.figure("model_kvco_ghz_per_v", kvco / 1e9)
+
+    freq_error, gain = first_cycles(errors, loop_filter)
+    modelled = model_errors(errors, icp, kvco, loop_filter, freq_error, static)
+    np.savetxt(folder / "model_errors.csv", np.column_stack([errors, modelled]), delimiter=",",
+               header="transistor_error_s,model_error_s", comments="")
+    spicelib.figure("initial_frequency_error_mhz", freq_error / 1e6)
+    spicelib.figure("agreement_pct", measure.trajectory_difference(errors, modelled, STEP))
     log.write(f"pump code {code} at {lock * 1e3:.1f} mV: up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA; "
               f"ring gain {kvco / 1e9:.3f} GHz/V; first cycles: frequency error {freq_error / 1e6:+.2f} MHz, "
               f"gain times current {gain / 1e3:.2f} kHz/V A against {kvco * icp / 1e3:.2f} from the blocks\n")
-    modelled = np.asarray(step_response(Loop(icp, kvco, N, loop_filter, loopsetup.REF_PERIOD), errors[0], freq_error,
-                                        static, errors.size), dtype=float)
-    np.savetxt(folder / "model_errors.csv", np.column_stack([errors, modelled]), delimiter=",",
-               header="transistor_error_s,model_error_s", comments="")
-    spicelib.figure("model_pump_ua", icp * 1e6)
-    spicelib.figure("model_kvco_ghz_per_v", kvco / 1e9)
-    spicelib.figure("initial_frequency_error_mhz", freq_error / 1e6)
-    return measure.trajectory_difference(errors, modelled, STEP)
+
+    ratio = gain_ratio(errors, icp, kvco, loop_filter, freq_error, static)
+    log.write(f"whole run: loop gain {ratio:.4f} of the model's\n")
+    return ratio
 
 
 def main():
@@ -72,7 +97,7 @@ def main():
         spicelib.figure("delta_count", cal.delta_count)
         spicelib.figure("lock_vctrl_mv", cal.lock_volts * 1e3)
 
-        spicelib.last_figures("agreement_pct", lambda: agreement(folder, corner, cal, errors, mean, log),
+        spicelib.last_figures("gain_ratio", lambda: compare(folder, corner, cal, errors, mean, log),
                               "the model comparison")
 
 

@@ -1,6 +1,7 @@
 """Edges, frequency, detector phase error, slips, counts, spur and power from simulated waveforms."""
 
 import numpy as np
+from scipy.optimize import minimize_scalar
 
 
 class MeasureError(ValueError):
@@ -189,6 +190,45 @@ def initial_frequency_error(errors, period, n, r, c1, c2, cycles=8):
         raise MeasureError("the first cycles do not tell the frequency error from the pump's action")
     fit = np.linalg.lstsq(design / scale, np.diff(errors), rcond=None)[0] / scale
     return float(-fit[0] * n / period ** 2), float(-fit[1] * n / period)
+
+
+GAIN_SCALES = (0.25, 4.0)
+GAIN_GRID = 49
+GAIN_FIT_EDGES = 30
+
+
+def gain_scale(errors, response, scales=GAIN_SCALES, grid=GAIN_GRID):
+    """Scale on the loop gain whose modelled trajectory comes nearest the measured detector errors, least
+    squares over every edge. response(scale) gives the model's errors at the same edges.
+
+    The first cycles say little about the gain, since the area under Vctrl has hardly grown, while the whole
+    settling (its swing, its ringing and its decay) is set by it. The sum of squares over the trajectory can
+    have a second, shallower minimum where a far-off gain lines up one swing, so the scales are walked on a
+    log grid first and the best point refined between its neighbours. A best point at either end of the grid
+    fails, as does a trajectory whose cost hardly moves with the gain."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < GAIN_FIT_EDGES:
+        raise MeasureError(f"{errors.size} detector errors, fewer than the {GAIN_FIT_EDGES} a gain fit needs")
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("a detector error is not a number")
+
+    def cost(log_scale):
+        modelled = np.asarray(response(float(np.exp(log_scale))), dtype=float)
+        if modelled.shape != errors.shape or not np.all(np.isfinite(modelled)):
+            raise MeasureError("the model gave a garbled trajectory for the gain fit")
+        return float(np.sum((modelled - errors) ** 2))
+
+    logs = np.linspace(np.log(scales[0]), np.log(scales[1]), grid)
+    costs = np.array([cost(x) for x in logs])
+    best = int(np.argmin(costs))
+    if costs.max() - costs.min() <= 1e-6 * costs.max():
+        raise MeasureError("the trajectory does not move with the loop gain, so the gain can't be fitted")
+    if best in (0, grid - 1):
+        raise MeasureError(f"the best loop gain lies at the end of the fitted {scales[0]:g} to {scales[1]:g} "
+                           "of the model's")
+    found = minimize_scalar(cost, bounds=(logs[best - 1], logs[best + 1]), method="bounded",
+                            options={"xatol": 1e-6})
+    return float(np.exp(found.x if found.fun <= costs[best] else logs[best]))
 
 
 def local_slope(x, y, at, span):

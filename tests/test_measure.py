@@ -317,3 +317,29 @@ def test_extremes_in_both_orders():
     for bad in ([], [50.0, float("nan")]):
         with pytest.raises(MeasureError):
             measure.extremes(bad)
+
+
+def ringing(scale, edges=60):
+    """A damped swing whose rate and decay both follow the scale"""
+    k = np.arange(edges)
+    return 400e-12 * np.exp(-0.04 * scale * k) * np.cos(0.15 * np.sqrt(scale) * k)
+
+
+@pytest.mark.parametrize("scale", [0.55, 1.0, 1.7])
+def test_gain_scale_of_a_known_trajectory(scale):
+    assert measure.gain_scale(ringing(scale), ringing) == pytest.approx(scale, rel=1e-4)
+
+
+def test_gain_scale_fails_on_a_bad_trajectory():
+    with pytest.raises(MeasureError):
+        measure.gain_scale(ringing(1.0)[:20], lambda scale: ringing(scale, 20))
+    with pytest.raises(MeasureError):
+        measure.gain_scale(np.where(np.arange(60) == 7, np.inf, ringing(1.0)), ringing)
+    # a model that gives the wrong number of edges, or one that does not move with the gain
+    with pytest.raises(MeasureError):
+        measure.gain_scale(ringing(1.0), lambda scale: ringing(scale, 59))
+    with pytest.raises(MeasureError):
+        measure.gain_scale(ringing(1.0), lambda scale: ringing(1.0))
+    # a trajectory at 8 times the model's gain lies past the grid
+    with pytest.raises(MeasureError):
+        measure.gain_scale(ringing(8.0), ringing)
