@@ -97,10 +97,10 @@ def snapshot(folder, corner, cal, subcircuit, vlock, delay, max_step, scale, log
     return values
 
 
-def agreement(folder, corner, cal, vlock, kvco, errors, static, log):
-    """Largest difference of the model's detector errors from the run's, in % of the step. The model gets the
-    pump from its block sweep and the fitted oscillator's gain, and starts with no frequency error, as the
-    run does."""
+def compare(folder, corner, cal, vlock, kvco, errors, static, log):
+    """Prints agreement_pct, the largest difference of the model's detector errors from the run's in % of the
+    step, and returns the run's loop gain over the model's. The model gets the pump from its block sweep and
+    the fitted oscillator's gain, and starts with no frequency error, as the run does."""
     sys.path.insert(0, str(spicelib.ROOT))
     from model.loop import Filter, Loop
     from model.pump import PumpModel
@@ -121,12 +121,22 @@ def agreement(folder, corner, cal, vlock, kvco, errors, static, log):
     icp = (up + down) / 2
     log.write(f"model: pump code {code} at {vlock * 1e3:.1f} mV: up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA; "
               f"ring gain {kvco / 1e9:.3f} GHz/V; static offset {static * 1e12:+.3f} ps\n")
-    loop = Loop(icp, kvco, N, Filter.at(corner.rscale, corner.cscale), loopsetup.REF_PERIOD)
-    modelled = np.asarray(step_response(loop, errors[0], 0.0, static, errors.size), dtype=float)
+    loop_filter = Filter.at(corner.rscale, corner.cscale)
+
+    def modelled_at(scale):
+        loop = Loop(scale * icp, kvco, N, loop_filter, loopsetup.REF_PERIOD)
+        return np.asarray(step_response(loop, errors[0], 0.0, static, errors.size), dtype=float)
+
+    modelled = modelled_at(1.0)
     np.savetxt(folder / "model_errors.csv", np.column_stack([errors, modelled]), delimiter=",",
                header="settling_run_error_s,model_error_s", comments="")
     spicelib.figure("model_pump_ua", icp * 1e6)
-    return measure.trajectory_difference(errors, modelled, STEP)
+    spicelib.figure("agreement_pct", measure.trajectory_difference(errors, modelled, STEP))
+
+    # the same whole-run fit as loop_tt's gain_ratio, printed here for comparison and judged nowhere
+    ratio = measure.gain_scale(errors, modelled_at)
+    log.write(f"whole run: loop gain {ratio:.4f} of the model's\n")
+    return ratio
 
 
 def main():
@@ -188,8 +198,7 @@ def main():
         spicelib.figure("divider_delay_ps", delay * 1e12)
         spicelib.figure("time_points", data["time"].size)
 
-        spicelib.last_figures("agreement_pct",
-                              lambda: agreement(folder, corner, cal, vlock, kvco, errors, mean, log),
+        spicelib.last_figures("gain_ratio", lambda: compare(folder, corner, cal, vlock, kvco, errors, mean, log),
                               "the model comparison")
 
 

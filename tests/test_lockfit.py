@@ -140,3 +140,25 @@ def test_pacer_thresholds_span_the_divided_edge():
         for edge in (delay, delay + loopsetup.REF_PERIOD / 2):
             control = source_value(lines, "bpace", edge + offsets, 0.0)
             assert control == pytest.approx(levels, rel=3e-3)
+
+
+def test_lock_fit_prints_the_agreement_and_returns_the_gain_ratio(monkeypatch, tmp_path, capsys):
+    import lock_fit
+    from model.loop import Filter, Loop
+    from model.timedomain import step_response
+
+    # a flat pump of 17.6 uA, and a run made by the model at 0.8 of its gain
+    volts = np.linspace(0.15, 0.55, 21)
+    pump = {8: {direction: (volts, np.full(volts.size, 17.6e-6)) for direction in ("up", "down")}}
+    monkeypatch.setattr(lock_fit.spicelib, "run", lambda *args, **kwargs: None)
+    monkeypatch.setattr(lock_fit.spicelib, "read_raw", lambda path: {})
+    monkeypatch.setattr(lock_fit.blocks, "pump_currents", lambda data, codes: pump)
+    errors = np.asarray(step_response(Loop(0.8 * 17.6e-6, 6e9, 24, Filter.at()), 400e-12, 0.0, 0.5e-12, 100))
+    cal = loopsetup.Calibration(loopsetup.Setting(n=24, code=8), lock_volts=0.35)
+    with open(tmp_path / "log.txt", "w") as log:
+        ratio = lock_fit.compare(tmp_path, spicelib.Corner("tt", "tt", 0.7, 25, {"rscale": 1, "cscale": 1,
+                                                                                  "cwire": 0.15e-15}),
+                                 cal, 0.35, 6e9, errors, 0.5e-12, log)
+    assert ratio == pytest.approx(0.8, rel=1e-3)
+    printed = capsys.readouterr().out
+    assert "model_pump_ua = 17.6" in printed and "agreement_pct = " in printed
