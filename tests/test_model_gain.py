@@ -59,3 +59,27 @@ def test_short_or_garbled_runs_fail():
 def test_a_gain_beyond_the_fitted_range_fails():
     with pytest.raises(MeasureError):
         fitted(run_at(6.0))
+
+
+def test_compare_prints_the_agreement_and_returns_the_ratio(monkeypatch, tmp_path, capsys):
+    import loopsetup
+    import spicelib
+
+    # flat pump and a straight ring of 6 GHz/V round the lock voltage, as the block sweeps would give them
+    volts = np.linspace(0.19, 0.51, 33)
+    monkeypatch.setattr(loop_tt.blocks, "pump_sweep", lambda folder, corner, codes: {
+        code: {direction: (volts, np.full(volts.size, ICP)) for direction in ("up", "down")} for code in codes})
+    monkeypatch.setattr(loop_tt.blocks, "ring_sweep", lambda folder, corner, temps, bands: {
+        temps[0]: {bands[0]: (volts, 6.0e9 + KVCO * (volts - 0.35))}})
+    corner = spicelib.Corner("tt", "tt", 0.7, 25, {"rscale": 1, "cscale": 1, "cwire": 0.15e-15})
+    cal = loopsetup.Calibration(loopsetup.Setting(n=24, band=5, code=7), lock_volts=0.35)
+    errors = run_at(1.25)
+    with open(tmp_path / "log.txt", "w") as log:
+        ratio = loop_tt.compare(tmp_path, corner, cal, errors, measure.settled(errors)[1], log)
+    assert ratio == pytest.approx(1.25, rel=0.02)
+    printed = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
+    assert printed["model_pump_ua"] == pytest.approx(17.6) and printed["model_kvco_ghz_per_v"] == pytest.approx(6)
+    assert printed["initial_frequency_error_mhz"] == pytest.approx(4, abs=1.0)
+    assert 5 < printed["agreement_pct"] < 20
+    assert (tmp_path / "model_errors.csv").exists()
+    assert "loop gain" in (tmp_path / "log.txt").read_text()
