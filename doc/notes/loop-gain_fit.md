@@ -52,4 +52,8 @@ The cost has one minimum. The RMS difference of the trajectories is 3.4 ps at th
 ngspice CPU and the bench 25.3 CPU-minutes in all.
 
 lock_fit prints the same fit of its own settling run as gain_ratio beside its agreement. It starts the model with
-no frequency error, as the run does, and is not a row.
+no frequency error, as the run does, and is not a row. At tt (signoff sim, lock_fit, commit db91e94) it gave
+1.0065 with an agreement of 1.77 %, and 1.0048 with 1.73 % with doubled wires, in 2.9 CPU-minutes a run. The
+fitted ring runs at the gain that the model is given, so its ratio sees the pump, detector and filter alone. The
+whole transistor loop also carries the ring and dividers on transistors, which may account for the rest of its
+1.036. No run here separates the two.
