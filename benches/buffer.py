@@ -25,8 +25,10 @@ SWEEP_SPAN = 45e-3
 SWEEP_STEP = 1e-3
 TAPS = {"above": 0.7, "below": 0.3}
 
-# pump: code 8 at mid-window
+# pump: code 8 at mid-window. One seed a deck, because a deck of all 30 split pumps had not found its
+# operating point after 12 CPU-minutes, while a deck of one takes about 4 s.
 PUMP_CODE = 8
+PUMP_GROUP = 1
 
 
 def duty_deck(corner, netlist):
@@ -116,32 +118,44 @@ def comparator_offsets(folder, corner, netlist, log):
     return found
 
 
-def pump_deck(corner, netlist):
+def pump_deck(corner, netlist, seeds):
+    """One pump a seed into Vctrl held mid-window. A two-point sweep of the steering steps every pump from
+    down alone (point 0) to up alone (point 1), so each seed's pump is in the deck once."""
     bits = " ".join("high" if bit else "low" for bit in blocks.code_bits(PUMP_CODE))
-    lines = ["vsupply vdd 0 {vdd}", blocks.LADDER, *blocks.level_sources({"high": 1, "low": 0})]
-    for seed in mismatch.SEEDS:
-        lines.append(mismatch.split(netlist, "charge_pump", seed, f"charge_pump_seed{seed}"))
-        for direction, steer in (("up", "high low low high"), ("down", "low high high low")):
-            tag = f"{direction}{seed}"
-            lines += [f"xpump_{tag} {steer} {bits} high vref out_{tag} vdd 0 charge_pump_seed{seed}",
-                      f"vprobe_{tag} out_{tag} 0 {0.5 * corner.vdd:.6g}"]
-    probes = " ".join(f"i(vprobe_{direction}{seed})" for seed in mismatch.SEEDS for direction in ("up", "down"))
-    lines += [".options rshunt=1e12", ".control", "op", f"print {probes}", 'echo "ninebandclock run complete"', ".endc"]
+    lines = ["vsupply vdd 0 {vdd}", blocks.LADDER, *blocks.level_sources({"high": 1, "low": 0}),
+             "vsteer steer 0 0", "esteer_up s_up 0 steer 0 1", "esteer_upb s_upb 0 vdd steer 1",
+             f"rup s_up up {loopsetup.LOGIC_IMPEDANCE:g}", f"rupb s_upb upb {loopsetup.LOGIC_IMPEDANCE:g}",
+             f"vhold held 0 {0.5 * corner.vdd:.6g}"]
+    for seed in seeds:
+        lines += [mismatch.split(netlist, "charge_pump", seed, f"charge_pump_seed{seed}"),
+                  f"xpump{seed} up upb upb up {bits} high vref out{seed} vdd 0 charge_pump_seed{seed}",
+                  f"vprobe{seed} out{seed} held 0"]
+    probes = " ".join(f"i(vprobe{seed})" for seed in seeds)
+    lines += [".options rshunt=1e12", ".control", f"dc vsteer 0 {corner.vdd:.6g} {corner.vdd:.6g}",
+              f"write {{raw}} {probes}", 'echo "ninebandclock run complete"', ".endc"]
     return "\n".join(lines)
 
 
-def pump_currents(folder, corner, netlist, log):
-    text = spicelib.run(folder, "pump", pump_deck(corner, netlist), corner, title="pump up and down over the seeds")
+def pump_currents(folder, corner, netlist, log, seeds=mismatch.SEEDS, group=PUMP_GROUP):
+    """{seed: (up, down)} at code 8, mid-window, group seeds a deck."""
     currents = {}
-    for seed in mismatch.SEEDS:
-        # a probe's current flows into its positive node, so the down current reads negative
-        up = spicelib.printed(text, f"i(vprobe_up{seed})")
-        down = -spicelib.printed(text, f"i(vprobe_down{seed})")
-        if not (up > 0 and down > 0):
-            raise spicelib.SimulationError(f"seed {seed}: up {up:.3g} A and down {down:.3g} A, not both flowing")
-        currents[seed] = (up, down)
-        log.write(f"seed {seed:2d}: pump up {up * 1e6:.3f} uA, down {down * 1e6:.3f} uA, "
-                  f"mismatch {mismatch_pct(up, down):+.2f} %\n")
+    for first in range(0, len(seeds), group):
+        chunk = list(seeds[first:first + group])
+        name = f"pump{chunk[0]}"
+        spicelib.run(folder, name, pump_deck(corner, netlist, chunk), corner,
+                     title=f"pump up and down, seeds {chunk[0]} to {chunk[-1]}")
+        data = spicelib.read_raw(folder / f"{name}.raw")
+        for seed in chunk:
+            probe = data.get(f"i(vprobe{seed})")
+            if probe is None or len(probe) != 2:
+                raise spicelib.SimulationError(f"seed {seed}: the pump deck saved no current at both steering points")
+            # the probe's current flows from the pump into Vctrl, so the down current reads negative
+            down, up = -float(probe[0]), float(probe[1])
+            if not (up > 0 and down > 0):
+                raise spicelib.SimulationError(f"seed {seed}: up {up:.3g} A and down {down:.3g} A, not both flowing")
+            currents[seed] = (up, down)
+            log.write(f"seed {seed:2d}: pump up {up * 1e6:.3f} uA, down {down * 1e6:.3f} uA, "
+                      f"mismatch {mismatch_pct(up, down):+.2f} %\n")
     return currents
 
 
@@ -150,15 +164,36 @@ def mismatch_pct(up, down):
     return 200 * (up - down) / (up + down)
 
 
-def worst_mismatch(currents):
-    """(seed, up less down in percent) of the seed whose pump currents differ most, either way."""
+def checked_currents(currents):
+    """The seeds' (up, down) pairs as an array, refused if empty, garbled or not all flowing."""
     if not currents:
         raise measure.MeasureError("no pump currents over the seeds")
+    try:
+        pairs = np.asarray(list(currents.values()), dtype=float)
+    except (TypeError, ValueError) as error:
+        raise measure.MeasureError(f"the pump currents are garbled: {error}") from None
+    if pairs.ndim != 2 or pairs.shape[1] != 2 or not np.all(np.isfinite(pairs)):
+        raise measure.MeasureError("a pump current is missing or not a number")
+    if np.any(pairs <= 0):
+        raise measure.MeasureError("a pump current is zero or flows the wrong way")
+    return pairs
+
+
+def worst_mismatch(currents):
+    """(seed, up less down in percent) of the seed whose pump currents differ most, either way."""
+    checked_currents(currents)
     shares = {seed: mismatch_pct(*pair) for seed, pair in currents.items()}
-    if not all(np.isfinite(list(shares.values()))):
-        raise measure.MeasureError("a pump current is not a number")
     seed = max(shares, key=lambda key: abs(shares[key]))
     return seed, shares[seed]
+
+
+def spread_pct(currents):
+    """Three sigma (sample) of the mean of up and down over the seeds, over their mean, in percent."""
+    pairs = checked_currents(currents)
+    if len(pairs) < 2:
+        raise measure.MeasureError("a spread needs two or more seeds")
+    means = pairs.mean(axis=1)
+    return 300 * np.std(means, ddof=1) / np.mean(means)
 
 
 def offset_figures(offsets):
@@ -190,8 +225,10 @@ def main():
     spicelib.figure("comparator_offset_sigma_mv", sigma)
     spicelib.figure("comparator_offset_3sigma_mv", spread)
     seed, share = worst_mismatch(currents)
-    spicelib.figure("pump_mismatch_worst_pct", abs(share))
-    spicelib.figure("pump_mismatch_seed", seed)
+    spicelib.figure("pump_spread_3sigma_pct", spread_pct(currents))
+    spicelib.figure("pump_mean_ua", 1e6 * np.mean(checked_currents(currents)))
+    spicelib.figure("pump_updown_max_pct", abs(share))
+    spicelib.figure("pump_updown_seed", seed)
     spicelib.cpu_figure()
 
 

@@ -17,8 +17,11 @@ UNITS = {
                      "Nstage4n": 2, "Nstage4p": 2},
     "comparator": {"Nprep": 1, "Npren": 1, "Nloadn": 1, "Nloadp": 1, "Ncrossn": 1, "Ncrossp": 1, "Ninp": 1,
                    "Ninn": 1, "Nlatx": 1, "Nlaty": 1, "Nlupx": 1, "Nlupy": 1},
-    "charge_pump": {"NPmaster": 4, "NPru": 4, "NNrd": 4, "NNnm": 4, "NNfsb": 4, "NPu0": 4, "NPu1": 4, "NPu2": 4,
-                    "NPu3": 4, "NNn0": 4, "NNn1": 4, "NNn2": 4, "NNn3": 4, "NNra1": 4, "NNra2": 4},
+    "charge_pump": {"NPin1": 1, "NPin2": 1, "NNld1": 1, "NNld2": 1, "NPmaster": 1, "NPru": 1, "NNrd": 1,
+                    "NPu0": 1, "NPu1": 1, "NPu2": 1, "NPu3": 1, "NNn0": 1, "NNn1": 1, "NNn2": 1, "NNn3": 1,
+                    "NPtb": 1, "NNtbd": 1, "NNrt": 1, "NPrl1": 1, "NPrl2": 1, "NPst2": 1, "NNnm": 1,
+                    "NNfsb": 16, "NNfs0": 16, "NNfs1": 16, "NNfs2": 16, "NNfs3": 16, "NNft": 4, "NNra1": 4,
+                    "NNra2": 4},
 }
 
 # junction areas and perimeters scale with the fins

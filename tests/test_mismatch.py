@@ -123,3 +123,26 @@ def test_offset_figures_of_known_offsets():
     for bad in ([], [0.001], [0.001, float("nan")]):
         with pytest.raises(MeasureError):
             buffer.offset_figures(bad)
+
+
+def test_pump_spread_of_known_currents():
+    # means of 9, 10 and 11 uA: a sample sigma of 1 uA on 10 uA
+    currents = {1: (9e-6, 9e-6), 2: (10e-6, 10e-6), 3: (11e-6, 11e-6)}
+    assert buffer.spread_pct(currents) == pytest.approx(30.0)
+    assert buffer.spread_pct({1: (8e-6, 8e-6), 2: (10e-6, 10e-6), 3: (12e-6, 12e-6)}) == pytest.approx(60.0)
+    doubled = {seed: (2 * up, 2 * down) for seed, (up, down) in currents.items()}
+    assert buffer.spread_pct(doubled) == pytest.approx(30.0)
+
+
+def test_pump_spread_takes_the_mean_of_up_and_down():
+    assert buffer.spread_pct({1: (12e-6, 8e-6), 2: (10e-6, 10e-6), 3: (8e-6, 12e-6)}) == pytest.approx(0.0, abs=1e-9)
+    assert buffer.spread_pct({1: (12e-6, 8e-6), 2: (9e-6, 9e-6), 3: (11e-6, 11e-6)}) == pytest.approx(30.0)
+
+
+def test_pump_spread_refuses_bad_input():
+    for bad in ({}, {1: (10e-6, 10e-6)}, {1: (10e-6, float("nan")), 2: (10e-6, 10e-6)},
+                {1: (10e-6, -10e-6), 2: (10e-6, 10e-6)}, {1: (10e-6,), 2: (10e-6, 10e-6)}):
+        with pytest.raises(MeasureError):
+            buffer.spread_pct(bad)
+    with pytest.raises(MeasureError):
+        buffer.worst_mismatch({1: (10e-6, 0.0)})

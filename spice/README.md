@@ -37,9 +37,18 @@ each into repeated instances of the unit below, with a delvtrand each.
 | clock_buffer | stages 1 to 3 (2, 4 and 10 fins) | 1 fin |
 | clock_buffer | output stage, 26 fins | 2 fins |
 | comparator | preamplifier input pair Nprep, Npren (32 fins), its loads Nloadn, Nloadp (20 fins) and Ncrossn, Ncrossp (10 fins); latch input pair Ninp, Ninn (12 fins) and latch Nlatx, Nlaty, Nlupx, Nlupy (6 fins) | 1 fin |
-| charge_pump | current sources and sinks, master and replica mirrors, NNfsb (lvt, l = 84 nm) | 4 fins |
-| charge_pump | replica amplifier pair NNra1, NNra2 (8 fins) | 4 fins |
+| charge_pump | reference amplifier pair NPin1, NPin2 (64 fins each) | pmos_rvt, l = 400 nm, 1 fin |
+| charge_pump | reference amplifier loads NNld1, NNld2 (64 fins each) | nmos_lvt, l = 200 nm, 1 fin |
+| charge_pump | master NPmaster (256 fins), replica source NPru (256), up sources NPu0 to NPu3 (16, 32, 64, 128), tail bias NPtb (16) | pmos_lvt, l = 800 nm, 1 fin |
+| charge_pump | replica sink NNrd (256 fins), down sinks NNn0 to NNn3 (16, 32, 64, 128), sink master NNnm (48) | nmos_lvt, l = 1000 nm, 1 fin |
+| charge_pump | follower sinks NNfsb (64 fins), NNfs0 to NNfs3 (16, 32, 64, 128) | nmos_lvt, l = 1000 nm, 16 fins |
+| charge_pump | tail bias NNtbd and replica tail NNrt (8 fins each) | nmos_lvt, l = 84 nm, 1 fin |
+| charge_pump | follower tail NNft (16 fins) | nmos_lvt, l = 84 nm, 4 fins |
+| charge_pump | replica amplifier loads NPrl1, NPrl2 (8 fins each) and second stage NPst2 (64 fins) | pmos_slvt, l = 42 nm, 1 fin |
+| charge_pump | replica amplifier pair NNra1, NNra2 (8 fins each) | nmos_slvt, l = 21 nm, 4 fins |
 
 Every other transistor of these blocks is one instance with its own offset in the mismatch benches. The
 pump's bit inverters and gate switches sit in helper subcircuits and get none, because they carry no DC
-current.
+current. A DAC unit of the pump (2.2 uA at tt) is 16 fins of its source and 16 fins of its sink. The
+follower's sinks and tail carry no part of the output current, so they are split more coarsely than they
+are drawn, which gives them more offset than they would have.
