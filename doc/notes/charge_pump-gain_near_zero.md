@@ -52,3 +52,11 @@ Try 2 meets the row at every corner, but most of the gain comes from a longer ov
 Try 3 halves the complement chain's share (the lead and lag difference of upb against up at the end of a pulse fell from 2.2 ps to 1.2 ps) and keeps the overlap. It is kept, although ff is still at 23.3 %.
 
 To meet the row within the 20 to 40 ps overlap window, the detector still needs a latch whose lagging output finishes its fall before the reset arrives, without a heavier load on the reset line. The ff corner decides it, because its overlap is the shortest.
+
+## Pump of matched units
+
+With the mirrors rebuilt from long one-fin units (see the note on pump currents under mismatch), the same
+detector run at tt and code 8 (blocks.detector_charge and blocks.gain_error_pct, detector unchanged) gives
+a worst deviation of 12.0 %, against 18.0 % before. The gain is 21.7 uA at -20 ps and 21.5 uA at +20 ps.
+Q(0) is now -0.059 fC (-0.029 fC before), so the loop would settle with the divided edge about 2.7 ps
+late instead of 1.4 ps. The ss and ff corners were not rerun on this change.

@@ -27,7 +27,7 @@ builds them from one-fin units:
 | Replica sink, down sinks | NNrd, NNn0 to NNn3 | nmos_lvt, l = 1000 nm | 256, 16 a DAC unit |
 
 The lengths are set by headroom. At ss the sources have about 0.18 V left with Vctrl at the top of the
-window (0.466 V at 0.665 V), and at l = 800 nm and 0.14 uA a fin the up current at code 15 there is 7 %
+window (0.466 V at 0.665 V), and at l = 800 nm and 0.14 uA a fin the up current at code 15 there is 8 %
 below its mid-window value. The sinks have a little more room at the bottom of the window and take
 l = 1000 nm. In that moderate inversion 10 mV moves one fin by 10 to 19 % over the corners, against 20 to
 31 % at the old size, and code 8 averages 128 of them. The master and the replica carry 16 DAC units
@@ -36,13 +36,28 @@ every code.
 
 ## Results
 
-Buffer bench pump figures, 30 seeds, code 8, mid-window:
+Buffer bench at each corner (signoff sim, the rows at the corner and with doubled wire), 30 seeds, code 8,
+mid-window:
 
-| Corner | Mean of up and down | pump_spread_3sigma_pct | pump_updown_max_pct | Second cut, up and down |
+| Corner | Mean of up and down | pump_spread_3sigma_pct | pump_updown_max_pct (seed) | Second cut, up and down |
 |---|---|---|---|---|
-| tt | TT_MEAN uA | TT_SPREAD % | TT_UPDOWN % | 56.7 % |
-| ss | SS_MEAN uA | SS_SPREAD % | SS_UPDOWN % | 46.4 % |
-| ff | FF_MEAN uA | FF_SPREAD % | FF_UPDOWN % | 60.2 % |
+| tt | 17.70 uA | 7.94 % | 4.61 % (1) | 56.7 % |
+| ss | 13.84 uA | 7.71 % | 4.43 % (1) | 46.4 % |
+| ff | 23.47 uA | 7.98 % | 4.86 % (1) | 60.2 % |
 
-These come from the bench's pump operating points run one seed to a deck. The wire load does not enter an
-operating point, so the doubled-wire rows read the same figures.
+The doubled-wire rows print the same figures, because the wire load does not enter an operating point.
+The spread is a sample estimate from 30 seeds, so it is known to about 13 % of itself (8 % could read 7
+to 9 % with other seeds). With a sigma of up less down of about 2.2 %, most of the spread moves up and
+down together, which is the reference amplifier's offset and the master.
+
+The nominal pump moved by less than 2 % (DC sweep of codes 1, 8 and 15 at every corner). Up and down at
+mid-window now differ by 0.5 to 0.9 % without mismatch (they agreed within 0.1 % before). We think this
+comes from the replica midpoint, which sits 2 to 5 mV below vctrl, and from the output gate, which has no
+copy in the replica, but we have not separated the two. At the top of
+the window at ss the up current at code 15 falls 8.2 % below its mid-window value (6.7 % before) and sits
+5.2 % under the down current, since the longer sources have less room there. These bear only on the static
+phase offset in lock, which by estimate (5 % of the pump over a 35 ps overlap) moves by about 2 ps at the
+top of the window at ss.
+
+The split pumps cost the bench about 4 s of CPU a seed at tt, with one seed a deck. A single deck of all
+30 seeds had not found its operating point after 12 CPU-minutes, so the bench runs them one by one.
