@@ -28,7 +28,6 @@ TAPS = {"above": 0.7, "below": 0.3}
 # pump: code 8 at mid-window. One seed a deck, because a deck of all 30 split pumps had not found its
 # operating point after 12 CPU-minutes, while a deck of one takes about 4 s.
 PUMP_CODE = 8
-PUMP_GROUP = 1
 
 
 def duty_deck(corner, netlist):
@@ -118,44 +117,38 @@ def comparator_offsets(folder, corner, netlist, log):
     return found
 
 
-def pump_deck(corner, netlist, seeds):
-    """One pump a seed into Vctrl held mid-window. A two-point sweep of the steering steps every pump from
-    down alone (point 0) to up alone (point 1), so each seed's pump is in the deck once."""
+def pump_deck(corner, netlist, seed):
+    """The seed's pump into Vctrl held mid-window. A two-point sweep of the steering steps it from down
+    alone (point 0) to up alone (point 1)."""
     bits = " ".join("high" if bit else "low" for bit in blocks.code_bits(PUMP_CODE))
     lines = ["vsupply vdd 0 {vdd}", blocks.LADDER, *blocks.level_sources({"high": 1, "low": 0}),
              "vsteer steer 0 0", "esteer_up s_up 0 steer 0 1", "esteer_upb s_upb 0 vdd steer 1",
              f"rup s_up up {loopsetup.LOGIC_IMPEDANCE:g}", f"rupb s_upb upb {loopsetup.LOGIC_IMPEDANCE:g}",
-             f"vhold held 0 {0.5 * corner.vdd:.6g}"]
-    for seed in seeds:
-        lines += [mismatch.split(netlist, "charge_pump", seed, f"charge_pump_seed{seed}"),
-                  f"xpump{seed} up upb upb up {bits} high vref out{seed} vdd 0 charge_pump_seed{seed}",
-                  f"vprobe{seed} out{seed} held 0"]
-    probes = " ".join(f"i(vprobe{seed})" for seed in seeds)
-    lines += [".options rshunt=1e12", ".control", f"dc vsteer 0 {corner.vdd:.6g} {corner.vdd:.6g}",
-              f"write {{raw}} {probes}", 'echo "ninebandclock run complete"', ".endc"]
+             f"vhold held 0 {0.5 * corner.vdd:.6g}",
+             mismatch.split(netlist, "charge_pump", seed, f"charge_pump_seed{seed}"),
+             f"xpump up upb upb up {bits} high vref out vdd 0 charge_pump_seed{seed}",
+             "vprobe out held 0",
+             ".options rshunt=1e12", ".control", f"dc vsteer 0 {corner.vdd:.6g} {corner.vdd:.6g}",
+             "write {raw} i(vprobe)", 'echo "ninebandclock run complete"', ".endc"]
     return "\n".join(lines)
 
 
-def pump_currents(folder, corner, netlist, log, seeds=mismatch.SEEDS, group=PUMP_GROUP):
-    """{seed: (up, down)} at code 8, mid-window, group seeds a deck."""
+def pump_currents(folder, corner, netlist, log, seeds=mismatch.SEEDS):
+    """{seed: (up, down)} at code 8, mid-window."""
     currents = {}
-    for first in range(0, len(seeds), group):
-        chunk = list(seeds[first:first + group])
-        name = f"pump{chunk[0]}"
-        spicelib.run(folder, name, pump_deck(corner, netlist, chunk), corner,
-                     title=f"pump up and down, seeds {chunk[0]} to {chunk[-1]}")
-        data = spicelib.read_raw(folder / f"{name}.raw")
-        for seed in chunk:
-            probe = data.get(f"i(vprobe{seed})")
-            if probe is None or len(probe) != 2:
-                raise spicelib.SimulationError(f"seed {seed}: the pump deck saved no current at both steering points")
-            # the probe's current flows from the pump into Vctrl, so the down current reads negative
-            down, up = -float(probe[0]), float(probe[1])
-            if not (up > 0 and down > 0):
-                raise spicelib.SimulationError(f"seed {seed}: up {up:.3g} A and down {down:.3g} A, not both flowing")
-            currents[seed] = (up, down)
-            log.write(f"seed {seed:2d}: pump up {up * 1e6:.3f} uA, down {down * 1e6:.3f} uA, "
-                      f"mismatch {mismatch_pct(up, down):+.2f} %\n")
+    for seed in seeds:
+        name = f"pump{seed}"
+        spicelib.run(folder, name, pump_deck(corner, netlist, seed), corner, title=f"pump up and down, seed {seed}")
+        probe = spicelib.read_raw(folder / f"{name}.raw").get("i(vprobe)")
+        if probe is None or len(probe) != 2:
+            raise spicelib.SimulationError(f"seed {seed}: the pump deck saved no current at both steering points")
+        # the probe's current flows from the pump into Vctrl, so the down current reads negative
+        down, up = -float(probe[0]), float(probe[1])
+        if not (up > 0 and down > 0):
+            raise spicelib.SimulationError(f"seed {seed}: up {up:.3g} A and down {down:.3g} A, not both flowing")
+        currents[seed] = (up, down)
+        log.write(f"seed {seed:2d}: pump up {up * 1e6:.3f} uA, down {down * 1e6:.3f} uA, "
+                  f"mismatch {mismatch_pct(up, down):+.2f} %\n")
     return currents
 
 
