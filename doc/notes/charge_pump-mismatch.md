@@ -51,9 +51,10 @@ to 9 % with other seeds). With a sigma of up less down of about 2.2 %, most of t
 down together, which is the reference amplifier's offset and the master.
 
 The nominal pump moved by less than 2 % (DC sweep of codes 1, 8 and 15 at every corner). Up and down at
-mid-window now differ by 0.5 to 0.9 % without mismatch (they agreed within 0.1 % before). We think this
-comes from the replica midpoint, which sits 2 to 5 mV below vctrl, and from the output gate, which has no
-copy in the replica, but we have not separated the two. At the top of
+mid-window now differ by 0.5 to 0.9 % without mismatch (they agreed within 0.1 % before). The replica
+midpoint now sits 10 to 33 mV below vctrl (see the note on the replica loop's drive), which we take to be
+the main cause, although we have not separated it from the output gate's drop, which the replica does
+not copy. At the top of
 the window at ss the up current at code 15 falls 8.2 % below its mid-window value (6.7 % before) and sits
 5.2 % under the down current, since the longer sources have less room there. These bear only on the static
 phase offset in lock, which by estimate (5 % of the pump over a 35 ps overlap) moves by about 2 ps at the
