@@ -56,7 +56,15 @@ To meet the row within the 20 to 40 ps overlap window, the detector still needs 
 ## Pump of matched units
 
 With the mirrors rebuilt from long one-fin units (see the note on pump currents under mismatch), the same
-detector run at tt and code 8 (blocks.detector_charge and blocks.gain_error_pct, detector unchanged) gives
-a worst deviation of 12.0 %, against 18.0 % before. The gain is 21.7 uA at -20 ps and 21.5 uA at +20 ps.
-Q(0) is now -0.059 fC (-0.029 fC before), so the loop would settle with the divided edge about 2.7 ps
-late instead of 1.4 ps. The ss and ff corners were not rerun on this change.
+detector runs (blocks.detector_charge and blocks.gain_error_pct, detector unchanged, the codes above) give:
+
+| Corner | Code | Q(0) | Gain at -20 ps | Gain at +20 ps | Worst deviation | Before |
+|---|---|---|---|---|---|---|
+| tt | 8 | -0.059 fC | 21.7 uA | 21.5 uA | 12.0 % | 18.0 % |
+| ss | 13 | -0.119 fC | 29.4 uA | 28.7 uA | 11.1 % | 13.8 % |
+| ff | 7 | -0.054 fC | 24.3 uA | 24.6 uA | 15.1 % | 23.3 % |
+
+The charge at zero error is about twice as negative as before, so the loop would settle with the divided
+edge about 2.7 ps late at tt (4.1 ps at ss, 2.2 ps at ff) instead of 1.0 to 2.2 ps. The sources and sinks
+now put four times the drain junction on pu and pd, which we expect to be the cause, but we have not
+separated it. The model bench itself was not run on this change.
