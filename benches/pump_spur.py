@@ -20,7 +20,7 @@ def main():
     spicelib.figure("pump_seed", seed)
     spicelib.figure("pump_up_ua", up * 1e6)
     spicelib.figure("pump_down_ua", down * 1e6)
-    spicelib.figure("pump_mismatch_pct", buffer.mismatch_pct(up, down))
+    spicelib.figure("pump_updown_pct", buffer.mismatch_pct(up, down))
 
     # the loop decks read the cells from SIGNOFF_NETLIST, so the seed's pump goes in under the pump's own name
     pump = "\n".join(mismatch.subcircuit(netlist, "charge_pump"))
