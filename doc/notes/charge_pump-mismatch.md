@@ -60,5 +60,10 @@ the window at ss the up current at code 15 falls 8.2 % below its mid-window valu
 phase offset in lock, which by estimate (5 % of the pump over a 35 ps overlap) moves by about 2 ps at the
 top of the window at ss.
 
+With the worst seed's pump (seed 1, 17.34 uA up and 18.15 uA down) the whole loop at tt
+(`make pump_spur`, run at a4d0b01) keeps its count, corrects both ways with first corrections of +1.96
+and -2.03 mV from a 100 ps lead and lag, and gives a reference spur of -56.9 dBc, far inside -35 dBc.
+That run took 36 CPU-minutes on a shared machine.
+
 The split pumps cost the bench about 4 s of CPU a seed at tt, with one seed a deck. A single deck of all
 30 seeds had not found its operating point after 12 CPU-minutes, so the bench runs them one by one.
