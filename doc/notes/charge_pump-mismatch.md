@@ -50,15 +50,14 @@ The spread is a sample estimate from 30 seeds, so it is known to about 13 % of i
 to 9 % with other seeds). With a sigma of up less down of about 2.2 %, most of the spread moves up and
 down together, which is the reference amplifier's offset and the master.
 
-The nominal pump moved by less than 2 % (DC sweep of codes 1, 8 and 15 at every corner). Up and down at
-mid-window now differ by 0.5 to 0.9 % without mismatch (they agreed within 0.1 % before). The replica
-midpoint now sits 10 to 33 mV below vctrl (see the note on the replica loop's drive), which we take to be
-the main cause, although we have not separated it from the output gate's drop, which the replica does
-not copy. At the top of
-the window at ss the up current at code 15 falls 8.2 % below its mid-window value (6.7 % before) and sits
-5.2 % under the down current, since the longer sources have less room there. These bear only on the static
-phase offset in lock, which by estimate (5 % of the pump over a 35 ps overlap) moves by about 2 ps at the
-top of the window at ss.
+The nominal pump moved by less than 2 % (DC sweep of codes 1, 8 and 15 at every corner, blocks.pump_sweep
+by hand). Up and down at mid-window now differ by up to 1.2 % without mismatch (they agreed within 0.2 %
+before). The replica midpoint now sits 10 to 33 mV below vctrl (see the note on the replica loop's
+drive), which we take to be the main cause, although we have not separated it from the output gate's
+drop, which the replica does not copy. At the top of the window at ss the up current at code 15 falls
+8.2 % below its mid-window value (6.7 % before) and sits 5.3 % under the down current, since the longer
+sources have less room there. These bear only on the static phase offset in lock, which by estimate (5 %
+of the pump over a 35 ps overlap) moves by about 2 ps at the top of the window at ss.
 
 With the worst seed's pump (seed 1, 17.34 uA up and 18.15 uA down) the whole loop at tt
 (`make pump_spur`, run at 3fbb16b) keeps its count, corrects both ways with first corrections of +1.96
