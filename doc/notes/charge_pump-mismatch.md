@@ -51,8 +51,8 @@ to 9 % with other seeds). With a sigma of up less down of about 2.2 %, most of t
 down together, which is the reference amplifier's offset and the master.
 
 The nominal pump moved by less than 2 % (DC sweep of codes 1, 8 and 15 at every corner, blocks.pump_sweep
-by hand). Up and down at mid-window now differ by up to 1.2 % without mismatch (they agreed within 0.2 %
-before). The replica midpoint now sits 10 to 33 mV below vctrl (see the note on the replica loop's
+by hand). Up and down at mid-window now differ by up to 1.2 % without mismatch (within 0.2 % at codes 8
+and 15 before). The replica midpoint now sits 10 to 33 mV below vctrl (see the note on the replica loop's
 drive), which we take to be the main cause, although we have not separated it from the output gate's
 drop, which the replica does not copy. At the top of the window at ss the up current at code 15 falls
 8.2 % below its mid-window value (6.7 % before) and sits 5.3 % under the down current, since the longer
