@@ -52,3 +52,19 @@ Try 2 meets the row at every corner, but most of the gain comes from a longer ov
 Try 3 halves the complement chain's share (the lead and lag difference of upb against up at the end of a pulse fell from 2.2 ps to 1.2 ps) and keeps the overlap. It is kept, although ff is still at 23.3 %.
 
 To meet the row within the 20 to 40 ps overlap window, the detector still needs a latch whose lagging output finishes its fall before the reset arrives, without a heavier load on the reset line. The ff corner decides it, because its overlap is the shortest.
+
+## Pump of matched units
+
+With the mirrors rebuilt from long one-fin units (see the note on pump currents under mismatch), the same
+detector runs (blocks.detector_charge and blocks.gain_error_pct, detector unchanged, the codes above) give:
+
+| Corner | Code | Q(0) | Gain at -20 ps | Gain at +20 ps | Worst deviation | Before |
+|---|---|---|---|---|---|---|
+| tt | 8 | -0.059 fC | 21.7 uA | 21.5 uA | 12.0 % | 18.0 % |
+| ss | 13 | -0.119 fC | 29.4 uA | 28.7 uA | 11.1 % | 13.8 % |
+| ff | 7 | -0.054 fC | 24.3 uA | 24.6 uA | 15.1 % | 23.3 % |
+
+The charge at zero error is about twice as negative as before, so the loop would settle with the divided
+edge about 2.7 ps late at tt (4.1 ps at ss, 2.2 ps at ff) instead of 1.0 to 2.2 ps. The sources and sinks
+now put four times the drain junction on pu and pd, which we expect to be the cause, but we have not
+separated it. The model bench itself was not run on this change.
