@@ -13,7 +13,7 @@ CROSSINGS := ss_cold ff_hot_low ff_passives_high ss_passives_low
 # empty runs the default benches of benches/crossings.py
 CROSSING_BENCHES ?=
 
-.PHONY: all venv loop behavioural vco jitter flow pump_spur crossings $(addprefix crossing-,$(CROSSINGS)) test pytest signoff \
+.PHONY: all venv loop behavioural vco jitter jitter_corners flow pump_spur crossings $(addprefix crossing-,$(CROSSINGS)) test pytest signoff \
         plots clean
 
 all: loop
@@ -49,6 +49,14 @@ jitter: venv
 	mkdir -p build
 	NBC_CORNER=tt $(PYTHON) benches/jitter.py | tee build/jitter.txt
 	$(PYTHON) benches/plots.py phase_noise build/runs/jitter doc/plots/phase_noise.png
+
+# jitter estimate at ss and ff, outside CI: figures in build/jitter_CORNER.txt, spectra beside them
+jitter_corners: venv
+	mkdir -p build
+	for corner in ss ff; do \
+		NBC_CORNER=$$corner $(PYTHON) benches/jitter.py | tee build/jitter_$$corner.txt || exit 1; \
+		cp build/runs/jitter/phase_noise.csv build/jitter_$$corner.csv; \
+	done
 
 # the control logic through the stock OpenROAD flow (flow/), its figures, and the picture of the routed logic
 flow: venv

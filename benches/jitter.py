@@ -380,10 +380,8 @@ def main():
                   + ", ".join(f"{net} {gain / 1e9:.2f} GHz/V" for net, gain in gains.items()) + "\n")
         bias_freqs, bias_density, bias_gain = bias_noise(folder, corner, cal, nodes, bias, gains)
         # the bias path's gain from Vctrl must agree with the ring's Kvco, or the gains to the nets are wrong
-        if not 0.7 < bias_gain / kvco < 1.4:
-            raise spicelib.SimulationError(f"the bias path gives {bias_gain / 1e9:.3f} GHz/V against a Kvco of "
-                                           f"{kvco / 1e9:.3f} GHz/V")
-        log.write(f"bias path gain from Vctrl {bias_gain / 1e9:.3f} GHz/V\n")
+        gain_ratio = noise.gain_agreement(bias_gain, kvco)
+        log.write(f"bias path gain from Vctrl {bias_gain / 1e9:.3f} GHz/V, {gain_ratio:.3f} of the Kvco\n")
         icp, pump_on, pump_off = pump_noise(folder, corner, cal)
         for name, (freqs, density) in (("on", pump_on), ("off", pump_off)):
             log.write(f"pump {name}: " + ", ".join(f"{np.sqrt(log_interp(freqs, density, [f]))[0] * 1e12:.3g} pA/rtHz at "
@@ -424,6 +422,7 @@ def main():
     spicelib.figure("crossover_mhz", crossover / 1e6)
     spicelib.figure("phase_margin_deg", margin)
     spicelib.figure("kvco_ghz_per_v", kvco / 1e9)
+    spicelib.figure("bias_gain_ratio", gain_ratio)
     spicelib.figure("icp_ua", icp * 1e6)
     spicelib.figure("detector_gain_ratio", detector_ratio)
     spicelib.figure("band", cal.setting.band)

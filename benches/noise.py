@@ -190,3 +190,20 @@ def rms_jitter(offsets, noise, carrier, low, high):
     with np.errstate(divide="ignore", invalid="ignore"):
         parts = np.where(np.abs(power) < 1e-9, s1 * f1 * ratio, s1 * f1 / power * np.expm1(power * ratio))
     return float(np.sqrt(2 * parts.sum()) / (2 * np.pi * carrier))
+
+
+# The ring's gains to its bias nets, weighted by the bias block's transfer from Vctrl, must give back the Kvco
+# of the transient run. The kept ring agreed within 3 %, so 15 % either way still catches a wrong net or sign.
+GAIN_TOLERANCE = 1.15
+
+
+def gain_agreement(path_gain, kvco, tolerance=GAIN_TOLERANCE):
+    """Ratio of the gain from Vctrl through the bias nets to the transient Kvco (both Hz/V). Fails outside
+    1/tolerance to tolerance."""
+    values = np.array([path_gain, kvco], dtype=float)
+    if not np.all(np.isfinite(values)) or kvco <= 0:
+        raise MeasureError("the gain check needs a finite gain and a positive Kvco")
+    ratio = path_gain / kvco
+    if not 1 / tolerance <= ratio <= tolerance:
+        raise MeasureError(f"the bias nets give {path_gain / 1e9:.3f} GHz/V against a Kvco of {kvco / 1e9:.3f} GHz/V")
+    return float(ratio)

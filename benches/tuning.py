@@ -172,3 +172,34 @@ def two_point_gain(volts, freqs, window):
     vl, vh = window
     low, high, mid = (frequency_at(volts, freqs, v) for v in (vl, vh, 0.5 * (vl + vh)))
     return (high - low) / (vh - vl) / mid
+
+
+def two_point_kvco(volts, freqs, window):
+    """Two-point Kvco over the window, in Hz per volt."""
+    vl, vh = window
+    if not vl < vh:
+        raise MeasureError("the window is not a rising pair of voltages")
+    return (frequency_at(volts, freqs, vh) - frequency_at(volts, freqs, vl)) / (vh - vl)
+
+
+def supply_pushing(freq_low, freq_high, supply_step, kvco):
+    """Frequency change per volt of supply, from runs at supply_step below and above the nominal supply, over
+    kvco (Hz per volt). The magnitude is returned, since a ring pushed down by the supply moves the loop as far
+    as one pushed up."""
+    values = np.array([freq_low, freq_high, supply_step, kvco], dtype=float)
+    if not np.all(np.isfinite(values)) or min(freq_low, freq_high) <= 0:
+        raise MeasureError("supply pushing needs two positive frequencies and finite values")
+    if supply_step <= 0 or kvco <= 0:
+        raise MeasureError("supply pushing needs a positive supply step and a positive Kvco")
+    return abs(freq_high - freq_low) / (2 * supply_step) / kvco
+
+
+def worst_pushing(ratios):
+    """The largest of {(temperature, code): ratio}. Returns (ratio, temperature, code)."""
+    if not ratios:
+        raise MeasureError("no supply pushing was measured")
+    for key, ratio in ratios.items():
+        if not np.isfinite(ratio) or ratio < 0:
+            raise MeasureError(f"supply pushing at {key} is {ratio}")
+    (temperature, code), ratio = max(ratios.items(), key=lambda item: item[1])
+    return float(ratio), temperature, code

@@ -34,6 +34,13 @@ START_TOLERANCE = 0.02
 SEARCH_N = 24
 TRIM_CYCLES = 512
 
+# Supply pushing: every supply of the deck moves together by PUSH_STEP either way, with Vctrl held at
+# mid-window and the bias started from its operating point at that supply, and the ring is timed after
+# PUSH_SETTLE (scaled with the code as the sweep is).
+PUSH_STEP = 0.01
+PUSH_SETTLE = 0.6e-9
+PUSH_MEASURE = 0.6e-9
+
 
 def timing(code, stretch=1):
     """Dwell a point, extra time on the first point and time step of a code's run."""
@@ -60,11 +67,35 @@ def staircase(corner, code, stretch=1):
     return f"pwl(0 {SHARES[0] * corner.vdd:.6g} " + " ".join(points) + ")"
 
 
-def deck(corner, name, code, temperature, stretch=1):
+def bias_states(folder, corner, temperature, points):
+    """Node voltages of vco_bias alone at its operating point, for each (label, vctrl, supply offset), named
+    as inside xbias of the oscillator deck. The oscillator decks start from them with uic, because the ring's
+    own operating point rarely converges. Note that uic still starts the devices' internal nodes at 0 V, so
+    a bias must recover from that first step within the settling share of the first point."""
+    name = f"bias_t{temperature}"
+    lines = [f".temp {temperature}", ".param dsupply=0", "vsupply vdd 0 {vdd+dsupply}", "vvctrl vctrl 0 0",
+             "ven bias_en 0 {vdd+dsupply}", "xbias vctrl bias_en vbp vbn vdd 0 vco_bias",
+             ".options rshunt=1e12", ".control"]
+    for label, vctrl, offset in points:
+        lines += [f"alterparam dsupply={offset:g}", "reset", f"alter vvctrl dc={vctrl:.6g}", "op",
+                  f"write {name}_{label}.raw", "destroy all"]
+    lines += ['echo "ninebandclock run complete"', ".endc"]
+    spicelib.run(folder, name, "\n".join(lines), corner)
+    states = {}
+    for label, _, _ in points:
+        data = spicelib.read_raw(folder / f"{name}_{label}.raw")
+        states[label] = {key[2:-1]: float(value[0]) for key, value in data.items()
+                         if key.startswith("v(xbias.") or key in ("v(vbp)", "v(vbn)", "v(bias_en)")}
+        if not {"vbp", "vbn", "bias_en"} <= set(states[label]) or len(states[label]) < 4:
+            raise spicelib.SimulationError(f"{name}_{label}.raw holds no bias nodes")
+    return states
+
+
+def deck(corner, name, code, temperature, stretch=1, bias=None):
     _, _, step = timing(code, stretch)
     stop = schedule(code, stretch)[-1][1]
     lines = [f".temp {temperature}", *loopsetup.oscillator_deck(code, source=staircase(corner, code, stretch)),
-             f".ic v(n1)=0 v(n2)={corner.vdd:g} v(n3)=0", ".options method=trap",
+             f".ic v(n1)=0 v(n2)={corner.vdd:g} v(n3)=0", *loopsetup.ic_lines(bias or {}), ".options method=trap",
              f".tran {step:.4g} {stop:.6e} 0 {step:.4g} uic", ".control", "run",
              "write {raw} v(fclk) v(vlow) v(vhigh)", 'echo "ninebandclock run complete"', ".endc"]
     return "\n".join(lines), stop
@@ -85,10 +116,10 @@ def read_sweep(folder, name, corner, code, stretch, stop):
     return freqs, (float(data["v(vlow)"][-1]), float(data["v(vhigh)"][-1]))
 
 
-def sweep(folder, corner, code, temperature):
+def sweep(folder, corner, code, temperature, bias):
     for stretch in (1, LONG):
         name = f"c{code}_t{temperature}" + ("_long" if stretch > 1 else "")
-        text, stop = deck(corner, name, code, temperature, stretch)
+        text, stop = deck(corner, name, code, temperature, stretch, bias)
         spicelib.run(folder, name, text, corner, stop_time=stop)
         freqs, window = read_sweep(folder, name, corner, code, stretch, stop)
         if None not in freqs:
@@ -115,6 +146,39 @@ def start_time(folder, corner, temperature):
     return measure.settling_time(edges, START_TOLERANCE) - enable[0]
 
 
+def push_deck(corner, code, temperature, offset, bias):
+    """The oscillator deck with every supply moved by offset and Vctrl held at mid-window, from the bias's
+    operating point at that supply."""
+    scale = GROWTH ** code
+    step, stop = STEP * scale, (PUSH_SETTLE + PUSH_MEASURE) * scale
+    lines = loopsetup.oscillator_deck(code, source=f"{0.5 * corner.vdd:.6g}")
+    lines = [line.replace("{vdd}", "{vdd+dsupply}") for line in lines]
+    if sum("{vdd+dsupply}" in line for line in lines) < 2:
+        raise spicelib.SimulationError("the oscillator deck names no supply to move")
+    lines = [f".temp {temperature}", f".param dsupply={offset:g}", *lines,
+             f".ic v(n1)=0 v(n2)={corner.vdd + offset:g} v(n3)=0", *loopsetup.ic_lines(bias),
+             ".options method=trap", f".tran {step:.4g} {stop:.6e} 0 {step:.4g} uic", ".control", "run",
+             "write {raw} v(fclk)", 'echo "ninebandclock run complete"', ".endc"]
+    return "\n".join(lines), stop
+
+
+def push_points(corner):
+    return [(label, 0.5 * corner.vdd, sign * PUSH_STEP) for label, sign in (("low", -1), ("high", 1))]
+
+
+def pushed_frequencies(folder, corner, code, temperature, states):
+    """Ring frequency at the supply less and more PUSH_STEP, Vctrl at mid-window."""
+    freqs = []
+    for label, _, offset in push_points(corner):
+        name = f"push_c{code}_t{temperature}_{label}"
+        text, stop = push_deck(corner, code, temperature, offset, states[label])
+        spicelib.run(folder, name, text, corner, stop_time=stop)
+        data = spicelib.read_raw(folder / f"{name}.raw")
+        edges = measure.crossings(data["time"], data["v(fclk)"], corner.vdd / 2)
+        freqs.append(measure.frequency(edges, start=PUSH_SETTLE * GROWTH ** code))
+    return freqs
+
+
 def trim_delta(curves, windows, temperature, n=SEARCH_N):
     """Count difference of the trim (hold_high less hold_low) on the band that the search picks for n."""
     vl, vh = windows[temperature]
@@ -130,11 +194,14 @@ def trim_delta(curves, windows, temperature, n=SEARCH_N):
 def main():
     corner = spicelib.current_corner()
     folder = spicelib.work_folder("vco")
-    curves, windows, rows = {}, {}, []
+    curves, windows, rows, states = {}, {}, [], {}
     for temperature in TEMPS:
         curves[temperature] = {}
+        states[temperature] = bias_states(folder, corner, temperature,
+                                          [("sweep", SHARES[0] * corner.vdd, 0.0), *push_points(corner)])
         for code in range(9):
-            volts, freqs, windows[temperature] = sweep(folder, corner, code, temperature)
+            volts, freqs, windows[temperature] = sweep(folder, corner, code, temperature,
+                                                       states[temperature]["sweep"])
             curves[temperature][code] = (volts, freqs)
             rows += [(temperature, code, v, f) for v, f in zip(volts, freqs)]
     np.savetxt(folder / "tuning.csv", np.array(rows), delimiter=",", header="temp_c,code,vctrl_v,freq_hz", comments="")
@@ -165,6 +232,21 @@ def main():
         mids = tuning.mid_frequencies(curves, windows, temperature)
         for code in (0, 8):
             spicelib.figure(f"code{code}_mid_ghz_t{temperature}", mids[code] / 1e9)
+
+    # supply pushing against each code's own two-point Kvco
+    ratios = {}
+    for temperature in TEMPS:
+        for code in range(9):
+            low, high = pushed_frequencies(folder, corner, code, temperature, states[temperature])
+            kvco = tuning.two_point_kvco(*curves[temperature][code], windows[temperature])
+            ratios[(temperature, code)] = tuning.supply_pushing(low, high, PUSH_STEP, kvco)
+    with open(folder / "pushing.csv", "w") as stream:
+        stream.write("temp_c,code,ratio\n")
+        stream.writelines(f"{t},{c},{r:.5f}\n" for (t, c), r in sorted(ratios.items()))
+    ratio, temperature, code = tuning.worst_pushing(ratios)
+    spicelib.figure("supply_pushing_ratio", ratio)
+    spicelib.figure("supply_pushing_temp_c", temperature)
+    spicelib.figure("supply_pushing_code", code)
 
     spicelib.figure("start_ns", max(start_time(folder, corner, temperature) for temperature in TEMPS) * 1e9)
     spicelib.cpu_figure()

@@ -247,3 +247,20 @@ def test_kick_that_did_not_land_fails():
         noise.kick_capacitance(time, flat, flat, [99e-12], 2.5e-12, 30e-18)
     with pytest.raises(MeasureError):
         noise.kick_capacitance(time, flat[:-1], flat, [40e-12], 2.5e-12, 30e-18)
+
+
+def test_gain_agreement_of_matching_gains():
+    assert noise.gain_agreement(7.23e9, 7.40e9) == pytest.approx(0.977, abs=1e-3)
+    assert noise.gain_agreement(8.0e9, 8.0e9) == pytest.approx(1.0)
+
+
+def test_gain_agreement_catches_a_factor_of_two_or_a_sign():
+    for path_gain in (3.7e9, 14.8e9, -7.4e9):
+        with pytest.raises(MeasureError):
+            noise.gain_agreement(path_gain, 7.4e9)
+
+
+def test_gain_agreement_garbled_input_fails():
+    for args in ((np.nan, 7.4e9), (7.4e9, 0.0), (7.4e9, np.inf)):
+        with pytest.raises(MeasureError):
+            noise.gain_agreement(*args)

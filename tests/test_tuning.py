@@ -179,3 +179,41 @@ def test_gain_ratios_need_the_whole_window():
 
 def test_two_point_gain():
     assert tuning.two_point_gain(VOLTS, 6e9 * (1 + 0.8 * (VOLTS - 0.35)), (0.21, 0.49)) == pytest.approx(0.8)
+
+
+def test_two_point_kvco_in_hertz_per_volt():
+    freqs = 6e9 * (1 + (VOLTS - 0.35))
+    assert tuning.two_point_kvco(VOLTS, freqs, (0.21, 0.49)) == pytest.approx(6e9)
+    with pytest.raises(MeasureError):
+        tuning.two_point_kvco(VOLTS, freqs, (0.49, 0.21))
+
+
+def test_supply_pushing_of_a_known_ring():
+    # 150 MHz for 20 mV of supply is 7.5 GHz/V, 0.9375 of an 8 GHz/V Kvco
+    assert tuning.supply_pushing(6.80e9, 6.95e9, 0.01, 8e9) == pytest.approx(0.9375)
+    # a ring that slows with the supply counts the same
+    assert tuning.supply_pushing(6.95e9, 6.80e9, 0.01, 8e9) == pytest.approx(0.9375)
+    # twice the step gives half the ratio, twice the Kvco half again
+    assert tuning.supply_pushing(6.80e9, 6.95e9, 0.02, 8e9) == pytest.approx(0.46875)
+    assert tuning.supply_pushing(6.80e9, 6.95e9, 0.01, 16e9) == pytest.approx(0.46875)
+
+
+def test_supply_pushing_garbled_input_fails():
+    for args in ((np.nan, 6.9e9, 0.01, 8e9), (6.8e9, 6.9e9, 0.0, 8e9), (6.8e9, 6.9e9, 0.01, -8e9),
+                 (0.0, 6.9e9, 0.01, 8e9), (6.8e9, 6.9e9, 0.01, np.inf)):
+        with pytest.raises(MeasureError):
+            tuning.supply_pushing(*args)
+
+
+def test_worst_pushing_in_both_orders():
+    low_first = {(0, 3): 0.4, (105, 7): 0.9}
+    high_first = {(105, 7): 0.9, (0, 3): 0.4}
+    assert tuning.worst_pushing(low_first) == (0.9, 105, 7)
+    assert tuning.worst_pushing(high_first) == (0.9, 105, 7)
+
+
+def test_worst_pushing_missing_or_garbled_fails():
+    with pytest.raises(MeasureError):
+        tuning.worst_pushing({})
+    with pytest.raises(MeasureError):
+        tuning.worst_pushing({(0, 1): 0.5, (0, 2): np.nan})
