@@ -35,11 +35,13 @@ SEARCH_N = 24
 TRIM_CYCLES = 512
 
 # Supply pushing: every supply of the deck moves together by PUSH_STEP either way, with Vctrl held at
-# mid-window and the bias started from its operating point at that supply, and the ring is timed after
-# PUSH_SETTLE (scaled with the code as the sweep is).
+# mid-window and the bias started from its operating point at that supply. The ring is timed after
+# PUSH_SETTLE for PUSH_MEASURE (both scaled with the code as the sweep is), or over PUSH_PERIODS after as
+# many periods of the swept mid-window frequency where that is longer, so a slow ring still gives its edges.
 PUSH_STEP = 0.01
 PUSH_SETTLE = 0.6e-9
 PUSH_MEASURE = 0.6e-9
+PUSH_PERIODS = 6
 
 
 def timing(code, stretch=1):
@@ -146,11 +148,19 @@ def start_time(folder, corner, temperature):
     return measure.settling_time(edges, START_TOLERANCE) - enable[0]
 
 
-def push_deck(corner, code, temperature, offset, bias):
+def push_timing(code, frequency):
+    """Time step, settling time and stop time of a supply run of code, whose ring runs near frequency."""
+    scale = GROWTH ** code
+    if not frequency > 0:
+        raise measure.MeasureError(f"code {code} has no frequency to time its supply runs by")
+    settle = max(PUSH_SETTLE * scale, PUSH_PERIODS / frequency)
+    return STEP * scale, settle, settle + max(PUSH_MEASURE * scale, PUSH_PERIODS / frequency)
+
+
+def push_deck(corner, code, temperature, offset, bias, frequency):
     """The oscillator deck with every supply moved by offset and Vctrl held at mid-window, from the bias's
     operating point at that supply."""
-    scale = GROWTH ** code
-    step, stop = STEP * scale, (PUSH_SETTLE + PUSH_MEASURE) * scale
+    step, _, stop = push_timing(code, frequency)
     lines = loopsetup.oscillator_deck(code, source=f"{0.5 * corner.vdd:.6g}")
     lines = [line.replace("{vdd}", "{vdd+dsupply}") for line in lines]
     if sum("{vdd+dsupply}" in line for line in lines) < 2:
@@ -166,16 +176,18 @@ def push_points(corner):
     return [(label, 0.5 * corner.vdd, sign * PUSH_STEP) for label, sign in (("low", -1), ("high", 1))]
 
 
-def pushed_frequencies(folder, corner, code, temperature, states):
-    """Ring frequency at the supply less and more PUSH_STEP, Vctrl at mid-window."""
+def pushed_frequencies(folder, corner, code, temperature, states, frequency):
+    """Ring frequency at the supply less and more PUSH_STEP, Vctrl at mid-window; frequency is the swept one
+    there, which sets the run's length."""
+    _, settle, _ = push_timing(code, frequency)
     freqs = []
     for label, _, offset in push_points(corner):
         name = f"push_c{code}_t{temperature}_{label}"
-        text, stop = push_deck(corner, code, temperature, offset, states[label])
+        text, stop = push_deck(corner, code, temperature, offset, states[label], frequency)
         spicelib.run(folder, name, text, corner, stop_time=stop)
         data = spicelib.read_raw(folder / f"{name}.raw")
         edges = measure.crossings(data["time"], data["v(fclk)"], corner.vdd / 2)
-        freqs.append(measure.frequency(edges, start=PUSH_SETTLE * GROWTH ** code))
+        freqs.append(measure.frequency(edges, start=settle))
     return freqs
 
 
@@ -236,8 +248,9 @@ def main():
     # supply pushing against each code's own two-point Kvco
     ratios = {}
     for temperature in TEMPS:
+        mids = tuning.mid_frequencies(curves, windows, temperature)
         for code in range(9):
-            low, high = pushed_frequencies(folder, corner, code, temperature, states[temperature])
+            low, high = pushed_frequencies(folder, corner, code, temperature, states[temperature], mids[code])
             kvco = tuning.two_point_kvco(*curves[temperature][code], windows[temperature])
             ratios[(temperature, code)] = tuning.supply_pushing(low, high, PUSH_STEP, kvco)
     with open(folder / "pushing.csv", "w") as stream:

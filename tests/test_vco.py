@@ -13,7 +13,7 @@ def corner():
 
 def test_push_deck_moves_every_supply_and_holds_vctrl(corner):
     bias = {"vbp": 0.34, "vbn": 0.33, "bias_en": 0.71, "xbias.ref_gate": 0.3}
-    text, stop = vco.push_deck(corner, 4, 105, 0.01, bias)
+    text, stop = vco.push_deck(corner, 4, 105, 0.01, bias, 10e9)
     assert "{vdd}" not in text
     assert ".param dsupply=0.01" in text
     assert re.search(r"(?m)^vsupply vdd 0 \{vdd\+dsupply\}$", text)
@@ -30,3 +30,21 @@ def test_push_points_straddle_the_supply_at_mid_window(corner):
     assert [label for label, _, _ in points] == ["low", "high"]
     assert [offset for _, _, offset in points] == [-vco.PUSH_STEP, vco.PUSH_STEP]
     assert all(vctrl == pytest.approx(0.35) for _, vctrl, _ in points)
+
+
+def test_push_timing_covers_a_slow_ring():
+    step, settle, stop = vco.push_timing(4, 10e9)
+    assert settle == pytest.approx(vco.PUSH_SETTLE * vco.GROWTH ** 4)
+    assert stop == pytest.approx((vco.PUSH_SETTLE + vco.PUSH_MEASURE) * vco.GROWTH ** 4)
+    # at 2.5 GHz code 8 gets six periods to settle and six to be timed
+    step, settle, stop = vco.push_timing(8, 2.5e9)
+    assert settle == pytest.approx(2.4e-9)
+    assert stop == pytest.approx(4.8e-9)
+    assert step == pytest.approx(vco.STEP * vco.GROWTH ** 8)
+
+
+def test_push_timing_without_a_frequency_fails():
+    from measure import MeasureError
+    for frequency in (0.0, float("nan"), -1e9):
+        with pytest.raises(MeasureError):
+            vco.push_timing(4, frequency)

@@ -39,7 +39,8 @@ def main():
         for code in range(9):
             rows = table[(table["temp_c"] == temperature) & (table["code"] == code)]
             kvco = tuning.two_point_kvco(rows["vctrl_v"], rows["freq_hz"], window)
-            low, high = vco.pushed_frequencies(folder, corner, code, temperature, states)
+            low, high = vco.pushed_frequencies(folder, corner, code, temperature, states,
+                                               tuning.frequency_at(rows["vctrl_v"], rows["freq_hz"], 0.5 * corner.vdd))
             ratio = tuning.supply_pushing(low, high, vco.PUSH_STEP, kvco)
             mids[(temperature, code)] = 0.5 * (low + high)
             worst = max(worst, ratio)
