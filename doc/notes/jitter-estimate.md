@@ -94,6 +94,16 @@ the target. With the ratio of 1.154 it crosses over at 8.13 MHz and the estimate
 3.08, pump 0.46, resistor 1.14 ps), from a run by hand at tt on the commit that added the detector run. The
 detector run adds about 2 CPU-minutes.
 
+## Ring and bias at 1.5 times
+
+With every current-carrying device of the ring and its bias drawn 1.5 times wider (the note on the ring's
+scale for noise), tt again trims band 5 to code 7, at a Kvco of 7.48 GHz/V and a crossover of 8.20 MHz. The
+estimate is 3.80 ps (ring 2.60, bias 2.48, pump 0.46, resistor 1.15 ps), from a run by hand at tt
+(`NBC_CORNER=tt .venv/bin/python benches/jitter.py`). Ring and bias fell to 0.79 and 0.81 of their former
+values, close to the 0.82 that the square root of the scale gives. The bias path's gain from Vctrl is 0.977
+of the transient Kvco (7.30 against 7.48 GHz/V), which the bench now prints as bias_gain_ratio and holds
+within 15 % either way.
+
 ## What the estimate leaves out
 
 The hold switches, comparators and ladder add noise on Vctrl that is not counted. The bias points are

@@ -11,3 +11,5 @@ still runs at every corner and the coverage row fails on its figure:
 | tt | 59.0 | 7.83 / 3.27 |
 | ss | −233.5 | 5.81 / 2.63 |
 | ff | 75.0 | 9.91 / 3.75 |
+
+With ring and bias scaled by 1.5 for noise, the patch draws 72 of the 144 fins, the same half.
