@@ -19,9 +19,10 @@ A pmos mirror (Np_a, Np_b, Np_c, slvt, 8 fins at 100 nm) feeds three branches of
 Nn_1 and Nn_2 run in weak inversion, so their gate-source difference is the lvt-to-slvt threshold step plus
 n kT/q ln 8, and it appears across Nn_r. With Nn_r in triode and its gate from a copy of the same current, the
 current goes as mobility times that difference squared, and no threshold enters it. Without the threshold
-step (two slvt devices, 64 and 512 fins) the current rose 1.41 times from 0 to 105 C, far more than the
+step (two slvt devices, 64 and 512 fins) the starve current rose 1.41 times from 0 to 105 C, far more than the
 1.15 that holds the bands at tt. The step adds a part with almost no slope and brings the rise down. The
-ratio of Nn_r to Nn_d sets the slope too: 5 to 4 gave 1.11 and 6 to 4 gave 1.00.
+ratio of Nn_r to Nn_d sets the slope too: with Nn_ref at 50 fins, 5 to 4 gave a rise of the starve current of
+1.15 and 6 to 4 gave 1.01.
 
 Nn_ref (lvt, 300 nm, 210 fins) copies gr into vbp. A start-up (Np_su, Nn_sense, Nn_kick) pulls the mirror's
 gate down while gr is low. Off devices park na high and g1 and gr low when bias_en is low. In the off state
