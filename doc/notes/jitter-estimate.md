@@ -104,6 +104,14 @@ values, close to the 0.82 that the square root of the scale gives. The bias path
 of the transient Kvco (7.30 against 7.48 GHz/V), which the bench now prints as bias_gain_ratio and holds
 within 15 % either way.
 
+`make jitter_corners` runs the same estimate at ss and ff outside CI and writes build/jitter_ss.txt and
+build/jitter_ff.txt with the spectra beside them. On the wider ring (commit 1b4d5b8) it gave:
+
+| Corner | rms_ps | ring | bias | pump | resistor | band | crossover (MHz) | bias_gain_ratio |
+|---|---|---|---|---|---|---|---|---|
+| ss | 4.58 | 3.72 | 2.42 | 0.59 | 0.97 | 3 | 7.70 | 0.968 |
+| ff | 2.80 | 1.66 | 1.92 | 0.42 | 1.10 | 7 | 9.09 | 0.986 |
+
 ## What the estimate leaves out
 
 The hold switches, comparators and ladder add noise on Vctrl that is not counted. The bias points are
