@@ -6,8 +6,10 @@ limits and mode changes, and the budgets. They worked concrete cases through it 
 could show. A second reading of the plan added the start-up case (10). Every case was fixed in the plan before
 design work began. After the first whole transistor loop, its netlists, its CI run and its tuning curves were
 read again, with the search and trim rules replayed on the measured curves, and cases 11 to 22 came from that
-reading. The last column says what covers each case in this project today. Where a case is still open, it
-says so and the row is in signoff/pending.
+reading. Cases 27 to 34 came from a third reading, of the built design once every row of the specification
+read met: a fresh-clone CI run, the netlists with short block runs, an independent jitter estimate and the
+model refitted against an exact sampled loop. The last column says what covers each case in this project
+today. Where a case is still open, it says so and the row is in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +173,7 @@ says so and the row is in signoff/pending.
      - The model bench measures the charge a cycle from -20 to +20 ps at every corner. There is no dead
        zone, but the gain within 5 ps of zero is 27 to 54 % above the gain at 20 ps.
      - detector_gain row (model bench, every corner). The crossover and margin rows carry the measured
-       gain near zero. Open until the detector and pump are changed.
+       gain near zero. Met since the reset is taken from the outputs (case 32).
    * - 18
      - At tt, 105 C, code 0 reached only 9.8 % above mid-window, but the search accepted 12 %, so a 340 MHz
        reference at N = 30 passed the search and ended in lock_failed, never search_failed.
@@ -212,11 +214,10 @@ says so and the row is in signoff/pending.
        mid-window the up and down currents then differ by up to 57 % at tt, 46 % at ss and 60 % at ff (one
        seed of 30), and that seed's pump gives 7.7 and 4.3 uA where the nominal pump gives about 17.6.
      - serious
-     - None yet. The mirrors run near weak inversion so that the sources keep their current at the top of
-       the window, and strong inversion needs about 200 mV more than they have. The spur of the whole loop
-       with the worst seed's pump stays far inside its row. The model does not carry the pump's spread.
-     - pump_mismatch_worst_pct of the buffer bench at every corner, ``make pump_spur`` (recorded in the
-       datasheet), pump_matching in signoff/pending.
+     - The pump's mirrors are rebuilt from long one-fin units (case 28), and the worst seed's up and down
+       now differ by under 5 %.
+     - pump_updown and pump_spread rows of the buffer bench at every corner, ``make pump_spur`` (recorded in
+       the datasheet).
    * - 24
      - Drawn as eight 4-fin instances a side, the comparator's preamplifier pair gave a mean plus 3 sigma
        of 16.2 to 16.4 mV over the 30 seeds, against 15 mV.
@@ -241,3 +242,77 @@ says so and the row is in signoff/pending.
        flow's CPU time stayed near 12 minutes, since the router's repair iterations set it.
      - tests/test_pump_code.py proves the two equal for every input. The logic bench and the reset test
        run on the new code, and the flow bench prints the cell count and its own CPU time.
+   * - 27
+     - At ss and N = 30 the calibration failed at both temperature ends. At 0 C band 0 locked 16 counts
+       above the low tap count against the 18.5 that the range check asks for, and at 105 C its count
+       difference of 75 asked for pump code 16. The model's crossover, margin, ramp and lock-time rows
+       skipped a failed calibration, so at ss they reported five N of six and read as met.
+     - serious
+     - A calibration that fails at some N and temperature end now gives every row that N bears on a
+       figure that fails it: a crossover of 0 MHz for the low row and 250 MHz for the high row, a margin
+       of 0 deg, a ramp error of a whole reference period with a slip, and a lock time of the whole run.
+       The circuit fix is still open (search_replica).
+     - tests/test_model_rows.py (a failure at the first and the last N and at either end fails every
+       row). The model bench's rows at ss, which stand in signoff/pending while N = 30 fails there.
+   * - 28
+     - The pump's reference amplifier was four single devices, with 19 mV sigma of offset on a 140 mV
+       reference, so the pump current spread by about 21 % sigma over 30 seeds. The gain trim measures
+       Kvco/N alone and passed this straight to the loop bandwidth.
+     - serious
+     - The amplifier's pair and loads and every mirror are built from long one-fin units (pmos 800 nm,
+       nmos 1000 nm, DAC unit of 16 fins), merged in the netlist and split by the mismatch benches. The
+       model also judges crossover and margin with the pump at 0.9 and 1.1 of its fit.
+     - pump_spread (buffer bench, every corner, 3 sigma at most 10 %), crossover_low_spread,
+       crossover_high_spread and phase_margin_spread (model bench).
+   * - 29
+     - Up and down currents differed by up to 79 % (one seed of 30 at tt), a static phase offset of
+       about 20 ps by estimate, at the lock-error limit.
+     - serious
+     - The matched units of case 28.
+     - pump_updown (buffer bench, every corner, worst seed at most 10 %), and ``make pump_spur`` with the
+       worst seed's pump.
+   * - 30
+     - At tt, band 4 and mid-window, 10 mV on vdd moved the ring by 153 MHz, 1.9 times its Kvco, through
+       the bias's two diodes across the supply and through the ring itself. 1 mV of supply ripple at the
+       reference frequency would give a spur of about -31 dBc. No bench looked at the supply.
+     - serious
+     - The vco bench now moves every supply by 10 mV both ways at every code and both temperature ends.
+       Its worst figure is 3.9 times Kvco at code 0 and 0 C, falling to 1.6 at code 8. A self-biased
+       band-centre reference was tried four times and not kept (records supply_pushing-try1 to try4). The
+       ring's own pushing differs by about 2.2 Kvco between code 0 and code 8, so a bias term that is the
+       same for every code cannot bring every code within 1.0.
+     - supply_pushing row (vco bench, every corner), open in signoff/pending.
+   * - 31
+     - The jitter estimate of 4.66 ps left 0.7 dB to the 5 ps row, so 16 % more thermal noise than the
+       models' defaults would fail it.
+     - serious
+     - Ring and bias are drawn 1.5 times wider at the same lengths, which takes their shares to 0.8 of
+       their former values at 1.35 mW at 7.5 GHz. The low-pass on the reference branch is not built,
+       because the benches' oscillator decks start from uic and a slow bias node does not settle within
+       their first nanoseconds (note vco_bias-self_biased_reference).
+     - jitter row (jitter bench, tt), and ``make jitter_corners`` for ss and ff, recorded in the datasheet.
+       The bench also holds the bias path's gain from Vctrl within 15 % of the transient Kvco.
+   * - 32
+     - The detector took its reset from the latch's internal nodes, so at ff the lagging output was still
+       falling when the reset arrived, and its gain at 2 to 5 ps of error was 23.3 % off the gain at 20 ps.
+       The reset overlap had never been run under mismatch.
+     - moderate
+     - The reset is a two-input NAND of up and dn, so it starts only once both outputs have switched. The
+       buffer bench runs the reset pulse over 30 seeds.
+     - detector_gain (model bench, every corner), reset_pulse_low and reset_pulse_high (buffer bench, every
+       corner).
+   * - 33
+     - The agreement row passed a model whose loop gain was 30 % off, since the model against itself at
+       0.7 and 1.3 of the gain stays 18.6 and 14.2 % from the unscaled step response.
+     - moderate
+     - loop_tt fits the loop gain of its own transistor run over the whole settled trajectory, by least
+       squares on a scale of the model's Icp times Kvco, and prints the ratio.
+     - agreement_gain (loop_tt, tt, 0.9 to 1.1). tests/test_model_gain.py shows that a model trajectory at
+       0.7 of the gain fits 0.70 and fails the row while its agreement figure still passes.
+   * - 34
+     - The judged phase margin carries a delay of half a reference period and reads 7.5 to 7.9 deg below
+       the exact sampled loop at the worst points.
+     - minor
+     - The conservative figure stays the judged one. The model bench prints the exact sampled margin beside
+       it, also with the pump at 0.9 and 1.1, and the datasheet quotes both.
+     - sampled_margin_min_deg and sampled_margin_min_spread_deg of the model bench.
