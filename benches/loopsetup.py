@@ -14,10 +14,10 @@ REF_EDGE = 20e-12
 REF_IMPEDANCE = 200
 LOGIC_IMPEDANCE = 1e3
 LOAD = 20e-15
-# Default of the trim_target register, the same number as the logic's reset value. It puts the crossover
-# from the model bench, with the detector's measured gain near zero, at 3.7 to 13.6 MHz over the corners,
-# about equally inside 3 and 15 MHz on a log scale.
-TRIM_TARGET = 1200
+# Default of the trim_target register, the same number as the logic's reset value. 1200 would centre the
+# crossover between 3 and 15 MHz on a log scale. It sits 2.5 % lower so that band 0 at ss and 105 C, with a
+# count difference near 79 at N = 30, still trims inside code 15 (1170 needs at least 76).
+TRIM_TARGET = 1170
 # windows of the ladder as shares of vdd
 TAPS = {"hold_low": 0.3, "hold_mid": 0.5, "hold_high": 0.7}
 TUNE_TIME = 1.6e-9

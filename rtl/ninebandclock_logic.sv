@@ -29,7 +29,7 @@ module ninebandclock_logic (
     output logic        hold_high
 );
 
-    localparam logic [15:0] TRIM_TARGET_RESET  = 16'd1200;
+    localparam logic [15:0] TRIM_TARGET_RESET  = 16'd1170;
     localparam logic [15:0] SEARCH_LIMIT_RESET = 16'd31;
 
     localparam logic [2:0] ADDR_CONTROL      = 3'd0;

@@ -10,6 +10,13 @@ C_top top vss {cwire}
 C_bottom bottom vss {cwire}
 C_out out vss {cwire}
 
+* fixed load
+* An always-on varactor pair adds a fixed share to every node. Without it band 0 at ss runs close to the
+* inverters' own speed, its frequency follows the starve current weakly near VL, and N = 30 fails the
+* range check there. Nn_ref in vco_bias is wider to keep the band plan.
+Nn_fixed vss out vss vss nmos_rvt l=117n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ channel always inverted
+Np_fixed vdd out vdd vdd pmos_rvt l=117n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ channel always inverted
+
 * band units
 * Each unit is an nmos and a pmos varactor on out. Its local inverters take the varactor source and
 * drain to the rail that lets the channel invert (unit on), or to the other rail, which leaves only the

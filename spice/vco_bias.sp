@@ -19,8 +19,8 @@ C_ref_gate ref_gate vss {cwire}
 * band-centre and tuning currents
 * Vctrl drives an nmos that adds current to vbp and a pmos that takes it away. Each is strongest at
 * one end of the window, so their summed slope stays close to flat across it.
-Nn_ref vbp ref_gate vss vss nmos_lvt l=100n nfin=204 asej=2.2032e-13 adej=2.2032e-13 psej=27336n pdej=27336n  $ copy of Nn_div, band-centre current
-Nn_tune vbp vctrl tune_src vss nmos_lvt l=60n nfin=20 asej=2.16e-14 adej=2.16e-14 psej=2680n pdej=2680n  $ lvt, carries the slope in the upper half of the window
+Nn_ref vbp ref_gate vss vss nmos_lvt l=100n nfin=216 asej=2.3328e-13 adej=2.3328e-13 psej=28944n pdej=28944n  $ copy of Nn_div, band-centre current, sized with the ring's fixed load
+Nn_tune vbp vctrl tune_src vss nmos_lvt l=60n nfin=22 asej=2.376e-14 adej=2.376e-14 psej=2948n pdej=2948n  $ lvt, carries the slope in the upper half of the window, sets the hot count difference of band 0 at ss
 Nn_tune_en tune_src bias_en vss vss nmos_rvt l=20n nfin=24 asej=2.592e-14 adej=2.592e-14 psej=3216n pdej=3216n  $ enable
 Np_tune vbp vctrl ptune_src vdd pmos_lvt l=60n nfin=9 asej=9.72e-15 adej=9.72e-15 psej=1206n pdej=1206n  $ lvt, takes current off vbp in the lower half of the window
 Np_tune_en ptune_src en_b vdd vdd pmos_rvt l=20n nfin=36 asej=3.888e-14 adej=3.888e-14 psej=4824n pdej=4824n  $ enable

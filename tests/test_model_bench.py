@@ -61,7 +61,7 @@ def test_figures_of_a_clean_run(stand_ins, capsys):
 
 def test_detector_code_from_the_trim_at_the_corner(stand_ins, tmp_path):
     ring, _, code, offsets, _ = bench.measure_blocks(tmp_path, CORNER, None)
-    # band 4, taps 0.21 and 0.49 V: 6.08 GHz (1 -+ 0.126) counts 453 and 584, and 1200 / 131 is nearest 9
+    # band 4, taps 0.21 and 0.49 V: 6.08 GHz (1 -+ 0.126) counts 453 and 584, and 1170 / 131 is nearest 9
     assert code == 9
     assert offsets == pytest.approx(bench.OFFSETS)
 

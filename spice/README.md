@@ -33,7 +33,7 @@ each into repeated instances of the unit below, with a delvtrand each.
 |---|---|---|
 | ring_stage, vco_bias | Np_starve, Np_bp, Np_mirror (144 fins each) | pmos_slvt, l = 80 nm, 12 fins |
 | ring_stage, vco_bias | Nn_starve, Nn_bn (108 fins each) | nmos_slvt, l = 80 nm, 12 fins |
-| vco_bias | Nn_div (60 fins), Nn_ref (204 fins) | nmos_lvt, l = 100 nm, 12 fins |
+| vco_bias | Nn_div (60 fins), Nn_ref (216 fins) | nmos_lvt, l = 100 nm, 12 fins |
 | clock_buffer | stages 1 to 3 (2, 4 and 10 fins) | 1 fin |
 | clock_buffer | output stage, 26 fins | 2 fins |
 | comparator | preamplifier input pair Nprep, Npren (32 fins), its loads Nloadn, Nloadp (20 fins) and Ncrossn, Ncrossp (10 fins); latch input pair Ninp, Ninn (12 fins) and latch Nlatx, Nlaty, Nlupx, Nlupy (6 fins) | 1 fin |

@@ -61,7 +61,7 @@ registers reach the core only at a start, so a write while the loop runs changes
 | 1 | divide | M, 10 to 15 | 12 |
 | 2 | band | code 0 to 8, written by the search or in manual mode | 4 |
 | 3 | pump | code 1 to 15, written by the trim or in manual mode | 8 |
-| 4 | trim_target | 16 bits | 1200 |
+| 4 | trim_target | 16 bits | 1170 |
 | 5 | search_limit | 16 bits | 31 |
 | 6 | status | 0 busy, 1 locked, 2 lock_lost, 3 lock_failed, 4 drift_warning, 5 monitor_flag, 6 search_failed, 7 trim_failed | 0 |
 | 7 | measure | 15:10 last monitor difference (signed, saturated), 9:0 last Δcount (saturated) | 0 |

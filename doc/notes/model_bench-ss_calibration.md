@@ -34,5 +34,5 @@ slips, lock time 10 µs, and the same in the spread rows. The N that calibrate (
 | ramp error | 0.24 ps, no slip | 0.23 ps, no slip |
 | lock time | 0.558 µs | 0.554 µs |
 
-The rows at ss will be met once N = 30 calibrates at both ends. The lowest spread margin comes from N = 28,
+N = 30 now calibrates at both ends, after a fixed load on the ring and a trim target of 1170 (the note on the ring's fixed load for band 0 at ss). The lowest spread margin comes from N = 28,
 trimmed at 105 C with the loop at 0 C and the pump at 1.1. The bench took 6.4 CPU-minutes at each wire load.
