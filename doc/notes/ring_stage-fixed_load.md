@@ -67,3 +67,24 @@ The vco bench at ss, run by hand on the kept sizing, against the figures in the 
 
 The local gain at ss still leaves the ±25 % of the two-point value at both ends of the window, and the
 two-point Kvco at 105 C is still 0.68 to 0.83 of its value at 0 C.
+
+With every wire load doubled (cwire = 0.3 fF) the vco bench at ss gives cover_margin_mv 74.6, search_margin_mv
+102.4, drift_pct 5.0, supply_pushing_ratio 4.31 and start_ns 4.2.
+
+At ff the bands move down by 2.6 % (code 8) to 4.1 % (code 0) at mid-window and 0 C. The vco bench at ff, run
+by hand, gives the following:
+
+| Figure | Before | Now | Now, doubled wire |
+|---|---|---|---|
+| cover_margin_mv | 78.0 | 76.7 (5.45 GHz, code 8) | 76.9 |
+| search_margin_mv | 92.5 | 66.0 (N = 22 from 0 C, code 8) | 63.9 |
+| drift_pct | 4.4 | 4.4 | 4.4 |
+| supply_pushing_ratio | 3.13 | 2.93 | 2.95 |
+| start_ns | 2.5 | 2.5 | 2.6 |
+
+The search margin at ff is now the row with the least room. N = 22 searched at 0 C picks code 8, and at
+105 C code 8 holds 5.5 GHz only 66 mV below VH, because the slower bands push 5.5 GHz towards the top of
+code 8. A band plan about 2 % faster at ff, or a code 8 a little faster alone, would give it back.
+
+Not run on this sizing: the vco bench at tt, the model bench at tt and ff and with doubled wire at ss, and the
+power bench.
