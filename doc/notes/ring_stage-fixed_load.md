@@ -86,5 +86,8 @@ The search margin at ff is now the row with the least room. N = 22 searched at 0
 105 C code 8 holds 5.5 GHz only 66 mV below VH, because the slower bands push 5.5 GHz towards the top of
 code 8. A band plan about 2 % faster at ff, or a code 8 a little faster alone, would give it back.
 
+The jitter bench at tt, run by hand, trims band 5 to a Kvco of 7.22 GHz/V with 15.5 uA and a crossover of
+7.12 MHz, and gives 3.78 ps (ring 2.52, bias 2.50, pump 0.48, resistor 1.19 ps), against 3.80 ps before.
+
 Not run on this sizing: the vco bench at tt, the model bench at tt and ff and with doubled wire at ss, and the
 power bench.
