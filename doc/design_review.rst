@@ -28,9 +28,8 @@ today. Where a case is still open, it says so and the row is in signoff/pending.
      - search_limit defaults to 31 counts (12 %), inside the 14 % reach of the full window.
      - The search_replica row (model bench, every corner, every N, trim at either temperature end) and the
        logic bench's spread cases at N = 20 and 30 with every band moved by -20 % and +20 %, the measured
-       spread, beyond the plan's 12 %. Open: the replica fails two N at ss and the logic case at +20 % and
-       N = 20 fails the range check (case 19). Both wait for a band-centre current that follows the
-       process less.
+       spread, beyond the plan's 12 %. The replica's failure at ss, N = 30, is case 27, and the logic case
+       at +20 % and N = 20 is case 19.
    * - 2
      - The band plan had no room for the off-state capacitance of the switched units, and a band-centre
        current set by an ideal resistor moves the bands by -17 % and +25 %, beyond what eight equal units
@@ -194,8 +193,8 @@ today. Where a case is still open, it says so and the row is in signoff/pending.
      - The benches trimmed to 1336 and the register's reset value was about 1150, so the RTL and the
        benches would pick pump codes 14 % apart.
      - minor
-     - One trim target, in the RTL's reset value and the benches. It is 1200, which centres the crossover
-       over the corners once the detector's measured gain near zero is counted (case 17).
+     - One trim target, in the RTL's reset value and the benches. It is 1170, which lets band 0 at ss and
+       105 C trim to code 15 (case 27) and keeps the crossover within its rows over the corners.
      - tests/test_logic.py checks that the RTL's reset value equals the benches' constant.
    * - 21
      - The node filter in the loop setup and the run names in the vco bench were written twice.
@@ -251,9 +250,11 @@ today. Where a case is still open, it says so and the row is in signoff/pending.
      - A calibration that fails at some N and temperature end now gives every row that N bears on a
        figure that fails it: a crossover of 0 MHz for the low row and 250 MHz for the high row, a margin
        of 0 deg, a ramp error of a whole reference period with a slip, and a lock time of the whole run.
-       The circuit fix is still open (search_replica).
+       Every ring stage carries an always-on varactor pair, so band 0 at ss stays current-controlled near
+       VL, and the trim target is 1170 (note ring_stage-fixed_load). N = 30 then calibrates at ss at both
+       ends, to codes 11 and 15.
      - tests/test_model_rows.py (a failure at the first and the last N and at either end fails every
-       row). The model bench's rows at ss, which stand in signoff/pending while N = 30 fails there.
+       row). search_replica and the model bench's loop rows at every corner.
    * - 28
      - The pump's reference amplifier was four single devices, with 19 mV sigma of offset on a 140 mV
        reference, so the pump current spread by about 21 % sigma over 30 seeds. The gain trim measures

@@ -1,45 +1,34 @@
 # Rows missed at release
 
-Every row of the specification is met at every corner at which it is judged. Two rows of the project's own
-stay missed, each after three recorded tries, and stand in the configuration as out of reach (the spec
-entries' out_of_reach records) and in signoff/pending with their best figures. The oscillator's plan budgets,
-the pump's matching and the search margin at one crossing are also in signoff/pending. They are not rows of
-the specification and gate nothing.
+One row of the specification's supply and mismatch rows stays missed after its recorded tries, and it stands
+in signoff/pending with its best figure: supply_pushing. The detector's gain near zero and the calibration
+replica, which stood here before with three tries each, are now met (the detector's reset from its outputs,
+and the ring's fixed load with the trim target at 1170). The oscillator's design targets that are not met
+yet are in signoff/pending too. They are not rows of the specification and gate nothing.
 
-## detector_gain
+## supply_pushing
 
-The detector and pump gain at 2 to 5 ps of phase error should stay within 20 % of the gain at 20 ps. The kept
-design gives 17.9, 13.8 and 23.3 % at tt, ss and ff (model bench, CI run named in the datasheet). The note on
-the detector and pump gain near zero gives the cause and the full runs.
+At fixed Vctrl and code the ring may move at most 1.0 times its two-point Kvco per volt of vdd, worst over
+the nine codes and both temperature ends. The vco bench moves every supply of its deck 10 mV both ways. The
+kept design gives 3.8 to 4.3 at tt and ss and 2.9 at ff, worst on code 0 (vco bench by hand on the third
+cut; the CI run named in the datasheet has the final figures). The note on supply pushing has the
+measurement, and the records supply_pushing-try1 to try4 have each try with its change, figure and run.
 
-| Try | Change | tt / ss / ff | Run | Kept |
-|---|---|---|---|---|
-| 1 | separate always-on dump gates in the pump for up and down | 20.0 / 17.1 / 26.3 % | the model bench's detector charge runs (blocks.detector_charge) by hand on the committed netlists | yes, as part of try 3 |
-| 2 | try 1, and a 10-fin pull-down in the detector's output latch gate | 10.9 / 9.0 / 14.9 % | the same runs, and benches/dev/pfd_offsets.sp at ff | no, the reset overlap at ff grew to 28.9 to 32.1 ps, which scales to 48 to 53 ps at ss against the 40 ps limit |
-| 3 | try 1, and the first complement inverter at 4:3 fins | 17.9 / 13.8 / 23.3 % | CI | yes |
+| Try | Change | Figure | Kept |
+|---|---|---|---|
+| 1 | self-biased reference of a weak-inversion lvt and slvt pair across a triode lvt device | +1.47 % of starve current per 10 mV in DC at tt, against +5.1 % with the diode pair; the bench's figure was not reached, because the reference does not settle from the benches' uic start | no |
+| 2 | try 1 with a pmos that takes a supply-rising current off vbp | 1.90 at tt (code 8, 0 C), drift 3.9 to 5.5 % | no |
+| 3 | try 2 with half the compensation | 1.45 at tt (code 8, 0 C), drift 2.6 to 4.8 % | no |
+| 4 | the diode pair with the compensation device on its gate | +3.9 % per 10 mV in DC at tt | no |
 
-The rest is the latch itself. At ff its lagging output is still falling when the reset arrives, so the pulse
-difference grows faster than the error near zero. A larger latch meets the row only by lengthening the reset
-overlap past its limit at ss, and a latch that finishes its fall before the reset without loading the reset
-line would be a new detector, which we did not design. Every loop row that the gain bears on holds, because the
-model's crossover and margin rows and the jitter estimate count the measured gain.
+Two things keep the row out of reach within this ring. The ring's own pushing differs between the bands: in
+shares of f, code 0 moves about 2.8 per volt of supply and code 8 about 2.2, while code 0's two-point Kvco is
+half of code 8's, so the signed ratio spans about 2.2 from code 0 to code 8 whatever the bias does. A bias
+whose supply term is the same for every code can at best centre that span near plus and minus 1.1. And every
+oscillator deck of the benches starts from uic, where a self-biased loop or a low-pass on the reference
+branch does not settle within the first nanoseconds, so such a bias needs every deck to start from its
+operating point first (the note on the self-biased band-centre reference).
 
-## search_replica
-
-The model's replica of the calibration must pass for every N at both temperature ends. The kept design fails
-one case at ss (N = 30, model bench, CI run named in the datasheet). At 105 C band 0's count difference of 75
-asks for pump code 16, and at 0 C band 0 holds 7.5 GHz only 48 mV above VL, short of the range check. The note
-on the oscillator gain against temperature has the tries in full.
-
-| Try | Change | Figures | Run | Kept |
-|---|---|---|---|---|
-| 1 | tuning steps steered from the band-centre current, tail 1 of 8 fins, Nn_ref 144 | search_failures 1 at ss (N = 30 trim clipped, crossover 2.82 MHz) | vco bench by hand at tt, ss and ff, model bench at ss | no |
-| 2 | the same with Nn_ref 152 | search_failures 0 at ss, but search margin 49.5 mV at ss with doubled wire and coverage 64.5 mV at ff | vco bench by hand at tt, ss and ff and with doubled wire at ss and ff, model bench at ss | no |
-| 3 | the same with Nn_ref 148 | search margin 67.9 mV at ss with doubled wire, but search_failures 1 at ss (band 0 at 0 C, 15 counts above the low count against 17.9) | vco bench with doubled wire and model bench by hand, at ss only | no |
-
-Within this band plan the steps trade the calibration at ss against the search margin at ss, and no Nn_ref
-gives both. The band-centre current follows the process too closely for the nine bands to cover both ends at
-ss with room for the trim. A reference whose slope follows neither the threshold nor the supply would free the
-band plan, and the same reference would mend the search margin at ff, 105 C and 0.665 V (the note on that
-crossing). No row of the specification fails at ss. A calibration that fails parks the loop with the pump off
-and raises alarm, as the logic bench's out-of-range cases show, so the case is reported and not locked wrongly.
+The reference spur row holds with the present pushing, since its bench runs from an ideal supply. A supply
+tone at the reference frequency adds a spur of its own: 1 mV at 250 MHz on a Kvco of 7.5 GHz/V gives a
+narrow-band FM sideband of about -37 dBc at a pushing of 1.0 and about -25 dBc at 4.
