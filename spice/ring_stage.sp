@@ -88,8 +88,8 @@ Nn_ndrive7 ncap_sd7 b7 vss vss nmos_rvt l=20n nfin=5 asej=5.4e-15 adej=5.4e-15 p
 Np_ndrive7 ncap_sd7 b7 vdd vdd pmos_rvt l=20n nfin=5 asej=5.4e-15 adej=5.4e-15 psej=670n pdej=670n  $ static, returns the channel charge each cycle
 Nn_pdrive7 pcap_sd7 ncap_sd7 vss vss nmos_rvt l=20n nfin=5 asej=5.4e-15 adej=5.4e-15 psej=670n pdej=670n  $ static, returns the channel charge each cycle
 Np_pdrive7 pcap_sd7 ncap_sd7 vdd vdd pmos_rvt l=20n nfin=5 asej=5.4e-15 adej=5.4e-15 psej=670n pdej=670n  $ static, returns the channel charge each cycle
-Nn_cap7 ncap_sd7 out ncap_sd7 vss nmos_rvt l=320n nfin=9 asej=9.72e-15 adej=9.72e-15 psej=1206n pdej=1206n  $ longer than the grading, so band 8 sits 3 % lower for the fast corner's 5.0 GHz
-Np_cap7 pcap_sd7 out pcap_sd7 vdd pmos_rvt l=320n nfin=9 asej=9.72e-15 adej=9.72e-15 psej=1206n pdej=1206n  $ longer than the grading, so band 8 sits 3 % lower for the fast corner's 5.0 GHz
+Nn_cap7 ncap_sd7 out ncap_sd7 vss nmos_rvt l=350n nfin=9 asej=9.72e-15 adej=9.72e-15 psej=1206n pdej=1206n  $ longer than the grading, so band 8 sits about 4 % lower for the fast spread case at N = 20
+Np_cap7 pcap_sd7 out pcap_sd7 vdd pmos_rvt l=350n nfin=9 asej=9.72e-15 adej=9.72e-15 psej=1206n pdej=1206n  $ longer than the grading, so band 8 sits about 4 % lower for the fast spread case at N = 20
 C_ncap_sd7 ncap_sd7 vss {cwire}
 C_pcap_sd7 pcap_sd7 vss {cwire}
 

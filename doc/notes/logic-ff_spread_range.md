@@ -26,3 +26,15 @@ Only ff moves: its coverage margin falls from 90.7 to 79.4 mV and its search mar
 band 8) at 320 nm, both still well past 60 mV, and the ff crossover and margin stay at 4.53 to 13.48 MHz and
 54.8 deg. By the counts above, the range check needs band 8 about 1.9 % lower in this case. 300 nm moved it
 2.7 %, close to that, and 340 nm took the ff coverage margin down to 77.4 mV, so 320 nm sits between them. The drift of band 8 at ss rises from 5.5 to 5.8 %.
+
+## Again after the ring's fixed load
+
+The third cut added a fixed varactor load to every ring stage and a stronger tuning device for the start at
+ss, N = 30 (the note on the ring's fixed load). The count difference of band 8 in the +20 % case grew to 190,
+and the logic bench failed spread_ff_n20 again (search_failed, run by hand at tt). The model's replica of the
+calibration on the same fitted ring left 512 exactly 40 counts above the low count against 39.9, so the
+RTL's counts fell on the wrong side. With the last band unit at 350 nm the case locks on code 8 (mid-window
+count 276 in the spread model), and the logic bench has no failed case (logic bench by hand at tt). The vco
+bench at ff gives a coverage margin of 73.1 mV (76.7 at 320 nm) and a search margin of 77.7 mV (66.0 at
+320 nm, where N = 22 at 105 C sat near VH on band 8), and 73.2 and 74.7 mV with doubled wire (vco bench by
+hand at ff). The other corners were not rerun on this change before the CI run.
