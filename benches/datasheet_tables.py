@@ -110,15 +110,16 @@ def results_table(values, limits, pending, commit):
     for name, (low, high, unit, bench, stretch, out_of_reach, own) in limits.items():
         if name.endswith("_2x"):
             continue
-        if bench not in SOURCES:
-            raise TableError(f"{name}: no source known for bench {bench}")
         label = f"{name} (project row)" if own else name
         found = [(corner, value) for corner in CORNERS for value in values.get((name, corner), [])]
+        # a pending row whose bench is not built yet has no figure and no source
+        if not found and name in pending:
+            lines += [f"   * - {label}", f"     - {bound(low, high, unit)}", "     - --", "     - --",
+                      "     - --", f"     - {bench}", f"     - {SOURCES.get(bench, '--')}", "     - not built"]
+            continue
+        if bench not in SOURCES:
+            raise TableError(f"{name}: no source known for bench {bench}")
         if not found:
-            if name in pending:
-                lines += [f"   * - {label}", f"     - {bound(low, high, unit)}", "     - --", "     - --",
-                          "     - --", "     - --", f"     - {SOURCES[bench]}", "     - not built"]
-                continue
             raise TableError(f"no value for {name}")
         corner, value = min(found, key=lambda item: margin(item[1], low, high))
         room = margin(value, low, high)

@@ -132,6 +132,17 @@ def test_results_without_values_or_source_fail():
         datasheet_tables.results_table(values, limits, {"flow_route"}, "abc1234")
 
 
+def test_pending_row_of_a_bench_not_built_has_no_source():
+    limits = datasheet_tables.rows(LIMITS, PROJECT)
+    limits["flow_route"] = (None, 0, "", "nobench", False, False, True)
+    values = {("coverage", "tt"): [84.4], ("reference_spur", "tt"): [-64.3], ("detector_gain", "tt"): [17.9]}
+    text = datasheet_tables.results_table(values, limits, {"flow_route"}, "abc1234")
+    assert results_cells(text, "flow_route (project row)")[-3:] == ["nobench", "--", "not built"]
+    values[("flow_route", "tt")] = [0]
+    with pytest.raises(TableError, match="nobench"):
+        datasheet_tables.results_table(values, limits, {"flow_route"}, "abc1234")
+
+
 def test_pending_rows_read_only_row_keys():
     text = ("ninebandclock:spec:detector_gain   18 % at tt\nfault_layout   not built\n"
             "oscillator_drift   2.2 %\n\nninebandclock:spec:search_replica   1 at ss\n")

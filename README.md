@@ -27,44 +27,58 @@ drift watch on the two window comparators.
 
 | Row | Limit | tt / ss / ff | Bench | Source | State |
 |---|---|---|---|---|---|
-| coverage | at least 60 mV | 84.4 / 66.6 / 79.4 mV | vco | schematic | met |
-| search margin (project row) | at least 60 mV | 86.2 / 73.6 / 74.4 mV | vco | schematic | met |
-| bias start from off (project row) | at most 2304 ns | 3.7 / 4.4 / 2.7 ns | vco | schematic | met |
-| crossover_low | at least 3 MHz | 3.90 / 3.67 / 4.53 MHz | model | model | met |
-| crossover_high | at most 15 MHz | 12.66 / 11.58 / 13.48 MHz | model | model | met |
-| phase_margin | at least 45 deg | 51.7 / 48.0 / 54.8 deg | model | model | met |
-| ramp_phase_error, ramp_slips | at most 50 ps, 0 | 0.10 / 0.24 / 0.09 ps, 0 | model | model | met |
-| lock_time (stretch) | at most 1.5 us | 0.37 / 0.56 / 0.21 us | model | model | met |
-| search replica (project row) | 0 | 0 / 1 / 0 | model | model | missed at ss, out of reach after three tries |
-| detector gain near zero (project row) | within 20 % | 17.9 / 13.8 / 23.3 % | model | model | missed at ff, out of reach after three tries |
-| jitter | at most 5 ps | 4.66 ps at tt | jitter | estimate | met |
-| lock_typical_wander, error, slips | 3 ps, 20 ps, 0 | 1.14 ps, 1.74 ps, 0 at tt | loop_tt | schematic | met |
-| agreement_typical | at most 20 % | 2.05 % at tt | loop_tt | schematic and model | met |
-| lock_corner_wander, error | 3 ps, 20 ps | 1.59 / 2.10 / 0.21 ps, 0.61 / 2.28 / 0.22 ps | lock_fit | schematic, ring fitted | met |
-| agreement_corner | at most 20 % | 1.77 / 2.94 / 1.68 % | lock_fit | schematic, ring fitted | met |
-| lock_corner_count, sign | 0, 2 | 0, 2 at every corner | loop_short | schematic | met |
-| reference_spur | at most -35 dBc | -62.9 / -64.3 / -62.2 dBc | loop_short | schematic | met |
+| coverage | at least 60 mV | 86.1 / 75.4 / 73.1 mV | vco | schematic | met |
+| search margin (project row) | at least 60 mV | 91.2 / 105.1 / 77.7 mV | vco | schematic | met |
+| bias start from off (project row) | at most 2304 ns | 3.5 / 4.2 / 2.5 ns | vco | schematic | met |
+| supply_pushing | at most 1.0 Kvco | 3.43 / 4.27 / 2.93 | vco | schematic | missed at every corner after four recorded tries |
+| crossover_low | at least 3 MHz | 3.41 / 3.32 / 3.84 MHz | model | model | met |
+| crossover_high | at most 15 MHz | 11.41 / 10.89 / 12.31 MHz | model | model | met |
+| phase_margin | at least 45 deg | 54.0 / 49.6 / 52.1 deg | model | model | met |
+| crossover_low_spread, pump at 0.9 | at least 3 MHz | 3.12 / 3.02 / 3.53 MHz | model | model | met |
+| crossover_high_spread, pump at 1.1 | at most 15 MHz | 12.40 / 11.76 / 13.43 MHz | model | model | met |
+| phase_margin_spread | at least 45 deg | 52.2 / 47.5 / 50.6 deg | model | model | met |
+| ramp_phase_error, ramp_slips | at most 50 ps, 0 | 0.08 / 0.22 / 0.14 ps, 0 | model | model | met |
+| lock_time (stretch) | at most 1.5 us | 0.37 / 0.55 / 0.21 us | model | model | met |
+| search replica (project row) | 0 | 0 / 0 / 0 | model | model | met |
+| detector gain near zero (project row) | within 20 % | 2.9 / 4.3 / 5.0 % | model | model | met |
+| jitter | at most 5 ps | 3.78 ps at tt | jitter | estimate | met |
+| lock_typical_wander, error, slips | 3 ps, 20 ps, 0 | 1.43 ps, 2.96 ps, 0 at tt | loop_tt | schematic | met |
+| agreement_typical | at most 20 % | 1.47 % at tt | loop_tt | schematic and model | met |
+| agreement_gain | 0.9 to 1.1 | 0.997 at tt | loop_tt | schematic and model | met |
+| lock_corner_wander, error | 3 ps, 20 ps | 2.04 / 2.84 / 0.12 ps, 4.65 / 10.22 / 3.82 ps | lock_fit | schematic, ring fitted | met |
+| agreement_corner | at most 20 % | 3.59 / 2.40 / 4.39 % | lock_fit | schematic, ring fitted | met |
+| lock_corner_count, sign | 0, 2 | 0 / 0 / 0, 2 / 2 / 2 | loop_short | schematic | met |
+| reference_spur | at most -35 dBc | -70.9 / -67.9 / -56.4 dBc | loop_short | schematic | met |
 | duty_low, duty_high, over 30 mismatch seeds | 47 to 53 % | 49.44-51.68 / 48.00-50.94 / 49.96-51.96 % | buffer | schematic | met |
+| pump_spread, 3 sigma over 30 seeds | at most 10 % | 7.94 / 7.71 / 7.97 % | buffer | schematic | met |
+| pump_updown, worst of 30 seeds | at most 10 % | 4.61 / 4.43 / 4.86 % | buffer | schematic | met |
 | comparator offset, mean plus 3 sigma (project row) | at most 15 mV | 9.93 / 9.74 / 9.93 mV | buffer | schematic | met |
-| power at 7.5 GHz | at most 14 mW | 0.99 mW at tt | power | schematic | met |
+| detector reset pulse over 30 seeds (project rows) | 20 to 40 ps | 26.9-28.5 / 35.6-37.8 / 21.9-23.3 ps | buffer | schematic | met |
+| power at 7.5 GHz | at most 14 mW | 1.46 mW at tt | power | schematic | met |
 | logic_bench, logic_cases | 0 failed, at least 6 | 0 failed of 27 at tt | logic | RTL on the model | met |
 | monitor_detect, monitor_quiet | 0, 0 | 0, 0 at tt | logic | RTL on the model | met |
 | reset_known | 0 | 0 at tt | reset | RTL | met |
 | model_known_answer | 64.9 to 65.9 deg | 65.38 deg | model_kat | model | met |
-| flow_setup, flow_hold, worst of the slow and fast Liberty corners | at least 0 ns | 0.214 ns, 0.011 ns | flow | layout of the logic | met |
+| flow_setup, flow_hold, worst of the slow and fast Liberty corners | at least 0 ns | 0.216 ns, 0.011 ns | flow | layout of the logic | met |
 | flow_route | 0 | 0 | flow | layout of the logic | met |
 
 The analog figures are from the schematic (transistor netlists with estimated wire loads, no layout) or from
 the model fitted to it at the same corner; the logic's flow figures are from its routed layout. All come from
-one `signoff run` of the configuration in a clean clone through .ci/run at commit 4403854 (47 minutes wall
-time on 8 cores, the four planted faults included, each caught). The buffer bench's figures are over 30
-mismatch seeds of 10 mV sigma on every device. All 16 binding rows that have a doubled-wire stretch row hold
-with every wire load doubled. The jitter figure is an estimate from device noise, with reference noise
-excluded. Every row of the specification is met. Two project rows are missed after three recorded tries each,
-and they and the plan budgets not yet met are listed in `signoff/pending`, which CI prints. The datasheet
-(doc/datasheet.rst) has the ports, registers, a results table with margins, the tuning curves, the lock
-transient, the phase noise by source, the spur, the power, the routed logic, the doubled-wire table, the
-matching figures, the crossings and the run time of each bench.
+one `signoff run` of the configuration in a clean clone through .ci/run at commit 97dbf33 (WALLTIME minutes of
+wall time on 8 cores, the four planted faults included). The buffer bench's figures are over 30 mismatch seeds
+of 10 mV sigma on every device. Every binding row that has a doubled-wire stretch row holds with every wire
+load doubled, except supply pushing. The jitter figure is an estimate from device noise, with reference noise
+excluded.
+
+One row of the specification is missed: supply_pushing. At fixed Vctrl and code the ring moves 2.9 to 4.3
+times its Kvco per volt of vdd against 1.0, worst on the fastest band, because the band-centre current still
+comes from two diodes across the supply and the ring's own pushing differs between the bands. Four tries of a
+self-biased reference are recorded in doc/notes, and the row stands in `signoff/pending`, which CI prints,
+with the design targets not yet met, the two crossing misses and the parts not built yet: the duty-cycle
+corrector and standby. The datasheet (doc/datasheet.rst) has the ports, registers, a results table with
+margins, the tuning curves and supply pushing, the lock transient, the phase noise by source, the spur, the
+power, the routed logic, the doubled-wire table, the matching figures, the crossings and the run time of each
+bench.
 
 ## Using it
 
@@ -76,7 +90,7 @@ Two commands do all the set-up on a fresh machine:
 | `make test` | runs the pytest suite and `signoff run` on every configuration in signoff/; CI runs exactly this through .ci/run |
 
 `make vco` writes the tuning curves of one corner (NBC_CORNER=tt, ss or ff), `make jitter` runs the jitter
-estimate at tt and writes its phase-noise plot, `make flow` runs the control logic through the stock OpenROAD
+estimate at tt and writes its phase-noise plot, `make jitter_corners` runs it at ss and ff, `make flow` runs the control logic through the stock OpenROAD
 flow and writes the picture of the routed logic, and `make behavioural` runs the sizing loop with ideal blocks.
 Two runs stay outside CI and are recorded in the datasheet: `make crossings` runs the vco, model and buffer
 benches at the four crossings of the specification's ranges and writes doc/crossings.rst, and `make pump_spur`
@@ -89,8 +103,8 @@ through bsimcmg.osdi), Python 3.11, Icarus Verilog (the logic bench runs cocotb 
 built-in slang front end, OpenROAD and KLayout with the OpenROAD flow scripts under FLOW_HOME (the flow bench
 runs their stock ASAP7 platform), and `signoff`, the sign-off command. `signoff run
 signoff/ninebandclock.toml` judges every row of the specification at every corner. Its last line is the verdict,
-and only SIGNOFF PASS is signed off. The two project rows that stay missed keep it at SIGNOFF OPEN, so this
-IP is not signed off.
+and only SIGNOFF PASS is signed off. The missed supply pushing row and the parts not built yet keep it at
+SIGNOFF OPEN, so this IP is not signed off.
 
 ## Layout of the repository
 
