@@ -64,7 +64,7 @@ drift watch on the two window comparators.
 
 The analog figures are from the schematic (transistor netlists with estimated wire loads, no layout) or from
 the model fitted to it at the same corner; the logic's flow figures are from its routed layout. All come from
-one `signoff run` of the configuration in a clean clone through .ci/run at commit 97dbf33 (WALLTIME minutes of
+one `signoff run` of the configuration in a clean clone through .ci/run at commit e6d2786 (60.8 minutes of
 wall time on 8 cores, the four planted faults included). The buffer bench's figures are over 30 mismatch seeds
 of 10 mV sigma on every device. Every binding row that has a doubled-wire stretch row holds with every wire
 load doubled, except supply pushing. The jitter figure is an estimate from device noise, with reference noise

@@ -60,7 +60,7 @@ sources have less room there. These bear only on the static phase offset in lock
 of the pump over a 35 ps overlap) moves by about 2 ps at the top of the window at ss.
 
 With the worst seed's pump (seed 1, 17.34 uA up and 18.15 uA down) the whole loop at tt
-(`make pump_spur`, run at 3fbb16b) keeps its count, corrects both ways with first corrections of +1.96
+(`make pump_spur`, run at 1d37dc5) keeps its count, corrects both ways with first corrections of +1.96
 and -2.03 mV from a 100 ps lead and lag, and gives a reference spur of -56.9 dBc, far inside -35 dBc.
 That run took 36 CPU-minutes on a shared machine.
 

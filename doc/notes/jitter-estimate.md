@@ -105,7 +105,7 @@ of the transient Kvco (7.30 against 7.48 GHz/V), which the bench now prints as b
 within 15 % either way.
 
 `make jitter_corners` runs the same estimate at ss and ff outside CI and writes build/jitter_ss.txt and
-build/jitter_ff.txt with the spectra beside them. On the wider ring (commit 1b4d5b8) it gave:
+build/jitter_ff.txt with the spectra beside them. On the wider ring (commit 7f1c77d) it gave:
 
 | Corner | rms_ps | ring | bias | pump | resistor | band | crossover (MHz) | bias_gain_ratio |
 |---|---|---|---|---|---|---|---|---|

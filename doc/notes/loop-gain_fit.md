@@ -33,7 +33,7 @@ frequency error as the agreement figure takes them, since the bias is well insid
 
 ## The run at tt
 
-The whole transistor loop at tt (signoff sim, loop_tt, on the netlists of commit db8b758) locked on band 5 with
+The whole transistor loop at tt (signoff sim, loop_tt, on the netlists of commit 3136743) locked on band 5 with
 pump code 7. Its figures, refitted from that run's errors.csv and log with benches/dev/loop_gain_refit.py:
 
 | figure | value |
@@ -52,7 +52,7 @@ The cost has one minimum. The RMS difference of the trajectories is 3.4 ps at th
 ngspice CPU and the bench 25.3 CPU-minutes in all.
 
 lock_fit prints the same fit of its own settling run as gain_ratio beside its agreement. It starts the model with
-no frequency error, as the run does, and is not a row. At tt (signoff sim, lock_fit, commit db91e94) it gave
+no frequency error, as the run does, and is not a row. At tt (signoff sim, lock_fit, commit 59730c2) it gave
 1.0065 with an agreement of 1.77 %, and 1.0048 with 1.73 % with doubled wires, in 2.9 CPU-minutes a run. The
 fitted ring runs at the gain that the model is given, so its ratio sees the pump, detector and filter alone. The
 whole transistor loop also carries the ring and dividers on transistors, which may account for the rest of its

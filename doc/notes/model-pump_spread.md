@@ -9,7 +9,7 @@ less pump, one that crosses near the filter's pole and the sampling delay with m
 these rows as it fails the unspread ones. The extra margin evaluations add about a quarter of a second to a bench
 of 6 to 8 CPU-minutes.
 
-The model bench at the three corners (signoff sim, model, commit db91e94) gave these figures. At ss they are the
+The model bench at the three corners (signoff sim, model, commit 59730c2) gave these figures. At ss they are the
 N that calibrate (20 to 28), since N = 30 fails its calibration and so fails every loop row there.
 
 | corner, wire load | crossover | crossover, pump 0.9 and 1.1 | margin (exact sampled) | margin, pump 0.9 and 1.1 (exact sampled) |

@@ -21,7 +21,7 @@ case gives a crossover of 0 MHz to the low rows, a crossover at the reference fr
 rows, a phase margin of 0 deg, a ramp error of a whole reference period with one slip, and a lock time of the
 whole 10 µs run. The same figures go to the spread rows.
 
-The model bench at ss (signoff sim, model, commit db91e94) now misses every loop row on N = 30, with the figures
+The model bench at ss (signoff sim, model, commit 59730c2) now misses every loop row on N = 30, with the figures
 of the failed case at both wire loads: crossover 0 and 250 MHz, phase margin 0 deg, ramp error 4000 ps with 2
 slips, lock time 10 µs, and the same in the spread rows. The N that calibrate (20 to 28) give these figures:
 

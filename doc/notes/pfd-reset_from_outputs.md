@@ -36,7 +36,7 @@ before rst crosses back.
 
 The figures come from the model bench's detector deck (blocks.detector_deck, blocks.gain_error_pct) run by
 benches/dev/pfd_gain.py at pump codes 8 (tt), 13 (ss) and 7 (ff), the codes named in the note on the gain
-near zero. The model bench itself, run as a script at commit 664c627, trims to codes one lower on this ring
+near zero. The model bench itself, run as a script at commit 0487411, trims to codes one lower on this ring
 and gives the last column.
 
 | Corner | Code | Gain error at 2 to 5 ps | Before | Overlap at zero error | Q(0) | Model bench (code) |
@@ -54,7 +54,7 @@ charges at -3 to 0 ps, the loop settles with the divided edge about 2.4 ps early
 1.6 ps at ff), where it settled 1.4 ps late before. Both pulses are as wide as before within 0.4 ps, so the
 change is mostly in the charge that the switches inject, which we did not take apart.
 
-At tt the whole transistor loop (loop_short, run as a script at commit 664c627) counted no extra or missing
+At tt the whole transistor loop (loop_short, run as a script at commit 0487411) counted no extra or missing
 divided edge in ten cycles, corrected a 100 ps lead and lag with the right sign (+1.90 and -1.84 mV) and
 gave a reference spur of -72.0 dBc, against -61.9 dBc with the first detector. Its 8.1 CPU-minutes are
 within the bench's budget. loop_short was not run at ss or ff, nor were loop_tt, lock_fit and jitter.

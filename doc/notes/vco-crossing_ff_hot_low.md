@@ -15,6 +15,6 @@ Not mended. The mend is the one the drift note names: a band-centre reference wh
 threshold nor the supply, with a drift of about 2.5 % or less on code 3 at this crossing. The case stays in
 signoff/pending as crossing_ff_hot_low.
 
-With ring and bias drawn 1.5 times wider for noise, the crossings runner (ff_hot_low, vco, commit 1b4d5b8)
+With ring and bias drawn 1.5 times wider for noise, the crossings runner (ff_hot_low, vco, commit 7f1c77d)
 gives a search margin of 38.1 mV, again at N = 28 from code 3 searched at 0 C, with a coverage margin of
 71.2 mV and a band drift of 7.2 %. The case stays open for the same reason.
