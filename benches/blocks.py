@@ -58,10 +58,11 @@ def ring_step(fastest):
     return min(RING_STEP, np.floor(1e14 / (STEPS_PER_CYCLE * fastest)) / 1e14)
 
 
-def ramp_deck(corner, band, temperature, step=RING_STEP):
+def ramp_deck(corner, band, temperature, bias, step=RING_STEP):
+    """The ramp run of band, from the bias's operating point bias at the ramp's first voltage."""
     source, turn, stop = ramp_source(corner, band)
     lines = [f".temp {temperature:g}", *loopsetup.oscillator_deck(band, source=source),
-             f".ic v(n1)=0 v(n2)={corner.vdd:g} v(n3)=0", ".options method=trap",
+             f".ic v(n1)=0 v(n2)={corner.vdd:g} v(n3)=0", *loopsetup.ic_lines(bias), ".options method=trap",
              f".tran {step:g} {stop:.6e} 0 {step:g} uic",
              ".control", "run", "write {raw} v(fclk) v(vctrl)", 'echo "ninebandclock run complete"', ".endc"]
     return "\n".join(lines), turn, stop
@@ -123,12 +124,13 @@ def ring_sweep(folder, corner, temps=(0, 105), bands=range(9), log=None):
     sweep = {}
     for temperature in temps:
         sweep[temperature] = {}
+        bias = loopsetup.bias_start(folder, corner, window(corner)[0] - RAMP_MARGIN, temperature)
         for band in bands:
             name = f"ring_b{band}_t{temperature:g}"
             step = RING_STEP
             # the fastest bands at ff pass 10 GHz, so they run again at a finer step
             for _ in range(3):
-                deck, turn, stop = ramp_deck(corner, band, temperature, step)
+                deck, turn, stop = ramp_deck(corner, band, temperature, bias, step)
                 spicelib.run(folder, name, deck, corner, stop_time=stop)
                 data = spicelib.read_raw(folder / f"{name}.raw")
                 freqs, split = ramp_curve(data["time"], data["v(fclk)"], data["v(vctrl)"], corner.vdd / 2, turn, grid)

@@ -129,7 +129,7 @@ def isf_runs(folder, corner, cal, nodes, bias, log):
     lines[ring_line] = " ".join("vdd_ring" if word == "vdd" else word for word in lines[ring_line].split())
     lines.append("vring_supply vdd vdd_ring 0")
     start = " ".join(f"v({node})={corner.vdd if k == 1 else 0:g}" for k, node in enumerate(nodes))
-    control = [".options method=trap", f".ic {start}",
+    control = [".options method=trap", f".ic {start}", *loopsetup.ic_lines(loopsetup.bias_start(folder, corner, cal.lock_volts)),
                f".tran {kicks.step:.6e} {kicks.stop:.6e} 0 {kicks.step:.6e} uic",
                ".control", "run", f"write {{raw}} {traces}", 'echo "ninebandclock run complete"', ".endc"]
     data = {}
@@ -257,7 +257,8 @@ def ring_gains(folder, corner, cal, nodes, bias, levels):
 
     base = loopsetup.oscillator_deck(cal.setting.band, source=f"{cal.lock_volts:.9g}")
     runs = {"low": cal.lock_volts - KVCO_STEP_V, "high": cal.lock_volts + KVCO_STEP_V}
-    control = [start, ".options method=trap", ".control"]
+    control = [start, *loopsetup.ic_lines(loopsetup.bias_start(folder, corner, cal.lock_volts)), ".options method=trap",
+               ".control"]
     for name, volts in runs.items():
         control += [f"alter vvctrl dc={volts:.6f}", tran, f"write kvco_{name}.raw {probe}"]
     control += ['echo "ninebandclock run complete"', ".endc"]

@@ -48,7 +48,7 @@ def divider_delay(folder, corner, band, vctrl, log):
               for name, level in setting.levels().items() if name.startswith("m")]
     lines += ["xcount half m0 m1 m2 m3 div vdd 0 div_counter", "xload div divb vdd 0 pfd_inv"]
     kick = {node: value for node, value in loopsetup.ring_kick(corner, vctrl, "").items() if node in ("n1", "n2", "n3")}
-    lines += loopsetup.ic_lines(kick)
+    lines += loopsetup.ic_lines(kick | loopsetup.bias_start(folder, corner, vctrl))
     lines += [".options method=trap", f".tran {step:.4e} {DIVIDER_RUN:g} 0 {step:.4e} uic",
               ".control", "run", "write {raw} v(n1) v(half) v(div)", 'echo "ninebandclock run complete"', ".endc"]
     spicelib.run(folder, "divider", "\n".join(lines), corner, stop_time=DIVIDER_RUN)

@@ -90,6 +90,9 @@ def core_deck(setting, ref_delay, step, corner, stop, start=0.0, ic=None, save="
     lines.append("xcore " + " ".join(PORTS) + " vdd 0 pll_core")
     lines.append(f"cload fclk 0 {LOAD:g}")
     lines += ic_lines(ic or {})
+    if rest:
+        # the logic inputs start at their levels, so that no enable glitches low in the first steps
+        lines += ic_lines({name: corner.vdd * level for name, level in setting.levels().items() if name not in (ic or {})})
     # rshunt lets the operating point converge past the varactors' inner nodes
     lines += [".options method=trap rshunt=1e12", f".tran {step:.4e} {stop:.6e} {start:.6e} {step:.4e}" + " uic" * rest,
               ".control", "run", f"write {{raw}} {save}" if save != "all" else "write {raw}",
@@ -107,6 +110,45 @@ def ring_kick(corner, vctrl, prefix="xcore."):
 def ic_lines(values):
     entries = [f"v({node})={value:.9g}" for node, value in values.items()]
     return [".ic " + " ".join(entries[k:k + 8]) for k in range(0, len(entries), 8)]
+
+
+def bias_states(folder, corner, temperature, points):
+    """Node voltages of vco_bias alone at its operating point, for each (label, vctrl, supply offset), named
+    as inside xbias of the oscillator deck (every node of xbias, vbp and vbn). temperature None keeps the
+    corner's own. Decks that start from rest (uic) take them as .ic, because the band-centre reference sits
+    behind a low-pass of a few hundred ns and would otherwise start from 0 V. Note that uic still starts the
+    devices' internal nodes at 0 V, so the reference must ride out that first step."""
+    name = "bias_op" + (f"_t{temperature:g}" if temperature is not None else "")
+    lines = [f".temp {temperature:g}"] if temperature is not None else []
+    lines += [".param dsupply=0", "vsupply vdd 0 {vdd+dsupply}", "vvctrl vctrl 0 0", "ven bias_en 0 {vdd+dsupply}",
+              "xbias vctrl bias_en vbp vbn vdd 0 vco_bias", ".options rshunt=1e12", ".control"]
+    for label, vctrl, offset in points:
+        lines += [f"alterparam dsupply={offset:g}", "reset", f"alter vvctrl dc={vctrl:.6g}", "op",
+                  f"write {name}_{label}.raw", "destroy all"]
+    lines += ['echo "ninebandclock run complete"', ".endc"]
+    spicelib.run(folder, name, "\n".join(lines), corner)
+    states = {}
+    for label, _, _ in points:
+        data = spicelib.read_raw(folder / f"{name}_{label}.raw")
+        states[label] = {key[2:-1]: float(value[0]) for key, value in data.items()
+                         if key.startswith("v(xbias.") or key in ("v(vbp)", "v(vbn)", "v(bias_en)")}
+        if not {"vbp", "vbn"} <= set(states[label]) or len(states[label]) < 4:
+            raise spicelib.SimulationError(f"{name}_{label}.raw holds no bias nodes")
+    return states
+
+
+BIAS_STARTS = {}
+
+
+def bias_start(folder, corner, vctrl, temperature=None, prefix=""):
+    """vco_bias's operating point at vctrl, as .ic entries named with prefix (the bias's nets in a deck of
+    pll_core are xcore.xbias.* and xcore.vbp, xcore.vbn)."""
+    key = (str(folder), corner.name, corner.process, corner.vdd, tuple(sorted(corner.params.items())), temperature,
+           round(vctrl, 6))
+    if key not in BIAS_STARTS:
+        BIAS_STARTS[key] = bias_states(folder, corner, temperature, [("start", vctrl, 0.0)])["start"]
+    # bias_en is a port, named by the deck itself once the bias sits inside another cell
+    return {prefix + node: value for node, value in BIAS_STARTS[key].items() if node != "bias_en" or not prefix}
 
 
 def oscillator_deck(band, hold="", source=None, bias_from=None):
@@ -138,7 +180,7 @@ def oscillator_deck(band, hold="", source=None, bias_from=None):
 
 def tune(folder, corner, band, vctrl, hold, name):
     """The ring's frequency at fclk with Vctrl preset on the filter, held there where hold names a tap."""
-    lines = oscillator_deck(band, hold) + ic_lines(ring_kick(corner, vctrl, ""))
+    lines = oscillator_deck(band, hold) + ic_lines(ring_kick(corner, vctrl, "") | bias_start(folder, corner, vctrl))
     lines += [".options method=trap", f".tran {TUNE_STEP:g} {TUNE_TIME:g} 0 {TUNE_STEP:g} uic",
               ".control", "run", "write {raw} v(fclk)", 'echo "ninebandclock run complete"', ".endc"]
     spicelib.run(folder, name, "\n".join(lines), corner, stop_time=TUNE_TIME)
@@ -175,9 +217,10 @@ def calibrate(folder, corner, n, log):
     return cal
 
 
-def bias_deck(setting, vctrl):
+def bias_deck(setting, vctrl, bias):
     """The blocks of pll_core that hold no clock (ladder, pump, ring bias and hold switches), named as in
-    pll_core, with Vctrl held at vctrl, the pump idle and the logic levels of setting, from rest."""
+    pll_core, with Vctrl held at vctrl, the pump idle and the logic levels of setting, from rest, the ring bias
+    from its operating point bias."""
     levels = setting.levels() | {"up": 0, "upb": 1, "dn": 0, "dnb": 1}
     lines = ["vsupply vdd 0 {vdd}", f"vvctrl vctrl 0 {vctrl:.9g}"]
     lines += [f"v{name} {name} 0 {'{vdd}' if level else 0}" for name, level in levels.items()
@@ -185,7 +228,7 @@ def bias_deck(setting, vctrl):
     lines += ["xpump up upb dn dnb d0 d1 d2 d3 cp_en vref vctrl vdd 0 charge_pump",
               "xladder vlow vmid vhigh vref vdd 0 ladder",
               "xhold vctrl vlow vmid vhigh hold_low hold_mid hold_high vdd 0 vctrl_hold",
-              "xbias vctrl bias_en vbp vbn vdd 0 vco_bias",
+              "xbias vctrl bias_en vbp vbn vdd 0 vco_bias", *ic_lines(bias),
               ".options method=trap", f".tran {BIAS_STEP:g} {BIAS_SETTLE:g} 0 {BIAS_STEP:g} uic",
               ".control", "run", "write {raw}", 'echo "ninebandclock run complete"', ".endc"]
     return "\n".join(lines)
@@ -206,7 +249,8 @@ def node_voltages(data, time, driven):
 
 def settled_bias(folder, corner, setting, vctrl):
     """Node voltages of the bias blocks at the end of the bias run, named as inside xcore."""
-    spicelib.run(folder, "bias", bias_deck(setting, vctrl), corner, stop_time=BIAS_SETTLE)
+    deck = bias_deck(setting, vctrl, bias_start(folder, corner, vctrl))
+    spicelib.run(folder, "bias", deck, corner, stop_time=BIAS_SETTLE)
     data = spicelib.read_raw(folder / "bias.raw")
     values = {"xcore." + node: value for node, value in node_voltages(data, data["time"][-1], BIAS_DRIVEN).items()}
     if not any(node.startswith("xcore.xpump.") for node in values):

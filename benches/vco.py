@@ -69,30 +69,6 @@ def staircase(corner, code, stretch=1):
     return f"pwl(0 {SHARES[0] * corner.vdd:.6g} " + " ".join(points) + ")"
 
 
-def bias_states(folder, corner, temperature, points):
-    """Node voltages of vco_bias alone at its operating point, for each (label, vctrl, supply offset), named
-    as inside xbias of the oscillator deck. The oscillator decks start from them with uic, because the ring's
-    own operating point rarely converges. Note that uic still starts the devices' internal nodes at 0 V, so
-    a bias must recover from that first step within the settling share of the first point."""
-    name = f"bias_t{temperature}"
-    lines = [f".temp {temperature}", ".param dsupply=0", "vsupply vdd 0 {vdd+dsupply}", "vvctrl vctrl 0 0",
-             "ven bias_en 0 {vdd+dsupply}", "xbias vctrl bias_en vbp vbn vdd 0 vco_bias",
-             ".options rshunt=1e12", ".control"]
-    for label, vctrl, offset in points:
-        lines += [f"alterparam dsupply={offset:g}", "reset", f"alter vvctrl dc={vctrl:.6g}", "op",
-                  f"write {name}_{label}.raw", "destroy all"]
-    lines += ['echo "ninebandclock run complete"', ".endc"]
-    spicelib.run(folder, name, "\n".join(lines), corner)
-    states = {}
-    for label, _, _ in points:
-        data = spicelib.read_raw(folder / f"{name}_{label}.raw")
-        states[label] = {key[2:-1]: float(value[0]) for key, value in data.items()
-                         if key.startswith("v(xbias.") or key in ("v(vbp)", "v(vbn)", "v(bias_en)")}
-        if not {"vbp", "vbn", "bias_en"} <= set(states[label]) or len(states[label]) < 4:
-            raise spicelib.SimulationError(f"{name}_{label}.raw holds no bias nodes")
-    return states
-
-
 def deck(corner, name, code, temperature, stretch=1, bias=None):
     _, _, step = timing(code, stretch)
     stop = schedule(code, stretch)[-1][1]
@@ -209,7 +185,7 @@ def main():
     curves, windows, rows, states = {}, {}, [], {}
     for temperature in TEMPS:
         curves[temperature] = {}
-        states[temperature] = bias_states(folder, corner, temperature,
+        states[temperature] = loopsetup.bias_states(folder, corner, temperature,
                                           [("sweep", SHARES[0] * corner.vdd, 0.0), *push_points(corner)])
         for code in range(9):
             volts, freqs, windows[temperature] = sweep(folder, corner, code, temperature,

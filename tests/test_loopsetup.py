@@ -72,11 +72,12 @@ def test_bias_run_names_its_blocks_as_pll_core_does():
     """The bias run's node names become .ic entries under xcore, so each of its blocks must sit on the same
     nets as in pll_core, with only the ground named differently."""
     core = (Path(__file__).parents[1] / "spice" / "pll_core.sp").read_text()
-    deck = loopsetup.bias_deck(loopsetup.Setting(n=24, band=2, code=10), 0.3129)
+    deck = loopsetup.bias_deck(loopsetup.Setting(n=24, band=2, code=10), 0.3129, {"xbias.gr": 0.41, "vbp": 0.35})
     for name in ("xpump", "xladder", "xhold", "xbias"):
         ours = ["vss" if net == "0" else net for net in instance_line(deck, name)]
         assert ours == instance_line(core, name)
     assert "vvctrl vctrl 0 0.3129" in deck
+    assert ".ic v(xbias.gr)=0.41 v(vbp)=0.35" in deck
     # code 10 on the pump, the detector idle: up and dn low, their complements high
     for name, level in (("d0", "0"), ("d1", "{vdd}"), ("d3", "{vdd}"), ("up", "0"), ("upb", "{vdd}"),
                         ("dn", "0"), ("dnb", "{vdd}"), ("cp_en", "{vdd}")):
