@@ -138,15 +138,52 @@ def bias_states(folder, corner, temperature, points):
 
 
 BIAS_STARTS = {}
+BIAS_KICKS = {}
+# Under uic the devices' internal nodes start at 0 V. In the first steps they move C_filt, the capacitor of the
+# bias's reference low-pass, by about 1.5 mV (mostly Nn_ref's drain charge through its gate), and the filter's
+# 10 us time constant would keep that for the whole run and every run after it. A deck from rest therefore
+# starts C_filt lower by the kick that a short run of the bias alone shows from the same state.
+FILTER_NODE = "xbias.ref_filt"
+KICK_RUN = 20e-12
+KICK_STEP = 1e-12
+
+
+def bias_kick(folder, corner, temperature, state, vctrl, offset=0.0):
+    """Change of C_filt's voltage over the first KICK_RUN of a uic start of vco_bias alone from state."""
+    if FILTER_NODE not in state:
+        raise spicelib.SimulationError(f"the bias state has no {FILTER_NODE}")
+    name = "bias_kick" + (f"_t{temperature:g}" if temperature is not None else "")
+    lines = [f".temp {temperature:g}"] if temperature is not None else []
+    lines += [f".param dsupply={offset:g}", "vsupply vdd 0 {vdd+dsupply}", f"vvctrl vctrl 0 {vctrl:.6g}",
+              "ven bias_en 0 {vdd+dsupply}", "xbias vctrl bias_en vbp vbn vdd 0 vco_bias",
+              *ic_lines({node: value for node, value in state.items() if node != "bias_en"}),
+              ".options method=trap", f".tran {KICK_STEP:g} {KICK_RUN:g} 0 {KICK_STEP:g} uic", ".control", "run",
+              f"write {{raw}} v({FILTER_NODE})", 'echo "ninebandclock run complete"', ".endc"]
+    spicelib.run(folder, name, "\n".join(lines), corner, stop_time=KICK_RUN)
+    data = spicelib.read_raw(folder / f"{name}.raw")
+    return float(data[f"v({FILTER_NODE})"][-1]) - state[FILTER_NODE]
+
+
+def from_rest(folder, corner, temperature, state, vctrl, offset=0.0):
+    """state with C_filt lowered by its uic kick, for a deck that starts from rest."""
+    kick = bias_kick(folder, corner, temperature, state, vctrl, offset)
+    return state | {FILTER_NODE: state[FILTER_NODE] - kick}
+
+
+def bias_key(folder, corner, temperature, vctrl):
+    return (str(folder), corner.name, corner.process, corner.vdd, tuple(sorted(corner.params.items())), temperature,
+            round(vctrl, 6))
 
 
 def bias_start(folder, corner, vctrl, temperature=None, prefix=""):
-    """vco_bias's operating point at vctrl, as .ic entries named with prefix (the bias's nets in a deck of
-    pll_core are xcore.xbias.* and xcore.vbp, xcore.vbn)."""
-    key = (str(folder), corner.name, corner.process, corner.vdd, tuple(sorted(corner.params.items())), temperature,
-           round(vctrl, 6))
+    """vco_bias's operating point at vctrl, as .ic entries of a deck from rest (C_filt less its kick, see
+    from_rest), named with prefix (the bias's nets in a deck of pll_core are xcore.xbias.* and xcore.vbp,
+    xcore.vbn)."""
+    key = bias_key(folder, corner, temperature, vctrl)
     if key not in BIAS_STARTS:
-        BIAS_STARTS[key] = bias_states(folder, corner, temperature, [("start", vctrl, 0.0)])["start"]
+        state = bias_states(folder, corner, temperature, [("start", vctrl, 0.0)])["start"]
+        BIAS_KICKS[key] = bias_kick(folder, corner, temperature, state, vctrl)
+        BIAS_STARTS[key] = state | {FILTER_NODE: state[FILTER_NODE] - BIAS_KICKS[key]}
     # bias_en is a port, named by the deck itself once the bias sits inside another cell
     return {prefix + node: value for node, value in BIAS_STARTS[key].items() if node != "bias_en" or not prefix}
 
@@ -274,6 +311,9 @@ def snapshot(folder, corner, cal, steps_per_cycle, log):
     pump parked (cp_en low), so Vctrl stays at the lock voltage. The loop runs start from it with the pump on."""
     step = 1 / (steps_per_cycle * cal.setting.n / REF_PERIOD)
     kick = settled_bias(folder, corner, cal.setting, cal.lock_volts) | ring_kick(corner, cal.lock_volts)
+    # the align run starts from rest too, so C_filt goes in less the kick of its first steps
+    bias_start(folder, corner, cal.lock_volts)
+    kick["xcore." + FILTER_NODE] -= BIAS_KICKS[bias_key(folder, corner, None, cal.lock_volts)]
     parked = Setting(**{**cal.setting.__dict__, "cp_en": 0})
     # the bench's own sources drive the supply, the reference and the logic inputs, cp_en among them
     driven = {"vdd", "ref", *INPUTS}

@@ -26,9 +26,11 @@ MIN_EDGES = 3
 LONG = 3
 
 START_AT = 1e-9
-START_STOP = 8e-9
-# Vctrl creeps up through the hold switch during the start run (0.3 us time constant), so a period
-# counts as settled within 2 % of the last one
+# the bias's fast start bypasses its reference low-pass for 28 to 65 ns over the corners, and the run covers it
+START_STOP = 100e-9
+# a period within 2 % needs no more than 30 steps a cycle, so the long start run takes twice the sweep's step
+START_STEP_SCALE = 2
+# a period counts as settled within 2 % of the last one
 START_TOLERANCE = 0.02
 
 SEARCH_N = 24
@@ -69,11 +71,11 @@ def staircase(corner, code, stretch=1):
     return f"pwl(0 {SHARES[0] * corner.vdd:.6g} " + " ".join(points) + ")"
 
 
-def deck(corner, name, code, temperature, stretch=1, bias=None):
+def deck(corner, name, code, temperature, bias, stretch=1):
     _, _, step = timing(code, stretch)
     stop = schedule(code, stretch)[-1][1]
     lines = [f".temp {temperature}", *loopsetup.oscillator_deck(code, source=staircase(corner, code, stretch)),
-             f".ic v(n1)=0 v(n2)={corner.vdd:g} v(n3)=0", *loopsetup.ic_lines(bias or {}), ".options method=trap",
+             f".ic v(n1)=0 v(n2)={corner.vdd:g} v(n3)=0", *loopsetup.ic_lines(bias), ".options method=trap",
              f".tran {step:.4g} {stop:.6e} 0 {step:.4g} uic", ".control", "run",
              "write {raw} v(fclk) v(vlow) v(vhigh)", 'echo "ninebandclock run complete"', ".endc"]
     return "\n".join(lines), stop
@@ -97,7 +99,7 @@ def read_sweep(folder, name, corner, code, stretch, stop):
 def sweep(folder, corner, code, temperature, bias):
     for stretch in (1, LONG):
         name = f"c{code}_t{temperature}" + ("_long" if stretch > 1 else "")
-        text, stop = deck(corner, name, code, temperature, stretch, bias)
+        text, stop = deck(corner, name, code, temperature, bias, stretch)
         spicelib.run(folder, name, text, corner, stop_time=stop)
         freqs, window = read_sweep(folder, name, corner, code, stretch, stop)
         if None not in freqs:
@@ -106,10 +108,15 @@ def sweep(folder, corner, code, temperature, bias):
                                f"even over {LONG} times the dwell")
 
 
-def start_deck(temperature):
-    """Every node discharged, hold_mid on, slowest band, bias_en rising at START_AT."""
-    _, _, step = timing(8)
+def start_deck(corner, temperature):
+    """Every node discharged but Vctrl, hold_mid on, slowest band, bias_en rising at START_AT.
+
+    Vctrl and the filter's inner node start at the mid tap. From 0 V they creep up through the hold switch with
+    a time constant of about 0.3 us, which would set the figure by the run's length rather than by the bias."""
+    step = START_STEP_SCALE * timing(8)[2]
+    mid = loopsetup.TAPS["hold_mid"] * corner.vdd
     lines = [f".temp {temperature}", *loopsetup.oscillator_deck(8, "hold_mid", bias_from=START_AT),
+             f".ic v(vctrl)={mid:.6g} v(xfilter.zero)={mid:.6g}",
              ".options method=trap", f".tran {step:.4g} {START_STOP:g} 0 {step:.4g} uic",
              ".control", "run", "write {raw} v(fclk) v(bias_en)", 'echo "ninebandclock run complete"', ".endc"]
     return "\n".join(lines)
@@ -117,7 +124,7 @@ def start_deck(temperature):
 
 def start_time(folder, corner, temperature):
     name = f"start_t{temperature}"
-    spicelib.run(folder, name, start_deck(temperature), corner, stop_time=START_STOP)
+    spicelib.run(folder, name, start_deck(corner, temperature), corner, stop_time=START_STOP)
     data = spicelib.read_raw(folder / f"{name}.raw")
     enable = measure.crossings(data["time"], data["v(bias_en)"], corner.vdd / 2)
     edges = measure.crossings(data["time"], data["v(fclk)"], corner.vdd / 2)
@@ -185,8 +192,10 @@ def main():
     curves, windows, rows, states = {}, {}, [], {}
     for temperature in TEMPS:
         curves[temperature] = {}
-        states[temperature] = loopsetup.bias_states(folder, corner, temperature,
-                                          [("sweep", SHARES[0] * corner.vdd, 0.0), *push_points(corner)])
+        points = [("sweep", SHARES[0] * corner.vdd, 0.0), *push_points(corner)]
+        states[temperature] = {label: loopsetup.from_rest(folder, corner, temperature, state, vctrl, offset)
+                               for (label, vctrl, offset), state in
+                               zip(points, loopsetup.bias_states(folder, corner, temperature, points).values())}
         for code in range(9):
             volts, freqs, windows[temperature] = sweep(folder, corner, code, temperature,
                                                        states[temperature]["sweep"])

@@ -278,19 +278,22 @@ today. Where a case is still open, it says so and the row is in signoff/pending.
        reference frequency would give a spur of about -31 dBc. No bench looked at the supply.
      - serious
      - The vco bench now moves every supply by 10 mV both ways at every code and both temperature ends.
-       Its worst figure is 3.9 times Kvco at code 0 and 0 C, falling to 1.6 at code 8. A self-biased
-       band-centre reference was tried four times and not kept (records supply_pushing-try1 to try4). The
-       ring's own pushing differs by about 2.2 Kvco between code 0 and code 8, so a bias term that is the
-       same for every code cannot bring every code within 1.0.
+       Its worst figure is 3.9 times Kvco at code 0 and 0 C, falling to 1.6 at code 8. The row was tried
+       five times and not met (records supply_pushing-try1 to try5). The second self-biased band-centre
+       reference moves only -0.8 to +1.1 % per 10 mV and brings the ratio to 1.54 at tt, but its current
+       moves 12.4 % (sigma) under mismatch against 1.7 % for the diode pair, so it is not kept. The ring's
+       own pushing differs by about 2 Kvco between the codes, so a bias term that is the same for every
+       code cannot bring every code within 1.0.
      - supply_pushing row (vco bench, every corner), open in signoff/pending.
    * - 31
      - The jitter estimate of 4.66 ps left 0.7 dB to the 5 ps row, so 16 % more thermal noise than the
        models' defaults would fail it.
      - serious
      - Ring and bias are drawn 1.5 times wider at the same lengths, which takes their shares to 0.8 of
-       their former values at 1.35 mW at 7.5 GHz. The low-pass on the reference branch is not built,
-       because the benches' oscillator decks start from uic and a slow bias node does not settle within
-       their first nanoseconds (note vco_bias-self_biased_reference).
+       their former values at 1.35 mW at 7.5 GHz. The reference branch reaches Nn_ref through a low-pass
+       of 4 MOhm and 2.5 pF (16 kHz), bypassed for 28 to 65 ns after bias_en rises, which takes the bias
+       share at tt from 2.50 to 1.94 ps. Every deck from rest starts the bias from its operating point
+       with the bypass timer running (note vco_bias-reference_lowpass).
      - jitter row (jitter bench, tt), and ``make jitter_corners`` for ss and ff, recorded in the datasheet.
        The bench also holds the bias path's gain from Vctrl within 15 % of the transient Kvco.
    * - 32

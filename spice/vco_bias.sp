@@ -16,10 +16,37 @@ Nn_div_off ref_gate en_b vss vss nmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-
 C_div_top div_top vss {cwire}
 C_ref_gate ref_gate vss {cwire}
 
+* reference low-pass
+* The reference branch carries most of the bias's noise and lies outside the Vctrl path. R_filt's own noise
+* reaches the ring below the pole, so it is large and the pole low: 16 kHz, 25 kHz with both passives 20 %
+* low. Nn_ref's gate leakage drops 50 to 110 uV across it.
+R_filt ref_gate ref_filt {4e6*rscale}
+C_filt ref_filt vss {2.5e-12*cscale}
+C_ref_filt ref_filt vss {cwire}
+
+* fast start
+* For 28 to 65 ns after bias_en rises (over the corners) the gates bypass R_filt, so the filter charges in
+* a few ns rather than over its 10 us time constant.
+R_shot bias_en shot {600e3*rscale}
+C_shot shot vss {100e-15*cscale}
+Nn_shot_rst shot en_b vss vss nmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ clears the timer while off
+Np_fast_a fast_mid en_b vdd vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
+Np_fast_b fast shot fast_mid vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
+Nn_fast_a fast en_b vss vss nmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n
+Nn_fast_b fast shot vss vss nmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n
+Np_fast_inv fast_b fast vdd vdd pmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n
+Nn_fast_inv fast_b fast vss vss nmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n
+Nn_bypass ref_gate fast ref_filt vss nmos_slvt l=20n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ a few kohm with the pmos, 0.1 mV of charge on C_filt
+Np_bypass ref_gate fast_b ref_filt vdd pmos_slvt l=20n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n
+C_shot_w shot vss {cwire}
+C_fast fast vss {cwire}
+C_fast_b fast_b vss {cwire}
+C_fast_mid fast_mid vss {cwire}
+
 * band-centre and tuning currents
 * Vctrl drives an nmos that adds current to vbp and a pmos that takes it away. Each is strongest at
 * one end of the window, so their summed slope stays close to flat across it.
-Nn_ref vbp ref_gate vss vss nmos_lvt l=100n nfin=216 asej=2.3328e-13 adej=2.3328e-13 psej=28944n pdej=28944n  $ copy of Nn_div, band-centre current, sized with the ring's fixed load
+Nn_ref vbp ref_filt vss vss nmos_lvt l=100n nfin=216 asej=2.3328e-13 adej=2.3328e-13 psej=28944n pdej=28944n  $ copy of Nn_div, band-centre current, sized with the ring's fixed load
 Nn_tune vbp vctrl tune_src vss nmos_lvt l=60n nfin=22 asej=2.376e-14 adej=2.376e-14 psej=2948n pdej=2948n  $ lvt, carries the slope in the upper half of the window, sets the hot count difference of band 0 at ss
 Nn_tune_en tune_src bias_en vss vss nmos_rvt l=20n nfin=24 asej=2.592e-14 adej=2.592e-14 psej=3216n pdej=3216n  $ enable
 Np_tune vbp vctrl ptune_src vdd pmos_lvt l=60n nfin=9 asej=9.72e-15 adej=9.72e-15 psej=1206n pdej=1206n  $ lvt, takes current off vbp in the lower half of the window

@@ -5,6 +5,7 @@ import pytest
 
 import loopsetup
 import measure
+import spicelib
 from spicelib import SimulationError
 
 
@@ -97,3 +98,16 @@ def test_node_voltages_keep_the_circuit_nodes_only():
 def test_node_voltages_of_a_run_without_nodes_fail():
     with pytest.raises(SimulationError):
         loopsetup.node_voltages({"time": np.arange(3.0), "i(vsupply)": np.ones(3)}, 1.0, set())
+
+
+def test_from_rest_lowers_the_filter_by_its_kick(monkeypatch):
+    monkeypatch.setattr(loopsetup.spicelib, "run", lambda *args, **kwargs: "")
+    monkeypatch.setattr(loopsetup.spicelib, "read_raw",
+                        lambda path: {"time": np.array([0.0, 2e-11]), "v(xbias.ref_filt)": np.array([0.3650, 0.3645])})
+    corner = spicelib.corner_from_limits("tt")
+    state = {"xbias.ref_filt": 0.3630, "xbias.ref_gate": 0.3631, "vbp": 0.35}
+    started = loopsetup.from_rest(Path("."), corner, 0, state, 0.35)
+    assert started["xbias.ref_filt"] == pytest.approx(0.3630 - 1.5e-3)
+    assert started["vbp"] == 0.35 and state["xbias.ref_filt"] == 0.3630
+    with pytest.raises(SimulationError, match="ref_filt"):
+        loopsetup.from_rest(Path("."), corner, 0, {"vbp": 0.35}, 0.35)
