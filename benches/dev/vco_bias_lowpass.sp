@@ -1,4 +1,6 @@
 vco_bias_lowpass: the kept bias with a low-pass on the reference branch and a fast start
+* A copy of the diode-pair bias with the first cut of the filter (RFILT, CFILT) and the fast start, beside the
+* tree's vco_bias: the drop across the filter at the operating point, and the current from off.
 .options method=trap rshunt=1e12
 .param RFILT=100k CFILT=2p RSHOT=600k CSHOT=100f
 * vco_bias: band-centre and tuning currents mirrored to vbp and vbn
@@ -86,7 +88,7 @@ foreach t 0 105
   meas tran o5 find v(xbias.os_rc) at=5n
   meas tran e5 find v(xbias.en_b) at=5n
   meas tran o50 find v(xbias.os_rc) at=50n
-  echo "dbg $&f5 $&o5 $&e5 $&o50"
+  echo "nodes at 5 ns and shot at 50 ns $&f5 $&o5 $&e5 $&o50"
   echo "start $t $&i20 $&i40 $&i60 $&i100 $&i300 $&tfall"
   destroy all
 end
