@@ -27,9 +27,9 @@ LONG = 3
 
 START_AT = 1e-9
 # the bias's fast start bypasses its reference low-pass for 28 to 65 ns over the corners, and the run covers it
-START_STOP = 100e-9
-# a period within 2 % needs no more than 30 steps a cycle, so the long start run takes twice the sweep's step
-START_STEP_SCALE = 2
+START_STOP = 90e-9
+# a period within 2 % needs no more than 20 steps a cycle, so the long start run takes three times the sweep's step
+START_STEP_SCALE = 3
 # a period counts as settled within 2 % of the last one
 START_TOLERANCE = 0.02
 
