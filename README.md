@@ -27,28 +27,28 @@ drift watch on the two window comparators.
 
 | Row | Limit | tt / ss / ff | Bench | Source | State |
 |---|---|---|---|---|---|
-| coverage | at least 60 mV | 86.1 / 75.4 / 73.1 mV | vco | schematic | met |
-| search margin (project row) | at least 60 mV | 91.2 / 105.1 / 77.7 mV | vco | schematic | met |
-| bias start from off (project row) | at most 2304 ns | 3.5 / 4.2 / 2.5 ns | vco | schematic | met |
-| supply_pushing | at most 1.0 Kvco | 3.43 / 4.27 / 2.93 | vco | schematic | missed at every corner after four recorded tries |
-| crossover_low | at least 3 MHz | 3.41 / 3.32 / 3.84 MHz | model | model | met |
-| crossover_high | at most 15 MHz | 11.41 / 10.89 / 12.31 MHz | model | model | met |
-| phase_margin | at least 45 deg | 54.0 / 49.6 / 52.1 deg | model | model | met |
-| crossover_low_spread, pump at 0.9 | at least 3 MHz | 3.12 / 3.02 / 3.53 MHz | model | model | met |
-| crossover_high_spread, pump at 1.1 | at most 15 MHz | 12.40 / 11.76 / 13.43 MHz | model | model | met |
-| phase_margin_spread | at least 45 deg | 52.2 / 47.5 / 50.6 deg | model | model | met |
-| ramp_phase_error, ramp_slips | at most 50 ps, 0 | 0.08 / 0.22 / 0.14 ps, 0 | model | model | met |
-| lock_time (stretch) | at most 1.5 us | 0.37 / 0.55 / 0.21 us | model | model | met |
+| coverage | at least 60 mV | 86.4 / 75.3 / 73.0 mV | vco | schematic | met |
+| search margin (project row) | at least 60 mV | 90.2 / 104.6 / 76.5 mV | vco | schematic | met |
+| bias start from off (project row) | at most 2304 ns | 15.8 / 24.7 / 9.1 ns | vco | schematic | met |
+| supply_pushing | at most 1.0 Kvco | 3.43 / 4.27 / 2.93 | vco | schematic | missed at every corner after five recorded tries |
+| crossover_low | at least 3 MHz | 3.41 / 3.32 / 3.86 MHz | model | model | met |
+| crossover_high | at most 15 MHz | 11.41 / 10.76 / 12.38 MHz | model | model | met |
+| phase_margin | at least 45 deg | 54.0 / 49.9 / 52.2 deg | model | model | met |
+| crossover_low_spread, pump at 0.9 | at least 3 MHz | 3.12 / 3.02 / 3.56 MHz | model | model | met |
+| crossover_high_spread, pump at 1.1 | at most 15 MHz | 12.40 / 11.63 / 13.51 MHz | model | model | met |
+| phase_margin_spread | at least 45 deg | 52.2 / 47.8 / 50.7 deg | model | model | met |
+| ramp_phase_error, ramp_slips | at most 50 ps, 0 | 0.07 / 0.21 / 0.12 ps, 0 | model | model | met |
+| lock_time (stretch) | at most 1.5 us | 0.37 / 0.56 / 0.21 us | model | model | met |
 | search replica (project row) | 0 | 0 / 0 / 0 | model | model | met |
 | detector gain near zero (project row) | within 20 % | 2.9 / 4.3 / 5.0 % | model | model | met |
-| jitter | at most 5 ps | 3.78 ps at tt | jitter | estimate | met |
-| lock_typical_wander, error, slips | 3 ps, 20 ps, 0 | 1.43 ps, 2.96 ps, 0 at tt | loop_tt | schematic | met |
-| agreement_typical | at most 20 % | 1.47 % at tt | loop_tt | schematic and model | met |
-| agreement_gain | 0.9 to 1.1 | 0.997 at tt | loop_tt | schematic and model | met |
-| lock_corner_wander, error | 3 ps, 20 ps | 2.04 / 2.84 / 0.12 ps, 4.65 / 10.22 / 3.82 ps | lock_fit | schematic, ring fitted | met |
+| jitter | at most 5 ps | 3.42 ps at tt | jitter | estimate | met |
+| lock_typical_wander, error, slips | 3 ps, 20 ps, 0 | 1.38 ps, 3.00 ps, 0 at tt | loop_tt | schematic | met |
+| agreement_typical | at most 20 % | 1.52 % at tt | loop_tt | schematic and model | met |
+| agreement_gain | 0.9 to 1.1 | 0.996 at tt | loop_tt | schematic and model | met |
+| lock_corner_wander, error | 3 ps, 20 ps | 2.02 / 2.82 / 0.11 ps, 4.70 / 10.31 / 3.86 ps | lock_fit | schematic, ring fitted | met |
 | agreement_corner | at most 20 % | 3.59 / 2.40 / 4.39 % | lock_fit | schematic, ring fitted | met |
 | lock_corner_count, sign | 0, 2 | 0 / 0 / 0, 2 / 2 / 2 | loop_short | schematic | met |
-| reference_spur | at most -35 dBc | -70.9 / -67.9 / -56.4 dBc | loop_short | schematic | met |
+| reference_spur | at most -35 dBc | -72.0 / -66.9 / -55.7 dBc | loop_short | schematic | met |
 | duty_low, duty_high, over 30 mismatch seeds | 47 to 53 % | 49.44-51.68 / 48.00-50.94 / 49.96-51.96 % | buffer | schematic | met |
 | pump_spread, 3 sigma over 30 seeds | at most 10 % | 7.94 / 7.71 / 7.97 % | buffer | schematic | met |
 | pump_updown, worst of 30 seeds | at most 10 % | 4.61 / 4.43 / 4.86 % | buffer | schematic | met |
@@ -64,7 +64,7 @@ drift watch on the two window comparators.
 
 The analog figures are from the schematic (transistor netlists with estimated wire loads, no layout) or from
 the model fitted to it at the same corner; the logic's flow figures are from its routed layout. All come from
-one `signoff run` of the configuration in a clean clone through .ci/run at commit e6d2786 (60.8 minutes of
+one `signoff run` of the configuration in a clean clone through .ci/run at commit bfa8bf5 (55.4 minutes of
 wall time on 8 cores, the four planted faults included). The buffer bench's figures are over 30 mismatch seeds
 of 10 mV sigma on every device. Every binding row that has a doubled-wire stretch row holds with every wire
 load doubled, except supply pushing. The jitter figure is an estimate from device noise, with reference noise
@@ -72,8 +72,8 @@ excluded.
 
 One row of the specification is missed: supply_pushing. At fixed Vctrl and code the ring moves 2.9 to 4.3
 times its Kvco per volt of vdd against 1.0, worst on the fastest band, because the band-centre current still
-comes from two diodes across the supply and the ring's own pushing differs between the bands. Four tries of a
-self-biased reference are recorded in doc/notes, and the row stands in `signoff/pending`, which CI prints,
+comes from two diodes across the supply and the ring's own pushing differs between the bands. Five tries, two of them
+self-biased references, are recorded in doc/notes, and the row stands in `signoff/pending`, which CI prints,
 with the design targets not yet met, the two crossing misses and the parts not built yet: the duty-cycle
 corrector and standby. The datasheet (doc/datasheet.rst) has the ports, registers, a results table with
 margins, the tuning curves and supply pushing, the lock transient, the phase noise by source, the spur, the
