@@ -137,8 +137,8 @@ def bias_states(folder, corner, temperature, points):
     return states
 
 
+# operating point and C_filt's uic kick of vco_bias alone, by run folder, corner, temperature and Vctrl
 BIAS_STARTS = {}
-BIAS_KICKS = {}
 # Under uic the devices' internal nodes start at 0 V. In the first steps they move C_filt, the capacitor of the
 # bias's reference low-pass, by about 1.5 mV (mostly Nn_ref's drain charge through its gate), and the filter's
 # 10 us time constant would keep that for the whole run and every run after it. A deck from rest therefore
@@ -164,28 +164,32 @@ def bias_kick(folder, corner, temperature, state, vctrl, offset=0.0):
     return float(data[f"v({FILTER_NODE})"][-1]) - state[FILTER_NODE]
 
 
-def from_rest(folder, corner, temperature, state, vctrl, offset=0.0):
-    """state with C_filt lowered by its uic kick, for a deck that starts from rest."""
-    kick = bias_kick(folder, corner, temperature, state, vctrl, offset)
+def lowered(state, kick):
     return state | {FILTER_NODE: state[FILTER_NODE] - kick}
 
 
-def bias_key(folder, corner, temperature, vctrl):
-    return (str(folder), corner.name, corner.process, corner.vdd, tuple(sorted(corner.params.items())), temperature,
-            round(vctrl, 6))
+def from_rest(folder, corner, temperature, state, vctrl, offset=0.0):
+    """state with C_filt lowered by its uic kick, for a deck that starts from rest."""
+    return lowered(state, bias_kick(folder, corner, temperature, state, vctrl, offset))
+
+
+def bias_point(folder, corner, vctrl, temperature=None):
+    """vco_bias's operating point at vctrl and C_filt's uic kick from it, run once a run folder."""
+    key = (str(folder), corner.name, corner.process, corner.vdd, tuple(sorted(corner.params.items())), temperature,
+           round(vctrl, 6))
+    if key not in BIAS_STARTS:
+        state = bias_states(folder, corner, temperature, [("start", vctrl, 0.0)])["start"]
+        BIAS_STARTS[key] = state, bias_kick(folder, corner, temperature, state, vctrl)
+    return BIAS_STARTS[key]
 
 
 def bias_start(folder, corner, vctrl, temperature=None, prefix=""):
     """vco_bias's operating point at vctrl, as .ic entries of a deck from rest (C_filt less its kick, see
     from_rest), named with prefix (the bias's nets in a deck of pll_core are xcore.xbias.* and xcore.vbp,
     xcore.vbn)."""
-    key = bias_key(folder, corner, temperature, vctrl)
-    if key not in BIAS_STARTS:
-        state = bias_states(folder, corner, temperature, [("start", vctrl, 0.0)])["start"]
-        BIAS_KICKS[key] = bias_kick(folder, corner, temperature, state, vctrl)
-        BIAS_STARTS[key] = state | {FILTER_NODE: state[FILTER_NODE] - BIAS_KICKS[key]}
+    state = lowered(*bias_point(folder, corner, vctrl, temperature))
     # bias_en is a port, named by the deck itself once the bias sits inside another cell
-    return {prefix + node: value for node, value in BIAS_STARTS[key].items() if node != "bias_en" or not prefix}
+    return {prefix + node: value for node, value in state.items() if node != "bias_en" or not prefix}
 
 
 def oscillator_deck(band, hold="", source=None, bias_from=None):
@@ -312,8 +316,7 @@ def snapshot(folder, corner, cal, steps_per_cycle, log):
     step = 1 / (steps_per_cycle * cal.setting.n / REF_PERIOD)
     kick = settled_bias(folder, corner, cal.setting, cal.lock_volts) | ring_kick(corner, cal.lock_volts)
     # the align run starts from rest too, so C_filt goes in less the kick of its first steps
-    bias_start(folder, corner, cal.lock_volts)
-    kick["xcore." + FILTER_NODE] -= BIAS_KICKS[bias_key(folder, corner, None, cal.lock_volts)]
+    kick["xcore." + FILTER_NODE] -= bias_point(folder, corner, cal.lock_volts)[1]
     parked = Setting(**{**cal.setting.__dict__, "cp_en": 0})
     # the bench's own sources drive the supply, the reference and the logic inputs, cp_en among them
     driven = {"vdd", "ref", *INPUTS}

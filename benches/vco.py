@@ -193,9 +193,9 @@ def main():
     for temperature in TEMPS:
         curves[temperature] = {}
         points = [("sweep", SHARES[0] * corner.vdd, 0.0), *push_points(corner)]
-        states[temperature] = {label: loopsetup.from_rest(folder, corner, temperature, state, vctrl, offset)
-                               for (label, vctrl, offset), state in
-                               zip(points, loopsetup.bias_states(folder, corner, temperature, points).values())}
+        operating = loopsetup.bias_states(folder, corner, temperature, points)
+        states[temperature] = {label: loopsetup.from_rest(folder, corner, temperature, operating[label], vctrl, offset)
+                               for label, vctrl, offset in points}
         for code in range(9):
             volts, freqs, windows[temperature] = sweep(folder, corner, code, temperature,
                                                        states[temperature]["sweep"])
