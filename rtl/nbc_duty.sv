@@ -126,7 +126,10 @@ module nbc_duty (
                                 chop  <= 1'b0;
                                 dcc   <= mean(code_low, decided);
                                 done  <= 1'b1;
-                                state <= track ? TRACK : HOLD;
+                                if (track)
+                                    state <= TRACK;
+                                else
+                                    state <= HOLD;
                             end
                         end
                     end
