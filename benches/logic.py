@@ -15,7 +15,8 @@ import spicelib
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-RTL = ["nbc_sync.sv", "nbc_div_sampler.sv", "nbc_sequencer.sv", "ninebandclock_logic.sv"]
+RTL = ["nbc_sync.sv", "nbc_div_sampler.sv", "nbc_pump_code.sv", "nbc_sequencer.sv", "nbc_ref_watchdog.sv",
+       "nbc_duty.sv", "ninebandclock_logic.sv"]
 BENCH_DIR = ROOT / "tests" / "cocotb"
 TOPLEVEL = "logic_tb"
 CASES = ["start_n20", "start_n22", "start_n24", "start_n26", "start_n28", "start_n30",

@@ -8,7 +8,8 @@ from pathlib import Path
 import spicelib
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ["nbc_sync.sv", "nbc_div_sampler.sv", "nbc_sequencer.sv", "ninebandclock_logic.sv"]
+RTL = ["nbc_sync.sv", "nbc_div_sampler.sv", "nbc_pump_code.sv", "nbc_sequencer.sv", "nbc_ref_watchdog.sv",
+       "nbc_duty.sv", "ninebandclock_logic.sv"]
 TESTBENCH = ROOT / "tests" / "cocotb" / "reset_tb.sv"
 TIMEOUT = 300
 

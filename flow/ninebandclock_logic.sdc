@@ -23,23 +23,24 @@ set_timing_derate -late 1.05
 # the analog core's code inputs are given the same 40 % for their own settling.
 set register_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_write}]
 set register_outputs [get_ports {reg_rdata[*] locked alarm}]
-set core_outputs [get_ports {band[*] dac[*] m[*] cp_en bias_en hold_low hold_mid hold_high}]
+set core_outputs [get_ports {band[*] dac[*] m[*] cp_en bias_en hold_low hold_mid hold_high dcc[*] chop
+    comparator_en}]
 
 set_input_delay -clock ref -max 1600 $register_inputs
 set_input_delay -clock ref -min 40 $register_inputs
 set_output_delay -clock ref -max 1600 [concat $register_outputs $core_outputs]
 set_output_delay -clock ref -min 0 [concat $register_outputs $core_outputs]
 
-# The comparator outputs and the reset are asynchronous to the reference and enter through two-flop
-# synchronisers (reset: asserted at once, released through two flops). They keep a bound of one reference
-# period and no hold check.
-set async_inputs [get_ports {above_high below_low rst_n}]
+# The comparator outputs (duty_high too) and the reset are asynchronous to the reference and enter through
+# two-flop synchronisers (reset: asserted at once, released through two flops). They keep a bound of one
+# reference period and no hold check.
+set async_inputs [get_ports {above_high below_low duty_high rst_n}]
 set_max_delay 4000 -from $async_inputs
 set_false_path -hold -from $async_inputs
 
-# The Gray count crosses from div to the falling reference edge, and the synchronised reset from ref to the
-# counter's clear. Each bit is bounded by one divided period, so that the bits of one count arrive within a
-# period of each other, and has no hold check.
+# The Gray count crosses from div to the falling reference edge, the synchronised reset from ref to the
+# counter's clear, and the watchdog's toggle and ref_lost between the two clocks. Each bit is bounded by one
+# divided period, so that the bits of one count arrive within a period of each other, and has no hold check.
 set_max_delay 1800 -ignore_clock_latency -from [get_clocks div] -to [get_clocks ref]
 set_false_path -hold -from [get_clocks div] -to [get_clocks ref]
 set_max_delay 1800 -ignore_clock_latency -from [get_clocks ref] -to [get_clocks div]

@@ -3,6 +3,8 @@
 // at mid-window, then the trim counts at the low and high taps and picks the pump code whose product with the
 // count difference is nearest trim_target. Once the loop is closed the monitor compares the divided clock with
 // the reference over back-to-back 512-cycle windows, and the lock detector and drift watch act on its results.
+// Frequency lock starts the duty search, and locked rises when it has ended. Every line to the core and
+// locked is a flip-flop loaded from the next state, so none of them can glitch on a change of state.
 
 module nbc_sequencer (
     input  logic        clk,
@@ -23,9 +25,15 @@ module nbc_sequencer (
     input  logic [11:0] div_total,
     input  logic        above_high,
     input  logic        below_low,
+    input  logic        duty_done,
+    input  logic        ref_lost_event,
+
+    // cp_en and locked only, from the reference watchdog
+    input  logic        clear_n,
 
     // to the core
     output logic [3:0]  band_code,
+    output logic [7:0]  band,
     output logic [3:0]  dac,
     output logic [3:0]  m,
     output logic        cp_en,
@@ -33,6 +41,7 @@ module nbc_sequencer (
     output logic        hold_low,
     output logic        hold_mid,
     output logic        hold_high,
+    output logic        duty_run,
 
     // state and events
     output logic        busy,
@@ -60,6 +69,8 @@ module nbc_sequencer (
     localparam logic [3:0]  LAST_BAND     = 4'd8;
     localparam logic [3:0]  ACQUIRE_WINDOWS = 4'd8;
     localparam logic [2:0]  DRIFT_SAMPLES = 3'd4;
+    // cycles from entering the duty step until the duty search's done is read
+    localparam logic [11:0] DUTY_WAIT     = 12'd2;
 
     typedef enum logic [3:0] {
         IDLE,
@@ -75,11 +86,13 @@ module nbc_sequencer (
         TRIM_CHECK,
         CLOSE,
         ACQUIRE,
+        DUTY,
         LOCKED,
         PARKED
     } state_t;
 
     state_t state;
+    state_t state_next;
     logic [11:0] timer;
     logic [11:0] base;
     logic [11:0] window_count;
@@ -119,6 +132,38 @@ module nbc_sequencer (
     logic signed [12:0] next_sum;
     logic [3:0]         acquire_windows;
     logic [2:0]         drift_run;
+    logic               loop_closed;
+    logic               lock_broken;
+
+    // next values
+    logic [11:0]        timer_next;
+    logic [11:0]        base_next;
+    logic [3:0]         band_code_next;
+    logic [3:0]         dac_next;
+    logic [3:0]         m_next;
+    logic               search_first_next;
+    logic [3:0]         previous_code_next;
+    logic signed [12:0] previous_error_next;
+    logic [11:0]        low_count_next;
+    logic [11:0]        high_count_next;
+    logic [4:0]         picked_code_next;
+    logic [11:0]        monitor_timer_next;
+    logic [11:0]        monitor_base_next;
+    logic               monitor_blank_next;
+    logic [1:0]         clean_windows_next;
+    logic signed [12:0] lock_sum_next;
+    logic [3:0]         acquire_windows_next;
+    logic [2:0]         drift_run_next;
+    logic               band_found_next;
+    logic               pump_found_next;
+    logic               lock_lost_next;
+    logic               lock_failed_next;
+    logic               drift_warning_next;
+    logic               monitor_flag_next;
+    logic               search_failed_next;
+    logic               trim_failed_next;
+    logic signed [12:0] monitor_difference_next;
+    logic [11:0]        delta_count_next;
 
     assign window_count = div_total - base;
 
@@ -170,10 +215,266 @@ module nbc_sequencer (
 
     // monitor window
     always_comb begin
-        monitor_done = (state == ACQUIRE || state == LOCKED) && monitor_timer == MONITOR_WINDOW - 1;
+        loop_closed  = state == ACQUIRE || state == DUTY || state == LOCKED;
+        monitor_done = loop_closed && monitor_timer == MONITOR_WINDOW - 1;
         monitor_diff = $signed({1'b0, 12'(div_total - monitor_base)}) - $signed({1'b0, MONITOR_WINDOW});
         window_clean = monitor_diff >= -13'sd1 && monitor_diff <= 13'sd1;
         next_sum     = lock_sum + monitor_diff;
+        lock_broken  = !window_clean || next_sum >= 2 || next_sum <= -2;
+    end
+
+    always_comb begin
+        state_next              = state;
+        base_next               = base;
+        band_code_next          = band_code;
+        dac_next                = dac;
+        m_next                  = m;
+        search_first_next       = search_first;
+        previous_code_next      = previous_code;
+        previous_error_next     = previous_error;
+        low_count_next          = low_count;
+        high_count_next         = high_count;
+        picked_code_next        = picked_code;
+        monitor_timer_next      = monitor_timer;
+        monitor_base_next       = monitor_base;
+        monitor_blank_next      = monitor_blank;
+        clean_windows_next      = clean_windows;
+        lock_sum_next           = lock_sum;
+        acquire_windows_next    = acquire_windows;
+        drift_run_next          = drift_run;
+        monitor_difference_next = monitor_difference;
+        delta_count_next        = delta_count;
+        band_found_next         = 1'b0;
+        pump_found_next         = 1'b0;
+        lock_lost_next          = 1'b0;
+        lock_failed_next        = 1'b0;
+        drift_warning_next      = 1'b0;
+        monitor_flag_next       = 1'b0;
+        search_failed_next      = 1'b0;
+        trim_failed_next        = 1'b0;
+        timer_next              = timer + 1'b1;
+
+        // monitor runs whenever the loop is closed
+        if (loop_closed) begin
+            if (monitor_done) begin
+                monitor_timer_next      = '0;
+                monitor_base_next       = div_total;
+                monitor_blank_next      = 1'b0;
+                if (!monitor_blank) begin
+                    monitor_difference_next = monitor_diff;
+                    monitor_flag_next       = !window_clean;
+                end
+            end else begin
+                monitor_timer_next = monitor_timer + 1'b1;
+            end
+        end
+
+        case (state)
+            IDLE: begin
+                timer_next = '0;
+            end
+
+            BIAS: if (timer == BIAS_CYCLES - 1) begin
+                state_next = HOLD;
+                timer_next = '0;
+            end
+
+            HOLD: if (timer == HOLD_CYCLES - 1) begin
+                timer_next = '0;
+                if (manual) begin
+                    state_next = CLOSE;
+                end else begin
+                    state_next        = SEARCH_SETTLE_STATE;
+                    band_code_next    = FIRST_BAND;
+                    search_first_next = 1'b1;
+                end
+            end
+
+            SEARCH_SETTLE_STATE: if (timer == SEARCH_SETTLE - 1) begin
+                state_next = SEARCH_COUNT;
+                timer_next = '0;
+                base_next  = div_total;
+            end
+
+            // Walk towards the target until the count passes 256, then keep the nearer of the last two
+            // codes. An earlier code wins a tie.
+            SEARCH_COUNT: if (timer == SEARCH_WINDOW - 1) begin
+                timer_next          = '0;
+                search_first_next   = 1'b0;
+                previous_code_next  = band_code;
+                previous_error_next = search_error;
+                if (!search_done) begin
+                    state_next     = SEARCH_SETTLE_STATE;
+                    band_code_next = search_error[12] ? band_code - 1'b1 : band_code + 1'b1;
+                end else begin
+                    band_code_next = best_code;
+                    if ({4'd0, best_error} > search_limit) begin
+                        state_next         = PARKED;
+                        search_failed_next = 1'b1;
+                    end else begin
+                        state_next      = LOW_SETTLE;
+                        band_found_next = 1'b1;
+                    end
+                end
+            end
+
+            LOW_SETTLE: if (timer == TRIM_SETTLE - 1) begin
+                state_next = LOW_COUNT;
+                timer_next = '0;
+                base_next  = div_total;
+            end
+
+            LOW_COUNT: if (timer == TRIM_WINDOW - 1) begin
+                state_next     = HIGH_SETTLE;
+                timer_next     = '0;
+                low_count_next = window_count;
+            end
+
+            HIGH_SETTLE: if (timer == TRIM_SETTLE - 1) begin
+                state_next = HIGH_COUNT;
+                timer_next = '0;
+                base_next  = div_total;
+            end
+
+            HIGH_COUNT: if (timer == TRIM_WINDOW - 1) begin
+                state_next      = TRIM_PICK;
+                timer_next      = '0;
+                high_count_next = window_count;
+            end
+
+            TRIM_PICK: begin
+                state_next       = TRIM_CHECK;
+                timer_next       = '0;
+                picked_code_next = nearest_code;
+                delta_count_next = trim_delta[12] ? 12'd0 : trim_delta[11:0];
+            end
+
+            TRIM_CHECK: begin
+                timer_next = '0;
+                if (trim_clipped || !range_ok) begin
+                    state_next         = PARKED;
+                    trim_failed_next   = trim_clipped;
+                    search_failed_next = !range_ok;
+                end else begin
+                    state_next      = CLOSE;
+                    dac_next        = picked_code[3:0];
+                    pump_found_next = 1'b1;
+                end
+            end
+
+            CLOSE: begin
+                state_next           = ACQUIRE;
+                timer_next           = '0;
+                monitor_timer_next   = '0;
+                monitor_base_next    = div_total;
+                monitor_blank_next   = 1'b1;
+                clean_windows_next   = '0;
+                lock_sum_next        = '0;
+                acquire_windows_next = '0;
+            end
+
+            // Two clean windows in a row whose sum stays within one count give lock, so the running
+            // sum starts exact.
+            ACQUIRE: if (monitor_done && !monitor_blank) begin
+                if (!window_clean) begin
+                    clean_windows_next = '0;
+                    lock_sum_next      = '0;
+                end else if (clean_windows == 2'd0 || next_sum > 1 || next_sum < -1) begin
+                    clean_windows_next = 2'd1;
+                    lock_sum_next      = monitor_diff;
+                end else begin
+                    clean_windows_next = 2'd2;
+                    lock_sum_next      = next_sum;
+                end
+
+                if (window_clean && clean_windows != 2'd0 && next_sum <= 1 && next_sum >= -1) begin
+                    state_next = DUTY;
+                    timer_next = '0;
+                end else if (acquire_windows == ACQUIRE_WINDOWS - 1) begin
+                    state_next       = PARKED;
+                    lock_failed_next = 1'b1;
+                end else begin
+                    acquire_windows_next = acquire_windows + 1'b1;
+                end
+            end
+
+            // The duty search runs on the frequency-locked loop, which the monitor keeps watching.
+            DUTY: begin
+                if (timer == DUTY_WAIT && duty_done) begin
+                    state_next     = LOCKED;
+                    drift_run_next = '0;
+                end else if (timer == DUTY_WAIT) begin
+                    timer_next = timer;
+                end
+
+                if (monitor_done && lock_broken) begin
+                    state_next           = ACQUIRE;
+                    lock_lost_next       = 1'b1;
+                    clean_windows_next   = '0;
+                    lock_sum_next        = '0;
+                    acquire_windows_next = '0;
+                end else if (monitor_done) begin
+                    lock_sum_next = next_sum;
+                end
+            end
+
+            LOCKED: begin
+                if (above_high || below_low) begin
+                    if (drift_run != DRIFT_SAMPLES)
+                        drift_run_next = drift_run + 1'b1;
+                end else begin
+                    drift_run_next = '0;
+                end
+
+                if (monitor_done && lock_broken) begin
+                    state_next           = ACQUIRE;
+                    lock_lost_next       = 1'b1;
+                    clean_windows_next   = '0;
+                    lock_sum_next        = '0;
+                    acquire_windows_next = '0;
+                end else if (monitor_done) begin
+                    lock_sum_next = next_sum;
+                end
+
+                // In manual mode no calibration runs, so a drift warning only flags.
+                if ((above_high || below_low) && drift_run == DRIFT_SAMPLES - 1) begin
+                    drift_warning_next = 1'b1;
+                    if (recalibrate_on_drift && !manual) begin
+                        state_next = HOLD;
+                        timer_next = '0;
+                    end
+                end
+            end
+
+            PARKED: begin
+                timer_next = '0;
+            end
+
+            default: begin
+                state_next = IDLE;
+                timer_next = '0;
+            end
+        endcase
+
+        // a lost reference parks the loop once the reference is back
+        if (ref_lost_event && state != IDLE) begin
+            state_next = PARKED;
+            timer_next = '0;
+        end
+
+        // start and enable take precedence over every step
+        if (!enable) begin
+            state_next = IDLE;
+            timer_next = '0;
+        end else if (start || state == IDLE) begin
+            state_next = BIAS;
+            timer_next = '0;
+            m_next     = m_setting;
+            if (manual) begin
+                band_code_next = band_setting;
+                dac_next       = pump_setting;
+            end
+        end
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -208,261 +509,71 @@ module nbc_sequencer (
             monitor_difference <= '0;
             delta_count        <= '0;
         end else begin
-            band_found    <= 1'b0;
-            pump_found    <= 1'b0;
-            lock_lost     <= 1'b0;
-            lock_failed   <= 1'b0;
-            drift_warning <= 1'b0;
-            monitor_flag  <= 1'b0;
-            search_failed <= 1'b0;
-            trim_failed   <= 1'b0;
-            timer         <= timer + 1'b1;
-
-            // monitor runs whenever the loop is closed
-            if (state == ACQUIRE || state == LOCKED) begin
-                if (monitor_done) begin
-                    monitor_timer      <= '0;
-                    monitor_base       <= div_total;
-                    monitor_blank      <= 1'b0;
-                    if (!monitor_blank) begin
-                        monitor_difference <= monitor_diff;
-                        monitor_flag       <= !window_clean;
-                    end
-                end else begin
-                    monitor_timer <= monitor_timer + 1'b1;
-                end
-            end
-
-            case (state)
-                IDLE: begin
-                    timer <= '0;
-                end
-
-                BIAS: if (timer == BIAS_CYCLES - 1) begin
-                    state <= HOLD;
-                    timer <= '0;
-                end
-
-                HOLD: if (timer == HOLD_CYCLES - 1) begin
-                    timer <= '0;
-                    if (manual) begin
-                        state <= CLOSE;
-                    end else begin
-                        state        <= SEARCH_SETTLE_STATE;
-                        band_code    <= FIRST_BAND;
-                        search_first <= 1'b1;
-                    end
-                end
-
-                SEARCH_SETTLE_STATE: if (timer == SEARCH_SETTLE - 1) begin
-                    state <= SEARCH_COUNT;
-                    timer <= '0;
-                    base  <= div_total;
-                end
-
-                // Walk towards the target until the count passes 256, then keep the nearer of the last two
-                // codes. An earlier code wins a tie.
-                SEARCH_COUNT: if (timer == SEARCH_WINDOW - 1) begin
-                    timer          <= '0;
-                    search_first   <= 1'b0;
-                    previous_code  <= band_code;
-                    previous_error <= search_error;
-                    if (!search_done) begin
-                        state     <= SEARCH_SETTLE_STATE;
-                        band_code <= search_error[12] ? band_code - 1'b1 : band_code + 1'b1;
-                    end else begin
-                        band_code <= best_code;
-                        if ({4'd0, best_error} > search_limit) begin
-                            state         <= PARKED;
-                            search_failed <= 1'b1;
-                        end else begin
-                            state      <= LOW_SETTLE;
-                            band_found <= 1'b1;
-                        end
-                    end
-                end
-
-                LOW_SETTLE: if (timer == TRIM_SETTLE - 1) begin
-                    state <= LOW_COUNT;
-                    timer <= '0;
-                    base  <= div_total;
-                end
-
-                LOW_COUNT: if (timer == TRIM_WINDOW - 1) begin
-                    state     <= HIGH_SETTLE;
-                    timer     <= '0;
-                    low_count <= window_count;
-                end
-
-                HIGH_SETTLE: if (timer == TRIM_SETTLE - 1) begin
-                    state <= HIGH_COUNT;
-                    timer <= '0;
-                    base  <= div_total;
-                end
-
-                HIGH_COUNT: if (timer == TRIM_WINDOW - 1) begin
-                    state      <= TRIM_PICK;
-                    timer      <= '0;
-                    high_count <= window_count;
-                end
-
-                TRIM_PICK: begin
-                    state       <= TRIM_CHECK;
-                    timer       <= '0;
-                    picked_code <= nearest_code;
-                    delta_count <= trim_delta[12] ? 12'd0 : trim_delta[11:0];
-                end
-
-                TRIM_CHECK: begin
-                    timer <= '0;
-                    if (trim_clipped || !range_ok) begin
-                        state         <= PARKED;
-                        trim_failed   <= trim_clipped;
-                        search_failed <= !range_ok;
-                    end else begin
-                        state      <= CLOSE;
-                        dac        <= picked_code[3:0];
-                        pump_found <= 1'b1;
-                    end
-                end
-
-                CLOSE: begin
-                    state           <= ACQUIRE;
-                    timer           <= '0;
-                    monitor_timer   <= '0;
-                    monitor_base    <= div_total;
-                    monitor_blank   <= 1'b1;
-                    clean_windows   <= '0;
-                    lock_sum        <= '0;
-                    acquire_windows <= '0;
-                end
-
-                // Two clean windows in a row whose sum stays within one count give lock, so the running
-                // sum starts exact.
-                ACQUIRE: if (monitor_done && !monitor_blank) begin
-                    if (!window_clean) begin
-                        clean_windows <= '0;
-                        lock_sum      <= '0;
-                    end else if (clean_windows == 2'd0 || next_sum > 1 || next_sum < -1) begin
-                        clean_windows <= 2'd1;
-                        lock_sum      <= monitor_diff;
-                    end else begin
-                        clean_windows <= 2'd2;
-                        lock_sum      <= next_sum;
-                    end
-
-                    if (window_clean && clean_windows != 2'd0 && next_sum <= 1 && next_sum >= -1) begin
-                        state     <= LOCKED;
-                        drift_run <= '0;
-                    end else if (acquire_windows == ACQUIRE_WINDOWS - 1) begin
-                        state       <= PARKED;
-                        lock_failed <= 1'b1;
-                    end else begin
-                        acquire_windows <= acquire_windows + 1'b1;
-                    end
-                end
-
-                LOCKED: begin
-                    if (above_high || below_low) begin
-                        if (drift_run != DRIFT_SAMPLES)
-                            drift_run <= drift_run + 1'b1;
-                    end else begin
-                        drift_run <= '0;
-                    end
-
-                    if (monitor_done) begin
-                        lock_sum <= next_sum;
-                        if (!window_clean || next_sum >= 2 || next_sum <= -2) begin
-                            state           <= ACQUIRE;
-                            lock_lost       <= 1'b1;
-                            clean_windows   <= '0;
-                            lock_sum        <= '0;
-                            acquire_windows <= '0;
-                        end
-                    end
-
-                    if ((above_high || below_low) && drift_run == DRIFT_SAMPLES - 1) begin
-                        drift_warning <= 1'b1;
-                        if (recalibrate_on_drift) begin
-                            state <= HOLD;
-                            timer <= '0;
-                        end
-                    end
-                end
-
-                PARKED: begin
-                    timer <= '0;
-                end
-
-                default: begin
-                    state <= IDLE;
-                    timer <= '0;
-                end
-            endcase
-
-            // start and enable take precedence over every step
-            if (!enable) begin
-                state <= IDLE;
-                timer <= '0;
-            end else if (start || state == IDLE) begin
-                state <= BIAS;
-                timer <= '0;
-                m     <= m_setting;
-                if (manual) begin
-                    band_code <= band_setting;
-                    dac       <= pump_setting;
-                end
-            end
+            state              <= state_next;
+            timer              <= timer_next;
+            base               <= base_next;
+            band_code          <= band_code_next;
+            dac                <= dac_next;
+            m                  <= m_next;
+            search_first       <= search_first_next;
+            previous_code      <= previous_code_next;
+            previous_error     <= previous_error_next;
+            low_count          <= low_count_next;
+            high_count         <= high_count_next;
+            picked_code        <= picked_code_next;
+            monitor_timer      <= monitor_timer_next;
+            monitor_base       <= monitor_base_next;
+            monitor_blank      <= monitor_blank_next;
+            clean_windows      <= clean_windows_next;
+            lock_sum           <= lock_sum_next;
+            acquire_windows    <= acquire_windows_next;
+            drift_run          <= drift_run_next;
+            band_found         <= band_found_next;
+            pump_found         <= pump_found_next;
+            lock_lost          <= lock_lost_next;
+            lock_failed        <= lock_failed_next;
+            drift_warning      <= drift_warning_next;
+            monitor_flag       <= monitor_flag_next;
+            search_failed      <= search_failed_next;
+            trim_failed        <= trim_failed_next;
+            monitor_difference <= monitor_difference_next;
+            delta_count        <= delta_count_next;
         end
     end
 
-    // core controls
-    always_comb begin
-        bias_en   = state != IDLE;
-        cp_en     = state == ACQUIRE || state == LOCKED;
-        hold_mid  = state == BIAS || state == HOLD || state == SEARCH_SETTLE_STATE || state == SEARCH_COUNT ||
-                    state == PARKED;
-        hold_low  = state == LOW_SETTLE || state == LOW_COUNT;
-        hold_high = state == HIGH_SETTLE || state == HIGH_COUNT || state == TRIM_PICK || state == TRIM_CHECK;
-        busy      = !(state == IDLE || state == LOCKED || state == PARKED);
-        locked    = state == LOCKED;
-    end
-
-endmodule
-
-
-// Pump code nearest target / delta: the number of codes c from 1 to 16 with (2c - 1) delta < 2 target, so 0
-// and 16 mean clipped and a tie goes to the lower code. That count is (q + 1) / 2 for q = (2 target - 1) / delta
-// rounded down, and only q up to 31 matters, so five steps of a restoring division replace sixteen products.
-
-module nbc_pump_code (
-    input  logic [15:0]        target,
-    input  logic signed [12:0] delta,
-    output logic [4:0]         code
-);
-
-    logic [16:0] remainder;
-    logic [16:0] divisor;
-    logic [4:0]  quotient;
-
-    always_comb begin
-        remainder = {target, 1'b0} - 17'd1;
-        divisor   = {5'd0, delta[11:0]};
-        quotient  = '0;
-
-        for (int bit_index = 4; bit_index >= 0; bit_index--) begin
-            if (remainder >= (divisor << bit_index)) begin
-                remainder           = remainder - (divisor << bit_index);
-                quotient[bit_index] = 1'b1;
-            end
+    // core controls and locked, loaded from the next state
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            bias_en   <= 1'b0;
+            hold_low  <= 1'b0;
+            hold_mid  <= 1'b0;
+            hold_high <= 1'b0;
+            band      <= '0;
+            duty_run  <= 1'b0;
+        end else begin
+            bias_en   <= state_next != IDLE;
+            hold_mid  <= state_next == BIAS || state_next == HOLD || state_next == SEARCH_SETTLE_STATE ||
+                         state_next == SEARCH_COUNT || state_next == PARKED;
+            hold_low  <= state_next == LOW_SETTLE || state_next == LOW_COUNT;
+            hold_high <= state_next == HIGH_SETTLE || state_next == HIGH_COUNT || state_next == TRIM_PICK ||
+                         state_next == TRIM_CHECK;
+            duty_run  <= state_next == DUTY || state_next == LOCKED;
+            for (int k = 0; k < 8; k++)
+                band[k] <= 4'(k) < band_code_next;
         end
-
-        if (delta[12] || target == 16'd0)
-            code = 5'd0;
-        else if (delta == 13'sd0 || {1'b0, target, 1'b0} - 18'd1 >= {divisor, 5'd0})
-            code = 5'd16;
-        else
-            code = 5'((6'(quotient) + 6'd1) >> 1);
     end
+
+    // The watchdog clears these two at once, without the reference.
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n) begin
+            cp_en  <= 1'b0;
+            locked <= 1'b0;
+        end else begin
+            cp_en  <= state_next == ACQUIRE || state_next == DUTY || state_next == LOCKED;
+            locked <= state_next == LOCKED;
+        end
+    end
+
+    always_comb busy = !(state == IDLE || state == LOCKED || state == PARKED);
 
 endmodule

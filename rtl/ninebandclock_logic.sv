@@ -1,14 +1,14 @@
-// Control logic of ninebandclock: register port, synchronisers and the sequencer, all on the reference clock.
-// The register block refuses a divide value outside 10..15, a band above 8 and pump code 0, and the status
-// register's sticky bits are cleared by writing ones to them. ref is a SystemVerilog keyword, so the
-// reference port is called ref_clk here.
+// Control logic of ninebandclock: register port, synchronisers, the sequencer and the duty search on the
+// reference clock, and the reference watchdog on the divided clock. The register block refuses a divide value
+// outside 10..15, a band above 8, pump code 0 and a duty code above 63, and the status register's sticky bits
+// are cleared by writing ones to them. ref is a SystemVerilog keyword, so the reference port is called ref_clk.
 
 module ninebandclock_logic (
     input  logic        ref_clk,
     input  logic        rst_n,
 
     // register port
-    input  logic [2:0]  reg_addr,
+    input  logic [3:0]  reg_addr,
     input  logic [15:0] reg_wdata,
     input  logic        reg_write,
     output logic [15:0] reg_rdata,
@@ -19,6 +19,7 @@ module ninebandclock_logic (
     input  logic        div,
     input  logic        above_high,
     input  logic        below_low,
+    input  logic        duty_high,
     output logic [7:0]  band,
     output logic [3:0]  dac,
     output logic [3:0]  m,
@@ -26,20 +27,27 @@ module ninebandclock_logic (
     output logic        bias_en,
     output logic        hold_low,
     output logic        hold_mid,
-    output logic        hold_high
+    output logic        hold_high,
+    output logic [5:0]  dcc,
+    output logic        chop,
+    output logic        comparator_en
 );
 
     localparam logic [15:0] TRIM_TARGET_RESET  = 16'd1170;
     localparam logic [15:0] SEARCH_LIMIT_RESET = 16'd31;
 
-    localparam logic [2:0] ADDR_CONTROL      = 3'd0;
-    localparam logic [2:0] ADDR_DIVIDE       = 3'd1;
-    localparam logic [2:0] ADDR_BAND         = 3'd2;
-    localparam logic [2:0] ADDR_PUMP         = 3'd3;
-    localparam logic [2:0] ADDR_TRIM_TARGET  = 3'd4;
-    localparam logic [2:0] ADDR_SEARCH_LIMIT = 3'd5;
-    localparam logic [2:0] ADDR_STATUS       = 3'd6;
-    localparam logic [2:0] ADDR_MEASURE      = 3'd7;
+    localparam logic [5:0]  DUTY_CENTRE        = 6'd32;
+
+    localparam logic [3:0] ADDR_CONTROL      = 4'd0;
+    localparam logic [3:0] ADDR_DIVIDE       = 4'd1;
+    localparam logic [3:0] ADDR_BAND         = 4'd2;
+    localparam logic [3:0] ADDR_PUMP         = 4'd3;
+    localparam logic [3:0] ADDR_TRIM_TARGET  = 4'd4;
+    localparam logic [3:0] ADDR_SEARCH_LIMIT = 4'd5;
+    localparam logic [3:0] ADDR_STATUS       = 4'd6;
+    localparam logic [3:0] ADDR_MEASURE      = 4'd7;
+    localparam logic [3:0] ADDR_DUTY         = 4'd8;
+    localparam logic [3:0] ADDR_IN_USE       = 4'd9;
 
     logic        rst_meta;
     logic        rst_sync_n;
@@ -53,13 +61,31 @@ module ninebandclock_logic (
     logic [3:0]  pump_setting;
     logic [15:0] trim_target;
     logic [15:0] search_limit;
-    logic [5:0]  sticky;
+    logic        duty_enable;
+    logic        duty_track;
+    logic [5:0]  duty_setting;
+    logic [7:0]  sticky;
 
     logic [11:0] div_total;
-    logic [1:0]  window_raw;
-    logic [1:0]  window_sync;
+    logic [2:0]  comparators_raw;
+    logic [2:0]  comparators_sync;
 
     logic [3:0]  band_code;
+    logic        duty_run;
+    logic        duty_done;
+    logic        duty_failed;
+    logic        duty_failed_seen;
+    // The two chopped codes have no register and are read by the testbench only.
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [5:0]  duty_code_low;
+    logic [5:0]  duty_code_high;
+    /* verilator lint_on UNUSEDSIGNAL */
+    logic        watchdog_clear_n;
+    logic        ref_lost;
+    logic        ref_lost_sync;
+    logic        ref_lost_seen;
+    logic        ref_lost_event;
+    logic        core_clear_n;
     logic        busy;
     logic        band_found;
     logic        pump_found;
@@ -71,7 +97,7 @@ module ninebandclock_logic (
     logic        trim_failed;
     logic signed [12:0] monitor_difference;
     logic [11:0] delta_count;
-    logic [5:0]  events;
+    logic [7:0]  events;
     logic [5:0]  measure_difference;
     logic [9:0]  measure_delta;
 
@@ -94,14 +120,48 @@ module ninebandclock_logic (
         .total   (div_total)
     );
 
-    assign window_raw = {above_high, below_low};
+    assign comparators_raw = {duty_high, above_high, below_low};
 
-    nbc_sync #(.WIDTH(2)) comparator_sync (
+    nbc_sync #(.WIDTH(3)) comparator_sync (
         .clk   (ref_clk),
         .rst_n (rst_sync_n),
-        .d     (window_raw),
-        .q     (window_sync)
+        .d     (comparators_raw),
+        .q     (comparators_sync)
     );
+
+    // reference watchdog, cleared at reset, at each start and while disabled
+    always_ff @(posedge ref_clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) watchdog_clear_n <= 1'b0;
+        else             watchdog_clear_n <= enable && !start;
+    end
+
+    nbc_ref_watchdog watchdog (
+        .ref_clk  (ref_clk),
+        .div      (div),
+        .clear_n  (watchdog_clear_n),
+        .ref_lost (ref_lost)
+    );
+
+    assign core_clear_n = rst_sync_n && !ref_lost;
+
+    nbc_sync #(.WIDTH(1)) ref_lost_sync_flops (
+        .clk   (ref_clk),
+        .rst_n (rst_sync_n),
+        .d     (ref_lost),
+        .q     (ref_lost_sync)
+    );
+
+    always_ff @(posedge ref_clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            ref_lost_seen    <= 1'b0;
+            duty_failed_seen <= 1'b0;
+        end else begin
+            ref_lost_seen    <= ref_lost_sync;
+            duty_failed_seen <= duty_failed;
+        end
+    end
+
+    assign ref_lost_event = ref_lost_sync && !ref_lost_seen;
 
     nbc_sequencer sequencer (
         .clk                  (ref_clk),
@@ -116,9 +176,13 @@ module ninebandclock_logic (
         .trim_target          (trim_target),
         .search_limit         (search_limit),
         .div_total            (div_total),
-        .above_high           (window_sync[1]),
-        .below_low            (window_sync[0]),
+        .above_high           (comparators_sync[1]),
+        .below_low            (comparators_sync[0]),
+        .duty_done            (duty_done),
+        .ref_lost_event       (ref_lost_event),
+        .clear_n              (core_clear_n),
         .band_code            (band_code),
+        .band                 (band),
         .dac                  (dac),
         .m                    (m),
         .cp_en                (cp_en),
@@ -126,6 +190,7 @@ module ninebandclock_logic (
         .hold_low             (hold_low),
         .hold_mid             (hold_mid),
         .hold_high            (hold_high),
+        .duty_run             (duty_run),
         .busy                 (busy),
         .locked               (locked),
         .band_found           (band_found),
@@ -140,14 +205,32 @@ module ninebandclock_logic (
         .delta_count          (delta_count)
     );
 
-    // thermometer band code
-    always_comb begin
-        for (int k = 0; k < 8; k++)
-            band[k] = 4'(k) < band_code;
+    nbc_duty duty (
+        .clk         (ref_clk),
+        .rst_n       (rst_sync_n),
+        .run         (duty_run),
+        .enable      (duty_enable),
+        .track       (duty_track),
+        .manual      (manual),
+        .manual_code (duty_setting),
+        .duty_high   (comparators_sync[2]),
+        .dcc         (dcc),
+        .chop        (chop),
+        .done        (duty_done),
+        .failed      (duty_failed),
+        .code_low    (duty_code_low),
+        .code_high   (duty_code_high)
+    );
+
+    // Standby is not built, so the comparators run whenever the logic is out of reset.
+    always_ff @(posedge ref_clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) comparator_en <= 1'b0;
+        else             comparator_en <= 1'b1;
     end
 
     // registers
-    assign events = {trim_failed, search_failed, monitor_flag, drift_warning, lock_failed, lock_lost};
+    assign events = {duty_failed && !duty_failed_seen, ref_lost_event, trim_failed, search_failed, monitor_flag,
+                     drift_warning, lock_failed, lock_lost};
 
     always_ff @(posedge ref_clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
@@ -160,6 +243,9 @@ module ninebandclock_logic (
             pump_setting         <= 4'd8;
             trim_target          <= TRIM_TARGET_RESET;
             search_limit         <= SEARCH_LIMIT_RESET;
+            duty_enable          <= 1'b1;
+            duty_track           <= 1'b0;
+            duty_setting         <= DUTY_CENTRE;
             sticky               <= '0;
         end else begin
             start <= 1'b0;
@@ -191,13 +277,19 @@ module ninebandclock_logic (
                         trim_target <= reg_wdata;
                     ADDR_SEARCH_LIMIT:
                         search_limit <= reg_wdata;
+                    ADDR_DUTY:
+                        if (reg_wdata[15:8] <= 8'd63) begin
+                            duty_enable  <= reg_wdata[0];
+                            duty_track   <= reg_wdata[1];
+                            duty_setting <= reg_wdata[13:8];
+                        end
                     default: ;
                 endcase
             end
 
             // sticky status, write one to clear; a new event wins over the clear
             if (reg_write && reg_addr == ADDR_STATUS)
-                sticky <= (sticky & ~reg_wdata[7:2]) | events;
+                sticky <= (sticky & ~reg_wdata[9:2]) | events;
             else
                 sticky <= sticky | events;
         end
@@ -224,8 +316,11 @@ module ninebandclock_logic (
             ADDR_PUMP:         reg_rdata = {12'd0, pump_setting};
             ADDR_TRIM_TARGET:  reg_rdata = trim_target;
             ADDR_SEARCH_LIMIT: reg_rdata = search_limit;
-            ADDR_STATUS:       reg_rdata = {8'd0, sticky, locked, busy};
-            default:           reg_rdata = {measure_difference, measure_delta};
+            ADDR_STATUS:       reg_rdata = {6'd0, sticky, locked, busy};
+            ADDR_MEASURE:      reg_rdata = {measure_difference, measure_delta};
+            ADDR_DUTY:         reg_rdata = {2'd0, dcc, 6'd0, duty_track, duty_enable};
+            ADDR_IN_USE:       reg_rdata = {4'd0, dac, band_code, m};
+            default:           reg_rdata = '0;
         endcase
     end
 

@@ -44,7 +44,22 @@ def test_icarus_finds_an_output_left_unknown(tmp_path):
             assert text.count("dac                <= 4'd8;") == 1
             text = text.replace("dac                <= 4'd8;", "dac                <= 4'bxxxx;")
         (rtl / name).write_text(text)
+    # the in_use register reads dac back
     checks, unknown, names = reset.parse_log(reset.run(tmp_path, rtl))
-    assert (unknown, names) == (1, ["dac"]) and checks > 10000
+    assert (unknown, names) == (2, ["dac", "reg_rdata"]) and checks > 10000
     checks, unknown, names = reset.parse_log(reset.run(tmp_path))
     assert (unknown, names) == (0, [])
+
+
+def test_icarus_finds_an_output_unknown_only_in_reset(tmp_path):
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    for name in reset.RTL:
+        text = (reset.ROOT / "rtl" / name).read_text()
+        if name == "ninebandclock_logic.sv":
+            line = "if (!rst_sync_n) comparator_en <= 1'b0;"
+            assert text.count(line) == 1
+            text = text.replace(line, "if (!rst_sync_n) comparator_en <= 1'bx;")
+        (rtl / name).write_text(text)
+    checks, unknown, names = reset.parse_log(reset.run(tmp_path, rtl))
+    assert (unknown, names) == (1, ["comparator_en"])

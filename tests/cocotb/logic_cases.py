@@ -22,10 +22,21 @@ FLAG_LIMIT = 1250
 STATUS_ADDRESS = 6
 
 # register map
-CONTROL, DIVIDE, BAND, PUMP, TRIM_TARGET, SEARCH_LIMIT, STATUS, MEASURE = range(8)
+CONTROL, DIVIDE, BAND, PUMP, TRIM_TARGET, SEARCH_LIMIT, STATUS, MEASURE, DUTY, IN_USE = range(10)
 ENABLE, START, RECALIBRATE, MANUAL = 1, 2, 4, 8
-BUSY, LOCKED, LOCK_LOST, LOCK_FAILED, DRIFT, MONITOR_FLAG, SEARCH_FAILED, TRIM_FAILED = (1 << k for k in range(8))
-STICKY = 0xFC
+(BUSY, LOCKED, LOCK_LOST, LOCK_FAILED, DRIFT, MONITOR_FLAG, SEARCH_FAILED, TRIM_FAILED, REF_LOST,
+ DUTY_FAILED) = (1 << k for k in range(10))
+STICKY = 0x3FC
+DUTY_ENABLE, DUTY_TRACK = 1, 2
+
+# Duty at fclk against the code: linear, DCC_STEP_PCT a code from the input duty at code 32. The detector's
+# comparator adds DUTY_OFFSET_PCT to the duty error with chop low and takes it off with chop high. Both are
+# typed in until the dcc bench measures them.
+DCC_STEP_PCT = 0.55
+DUTY_OFFSET_PCT = 1.5
+DUTY_CENTRE = 32
+# the detector's low-pass, tau about 100 ns
+DUTY_SMOOTHING = 1 - float(np.exp(-REF_PERIOD / 100e-9))
 
 
 # models
@@ -104,6 +115,12 @@ class Bench:
         self.control_log = []
         self.was_locked = False
         self.plant_time = 0.0
+        self.input_duty = 50.0
+        self.duty_offset = DUTY_OFFSET_PCT
+        self.duty_filtered = 50.0
+        self.duty_high = 0
+        self.duty_log = []
+        self.frequency_locks = []
 
     def decode(self, bits):
         holds = {1: "high", 2: "mid", 4: "low"}
@@ -157,6 +174,10 @@ class Bench:
                 self.flags.append(self.cycle)
             if (bits >> 39) & 1:
                 self.lost.append(self.cycle)
+            dcc, chop = (bits >> 41) & 63, (bits >> 47) & 1
+            if not self.duty_log or self.duty_log[-1][1:] != (dcc, chop):
+                self.duty_log.append((self.cycle, dcc, chop))
+            self.drive_duty(dcc, chop)
 
             offsets = self.divided_edges()
             if len(offsets) > 4:
@@ -171,6 +192,22 @@ class Bench:
                 self.comparators = comparators
                 dut.above_high.value, dut.below_low.value = comparators
             self.cycle += 1
+
+    def fclk_duty(self, dcc):
+        return self.input_duty + DCC_STEP_PCT * (dcc - DUTY_CENTRE)
+
+    def drive_duty(self, dcc, chop):
+        """The detector's low-pass and chopped comparator, one reference cycle."""
+        self.duty_filtered += DUTY_SMOOTHING * (self.fclk_duty(dcc) - self.duty_filtered)
+        offset = -self.duty_offset if chop else self.duty_offset
+        high = int(self.duty_filtered - 50.0 + offset > 0)
+        if high != self.duty_high:
+            self.duty_high = high
+            self.dut.duty_high.value = high
+
+    @property
+    def dcc(self):
+        return (self.observed >> 41) & 63
 
     @property
     def locked(self):
@@ -214,6 +251,9 @@ async def reset(dut, cycles=8):
     dut.reg_wdata.value = 0
     dut.above_high.value = 0
     dut.below_low.value = 0
+    dut.duty_high.value = 0
+    dut.div_free.value = 0
+    dut.ref_run.value = 1
     dut.edges.value = (NO_EDGE << 48) | (NO_EDGE << 32) | (NO_EDGE << 16) | NO_EDGE
     for _ in range(cycles):
         await RisingEdge(dut.ref_clk)

@@ -6,7 +6,7 @@ module logic_tb;
 
     logic        ref_clk = 1'b0;
     logic        rst_n = 1'b0;
-    logic [2:0]  reg_addr = 3'd6;
+    logic [3:0]  reg_addr = 4'd6;
     logic [15:0] reg_wdata = 16'd0;
     logic        reg_write = 1'b0;
     logic [15:0] reg_rdata;
@@ -15,6 +15,7 @@ module logic_tb;
     logic        div = 1'b0;
     logic        above_high = 1'b0;
     logic        below_low = 1'b0;
+    logic        duty_high = 1'b0;
     logic [7:0]  band;
     logic [3:0]  dac;
     logic [3:0]  m;
@@ -23,11 +24,20 @@ module logic_tb;
     logic        hold_low;
     logic        hold_mid;
     logic        hold_high;
+    logic [5:0]  dcc;
+    logic        chop;
+    logic        comparator_en;
 
     // Divided-clock edges of the coming reference period, as four offsets in ps from the rising reference
     // edge (16'hffff for none). They are written by cocotb on the edge and read 1 ps later.
     logic [63:0] edges = {4{16'hffff}};
-    logic [40:0] observe;
+    logic [48:0] observe;
+
+    // Free-running divided clock at the reference period and a fixed phase, and a reference that can stop at
+    // either level; cocotb sets these for the watchdog cases.
+    logic        div_free = 1'b0;
+    real         div_phase_ns = 0.0;
+    logic        ref_run = 1'b1;
 
     ninebandclock_logic dut (
         .ref_clk    (ref_clk),
@@ -41,6 +51,7 @@ module logic_tb;
         .div        (div),
         .above_high (above_high),
         .below_low  (below_low),
+        .duty_high  (duty_high),
         .band       (band),
         .dac        (dac),
         .m          (m),
@@ -48,10 +59,22 @@ module logic_tb;
         .bias_en    (bias_en),
         .hold_low   (hold_low),
         .hold_mid   (hold_mid),
-        .hold_high  (hold_high)
+        .hold_high  (hold_high),
+        .dcc        (dcc),
+        .chop       (chop),
+        .comparator_en (comparator_en)
     );
 
-    always #2 ref_clk = ~ref_clk;
+    always #2 if (ref_run) ref_clk = ~ref_clk;
+
+    always @(posedge div_free) begin
+        #(div_phase_ns);
+        while (div_free) begin
+            div = 1'b1;
+            #0.4 div = 1'b0;
+            #3.6;
+        end
+    end
 
     // pulse of 0.4 ns for every divided edge; the counter only sees rising edges
     always @(posedge ref_clk) begin
@@ -65,7 +88,7 @@ module logic_tb;
     end
 
     // flag and lock-loss pulses come from inside, so that every event is seen, not only the sticky bit
-    assign observe = {dut.sequencer.monitor_flag, dut.sequencer.lock_lost, reg_rdata, locked, alarm, band, dac,
-                      m, cp_en, bias_en, hold_low, hold_mid, hold_high};
+    assign observe = {comparator_en, chop, dcc, dut.sequencer.monitor_flag, dut.sequencer.lock_lost, reg_rdata,
+                      locked, alarm, band, dac, m, cp_en, bias_en, hold_low, hold_mid, hold_high};
 
 endmodule

@@ -4,11 +4,11 @@
 
 module reset_tb;
 
-    localparam int OUTPUTS = 11;
+    localparam int OUTPUTS = 14;
 
     logic        ref_clk = 1'b0;
-    logic        rst_n = 1'b0;
-    logic [2:0]  reg_addr = 3'd0;
+    logic        rst_n = 1'b1;
+    logic [3:0]  reg_addr = 4'd0;
     logic [15:0] reg_wdata = 16'd0;
     logic        reg_write = 1'b0;
     logic [15:0] reg_rdata;
@@ -17,6 +17,7 @@ module reset_tb;
     logic        div = 1'b0;
     logic        above_high = 1'b0;
     logic        below_low = 1'b0;
+    logic        duty_high = 1'b0;
     logic [7:0]  band;
     logic [3:0]  dac;
     logic [3:0]  m;
@@ -25,6 +26,9 @@ module reset_tb;
     logic        hold_low;
     logic        hold_mid;
     logic        hold_high;
+    logic [5:0]  dcc;
+    logic        chop;
+    logic        comparator_en;
 
     logic [15:0] lfsr = 16'hace1;
     logic        checking = 1'b0;
@@ -45,6 +49,7 @@ module reset_tb;
         .div        (div),
         .above_high (above_high),
         .below_low  (below_low),
+        .duty_high  (duty_high),
         .band       (band),
         .dac        (dac),
         .m          (m),
@@ -52,7 +57,10 @@ module reset_tb;
         .bias_en    (bias_en),
         .hold_low   (hold_low),
         .hold_mid   (hold_mid),
-        .hold_high  (hold_high)
+        .hold_high  (hold_high),
+        .dcc        (dcc),
+        .chop       (chop),
+        .comparator_en (comparator_en)
     );
 
     always #2 ref_clk = ~ref_clk;
@@ -72,15 +80,17 @@ module reset_tb;
         lfsr <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
         above_high <= lfsr[3] & lfsr[7] & lfsr[11];
         below_low  <= lfsr[5] & lfsr[9] & lfsr[13];
+        duty_high  <= lfsr[2] ^ lfsr[6];
         if (!reg_write)
-            reg_addr <= reg_addr + 3'd1;
+            reg_addr <= reg_addr + 4'd1;
     end
 
     // every output, half a cycle after each rising edge
     always @(negedge ref_clk) begin
-        now_unknown = {$isunknown(reg_rdata), $isunknown(locked), $isunknown(alarm), $isunknown(band),
-                       $isunknown(dac), $isunknown(m), $isunknown(cp_en), $isunknown(bias_en),
-                       $isunknown(hold_low), $isunknown(hold_mid), $isunknown(hold_high)};
+        now_unknown = {$isunknown(comparator_en), $isunknown(chop), $isunknown(dcc), $isunknown(reg_rdata),
+                       $isunknown(locked), $isunknown(alarm), $isunknown(band), $isunknown(dac), $isunknown(m),
+                       $isunknown(cp_en), $isunknown(bias_en), $isunknown(hold_low), $isunknown(hold_mid),
+                       $isunknown(hold_high)};
         if (checking) begin
             checks++;
             for (int k = 0; k < OUTPUTS; k++) begin
@@ -95,6 +105,9 @@ module reset_tb;
 
     function automatic string name(input int k);
         case (k)
+            13: return "comparator_en";
+            12: return "chop";
+            11: return "dcc";
             10: return "reg_rdata";
             9: return "locked";
             8: return "alarm";
@@ -109,7 +122,7 @@ module reset_tb;
         endcase
     endfunction
 
-    task automatic write_register(input logic [2:0] address, input logic [15:0] value);
+    task automatic write_register(input logic [3:0] address, input logic [15:0] value);
         @(posedge ref_clk);
         reg_write <= 1'b1;
         reg_addr  <= address;
@@ -118,33 +131,34 @@ module reset_tb;
         reg_write <= 1'b0;
     endtask
 
+    // Reset is asserted before the first clock edge and the outputs are checked while it is low too.
     initial begin
+        #0.5 rst_n = 1'b0;
+        @(posedge ref_clk);
+        checking = 1'b1;
         repeat (10) @(posedge ref_clk);
         rst_n <= 1'b1;
         @(posedge ref_clk);
-        checking = 1'b1;
 
         // automatic start-up, which parks with a failed trim because div does not follow the holds
         repeat (5) @(posedge ref_clk);
-        write_register(3'd0, 16'h0001);
+        write_register(4'd0, 16'h0001);
         repeat (6000) @(posedge ref_clk);
 
         // manual close: the monitor and the lock detector run
-        write_register(3'd0, 16'h0000);
-        write_register(3'd0, 16'h000b);
+        write_register(4'd0, 16'h0000);
+        write_register(4'd0, 16'h000b);
         repeat (4000) @(posedge ref_clk);
 
         // reset again in the middle of the band search
-        write_register(3'd0, 16'h0000);
-        write_register(3'd0, 16'h0001);
+        write_register(4'd0, 16'h0000);
+        write_register(4'd0, 16'h0001);
         repeat (900) @(posedge ref_clk);
-        checking = 1'b0;
         rst_n <= 1'b0;
         repeat (5) @(posedge ref_clk);
         rst_n <= 1'b1;
         @(posedge ref_clk);
-        checking = 1'b1;
-        write_register(3'd0, 16'h0005);
+        write_register(4'd0, 16'h0005);
         repeat (3000) @(posedge ref_clk);
 
         $display("reset_tb checks %0d", checks);
