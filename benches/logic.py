@@ -24,7 +24,13 @@ CASES = ["start_n20", "start_n22", "start_n24", "start_n26", "start_n28", "start
          "out_of_range_fast", "out_of_range_slow", "manual_band0", "illegal_writes",
          "offset_plus_0p5", "offset_minus_0p5", "offset_plus_1", "offset_minus_1", "offset_plus_5",
          "offset_minus_5", "slip_0p15", "trim_clipped_low", "trim_clipped_high", "temperature_ramp",
-         "drift_warn_only", "drift_recalibrate", "reset_in_calibration"]
+         "drift_warn_only", "drift_recalibrate", "reset_in_calibration",
+         "offset_plus_0p5_n20", "offset_minus_0p5_n20", "offset_plus_0p5_n30", "offset_minus_0p5_n30",
+         "div_stops", "drift_warn_only_down", "drift_recalibrate_down", "manual_recalibrate",
+         "watchdog_in_lock_0", "watchdog_in_lock_plus_5ps", "watchdog_in_lock_minus_5ps", "watchdog_in_lock_2ns",
+         "watchdog_in_lock_2ns_early", "watchdog_in_lock_2ns_late", "reference_stops_high", "reference_stops_low",
+         "duty_and_spare_registers", "in_use_readback", "duty_input_40_plus", "duty_input_40_minus",
+         "duty_input_60_plus", "duty_input_60_minus"]
 # worst comparator offset of the buffer bench's 60 comparators at tt, ss and ff (preamplifier, 6.55 mV at ss),
 # in V
 COMPARATOR_OFFSET = 0.0066
@@ -100,6 +106,33 @@ def run_cases(folder, setup, cases=CASES):
     except SystemExit as error:
         raise spicelib.SimulationError(f"cocotb's run ended with {error.code}") from None
     return records, results
+
+
+# checks shared by the cases and the tests
+
+FIRST_BAND = 4
+
+
+def search_walk_problem(codes, band):
+    """What is wrong with a band search that visited codes (in order) and picked band, or None. The walk
+    starts at code 4 and moves one code a step in one direction, and it ends on the pick or one code past it,
+    so it visits no code more than one step faster (lower) than the pick, other than those between code 4 and
+    the pick. At picks 0 and 1 no code can be more than one step faster, and only the walk's shape can fail."""
+    walk = [code for k, code in enumerate(codes) if k == 0 or code != codes[k - 1]]
+    if not walk:
+        return "no code visited"
+    if walk[0] != FIRST_BAND:
+        return f"starts at {walk[0]}"
+    fastest = min(walk)
+    if fastest < min(FIRST_BAND, band - 1):
+        return f"visits code {fastest}, more than one step faster than {band}"
+    steps = {b - a for a, b in zip(walk, walk[1:])}
+    if not steps <= {1} and not steps <= {-1}:
+        return f"not a one-way walk: {walk}"
+    direction = 1 if steps == {1} else -1
+    if walk[-1] not in (band, band + direction) or (len(walk) == 1 and walk[-1] != band):
+        return f"ends at {walk[-1]}, not at {band} or one code past it"
+    return None
 
 
 # results
@@ -193,6 +226,18 @@ def summary(records, failed, cases=CASES):
     return figures, lines
 
 
+def dcc_settle_us(records):
+    """Longest time from frequency lock to the final duty code over the cases that recorded one. No such case
+    raises, since the row would then pass on nothing."""
+    times = [record["notes"]["dcc_settle_us"] for record in records.values()
+             if record["notes"].get("dcc_settle_us") is not None]
+    if not times:
+        raise LogicError("no case recorded the duty search's settling time")
+    if not all(isinstance(time, (int, float)) and time >= 0 for time in times):
+        raise LogicError(f"a settling time is not a number: {times}")
+    return max(times)
+
+
 def main():
     corner = spicelib.current_corner()
     folder = spicelib.work_folder("logic")
@@ -207,6 +252,7 @@ def main():
             print(f"case {record['case']}: {json.dumps(record['notes'])}")
     for name, value in figures.items():
         spicelib.figure(name, value)
+    spicelib.figure("dcc_settle_us", dcc_settle_us(read_records(records)))
     spicelib.cpu_figure()
 
 

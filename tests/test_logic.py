@@ -96,3 +96,56 @@ def test_garbled_or_missing_results_raise(tmp_path):
     empty.write_text("<testsuites name='results'></testsuites>")
     with pytest.raises(logic.LogicError):
         logic.failed_tests(empty)
+
+
+
+# legal walks of the search for each pick, and a walk that must fail: a code two steps faster where one exists
+WALKS = {
+    0: ([4, 3, 2, 1, 0], [4, 3, 2, 1, 0, 1]),
+    1: ([4, 3, 2, 1, 0], [4, 3, 2, 1, 2]),
+    2: ([4, 3, 2, 1], [4, 3, 2, 1, 0]),
+    3: ([4, 3, 2], [4, 3, 2, 1]),
+    4: ([4, 5], [4, 3, 2]),
+    5: ([4, 5, 6], [4, 3, 4, 5]),
+    6: ([4, 5, 6], [4, 3, 4, 5, 6]),
+    7: ([4, 5, 6, 7, 8], [4, 3, 4, 5, 6, 7]),
+    8: ([4, 5, 6, 7, 8], [4, 3, 4, 5, 6, 7, 8]),
+}
+
+
+@pytest.mark.parametrize("band", range(9))
+def test_search_walk_check_can_fail_for_every_band(band):
+    legal, wrong = WALKS[band]
+    assert logic.search_walk_problem(legal, band) is None
+    assert logic.search_walk_problem([4] + legal, band) is None
+    problem = logic.search_walk_problem(wrong, band)
+    assert problem is not None
+    if band >= 2:
+        assert "faster" in problem
+
+
+def test_search_walk_check_by_hand():
+    assert logic.search_walk_problem([4, 5, 6], 5) is None
+    assert logic.search_walk_problem([4, 3, 2], 3) is None
+    assert logic.search_walk_problem([4, 3, 2, 1], 3).startswith("visits code 1")
+    assert logic.search_walk_problem([5, 6], 6) == "starts at 5"
+    assert logic.search_walk_problem([], 4) == "no code visited"
+    assert logic.search_walk_problem([4], 4) is None
+    assert logic.search_walk_problem([4], 5) is not None
+    assert logic.search_walk_problem([4, 5, 6, 7], 5) is not None
+
+
+def settle_records(*times):
+    return {f"case{k}": {"notes": {} if time is None else {"dcc_settle_us": time}} for k, time in enumerate(times)}
+
+
+def test_dcc_settle_takes_the_longest_in_either_order():
+    assert logic.dcc_settle_us(settle_records(6.148, 7.5, None)) == 7.5
+    assert logic.dcc_settle_us(settle_records(7.5, 6.148)) == 7.5
+
+
+def test_dcc_settle_with_no_figure_fails():
+    with pytest.raises(logic.LogicError):
+        logic.dcc_settle_us(settle_records(None, None))
+    with pytest.raises(logic.LogicError):
+        logic.dcc_settle_us(settle_records("6.1"))

@@ -8,7 +8,9 @@ from pathlib import Path
 
 import cocotb
 import numpy as np
-from cocotb.triggers import RisingEdge
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+import logic
 
 SETUP = json.loads(Path(os.environ["NBC_LOGIC_SETUP"]).read_text())
 RESULTS = Path(os.environ["NBC_LOGIC_RESULTS"])
@@ -121,6 +123,8 @@ class Bench:
         self.duty_high = 0
         self.duty_log = []
         self.frequency_locks = []
+        self.was_running_duty = False
+        self.div_stopped = False
 
     def decode(self, bits):
         holds = {1: "high", 2: "mid", 4: "low"}
@@ -136,6 +140,8 @@ class Bench:
 
     def divided_edges(self):
         """Edge offsets in ps of the coming reference period."""
+        if self.div_stopped:
+            return []
         if self.offset is not None:
             rate = 1 + self.offset
             offsets = []
@@ -174,6 +180,10 @@ class Bench:
                 self.flags.append(self.cycle)
             if (bits >> 39) & 1:
                 self.lost.append(self.cycle)
+            running_duty = bool((bits >> 49) & 1)
+            if running_duty and not self.was_running_duty:
+                self.frequency_locks.append(self.cycle)
+            self.was_running_duty = running_duty
             dcc, chop = (bits >> 41) & 63, (bits >> 47) & 1
             if not self.duty_log or self.duty_log[-1][1:] != (dcc, chop):
                 self.duty_log.append((self.cycle, dcc, chop))
@@ -208,6 +218,16 @@ class Bench:
     @property
     def dcc(self):
         return (self.observed >> 41) & 63
+
+    def duty_settle(self):
+        """(cycles from the last frequency lock to the last change of the duty code before locked rose, final
+        code), or None when the loop has not locked since."""
+        if not self.frequency_locks or not self.lock_changes or not self.lock_changes[-1][1]:
+            return None
+        begin, locked_at = self.frequency_locks[-1], self.lock_changes[-1][0]
+        changes = [cycle for cycle, dcc, chop in self.duty_log[1:] if begin <= cycle <= locked_at]
+        final = [dcc for cycle, dcc, chop in self.duty_log if cycle <= locked_at][-1]
+        return (max(changes) if changes else begin) - begin, final
 
     @property
     def locked(self):
@@ -361,12 +381,14 @@ async def check_start(bench, record, n, ring=None, temp_c=25.0):
     pump = await bench.read(PUMP)
     measure = await bench.read(MEASURE)
     delta = measure & 0x3FF
-    record.notes |= {"band": band, "pump": pump, "delta_count": delta, "search_codes": sorted(set(codes))}
+    record.notes |= {"band": band, "pump": pump, "delta_count": delta,
+                     "search_codes": [code for k, code in enumerate(codes) if k == 0 or code != codes[k - 1]]}
     record.check("search starts at code 4", codes[:1] == [4], codes[:1])
     agrees, replica_band = agrees_with_replica(band, RING if ring is None else ring, n, temp_c)
     record.check("band agrees with the model's calibration", agrees, f"logic {band}, model {replica_band}")
-    record.check("search visits no code more than one step faster than the pick",
-                 min(codes) >= min(4, band - 1), f"visited {sorted(set(codes))}, picked {band}")
+    problem = logic.search_walk_problem(codes, band)
+    record.check("search visits no code more than one step faster than the pick", problem is None,
+                 f"{problem}: visited {codes}, picked {band}")
     record.check("m reaches the core", bench.controls["m"] == n // 2, bench.controls["m"])
     best = min(range(1, 16), key=lambda code: (abs(code * delta - SETUP["trim_target"]), code))
     record.check("pump code is nearest trim_target", pump == best and bench.controls["code"] == pump,
@@ -379,6 +401,21 @@ async def check_start(bench, record, n, ring=None, temp_c=25.0):
     record.check("stays locked", bench.locked and not bench.lost, bench.lost)
     record.check("no sticky status bit", bench.status & STICKY == 0, f"status {bench.status:#06x}")
     record.check("alarm low", not (bench.observed >> 21) & 1)
+    duty_checks(bench, record)
+
+
+def duty_checks(bench, record):
+    """The duty search ended within 8 us of frequency lock on a code that corrects the duty."""
+    settle = bench.duty_settle()
+    record.check("duty search ended before lock", settle is not None, bench.frequency_locks[-1:])
+    if settle is None:
+        return
+    cycles, code = settle
+    record.notes |= {"dcc_settle_us": round(cycles * REF_PERIOD * 1e6, 3), "dcc": code,
+                     "fclk_duty_pct": round(bench.fclk_duty(code), 3)}
+    record.check("duty code final within 8 us of frequency lock", cycles * REF_PERIOD <= 8e-6, cycles)
+    record.check("corrected duty within one code step of 50 %", abs(bench.fclk_duty(code) - 50) <= DCC_STEP_PCT,
+                 f"code {code}, duty {bench.fclk_duty(code):.3f} %")
 
 
 # cases
@@ -497,20 +534,21 @@ async def illegal_writes(dut, record):
                  and bench.controls["hold"] is None, bench.controls)
 
 
-def pinned_offset(share, label, delay, expect_flag=True):
+def pinned_offset(share, label, delay, expect_flag=True, n=24, phase=1 - 1e-3):
     """Lock, then, delay cycles into a monitor window, the divided clock runs a fixed share off the
-    reference, as a loop pinned at a rail."""
+    reference, as a loop pinned at a rail. phase is the divided clock's starting phase in periods."""
     async def body(dut, record):
-        bench = await locked_start(dut, record, 24)
+        bench = await locked_start(dut, record, n)
         if not bench.locked:
             record.missed += expect_flag
             return
-        # lock is declared at the end of a window
-        await bench.step(delay)
+        # Locked rises when the duty search ends, anywhere in a window, so the window is found from the timer.
+        await bench.until(lambda: int(dut.dut.sequencer.monitor_timer.value) == delay, WINDOW + 2)
+        record.notes["into_window"] = int(dut.dut.sequencer.monitor_timer.value)
         record.false_flags += len(bench.flags)
         flags_before = len(bench.flags)
         bench.offset = share
-        bench.pinned_phase = 1 - 1e-3
+        bench.pinned_phase = phase
         begin = bench.cycle
         if expect_flag:
             await bench.until(lambda: len(bench.flags) > flags_before, 2 * FLAG_LIMIT)
@@ -540,6 +578,36 @@ offset_minus_1 = pinned_offset(-0.01, "minus_1", WINDOW // 2)
 offset_plus_5 = pinned_offset(0.05, "plus_5", WINDOW // 8)
 offset_minus_5 = pinned_offset(-0.05, "minus_5", 2 * WINDOW // 3)
 slip_0p15 = pinned_offset(0.0015, "slip_0p15", WINDOW // 3, expect_flag=False)
+# The monitor's slowest detection starts 112 to 128 cycles into a window, with the first slipped edge as
+# late as it can be: a phase just past an edge for a fast clock, just before one for a slow clock.
+offset_plus_0p5_n20 = pinned_offset(0.005, "plus_0p5_n20", 112, n=20, phase=1e-3)
+offset_minus_0p5_n20 = pinned_offset(-0.005, "minus_0p5_n20", 128, n=20, phase=1 - 1e-3)
+offset_plus_0p5_n30 = pinned_offset(0.005, "plus_0p5_n30", 128, n=30, phase=1e-3)
+offset_minus_0p5_n30 = pinned_offset(-0.005, "minus_0p5_n30", 112, n=30, phase=1 - 1e-3)
+
+
+@case
+async def div_stops(dut, record):
+    """The divided clock stops in lock: the monitor flags it, the loop parks with lock_failed, and the
+    watchdog, which has no divided edge to count, stays quiet."""
+    bench = await locked_start(dut, record, 24)
+    if not bench.locked:
+        record.missed += 1
+        return
+    flags_before = len(bench.flags)
+    bench.div_stopped = True
+    begin = bench.cycle
+    await bench.until(lambda: len(bench.flags) > flags_before, 2 * FLAG_LIMIT)
+    taken = bench.flags[flags_before] - begin if len(bench.flags) > flags_before else None
+    in_time = taken is not None and taken <= FLAG_LIMIT
+    record.missed += not in_time
+    record.check("flagged within 5 us", in_time, taken)
+    await bench.until(lambda: bench.status & LOCK_FAILED, 12 * WINDOW)
+    await bench.step(2)
+    record.check("lock_failed set and locked low", bench.status & LOCK_FAILED and not bench.locked,
+                 f"status {bench.status:#06x}")
+    record.check("loop parked", bench.controls["cp_en"] == 0 and bench.controls["hold"] == "mid", bench.controls)
+    record.check("ref_lost clear", not bench.status & REF_LOST, f"status {bench.status:#06x}")
 
 
 def trim_clipped(target, label):
@@ -609,18 +677,18 @@ async def temperature_ramp(dut, record):
     record.check("no recalibration during the ramp", not busy_seen, f"status {bench.status:#06x}")
 
 
-def drift(recalibrate):
-    """Lock at N = 24, then the reference slowly rises until Vctrl leaves the window. The comparator offset
-    delays the trip, so Vctrl must pass VH by the offset."""
+def drift(recalibrate, rising=True):
+    """Lock at N = 24, then the reference slowly rises (or falls) until Vctrl leaves the window. The
+    comparator offset delays the trip, so Vctrl must pass VH (or VL) by the offset."""
     async def body(dut, record):
-        bench = await locked_start(dut, record, 24, comparator_offset=-SETUP["comparator_offset"],
-                                   recalibrate=recalibrate)
+        offset = -SETUP["comparator_offset"] if rising else SETUP["comparator_offset"]
+        bench = await locked_start(dut, record, 24, comparator_offset=offset, recalibrate=recalibrate)
         if not bench.locked:
             return
         band = bench.controls["band"]
         flags_before = len(bench.flags)
         base_period = bench.plant.ref_period
-        step_share = 4e-6
+        step_share = 4e-6 if rising else -4e-6
         rises = 0
         while not bench.status & DRIFT and rises < 75000:
             rises += 1
@@ -635,7 +703,10 @@ def drift(recalibrate):
             taken = await bench.until(lambda: bench.locked, 12000)
             record.check("locks again", taken is not None, f"status {bench.status:#06x}")
             record.notes["bands"] = [band, bench.controls["band"]]
-            record.check("a faster band", bench.controls["band"] < band, record.notes["bands"])
+            if rising:
+                record.check("a faster band", bench.controls["band"] < band, record.notes["bands"])
+            else:
+                record.check("a slower band", bench.controls["band"] > band, record.notes["bands"])
         else:
             record.check("stays locked with no recalibration", bench.locked and not bench.status & BUSY,
                          f"status {bench.status:#06x}")
@@ -646,12 +717,14 @@ def drift(recalibrate):
         record.check("locked at the end", bench.locked, f"status {bench.status:#06x}")
         if not recalibrate:
             record.check("band kept", bench.controls["band"] == band, bench.controls["band"])
-    body.__name__ = "drift_recalibrate" if recalibrate else "drift_warn_only"
+    body.__name__ = ("drift_recalibrate" if recalibrate else "drift_warn_only") + ("" if rising else "_down")
     return case(body)
 
 
 drift_warn_only = drift(False)
 drift_recalibrate = drift(True)
+drift_warn_only_down = drift(False, rising=False)
+drift_recalibrate_down = drift(True, rising=False)
 
 
 @case
@@ -677,3 +750,224 @@ async def reset_in_calibration(dut, record):
     taken = await bench.until(lambda: bench.locked, 12000)
     record.check("locks after the reset", taken is not None, f"status {bench.status:#06x}")
     record.check("no sticky status bit", bench.status & STICKY == 0, f"status {bench.status:#06x}")
+
+
+@case
+async def manual_recalibrate(dut, record):
+    """Manual band 3 at N = 24 with recalibrate_on_drift set: the lock point lies outside the window, and a
+    drift warning must only flag, never reopen the loop."""
+    await reset(dut)
+    bench = Bench(dut, make_plant())
+    await bench.write(BAND, 3)
+    await bench.write(PUMP, 8)
+    await start(bench, 24, manual=True, recalibrate=True)
+    await bench.until(lambda: bench.controls and bench.controls["cp_en"], 2000)
+    closed = bench.cycle
+    reopened = busy_seen = 0
+    for _ in range(30000):
+        await bench.step()
+        reopened += not bench.controls["cp_en"]
+        busy_seen |= bench.status & BUSY and bench.cycle > closed + 8 * WINDOW
+    record.notes |= {"vctrl": round(bench.plant.vctrl, 4), "locked": bench.locked}
+    record.check("drift_warning set", bench.status & DRIFT, f"status {bench.status:#06x}")
+    record.check("loop never reopened", reopened == 0, f"{reopened} cycles with cp_en low")
+    record.check("no calibration runs", not any(c["hold"] in ("low", "high") for _, c in bench.control_log),
+                 "a trim hold reached the core")
+    record.check("band 3 kept", bench.controls["band"] == 3, bench.controls["band"])
+
+
+async def poke(dut, address, value):
+    """A register write straight on the port, for the cases that run without the plant."""
+    await RisingEdge(dut.ref_clk)
+    dut.reg_addr.value, dut.reg_wdata.value, dut.reg_write.value = address, value, 1
+    await RisingEdge(dut.ref_clk)
+    dut.reg_write.value = 0
+    dut.reg_addr.value = STATUS
+
+
+async def peek(dut, address):
+    await RisingEdge(dut.ref_clk)
+    dut.reg_addr.value = address
+    await RisingEdge(dut.ref_clk)
+    await Timer(1, "ns")
+    value = int(dut.reg_rdata.value)
+    dut.reg_addr.value = STATUS
+    return value
+
+
+async def free_running_lock(dut, record, phase_ns):
+    """Manual start on a divided clock that runs at the reference period, phase_ns after the rising
+    reference edge, as a loop in lock would. Returns whether locked rose."""
+    await reset(dut)
+    await RisingEdge(dut.ref_clk)
+    dut.div_phase_ns.value = phase_ns
+    dut.div_free.value = 1
+    await poke(dut, DIVIDE, 12)
+    await poke(dut, CONTROL, ENABLE | MANUAL)
+    for _ in range(4000):
+        await RisingEdge(dut.ref_clk)
+        if int(dut.locked.value):
+            return True
+    record.check("locks on the free-running divided clock", False, f"status {await peek(dut, STATUS):#06x}")
+    return False
+
+
+def watchdog_quiet(label, phase_ns):
+    """1 ms in lock with the divided edge at an offset from the reference: ref_lost stays clear."""
+    async def body(dut, record):
+        if not await free_running_lock(dut, record, phase_ns):
+            return
+        lost_before = int(dut.dut.watchdog.ref_lost.value)
+        await Timer(1, "ms")
+        status = await peek(dut, STATUS)
+        record.notes["status"] = status
+        record.check("ref_lost clear", not status & REF_LOST and not lost_before and
+                     not int(dut.dut.watchdog.ref_lost.value), f"status {status:#06x}")
+        record.check("locked all along", int(dut.locked.value) and not status & LOCK_LOST, f"status {status:#06x}")
+    body.__name__ = f"watchdog_in_lock_{label}"
+    return case(body)
+
+
+watchdog_in_lock_0 = watchdog_quiet("0", 0.0)
+watchdog_in_lock_plus_5ps = watchdog_quiet("plus_5ps", 0.005)
+watchdog_in_lock_minus_5ps = watchdog_quiet("minus_5ps", 3.995)
+# +2 ns and -2 ns are the same phase of a 4 ns reference, on the falling edge; 5 ps to either side as well
+watchdog_in_lock_2ns = watchdog_quiet("2ns", 2.0)
+watchdog_in_lock_2ns_early = watchdog_quiet("2ns_early", 1.995)
+watchdog_in_lock_2ns_late = watchdog_quiet("2ns_late", 2.005)
+
+REF_LOST_EDGES = 66
+
+
+def reference_stops(level):
+    """In lock the reference stops high (or low). ref_lost must rise within 66 divided edges, and cp_en and
+    locked fall with it, without the reference. When the reference is back the loop is parked with ref_lost
+    in the status until a start, which clears it and locks again."""
+    async def body(dut, record):
+        if not await free_running_lock(dut, record, 0.0):
+            return
+        await Timer(10, "us")
+        await (RisingEdge(dut.ref_clk) if level else FallingEdge(dut.ref_clk))
+        dut.ref_run.value = 0
+        edges = None
+        for count in range(1, 200):
+            await RisingEdge(dut.div)
+            await Timer(10, "ps")
+            if int(dut.dut.watchdog.ref_lost.value):
+                edges = count
+                break
+        record.notes["edges_to_ref_lost"] = edges
+        record.check("ref_lost within 66 divided edges", edges is not None and edges <= REF_LOST_EDGES, edges)
+        record.check("cp_en and locked fall without the reference",
+                     int(dut.cp_en.value) == 0 and int(dut.locked.value) == 0 and int(dut.ref_clk.value) == level,
+                     (int(dut.cp_en.value), int(dut.locked.value)))
+        await Timer(1, "us")
+        dut.ref_run.value = 1
+        for _ in range(8):
+            await RisingEdge(dut.ref_clk)
+        status = await peek(dut, STATUS)
+        record.check("ref_lost in the status and the alarm", status & REF_LOST and int(dut.alarm.value),
+                     f"status {status:#06x}")
+        record.check("loop parked", int(dut.cp_en.value) == 0 and int(dut.hold_mid.value) == 1 and
+                     not int(dut.locked.value))
+        await poke(dut, CONTROL, ENABLE | MANUAL | START)
+        for _ in range(8):
+            await RisingEdge(dut.ref_clk)
+        record.check("a start clears ref_lost", not int(dut.dut.watchdog.ref_lost.value))
+        await poke(dut, STATUS, STICKY)
+        for _ in range(4000):
+            await RisingEdge(dut.ref_clk)
+            if int(dut.locked.value):
+                break
+        status = await peek(dut, STATUS)
+        record.check("locks again", int(dut.locked.value) and not status & REF_LOST, f"status {status:#06x}")
+    body.__name__ = f"reference_stops_{'high' if level else 'low'}"
+    return case(body)
+
+
+reference_stops_high = reference_stops(1)
+reference_stops_low = reference_stops(0)
+
+
+@case
+async def duty_and_spare_registers(dut, record):
+    """Duty register writes, a duty code above 63 refused, and the addresses with no register."""
+    await reset(dut)
+    bench = Bench(dut, make_plant())
+    duty = await bench.read(DUTY)
+    record.check("duty reset: enable, no track, code 32", duty == (32 << 8) | DUTY_ENABLE, f"{duty:#06x}")
+    # in manual mode the written code is in use at once
+    await bench.write(CONTROL, MANUAL)
+    for code in (63, 0, 17):
+        await bench.write(DUTY, (code << 8) | DUTY_ENABLE)
+        got = await bench.read(DUTY)
+        record.check(f"duty code {code} taken and in use", got == (code << 8) | DUTY_ENABLE and bench.dcc == code,
+                     f"{got:#06x}, dcc {bench.dcc}")
+    for value in ((64 << 8) | DUTY_TRACK, (255 << 8), (0x80 << 8) | 3):
+        await bench.write(DUTY, value)
+        got = await bench.read(DUTY)
+        record.check(f"duty write {value:#06x} refused", got == (17 << 8) | DUTY_ENABLE, f"{got:#06x}")
+    await bench.write(DUTY, (40 << 8) | DUTY_TRACK)
+    got = await bench.read(DUTY)
+    record.check("duty disabled reads code 32", got == (32 << 8) | DUTY_TRACK and bench.dcc == 32, f"{got:#06x}")
+    before = {address: await bench.read(address) for address in range(10)}
+    for address in range(10, 16):
+        await bench.write(address, 0xFFFF)
+        got = await bench.read(address)
+        record.check(f"address {address} reads 0", got == 0, f"{got:#06x}")
+    after = {address: await bench.read(address) for address in range(10)}
+    record.check("writes to spare addresses change nothing", before == after, f"{before} -> {after}")
+
+
+@case
+async def in_use_readback(dut, record):
+    """in_use shows M, band and pump code as they drive the core, not what was written since."""
+    await reset(dut)
+    bench = Bench(dut, make_plant())
+    in_use = await bench.read(IN_USE)
+    record.check("in_use at reset: M 12, band 4, pump 8", in_use == (8 << 8) | (4 << 4) | 12, f"{in_use:#06x}")
+    await bench.write(DIVIDE, 15)
+    in_use = await bench.read(IN_USE)
+    record.check("a written M is not in use before a start", in_use & 15 == 12 and bench.controls["m"] == 12,
+                 f"{in_use:#06x}")
+    await bench.write(DIVIDE, 12)
+    await bench.write(CONTROL, ENABLE)
+    taken = await bench.until(lambda: bench.locked, 12000)
+    record.check("locks", taken is not None, f"status {bench.status:#06x}")
+    await bench.write(DIVIDE, 15)
+    await bench.write(BAND, 8)
+    await bench.write(PUMP, 1)
+    in_use = await bench.read(IN_USE)
+    controls = bench.controls
+    record.notes["in_use"] = in_use
+    record.check("in_use matches the core", (in_use & 15, (in_use >> 4) & 15, (in_use >> 8) & 15) ==
+                 (controls["m"], controls["band"], controls["code"]), f"{in_use:#06x} against {controls}")
+    record.check("registers read what was written", (await bench.read(DIVIDE), await bench.read(BAND),
+                                                      await bench.read(PUMP)) == (15, 8, 1))
+
+
+def duty_loop(input_duty, offset_sign, label):
+    """The duty search around the linear duty model, from a 40 or 60 % input, with the comparator's offset
+    of either sign."""
+    async def body(dut, record):
+        await reset(dut)
+        bench = Bench(dut, make_plant())
+        bench.input_duty = input_duty
+        bench.duty_offset = offset_sign * DUTY_OFFSET_PCT
+        await start(bench, 24)
+        taken = await bench.until(lambda: bench.locked, 14000)
+        record.check("locks", taken is not None, f"status {bench.status:#06x}")
+        if taken is None:
+            return
+        duty_checks(bench, record)
+        record.notes["chopped_codes"] = [int(dut.dut.duty_code_low.value), int(dut.dut.duty_code_high.value)]
+        await bench.step(WINDOW)
+        record.check("no sticky status bit", bench.status & STICKY == 0, f"status {bench.status:#06x}")
+    body.__name__ = f"duty_{label}"
+    return case(body)
+
+
+duty_input_40_plus = duty_loop(40.0, 1, "input_40_plus")
+duty_input_40_minus = duty_loop(40.0, -1, "input_40_minus")
+duty_input_60_plus = duty_loop(60.0, 1, "input_60_plus")
+duty_input_60_minus = duty_loop(60.0, -1, "input_60_minus")

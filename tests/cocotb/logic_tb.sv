@@ -31,7 +31,7 @@ module logic_tb;
     // Divided-clock edges of the coming reference period, as four offsets in ps from the rising reference
     // edge (16'hffff for none). They are written by cocotb on the edge and read 1 ps later.
     logic [63:0] edges = {4{16'hffff}};
-    logic [48:0] observe;
+    logic [49:0] observe;
 
     // Free-running divided clock at the reference period and a fixed phase, and a reference that can stop at
     // either level; cocotb sets these for the watchdog cases.
@@ -88,7 +88,7 @@ module logic_tb;
     end
 
     // flag and lock-loss pulses come from inside, so that every event is seen, not only the sticky bit
-    assign observe = {comparator_en, chop, dcc, dut.sequencer.monitor_flag, dut.sequencer.lock_lost, reg_rdata,
+    assign observe = {dut.duty_run, comparator_en, chop, dcc, dut.sequencer.monitor_flag, dut.sequencer.lock_lost, reg_rdata,
                       locked, alarm, band, dac, m, cp_en, bias_en, hold_low, hold_mid, hold_high};
 
 endmodule
