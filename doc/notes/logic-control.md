@@ -24,6 +24,8 @@ outputs pass through a two-flop synchroniser.
 | Gain trim | hold_low 512 + 512, hold_high 512 + 512, pick, range check | 2050 |
 | Close | hold released, cp_en on | 1 |
 | Acquire | monitor windows of 512 | until lock, or 8 windows |
+| Duty search | loop closed, duty search running | 1536 and 3 |
+| Locked | loop closed, locked high | |
 
 The search starts at code 4 and steps towards the target, one code slower while the count is above 256 and one
 faster while it is below, until the count passes 256 or an end code is reached. It keeps the nearer of the last
@@ -39,6 +41,36 @@ clipped and sets trim_failed. The range check then asks for 100·(512 − low) �
 search_failed when either fails. A failure parks the loop (bias on, pump off, hold_mid) until the next start.
 
 In manual mode the search and trim are skipped, and the band and pump registers go to the core at the start.
+
+Every line to the core (band, dac, m, cp_en, bias_en, the three holds, dcc, chop, comparator_en) and locked is
+a flip-flop. The sequencer works out its next state in one combinational process, and the output flops are
+loaded from that next state, so they change on the same edge as the state and a change of several state bits
+can't glitch a hold switch or cp_en. benches/netlist.py synthesises the logic with Yosys and checks that every
+bit of these ports is driven straight from a flop's Q. The check flagged 13 bits of the earlier logic (band[6:0],
+cp_en, bias_en, the holds and locked) and flags none now.
+
+## Duty search
+
+Frequency lock (the two clean windows) starts the duty search of nbc_duty, and locked rises only when it has
+ended, so the trial codes are never seen on a clock reported as locked. The search takes 2 × 6 × 128 cycles and
+the sequencer reads its done flag two cycles after asking for it, so the code is final 6.15 us after frequency
+lock. The monitor and the lock detector keep running meanwhile, and a lost lock goes back to Acquire and runs
+the search again at the next lock. With the duty loop disabled or in manual mode the search ends at once (code
+32, or the written code). A search ending on code 0 or 63 sets duty_failed.
+
+## Reference watchdog
+
+A reference that stops would freeze the logic with the pump on, so nbc_ref_watchdog watches it from the divided
+clock. A flop toggles on every falling reference edge, half a period from the divided edge in lock, and two flops
+on div synchronise it. The watchdog counts the divided edges at which the synchronised toggle has not changed
+since its last change; at 64 it sets ref_lost, which clears cp_en and locked through their asynchronous clear,
+without waiting for the reference. ref_lost holds until the next start (or enable low). When the reference is
+back, ref_lost reaches the reference domain through two flops, sets its sticky status bit and parks the loop. In
+lock the toggle changes on every divided edge, and in standby there is no divided edge, so the watchdog is idle.
+A divided clock that stops is caught by the monitor instead.
+
+From the last falling reference edge, ref_lost rises on the 65th divided edge if the reference stopped high and
+on the 66th if it stopped low (logic bench).
 
 ## Monitor, lock and drift
 
@@ -63,11 +95,15 @@ registers reach the core only at a start, so a write while the loop runs changes
 | 3 | pump | code 1 to 15, written by the trim or in manual mode | 8 |
 | 4 | trim_target | 16 bits | 1170 |
 | 5 | search_limit | 16 bits | 31 |
-| 6 | status | 0 busy, 1 locked, 2 lock_lost, 3 lock_failed, 4 drift_warning, 5 monitor_flag, 6 search_failed, 7 trim_failed | 0 |
+| 6 | status | 0 busy, 1 locked, 2 lock_lost, 3 lock_failed, 4 drift_warning, 5 monitor_flag, 6 search_failed, 7 trim_failed, 8 ref_lost, 9 duty_failed | 0 |
 | 7 | measure | 15:10 last monitor difference (signed, saturated), 9:0 last Δcount (saturated) | 0 |
+| 8 | duty | 0 enable, 1 track, 13:8 code in use (read), 15:8 code for manual mode (write) | enable, code 32 |
+| 9 | in_use | 3:0 M, 7:4 band, 11:8 pump code, as they drive the core | 12, 4, 8 |
 
-A write of M outside 10 to 15, a band above 8 or a pump code of 0 or above 15 is refused and keeps the old
-value. The status bits 2 to 7 are sticky and are cleared by writing a one to them, and alarm is their OR.
+Addresses 10 to 15 read 0. A write of M outside 10 to 15, a band above 8, a pump code of 0 or above 15, or a
+duty write whose code field (15:8) is above 63 is refused and keeps the old value (the whole duty register).
+The written duty code drives dcc at once in manual mode, since it moves fclk's edges and not its frequency.
+The status bits 2 to 9 are sticky and are cleared by writing a one to them, and alarm is their OR.
 busy is high from the start until lock or a park. The reset value of trim_target must equal TRIM_TARGET in
 benches/loopsetup.py, and tests/test_logic.py checks that the two agree.
 
@@ -91,22 +127,42 @@ failed check stays in the figures as a listed miss.
 | trim_clipped_low, trim_clipped_high | trim_target of 40 and 5000: trim_failed, and the sticky bits clear only where ones are written |
 | temperature_ramp | 1 ms from 0 to 105 C and back in lock, 6.6 mV comparator offset (the worst of the buffer bench's comparators) on the side Vctrl nears, recalibrate_on_drift set: no flag, lock held, no recalibration |
 | drift_warn_only, drift_recalibrate | the reference rises slowly until Vctrl passes VH by that offset: drift_warning, then either lock kept on the same band or a new calibration on a faster band |
+| drift_warn_only_down, drift_recalibrate_down | the same with the reference falling past VL, and a slower band |
 | reset_in_calibration | reset during the trim parks the core at once, and the next start locks |
+| offset_plus/minus_0p5_n20, _n30 | ±0.5 % started 112 to 128 cycles into a window, first slipped edge as late as it can be: flagged within 5 us |
+| div_stops | the divided clock stops in lock: flagged within 5 us, lock_failed, parked, ref_lost clear |
+| manual_recalibrate | manual band 3 at N = 24 with recalibrate_on_drift: drift_warning, but cp_en never falls and no trim runs in 30,000 cycles |
+| watchdog_in_lock_* | 1 ms in lock (manual start) with the divided edge 0, +5 ps, −5 ps, 2 ns and 2 ns ± 5 ps after the rising reference edge: ref_lost clear, lock held |
+| reference_stops_high, _low | ref_lost within 66 divided edges, cp_en and locked low without the reference, parked with ref_lost once it is back, cleared by a start, which locks again |
+| duty_and_spare_registers | duty reset value, codes 0, 17 and 63 taken, codes above 63 refused, addresses 10 to 15 read 0 and ignore writes |
+| in_use_readback | in_use against the core's M, band and pump code after lock and after new writes |
+| duty_input_40/60_plus/minus | the duty search from a 40 or 60 % input with the comparator offset of either sign: final code within one step of 50 %, within 8 us of frequency lock |
+
+The duty detector is a model in the bench: the duty at fclk is the input duty plus 0.55 % a code from code 32,
+low-passed with τ = 100 ns, and compared with 50 % plus 1.5 % of comparator offset with chop low (minus with chop
+high). Both figures are typed in until the dcc bench measures them. The start cases check the duty loop too.
+The search walk check (search_walk_problem in benches/logic.py) asks for a one-way walk from code 4 that ends on
+the pick or one code past it; tests/test_logic.py gives a walk it fails for every band (at picks 0 and 1 no code
+can be two steps faster, so those walks fail on their shape).
 
 The reset bench (benches/reset.py) runs a plain Icarus testbench that checks every output for X or Z on every
-cycle after reset, through a start-up, a manual close and a reset in the middle of the search.
+cycle from the first edge with reset low, through a start-up, a manual close and a reset in the middle of the
+search.
 
-One run of the logic bench at tt, on the second cut of the ring and its bias, swept and fitted in the same run,
-gave these figures:
+One run of the logic bench at tt, on the ring and pump swept and fitted in the same run, gave these figures:
 
 | Figure | Value |
 |---|---|
-| failures | 1 (spread_ff_n20, see the note on the fast spread) |
-| cases run to the end | 27 |
-| monitor_missed | 0 (first flag 0.68 to 2.30 us after the offset starts, 4.09 us after closing on manual band 0) |
+| failures | 0 |
+| cases run to the end | 49 |
+| monitor_missed | 0 (first flag 0.68 to 3.64 us after the offset starts, 4.09 us after closing on manual band 0) |
 | monitor_false_flags | 0 |
-| lock from enable | 18.7 to 21.9 us |
-| cpu_minutes | 5.9, of which 4.2 for the ring and pump sweeps in ngspice |
+| dcc_settle_us | 6.148 in every case that runs the duty search |
+| lock from enable | 24.9 to 28.0 us, the duty search included |
+| cpu_minutes | 9.2 |
 
-At N = 20 to 30 the search picks bands 7, 6, 5, 4, 4 and 3 and the trim pump codes 7, 8, 8, 8, 9 and 9, from
-count differences of 179 down to 141. The reset bench reports no unknown output over 13917 checked cycles.
+The slowest flags come from a 0.5 % offset started 112 or 128 cycles into a window with the first slipped edge
+as late as it can be (3.64 us at N = 20, 3.58 us at N = 30). At N = 20 to 30 the search picks bands 7, 6, 5, 4,
+4 and 3 and the trim pump codes 7, 7, 7, 8, 8 and 9. From a 40 % input the duty search ends on codes 47 and 52
+for the two chop phases and applies 50 (49.9 % at fclk), and from 60 % on 11 and 16 and applies 14 (50.1 %).
+The reset bench reports no unknown output over 13934 checked cycles, reset low included.
