@@ -69,7 +69,8 @@ module nbc_sequencer (
     localparam logic [3:0]  LAST_BAND     = 4'd8;
     localparam logic [3:0]  ACQUIRE_WINDOWS = 4'd8;
     localparam logic [2:0]  DRIFT_SAMPLES = 3'd4;
-    // cycles from entering the duty step until the duty search's done is read
+    // nbc_duty sees run one cycle into the duty step and drops its old done on the next, so done is read from
+    // the third cycle on
     localparam logic [11:0] DUTY_WAIT     = 12'd2;
 
     typedef enum logic [3:0] {
