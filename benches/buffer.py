@@ -164,7 +164,7 @@ def comparator_deck(corner, netlist):
             lines += [preamplifier(mismatch.split(netlist, "comparator", seed, f"comparator_{tag}", instance=side)),
                       f"rinp_{tag} inp_source_{side} inp_{tag} {TAP_RESISTANCE:g}",
                       f"rinn_{tag} tap_{side} inn_{tag} {TAP_RESISTANCE:g}",
-                      f"xcomparator_{tag} clk inp_{tag} inn_{tag} out_{tag} vdd 0 comparator_{tag}"]
+                      f"xcomparator_{tag} clk vdd inp_{tag} inn_{tag} out_{tag} vdd 0 comparator_{tag}"]
     saved = " ".join(f"v(xcomparator_{side}{seed}.ampp) v(xcomparator_{side}{seed}.ampn)"
                      for seed in mismatch.SEEDS for side in TAPS)
     lines += [".options rshunt=1e12", ".control",

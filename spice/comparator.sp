@@ -1,10 +1,11 @@
 * Clocked comparator: static preamplifier, StrongARM latch and set-reset latch, sampling on the falling clk edge
-.subckt comparator clk inp inn out vdd vss
+.subckt comparator clk en inp inn out vdd vss
 
-* preamplifier tail: stacked rvt devices on vdd set about 20 uA without a bias line
-Nptail1 ptail1 vdd vss vss nmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n
-Nptail2 ptail2 vdd ptail1 vss nmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n
-Nptail3 ptail vdd ptail2 vss nmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n
+* preamplifier tail: stacked rvt devices with their gates on en set about 20 uA without a bias line, and en low
+* cuts it in standby
+Nptail1 ptail1 en vss vss nmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n
+Nptail2 ptail2 en ptail1 vss nmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n
+Nptail3 ptail en ptail2 vss nmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n
 
 * preamplifier input pair
 * The pins see only these gates, at an operating point the clock does not move, so little charge is kicked

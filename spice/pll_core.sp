@@ -10,8 +10,8 @@ xfilter vctrl vss loop_filter
 * window, hold and comparators
 xladder vlow vmid vhigh vref vdd vss ladder
 xhold vctrl vlow vmid vhigh hold_low hold_mid hold_high vdd vss vctrl_hold
-xabove ref vctrl vhigh above_high vdd vss comparator
-xbelow ref vlow vctrl below_low vdd vss comparator
+xabove ref vdd vctrl vhigh above_high vdd vss comparator
+xbelow ref vdd vlow vctrl below_low vdd vss comparator
 
 * oscillator and its equal loads
 xbias vctrl bias_en vbp vbn vdd vss vco_bias

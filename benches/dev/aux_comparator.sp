@@ -10,28 +10,28 @@ Vinp_a inp_source_a 0 pulse(0.202 0.198 4n 50p 50p 3.95n 8n)
 Rinp_a inp_source_a inp_a 4.2k
 Vinn_a inn_source_a 0 0.2
 Rinn_a inn_source_a inn_a 4.2k
-Xcomparator_a clk inp_a inn_a out_a vdd 0 comparator
+Xcomparator_a clk vdd inp_a inn_a out_a vdd 0 comparator
 Nload_n_a load_a out_a 0 0 nmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
 Nload_p_a load_a out_a vdd vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
 Vinp_b inp_source_b 0 pulse(0.212 0.208 4n 50p 50p 3.95n 8n)
 Rinp_b inp_source_b inp_b 4.2k
 Vinn_b inn_source_b 0 0.21
 Rinn_b inn_source_b inn_b 4.2k
-Xcomparator_b clk inp_b inn_b out_b vdd 0 comparator
+Xcomparator_b clk vdd inp_b inn_b out_b vdd 0 comparator
 Nload_n_b load_b out_b 0 0 nmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
 Nload_p_b load_b out_b vdd vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
 Vinp_c inp_source_c 0 pulse(0.492 0.488 4n 50p 50p 3.95n 8n)
 Rinp_c inp_source_c inp_c 4.2k
 Vinn_c inn_source_c 0 0.49
 Rinn_c inn_source_c inn_c 4.2k
-Xcomparator_c clk inp_c inn_c out_c vdd 0 comparator
+Xcomparator_c clk vdd inp_c inn_c out_c vdd 0 comparator
 Nload_n_c load_c out_c 0 0 nmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
 Nload_p_c load_c out_c vdd vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
 Vinp_d inp_source_d 0 pulse(0.502 0.498 4n 50p 50p 3.95n 8n)
 Rinp_d inp_source_d inp_d 4.2k
 Vinn_d inn_source_d 0 0.5
 Rinn_d inn_source_d inn_d 4.2k
-Xcomparator_d clk inp_d inn_d out_d vdd 0 comparator
+Xcomparator_d clk vdd inp_d inn_d out_d vdd 0 comparator
 Nload_n_d load_d out_d 0 0 nmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
 Nload_p_d load_d out_d vdd vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
 

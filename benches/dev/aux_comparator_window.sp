@@ -10,8 +10,8 @@ Rz_high_over vctrl_high_over z_high_over {10k*rscale}
 C1_high_over z_high_over 0 {11p*cscale}
 C2_high_over vctrl_high_over 0 {0.55p*cscale}
 Xladder_high_over vlow_high_over vmid_high_over vhigh_high_over vref_high_over vdd 0 ladder
-Xabove_high_over clk vctrl_high_over vhigh_high_over above_high_over vdd 0 comparator
-Xbelow_high_over clk vlow_high_over vctrl_high_over below_high_over vdd 0 comparator
+Xabove_high_over clk vdd vctrl_high_over vhigh_high_over above_high_over vdd 0 comparator
+Xbelow_high_over clk vdd vlow_high_over vctrl_high_over below_high_over vdd 0 comparator
 
 * vctrl parked 0.7*vdd-2m through 10 Mohm, so the filter starts settled and input leakage moves it by microvolts only
 Vpark_high_under park_high_under 0 {0.7*vdd-2m}
@@ -20,8 +20,8 @@ Rz_high_under vctrl_high_under z_high_under {10k*rscale}
 C1_high_under z_high_under 0 {11p*cscale}
 C2_high_under vctrl_high_under 0 {0.55p*cscale}
 Xladder_high_under vlow_high_under vmid_high_under vhigh_high_under vref_high_under vdd 0 ladder
-Xabove_high_under clk vctrl_high_under vhigh_high_under above_high_under vdd 0 comparator
-Xbelow_high_under clk vlow_high_under vctrl_high_under below_high_under vdd 0 comparator
+Xabove_high_under clk vdd vctrl_high_under vhigh_high_under above_high_under vdd 0 comparator
+Xbelow_high_under clk vdd vlow_high_under vctrl_high_under below_high_under vdd 0 comparator
 
 * vctrl parked 0.3*vdd+2m through 10 Mohm, so the filter starts settled and input leakage moves it by microvolts only
 Vpark_low_over park_low_over 0 {0.3*vdd+2m}
@@ -30,8 +30,8 @@ Rz_low_over vctrl_low_over z_low_over {10k*rscale}
 C1_low_over z_low_over 0 {11p*cscale}
 C2_low_over vctrl_low_over 0 {0.55p*cscale}
 Xladder_low_over vlow_low_over vmid_low_over vhigh_low_over vref_low_over vdd 0 ladder
-Xabove_low_over clk vctrl_low_over vhigh_low_over above_low_over vdd 0 comparator
-Xbelow_low_over clk vlow_low_over vctrl_low_over below_low_over vdd 0 comparator
+Xabove_low_over clk vdd vctrl_low_over vhigh_low_over above_low_over vdd 0 comparator
+Xbelow_low_over clk vdd vlow_low_over vctrl_low_over below_low_over vdd 0 comparator
 
 * vctrl parked 0.3*vdd-2m through 10 Mohm, so the filter starts settled and input leakage moves it by microvolts only
 Vpark_low_under park_low_under 0 {0.3*vdd-2m}
@@ -40,8 +40,8 @@ Rz_low_under vctrl_low_under z_low_under {10k*rscale}
 C1_low_under z_low_under 0 {11p*cscale}
 C2_low_under vctrl_low_under 0 {0.55p*cscale}
 Xladder_low_under vlow_low_under vmid_low_under vhigh_low_under vref_low_under vdd 0 ladder
-Xabove_low_under clk vctrl_low_under vhigh_low_under above_low_under vdd 0 comparator
-Xbelow_low_under clk vlow_low_under vctrl_low_under below_low_under vdd 0 comparator
+Xabove_low_under clk vdd vctrl_low_under vhigh_low_under above_low_under vdd 0 comparator
+Xbelow_low_under clk vdd vlow_low_under vctrl_low_under below_low_under vdd 0 comparator
 
 .options method=trap
 .tran 1p 10n 0 4p
