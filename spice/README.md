@@ -47,6 +47,7 @@ each into repeated instances of the unit below, with a delvtrand each.
 | charge_pump | replica amplifier loads NPrl1, NPrl2 (8 fins each) and second stage NPst2 (64 fins) | pmos_slvt, l = 42 nm, 1 fin |
 | charge_pump | replica amplifier pair NNra1, NNra2 (8 fins each) | nmos_slvt, l = 21 nm, 4 fins |
 | pfd | none merged: every gate is its own helper subcircuit instance | each device as drawn |
+| duty_detector | none merged: the input swap and the output multiplexer are drawn as single instances, and its comparator is the comparator cell above | each device as drawn |
 
 Every other transistor of these blocks is one instance with its own offset in the mismatch benches. The
 pump's bit inverters and gate switches sit in helper subcircuits and get none, because they carry no DC
@@ -56,3 +57,7 @@ are drawn, which gives them more offset than they would have.
 
 The detector is split one level deeper: every gate instance gets a copy of its helper subcircuit of its
 own, so each of its 62 devices has its own offset.
+
+The duty detector is split the same way, so its comparator instance gets a split copy of the comparator of
+its own. Its low-pass (500 kOhm and 200 fF, tau 100 ns) carries no DC current into the comparator's gates,
+so the swap's switches add no offset of their own.
