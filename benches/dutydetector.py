@@ -19,6 +19,10 @@ MID_SHARE = 0.5
 TAP_RESISTANCE = 5e3
 SWEEP_SPAN = 45e-3
 SWEEP_STEP = 1e-3
+# Every node's shunt to ground. At the default 1e12 a deck of 30 seeds spent minutes on each point of the
+# sweep; at 1e11 it takes about 75 CPU-seconds, and the shunts on lp and its comparator input move the
+# thresholds by under 10 uV.
+SWEEP_SHUNT = 1e11
 
 # comparator devices dropped from the sweep deck: the latch holds either state, which leaves the DC solver
 # searching, and draws no current from the preamplifier
@@ -91,7 +95,7 @@ def sweep_deck(corner, netlist, seeds):
                          f"{subcircuit_name(seed)}")
     saved = " ".join(f"v(xdetector_{chop}{seed}.xcomparator.ampp) v(xdetector_{chop}{seed}.xcomparator.ampn)"
                      for seed in seeds for chop in CHOPS)
-    lines += [".options rshunt=1e12", ".control",
+    lines += [f".options rshunt={SWEEP_SHUNT:g}", ".control",
               f"dc vlevel {vmid - SWEEP_SPAN:.6g} {vmid + SWEEP_SPAN:.6g} {SWEEP_STEP:.4g}",
               f"write {{raw}} v(level) {saved}", 'echo "ninebandclock run complete"', ".endc"]
     return "\n".join(lines)
@@ -133,7 +137,9 @@ def parse_sweep(data, seeds):
 
 
 def check_deck(corner, netlist, cases):
-    """cases: (seed, chop, level) to decide on, each on a detector of its own."""
+    """cases: (seed, chop, level) to decide on, each on a detector of its own. The operating point holds every
+    output latch in one state, because a few dozen latches, each free to hold either, leave it without
+    convergence; the hold is released when the run starts."""
     lines = [*common_sources(corner),
              f"vclock clk 0 pulse({{vdd}} 0 {CLOCK_FALL:.4g} 20p 20p {CLOCK_PERIOD / 2 - 20e-12:.4g} "
              f"{CLOCK_PERIOD:.4g})"]
@@ -141,7 +147,8 @@ def check_deck(corner, netlist, cases):
         lines.append(split_detector(netlist, seed))
     for k, (seed, chop, level) in enumerate(cases):
         lines += [f"vlevel{k} level{k} 0 {level:.6g}",
-                  f"xcheck{k} clk chop_{chop} en level{k} vmid out{k} vdd 0 {subcircuit_name(seed)}"]
+                  f"xcheck{k} clk chop_{chop} en level{k} vmid out{k} vdd 0 {subcircuit_name(seed)}",
+                  f".ic v(xcheck{k}.xcomparator.q)=0 v(xcheck{k}.xcomparator.qb)={corner.vdd:.6g}"]
     stop = CLOCK_FALL + (CHECK_DECISIONS - 1) * CLOCK_PERIOD + CHECK_READ
     saved = " ".join(f"v(out{k})" for k in range(len(cases)))
     lines += [".options method=trap", f".tran {CHECK_STEP / 4:.4g} {stop:.6g} 0 {CHECK_STEP:.4g}", ".control", "run",

@@ -12,9 +12,9 @@ Nchopp chopb chop vdd vdd pmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej
 
 * input swap: chop low puts lp on inp and vmid on inn, chop high the other way round
 * The gates carry no DC current, so the switches' own threshold offsets do not reach the decision. lvt keeps
-* both halves of each gate conducting at mid-rail at ss. Two fins set about 20 kOhm, so the comparator's kick
-* at each clock edge settles well within the 2 ns half period, and an off switch leaks under 1 pA from lp,
-* 0.5 uV across the 500 kOhm.
+* both halves of each gate conducting at mid-rail at ss. Two fins give 3 to 6 kOhm there, so the comparator's
+* kick at each clock edge settles well within the 2 ns half period, and an off gate with 10 mV across leaks
+* under 2 pA from lp, 1 uV across the 500 kOhm.
 Nlpinpn inp chopb lp vss nmos_lvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
 Nlpinpp inp chop lp vdd pmos_lvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
 Nmidinnn inn chopb vmid vss nmos_lvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
