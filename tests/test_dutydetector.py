@@ -143,3 +143,13 @@ def test_sweep_detector_keeps_the_balance_devices():
     assert all("delvtrand=" in line for line in text.splitlines() if line.startswith("N"))
     assert ".subckt duty_detector_seed3_xcomparator " in text and ".subckt duty_detector_seed3 " in text
     assert text == dutydetector.sweep_detector(netlist, 3) != dutydetector.sweep_detector(netlist, 4)
+
+
+def test_netlist_from_text_or_path(tmp_path):
+    text = spicelib.netlist_text()
+    path = tmp_path / "cells.sp"
+    path.write_text(text)
+    assert dutydetector.netlist_of(text) == text
+    assert dutydetector.netlist_of(path) == text == dutydetector.netlist_of(str(path))
+    with pytest.raises(MeasureError):
+        dutydetector.netlist_of(tmp_path / "missing.sp")
