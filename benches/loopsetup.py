@@ -41,8 +41,9 @@ BIAS_DRIVEN = {"vdd", "vctrl", "up", "upb", "dn", "dnb", "d0", "d1", "d2", "d3",
                "hold_low", "hold_mid", "hold_high"}
 
 PORTS = ("ref div fclk b0 b1 b2 b3 b4 b5 b6 b7 d0 d1 d2 d3 m0 m1 m2 m3 cp_en bias_en "
-         "hold_low hold_mid hold_high above_high below_low").split()
-INPUTS = [port for port in PORTS if port not in ("ref", "div", "fclk", "above_high", "below_low")]
+         "hold_low hold_mid hold_high chop comparator_en "
+         "above_high below_low duty_high").split()
+INPUTS = [port for port in PORTS if port not in ("ref", "div", "fclk", "above_high", "below_low", "duty_high")]
 
 
 @dataclass
@@ -55,6 +56,8 @@ class Setting:
     cp_en: int = 1
     bias_en: int = 1
     hold: str = ""
+    chop: int = 0
+    comparator_en: int = 1
 
     def levels(self):
         m = self.n // 2
@@ -63,7 +66,9 @@ class Setting:
         levels |= {f"m{k}": (m >> k) & 1 for k in range(4)}
         levels |= {"cp_en": self.cp_en, "bias_en": self.bias_en}
         levels |= {name: int(name == self.hold) for name in TAPS}
+        levels |= {"chop": self.chop, "comparator_en": self.comparator_en}
         return levels
+
 
 
 @dataclass
@@ -194,7 +199,8 @@ def bias_start(folder, corner, vctrl, temperature=None, prefix=""):
 
 def oscillator_deck(band, hold="", source=None, bias_from=None):
     """The ring with its real loads (div2 on n1, a dummy div2 on n3, the clock buffer and its 20 fF on n2),
-    its bias, and the ladder. Vctrl is the loop filter node, held by the hold switches, or, with source,
+    its bias, and the ladder. The duty detector loads fclk only through its 500 kOhm low-pass, so it is left
+    out here; the decks of the whole core carry it. Vctrl is the loop filter node, held by the hold switches, or, with source,
     driven by the source vvctrl at that voltage. With bias_from, bias_en rises only at that time."""
     levels = {f"b{k}": int(k < band) for k in range(8)} | {"bias_en": 1}
     levels |= {name: int(name == hold) for name in TAPS}

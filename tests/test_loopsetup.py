@@ -16,7 +16,12 @@ def test_levels_of_a_setting():
     # M = 12 is 1100 in binary
     assert [levels[f"m{k}"] for k in range(4)] == [0, 0, 1, 1]
     assert (levels["hold_low"], levels["hold_mid"], levels["hold_high"]) == (0, 1, 0)
+    assert (levels["chop"], levels["comparator_en"]) == (0, 1)
     assert levels["cp_en"] == 1 and levels["bias_en"] == 1
+
+
+def test_every_input_port_has_a_level():
+    assert set(loopsetup.INPUTS) == set(loopsetup.Setting(n=24).levels())
 
 
 def test_odd_or_out_of_range_n_is_refused():
