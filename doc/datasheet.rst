@@ -21,13 +21,20 @@ Block diagram
 
    ref 250 MHz --> pfd --up/dn--> charge_pump --> vctrl --+-- loop_filter (R, C1, C2 = C1/20)
                     ^            (dac[3:0], cp_en)        +-- vco_bias --> ring (3 stages, band[7:0]) --+--> clock_buffer --> fclk
-                    |                                     +-- vctrl_hold <-- ladder taps (hold_*)       |
-                    |                                     +-- comparator x2 --> above_high, below_low   |
+                    |                                     +-- vctrl_hold <-- ladder taps (hold_*)       |                        |
+                    |                                     +-- comparator x2 --> above_high, below_low   |   duty_detector <------+
+                    |                                                          (comparator_en)         |   (chop) --> duty_high
                     +------- div_counter /M (M = N/2) <---- div2 (TSPC) <-------------------------------+
                     |
    ninebandclock_logic (reference clock): register port, band search, gain trim, range check,
-   monitor, lock detector, drift watch; drives band, dac, m, cp_en, bias_en, hold_*; reads div and
-   the two comparators
+   monitor, lock detector, drift watch, duty search, reference watchdog; drives band, dac, m,
+   cp_en, bias_en, hold_*, chop, comparator_en and dcc[5:0]; reads div, the two comparators and
+   duty_high
+
+The duty adjuster (dcc_adjust, between n2 and clock_buffer) is not in the core yet, so the logic's dcc[5:0]
+has no load and fclk's duty is the buffer's own (see Forwarded clock and matching). Until it is, a duty search
+on this core cannot move the duty, ends at code 0 or 63 and sets duty_failed, so duty enable (register 8) must
+be cleared before a start. The logic bench runs the duty loop around a model of the adjuster's curve.
 
 Ports
 -----
@@ -44,7 +51,7 @@ Ports
    * - rst_n
      - in
      - asynchronous reset, low active, released in step with ref
-   * - reg_addr[2:0], reg_wdata[15:0], reg_write
+   * - reg_addr[3:0], reg_wdata[15:0], reg_write
      - in
      - register port, synchronous to ref
    * - reg_rdata[15:0]
@@ -55,16 +62,20 @@ Ports
      - forwarded clock, 5.0 to 7.5 GHz, into 20 fF
    * - locked
      - out
-     - two clean monitor windows in a row, dropped when the running sum of differences reaches 2
+     - two clean monitor windows in a row and the duty search ended, dropped when the running sum of
+       differences reaches 2 or the reference stops; from a flip-flop
    * - alarm
      - out
-     - OR of the sticky status bits 2 to 7
+     - OR of the sticky status bits 2 to 9
    * - vdd, vss
      - supply
      - 0.7 V +-5 %
 
 Inside the IP the logic drives the analog core's band[7:0] (thermometer, code 0 fastest), dac[3:0], m[3:0],
-cp_en, bias_en and hold_low, hold_mid, hold_high (one or none), and reads div, above_high and below_low.
+cp_en, bias_en, hold_low, hold_mid, hold_high (one or none), chop, comparator_en and dcc[5:0], and reads div,
+above_high, below_low and duty_high. Every one of these outputs, and locked, comes straight from a flip-flop,
+so a change of state cannot glitch a hold switch, cp_en or bias_en. A test on the synthesised netlist checks
+this for every output bit.
 
 Registers
 ---------
@@ -103,19 +114,42 @@ Registers
    * - 6
      - status
      - 0 busy, 1 locked, 2 lock_lost, 3 lock_failed, 4 drift_warning, 5 monitor_flag, 6 search_failed,
-       7 trim_failed
+       7 trim_failed, 8 ref_lost, 9 duty_failed
      - 0
    * - 7
      - measure
      - 15:10 last monitor difference (signed), 9:0 last Δcount
      - 0
+   * - 8
+     - duty
+     - 0 enable, 1 track, 13:8 duty code; reads the code in use, and a write sets the code used in manual mode
+     - enable, code 32
+   * - 9
+     - in_use
+     - 3:0 M, 7:4 band, 11:8 pump code, as they drive the core (read only)
+     - --
 
-A write of M outside 10 to 15, a band above 8 or a pump code of 0 is refused and keeps the old value. Status
-bits 2 to 7 are sticky, cleared by writing a one, and alarm is their OR. The monitor compares every window of
+A write of M outside 10 to 15, a band above 8, a pump code of 0 or a duty code above 63 is refused and keeps
+the old value, and addresses 10 to 15 read 0. The divide, band and pump registers hold what was written, which
+takes effect at the next start, while in_use shows what the core runs with. Status bits 2 to 9 are sticky,
+cleared by writing a one, and alarm is their OR. The monitor compares every window of
 512 reference cycles with 512 divided edges, from one window after the loop closes, and flags a difference of
 2 or more. Lock needs two clean windows in a row and drops when the running sum of differences reaches ±2, so a
 loop that slips one cycle every few windows is caught. Four comparator samples in a row outside the window set
-drift_warning, and with recalibrate_on_drift set the logic runs both calibrations again.
+drift_warning, and with recalibrate_on_drift set the logic runs both calibrations again. In manual mode no
+calibration runs, so a drift warning only flags there.
+
+Once the loop is locked in frequency the logic runs the duty search: a binary search over six bits from code
+32 with chop low, each bit decided after 128 reference cycles, then the same with chop high, and it applies the
+rounded mean of the two codes, which takes out the detector's offset. The search takes 1536 cycles (6.15 us),
+and locked rises only when it has ended. A search that ends at code 0 or 63 sets duty_failed. With track set,
+the logic then keeps one code for each chop phase and steps both by one code, at most once every 4096 cycles,
+when the two chopped decisions agree. It holds them when they disagree, because stepping each phase towards
+its own decision at the shared code walks the two codes apart.
+
+A reference that stops would freeze the logic with the pump on. A watchdog clocked by div sees a flip-flop that
+toggles on every falling reference edge, through two synchronising flip-flops, and after 64 divided edges
+without a change it clears cp_en and locked at once and sets ref_lost, which holds until the next start.
 
 Results
 -------

@@ -8,7 +8,8 @@ design work began. After the first whole transistor loop, its netlists, its CI r
 read again, with the search and trim rules replayed on the measured curves, and cases 11 to 22 came from that
 reading. Cases 27 to 34 came from a third reading, of the built design once every row of the specification
 read met: a fresh-clone CI run, the netlists with short block runs, an independent jitter estimate and the
-model refitted against an exact sampled loop. The last column says what covers each case in this project
+model refitted against an exact sampled loop. Cases 35 to 40 came from a reading of the control logic, with
+about thirty cases worked through its RTL, and of the plan for the duty-cycle corrector. The last column says what covers each case in this project
 today. Where a case is still open, it says so and the row is in signoff/pending.
 
 .. list-table::
@@ -320,3 +321,54 @@ today. Where a case is still open, it says so and the row is in signoff/pending.
      - The conservative figure stays the judged one. The model bench prints the exact sampled margin beside
        it, also with the pump at 0.9 and 1.1, and the datasheet quotes both.
      - sampled_margin_min_deg and sampled_margin_min_spread_deg of the model bench.
+   * - 35
+     - Manual band 3 at N = 24 with recalibrate_on_drift set: the lock point lies below VL, so the drift
+       warning reruns the calibration, which manual mode skips, and the loop opens and closes every 2053
+       cycles for ever (14 warnings in 30,000 cycles).
+     - moderate
+     - Manual mode masks recalibrate_on_drift, so a drift warning only flags (note logic-manual_recalibrate).
+     - Logic bench case manual_recalibrate: the loop never reopens.
+   * - 36
+     - locked, cp_en, hold_* and bias_en were decodes of a binary state. CLOSE to ACQUIRE could pass through
+       the LOCKED code, and HIGH_SETTLE to HIGH_COUNT flips four state bits, so a hold switch, cp_en or
+       locked could glitch.
+     - moderate
+     - The sequencer computes its next state in one block and loads every output to the core, and locked,
+       into a flip-flop from it (note logic-registered_outputs).
+     - tests/test_netlist.py: on the synthesised netlist every such output bit is driven by a flip-flop's Q.
+       The same check lists 13 bits on the earlier RTL and flags a decoded output in a test case.
+   * - 37
+     - A reference that stops froze the logic with locked high and the pump on. A watchdog that samples the
+       reference in the divided-clock domain reads a constant in lock and would cut every lock 256 ns after
+       it settles.
+     - moderate
+     - A flip-flop toggles on every falling reference edge and is seen through two flip-flops on div. After
+       64 divided edges without a change the watchdog clears cp_en and locked through their asynchronous
+       clear and sets ref_lost.
+     - Logic bench: 1 ms in lock with div at 0, +-5 ps and 2 ns (both sides) from the reference keeps
+       ref_lost clear; the reference stopped high and stopped low sets it on the 65th and 66th divided edge.
+   * - 38
+     - The divide register read 15 while the core ran M = 12, and band and pump read what was written, not
+       what was in use.
+     - minor
+     - in_use register (address 9) with M, band and pump code as they drive the core.
+     - Logic bench case in_use_readback.
+   * - 39
+     - A duty loop that steps only when two chopped decisions agree has a dead zone as wide as the offset
+       (9.9 mV at 0.665 V, +-1.5 % of duty), so at ss a 50 % input that reaches fclk at 48.7 % never moves.
+     - serious
+     - Two searches, one with chop low and one with chop high, and the rounded mean of their codes. Tracking
+       keeps one code a phase and holds both when the two decisions disagree, since the written rule walks
+       them apart (note logic-duty_tracking). That hold leaves a dead zone of about the offset for drift
+       after the search.
+     - Icarus test of the RTL against the replay on linear and bowed curves with offsets of both signs; the
+       logic bench's duty loop (dcc_settle 6.15 us). The dcc rows and the planted fault wait for the
+       adjuster and the dcc bench, listed in signoff/pending.
+   * - 40
+     - A five-bit code with 0.6 % steps reaches only +9.0 and -9.6 % less the end codes, while a 40 to 60 %
+       input plus the buffer's +-2 % needs about +-12 %.
+     - serious
+     - Six bits, centre 32, step at most 0.8 ps and range at least +-12.5 % of the period at 5.0 and 7.5 GHz.
+     - Open. The first adjuster sizings reach about +-8.7 % at 5.0 GHz, tt, and widen the untrimmed duty
+       spread at ss beyond 47 to 53 %, so the adjuster is kept out of the core (note dcc_adjust-code_bounce);
+       signoff/pending lists it.
