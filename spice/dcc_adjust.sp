@@ -1,85 +1,101 @@
-* dcc_adjust: duty adjuster, two inverters with code-weighted pull-up and pull-down
+* dcc_adjust: duty adjuster between ring node n2 and clock_buffer
 .subckt dcc_adjust in out c0 c1 c2 c3 c4 c5 vdd vss
 
 * input and taper
-Ninputn input in vss vss nmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ the gate load clock_buffer's first stage put on n2, so the ring's nodes stay equal
-Ninputp input in vdd vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ the gate load clock_buffer's first stage put on n2, so the ring's nodes stay equal
-Ntapern taper input vss vss nmos_rvt l=20n nfin=12 asej=1.296e-14 adej=1.296e-14 psej=1608n pdej=1608n  $ fanout of about 6 up to the first adjusting stage
-Ntaperp taper input vdd vdd pmos_rvt l=20n nfin=12 asej=1.296e-14 adej=1.296e-14 psej=1608n pdej=1608n  $ fanout of about 6 up to the first adjusting stage
+Ninputn input in vss vss nmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ same gate load on n2 as clock_buffer's first stage, so the three ring nodes stay equal
+Ninputp input in vdd vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ same gate load on n2 as clock_buffer's first stage, so the three ring nodes stay equal
+Ntapern taper input vss vss nmos_rvt l=20n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ sharp edges into the first adjusting stage, whose input is about 380 fins
+Ntaperp taper input vdd vdd pmos_rvt l=20n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ sharp edges into the first adjusting stage, whose input is about 380 fins
 
-* code complements for the second stage
-Ncoden0 codeb0 c0 vss vss nmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ static
-Ncodep0 codeb0 c0 vdd vdd pmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ static
-Ncoden1 codeb1 c1 vss vss nmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ static
-Ncodep1 codeb1 c1 vdd vdd pmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ static
-Ncoden2 codeb2 c2 vss vss nmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ static
-Ncodep2 codeb2 c2 vdd vdd pmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ static
-Ncoden3 codeb3 c3 vss vss nmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ static
-Ncodep3 codeb3 c3 vdd vdd pmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ static
-Ncoden4 codeb4 c4 vss vss nmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ static
-Ncodep4 codeb4 c4 vdd vdd pmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ static
-Ncoden5 codeb5 c5 vss vss nmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ static
-Ncodep5 codeb5 c5 vdd vdd pmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ static
+* code buffers
+* The switch gates couple every edge back onto the code nets. Weak drivers let the wide bits' gates bounce,
+* which cost the MSB about 3 LSB and made 31 to 32 a step down, so each bit's buffers grow with its weight.
+Ncodebn0 codeb0 c0 vss vss nmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ holds the switch gates against the edges they couple
+Ncodebp0 codeb0 c0 vdd vdd pmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ holds the switch gates against the edges they couple
+Ncoden0 code0 codeb0 vss vss nmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ holds the switch gates against the edges they couple
+Ncodep0 code0 codeb0 vdd vdd pmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ holds the switch gates against the edges they couple
+Ncodebn1 codeb1 c1 vss vss nmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ holds the switch gates against the edges they couple
+Ncodebp1 codeb1 c1 vdd vdd pmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ holds the switch gates against the edges they couple
+Ncoden1 code1 codeb1 vss vss nmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ holds the switch gates against the edges they couple
+Ncodep1 code1 codeb1 vdd vdd pmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ holds the switch gates against the edges they couple
+Ncodebn2 codeb2 c2 vss vss nmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ holds the switch gates against the edges they couple
+Ncodebp2 codeb2 c2 vdd vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ holds the switch gates against the edges they couple
+Ncoden2 code2 codeb2 vss vss nmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ holds the switch gates against the edges they couple
+Ncodep2 code2 codeb2 vdd vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ holds the switch gates against the edges they couple
+Ncodebn3 codeb3 c3 vss vss nmos_rvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ holds the switch gates against the edges they couple
+Ncodebp3 codeb3 c3 vdd vdd pmos_rvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ holds the switch gates against the edges they couple
+Ncoden3 code3 codeb3 vss vss nmos_rvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ holds the switch gates against the edges they couple
+Ncodep3 code3 codeb3 vdd vdd pmos_rvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ holds the switch gates against the edges they couple
+Ncodebn4 codeb4 c4 vss vss nmos_rvt l=20n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ holds the switch gates against the edges they couple
+Ncodebp4 codeb4 c4 vdd vdd pmos_rvt l=20n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ holds the switch gates against the edges they couple
+Ncoden4 code4 codeb4 vss vss nmos_rvt l=20n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ holds the switch gates against the edges they couple
+Ncodep4 code4 codeb4 vdd vdd pmos_rvt l=20n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ holds the switch gates against the edges they couple
+Ncodebn5 codeb5 c5 vss vss nmos_rvt l=20n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ holds the switch gates against the edges they couple
+Ncodebp5 codeb5 c5 vdd vdd pmos_rvt l=20n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ holds the switch gates against the edges they couple
+Ncoden5 code5 codeb5 vss vss nmos_rvt l=20n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ holds the switch gates against the edges they couple
+Ncodep5 code5 codeb5 vdd vdd pmos_rvt l=20n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ holds the switch gates against the edges they couple
 
-* first stage: the code strengthens the pull-down and weakens the pull-up, so the falling edge of early comes sooner and its rising edge later
-Nafixn afixn taper vss vss nmos_rvt l=40n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ fixed half of the strength: sets the step and flattens the curve
-Nafixsn early vdd afixn vss nmos_rvt l=40n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ always on, stacked like the switched fingers so the two halves track
-Nafixp afixp taper vdd vdd pmos_rvt l=40n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ fixed half of the strength: sets the step and flattens the curve
-Nafixsp early vss afixp vdd pmos_rvt l=40n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ always on, stacked like the switched fingers so the two halves track
-Nan0 an0 taper vss vss nmos_rvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ binary weight
-Nasn0 early c0 an0 vss nmos_rvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ code switch
-Nan1 an1 taper vss vss nmos_rvt l=40n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ binary weight
-Nasn1 early c1 an1 vss nmos_rvt l=40n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ code switch
-Nan2 an2 taper vss vss nmos_rvt l=40n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ binary weight
-Nasn2 early c2 an2 vss nmos_rvt l=40n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ code switch
-Nan3 an3 taper vss vss nmos_rvt l=40n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ binary weight
-Nasn3 early c3 an3 vss nmos_rvt l=40n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ code switch
-Nan4 an4 taper vss vss nmos_rvt l=40n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ binary weight
-Nasn4 early c4 an4 vss nmos_rvt l=40n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ code switch
-Nan5 an5 taper vss vss nmos_rvt l=40n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ binary weight
-Nasn5 early c5 an5 vss nmos_rvt l=40n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ code switch
-Nap0 ap0 taper vdd vdd pmos_rvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ binary weight
-Nasp0 early c0 ap0 vdd pmos_rvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ code switch
-Nap1 ap1 taper vdd vdd pmos_rvt l=40n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ binary weight
-Nasp1 early c1 ap1 vdd pmos_rvt l=40n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ code switch
-Nap2 ap2 taper vdd vdd pmos_rvt l=40n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ binary weight
-Nasp2 early c2 ap2 vdd pmos_rvt l=40n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ code switch
-Nap3 ap3 taper vdd vdd pmos_rvt l=40n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ binary weight
-Nasp3 early c3 ap3 vdd pmos_rvt l=40n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ code switch
-Nap4 ap4 taper vdd vdd pmos_rvt l=40n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ binary weight
-Nasp4 early c4 ap4 vdd pmos_rvt l=40n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ code switch
-Nap5 ap5 taper vdd vdd pmos_rvt l=40n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ binary weight
-Nasp5 early c5 ap5 vdd pmos_rvt l=40n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ code switch
+* first adjusting stage
+* A higher code adds pull-down and takes away pull-up in equal fins, so the falling edge of early comes
+* sooner and its rising edge later. The second stage is the mirror image, so both move the duty the same way.
+Nafixn afixn taper vss vss nmos_slvt l=64n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ fixed part, twice the switched fins: sets the step, keeps the curve near linear
+Nafixsn early vdd afixn vss nmos_slvt l=64n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ always on, stacked like the fingers so both parts track over corners
+Nafixp afixp taper vdd vdd pmos_slvt l=64n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ fixed part, twice the switched fins: sets the step, keeps the curve near linear
+Nafixsp early vss afixp vdd pmos_slvt l=64n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ always on, stacked like the fingers so both parts track over corners
+Nan0 an0 taper vss vss nmos_slvt l=64n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
+Nasn0 early code0 an0 vss nmos_slvt l=64n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ code switch
+Nan1 an1 taper vss vss nmos_slvt l=64n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
+Nasn1 early code1 an1 vss nmos_slvt l=64n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ code switch
+Nan2 an2 taper vss vss nmos_slvt l=64n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
+Nasn2 early code2 an2 vss nmos_slvt l=64n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ code switch
+Nan3 an3 taper vss vss nmos_slvt l=64n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
+Nasn3 early code3 an3 vss nmos_slvt l=64n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ code switch
+Nan4 an4 taper vss vss nmos_slvt l=64n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
+Nasn4 early code4 an4 vss nmos_slvt l=64n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ code switch
+Nan5 an5 taper vss vss nmos_slvt l=64n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
+Nasn5 early code5 an5 vss nmos_slvt l=64n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ code switch
+Nap0 ap0 taper vdd vdd pmos_slvt l=64n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
+Nasp0 early code0 ap0 vdd pmos_slvt l=64n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ code switch
+Nap1 ap1 taper vdd vdd pmos_slvt l=64n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
+Nasp1 early code1 ap1 vdd pmos_slvt l=64n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ code switch
+Nap2 ap2 taper vdd vdd pmos_slvt l=64n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
+Nasp2 early code2 ap2 vdd pmos_slvt l=64n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ code switch
+Nap3 ap3 taper vdd vdd pmos_slvt l=64n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
+Nasp3 early code3 ap3 vdd pmos_slvt l=64n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ code switch
+Nap4 ap4 taper vdd vdd pmos_slvt l=64n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
+Nasp4 early code4 ap4 vdd pmos_slvt l=64n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ code switch
+Nap5 ap5 taper vdd vdd pmos_slvt l=64n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
+Nasp5 early code5 ap5 vdd pmos_slvt l=64n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ code switch
 
-* second stage: the code strengthens the pull-up and weakens the pull-down, so both edges of out move the same way as in the first stage
-Nbfixn bfixn early vss vss nmos_rvt l=40n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ fixed half of the strength: sets the step and flattens the curve
-Nbfixsn out vdd bfixn vss nmos_rvt l=40n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ always on, stacked like the switched fingers so the two halves track
-Nbfixp bfixp early vdd vdd pmos_rvt l=40n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ fixed half of the strength: sets the step and flattens the curve
-Nbfixsp out vss bfixp vdd pmos_rvt l=40n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ always on, stacked like the switched fingers so the two halves track
-Nbn0 bn0 early vss vss nmos_rvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ binary weight
-Nbsn0 out codeb0 bn0 vss nmos_rvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ code switch
-Nbn1 bn1 early vss vss nmos_rvt l=40n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ binary weight
-Nbsn1 out codeb1 bn1 vss nmos_rvt l=40n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ code switch
-Nbn2 bn2 early vss vss nmos_rvt l=40n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ binary weight
-Nbsn2 out codeb2 bn2 vss nmos_rvt l=40n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ code switch
-Nbn3 bn3 early vss vss nmos_rvt l=40n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ binary weight
-Nbsn3 out codeb3 bn3 vss nmos_rvt l=40n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ code switch
-Nbn4 bn4 early vss vss nmos_rvt l=40n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ binary weight
-Nbsn4 out codeb4 bn4 vss nmos_rvt l=40n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ code switch
-Nbn5 bn5 early vss vss nmos_rvt l=40n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ binary weight
-Nbsn5 out codeb5 bn5 vss nmos_rvt l=40n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ code switch
-Nbp0 bp0 early vdd vdd pmos_rvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ binary weight
-Nbsp0 out codeb0 bp0 vdd pmos_rvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ code switch
-Nbp1 bp1 early vdd vdd pmos_rvt l=40n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ binary weight
-Nbsp1 out codeb1 bp1 vdd pmos_rvt l=40n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ code switch
-Nbp2 bp2 early vdd vdd pmos_rvt l=40n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ binary weight
-Nbsp2 out codeb2 bp2 vdd pmos_rvt l=40n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ code switch
-Nbp3 bp3 early vdd vdd pmos_rvt l=40n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ binary weight
-Nbsp3 out codeb3 bp3 vdd pmos_rvt l=40n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ code switch
-Nbp4 bp4 early vdd vdd pmos_rvt l=40n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ binary weight
-Nbsp4 out codeb4 bp4 vdd pmos_rvt l=40n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ code switch
-Nbp5 bp5 early vdd vdd pmos_rvt l=40n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ binary weight
-Nbsp5 out codeb5 bp5 vdd pmos_rvt l=40n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ code switch
+* second adjusting stage
+Nbfixn bfixn early vss vss nmos_slvt l=64n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ fixed part, twice the switched fins: sets the step, keeps the curve near linear
+Nbfixsn out vdd bfixn vss nmos_slvt l=64n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ always on, stacked like the fingers so both parts track over corners
+Nbfixp bfixp early vdd vdd pmos_slvt l=64n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ fixed part, twice the switched fins: sets the step, keeps the curve near linear
+Nbfixsp out vss bfixp vdd pmos_slvt l=64n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ always on, stacked like the fingers so both parts track over corners
+Nbn0 bn0 early vss vss nmos_slvt l=64n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
+Nbsn0 out codeb0 bn0 vss nmos_slvt l=64n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ code switch
+Nbn1 bn1 early vss vss nmos_slvt l=64n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
+Nbsn1 out codeb1 bn1 vss nmos_slvt l=64n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ code switch
+Nbn2 bn2 early vss vss nmos_slvt l=64n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
+Nbsn2 out codeb2 bn2 vss nmos_slvt l=64n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ code switch
+Nbn3 bn3 early vss vss nmos_slvt l=64n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
+Nbsn3 out codeb3 bn3 vss nmos_slvt l=64n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ code switch
+Nbn4 bn4 early vss vss nmos_slvt l=64n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
+Nbsn4 out codeb4 bn4 vss nmos_slvt l=64n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ code switch
+Nbn5 bn5 early vss vss nmos_slvt l=64n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
+Nbsn5 out codeb5 bn5 vss nmos_slvt l=64n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ code switch
+Nbp0 bp0 early vdd vdd pmos_slvt l=64n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
+Nbsp0 out codeb0 bp0 vdd pmos_slvt l=64n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ code switch
+Nbp1 bp1 early vdd vdd pmos_slvt l=64n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
+Nbsp1 out codeb1 bp1 vdd pmos_slvt l=64n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ code switch
+Nbp2 bp2 early vdd vdd pmos_slvt l=64n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
+Nbsp2 out codeb2 bp2 vdd pmos_slvt l=64n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ code switch
+Nbp3 bp3 early vdd vdd pmos_slvt l=64n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
+Nbsp3 out codeb3 bp3 vdd pmos_slvt l=64n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ code switch
+Nbp4 bp4 early vdd vdd pmos_slvt l=64n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
+Nbsp4 out codeb4 bp4 vdd pmos_slvt l=64n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ code switch
+Nbp5 bp5 early vdd vdd pmos_slvt l=64n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
+Nbsp5 out codeb5 bp5 vdd pmos_slvt l=64n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ code switch
 
 * wire load
 Cwinput input vss {cwire}
@@ -92,6 +108,12 @@ Cwcodeb2 codeb2 vss {cwire}
 Cwcodeb3 codeb3 vss {cwire}
 Cwcodeb4 codeb4 vss {cwire}
 Cwcodeb5 codeb5 vss {cwire}
+Cwcode0 code0 vss {cwire}
+Cwcode1 code1 vss {cwire}
+Cwcode2 code2 vss {cwire}
+Cwcode3 code3 vss {cwire}
+Cwcode4 code4 vss {cwire}
+Cwcode5 code5 vss {cwire}
 Cwafixn afixn vss {cwire}
 Cwafixp afixp vss {cwire}
 Cwan0 an0 vss {cwire}
