@@ -1,4 +1,4 @@
-"""Buffer bench: forwarded-clock duty, comparator offset and pump up/down currents over 30 mismatch seeds."""
+"""Buffer bench: forwarded-clock duty through the duty adjuster at its centre code, comparator offset and pump up/down currents over 30 mismatch seeds."""
 
 import numpy as np
 
@@ -9,13 +9,14 @@ import mismatch
 import spicelib
 
 # duty: 7.5 GHz trapezoid with edges of 35 % of the period, as the ring nodes show, through the source
-# resistance of a ring stage
+# resistance of a ring stage, into the duty adjuster at its centre code and the buffer
 PERIOD = 1 / 7.5e9
 EDGE_SHARE = 0.35
 SOURCE_RESISTANCE = 1e3
 DUTY_CYCLES = 6
 DUTY_SKIP = 2
 DUTY_STEPS = 200
+DUTY_CODE = 32
 
 # comparator: the preamplifier's input offset, from a sweep of inp against inn with the clock high (latch in
 # reset), where its two outputs cross
@@ -33,15 +34,22 @@ PUMP_CODE = 8
 def duty_deck(corner, netlist):
     lines = ["vsupply vdd 0 {vdd}", "vbuffer vdd_buffer 0 {vdd}",
              f"vclock source 0 pulse(0 {{vdd}} 0 {EDGE_SHARE * PERIOD:.6e} {EDGE_SHARE * PERIOD:.6e} "
-             f"{(0.5 - EDGE_SHARE) * PERIOD:.6e} {PERIOD:.6e})"]
+             f"{(0.5 - EDGE_SHARE) * PERIOD:.6e} {PERIOD:.6e})",
+             *blocks.level_sources({f"c{k}": (DUTY_CODE >> k) & 1 for k in range(6)})]
+    code = " ".join(f"c{k}" for k in range(6))
     for seed in mismatch.SEEDS:
-        lines += [mismatch.split(netlist, "clock_buffer", seed, f"clock_buffer_seed{seed}"),
+        # the adjuster's devices keep their mean unit offset, since split it would be 1692 instances a seed
+        lines += [mismatch.averaged(netlist, "dcc_adjust", seed, f"dcc_adjust_seed{seed}"),
+                  mismatch.split(netlist, "clock_buffer", seed, f"clock_buffer_seed{seed}"),
                   f"rsource{seed} source in{seed} {SOURCE_RESISTANCE:g}",
-                  f"xbuffer{seed} in{seed} out{seed} vdd_buffer 0 clock_buffer_seed{seed}",
+                  f"xadjust{seed} in{seed} adjusted{seed} {code} vdd_buffer 0 dcc_adjust_seed{seed}",
+                  f"xbuffer{seed} adjusted{seed} out{seed} vdd_buffer 0 clock_buffer_seed{seed}",
                   f"cload{seed} out{seed} 0 {loopsetup.LOAD:g}"]
     step = PERIOD / DUTY_STEPS
     saved = " ".join(["v(in1)", *(f"v(out{seed})" for seed in mismatch.SEEDS)])
-    lines += [".options method=trap", f".tran {step:.4e} {DUTY_CYCLES * PERIOD:.6e} 0 {step:.4e}",
+    # the adjuster's switched-off fingers leave nodes that only leakage holds, and the operating point of all
+    # seeds together fails without a shunt to ground on every node
+    lines += [".options method=trap rshunt=1e9", f".tran {step:.4e} {DUTY_CYCLES * PERIOD:.6e} 0 {step:.4e}",
               ".control", "run", f"write {{raw}} {saved}", 'echo "ninebandclock run complete"', ".endc"]
     return "\n".join(lines), DUTY_CYCLES * PERIOD
 

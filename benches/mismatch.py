@@ -24,6 +24,9 @@ UNITS = {
                     "NNra2": 4},
 }
 
+# Blocks drawn wholly of repeated units of this many fins, for every device not listed above
+BLOCK_UNITS = {"dcc_adjust": 1}
+
 # junction areas and perimeters scale with the fins
 SCALED = ("asej", "adej", "psej", "pdej")
 DEVICE = re.compile(r"^(N\w*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\w+)\s+(.*)$")
@@ -69,9 +72,9 @@ def split(netlist, block, seed, name=None, instance=""):
             devices.append((line, None))
             continue
         device, *nodes, model, rest = match.groups()
-        params = dict(word.split("=", 1) for word in rest.split())
+        params = dict(word.split("=", 1) for word in rest.split("$")[0].split())
         fins = int(params["nfin"])
-        unit = units.get(device, fins)
+        unit = units.get(device, BLOCK_UNITS.get(block, fins))
         if fins % unit:
             raise MeasureError(f"{block} {device}: {fins} fins are not a whole number of {unit}-fin units")
         devices.append((line, (device, nodes, model, params, fins, unit)))
@@ -119,3 +122,30 @@ def split_tree(netlist, block, seed, name=None, instance=""):
         children.append(split(netlist, child, seed, copy, instance=f"{instance}/{block}/{words[0].lower()}"))
         out.append(" ".join([*words[:-1], copy]))
     return "\n".join([*children, *out])
+
+
+def averaged(netlist, block, seed, name=None, instance=""):
+    """The block's subcircuit with each device kept whole and given the mean of the offsets that split() draws
+    for its units. Units in parallel share their gate and drain, so to first order in the offsets their
+    current is that of one device at the mean offset. This keeps a wide block to one instance a device."""
+    pieces = iter(line for line in split(netlist, block, seed, name, instance).splitlines() if DEVICE.match(line))
+    out = []
+    for line in subcircuit(netlist, block):
+        match = DEVICE.match(line)
+        if match is None:
+            if re.match(r"(?i)^\.(subckt|ends)\b", line) and name:
+                line = re.sub(rf"(?i)\b{block}\b", name, line, count=1)
+            out.append(line)
+            continue
+        fins = int(re.search(r"\bnfin=(\d+)", line)[1])
+        shifts, counted = [], 0
+        while counted < fins:
+            piece = next(pieces, None)
+            if piece is None:
+                raise MeasureError(f"{block} {match[1]}: fewer units than fins")
+            counted += int(re.search(r"\bnfin=(\d+)", piece)[1])
+            shifts.append(float(re.search(r"\bdelvtrand=(\S+)", piece)[1]))
+        if counted != fins:
+            raise MeasureError(f"{block} {match[1]}: units of {counted} fins for {fins}")
+        out.append(f"{line.split('$')[0].rstrip()} delvtrand={np.mean(shifts):.6g}")
+    return "\n".join(out)

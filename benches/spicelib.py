@@ -83,7 +83,7 @@ def header_text(corner):
 
 
 LEAF_CELLS = ["ring_stage", "vco_bias", "div2", "div_counter", "pfd", "charge_pump", "loop_filter",
-              "ladder", "vctrl_hold", "comparator", "clock_buffer", "duty_detector"]
+              "ladder", "vctrl_hold", "comparator", "clock_buffer", "dcc_adjust", "duty_detector"]
 
 
 def netlist_text():

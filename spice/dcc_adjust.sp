@@ -38,64 +38,64 @@ Ncodep5 code5 codeb5 vdd vdd pmos_rvt l=20n nfin=16 asej=1.728e-14 adej=1.728e-1
 * first adjusting stage
 * A higher code adds pull-down and takes away pull-up in equal fins, so the falling edge of early comes
 * sooner and its rising edge later. The second stage is the mirror image, so both move the duty the same way.
-Nafixn afixn taper vss vss nmos_slvt l=64n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ fixed part, twice the switched fins: sets the step, keeps the curve near linear
-Nafixsn early vdd afixn vss nmos_slvt l=64n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ always on, stacked like the fingers so both parts track over corners
-Nafixp afixp taper vdd vdd pmos_slvt l=64n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ fixed part, twice the switched fins: sets the step, keeps the curve near linear
-Nafixsp early vss afixp vdd pmos_slvt l=64n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ always on, stacked like the fingers so both parts track over corners
-Nan0 an0 taper vss vss nmos_slvt l=64n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
-Nasn0 early code0 an0 vss nmos_slvt l=64n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ code switch
-Nan1 an1 taper vss vss nmos_slvt l=64n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
-Nasn1 early code1 an1 vss nmos_slvt l=64n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ code switch
-Nan2 an2 taper vss vss nmos_slvt l=64n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
-Nasn2 early code2 an2 vss nmos_slvt l=64n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ code switch
-Nan3 an3 taper vss vss nmos_slvt l=64n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
-Nasn3 early code3 an3 vss nmos_slvt l=64n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ code switch
-Nan4 an4 taper vss vss nmos_slvt l=64n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
-Nasn4 early code4 an4 vss nmos_slvt l=64n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ code switch
-Nan5 an5 taper vss vss nmos_slvt l=64n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
-Nasn5 early code5 an5 vss nmos_slvt l=64n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ code switch
-Nap0 ap0 taper vdd vdd pmos_slvt l=64n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
-Nasp0 early code0 ap0 vdd pmos_slvt l=64n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ code switch
-Nap1 ap1 taper vdd vdd pmos_slvt l=64n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
-Nasp1 early code1 ap1 vdd pmos_slvt l=64n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ code switch
-Nap2 ap2 taper vdd vdd pmos_slvt l=64n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
-Nasp2 early code2 ap2 vdd pmos_slvt l=64n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ code switch
-Nap3 ap3 taper vdd vdd pmos_slvt l=64n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
-Nasp3 early code3 ap3 vdd pmos_slvt l=64n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ code switch
-Nap4 ap4 taper vdd vdd pmos_slvt l=64n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
-Nasp4 early code4 ap4 vdd pmos_slvt l=64n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ code switch
-Nap5 ap5 taper vdd vdd pmos_slvt l=64n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
-Nasp5 early code5 ap5 vdd pmos_slvt l=64n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ code switch
+Nafixn afixn taper vss vss nmos_slvt l=40n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ fixed part, twice the switched fins: sets the step, keeps the curve near linear
+Nafixsn early vdd afixn vss nmos_slvt l=40n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ always on, stacked like the fingers so both parts track over corners
+Nafixp afixp taper vdd vdd pmos_slvt l=40n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ fixed part, twice the switched fins: sets the step, keeps the curve near linear
+Nafixsp early vss afixp vdd pmos_slvt l=40n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ always on, stacked like the fingers so both parts track over corners
+Nan0 an0 taper vss vss nmos_slvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
+Nasn0 early code0 an0 vss nmos_slvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ code switch
+Nan1 an1 taper vss vss nmos_slvt l=40n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
+Nasn1 early code1 an1 vss nmos_slvt l=40n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ code switch
+Nan2 an2 taper vss vss nmos_slvt l=40n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
+Nasn2 early code2 an2 vss nmos_slvt l=40n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ code switch
+Nan3 an3 taper vss vss nmos_slvt l=40n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
+Nasn3 early code3 an3 vss nmos_slvt l=40n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ code switch
+Nan4 an4 taper vss vss nmos_slvt l=40n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
+Nasn4 early code4 an4 vss nmos_slvt l=40n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ code switch
+Nan5 an5 taper vss vss nmos_slvt l=40n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
+Nasn5 early code5 an5 vss nmos_slvt l=40n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ code switch
+Nap0 ap0 taper vdd vdd pmos_slvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
+Nasp0 early code0 ap0 vdd pmos_slvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ code switch
+Nap1 ap1 taper vdd vdd pmos_slvt l=40n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
+Nasp1 early code1 ap1 vdd pmos_slvt l=40n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ code switch
+Nap2 ap2 taper vdd vdd pmos_slvt l=40n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
+Nasp2 early code2 ap2 vdd pmos_slvt l=40n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ code switch
+Nap3 ap3 taper vdd vdd pmos_slvt l=40n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
+Nasp3 early code3 ap3 vdd pmos_slvt l=40n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ code switch
+Nap4 ap4 taper vdd vdd pmos_slvt l=40n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
+Nasp4 early code4 ap4 vdd pmos_slvt l=40n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ code switch
+Nap5 ap5 taper vdd vdd pmos_slvt l=40n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
+Nasp5 early code5 ap5 vdd pmos_slvt l=40n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ code switch
 
 * second adjusting stage
-Nbfixn bfixn early vss vss nmos_slvt l=64n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ fixed part, twice the switched fins: sets the step, keeps the curve near linear
-Nbfixsn out vdd bfixn vss nmos_slvt l=64n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ always on, stacked like the fingers so both parts track over corners
-Nbfixp bfixp early vdd vdd pmos_slvt l=64n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ fixed part, twice the switched fins: sets the step, keeps the curve near linear
-Nbfixsp out vss bfixp vdd pmos_slvt l=64n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ always on, stacked like the fingers so both parts track over corners
-Nbn0 bn0 early vss vss nmos_slvt l=64n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
-Nbsn0 out codeb0 bn0 vss nmos_slvt l=64n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ code switch
-Nbn1 bn1 early vss vss nmos_slvt l=64n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
-Nbsn1 out codeb1 bn1 vss nmos_slvt l=64n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ code switch
-Nbn2 bn2 early vss vss nmos_slvt l=64n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
-Nbsn2 out codeb2 bn2 vss nmos_slvt l=64n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ code switch
-Nbn3 bn3 early vss vss nmos_slvt l=64n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
-Nbsn3 out codeb3 bn3 vss nmos_slvt l=64n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ code switch
-Nbn4 bn4 early vss vss nmos_slvt l=64n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
-Nbsn4 out codeb4 bn4 vss nmos_slvt l=64n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ code switch
-Nbn5 bn5 early vss vss nmos_slvt l=64n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
-Nbsn5 out codeb5 bn5 vss nmos_slvt l=64n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ code switch
-Nbp0 bp0 early vdd vdd pmos_slvt l=64n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
-Nbsp0 out codeb0 bp0 vdd pmos_slvt l=64n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ code switch
-Nbp1 bp1 early vdd vdd pmos_slvt l=64n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
-Nbsp1 out codeb1 bp1 vdd pmos_slvt l=64n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ code switch
-Nbp2 bp2 early vdd vdd pmos_slvt l=64n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
-Nbsp2 out codeb2 bp2 vdd pmos_slvt l=64n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ code switch
-Nbp3 bp3 early vdd vdd pmos_slvt l=64n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
-Nbsp3 out codeb3 bp3 vdd pmos_slvt l=64n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ code switch
-Nbp4 bp4 early vdd vdd pmos_slvt l=64n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
-Nbsp4 out codeb4 bp4 vdd pmos_slvt l=64n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ code switch
-Nbp5 bp5 early vdd vdd pmos_slvt l=64n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ slvt at 64 nm: slow enough edges for the range at ff, tamer spread than rvt at ss
-Nbsp5 out codeb5 bp5 vdd pmos_slvt l=64n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ code switch
+Nbfixn bfixn early vss vss nmos_slvt l=40n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ fixed part, twice the switched fins: sets the step, keeps the curve near linear
+Nbfixsn out vdd bfixn vss nmos_slvt l=40n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ always on, stacked like the fingers so both parts track over corners
+Nbfixp bfixp early vdd vdd pmos_slvt l=40n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ fixed part, twice the switched fins: sets the step, keeps the curve near linear
+Nbfixsp out vss bfixp vdd pmos_slvt l=40n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ always on, stacked like the fingers so both parts track over corners
+Nbn0 bn0 early vss vss nmos_slvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
+Nbsn0 out codeb0 bn0 vss nmos_slvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ code switch
+Nbn1 bn1 early vss vss nmos_slvt l=40n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
+Nbsn1 out codeb1 bn1 vss nmos_slvt l=40n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ code switch
+Nbn2 bn2 early vss vss nmos_slvt l=40n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
+Nbsn2 out codeb2 bn2 vss nmos_slvt l=40n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ code switch
+Nbn3 bn3 early vss vss nmos_slvt l=40n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
+Nbsn3 out codeb3 bn3 vss nmos_slvt l=40n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ code switch
+Nbn4 bn4 early vss vss nmos_slvt l=40n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
+Nbsn4 out codeb4 bn4 vss nmos_slvt l=40n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ code switch
+Nbn5 bn5 early vss vss nmos_slvt l=40n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
+Nbsn5 out codeb5 bn5 vss nmos_slvt l=40n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ code switch
+Nbp0 bp0 early vdd vdd pmos_slvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
+Nbsp0 out codeb0 bp0 vdd pmos_slvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ code switch
+Nbp1 bp1 early vdd vdd pmos_slvt l=40n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
+Nbsp1 out codeb1 bp1 vdd pmos_slvt l=40n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ code switch
+Nbp2 bp2 early vdd vdd pmos_slvt l=40n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
+Nbsp2 out codeb2 bp2 vdd pmos_slvt l=40n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ code switch
+Nbp3 bp3 early vdd vdd pmos_slvt l=40n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
+Nbsp3 out codeb3 bp3 vdd pmos_slvt l=40n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ code switch
+Nbp4 bp4 early vdd vdd pmos_slvt l=40n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
+Nbsp4 out codeb4 bp4 vdd pmos_slvt l=40n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ code switch
+Nbp5 bp5 early vdd vdd pmos_slvt l=40n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
+Nbsp5 out codeb5 bp5 vdd pmos_slvt l=40n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ code switch
 
 * wire load
 Cwinput input vss {cwire}
