@@ -80,13 +80,14 @@ def deck(corner, netlist, duty_pct, frequency, seeds, codes=CODES):
 
 
 def latency(time, wave, level, period):
-    """Delay from the input's first rising mid-level crossing to the output's first rising crossing."""
+    """Delay from the input's first rising mid-level crossing to the output's first rising crossing, taken
+    modulo the period, since a narrow input pulse at code 0 may be swallowed whole."""
     first = buffer.EDGE_SHARE * period / 2
     rises = measure.crossings(time, wave, level, "rise")
     rises = rises[rises > first]
     if rises.size == 0:
         raise CurveError("the output never rises")
-    return float(rises[0] - first)
+    return float((rises[0] - first) % period)
 
 
 def pulse_duty(time, wave, level, rise_at, period):

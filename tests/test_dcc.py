@@ -160,3 +160,9 @@ def test_averaged_keeps_every_adjuster_device_whole():
     devices = [line for line in whole.splitlines() if line.startswith("N")]
     assert len(devices) == len([line for line in mismatch.subcircuit(netlist, "dcc_adjust") if line.startswith("N")])
     assert all("delvtrand=" in line and "$" not in line for line in devices)
+
+
+def test_latency_skips_a_swallowed_first_pulse():
+    time, wave = square(50.0, delay=0.175 * PERIOD + 47e-12)
+    wave[time < 1.2 * PERIOD] = 0.0
+    assert dcc.latency(time, wave, 0.5, PERIOD) == pytest.approx(47e-12, abs=1e-12)
