@@ -4,8 +4,10 @@
 * input and taper
 Ninputn input in vss vss nmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ same gate load on n2 as clock_buffer's first stage, so the three ring nodes stay equal
 Ninputp input in vdd vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ same gate load on n2 as clock_buffer's first stage, so the three ring nodes stay equal
-Ntapern taper input vss vss nmos_rvt l=20n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ sharp edges into the first adjusting stage, whose input is about 380 fins
-Ntaperp taper input vdd vdd pmos_rvt l=20n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ sharp edges into the first adjusting stage, whose input is about 380 fins
+Nfirstn first input vss vss nmos_rvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ fanout of 2, so the input stage gives it a sharp edge
+Ntapern taper first vss vss nmos_rvt l=20n nfin=24 asej=2.592e-14 adej=2.592e-14 psej=3216n pdej=3216n  $ fanout of 6, then 16 into the first adjusting stage's 380 fins at twice the length, so its edge is sharp at ss and 7.5 GHz
+Nfirstp first input vdd vdd pmos_rvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ fanout of 2, so the input stage gives it a sharp edge
+Ntaperp taper first vdd vdd pmos_rvt l=20n nfin=24 asej=2.592e-14 adej=2.592e-14 psej=3216n pdej=3216n  $ fanout of 6, then 16 into the first adjusting stage's 380 fins at twice the length, so its edge is sharp at ss and 7.5 GHz
 
 * code buffers
 * The switch gates couple every edge back onto the code nets. Weak drivers let the wide bits' gates bounce,
@@ -43,64 +45,72 @@ Nafixsn early vdd afixn vss nmos_slvt l=40n nfin=128 asej=1.382e-13 adej=1.382e-
 Nafixp afixp taper vdd vdd pmos_slvt l=40n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ fixed part, twice the switched fins: sets the step, keeps the curve near linear
 Nafixsp early vss afixp vdd pmos_slvt l=40n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ always on, stacked like the fingers so both parts track over corners
 Nan0 an0 taper vss vss nmos_slvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
-Nasn0 early code0 an0 vss nmos_slvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ code switch
+Nasn0 early codeb0 an0 vss nmos_slvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ code switch
 Nan1 an1 taper vss vss nmos_slvt l=40n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
-Nasn1 early code1 an1 vss nmos_slvt l=40n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ code switch
+Nasn1 early codeb1 an1 vss nmos_slvt l=40n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ code switch
 Nan2 an2 taper vss vss nmos_slvt l=40n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
-Nasn2 early code2 an2 vss nmos_slvt l=40n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ code switch
+Nasn2 early codeb2 an2 vss nmos_slvt l=40n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ code switch
 Nan3 an3 taper vss vss nmos_slvt l=40n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
-Nasn3 early code3 an3 vss nmos_slvt l=40n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ code switch
+Nasn3 early codeb3 an3 vss nmos_slvt l=40n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ code switch
 Nan4 an4 taper vss vss nmos_slvt l=40n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
-Nasn4 early code4 an4 vss nmos_slvt l=40n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ code switch
+Nasn4 early codeb4 an4 vss nmos_slvt l=40n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ code switch
 Nan5 an5 taper vss vss nmos_slvt l=40n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
-Nasn5 early code5 an5 vss nmos_slvt l=40n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ code switch
+Nasn5 early codeb5 an5 vss nmos_slvt l=40n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ code switch
 Nap0 ap0 taper vdd vdd pmos_slvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
-Nasp0 early code0 ap0 vdd pmos_slvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ code switch
+Nasp0 early codeb0 ap0 vdd pmos_slvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ code switch
 Nap1 ap1 taper vdd vdd pmos_slvt l=40n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
-Nasp1 early code1 ap1 vdd pmos_slvt l=40n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ code switch
+Nasp1 early codeb1 ap1 vdd pmos_slvt l=40n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ code switch
 Nap2 ap2 taper vdd vdd pmos_slvt l=40n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
-Nasp2 early code2 ap2 vdd pmos_slvt l=40n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ code switch
+Nasp2 early codeb2 ap2 vdd pmos_slvt l=40n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ code switch
 Nap3 ap3 taper vdd vdd pmos_slvt l=40n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
-Nasp3 early code3 ap3 vdd pmos_slvt l=40n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ code switch
+Nasp3 early codeb3 ap3 vdd pmos_slvt l=40n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ code switch
 Nap4 ap4 taper vdd vdd pmos_slvt l=40n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
-Nasp4 early code4 ap4 vdd pmos_slvt l=40n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ code switch
+Nasp4 early codeb4 ap4 vdd pmos_slvt l=40n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ code switch
 Nap5 ap5 taper vdd vdd pmos_slvt l=40n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
-Nasp5 early code5 ap5 vdd pmos_slvt l=40n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ code switch
+Nasp5 early codeb5 ap5 vdd pmos_slvt l=40n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ code switch
 
 * second adjusting stage
 Nbfixn bfixn early vss vss nmos_slvt l=40n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ fixed part, twice the switched fins: sets the step, keeps the curve near linear
-Nbfixsn out vdd bfixn vss nmos_slvt l=40n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ always on, stacked like the fingers so both parts track over corners
+Nbfixsn late vdd bfixn vss nmos_slvt l=40n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ always on, stacked like the fingers so both parts track over corners
 Nbfixp bfixp early vdd vdd pmos_slvt l=40n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ fixed part, twice the switched fins: sets the step, keeps the curve near linear
-Nbfixsp out vss bfixp vdd pmos_slvt l=40n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ always on, stacked like the fingers so both parts track over corners
+Nbfixsp late vss bfixp vdd pmos_slvt l=40n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ always on, stacked like the fingers so both parts track over corners
 Nbn0 bn0 early vss vss nmos_slvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
-Nbsn0 out codeb0 bn0 vss nmos_slvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ code switch
+Nbsn0 late code0 bn0 vss nmos_slvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ code switch
 Nbn1 bn1 early vss vss nmos_slvt l=40n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
-Nbsn1 out codeb1 bn1 vss nmos_slvt l=40n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ code switch
+Nbsn1 late code1 bn1 vss nmos_slvt l=40n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ code switch
 Nbn2 bn2 early vss vss nmos_slvt l=40n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
-Nbsn2 out codeb2 bn2 vss nmos_slvt l=40n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ code switch
+Nbsn2 late code2 bn2 vss nmos_slvt l=40n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ code switch
 Nbn3 bn3 early vss vss nmos_slvt l=40n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
-Nbsn3 out codeb3 bn3 vss nmos_slvt l=40n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ code switch
+Nbsn3 late code3 bn3 vss nmos_slvt l=40n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ code switch
 Nbn4 bn4 early vss vss nmos_slvt l=40n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
-Nbsn4 out codeb4 bn4 vss nmos_slvt l=40n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ code switch
+Nbsn4 late code4 bn4 vss nmos_slvt l=40n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ code switch
 Nbn5 bn5 early vss vss nmos_slvt l=40n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
-Nbsn5 out codeb5 bn5 vss nmos_slvt l=40n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ code switch
+Nbsn5 late code5 bn5 vss nmos_slvt l=40n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ code switch
 Nbp0 bp0 early vdd vdd pmos_slvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
-Nbsp0 out codeb0 bp0 vdd pmos_slvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ code switch
+Nbsp0 late code0 bp0 vdd pmos_slvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ code switch
 Nbp1 bp1 early vdd vdd pmos_slvt l=40n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
-Nbsp1 out codeb1 bp1 vdd pmos_slvt l=40n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ code switch
+Nbsp1 late code1 bp1 vdd pmos_slvt l=40n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ code switch
 Nbp2 bp2 early vdd vdd pmos_slvt l=40n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
-Nbsp2 out codeb2 bp2 vdd pmos_slvt l=40n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ code switch
+Nbsp2 late code2 bp2 vdd pmos_slvt l=40n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ code switch
 Nbp3 bp3 early vdd vdd pmos_slvt l=40n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
-Nbsp3 out codeb3 bp3 vdd pmos_slvt l=40n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ code switch
+Nbsp3 late code3 bp3 vdd pmos_slvt l=40n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ code switch
 Nbp4 bp4 early vdd vdd pmos_slvt l=40n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
-Nbsp4 out codeb4 bp4 vdd pmos_slvt l=40n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ code switch
+Nbsp4 late code4 bp4 vdd pmos_slvt l=40n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ code switch
 Nbp5 bp5 early vdd vdd pmos_slvt l=40n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
-Nbsp5 out codeb5 bp5 vdd pmos_slvt l=40n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ code switch
+Nbsp5 late code5 bp5 vdd pmos_slvt l=40n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ code switch
+
+* output stage
+* The second stage's drains load late heavily, so a small inverter gives clock_buffer's first stage a sharp
+* edge, whose 2-fin units would otherwise see a slow one and add their offsets to the duty.
+Noutn out late vss vss nmos_rvt l=20n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n
+Noutp out late vdd vdd pmos_rvt l=20n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n
 
 * wire load
 Cwinput input vss {cwire}
 Cwtaper taper vss {cwire}
 Cwearly early vss {cwire}
+Cwfirst first vss {cwire}
+Cwlate late vss {cwire}
 Cwout out vss {cwire}
 Cwcodeb0 codeb0 vss {cwire}
 Cwcodeb1 codeb1 vss {cwire}
