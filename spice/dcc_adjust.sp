@@ -2,12 +2,17 @@
 .subckt dcc_adjust in out c0 c1 c2 c3 c4 c5 vdd vss
 
 * input and taper
+* Fanouts of about 2.5, since a slow edge here turns offsets in the small stages into duty error.
 Ninputn input in vss vss nmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ same gate load on n2 as clock_buffer's first stage, so the three ring nodes stay equal
 Ninputp input in vdd vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ same gate load on n2 as clock_buffer's first stage, so the three ring nodes stay equal
-Nfirstn first input vss vss nmos_rvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ fanout of 2, so the input stage gives it a sharp edge
-Ntapern taper first vss vss nmos_rvt l=20n nfin=24 asej=2.592e-14 adej=2.592e-14 psej=3216n pdej=3216n  $ fanout of 6, then 16 into the first adjusting stage's 380 fins at twice the length, so its edge is sharp at ss and 7.5 GHz
-Nfirstp first input vdd vdd pmos_rvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ fanout of 2, so the input stage gives it a sharp edge
-Ntaperp taper first vdd vdd pmos_rvt l=20n nfin=24 asej=2.592e-14 adej=2.592e-14 psej=3216n pdej=3216n  $ fanout of 6, then 16 into the first adjusting stage's 380 fins at twice the length, so its edge is sharp at ss and 7.5 GHz
+Nfirstn first input vss vss nmos_rvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
+Nfirstp first input vdd vdd pmos_rvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
+Nsecondn second first vss vss nmos_rvt l=20n nfin=10 asej=1.08e-14 adej=1.08e-14 psej=1340n pdej=1340n
+Nsecondp second first vdd vdd pmos_rvt l=20n nfin=10 asej=1.08e-14 adej=1.08e-14 psej=1340n pdej=1340n
+Nthirdn third second vss vss nmos_rvt l=20n nfin=26 asej=2.808e-14 adej=2.808e-14 psej=3484n pdej=3484n
+Nthirdp third second vdd vdd pmos_rvt l=20n nfin=26 asej=2.808e-14 adej=2.808e-14 psej=3484n pdej=3484n
+Ntapern taper third vss vss nmos_rvt l=20n nfin=68 asej=7.344e-14 adej=7.344e-14 psej=9112n pdej=9112n  $ fanout under 6 into the first adjusting stage, whose gate held short of the rail at ss with 24 fins
+Ntaperp taper third vdd vdd pmos_rvt l=20n nfin=68 asej=7.344e-14 adej=7.344e-14 psej=9112n pdej=9112n  $ fanout under 6 into the first adjusting stage, whose gate held short of the rail at ss with 24 fins
 
 * code buffers
 * The switch gates couple every edge back onto the code nets. Weak drivers let the wide bits' gates bounce,
@@ -110,6 +115,8 @@ Cwinput input vss {cwire}
 Cwtaper taper vss {cwire}
 Cwearly early vss {cwire}
 Cwfirst first vss {cwire}
+Cwsecond second vss {cwire}
+Cwthird third vss {cwire}
 Cwlate late vss {cwire}
 Cwout out vss {cwire}
 Cwcodeb0 codeb0 vss {cwire}
