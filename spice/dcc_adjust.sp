@@ -43,12 +43,13 @@ Ncoden5 code5 codeb5 vss vss nmos_rvt l=20n nfin=16 asej=1.728e-14 adej=1.728e-1
 Ncodep5 code5 codeb5 vdd vdd pmos_rvt l=20n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n  $ holds the switch gates against the edges they couple
 
 * first adjusting stage
-* A higher code adds pull-down and takes away pull-up in equal fins, so the falling edge of early comes
-* sooner and its rising edge later. The second stage is the mirror image, so both move the duty the same way.
-Nafixn afixn taper vss vss nmos_slvt l=40n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ fixed part, twice the switched fins: sets the step, keeps the curve near linear
-Nafixsn early vdd afixn vss nmos_slvt l=40n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ always on, stacked like the fingers so both parts track over corners
-Nafixp afixp taper vdd vdd pmos_slvt l=40n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ fixed part, twice the switched fins: sets the step, keeps the curve near linear
-Nafixsp early vss afixp vdd pmos_slvt l=40n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ always on, stacked like the fingers so both parts track over corners
+* A higher code adds pull-up and takes away pull-down in equal fins (the switches here take the complement),
+* so early rises sooner and falls later. The second stage is the mirror image, so both raise the duty.
+* The fixed parts lean one code upwards (a fin each way in each stage), which centres the untrimmed duty at ss.
+Nafixn afixn taper vss vss nmos_slvt l=40n nfin=127 asej=1.372e-13 adej=1.372e-13 psej=17018n pdej=17018n  $ fixed part, about twice the switched fins: sets the step, keeps the curve near linear
+Nafixsn early vdd afixn vss nmos_slvt l=40n nfin=127 asej=1.372e-13 adej=1.372e-13 psej=17018n pdej=17018n  $ always on, stacked like the fingers so both parts track over corners
+Nafixp afixp taper vdd vdd pmos_slvt l=40n nfin=129 asej=1.393e-13 adej=1.393e-13 psej=17286n pdej=17286n  $ fixed part, about twice the switched fins: sets the step, keeps the curve near linear
+Nafixsp early vss afixp vdd pmos_slvt l=40n nfin=129 asej=1.393e-13 adej=1.393e-13 psej=17286n pdej=17286n  $ always on, stacked like the fingers so both parts track over corners
 Nan0 an0 taper vss vss nmos_slvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
 Nasn0 early codeb0 an0 vss nmos_slvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ code switch
 Nan1 an1 taper vss vss nmos_slvt l=40n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
@@ -75,10 +76,10 @@ Nap5 ap5 taper vdd vdd pmos_slvt l=40n nfin=32 asej=3.456e-14 adej=3.456e-14 pse
 Nasp5 early codeb5 ap5 vdd pmos_slvt l=40n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n  $ code switch
 
 * second adjusting stage
-Nbfixn bfixn early vss vss nmos_slvt l=40n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ fixed part, twice the switched fins: sets the step, keeps the curve near linear
-Nbfixsn late vdd bfixn vss nmos_slvt l=40n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ always on, stacked like the fingers so both parts track over corners
-Nbfixp bfixp early vdd vdd pmos_slvt l=40n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ fixed part, twice the switched fins: sets the step, keeps the curve near linear
-Nbfixsp late vss bfixp vdd pmos_slvt l=40n nfin=128 asej=1.382e-13 adej=1.382e-13 psej=17152n pdej=17152n  $ always on, stacked like the fingers so both parts track over corners
+Nbfixn bfixn early vss vss nmos_slvt l=40n nfin=129 asej=1.393e-13 adej=1.393e-13 psej=17286n pdej=17286n  $ fixed part, about twice the switched fins: sets the step, keeps the curve near linear
+Nbfixsn late vdd bfixn vss nmos_slvt l=40n nfin=129 asej=1.393e-13 adej=1.393e-13 psej=17286n pdej=17286n  $ always on, stacked like the fingers so both parts track over corners
+Nbfixp bfixp early vdd vdd pmos_slvt l=40n nfin=127 asej=1.372e-13 adej=1.372e-13 psej=17018n pdej=17018n  $ fixed part, about twice the switched fins: sets the step, keeps the curve near linear
+Nbfixsp late vss bfixp vdd pmos_slvt l=40n nfin=127 asej=1.372e-13 adej=1.372e-13 psej=17018n pdej=17018n  $ always on, stacked like the fingers so both parts track over corners
 Nbn0 bn0 early vss vss nmos_slvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
 Nbsn0 late code0 bn0 vss nmos_slvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ code switch
 Nbn1 bn1 early vss vss nmos_slvt l=40n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz

@@ -25,7 +25,7 @@ Longer fingers widen the range at ff (64 nm gave -22.3/+21.9 ps) but tripled the
 7.5 GHz: the buffer bench's duty deck at tt read 39.81 to 52.90 % over 30 seeds at 64 nm, against 46.39 to
 53.29 % at 40 nm and 49.44 to 51.68 % for clock_buffer alone. The cell is kept at 40 nm, and it still fails
 the untrimmed rows: 46.39 to 53.29 % at tt and 37.21 to 56.34 % at ss. The same seeds (21 low, 8 high) are
-worst at both corners, and seed 21 was already the lowest with clock_buffer alone. The cause is not found yet.
-A suspect is the edge at the adjuster's output, which carries the drains of every finger of the second stage
-and reaches clock_buffer's 2-fin first stage slower than the ring's own edge did, so that stage's offsets
-weigh more. Two fixed inverters after the second stage would test that.
+worst at both corners, and seed 21 was already the lowest with clock_buffer alone. A small inverter after the
+second stage, which gives clock_buffer's 2-fin first stage a sharp edge again, brought this to 49.22 to 53.27 %
+at tt and 48.05 to 55.69 % at ss. The rest of the spread came from the taper's partial swing (see the note
+"dcc_adjust: untrimmed duty at code 32").
