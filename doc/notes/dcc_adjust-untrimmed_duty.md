@@ -41,8 +41,9 @@ follows the corners roughly as the error did. The ss floor keeps only 0.30 % of 
 ## Range and step
 
 The nominal curve at 5.0 GHz was run with one instance each at codes 0, 16, 31, 32, 33, 48 and 63 (no offsets,
-clock_buffer into 20 fF, the same input as the duty deck). The range rows still fail at every corner. The
-sharper edge into the first adjusting stage shortened its delay, and the range is a share of that delay.
+clock_buffer into 20 fF, the same input as the duty deck). The range rows still fail at every corner. At tt the
+range was about ±8.7 % with the 24-fin taper. The sharper edge into the first adjusting stage likely shortened
+its delay, of which the range is a share.
 
 | Corner | Code 0 | Code 63 | Mean step | Step 31 to 32, 32 to 33 |
 |---|---|---|---|---|
@@ -50,7 +51,20 @@ sharper edge into the first adjusting stage shortened its delay, and the range i
 | ss | -22.44 ps (-11.2 %) | +21.42 ps (+10.7 %) | 0.70 ps | 0.55, 0.69 ps |
 | ff | -12.31 ps (-6.2 %) | +11.97 ps (+6.0 %) | 0.39 ps | 0.33, 0.38 ps |
 
-Only these seven codes were run, so monotonicity over every code and seed is still open, as is 7.5 GHz.
+At 7.5 GHz the targets are ±16.7 ps, and the step at ss already breaks the 0.8 ps limit near the centre:
+
+| Corner | Code 0 | Code 63 | Mean step | Step 31 to 32, 32 to 33 |
+|---|---|---|---|---|
+| tt | -16.13 ps (-12.1 %) | +15.57 ps (+11.7 %) | 0.50 ps | 0.39, 0.50 ps |
+| ss | -30.16 ps (-22.6 %) | +28.43 ps (+21.3 %) | 0.93 ps | 0.62, 0.83 ps |
+| ff | -12.42 ps (-9.3 %) | +12.10 ps (+9.1 %) | 0.39 ps | 0.32, 0.39 ps |
+
+At ss the curve bends upwards towards both ends at 7.5 GHz (about 1.05 ps a step from 0 to 16 and from 48 to 63),
+probably because a code near either end weakens one side so far that its node barely settles in a half period.
+
+Every code was run nominally at the two extreme cases. At ss, 7.5 GHz, every step rises, from 0.62 ps (31 to 32)
+to 1.36 ps (0 to 1), and most steps exceed 0.8 ps. At ff, 5.0 GHz, the steps lie between 0.33 and 0.43 ps.
+Monotonicity under mismatch (30 seeds at every code) was not run.
 
 Note that the two targets cannot both be met with six bits. From code 32 to code 63 there are 31 steps, and
 31 steps of 0.8 ps give at most 24.8 ps, short of the 25 ps needed at 5.0 GHz even with every step at the
