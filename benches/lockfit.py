@@ -9,7 +9,7 @@ import spicelib
 from measure import MeasureError
 
 # blocks of pll_core that the phase integrator and its divided clock stand in for
-REPLACED = ("xbias", "xring", "xdiv2", "xdummy", "xbuffer", "xduty", "xcount")
+REPLACED = ("xbias", "xring", "xdiv2", "xdummy", "xdcc", "xbuffer", "xduty", "xcount")
 FIT_DEGREE = 2
 # divided-clock slope at mid-level matches the reference's 20 ps ramp
 EDGE_TIME = loopsetup.REF_EDGE

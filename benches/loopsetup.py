@@ -41,9 +41,11 @@ BIAS_DRIVEN = {"vdd", "vctrl", "up", "upb", "dn", "dnb", "d0", "d1", "d2", "d3",
                "hold_low", "hold_mid", "hold_high"}
 
 PORTS = ("ref div fclk b0 b1 b2 b3 b4 b5 b6 b7 d0 d1 d2 d3 m0 m1 m2 m3 cp_en bias_en "
-         "hold_low hold_mid hold_high chop comparator_en "
+         "hold_low hold_mid hold_high dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 chop comparator_en "
          "above_high below_low duty_high").split()
 INPUTS = [port for port in PORTS if port not in ("ref", "div", "fclk", "above_high", "below_low", "duty_high")]
+# duty adjuster's centre code, which the loop decks hold; the duty search moves fclk's edges, not its frequency
+DUTY_CENTRE = 32
 
 
 @dataclass
@@ -56,6 +58,7 @@ class Setting:
     cp_en: int = 1
     bias_en: int = 1
     hold: str = ""
+    duty: int = DUTY_CENTRE
     chop: int = 0
     comparator_en: int = 1
 
@@ -66,9 +69,15 @@ class Setting:
         levels |= {f"m{k}": (m >> k) & 1 for k in range(4)}
         levels |= {"cp_en": self.cp_en, "bias_en": self.bias_en}
         levels |= {name: int(name == self.hold) for name in TAPS}
+        levels |= duty_levels(self.duty)
         levels |= {"chop": self.chop, "comparator_en": self.comparator_en}
         return levels
 
+
+def duty_levels(code):
+    if not 0 <= code <= 63:
+        raise spicelib.SimulationError(f"duty code {code} is outside 0 to 63")
+    return {f"dcc{k}": (code >> k) & 1 for k in range(6)}
 
 
 @dataclass
@@ -198,12 +207,11 @@ def bias_start(folder, corner, vctrl, temperature=None, prefix=""):
 
 
 def oscillator_deck(band, hold="", source=None, bias_from=None):
-    """The ring with its real loads (div2 on n1, a dummy div2 on n3, the clock buffer and its 20 fF on n2),
-    its bias, and the ladder. The duty detector loads fclk only through its 500 kOhm low-pass, so it is left
-    out here; the decks of the whole core carry it. Vctrl is the loop filter node, held by the hold switches, or, with source,
+    """The ring with its real loads (div2 on n1, a dummy div2 on n3, the duty adjuster at its centre code, the
+    clock buffer and its 20 fF on n2), its bias, and the ladder. Vctrl is the loop filter node, held by the hold switches, or, with source,
     driven by the source vvctrl at that voltage. With bias_from, bias_en rises only at that time."""
     levels = {f"b{k}": int(k < band) for k in range(8)} | {"bias_en": 1}
-    levels |= {name: int(name == hold) for name in TAPS}
+    levels |= {name: int(name == hold) for name in TAPS} | duty_levels(DUTY_CENTRE)
     lines = ["vsupply vdd 0 {vdd}"]
     for name, level in levels.items():
         drive = f"{'{vdd}' if level else 0}"
@@ -215,7 +223,8 @@ def oscillator_deck(band, hold="", source=None, bias_from=None):
               "xring n1 n2 n3 vbp vbn b0 b1 b2 b3 b4 b5 b6 b7 vdd 0 ring",
               "xdiv2 n1 half halfb vdd 0 div2",
               "xdummy n3 dummy dummyb vdd 0 div2",
-              "xbuffer n2 fclk vdd 0 clock_buffer",
+              "xdcc n2 adjusted dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 vdd 0 dcc_adjust",
+              "xbuffer adjusted fclk vdd 0 clock_buffer",
               f"cload fclk 0 {LOAD:g}"]
     if source is None:
         lines += ["xfilter vctrl 0 loop_filter",
