@@ -45,11 +45,12 @@ Ncodep5 code5 codeb5 vdd vdd pmos_rvt l=20n nfin=16 asej=1.728e-14 adej=1.728e-1
 * first adjusting stage
 * A higher code adds pull-up and takes away pull-down in equal fins (the switches here take the complement),
 * so early rises sooner and falls later. The second stage is the mirror image, so both raise the duty.
-* The fixed parts lean one code upwards (a fin each way in each stage), which centres the untrimmed duty at ss.
-Nafixn afixn taper vss vss nmos_slvt l=40n nfin=127 asej=1.372e-13 adej=1.372e-13 psej=17018n pdej=17018n  $ fixed part, about twice the switched fins: sets the step, keeps the curve near linear
-Nafixsn early vdd afixn vss nmos_slvt l=40n nfin=127 asej=1.372e-13 adej=1.372e-13 psej=17018n pdej=17018n  $ always on, stacked like the fingers so both parts track over corners
-Nafixp afixp taper vdd vdd pmos_slvt l=40n nfin=129 asej=1.393e-13 adej=1.393e-13 psej=17286n pdej=17286n  $ fixed part, about twice the switched fins: sets the step, keeps the curve near linear
-Nafixsp early vss afixp vdd pmos_slvt l=40n nfin=129 asej=1.393e-13 adej=1.393e-13 psej=17286n pdej=17286n  $ always on, stacked like the fingers so both parts track over corners
+* The fixed parts lean about 1.5 codes upwards (two fins each way here, one in the second stage), which
+* centres the untrimmed duty between its ss floor and ff ceiling.
+Nafixn afixn taper vss vss nmos_slvt l=40n nfin=126 asej=1.361e-13 adej=1.361e-13 psej=16884n pdej=16884n  $ fixed part, about twice the switched fins: sets the step, keeps the curve near linear
+Nafixsn early vdd afixn vss nmos_slvt l=40n nfin=126 asej=1.361e-13 adej=1.361e-13 psej=16884n pdej=16884n  $ always on, stacked like the fingers so both parts track over corners
+Nafixp afixp taper vdd vdd pmos_slvt l=40n nfin=130 asej=1.404e-13 adej=1.404e-13 psej=17420n pdej=17420n  $ fixed part, about twice the switched fins: sets the step, keeps the curve near linear
+Nafixsp early vss afixp vdd pmos_slvt l=40n nfin=130 asej=1.404e-13 adej=1.404e-13 psej=17420n pdej=17420n  $ always on, stacked like the fingers so both parts track over corners
 Nan0 an0 taper vss vss nmos_slvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz
 Nasn0 early codeb0 an0 vss nmos_slvt l=40n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n  $ code switch
 Nan1 an1 taper vss vss nmos_slvt l=40n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ slvt: less spread between ss and ff than rvt; 40 nm, since 64 nm tripled the duty spread under mismatch at 7.5 GHz

@@ -50,7 +50,7 @@ each into repeated instances of the unit below, with a delvtrand each.
 | charge_pump | replica amplifier loads NPrl1, NPrl2 (8 fins each) and second stage NPst2 (64 fins) | pmos_slvt, l = 42 nm, 1 fin |
 | charge_pump | replica amplifier pair NNra1, NNra2 (8 fins each) | nmos_slvt, l = 21 nm, 4 fins |
 | pfd | none merged: every gate is its own helper subcircuit instance | each device as drawn |
-| dcc_adjust | every device (fixed stacks of 127 and 129 fins, binary fingers of 1 to 32 fins, input, taper and code buffers) | 1 fin of its own kind |
+| dcc_adjust | every device (fixed stacks of 126 to 130 fins, binary fingers of 1 to 32 fins, input, taper and code buffers) | 1 fin of its own kind |
 | duty_detector | none merged: the input swap and the output multiplexer are drawn as single instances, and its comparator is the comparator cell above | each device as drawn |
 
 Every other transistor of these blocks is one instance with its own offset in the mismatch benches. The

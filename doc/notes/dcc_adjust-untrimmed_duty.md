@@ -30,16 +30,20 @@ under 6. Every internal node now swings rail to rail at ss, 7.5 GHz.
 | taper 2, 4, 24 (d2956f4) | 49.22 to 53.27 % | 48.05 to 55.69 % | not run |
 | taper 2, 4, 10, 26, 68 | 48.89 to 51.87 % | 46.67 to 51.03 % | 49.47 to 52.07 % |
 | same, fixed parts one code up | 49.28 to 52.25 % | 47.30 to 51.65 % | 49.78 to 52.38 % |
+| same, fixed parts about 1.5 codes up | 49.48 to 52.45 % | 47.64 to 51.98 % | 49.94 to 52.54 % |
 
 ## Centring the mean
 
 With the longer taper the ss mean fell about 1.1 % below the middle, while tt and ff sat slightly above it.
-Each stage's fixed part now leans one code upwards: the first stage has 129 fins of pull-up and 127 of
-pull-down, the second the reverse. One code moves the duty by about 0.6 % at ss and 0.4 % at tt, so the offset
-follows the corners roughly as the error did. The ss floor keeps only 0.30 % of margin.
+The fixed parts now lean upwards. One code (129 fins of pull-up and 127 of pull-down in the first stage, the
+reverse in the second) left only 0.30 % of margin at the ss floor. With two more fins moved in the first stage
+(130 and 126), about 1.5 codes, the smallest margin is 0.46 % (ff ceiling) and the ss floor keeps 0.64 %. One
+code moves the duty by about 0.6 % at ss and 0.4 % at tt, so the lean follows the corners roughly as the error
+did.
 
 ## Range and step
 
+The curves below were run with the one-code lean, which shifts them by half a code from the final sizing.
 The nominal curve at 5.0 GHz was run with one instance each at codes 0, 16, 31, 32, 33, 48 and 63 (no offsets,
 clock_buffer into 20 fF, the same input as the duty deck). The range rows still fail at every corner. At tt the
 range was about ±8.7 % with the 24-fin taper. The sharper edge into the first adjusting stage likely shortened
