@@ -20,10 +20,10 @@ The 2-fin input stage alone gave about 2.5 times the spread that the same stage 
 A nominal run at ss showed why: the taper node swung only from 0.02 to 0.58 V on a 0.665 V supply, since 24
 fins drove the first adjusting stage's 382 fins at twice the length. A signal that does not reach the rail
 turns a timing error into a level error, and the next stage's threshold turns it back into a larger timing
-error. The same mechanism explains why 64 nm fingers tripled the spread.
+error. The same mechanism probably made 64 nm fingers triple the spread.
 
 The taper now has five stages of 2, 4, 10, 26 and 68 fins, each with a fanout of about 2.5 and the last
-under 6. Every internal node now swings rail to rail at ss, 7.5 GHz.
+under 6. In the same nominal run every taper node now swings rail to rail, and early stops 20 mV short.
 
 | Sizing | tt | ss | ff |
 |---|---|---|---|
