@@ -13,17 +13,23 @@ import spicelib
 FREQUENCIES = (5.0e9, 7.5e9)
 INPUT_DUTIES = (40, 50, 60)
 STEPS = 50
-SETTLE_CYCLES = 2
+TOP = 63
+CENTRE = 32
 
-# Each code is held two cycles and the pulse that enters in the second is measured. The code changes at 0.6 of
-# a cycle, while the input is high or falling, so that pulse's edges are through the adjuster before the next
-# change even at ss, 7.5 GHz and 60 % input. The CPU budget allows these codes, not all 64. They take in both sides of the carry of
-# every bit from 8 up; between them the curve is interpolated, and only where the measured codes rise.
-CODES = (0, 7, 8, 16, 31, 32, 47, 48, 56, 63)
+# Each code is held two cycles and the pulse that enters in the second is measured. The chain's latency is about
+# a period at 7.5 GHz, and with one cycle a code the repeated code 32 read up to 15 % apart there (tt, 60 %
+# input). The code moves at CODE_PHASE of the hold's first cycle, 0.2 of a period before the measured pulse
+# starts to rise and a period after its fall passes mid-level (60 % input).
+# The first code is 32 from the operating point and sets the latency. Its pulse reads up to 0.4 % off the
+# later ones, so it takes no part in the check that code 32 after 31 and after 63 agree within
+# SETTLE_TOLERANCE. The measured codes take in both sides of the carry of bits 3, 4 and 5; between them the
+# curve is interpolated, and only where the measured codes rise.
+CODES = (0, 7, 8, 31, 32, 47, 48, 63)
+SEQUENCE = (CENTRE, *CODES, CENTRE)
+SETTLE_TOLERANCE = 0.1
 CODE_CYCLES = 2
 CODE_EDGE = 5e-12
-CODE_PHASE = 0.6
-TOP = 63
+CODE_PHASE = 0.8
 
 
 class CurveError(measure.MeasureError):
@@ -40,11 +46,11 @@ def input_source(duty_pct, period, vdd):
 
 
 def code_start(index, period):
-    return (SETTLE_CYCLES + CODE_CYCLES * index) * period
+    return CODE_CYCLES * index * period
 
 
 def code_sources(codes, period, vdd):
-    """One PWL source a code bit, stepping through codes, each held CODE_CYCLES from its start."""
+    """One PWL source a code bit, stepping through codes, each held CODE_CYCLES from CODE_PHASE of its first."""
     lines = []
     for bit in range(6):
         points = [(0.0, vdd * ((codes[0] >> bit) & 1))]
@@ -57,8 +63,9 @@ def code_sources(codes, period, vdd):
     return lines
 
 
-def deck(corner, netlist, duty_pct, frequency, seeds, codes=CODES):
+def deck(corner, netlist, duty_pct, frequency, seeds, codes=SEQUENCE):
     period = 1 / frequency
+    # the last pulse leaves the buffer about a period late and must fall inside the run
     stop = code_start(len(codes), period) + period
     bits = " ".join(f"c{bit}" for bit in range(6))
     lines = ["vsupply vdd 0 {vdd}", f"vclock source 0 {input_source(duty_pct, period, corner.vdd)}",
@@ -80,21 +87,22 @@ def deck(corner, netlist, duty_pct, frequency, seeds, codes=CODES):
 
 
 def latency(time, wave, level, period):
-    """Delay from the input's first rising mid-level crossing to the output's first rising crossing, taken
-    modulo the period, since a narrow input pulse at code 0 may be swallowed whole."""
+    """Delay from the input's first rising mid-level crossing to the output's first rising crossing. It can
+    exceed a period (about 1.0 of one at 7.5 GHz), so the first pulse must not be swallowed, and the sequence
+    opens at code 32."""
     first = buffer.EDGE_SHARE * period / 2
     rises = measure.crossings(time, wave, level, "rise")
     rises = rises[rises > first]
     if rises.size == 0:
         raise CurveError("the output never rises")
-    return float((rises[0] - first) % period)
+    return float(rises[0] - first)
 
 
 def pulse_duty(time, wave, level, rise_at, period):
     """Duty in percent of the output pulse whose rising edge falls within half a period of rise_at. A pulse
     that the chain swallowed reads 0 or 100 from the level it stayed at."""
     time, wave = measure._checked(time, wave)
-    if not (time[0] <= rise_at - period / 2 and rise_at + period / 2 <= time[-1]):
+    if not (time[0] <= rise_at and rise_at + period / 2 <= time[-1]):
         raise CurveError(f"the pulse expected at {rise_at * 1e9:.3f} ns is not inside the run")
     rises = measure.crossings(time, wave, level, "rise")
     falls = measure.crossings(time, wave, level, "fall")
@@ -123,6 +131,20 @@ def measured_curves(data, seeds, codes, period, vdd):
         curves[seed] = [pulse_duty(time, wave, vdd / 2, code_start(index, period) + period + rise, period)
                         for index in range(len(codes))]
     return curves
+
+
+def settled_codes(duties, sequence=SEQUENCE, codes=CODES):
+    """(duty at each of codes, spread of the duties measured at the code that sequence repeats, leaving out its
+    first pulse) from the duties measured along sequence, which is codes between two pulses at one code."""
+    duties = np.asarray(duties, dtype=float)
+    if duties.shape != (len(sequence),) or not np.all(np.isfinite(duties)):
+        raise CurveError(f"{len(sequence)} duties expected along the code sequence, got {duties.size}")
+    if tuple(sequence[1:-1]) != tuple(codes) or sequence[0] != sequence[-1]:
+        raise CurveError("the sequence must be the codes between two pulses at one code")
+    repeats = [duties[index] for index, code in enumerate(sequence) if code == sequence[0] and index]
+    if len(repeats) < 2:
+        raise CurveError("the repeated code must also be among the measured codes")
+    return list(duties[1:-1]), float(np.ptp(repeats))
 
 
 def full_curve(codes, duties):
@@ -177,7 +199,7 @@ def main():
     seeds = mismatch.SEEDS
     results, failures = [], []
     nonmonotonic = 0
-    step_pct = step_ps = 0.0
+    step_pct = step_ps = settle_error = 0.0
     range_low = range_high = np.inf
     with open(folder / "dcc.txt", "w") as log:
         levels = dutydetector.thresholds(folder, corner, netlist, log, seeds)
@@ -188,11 +210,13 @@ def main():
                 text, stop = deck(corner, netlist, duty_in, frequency, seeds)
                 spicelib.run(folder, name, text, corner, stop_time=stop,
                              title=f"duty against code, {duty_in} % input at {frequency / 1e9:.1f} GHz")
-                curves = measured_curves(spicelib.read_raw(folder / f"{name}.raw"), seeds, CODES, period,
+                curves = measured_curves(spicelib.read_raw(folder / f"{name}.raw"), seeds, SEQUENCE, period,
                                          corner.vdd)
-                for seed, duties in curves.items():
-                    log.write(f"{name} seed {seed:2d}: " + " ".join(f"{c}:{d:.2f}" for c, d in zip(CODES, duties))
+                for seed, along in curves.items():
+                    log.write(f"{name} seed {seed:2d}: " + " ".join(f"{c}:{d:.2f}" for c, d in zip(SEQUENCE, along))
                               + "\n")
+                    duties, spread = settled_codes(along)
+                    settle_error = max(settle_error, spread)
                     nonmonotonic += falling_steps(CODES, duties)
                     step = largest_step(CODES, duties)
                     step_pct, step_ps = max(step_pct, step), max(step_ps, step * period * 1e10)
@@ -200,12 +224,14 @@ def main():
                     range_low, range_high = min(range_low, low), min(range_high, high)
                     low_pct, high_pct = (100 * level / corner.vdd for level in levels[seed])
                     try:
+                        if spread > SETTLE_TOLERANCE:
+                            raise CurveError(f"code {CENTRE} reads {spread:.3f} % apart along the sequence")
                         replay = dutysearch.replay(full_curve(CODES, duties), low_pct, high_pct)
                     except CurveError as error:
-                        # no monotonic curve to search: a failed case, at its worst duty
+                        # no settled, monotonic curve to search: a failed case, at its worst duty
                         failures.append(name)
                         log.write(f"{name} seed {seed:2d}: {error}\n")
-                        results.append(min(duties, key=lambda value: -abs(value - 50)))
+                        results.append(max(duties, key=lambda value: abs(value - 50)))
                         continue
                     if replay["failed"]:
                         failures.append(name)
@@ -221,6 +247,7 @@ def main():
     spicelib.figure("dcc_range_low_pct", range_low)
     spicelib.figure("dcc_range_high_pct", range_high)
     spicelib.figure("dcc_nonmonotonic", nonmonotonic)
+    spicelib.figure("dcc_settle_error_pct", settle_error)
     spicelib.figure("dcc_failed", len(failures))
     worst, mean = detector_offsets(levels, corner.vdd)
     spicelib.figure("detector_offset_max_pct", worst)

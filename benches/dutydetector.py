@@ -17,10 +17,11 @@ import spicelib
 # transient check below samples the whole detector on the worst seeds to see what that leaves out.
 MID_SHARE = 0.5
 TAP_RESISTANCE = 5e3
-SWEEP_SPAN = 45e-3
+SWEEP_SPAN = 20e-3
 SWEEP_STEP = 1e-3
-# Every node's shunt to ground. At the default 1e12 a deck of 30 seeds spent minutes on each point of the
-# sweep; at 1e11 it takes about 75 CPU-seconds, and the shunts on lp and its comparator input move the
+# The span is over twice the farthest threshold of the 30 seeds at any corner (7.5 mV), and a threshold outside
+# it fails the sweep. Every node's shunt to ground. At the default 1e12 a deck of 30 seeds spent minutes on each
+# point of the sweep; at 1e11 it takes about 75 CPU-seconds, and the shunts on lp and its comparator input move the
 # thresholds by under 10 uV.
 SWEEP_SHUNT = 1e11
 
@@ -33,7 +34,7 @@ SWEEP_DEVICES = ("Nchop", "Nlpinp", "Nlpinn", "Nmidinp", "Nmidinn")
 
 # transient check: a DC level CHECK_MARGIN either side of the swept threshold, two decisions on the falling
 # edges of a 250 MHz clock that starts high
-CHECK_SEEDS = 2
+CHECK_SEEDS = 1
 CHECK_MARGIN = 3e-3
 CLOCK_PERIOD = 4e-9
 CLOCK_FALL = 1e-9

@@ -162,7 +162,72 @@ def test_averaged_keeps_every_adjuster_device_whole():
     assert all("delvtrand=" in line and "$" not in line for line in devices)
 
 
-def test_latency_skips_a_swallowed_first_pulse():
-    time, wave = square(50.0, delay=0.175 * PERIOD + 47e-12)
-    wave[time < 1.2 * PERIOD] = 0.0
-    assert dcc.latency(time, wave, 0.5, PERIOD) == pytest.approx(47e-12, abs=1e-12)
+def test_latency_longer_than_a_period():
+    time, wave = square(50.0, delay=0.175 * PERIOD + PERIOD + 13e-12)
+    assert dcc.latency(time, wave, 0.5, PERIOD) == pytest.approx(PERIOD + 13e-12, abs=1e-12)
+
+
+def test_latency_of_a_silent_output_fails():
+    time, _ = square(50.0)
+    with pytest.raises(measure.MeasureError):
+        dcc.latency(time, np.zeros_like(time), 0.5, PERIOD)
+
+
+# code sequence
+
+def sequence_duties(first=46.0, middle=46.0, last=46.0):
+    duties = dict(zip(dcc.CODES, np.linspace(30.0, 62.0, len(dcc.CODES))))
+    along = [first] + [duties[code] for code in dcc.CODES] + [last]
+    along[1 + dcc.CODES.index(dcc.CENTRE)] = middle
+    return along
+
+
+def test_settled_codes_known_answer():
+    duties, spread = dcc.settled_codes(sequence_duties(45.0, 46.2, 46.05))
+    assert len(duties) == len(dcc.CODES)
+    assert duties[0] == pytest.approx(30.0) and duties[-1] == pytest.approx(62.0)
+    assert duties[dcc.CODES.index(dcc.CENTRE)] == pytest.approx(46.2)
+    assert spread == pytest.approx(0.15)
+
+
+def test_settle_spread_in_both_orders():
+    assert dcc.settled_codes(sequence_duties(46.0, 46.0, 46.5))[1] == pytest.approx(0.5)
+    assert dcc.settled_codes(sequence_duties(46.0, 46.5, 46.0))[1] == pytest.approx(0.5)
+    # the first pulse, from the operating point, is left out
+    assert dcc.settled_codes(sequence_duties(47.0, 46.0, 46.0))[1] == 0
+
+
+def test_settled_codes_refuse_garbled_input():
+    along = sequence_duties()
+    with pytest.raises(dcc.CurveError):
+        dcc.settled_codes(along[:-1])
+    along[3] = float("nan")
+    with pytest.raises(dcc.CurveError):
+        dcc.settled_codes(along)
+    with pytest.raises(dcc.CurveError):
+        dcc.settled_codes(sequence_duties(), sequence=(0, *dcc.CODES, 32))
+    with pytest.raises(dcc.CurveError):
+        dcc.settled_codes([46.0, 30.0, 62.0, 46.0], sequence=(32, 0, 63, 32), codes=(0, 63))
+    assert dcc.settled_codes([46.0, 30.0, 46.1, 62.0, 46.0], sequence=(32, 0, 32, 63, 32),
+                             codes=(0, 32, 63))[1] == pytest.approx(0.1)
+
+
+def test_codes_move_once_a_hold_between_measured_pulses():
+    # the measured pulse enters at 1.0 of its hold and falls at 1.6 with a 60 % input
+    for period in (1 / 5.0e9, 1 / 7.5e9):
+        lines = dcc.code_sources(dcc.SEQUENCE, period, 0.7)
+        points = [float(word) for line in lines for word in re.search(r"pwl\((.*)\)", line)[1].split()[::2]]
+        moves = np.asarray(sorted(set(points))[1:]) / period
+        assert moves.size == 2 * (len(dcc.SEQUENCE) - 1)
+        phase = moves % dcc.CODE_CYCLES
+        assert np.all(phase > 0.7) and np.all(phase < 0.9)
+
+
+def test_sequence_measures_each_pulse_once():
+    time, wave = square(50.0, cycles=2 * len(dcc.SEQUENCE) + 1, delay=0.175 * PERIOD + 20e-12)
+    curves = dcc.measured_curves({"time": time, "v(fclk1)": wave}, [1], dcc.SEQUENCE, PERIOD, 1.0)
+    assert len(curves[1]) == len(dcc.SEQUENCE)
+    assert curves[1] == [pytest.approx(50.0, abs=0.3)] * len(dcc.SEQUENCE)
+    short = time <= 2 * len(dcc.SEQUENCE) * PERIOD - 0.5 * PERIOD
+    with pytest.raises(measure.MeasureError):
+        dcc.measured_curves({"time": time[short], "v(fclk1)": wave[short]}, [1], dcc.SEQUENCE, PERIOD, 1.0)
