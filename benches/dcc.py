@@ -12,6 +12,8 @@ import spicelib
 
 FREQUENCIES = (5.0e9, 7.5e9)
 INPUT_DUTIES = (40, 50, 60)
+# Against a period/80 on one deck (tt, 7.5 GHz, 60 % input, 30 seeds) a period/50 moved the duties by up to
+# 0.11 % and the steps by 0.03 % a code, and a period/20 by 1.45 % and 1.9 %.
 STEPS = 50
 TOP = 63
 CENTRE = 32
@@ -65,8 +67,8 @@ def code_sources(codes, period, vdd):
 
 def deck(corner, netlist, duty_pct, frequency, seeds, codes=SEQUENCE):
     period = 1 / frequency
-    # the last pulse leaves the buffer about a period late and must fall inside the run
-    stop = code_start(len(codes), period) + period
+    # the last pulse leaves the buffer up to 1.3 periods late (ss, 7.5 GHz) and must fall inside the run
+    stop = code_start(len(codes), period) + 2 * period
     bits = " ".join(f"c{bit}" for bit in range(6))
     lines = ["vsupply vdd 0 {vdd}", f"vclock source 0 {input_source(duty_pct, period, corner.vdd)}",
              *code_sources(codes, period, corner.vdd)]
