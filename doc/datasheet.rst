@@ -20,9 +20,9 @@ Block diagram
 ::
 
    ref 250 MHz --> pfd --up/dn--> charge_pump --> vctrl --+-- loop_filter (R, C1, C2 = C1/20)
-                    ^            (dac[3:0], cp_en)        +-- vco_bias --> ring (3 stages, band[7:0]) --+--> clock_buffer --> fclk
-                    |                                     +-- vctrl_hold <-- ladder taps (hold_*)       |                        |
-                    |                                     +-- comparator x2 --> above_high, below_low   |   duty_detector <------+
+                    ^            (dac[3:0], cp_en)        +-- vco_bias --> ring (3 stages, band[7:0]) --+--> dcc_adjust --> clock_buffer --> fclk
+                    |                                     +-- vctrl_hold <-- ladder taps (hold_*)       |    (dcc[5:0])                  |
+                    |                                     +-- comparator x2 --> above_high, below_low   |   duty_detector <--------------+
                     |                                                          (comparator_en)         |   (chop) --> duty_high
                     +------- div_counter /M (M = N/2) <---- div2 (TSPC) <-------------------------------+
                     |
@@ -31,10 +31,13 @@ Block diagram
    cp_en, bias_en, hold_*, chop, comparator_en and dcc[5:0]; reads div, the two comparators and
    duty_high
 
-The duty adjuster (dcc_adjust, between n2 and clock_buffer) is not in the core yet, so the logic's dcc[5:0]
-has no load and fclk's duty is the buffer's own (see Forwarded clock and matching). Until it is, a duty search
-on this core cannot move the duty, ends at code 0 or 63 and sets duty_failed, so duty enable (register 8) must
-be cleared before a start. The logic bench runs the duty loop around a model of the adjuster's curve.
+The duty adjuster (dcc_adjust) sits between ring node n2 and clock_buffer. Its input stage puts the same
+load on n2 as div2 and the dummy put on n1 and n3, a taper of five stages drives two adjusting stages whose
+pull-up and pull-down move in opposite directions with the code, and a small inverter drives the buffer. Code
+32 is the centre, and a higher code gives a higher duty. At code 32 the untrimmed duty rows hold (see Forwarded
+clock and matching). Its range is short of the plan's +-12.5 % of the period: codes 0 and 63 move fclk's edge
+by about 15 ps at tt, 22 ps at ss and 12 ps at ff at 5.0 GHz, so a 40 or 60 % input cannot be corrected there
+(nominal runs by hand, listed in signoff/pending).
 
 Ports
 -----

@@ -369,6 +369,7 @@ today. Where a case is still open, it says so and the row is in signoff/pending.
        input plus the buffer's +-2 % needs about +-12 %.
      - serious
      - Six bits, centre 32, step at most 0.8 ps and range at least +-12.5 % of the period at 5.0 and 7.5 GHz.
-     - Open. The first adjuster sizings reach about +-8.7 % at 5.0 GHz, tt, and widen the untrimmed duty
-       spread at ss beyond 47 to 53 %, so the adjuster is kept out of the core (note dcc_adjust-code_bounce);
-       signoff/pending lists it.
+     - Open. The adjuster in the core holds the untrimmed duty rows at code 32 (buffer bench), but it moves
+       the edge by only about 15 ps at tt and 12 ps at ff at 5.0 GHz, and its step reaches 1.36 ps at ss,
+       7.5 GHz (notes dcc_adjust-code_bounce and dcc_adjust-untrimmed_duty). With 31 codes above the centre,
+       a 0.8 ps step cannot reach 25 ps, so the two targets conflict. signoff/pending lists both.

@@ -14,12 +14,12 @@ resistor of the filter's kind, so Icp*R holds over the resistor spread, and the 
 count difference and the ladder voltage both scale with it. The control logic (rtl/) runs the search, the trim
 and a range check at start-up, then watches the closed loop with a frequency monitor, a lock detector and a
 drift watch on the two window comparators. A reference watchdog in the divided-clock domain opens the loop if
-the reference stops, and a duty search with a chopped detector on fclk sets the code of a duty adjuster, whose
-cell is still being sized and is not in the core yet.
+the reference stops, and a duty search with a chopped detector on fclk sets the code of the duty adjuster between
+the ring and the clock buffer.
 
 ```
  ref 250 MHz --> pfd --up/dn--> charge_pump --> vctrl --+-- loop_filter (R + C1, C2 = C1/20)
-                  ^            (dac[3:0], cp_en)        +-- vco_bias --vbp/vbn--> ring (3 stages, band[7:0]) --+--> clock_buffer --> fclk (20 fF)
+                  ^            (dac[3:0], cp_en)        +-- vco_bias --vbp/vbn--> ring (3 stages, band[7:0]) --+--> dcc_adjust --> clock_buffer --> fclk (20 fF)
                   |                                     +-- vctrl_hold <-- ladder taps (hold_low/mid/high)     |
                   |                                     +-- comparator x2 --> above_high, below_low            |    duty_detector (chop) <-- fclk
                   +------------ div_counter /M (M = N/2) <---- div2 (TSPC) <--------------------------------------+
