@@ -207,11 +207,14 @@ def bias_start(folder, corner, vctrl, temperature=None, prefix=""):
 
 
 def oscillator_deck(band, hold="", source=None, bias_from=None):
-    """The ring with its real loads (div2 on n1, a dummy div2 on n3, the duty adjuster at its centre code, the
-    clock buffer and its 20 fF on n2), its bias, and the ladder. Vctrl is the loop filter node, held by the hold switches, or, with source,
+    """The ring with its real loads (div2 on n1, a dummy div2 on n3, the clock buffer and its 20 fF on n2),
+    its bias, and the ladder. In the core the duty adjuster comes between n2 and the buffer, but its input
+    stage is the same 2-fin inverter into a 4-fin stage as the buffer's first two, so n2 sees the same load.
+    It is left out here because its switched-off fingers leave nodes that float in a start from rest (the
+    start at ff, 0 C stopped on a time step too small) and it adds about half to the cost of the tuning runs. Vctrl is the loop filter node, held by the hold switches, or, with source,
     driven by the source vvctrl at that voltage. With bias_from, bias_en rises only at that time."""
     levels = {f"b{k}": int(k < band) for k in range(8)} | {"bias_en": 1}
-    levels |= {name: int(name == hold) for name in TAPS} | duty_levels(DUTY_CENTRE)
+    levels |= {name: int(name == hold) for name in TAPS}
     lines = ["vsupply vdd 0 {vdd}"]
     for name, level in levels.items():
         drive = f"{'{vdd}' if level else 0}"
@@ -223,8 +226,7 @@ def oscillator_deck(band, hold="", source=None, bias_from=None):
               "xring n1 n2 n3 vbp vbn b0 b1 b2 b3 b4 b5 b6 b7 vdd 0 ring",
               "xdiv2 n1 half halfb vdd 0 div2",
               "xdummy n3 dummy dummyb vdd 0 div2",
-              "xdcc n2 adjusted dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 vdd 0 dcc_adjust",
-              "xbuffer adjusted fclk vdd 0 clock_buffer",
+              "xbuffer n2 fclk vdd 0 clock_buffer",
               f"cload fclk 0 {LOAD:g}"]
     if source is None:
         lines += ["xfilter vctrl 0 loop_filter",
