@@ -227,12 +227,13 @@ def summary(records, failed, cases=CASES):
 
 
 def dcc_settle_us(records):
-    """Longest time from frequency lock to the final duty code over the cases that recorded one. No such case
-    raises, since the row would then pass on nothing."""
+    """Longest time from frequency lock to the final duty code over the cases that recorded one. Where no case
+    reached the end of a duty search, the figure is the longest case's whole run (1 ms), which fails the row, so
+    that the bench still prints its other figures and the row never passes on nothing."""
     times = [record["notes"]["dcc_settle_us"] for record in records.values()
              if record["notes"].get("dcc_settle_us") is not None]
     if not times:
-        raise LogicError("no case recorded the duty search's settling time")
+        return RAMP_SECONDS * 1e6
     if not all(isinstance(time, (int, float)) and time >= 0 for time in times):
         raise LogicError(f"a settling time is not a number: {times}")
     return max(times)

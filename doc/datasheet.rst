@@ -576,10 +576,13 @@ stretch rows are in their own table below.
 
 One row of the specification is missed at every corner: supply_pushing, the ring's frequency change with vdd
 at fixed Vctrl and code, at 2.9 to 4.3 times its Kvco against 1.0 (see Supply pushing). It stands in
-signoff/pending after five recorded tries, with the reason. Every other row of the specification and of the
-project holds at every corner at which it is judged. The duty-cycle corrector and standby are not built yet,
-so their rows (dcc_duty_low, dcc_duty_high, dcc_settle, standby_power, relock_time) are listed in
-signoff/pending as not built and have no figure here.
+signoff/pending after five recorded tries, with the reason. The corrector's rows dcc_duty_low and dcc_duty_high
+are missed too: a run of the dcc bench by hand at tt, outside CI, gives 46.78 to 55.10 %, because the adjuster's
+range is short of what a 40 or 60 % input needs (a 50 % input is corrected to 49.69 to 50.15 %). The dcc bench
+is not in the configuration yet, since it takes 13.3 CPU-minutes against its budget of 8, so these rows have no
+CI figure here. dcc_settle is met on the logic bench. Standby is not built yet, so its rows (standby_power,
+relock_time) are listed in signoff/pending as not built. Every other row of the specification and of the project
+holds at every corner at which it is judged.
 
 Tuning
 ------
@@ -837,34 +840,34 @@ LVS of the logic is run.
      - Slow corner
      - Fast corner
    * - Worst setup slack (row: at least 0)
-     - 214.0 ps
-     - 530.8 ps
+     - 190.4 ps
+     - 482.8 ps
    * - Worst hold slack (row: at least 0)
-     - 28.2 ps
-     - 11.1 ps
+     - 28.8 ps
+     - 11.5 ps
    * - Power, vectorless (OpenSTA's default activity)
-     - 0.53 mW
-     - 0.90 mW
+     - 0.51 mW
+     - 0.86 mW
    * - Violations after detailed routing (row: 0)
      - 0
      -
    * - Cells, without fillers, decaps, taps and tie cells
-     - 2,987, of which 274 registers
+     - 3,584
      -
    * - Cell area, and die
-     - 364 um^2 in 1,111 um^2 (33.3 um square)
+     - 446 um^2 in 1,335 um^2
      -
 
-The flow also places 275 tie-high cells, about one a register, since the kit's register with an asynchronous
-reset also has a set input to hold off. The worst setup path is the trim's pump code division, from the trim_target register to picked_code, which
-takes 3.85 ns of the 4 ns reference cycle at the slow corner. The worst hold path at the fast corner ends on a
-sticky status bit. The power figure uses OpenSTA's default switching activity, not the activity of a simulation,
-so it is only the flow's estimate. It is above the design target of 0.5 mW for the logic (logic_power_budget in
+In the run before the registered outputs, the watchdog and the duty search, the flow placed 275 tie-high cells,
+about one a register, since the kit's register with an asynchronous reset also has a set input to hold off, and
+the worst setup path was the trim's pump code division, 3.85 ns of the 4 ns reference cycle at the slow corner.
+The paths of this run were not read again. The power figure uses OpenSTA's default switching activity, not the
+activity of a simulation, so it is only the flow's estimate. It is above the design target of 0.5 mW for the logic (logic_power_budget in
 signoff/pending) and is not in the power row.
 
 .. image:: plots/logic_layout.png
 
-The picture is the flow's own image of the routed logic, made smaller (``make flow``).
+The picture is the flow's own image of the routed logic before these repairs, made smaller (``make flow``); it was not made again for this run.
 
 A planted fault gives the divided clock's period as 1.8, in ns, in the ps SDC. The flow then cannot meet the
 counter's timing, and the flow bench's setup slack falls below zero (-0.765 ns in the CI run), which fails
@@ -873,8 +876,9 @@ flow_setup.
 Forwarded clock and matching
 ----------------------------
 
-The clock buffer is four inverters tapered from the ring node n2 into the 20 fF forwarded-clock load. Its first
-stage loads n2 as div2 and the dummy load n1 and n3. Its duty cycle is not trimmed. Every matched device of the
+The clock buffer is four inverters tapered from the duty adjuster into the 20 fF forwarded-clock load. The
+adjuster's input stage loads n2 as div2 and the dummy load n1 and n3. The duty rows below are untrimmed, with the
+adjuster at its centre code 32 ahead of every seed's buffer. Every matched device of the
 buffer, the comparator and the pump is drawn as repeated units, and the netlists merge each into one device so that
 the loop runs stay lean. The buffer bench splits them out again (units in spice/README.md) and gives every
 transistor instance its own threshold offset, with a 10 mV sigma, for 30 fixed seeds. The detector is split down to
@@ -891,16 +895,16 @@ mid-window.
      - tt
      - ss
      - ff
-   * - Duty cycle, lowest and highest
+   * - Duty cycle, lowest and highest, adjuster at code 32
      - 47 to 53 %
-     - 49.44 to 51.68 %
-     - 48.00 to 50.94 %
-     - 49.96 to 51.96 %
+     - 49.48 to 52.45 %
+     - 47.64 to 51.98 %
+     - 49.94 to 52.54 %
    * - Same with every wire load doubled
      - 47 to 53 % (stretch)
-     - 49.48 to 51.76 %
-     - 48.17 to 51.26 %
-     - 49.97 to 51.99 %
+     - 49.57 to 52.63 %
+     - 47.89 to 52.66 %
+     - 49.97 to 52.61 %
    * - Comparator offset, mean plus 3 sigma of both comparators' preamplifiers (project row)
      - at most 15 mV
      - 9.93 mV
@@ -927,8 +931,8 @@ mid-window.
      - 4.43 %
      - 4.86 %
 
-The duty spread comes mostly from the first stage, whose two 1-fin units a side see the ring's slow edges, so the
-lowest seed at ss has the least margin. The comparator figure covers the preamplifier, whose input pair is 32
+The duty spread comes mostly from the adjuster's input stage, whose two 1-fin units a side see the ring's slow
+edges, so the lowest seed at ss has the least margin (note dcc_adjust-untrimmed_duty). The comparator figure covers the preamplifier, whose input pair is 32
 one-fin units a side. The latch's own offset, divided by the preamplifier's gain of 2 to 2.9, is not in it. The
 logic bench's drift cases apply the bench's worst offset, 6.6 mV, on the side of the window that Vctrl comes
 nearest.
@@ -1219,27 +1223,27 @@ and the crossings running beside them, which makes each run slower than on an id
      - Time-out (minutes)
    * - vco
      - 6
-     - 8.6 to 9.5 (2x: 8.7 to 9.6)
+     - 7.7 to 8.6 (2x: 8.2 to 8.9)
      - 12
      - 30
    * - loop_tt
      - 1
-     - 27.3
+     - 37.8
      - 60
      - 85
    * - loop_short
      - 6
-     - 8.6 to 9.2 (2x: 8.4 to 9.2)
+     - 10.5 to 12.3 (2x: 11.1 to 11.9)
      - 22
      - 40
    * - power
      - 2
-     - 3.2 (2x: 2.9)
+     - 4.5 (2x: 4.7)
      - 12
      - 25
    * - model
      - 6
-     - 7.1 to 8.9 (2x: 7.4 to 9.3)
+     - 6.4 to 8.2 (2x: 6.8 to 8.3)
      - 18
      - 40
    * - model_kat
@@ -1249,46 +1253,53 @@ and the crossings running beside them, which makes each run slower than on an id
      - 5
    * - jitter
      - 2
-     - 5.6 (2x: 6.3)
+     - 5.0 (2x: 5.3)
      - 12
      - 20
    * - lock_fit
      - 6
-     - 2.7 to 3.3 (2x: 2.6 to 3.0)
+     - 2.7 to 3.3 (2x: 2.9 to 3.2)
      - 9
      - 20
    * - buffer
      - 6
-     - 3.8 to 4.8 (2x: 4.2 to 5.1)
+     - 5.5 to 6.5 (2x: 5.4 to 6.7)
      - 6
      - 15
    * - logic
      - 1
-     - 6.6
+     - 8.7
      - 12
      - 20
    * - reset
      - 1
-     - 0.02
+     - 0.04
      - seconds
      - 5
    * - flow
      - 1
-     - 10.1
+     - 10.5
      - 15
      - 25
 
-Every run is inside its budget. The buffer bench has the least room, since the pump's 30 seeds now run one a deck
-(30 split pumps in one deck find no operating point). A time point's cost moves with the machine and its state, so
-the same loop_tt took 24.7 CPU-minutes in a run by hand on the same netlists.
+The buffer bench is over its budget of 6 at tt and ff, since its duty deck now carries the duty adjuster ahead
+of every seed's buffer (bench_budgets in signoff/pending). Every other run is inside its budget. loop_tt and
+loop_short cost about a third more than before, with the adjuster and the detector in the core. A time point's
+cost moves with the machine and its state, so
+the same run can differ between two machines.
 
 CI
 --
 
-The CI run behind this page is .ci/run in a clean clone of commit bfa8bf5, with an empty HOME: the venv, 369
-pytest tests and ``signoff run`` with every bench above and the four planted faults, each caught. It took 55.4
-minutes of wall time on 8 cores against the 75 allowed: 36.3 minutes for the benches and 17.6 minutes for the fault
-reruns, with nothing running beside it. The verdict is SIGNOFF OPEN: spec has 42 of 48 items met, and the six open
-ones are supply_pushing and the five rows of the parts not built yet. A first clean-clone run of this cut, with
-the crossings and ``make jitter_corners`` beside it, took 82 minutes and held the vco bench at 12.3 CPU-minutes at
-ff, which the shorter start run of bfa8bf5 brought down. The commits after bfa8bf5 change only documents.
+The last CI run is .ci/run in a clean clone of commit faa3d70, with an empty HOME: the venv, 448 pytest tests
+and ``signoff run`` with every bench above and the four planted faults. It took 66.3 minutes of wall time on 8
+cores against the 75 allowed, 46.6 of them for the benches and 18.2 for the fault reruns. Its verdict is SIGNOFF
+FAIL. spec is OPEN with 43 of 48 items met, and the five open ones are supply_pushing, dcc_duty_low,
+dcc_duty_high and the two standby rows, all in signoff/pending. The faults check failed: the logic bench with the
+planted monitor fault exited with an error, because no case reached the end of its duty search and the bench had
+no dcc_settle figure to print, so signoff had no monitor_detect figure to see fail. The bench now prints a
+failing dcc_settle figure (the longest case's whole run) in that case and goes on; that change has not been
+through a clean-clone CI run. The figures on this page and in the README come from the faa3d70 run, except the
+results and doubled-wire tables, which are still those of the CI run at bfa8bf5, since the failed run wrote no
+values file to make them from. An earlier clean-clone run at 59c5829 stopped the vco bench at ff (a start from
+rest with the adjuster in the oscillator deck), which faa3d70 mends.

@@ -144,8 +144,7 @@ def test_dcc_settle_takes_the_longest_in_either_order():
     assert logic.dcc_settle_us(settle_records(7.5, 6.148)) == 7.5
 
 
-def test_dcc_settle_with_no_figure_fails():
-    with pytest.raises(logic.LogicError):
-        logic.dcc_settle_us(settle_records(None, None))
+def test_dcc_settle_without_a_search_fails_the_row():
+    assert logic.dcc_settle_us(settle_records(None, None)) == 1000
     with pytest.raises(logic.LogicError):
         logic.dcc_settle_us(settle_records("6.1"))

@@ -44,40 +44,47 @@ the ring and the clock buffer.
 | search replica (project row) | 0 | 0 / 0 / 0 | model | model | met |
 | detector gain near zero (project row) | within 20 % | 2.9 / 4.3 / 5.0 % | model | model | met |
 | jitter | at most 5 ps | 3.42 ps at tt | jitter | estimate | met |
-| lock_typical_wander, error, slips | 3 ps, 20 ps, 0 | 1.38 ps, 3.00 ps, 0 at tt | loop_tt | schematic | met |
-| agreement_typical | at most 20 % | 1.52 % at tt | loop_tt | schematic and model | met |
+| lock_typical_wander, error, slips | 3 ps, 20 ps, 0 | 1.42 ps, 3.00 ps, 0 at tt | loop_tt | schematic | met |
+| agreement_typical | at most 20 % | 1.53 % at tt | loop_tt | schematic and model | met |
 | agreement_gain | 0.9 to 1.1 | 0.996 at tt | loop_tt | schematic and model | met |
-| lock_corner_wander, error | 3 ps, 20 ps | 2.02 / 2.82 / 0.11 ps, 4.70 / 10.31 / 3.86 ps | lock_fit | schematic, ring fitted | met |
+| lock_corner_wander, error | 3 ps, 20 ps | 2.03 / 2.82 / 0.11 ps, 4.70 / 10.31 / 3.86 ps | lock_fit | schematic, ring fitted | met |
 | agreement_corner | at most 20 % | 3.59 / 2.40 / 4.39 % | lock_fit | schematic, ring fitted | met |
 | lock_corner_count, sign | 0, 2 | 0 / 0 / 0, 2 / 2 / 2 | loop_short | schematic | met |
-| reference_spur | at most -35 dBc | -72.0 / -66.9 / -55.7 dBc | loop_short | schematic | met |
-| duty_low, duty_high, over 30 mismatch seeds | 47 to 53 % | 49.44-51.68 / 48.00-50.94 / 49.96-51.96 % | buffer | schematic | met |
+| reference_spur | at most -35 dBc | -72.0 / -67.7 / -55.7 dBc | loop_short | schematic | met |
+| duty_low, duty_high, over 30 mismatch seeds | 47 to 53 % | 49.48-52.45 / 47.64-51.98 / 49.94-52.54 % | buffer | schematic | met |
 | pump_spread, 3 sigma over 30 seeds | at most 10 % | 7.94 / 7.71 / 7.97 % | buffer | schematic | met |
 | pump_updown, worst of 30 seeds | at most 10 % | 4.61 / 4.43 / 4.86 % | buffer | schematic | met |
 | comparator offset, mean plus 3 sigma (project row) | at most 15 mV | 9.93 / 9.74 / 9.93 mV | buffer | schematic | met |
 | detector reset pulse over 30 seeds (project rows) | 20 to 40 ps | 26.9-28.5 / 35.6-37.8 / 21.9-23.3 ps | buffer | schematic | met |
-| power at 7.5 GHz | at most 14 mW | 1.46 mW at tt | power | schematic | met |
-| logic_bench, logic_cases | 0 failed, at least 6 | 0 failed of 27 at tt | logic | RTL on the model | met |
+| power at 7.5 GHz | at most 14 mW | 2.49 mW at tt | power | schematic | met |
+| logic_bench, logic_cases | 0 failed, at least 6 | 0 failed of 49 at tt | logic | RTL on the model | met |
+| dcc_settle | at most 8 us | 6.15 us at tt | logic | RTL on the model | met |
+| dcc_duty_low, dcc_duty_high | 49 to 51 % | 46.78-55.10 % at tt, a run by hand outside CI | dcc | schematic | missed, in signoff/pending |
 | monitor_detect, monitor_quiet | 0, 0 | 0, 0 at tt | logic | RTL on the model | met |
 | reset_known | 0 | 0 at tt | reset | RTL | met |
 | model_known_answer | 64.9 to 65.9 deg | 65.38 deg | model_kat | model | met |
-| flow_setup, flow_hold, worst of the slow and fast Liberty corners | at least 0 ns | 0.216 ns, 0.011 ns | flow | layout of the logic | met |
+| flow_setup, flow_hold, worst of the slow and fast Liberty corners | at least 0 ns | 0.190 ns, 0.011 ns | flow | layout of the logic | met |
 | flow_route | 0 | 0 | flow | layout of the logic | met |
 
 The analog figures are from the schematic (transistor netlists with estimated wire loads, no layout) or from
 the model fitted to it at the same corner; the logic's flow figures are from its routed layout. All come from
-one `signoff run` of the configuration in a clean clone through .ci/run at commit bfa8bf5 (55.4 minutes of
-wall time on 8 cores, the four planted faults included). The buffer bench's figures are over 30 mismatch seeds
+one `signoff run` of the configuration in a clean clone through .ci/run at commit faa3d70 (66.3 minutes of
+wall time on 8 cores, the four planted faults included). That run ended SIGNOFF FAIL on its fault check, since
+the logic bench stopped with an error under the planted monitor fault instead of printing a failing figure. The
+bench is mended since, but not yet through a clean-clone run (see the datasheet's CI section). The dcc row is a
+run by hand, as marked. The buffer bench's figures are over 30 mismatch seeds
 of 10 mV sigma on every device. Every binding row that has a doubled-wire stretch row holds with every wire
 load doubled, except supply pushing. The jitter figure is an estimate from device noise, with reference noise
 excluded.
 
-One row of the specification is missed: supply_pushing. At fixed Vctrl and code the ring moves 2.9 to 4.3
+Three rows of the specification are missed. supply_pushing: at fixed Vctrl and code the ring moves 2.9 to 4.3
 times its Kvco per volt of vdd against 1.0, worst on the fastest band, because the band-centre current still
-comes from two diodes across the supply and the ring's own pushing differs between the bands. Five tries, two of them
-self-biased references, are recorded in doc/notes, and the row stands in `signoff/pending`, which CI prints,
-with the design targets not yet met, the two crossing misses and the parts not built yet: the duty-cycle
-corrector and standby. The datasheet (doc/datasheet.rst) has the ports, registers, a results table with
+comes from two diodes across the supply and the ring's own pushing differs between the bands. Five tries, two of
+them self-biased references, are recorded in doc/notes. dcc_duty_low and dcc_duty_high: the duty adjuster moves
+fclk's edge by only about 15 ps at tt, 5.0 GHz, against the 25 ps that a 40 to 60 % input needs, so the dcc bench
+(run by hand, not yet in the configuration) corrects a 50 % input to 49.69 to 50.15 % but not the others. All
+three stand in `signoff/pending`, which CI prints, with the design targets not yet met, the two crossing misses
+and the parts not built yet: standby and the fifth planted fault. The datasheet (doc/datasheet.rst) has the ports, registers, a results table with
 margins, the tuning curves and supply pushing, the lock transient, the phase noise by source, the spur, the
 power, the routed logic, the doubled-wire table, the matching figures, the crossings and the run time of each
 bench.
