@@ -3,8 +3,8 @@
 import csv
 from pathlib import Path
 
-CENTRE = 32
-BITS = 6
+CENTRE = 64
+BITS = 7
 TOP = (1 << BITS) - 1
 WAIT_CYCLES = 128
 TRACK_CYCLES = 4096
@@ -42,14 +42,15 @@ def decider(curve, threshold):
 
 def replay(curve, threshold_low, threshold_high):
     """Both searches on a curve of duty (percent) against code, with the detector's thresholds with chop
-    low and chop high. Returns the two codes, the applied mean, its duty and the failed flag."""
+    low and chop high. Returns the code each search ended on, the applied code, its duty and the failed flag.
+    When either search ends on an end code the logic applies CENTRE instead of the mean."""
     if len(curve) != TOP + 1:
         raise DutySearchError(f"a curve needs {TOP + 1} codes, not {len(curve)}")
     code_low = search(decider(curve, threshold_low))
     code_high = search(decider(curve, threshold_high))
-    code = mean_code(code_low, code_high)
-    return {"code_low": code_low, "code_high": code_high, "code": code, "duty": curve[code],
-            "failed": failed(code_low) or failed(code_high)}
+    lost = failed(code_low) or failed(code_high)
+    code = CENTRE if lost else mean_code(code_low, code_high)
+    return {"code_low": code_low, "code_high": code_high, "code": code, "duty": curve[code], "failed": lost}
 
 
 def track_step(code_low, code_high, high_low, high_high):
@@ -74,12 +75,12 @@ def track(curve, threshold_low, threshold_high, code_low, code_high, periods):
 
 def read_curve(path):
     """Duty in percent for every code, from a CSV with the header code,duty_percent and one row a code in
-    order. A missing, cut or garbled file raises."""
+    order, after any comment lines starting with #. A missing, cut or garbled file raises."""
     path = Path(path)
     if not path.exists():
         raise DutySearchError(f"{path}: no such curve")
     with path.open(newline="") as handle:
-        rows = list(csv.reader(handle))
+        rows = [row for row in csv.reader(handle) if not (row and row[0].startswith("#"))]
     if not rows or [cell.strip() for cell in rows[0]] != ["code", "duty_percent"]:
         raise DutySearchError(f"{path}: header is not code,duty_percent")
     curve = []

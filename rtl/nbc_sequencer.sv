@@ -5,6 +5,8 @@
 // the reference over back-to-back 512-cycle windows, and the lock detector and drift watch act on its results.
 // Frequency lock starts the duty search, and locked rises when it has ended. Every line to the core and
 // locked is a flip-flop loaded from the next state, so none of them can glitch on a change of state.
+// A new pump code is set 17 cycles before cp_en rises, because the pump's replica loop needs about 50 ns to
+// settle after a code change.
 
 module nbc_sequencer (
     input  logic        clk,
@@ -41,6 +43,7 @@ module nbc_sequencer (
     output logic        hold_low,
     output logic        hold_mid,
     output logic        hold_high,
+    output logic        duty_start,
     output logic        duty_run,
 
     // state and events
@@ -64,16 +67,17 @@ module nbc_sequencer (
     localparam logic [11:0] SEARCH_WINDOW = 12'd256;
     localparam logic [11:0] TRIM_SETTLE   = 12'd512;
     localparam logic [11:0] TRIM_WINDOW   = 12'd512;
+    localparam logic [11:0] PUMP_SETTLE   = 12'd16;
     localparam logic [11:0] MONITOR_WINDOW = 12'd512;
     localparam logic [3:0]  FIRST_BAND    = 4'd4;
     localparam logic [3:0]  LAST_BAND     = 4'd8;
     localparam logic [3:0]  ACQUIRE_WINDOWS = 4'd8;
     localparam logic [2:0]  DRIFT_SAMPLES = 3'd4;
-    // nbc_duty sees run one cycle into the duty step and drops its old done on the next, so done is read from
-    // the third cycle on
+    // nbc_duty sees duty_start one cycle into the duty step and drops its old done on the next, so done is read
+    // from the third cycle on
     localparam logic [11:0] DUTY_WAIT     = 12'd2;
 
-    typedef enum logic [3:0] {
+    typedef enum logic [4:0] {
         IDLE,
         BIAS,
         HOLD,
@@ -85,6 +89,7 @@ module nbc_sequencer (
         HIGH_COUNT,
         TRIM_PICK,
         TRIM_CHECK,
+        PUMP_SETTLE_STATE,
         CLOSE,
         ACQUIRE,
         DUTY,
@@ -357,10 +362,16 @@ module nbc_sequencer (
                     trim_failed_next   = trim_clipped;
                     search_failed_next = !range_ok;
                 end else begin
-                    state_next      = CLOSE;
+                    state_next      = PUMP_SETTLE_STATE;
                     dac_next        = picked_code[3:0];
                     pump_found_next = 1'b1;
                 end
+            end
+
+            // Vctrl stays on the high tap while the pump settles to its new code with cp_en low.
+            PUMP_SETTLE_STATE: if (timer == PUMP_SETTLE - 1) begin
+                state_next = CLOSE;
+                timer_next = '0;
             end
 
             CLOSE: begin
@@ -550,28 +561,31 @@ module nbc_sequencer (
             hold_mid  <= 1'b0;
             hold_high <= 1'b0;
             band      <= '0;
-            duty_run  <= 1'b0;
         end else begin
             bias_en   <= state_next != IDLE;
             hold_mid  <= state_next == BIAS || state_next == HOLD || state_next == SEARCH_SETTLE_STATE ||
                          state_next == SEARCH_COUNT || state_next == PARKED;
             hold_low  <= state_next == LOW_SETTLE || state_next == LOW_COUNT;
             hold_high <= state_next == HIGH_SETTLE || state_next == HIGH_COUNT || state_next == TRIM_PICK ||
-                         state_next == TRIM_CHECK;
-            duty_run  <= state_next == DUTY || state_next == LOCKED;
+                         state_next == TRIM_CHECK || state_next == PUMP_SETTLE_STATE;
             for (int k = 0; k < 8; k++)
                 band[k] <= 4'(k) < band_code_next;
         end
     end
 
-    // The watchdog clears these two at once, without the reference.
+    // The watchdog clears these at once, without the reference, so the duty loop is stopped before the
+    // reference comes back.
     always_ff @(posedge clk or negedge clear_n) begin
         if (!clear_n) begin
-            cp_en  <= 1'b0;
-            locked <= 1'b0;
+            cp_en      <= 1'b0;
+            locked     <= 1'b0;
+            duty_start <= 1'b0;
+            duty_run   <= 1'b0;
         end else begin
-            cp_en  <= state_next == ACQUIRE || state_next == DUTY || state_next == LOCKED;
-            locked <= state_next == LOCKED;
+            cp_en      <= state_next == ACQUIRE || state_next == DUTY || state_next == LOCKED;
+            locked     <= state_next == LOCKED;
+            duty_start <= state_next == DUTY && state != DUTY;
+            duty_run   <= state_next == DUTY || state_next == LOCKED;
         end
     end
 

@@ -1,6 +1,6 @@
 // Control logic of ninebandclock: register port, synchronisers, the sequencer and the duty search on the
 // reference clock, and the reference watchdog on the divided clock. The register block refuses a divide value
-// outside 10..15, a band above 8, pump code 0 and a duty code above 63, and the status register's sticky bits
+// outside 10..15, a band above 8, pump code 0 and a duty code above 127, and the status register's sticky bits
 // are cleared by writing ones to them. ref is a SystemVerilog keyword, so the reference port is called ref_clk.
 
 module ninebandclock_logic (
@@ -28,7 +28,7 @@ module ninebandclock_logic (
     output logic        hold_low,
     output logic        hold_mid,
     output logic        hold_high,
-    output logic [5:0]  dcc,
+    output logic [6:0]  dcc,
     output logic        chop,
     output logic        comparator_en
 );
@@ -36,7 +36,7 @@ module ninebandclock_logic (
     localparam logic [15:0] TRIM_TARGET_RESET  = 16'd1170;
     localparam logic [15:0] SEARCH_LIMIT_RESET = 16'd31;
 
-    localparam logic [5:0]  DUTY_CENTRE        = 6'd32;
+    localparam logic [6:0]  DUTY_CENTRE        = 7'd64;
 
     localparam logic [3:0] ADDR_CONTROL      = 4'd0;
     localparam logic [3:0] ADDR_DIVIDE       = 4'd1;
@@ -63,22 +63,24 @@ module ninebandclock_logic (
     logic [15:0] search_limit;
     logic        duty_enable;
     logic        duty_track;
-    logic [5:0]  duty_setting;
+    logic [6:0]  duty_setting;
     logic [7:0]  sticky;
+    logic        duty_failed_status;
 
     logic [11:0] div_total;
     logic [2:0]  comparators_raw;
     logic [2:0]  comparators_sync;
 
     logic [3:0]  band_code;
+    logic        duty_start;
     logic        duty_run;
     logic        duty_done;
     logic        duty_failed;
     logic        duty_failed_seen;
     // The two chopped codes have no register and are read by the testbench only.
     /* verilator lint_off UNUSEDSIGNAL */
-    logic [5:0]  duty_code_low;
-    logic [5:0]  duty_code_high;
+    logic [6:0]  duty_code_low;
+    logic [6:0]  duty_code_high;
     /* verilator lint_on UNUSEDSIGNAL */
     logic        watchdog_clear_n;
     logic        ref_lost;
@@ -190,6 +192,7 @@ module ninebandclock_logic (
         .hold_low             (hold_low),
         .hold_mid             (hold_mid),
         .hold_high            (hold_high),
+        .duty_start           (duty_start),
         .duty_run             (duty_run),
         .busy                 (busy),
         .locked               (locked),
@@ -208,9 +211,11 @@ module ninebandclock_logic (
     nbc_duty duty (
         .clk         (ref_clk),
         .rst_n       (rst_sync_n),
+        .start       (duty_start),
         .run         (duty_run),
         .enable      (duty_enable),
         .track       (duty_track),
+        .track_hold  (duty_failed_status),
         .manual      (manual),
         .manual_code (duty_setting),
         .duty_high   (comparators_sync[2]),
@@ -278,10 +283,10 @@ module ninebandclock_logic (
                     ADDR_SEARCH_LIMIT:
                         search_limit <= reg_wdata;
                     ADDR_DUTY:
-                        if (reg_wdata[15:8] <= 8'd63) begin
+                        if (!reg_wdata[15]) begin
                             duty_enable  <= reg_wdata[0];
                             duty_track   <= reg_wdata[1];
-                            duty_setting <= reg_wdata[13:8];
+                            duty_setting <= reg_wdata[14:8];
                         end
                     default: ;
                 endcase
@@ -295,7 +300,8 @@ module ninebandclock_logic (
         end
     end
 
-    assign alarm = |sticky;
+    assign alarm              = |sticky;
+    assign duty_failed_status = sticky[7];
 
     // measure: last monitor difference (signed, saturated) and last count difference (saturated)
     always_comb begin
@@ -318,7 +324,7 @@ module ninebandclock_logic (
             ADDR_SEARCH_LIMIT: reg_rdata = search_limit;
             ADDR_STATUS:       reg_rdata = {6'd0, sticky, locked, busy};
             ADDR_MEASURE:      reg_rdata = {measure_difference, measure_delta};
-            ADDR_DUTY:         reg_rdata = {2'd0, dcc, 6'd0, duty_track, duty_enable};
+            ADDR_DUTY:         reg_rdata = {1'b0, dcc, 6'd0, duty_track, duty_enable};
             ADDR_IN_USE:       reg_rdata = {4'd0, dac, band_code, m};
             default:           reg_rdata = '0;
         endcase

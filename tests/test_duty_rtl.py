@@ -8,8 +8,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 BENCH_DIR = ROOT / "tests" / "cocotb"
 DUTY = ROOT / "rtl" / "nbc_duty.sv"
-# ten searches, tracking, and the manual, disable and level-run case
-CASES = 12
+# eleven searches, tracking, manual and disable, run low, and two cases of held tracking
+CASES = 16
 
 
 def tool(name):

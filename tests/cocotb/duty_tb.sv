@@ -6,21 +6,23 @@ module duty_tb;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
+    logic        start = 1'b0;
     logic        run = 1'b0;
     logic        enable = 1'b1;
     logic        track = 1'b0;
+    logic        track_hold = 1'b0;
     logic        manual = 1'b0;
-    logic [5:0]  manual_code = 6'd0;
-    logic [5:0]  dcc;
+    logic [6:0]  manual_code = 7'd0;
+    logic [6:0]  dcc;
     logic        chop;
     logic        done;
     logic        failed;
-    logic [5:0]  code_low;
-    logic [5:0]  code_high;
+    logic [6:0]  code_low;
+    logic [6:0]  code_high;
 
     // Comparator decision for every code with chop low and with chop high, written by cocotb
-    logic [63:0] high_at_chop_low = '0;
-    logic [63:0] high_at_chop_high = '0;
+    logic [127:0] high_at_chop_low = '0;
+    logic [127:0] high_at_chop_high = '0;
     logic        compared;
     logic        duty_high;
 
@@ -38,9 +40,11 @@ module duty_tb;
     nbc_duty dut (
         .clk         (clk),
         .rst_n       (rst_n),
+        .start       (start),
         .run         (run),
         .enable      (enable),
         .track       (track),
+        .track_hold  (track_hold),
         .manual      (manual),
         .manual_code (manual_code),
         .duty_high   (duty_high),

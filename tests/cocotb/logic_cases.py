@@ -180,11 +180,11 @@ class Bench:
                 self.flags.append(self.cycle)
             if (bits >> 39) & 1:
                 self.lost.append(self.cycle)
-            running_duty = bool((bits >> 49) & 1)
+            running_duty = bool((bits >> 50) & 1)
             if running_duty and not self.was_running_duty:
                 self.frequency_locks.append(self.cycle)
             self.was_running_duty = running_duty
-            dcc, chop = (bits >> 41) & 63, (bits >> 47) & 1
+            dcc, chop = (bits >> 41) & 127, (bits >> 48) & 1
             if not self.duty_log or self.duty_log[-1][1:] != (dcc, chop):
                 self.duty_log.append((self.cycle, dcc, chop))
             self.drive_duty(dcc, chop)
@@ -217,7 +217,7 @@ class Bench:
 
     @property
     def dcc(self):
-        return (self.observed >> 41) & 63
+        return (self.observed >> 41) & 127
 
     def duty_settle(self):
         """(cycles from the last frequency lock to the last change of the duty code before locked rose, final

@@ -24,14 +24,14 @@ module logic_tb;
     logic        hold_low;
     logic        hold_mid;
     logic        hold_high;
-    logic [5:0]  dcc;
+    logic [6:0]  dcc;
     logic        chop;
     logic        comparator_en;
 
     // Divided-clock edges of the coming reference period, as four offsets in ps from the rising reference
     // edge (16'hffff for none). They are written by cocotb on the edge and read 1 ps later.
     logic [63:0] edges = {4{16'hffff}};
-    logic [49:0] observe;
+    logic [50:0] observe;
 
     // Free-running divided clock at the reference period and a fixed phase, and a reference that can stop at
     // either level; cocotb sets these for the watchdog cases.
