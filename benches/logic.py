@@ -1,6 +1,7 @@
 """logic bench: the control logic in Icarus under cocotb, its loop closed around the model fitted here."""
 
 import json
+import math
 import os
 import re
 import shutil
@@ -9,6 +10,7 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 import blocks
+import dutysearch
 import loopsetup
 import spicelib
 
@@ -30,11 +32,17 @@ CASES = ["start_n20", "start_n22", "start_n24", "start_n26", "start_n28", "start
          "watchdog_in_lock_0", "watchdog_in_lock_plus_5ps", "watchdog_in_lock_minus_5ps", "watchdog_in_lock_2ns",
          "watchdog_in_lock_2ns_early", "watchdog_in_lock_2ns_late", "reference_stops_high", "reference_stops_low",
          "duty_and_spare_registers", "in_use_readback", "duty_input_40_plus", "duty_input_40_minus",
-         "duty_input_60_plus", "duty_input_60_minus"]
+         "duty_input_60_plus", "duty_input_60_minus", "duty_enabled_in_lock", "reference_stops_in_duty_search",
+         "lock_lost_in_duty_search", "duty_detector_stuck_high", "duty_detector_stuck_low",
+         "duty_detector_follows_chop", "duty_detector_stuck_with_track", "pump_code_before_cp_en"]
 # worst comparator offset of the buffer bench's 60 comparators at tt, ss and ff (preamplifier, 6.55 mV at ss),
 # in V
 COMPARATOR_OFFSET = 0.0066
 RAMP_SECONDS = 1e-3
+# the adjuster's duty against code and the detector's worst offset, as the dcc bench recorded them
+DCC_CURVE_FOLDER = ROOT / "benches" / "recorded"
+DCC_CURVE_KEYS = ("generated_by", "corner", "frequency_hz", "input_duty_pct", "codes", "duty_pct",
+                  "detector_offset_pct")
 
 
 class LogicError(RuntimeError):
@@ -43,15 +51,72 @@ class LogicError(RuntimeError):
 
 # fitted model
 
-def fitted_setup(folder, corner):
+def fitted_setup(folder, corner, dcc_curve):
     """Ring and pump swept at the corner by the block benches."""
     with open(folder / "sweeps.log", "w") as log:
         ring = blocks.ring_sweep(folder, corner, log=log)
-    return setup_from_sweeps(ring, blocks.pump_sweep(folder, corner), corner)
+    return setup_from_sweeps(ring, blocks.pump_sweep(folder, corner), corner, dcc_curve)
 
 
-def setup_from_sweeps(ring_sweep, pump_sweep, corner):
-    """The ring and pump fitted by the model, as the fitted points, with the loop's constants."""
+def dcc_curve_path(corner):
+    """The recorded curve for the corner. NBC_DCC_CURVE names another file for a run by hand."""
+    if os.environ.get("NBC_DCC_CURVE"):
+        return Path(os.environ["NBC_DCC_CURVE"])
+    return DCC_CURVE_FOLDER / f"dcc_curve_{corner.name}.json"
+
+
+def read_dcc_curve(path, corner_name):
+    """The dcc bench's recorded curve: fclk duty (percent) at every code, the input duty and frequency it was
+    taken at, and the detector's signed offset (percent of duty). A missing, short or garbled file, or one
+    recorded at another corner, raises."""
+    path = Path(path)
+    if not path.exists():
+        raise LogicError(f"{path}: no recorded duty curve")
+    try:
+        record = json.loads(path.read_text())
+    except (ValueError, UnicodeDecodeError) as error:
+        raise LogicError(f"{path}: not JSON ({error})") from None
+    if not isinstance(record, dict):
+        raise LogicError(f"{path}: not a JSON object")
+    missing = [key for key in DCC_CURVE_KEYS if key not in record]
+    if missing:
+        raise LogicError(f"{path}: no {', '.join(missing)}")
+
+    def number(value, what):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise LogicError(f"{path}: {what} is not a number: {value!r}")
+        return float(value)
+
+    if not isinstance(record["generated_by"], str) or not record["generated_by"].strip():
+        raise LogicError(f"{path}: generated_by is empty")
+    if record["corner"] != corner_name:
+        raise LogicError(f"{path}: recorded at corner {record['corner']!r}, not {corner_name!r}")
+    frequency = number(record["frequency_hz"], "frequency_hz")
+    input_duty = number(record["input_duty_pct"], "input_duty_pct")
+    offset = number(record["detector_offset_pct"], "detector_offset_pct")
+    if not 4.95e9 <= frequency <= 7.55e9:
+        raise LogicError(f"{path}: frequency_hz {frequency:g} is outside 5.0 to 7.5 GHz")
+    # the dcc bench drives 40 to 60 %, so a fraction in place of a percentage fails here
+    if not 30 <= input_duty <= 70:
+        raise LogicError(f"{path}: input_duty_pct {input_duty} is outside 30 to 70 %")
+    if not -50 < offset < 50:
+        raise LogicError(f"{path}: detector_offset_pct {offset} is not a duty error")
+    codes, duties = record["codes"], record["duty_pct"]
+    if not isinstance(codes, list) or codes != list(range(dutysearch.TOP + 1)):
+        raise LogicError(f"{path}: codes are not 0 to {dutysearch.TOP} in order")
+    if not isinstance(duties, list) or len(duties) != len(codes):
+        raise LogicError(f"{path}: duty_pct does not hold one duty for each of the {len(codes)} codes")
+    duties = [number(duty, f"duty_pct[{code}]") for code, duty in enumerate(duties)]
+    if not all(10 < duty < 90 for duty in duties):
+        raise LogicError(f"{path}: a duty in duty_pct is outside 10 to 90 %")
+    return {"path": str(path), "generated_by": record["generated_by"], "corner": corner_name,
+            "frequency_hz": frequency, "input_duty_pct": input_duty, "duty_pct": duties,
+            "detector_offset_pct": offset}
+
+
+def setup_from_sweeps(ring_sweep, pump_sweep, corner, dcc_curve):
+    """The ring and pump fitted by the model, as the fitted points, with the loop's constants and the duty
+    curve."""
     from model.loop import Filter
     from model.pump import PumpModel
     from model.ring import RingModel
@@ -71,6 +136,7 @@ def setup_from_sweeps(ring_sweep, pump_sweep, corner):
         "trim_target": loopsetup.TRIM_TARGET,
         "comparator_offset": COMPARATOR_OFFSET,
         "ramp_seconds": RAMP_SECONDS,
+        "dcc_curve": dcc_curve,
     }
 
 
@@ -241,8 +307,11 @@ def dcc_settle_us(records):
 
 def main():
     corner = spicelib.current_corner()
+    # read first, so that a missing curve fails before the sweeps
+    dcc_curve = read_dcc_curve(dcc_curve_path(corner), corner.name)
+    print(f"duty curve: {dcc_curve['path']} ({dcc_curve['generated_by']})".replace("=", ":"))
     folder = spicelib.work_folder("logic")
-    setup = fitted_setup(folder, corner)
+    setup = fitted_setup(folder, corner, dcc_curve)
     records, results = run_cases(folder, setup)
     figures, lines = summary(read_records(records), failed_tests(results))
     # an '=' in a listed miss could read as a figure, so it is printed as ':'

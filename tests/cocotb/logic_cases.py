@@ -10,6 +10,7 @@ import cocotb
 import numpy as np
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
+import dutysearch
 import logic
 
 SETUP = json.loads(Path(os.environ["NBC_LOGIC_SETUP"]).read_text())
@@ -30,14 +31,18 @@ ENABLE, START, RECALIBRATE, MANUAL = 1, 2, 4, 8
  DUTY_FAILED) = (1 << k for k in range(10))
 STICKY = 0x3FC
 DUTY_ENABLE, DUTY_TRACK = 1, 2
+# the pump's down current settles within about 50 ns of a code change
+PUMP_LEAD = 16
 
-# Duty at fclk against the code: linear, DCC_STEP_PCT a code from the input duty at code 32. The detector's
-# comparator adds DUTY_OFFSET_PCT to the duty error with chop low and takes it off with chop high. Both are
-# typed in until the dcc bench measures them.
-DCC_STEP_PCT = 0.55
-DUTY_OFFSET_PCT = 1.5
-DUTY_CENTRE = 32
-# the detector's low-pass, tau about 100 ns
+# Duty at fclk against the code, and the detector's offset, as the dcc bench recorded them. Another input duty
+# moves the whole curve by its difference from the recorded input. The comparator adds the offset to the duty
+# error with chop low and takes it off with chop high.
+DUTY_CURVE = SETUP["dcc_curve"]["duty_pct"]
+DUTY_CURVE_INPUT = SETUP["dcc_curve"]["input_duty_pct"]
+DUTY_OFFSET_PCT = SETUP["dcc_curve"]["detector_offset_pct"]
+DUTY_STEP_PCT = max(abs(b - a) for a, b in zip(DUTY_CURVE, DUTY_CURVE[1:]))
+DUTY_CENTRE = dutysearch.CENTRE
+# the detector's low-pass at ss, 1.44 times its typical 70 ns
 DUTY_SMOOTHING = 1 - float(np.exp(-REF_PERIOD / 100e-9))
 
 
@@ -125,6 +130,11 @@ class Bench:
         self.frequency_locks = []
         self.was_running_duty = False
         self.div_stopped = False
+        # None for the modelled detector, or "high", "low" or "chop" for one stuck or following chop
+        self.detector = None
+        self.changes_under_lock = []
+        self.code_changed_at = 0
+        self.pump_leads = []
 
     def decode(self, bits):
         holds = {1: "high", 2: "mid", 4: "low"}
@@ -166,13 +176,19 @@ class Bench:
             control_bits = bits & 0x1FFFFF
             if control_bits != self.control_bits:
                 self.control_bits = control_bits
+                before = self.controls
                 self.controls = self.decode(bits)
+                if before is not None and self.controls["code"] != before["code"]:
+                    self.code_changed_at = self.cycle
+                if self.controls["cp_en"] and (before is None or not before["cp_en"]):
+                    self.pump_leads.append((self.cycle, self.cycle - self.code_changed_at))
                 self.control_log.append((self.cycle, dict(self.controls)))
                 if self.controls["m"] not in range(10, 16):
                     raise AssertionError(f"m = {self.controls['m']} reached the core at cycle {self.cycle}")
             if self.status_valid:
                 self.status = (bits >> 23) & 0xFFFF
             locked = bool((bits >> 22) & 1)
+            was_locked = self.was_locked
             if locked != self.was_locked:
                 self.lock_changes.append((self.cycle, locked))
                 self.was_locked = locked
@@ -185,6 +201,8 @@ class Bench:
                 self.frequency_locks.append(self.cycle)
             self.was_running_duty = running_duty
             dcc, chop = (bits >> 41) & 127, (bits >> 48) & 1
+            if self.duty_log and self.duty_log[-1][1] != dcc and (locked or was_locked):
+                self.changes_under_lock.append((self.cycle, self.duty_log[-1][1], dcc))
             if not self.duty_log or self.duty_log[-1][1:] != (dcc, chop):
                 self.duty_log.append((self.cycle, dcc, chop))
             self.drive_duty(dcc, chop)
@@ -204,13 +222,15 @@ class Bench:
             self.cycle += 1
 
     def fclk_duty(self, dcc):
-        return self.input_duty + DCC_STEP_PCT * (dcc - DUTY_CENTRE)
+        return DUTY_CURVE[dcc] + self.input_duty - DUTY_CURVE_INPUT
 
     def drive_duty(self, dcc, chop):
         """The detector's low-pass and chopped comparator, one reference cycle."""
         self.duty_filtered += DUTY_SMOOTHING * (self.fclk_duty(dcc) - self.duty_filtered)
         offset = -self.duty_offset if chop else self.duty_offset
         high = int(self.duty_filtered - 50.0 + offset > 0)
+        if self.detector is not None:
+            high = {"high": 1, "low": 0, "chop": chop}[self.detector]
         if high != self.duty_high:
             self.duty_high = high
             self.dut.duty_high.value = high
@@ -374,8 +394,8 @@ async def check_start(bench, record, n, ring=None, temp_c=25.0):
     record.check("bias 64, hold 512 and 260 cycles a searched code",
                  bias_on is not None and low_on is not None and low_on - bias_on == 576 + 260 * len(codes),
                  f"bias at {bias_on}, hold_low at {low_on}, {len(codes)} codes")
-    record.check("trim takes 2050 cycles and closing one",
-                 low_on is not None and closed is not None and closed - low_on == 2051,
+    record.check("trim takes 2050 cycles, the pump's settling 16 and closing one",
+                 low_on is not None and closed is not None and closed - low_on == 2067,
                  f"hold_low at {low_on}, cp_en at {closed}")
     band = await bench.read(BAND)
     pump = await bench.read(PUMP)
@@ -402,6 +422,14 @@ async def check_start(bench, record, n, ring=None, temp_c=25.0):
     record.check("no sticky status bit", bench.status & STICKY == 0, f"status {bench.status:#06x}")
     record.check("alarm low", not (bench.observed >> 21) & 1)
     duty_checks(bench, record)
+    pump_lead_checks(bench, record)
+
+
+def pump_lead_checks(bench, record):
+    """Every rise of cp_en comes at least 16 cycles after the pump code last changed."""
+    leads = [lead for _, lead in bench.pump_leads]
+    record.notes["pump_leads"] = leads
+    record.check("pump code set at least 16 cycles before cp_en", leads and min(leads) >= PUMP_LEAD, leads)
 
 
 def duty_checks(bench, record):
@@ -414,8 +442,9 @@ def duty_checks(bench, record):
     record.notes |= {"dcc_settle_us": round(cycles * REF_PERIOD * 1e6, 3), "dcc": code,
                      "fclk_duty_pct": round(bench.fclk_duty(code), 3)}
     record.check("duty code final within 8 us of frequency lock", cycles * REF_PERIOD <= 8e-6, cycles)
-    record.check("corrected duty within one code step of 50 %", abs(bench.fclk_duty(code) - 50) <= DCC_STEP_PCT,
+    record.check("corrected duty within one code step of 50 %", abs(bench.fclk_duty(code) - 50) <= DUTY_STEP_PCT,
                  f"code {code}, duty {bench.fclk_duty(code):.3f} %")
+    record.check("no duty code change while locked", not bench.changes_under_lock, bench.changes_under_lock[:4])
 
 
 # cases
@@ -707,6 +736,7 @@ def drift(recalibrate, rising=True):
                 record.check("a faster band", bench.controls["band"] < band, record.notes["bands"])
             else:
                 record.check("a slower band", bench.controls["band"] > band, record.notes["bands"])
+            pump_lead_checks(bench, record)
         else:
             record.check("stays locked with no recalibration", bench.locked and not bench.status & BUSY,
                          f"status {bench.status:#06x}")
@@ -891,25 +921,25 @@ reference_stops_low = reference_stops(0)
 
 @case
 async def duty_and_spare_registers(dut, record):
-    """Duty register writes, a duty code above 63 refused, and the addresses with no register."""
+    """Duty register writes, a duty code above 127 refused, and the addresses with no register."""
     await reset(dut)
     bench = Bench(dut, make_plant())
     duty = await bench.read(DUTY)
-    record.check("duty reset: enable, no track, code 32", duty == (32 << 8) | DUTY_ENABLE, f"{duty:#06x}")
+    record.check("duty reset: enable, no track, code 64", duty == (64 << 8) | DUTY_ENABLE, f"{duty:#06x}")
     # in manual mode the written code is in use at once
     await bench.write(CONTROL, MANUAL)
-    for code in (63, 0, 17):
+    for code in (127, 0, 17):
         await bench.write(DUTY, (code << 8) | DUTY_ENABLE)
         got = await bench.read(DUTY)
         record.check(f"duty code {code} taken and in use", got == (code << 8) | DUTY_ENABLE and bench.dcc == code,
                      f"{got:#06x}, dcc {bench.dcc}")
-    for value in ((64 << 8) | DUTY_TRACK, (255 << 8), (0x80 << 8) | 3):
+    for value in ((128 << 8) | DUTY_TRACK, (255 << 8), (0xC0 << 8) | 3, 0xFFFF):
         await bench.write(DUTY, value)
         got = await bench.read(DUTY)
         record.check(f"duty write {value:#06x} refused", got == (17 << 8) | DUTY_ENABLE, f"{got:#06x}")
     await bench.write(DUTY, (40 << 8) | DUTY_TRACK)
     got = await bench.read(DUTY)
-    record.check("duty disabled reads code 32", got == (32 << 8) | DUTY_TRACK and bench.dcc == 32, f"{got:#06x}")
+    record.check("duty disabled reads code 64", got == (64 << 8) | DUTY_TRACK and bench.dcc == 64, f"{got:#06x}")
     before = {address: await bench.read(address) for address in range(10)}
     for address in range(10, 16):
         await bench.write(address, 0xFFFF)
@@ -971,3 +1001,224 @@ duty_input_40_plus = duty_loop(40.0, 1, "input_40_plus")
 duty_input_40_minus = duty_loop(40.0, -1, "input_40_minus")
 duty_input_60_plus = duty_loop(60.0, 1, "input_60_plus")
 duty_input_60_minus = duty_loop(60.0, -1, "input_60_minus")
+
+
+# duty loop in lock and its failures
+
+async def until_frequency_lock(bench, record, limit=12000):
+    taken = await bench.until(lambda: bench.frequency_locks, limit)
+    record.check("frequency lock", taken is not None, f"status {bench.status:#06x}")
+    return taken is not None
+
+
+def parked(bench):
+    return bench.controls["cp_en"] == 0 and bench.controls["hold"] == "mid" and not bench.locked
+
+
+@case
+async def duty_enabled_in_lock(dut, record):
+    """The duty loop is off through the start and enabled once locked. No search may run until the next
+    start, so no trial code reaches fclk while locked is high, and the start then searches with locked low."""
+    await reset(dut)
+    bench = Bench(dut, make_plant())
+    bench.input_duty = 45.0
+    await bench.write(DUTY, 0)
+    await start(bench, 24)
+    taken = await bench.until(lambda: bench.locked, 14000)
+    record.check("locks with the duty loop off", taken is not None, f"status {bench.status:#06x}")
+    if taken is None:
+        return
+    record.check("code 64 with the duty loop off", bench.dcc == DUTY_CENTRE, bench.dcc)
+
+    await bench.write(DUTY, DUTY_ENABLE)
+    entries = len(bench.duty_log)
+    await bench.step(2 * dutysearch.SEARCH_CYCLES)
+    record.check("no search in lock after the enable", len(bench.duty_log) == entries and bench.locked,
+                 bench.duty_log[entries:][:4])
+    record.check("no trial code under locked", not bench.changes_under_lock, bench.changes_under_lock[:4])
+
+    await bench.write(CONTROL, ENABLE | START)
+    await bench.until(lambda: not bench.locked, 8)
+    taken = await bench.until(lambda: bench.locked, 14000)
+    record.check("locks again after the start", taken is not None, f"status {bench.status:#06x}")
+    if taken is not None:
+        duty_checks(bench, record)
+        record.check("the start ran the search", bench.dcc != DUTY_CENTRE, bench.dcc)
+
+
+@case
+async def reference_stops_in_duty_search(dut, record):
+    """The reference stops low during the chop-high search. cp_en, locked and the duty loop stop without the
+    reference, and when it is back the loop stays parked with the code it had, for two whole searches'
+    time. A start then locks and searches again."""
+    await reset(dut)
+    bench = Bench(dut, make_plant())
+    bench.input_duty = 45.0
+    await start(bench, 24)
+    if not await until_frequency_lock(bench, record):
+        return
+    await bench.step(10 * dutysearch.WAIT_CYCLES + 40)
+    record.check("in the chop-high search", (bench.observed >> 48) & 1 and not bench.locked)
+    held = bench.dcc
+    record.notes["held_code"] = held
+
+    dut.edges.value = (NO_EDGE << 48) | (NO_EDGE << 32) | (NO_EDGE << 16) | NO_EDGE
+    await FallingEdge(dut.ref_clk)
+    dut.ref_run.value = 0
+    await Timer(1, "ns")
+    dut.div_free.value = 1
+    edges = None
+    for count in range(1, 200):
+        await RisingEdge(dut.div)
+        await Timer(10, "ps")
+        if int(dut.dut.watchdog.ref_lost.value):
+            edges = count
+            break
+    record.check("ref_lost within 66 divided edges", edges is not None and edges <= REF_LOST_EDGES, edges)
+    stopped = (int(dut.cp_en.value), int(dut.locked.value), int(dut.dut.duty_run.value))
+    record.check("cp_en, locked and the duty loop stop without the reference", stopped == (0, 0, 0), stopped)
+    await Timer(1, "us")
+    dut.div_free.value = 0
+    dut.ref_run.value = 1
+
+    seen = set()
+    for _ in range(2 * dutysearch.SEARCH_CYCLES):
+        await RisingEdge(dut.ref_clk)
+        seen.add(int(dut.dcc.value))
+    record.check("no code change while parked", seen == {held}, sorted(seen)[:8])
+    status = await peek(dut, STATUS)
+    record.check("ref_lost set and the loop parked", status & REF_LOST and not status & LOCKED and
+                 int(dut.cp_en.value) == 0 and int(dut.hold_mid.value) == 1, f"status {status:#06x}")
+
+    bench.plant = make_plant()
+    bench.plant_time = 0.0
+    await bench.write(CONTROL, ENABLE | START)
+    await bench.write(STATUS, STICKY)
+    taken = await bench.until(lambda: bench.locked, 14000)
+    record.check("locks again after a start", taken is not None, f"status {bench.status:#06x}")
+    if taken is not None:
+        duty_checks(bench, record)
+
+
+@case
+async def lock_lost_in_duty_search(dut, record):
+    """The divided clock runs 5 % fast during the chop-low search. Lock is lost, the search stops on its
+    code and never steps through the acquisition that follows, and the loop parks with lock_failed."""
+    await reset(dut)
+    bench = Bench(dut, make_plant())
+    bench.input_duty = 45.0
+    await start(bench, 24)
+    if not await until_frequency_lock(bench, record):
+        return
+    await bench.step(3 * dutysearch.WAIT_CYCLES + 20)
+    bench.offset = 0.05
+    bench.pinned_phase = 1 - 1e-3
+    await bench.until(lambda: bench.lost, 2 * WINDOW + 8)
+    record.check("lock lost", bench.lost, f"status {bench.status:#06x}")
+    if not bench.lost:
+        return
+    lost_at = bench.lost[0]
+    held = [dcc for cycle, dcc, _ in bench.duty_log if cycle <= lost_at][-1]
+    await bench.until(lambda: bench.status & LOCK_FAILED, 10 * WINDOW)
+    await bench.step(4)
+    later = [(cycle, dcc) for cycle, dcc, _ in bench.duty_log if cycle > lost_at and dcc != held]
+    record.notes["held_code"] = held
+    record.check("no code change after lock was lost", not later, later[:4])
+    record.check("lock_failed and parked", bench.status & LOCK_FAILED and parked(bench), f"status {bench.status:#06x}")
+    record.check("locked never rose", not any(locked for _, locked in bench.lock_changes), bench.lock_changes)
+
+
+def expected_trials(kind):
+    """(code, chop) on dcc through both searches of a detector stuck high or low, or following chop, and the
+    centre applied at the end."""
+    answers = {"high": (True, True), "low": (False, False), "chop": (False, True)}[kind]
+    sequence = []
+    for chop, answer in enumerate(answers):
+        dutysearch.search(lambda code: sequence.append((code, chop)) or answer)
+    return sequence + [(DUTY_CENTRE, 0)]
+
+
+def merged(sequence):
+    return [entry for k, entry in enumerate(sequence) if k == 0 or entry != sequence[k - 1]]
+
+
+def detector_fault(kind, label, track=False):
+    """A detector stuck high or low, or one whose decision follows chop. The searches end on the end codes,
+    the centre code is applied with duty_failed and alarm, and locked still rises. With track set the codes
+    must then stay at the centre."""
+    async def body(dut, record):
+        await reset(dut)
+        bench = Bench(dut, make_plant())
+        bench.detector = kind
+        if track:
+            await bench.write(DUTY, DUTY_ENABLE | DUTY_TRACK)
+        await start(bench, 24)
+        taken = await bench.until(lambda: bench.locked, 14000)
+        record.check("locked still rises", taken is not None, f"status {bench.status:#06x}")
+        if taken is None:
+            return
+        begin, locked_at = bench.frequency_locks[-1], bench.lock_changes[-1][0]
+        seen = [(dcc, chop) for cycle, dcc, chop in bench.duty_log if cycle < begin][-1:]
+        seen += [(dcc, chop) for cycle, dcc, chop in bench.duty_log if begin <= cycle <= locked_at]
+        record.check("trial codes reach the end codes", merged(seen) == merged(expected_trials(kind)), seen)
+        settle = bench.duty_settle()
+        if settle is not None:
+            record.notes["dcc_settle_us"] = round(settle[0] * REF_PERIOD * 1e6, 3)
+        record.check("search ended within 8 us of frequency lock", settle is not None and
+                     settle[0] * REF_PERIOD <= 8e-6, settle)
+        chopped = (int(dut.dut.duty_code_low.value), int(dut.dut.duty_code_high.value))
+        record.check("code 64 applied and both chopped codes 64", bench.dcc == DUTY_CENTRE and
+                     chopped == (DUTY_CENTRE, DUTY_CENTRE), (bench.dcc, chopped))
+        await bench.step(2)
+        record.check("duty_failed and alarm set", bench.status & DUTY_FAILED and (bench.observed >> 21) & 1,
+                     f"status {bench.status:#06x}")
+        record.check("no other sticky bit", bench.status & STICKY & ~DUTY_FAILED == 0, f"status {bench.status:#06x}")
+        if track:
+            entries = len(bench.duty_log)
+            await bench.step(3 * dutysearch.TRACK_CYCLES)
+            chopped = (int(dut.dut.duty_code_low.value), int(dut.dut.duty_code_high.value))
+            record.check("tracking held while duty_failed stands", len(bench.duty_log) == entries and
+                         chopped == (DUTY_CENTRE, DUTY_CENTRE) and bench.status & DUTY_FAILED,
+                         (bench.duty_log[entries:][:4], chopped))
+            record.check("stays locked", bench.locked and not bench.lost, bench.lost[:4])
+    body.__name__ = f"duty_detector_{label}"
+    return case(body)
+
+
+duty_detector_stuck_high = detector_fault("high", "stuck_high")
+duty_detector_stuck_low = detector_fault("low", "stuck_low")
+duty_detector_follows_chop = detector_fault("chop", "follows_chop")
+duty_detector_stuck_with_track = detector_fault("high", "stuck_with_track", track=True)
+
+
+@case
+async def pump_code_before_cp_en(dut, record):
+    """The pump code reaches the core at least 16 cycles before cp_en rises on each way the loop closes: a
+    manual start on code 15, an automatic start from there (the trim's code), and a manual start on code 3
+    from lock."""
+    await reset(dut)
+    bench = Bench(dut, make_plant())
+    await bench.write(PUMP, 15)
+    await start(bench, 24, manual=True)
+    await bench.until(lambda: bench.controls and bench.controls["cp_en"], 2000)
+    record.check("manual start closes on code 15", bench.controls["cp_en"] and bench.controls["code"] == 15,
+                 bench.controls)
+
+    await bench.write(CONTROL, ENABLE | START)
+    await bench.until(lambda: not bench.controls["cp_en"], 8)
+    taken = await bench.until(lambda: bench.locked, 14000)
+    record.check("automatic start locks", taken is not None, f"status {bench.status:#06x}")
+    trimmed = bench.controls["code"]
+    record.notes["trimmed_code"] = trimmed
+    record.check("the trim changed the code", trimmed != 15, trimmed)
+
+    band = bench.controls["band"]
+    await bench.write(BAND, band)
+    await bench.write(PUMP, 3)
+    await bench.write(CONTROL, ENABLE | MANUAL | START)
+    await bench.until(lambda: bench.controls["cp_en"] == 0, 8)
+    await bench.until(lambda: bench.controls["cp_en"], 2000)
+    record.check("manual start closes on code 3", bench.controls["cp_en"] and bench.controls["code"] == 3,
+                 bench.controls)
+    record.check("three closes", len(bench.pump_leads) == 3, bench.pump_leads)
+    pump_lead_checks(bench, record)

@@ -26,7 +26,7 @@ module reset_tb;
     logic        hold_low;
     logic        hold_mid;
     logic        hold_high;
-    logic [5:0]  dcc;
+    logic [6:0]  dcc;
     logic        chop;
     logic        comparator_en;
 
