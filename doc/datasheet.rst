@@ -21,14 +21,14 @@ Block diagram
 
    ref 250 MHz --> pfd --up/dn--> charge_pump --> vctrl --+-- loop_filter (R, C1, C2 = C1/20)
                     ^            (dac[3:0], cp_en)        +-- vco_bias --> ring (3 stages, band[7:0]) --+--> dcc_adjust --> clock_buffer --> fclk
-                    |                                     +-- vctrl_hold <-- ladder taps (hold_*)       |    (dcc[5:0])                  |
+                    |                                     +-- vctrl_hold <-- ladder taps (hold_*)       |    (dcc[6:0])                  |
                     |                                     +-- comparator x2 --> above_high, below_low   |   duty_detector <--------------+
                     |                                                          (comparator_en)         |   (chop) --> duty_high
                     +------- div_counter /M (M = N/2) <---- div2 (TSPC) <-------------------------------+
                     |
    ninebandclock_logic (reference clock): register port, band search, gain trim, range check,
    monitor, lock detector, drift watch, duty search, reference watchdog; drives band, dac, m,
-   cp_en, bias_en, hold_*, chop, comparator_en and dcc[5:0]; reads div, the two comparators and
+   cp_en, bias_en, hold_*, chop, comparator_en and dcc[6:0]; reads div, the two comparators and
    duty_high
 
 The duty adjuster (dcc_adjust) sits between ring node n2 and clock_buffer. Its input stage puts the same
@@ -75,7 +75,7 @@ Ports
      - 0.7 V +-5 %
 
 Inside the IP the logic drives the analog core's band[7:0] (thermometer, code 0 fastest), dac[3:0], m[3:0],
-cp_en, bias_en, hold_low, hold_mid, hold_high (one or none), chop, comparator_en and dcc[5:0], and reads div,
+cp_en, bias_en, hold_low, hold_mid, hold_high (one or none), chop, comparator_en and dcc[6:0], and reads div,
 above_high, below_low and duty_high. Every one of these outputs, and locked, comes straight from a flip-flop,
 so a change of state cannot glitch a hold switch, cp_en or bias_en. A test on the synthesised netlist checks
 this for every output bit.
@@ -125,14 +125,14 @@ Registers
      - 0
    * - 8
      - duty
-     - 0 enable, 1 track, 13:8 duty code; reads the code in use, and a write sets the code used in manual mode
-     - enable, code 32
+     - 0 enable, 1 track, 14:8 duty code; reads the code in use, and a write sets the code used in manual mode
+     - enable, code 64
    * - 9
      - in_use
      - 3:0 M, 7:4 band, 11:8 pump code, as they drive the core (read only)
      - --
 
-A write of M outside 10 to 15, a band above 8, a pump code of 0 or a duty code above 63 is refused and keeps
+A write of M outside 10 to 15, a band above 8, a pump code of 0 or a duty code above 127 is refused and keeps
 the old value, and addresses 10 to 15 read 0. The divide, band and pump registers hold what was written, which
 takes effect at the next start, while in_use shows what the core runs with. Status bits 2 to 9 are sticky,
 cleared by writing a one, and alarm is their OR. The monitor compares every window of
@@ -142,13 +142,17 @@ loop that slips one cycle every few windows is caught. Four comparator samples i
 drift_warning, and with recalibrate_on_drift set the logic runs both calibrations again. In manual mode no
 calibration runs, so a drift warning only flags there.
 
-Once the loop is locked in frequency the logic runs the duty search: a binary search over six bits from code
-32 with chop low, each bit decided after 128 reference cycles, then the same with chop high, and it applies the
-rounded mean of the two codes, which takes out the detector's offset. The search takes 1536 cycles (6.15 us),
-and locked rises only when it has ended. A search that ends at code 0 or 63 sets duty_failed. With track set,
-the logic then keeps one code for each chop phase and steps both by one code, at most once every 4096 cycles,
-when the two chopped decisions agree. It holds them when they disagree, because stepping each phase towards
-its own decision at the shared code walks the two codes apart.
+Once the loop is locked in frequency the sequencer's duty step runs the duty search: a binary search over
+seven bits from code 64 with chop low, each bit decided after 128 reference cycles, then the same with chop
+high, and the logic applies the rounded mean of the two codes, which takes out the detector's offset. The
+search takes 1792 cycles (7.17 us), and locked rises only when it has ended. A search starts only from that
+step, so enabling the duty loop while locked waits for the next start. If the loop opens during a search (lock
+lost, ref_lost), the search stops and the code on dcc stays until the next start. A search that ends at code 0
+or 127 applies code 64 to fclk and to both chopped codes and sets duty_failed and alarm. locked still rises,
+since the clock is on frequency, but its duty is not corrected. With track set, the logic then keeps one code
+for each chop phase and steps both by one code, at most once every 4096 cycles, when the two chopped decisions
+agree. It holds them when they disagree, because stepping each phase towards its own decision at the shared
+code walks the two codes apart. Tracking is held while duty_failed stands and after a failed search.
 
 A reference that stops would freeze the logic with the pump on. A watchdog clocked by div sees a flip-flop that
 toggles on every falling reference edge, through two synchronising flip-flops, and after 64 divided edges
