@@ -835,7 +835,8 @@ the reference at 4 ns, the divided clock at 1.8 ns (the counter's top input of 5
 derate early and late on cells and nets, and bounds the Gray count's crossing and the asynchronous inputs by a
 period each. flow/sta.tcl then reads the same SDC afresh onto the routed layout and its extracted parasitics
 at both corners, with clocks propagated. The flow's own ``make lvs`` fails as installed and is not used, so no
-LVS of the logic is run.
+LVS of the logic is run. The figures below come from one flow bench run by hand at tt on the logic with the
+seven-bit duty search (12.2 CPU-minutes).
 
 .. list-table::
    :header-rows: 1
@@ -844,30 +845,30 @@ LVS of the logic is run.
      - Slow corner
      - Fast corner
    * - Worst setup slack (row: at least 0)
-     - 190.4 ps
-     - 482.8 ps
+     - 199.3 ps
+     - 481.4 ps
    * - Worst hold slack (row: at least 0)
-     - 28.8 ps
-     - 11.5 ps
+     - 26.9 ps
+     - 12.8 ps
    * - Power, vectorless (OpenSTA's default activity)
-     - 0.51 mW
-     - 0.86 mW
+     - 0.43 mW
+     - 0.71 mW
    * - Violations after detailed routing (row: 0)
      - 0
      -
    * - Cells, without fillers, decaps, taps and tie cells
-     - 3,584
+     - 3,646
      -
    * - Cell area, and die
-     - 446 um^2 in 1,335 um^2
+     - 455 um^2 in 1,363 um^2
      -
 
 In the run before the registered outputs, the watchdog and the duty search, the flow placed 275 tie-high cells,
 about one a register, since the kit's register with an asynchronous reset also has a set input to hold off, and
 the worst setup path was the trim's pump code division, 3.85 ns of the 4 ns reference cycle at the slow corner.
 The paths of this run were not read again. The power figure uses OpenSTA's default switching activity, not the
-activity of a simulation, so it is only the flow's estimate. It is above the design target of 0.5 mW for the logic (logic_power_budget in
-signoff/pending) and is not in the power row.
+activity of a simulation, so it is only the flow's estimate. At the fast corner it is above the design target
+of 0.5 mW for the logic (logic_power_budget in signoff/pending), and it is not in the power row.
 
 .. image:: plots/logic_layout.png
 
