@@ -16,7 +16,7 @@ SOURCE_RESISTANCE = 1e3
 DUTY_CYCLES = 6
 DUTY_SKIP = 2
 DUTY_STEPS = 200
-DUTY_CODE = 32
+DUTY_CODE = 64
 
 # comparator: the preamplifier's input offset, from a sweep of inp against inn with the clock high (latch in
 # reset), where its two outputs cross
@@ -35,10 +35,10 @@ def duty_deck(corner, netlist):
     lines = ["vsupply vdd 0 {vdd}", "vbuffer vdd_buffer 0 {vdd}",
              f"vclock source 0 pulse(0 {{vdd}} 0 {EDGE_SHARE * PERIOD:.6e} {EDGE_SHARE * PERIOD:.6e} "
              f"{(0.5 - EDGE_SHARE) * PERIOD:.6e} {PERIOD:.6e})",
-             *blocks.level_sources({f"c{k}": (DUTY_CODE >> k) & 1 for k in range(6)})]
-    code = " ".join(f"c{k}" for k in range(6))
+             *blocks.level_sources({f"c{k}": (DUTY_CODE >> k) & 1 for k in range(7)})]
+    code = " ".join(f"c{k}" for k in range(7))
     for seed in mismatch.SEEDS:
-        # the adjuster's devices keep their mean unit offset, since split it would be 1692 instances a seed
+        # the adjuster's devices keep their mean unit offset, since split it would be 2532 instances a seed
         lines += [mismatch.averaged(netlist, "dcc_adjust", seed, f"dcc_adjust_seed{seed}"),
                   mismatch.split(netlist, "clock_buffer", seed, f"clock_buffer_seed{seed}"),
                   f"rsource{seed} source in{seed} {SOURCE_RESISTANCE:g}",

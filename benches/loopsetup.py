@@ -41,11 +41,11 @@ BIAS_DRIVEN = {"vdd", "vctrl", "up", "upb", "dn", "dnb", "d0", "d1", "d2", "d3",
                "hold_low", "hold_mid", "hold_high"}
 
 PORTS = ("ref div fclk b0 b1 b2 b3 b4 b5 b6 b7 d0 d1 d2 d3 m0 m1 m2 m3 cp_en bias_en "
-         "hold_low hold_mid hold_high dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 chop comparator_en "
+         "hold_low hold_mid hold_high dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 chop comparator_en "
          "above_high below_low duty_high").split()
 INPUTS = [port for port in PORTS if port not in ("ref", "div", "fclk", "above_high", "below_low", "duty_high")]
 # duty adjuster's centre code, which the loop decks hold; the duty search moves fclk's edges, not its frequency
-DUTY_CENTRE = 32
+DUTY_CENTRE = 64
 
 
 @dataclass
@@ -75,9 +75,9 @@ class Setting:
 
 
 def duty_levels(code):
-    if not 0 <= code <= 63:
-        raise spicelib.SimulationError(f"duty code {code} is outside 0 to 63")
-    return {f"dcc{k}": (code >> k) & 1 for k in range(6)}
+    if not 0 <= code <= 127:
+        raise spicelib.SimulationError(f"duty code {code} is outside 0 to 127")
+    return {f"dcc{k}": (code >> k) & 1 for k in range(7)}
 
 
 @dataclass

@@ -1,6 +1,6 @@
 * ninebandclock analog core
 .subckt pll_core ref div fclk b0 b1 b2 b3 b4 b5 b6 b7 d0 d1 d2 d3 m0 m1 m2 m3 cp_en bias_en
-+ hold_low hold_mid hold_high dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 chop comparator_en
++ hold_low hold_mid hold_high dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 chop comparator_en
 + above_high below_low duty_high vdd vss
 
 * detector, pump and filter
@@ -21,7 +21,7 @@ xdiv2 n1 half halfb vdd vss div2
 xdummy n3 dummy dummyb vdd vss div2
 
 * forwarded clock and its duty loop
-xdcc n2 adjusted dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 vdd vss dcc_adjust
+xdcc n2 adjusted dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 vdd vss dcc_adjust
 xbuffer adjusted fclk vdd vss clock_buffer
 xduty ref chop comparator_en fclk vmid duty_high vdd vss duty_detector
 

@@ -83,7 +83,7 @@ xbias vctrl bias_en vbp vbn vdd vss vco_bias
 xring n1 n2 n3 vbp vbn b0 b1 b2 b3 b4 b5 b6 b7 vdd vss ring
 xdiv2 n1 half halfb vdd vss div2
 xdummy n3 dummy dummyb vdd vss div2
-xdcc n2 adjusted c0 c1 c2 c3 c4 c5 vdd vss dcc_adjust
+xdcc n2 adjusted c0 c1 c2 c3 c4 c5 c6 vdd vss dcc_adjust
 xbuffer adjusted fclk vdd vss clock_buffer
 xduty ref chop en fclk vmid duty_high vdd vss duty_detector
 xcount half m0 m1 m2 m3 div vdd vss div_counter

@@ -16,16 +16,18 @@ def test_levels_of_a_setting():
     # M = 12 is 1100 in binary
     assert [levels[f"m{k}"] for k in range(4)] == [0, 0, 1, 1]
     assert (levels["hold_low"], levels["hold_mid"], levels["hold_high"]) == (0, 1, 0)
-    assert [levels[f"dcc{k}"] for k in range(6)] == [0, 0, 0, 0, 0, 1]
+    assert [levels[f"dcc{k}"] for k in range(7)] == [0, 0, 0, 0, 0, 0, 1]
     assert (levels["chop"], levels["comparator_en"]) == (0, 1)
     assert levels["cp_en"] == 1 and levels["bias_en"] == 1
 
 
 def test_duty_code_bits_and_range():
-    levels = loopsetup.Setting(n=24, duty=37).levels()
-    assert [levels[f"dcc{k}"] for k in range(6)] == [1, 0, 1, 0, 0, 1]
+    levels = loopsetup.Setting(n=24, duty=101).levels()
+    assert [levels[f"dcc{k}"] for k in range(7)] == [1, 0, 1, 0, 0, 1, 1]
     with pytest.raises(spicelib.SimulationError):
-        loopsetup.Setting(n=24, duty=64).levels()
+        loopsetup.Setting(n=24, duty=128).levels()
+    with pytest.raises(spicelib.SimulationError):
+        loopsetup.Setting(n=24, duty=-1).levels()
 
 
 def test_every_input_port_has_a_level():
