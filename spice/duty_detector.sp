@@ -1,9 +1,10 @@
 * Duty detector: low-pass of fclk against the mid tap through one chopped comparator, out high for duty above 50 %
 .subckt duty_detector clk chop en fclk vmid out vdd vss
 
-* low-pass, tau 100 ns
-* The ripple at 5 GHz is under 1 mV, and 128 reference cycles a decision cover five time constants.
-Rlow fclk lp {500k*rscale}
+* low-pass, tau 70 ns
+* 128 reference cycles a decision still cover five time constants at ss, where tau is 101 ns. The ripple at
+* 5 GHz is about 0.5 mV.
+Rlow fclk lp {350k*rscale}
 Clow lp vss {200f*cscale}
 
 * chop and its complement
@@ -14,7 +15,7 @@ Nchopp chopb chop vdd vdd pmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej
 * The gates carry no DC current, so the switches' own threshold offsets do not reach the decision. lvt keeps
 * both halves of each gate conducting at mid-rail at ss. Two fins give 3 to 6 kOhm there, so the comparator's
 * kick at each clock edge settles well within the 2 ns half period, and an off gate with 10 mV across leaks
-* under 2 pA from lp, 1 uV across the 500 kOhm.
+* under 2 pA from lp, under 1 uV across the 350 kOhm.
 Nlpinpn inp chopb lp vss nmos_lvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
 Nlpinpp inp chop lp vdd pmos_lvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
 Nmidinnn inn chopb vmid vss nmos_lvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n

@@ -68,5 +68,5 @@ The detector is split one level deeper: every gate instance gets a copy of its h
 own, so each of its 62 devices has its own offset.
 
 The duty detector is split the same way, so its comparator instance gets a split copy of the comparator of
-its own. Its low-pass (500 kOhm and 200 fF, tau 100 ns) carries no DC current into the comparator's gates,
+its own. Its low-pass (350 kOhm and 200 fF, tau 70 ns) carries no DC current into the comparator's gates,
 so the swap's switches add no offset of their own.
