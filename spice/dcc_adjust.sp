@@ -6,7 +6,7 @@
 * the slicer switches. The ramp lasts a fixed share of the period, so the step is a share of the period and
 * follows neither process nor supply. Every weight is a ratio of resistors, so the curve is monotonic on
 * every seed. Note that the slicer's threshold offset reaches n2's ramp scaled up by 1.44.
-Rinput in level {16k*rscale}  $ pole near 30 GHz with level's 0.5 fF; n2 sources up to 7 uA at the end codes
+Rinput in level {16k*rscale}  $ n2 sources or sinks up to 7 uA through it at the end codes
 Rcode0 code0 level {5120k*rscale}  $ binary weights, 40.3 kOhm in all
 Rcode1 code1 level {2560k*rscale}
 Rcode2 code2 level {1280k*rscale}
@@ -49,12 +49,12 @@ Ncoden6 code6 codeb6 vss vss nmos_rvt l=20n nfin=64 asej=6.912e-14 adej=6.912e-1
 Ncodep6 code6 codeb6 vdd vdd pmos_rvt l=20n nfin=64 asej=6.912e-14 adej=6.912e-14 psej=8576n pdej=8576n
 
 * slicer
-Nslicern sliced level vss vss nmos_slvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ slvt: at ss, 7.5 GHz an rvt slicer no longer swings fully near the end codes
-Nslicerp sliced level vdd vdd pmos_slvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ slvt: at ss, 7.5 GHz an rvt slicer no longer swings fully near the end codes
+Nslicern sliced level vss vss nmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ 4 fins: 2 left seed 21 at 46.8 % at ss; slvt: rvt no longer swung fully near the end codes at ss, 7.5 GHz
+Nslicerp sliced level vdd vdd pmos_slvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ 4 fins: 2 left seed 21 at 46.8 % at ss; slvt: rvt no longer swung fully near the end codes at ss, 7.5 GHz
 
 * output stages
-Nsecondn second sliced vss vss nmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ light load keeps the slicer fast
-Nsecondp second sliced vdd vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n  $ light load keeps the slicer fast
+Nsecondn second sliced vss vss nmos_rvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ fanout of one keeps the slicer's edge sharp at ss
+Nsecondp second sliced vdd vdd pmos_rvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n  $ fanout of one keeps the slicer's edge sharp at ss
 Nthirdn third second vss vss nmos_rvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
 Nthirdp third second vdd vdd pmos_rvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
 Noutn out third vss vss nmos_rvt l=20n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ sharp edge into clock_buffer's 2-fin first stage
