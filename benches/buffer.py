@@ -38,7 +38,7 @@ def duty_deck(corner, netlist):
              *blocks.level_sources({f"c{k}": (DUTY_CODE >> k) & 1 for k in range(7)})]
     code = " ".join(f"c{k}" for k in range(7))
     for seed in mismatch.SEEDS:
-        # the adjuster's devices keep their mean unit offset, since split it would be 2532 instances a seed
+        # the adjuster's devices keep their mean unit offset, since split it would be 360 instances a seed
         lines += [mismatch.averaged(netlist, "dcc_adjust", seed, f"dcc_adjust_seed{seed}"),
                   mismatch.split(netlist, "clock_buffer", seed, f"clock_buffer_seed{seed}"),
                   f"rsource{seed} source in{seed} {SOURCE_RESISTANCE:g}",

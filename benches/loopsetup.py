@@ -208,11 +208,11 @@ def bias_start(folder, corner, vctrl, temperature=None, prefix=""):
 
 def oscillator_deck(band, hold="", source=None, bias_from=None):
     """The ring with its real loads (div2 on n1, a dummy div2 on n3, the clock buffer and its 20 fF on n2),
-    its bias, and the ladder. In the core the duty adjuster comes between n2 and the buffer, but its input
-    stage is the same 2-fin inverter into a 4-fin stage as the buffer's first two, so n2 sees the same load.
-    It is left out here because its switched-off fingers leave nodes that float in a start from rest (the
-    start at ff, 0 C stopped on a time step too small) and it adds about half to the cost of the tuning runs. Vctrl is the loop filter node, held by the hold switches, or, with source,
-    driven by the source vvctrl at that voltage. With bias_from, bias_en rises only at that time."""
+    its bias, and the ladder. In the core the duty adjuster comes between n2 and the buffer. It is left out
+    here, so n2 sees the buffer's 2-fin first stage rather than the adjuster's 16 kOhm into its slicer, and
+    the ring runs about 0.6 % slower than in the core (tt, band 4). Vctrl is the loop filter node, held by
+    the hold switches, or, with source, driven by the source vvctrl at that voltage. With bias_from, bias_en
+    rises only at that time."""
     levels = {f"b{k}": int(k < band) for k in range(8)} | {"bias_en": 1}
     levels |= {name: int(name == hold) for name in TAPS}
     lines = ["vsupply vdd 0 {vdd}"]

@@ -18,7 +18,8 @@ Rlean level vss {360k*rscale}  $ about seven codes down, centres the untrimmed d
 
 * code buffers
 * Each bit's output inverter has fins in proportion to its weight, so its on-resistance keeps the same share
-* of the bit's resistor and the weights stay binary.
+* of the bit's resistor and the weights stay binary. The first inverters have a quarter of those fins, so
+* every bit settles within a period of 7.5 GHz after a code change.
 Ncodebn0 codeb0 c0 vss vss nmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n
 Ncodebp0 codeb0 c0 vdd vdd pmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n
 Ncoden0 code0 codeb0 vss vss nmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n
@@ -31,20 +32,20 @@ Ncodebn2 codeb2 c2 vss vss nmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 pse
 Ncodebp2 codeb2 c2 vdd vdd pmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n
 Ncoden2 code2 codeb2 vss vss nmos_rvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
 Ncodep2 code2 codeb2 vdd vdd pmos_rvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
-Ncodebn3 codeb3 c3 vss vss nmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n
-Ncodebp3 codeb3 c3 vdd vdd pmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n
+Ncodebn3 codeb3 c3 vss vss nmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
+Ncodebp3 codeb3 c3 vdd vdd pmos_rvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=268n pdej=268n
 Ncoden3 code3 codeb3 vss vss nmos_rvt l=20n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n
 Ncodep3 code3 codeb3 vdd vdd pmos_rvt l=20n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n
-Ncodebn4 codeb4 c4 vss vss nmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n
-Ncodebp4 codeb4 c4 vdd vdd pmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n
+Ncodebn4 codeb4 c4 vss vss nmos_rvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
+Ncodebp4 codeb4 c4 vdd vdd pmos_rvt l=20n nfin=4 asej=4.32e-15 adej=4.32e-15 psej=536n pdej=536n
 Ncoden4 code4 codeb4 vss vss nmos_rvt l=20n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n
 Ncodep4 code4 codeb4 vdd vdd pmos_rvt l=20n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n
-Ncodebn5 codeb5 c5 vss vss nmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n
-Ncodebp5 codeb5 c5 vdd vdd pmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n
+Ncodebn5 codeb5 c5 vss vss nmos_rvt l=20n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n
+Ncodebp5 codeb5 c5 vdd vdd pmos_rvt l=20n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n
 Ncoden5 code5 codeb5 vss vss nmos_rvt l=20n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n
 Ncodep5 code5 codeb5 vdd vdd pmos_rvt l=20n nfin=32 asej=3.456e-14 adej=3.456e-14 psej=4288n pdej=4288n
-Ncodebn6 codeb6 c6 vss vss nmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n
-Ncodebp6 codeb6 c6 vdd vdd pmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n
+Ncodebn6 codeb6 c6 vss vss nmos_rvt l=20n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n
+Ncodebp6 codeb6 c6 vdd vdd pmos_rvt l=20n nfin=16 asej=1.728e-14 adej=1.728e-14 psej=2144n pdej=2144n
 Ncoden6 code6 codeb6 vss vss nmos_rvt l=20n nfin=64 asej=6.912e-14 adej=6.912e-14 psej=8576n pdej=8576n
 Ncodep6 code6 codeb6 vdd vdd pmos_rvt l=20n nfin=64 asej=6.912e-14 adej=6.912e-14 psej=8576n pdej=8576n
 

@@ -23,9 +23,15 @@ exactly one wire load. Input ports are loaded by the block that drives them.
 
 band, dac, m, cp_en, bias_en and the hold controls are static logic levels from the control logic, active
 high. Band code k sets b0..b(k-1), and code 0 (all units off) is the fastest band. The duty code on dcc_adjust's
-c0 (LSB) to c6 is binary, 64 is the centre, and a higher code gives a higher duty at fclk. dcc_adjust sits
-between ring node n2 and clock_buffer, and its input stage is the 2-fin inverter that clock_buffer's first
-stage used to put on n2, so the three ring nodes keep equal loads.
+c0 (LSB) to c6 is binary, 64 is the centre, and a higher code gives a higher duty at fclk.
+
+dcc_adjust sits between ring node n2 and clock_buffer. Its slicer sees n2 through 16 kOhm, summed with a
+binary resistor DAC that the code buffers drive, so a code moves the level on n2's ramp at which the slicer
+switches. One code moves fclk's high time by about 0.24 % of the period at every corner (0.47 ps at 5.0 GHz),
+and codes 0 and 127 move it by about -15 % and +15 %. Note that n2 no longer sees a 2-fin inverter like n1
+and n3, but a DC load of about 52 kOhm to the DAC's level, which sources or sinks up to 7 uA at the end
+codes. With the adjuster at code 64 the ring runs 0.64 % faster than with clock_buffer's first stage on n2
+(tt, band 4, Vctrl at mid-supply), and codes 0 and 127 move it by +0.10 % and -0.11 %.
 
 ## Unit sizes of matched devices
 
@@ -50,7 +56,7 @@ each into repeated instances of the unit below, with a delvtrand each.
 | charge_pump | replica amplifier loads NPrl1, NPrl2 (8 fins each) and second stage NPst2 (64 fins) | pmos_slvt, l = 42 nm, 1 fin |
 | charge_pump | replica amplifier pair NNra1, NNra2 (8 fins each) | nmos_slvt, l = 21 nm, 4 fins |
 | pfd | none merged: every gate is its own helper subcircuit instance | each device as drawn |
-| dcc_adjust | every device (fixed stacks of 126 to 130 fins, binary fingers of 1 to 64 fins, input, taper and code buffers) | 1 fin of its own kind |
+| dcc_adjust | every device (slicer and output stages of 4 to 8 fins, code buffers of 1 to 64 fins); the resistors are ideal | 1 fin of its own kind |
 | duty_detector | none merged: the input swap and the output multiplexer are drawn as single instances, and its comparator is the comparator cell above | each device as drawn |
 
 Every other transistor of these blocks is one instance with its own offset in the mismatch benches. The
@@ -59,7 +65,7 @@ current. A DAC unit of the pump (2.2 uA at tt) is 16 fins of its source and 16 f
 follower's sinks and tail carry no part of the output current, so they are split more coarsely than they
 are drawn, which gives them more offset than they would have.
 
-The duty adjuster would be 2532 instances a seed if split, so its benches keep every device whole and give it
+The duty adjuster would be 360 instances a seed if split, so its benches keep every device whole and give it
 the mean of the offsets that its units would have drawn (mismatch.averaged). Units in parallel share gate and
 drain, so to first order this is the same current as the split device. The dcc bench treats the clock buffer
 the same way, while the buffer bench splits it.
