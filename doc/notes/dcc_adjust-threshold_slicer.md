@@ -46,7 +46,7 @@ The adjuster now sums n2 (through 16 kOhm) and a binary resistor DAC (40.3 kOhm 
 buffers) at the gate of one inverter, the slicer. The code moves the level on n2's ramp at which the slicer
 switches. The ramp takes a fixed share of the period, so the step is a share of the period, and every weight
 is a ratio of ideal resistors, which scale together over the corners. The DAC moves the crossing on n2 by
-about ±0.22 of the supply, about ±15 % of the period on the bench's trapezoid.
+about ±0.21 of the supply, about ±15 % of the period on the bench's trapezoid.
 
 The first version used an rvt slicer of 2 fins into a 4-fin stage. At 5.0 GHz it spanned -30.74 to -35.10 ps
 and +30.78 to +34.77 ps over the corners, but at ss, 7.5 GHz the slicer no longer swung fully near the end
@@ -56,27 +56,50 @@ stage fixed that, and a 360 kOhm lean resistor to vss (about seven codes) brough
 
 The buffer bench's duty deck (code 64, 30 seeds, 7.5 GHz) then read 48.62 to 52.01 % at tt but 46.79 to
 51.37 % at ss, since the slicer's offset reaches n2's ramp scaled by 1.44. With the slicer and the stage
-after it at 4 fins each, the same deck reads:
+after it at 4 fins each, the same deck read 49.40 to 51.87 % (tt), 48.22 to 51.40 % (ss) and 49.84 to
+52.09 % (ff). The tapered code buffers below add fins ahead of the slicer in the netlist, so every device
+draws other offsets for the same seed, and the buffer bench at commit 0236764 reads:
 
-| Corner | Untrimmed duty, 30 seeds | Mean |
-|---|---|---|
-| tt | 49.40 to 51.87 % | 50.68 % |
-| ss | 48.22 to 51.40 % | 49.95 % |
-| ff | 49.84 to 52.09 % | 50.94 % |
+| Corner | Untrimmed duty, 30 seeds | Lowest, highest seed | Bench CPU |
+|---|---|---|---|
+| tt | 49.64 to 52.38 % | 2, 12 | 5.58 min |
+| ss | 48.72 to 52.28 % | 2, 12 | 4.47 min |
+| ff | 49.95 to 52.39 % | 2, 12 | 4.97 min |
 
-The nominal curves of that sizing (commit c677174):
+The nominal curves of that sizing, with the code buffers of commit 0236764 (see below):
 
 | Corner | 5.0 GHz, code 0 / 127 | Steps | 7.5 GHz, code 0 / 127 | Steps |
 |---|---|---|---|---|
-| tt | -29.94 / +29.49 ps | 0.44 to 0.50 ps | -21.05 / +21.23 ps | 0.30 to 0.40 ps |
-| ss | -30.41 / +30.05 ps | 0.46 to 0.53 ps | -25.25 / +26.59 ps | 0.17 to 0.64 ps |
+| tt | -29.94 / +29.49 ps | 0.44 to 0.50 ps | -21.07 / +21.22 ps | 0.31 to 0.40 ps |
+| ss | -30.43 / +30.05 ps | 0.46 to 0.53 ps | -25.76 / +26.45 ps | 0.35 to 0.64 ps |
 | ff | -30.11 / +29.86 ps | 0.41 to 0.53 ps | -20.57 / +20.50 ps | 0.31 to 0.35 ps |
 
-No step falls. Adjuster and buffer draw 0.12 to 0.18 mW at 7.5 GHz. At ss, 7.5 GHz the steps still grow
-towards code 127, where the low pulse is shortest, and the first step (0 to 1) is the smallest, at 0.17 ps.
-The step from 63 to 64 is the smallest near the centre at most corners (0.30 ps at tt, 7.5 GHz), probably
-because the code buffers' p and n on-resistances differ, so the MSB's weight depends slightly on which side
-drives it.
+No step falls. Adjuster and buffer draw 0.13 to 0.18 mW at 7.5 GHz. At ss, 7.5 GHz the steps grow towards
+code 127, where the low pulse is shortest and the slicer's edges take the largest share of it.
+
+## Code settling and monotonicity under mismatch
+
+The carries of every bit (0 to 1, 1 to 2, 3 to 4, 7 to 8, 15 to 16, 31 to 32, 63 to 64) and 126 to 127 were
+run at tt, 5.0 GHz over the 30 seeds, with the adjuster split into 1-fin units (mismatch.split), clock_buffer
+at its averaged offsets, each code held for two periods and the second pulse measured, 50 time steps a period.
+The first run read -11.6 ps from 0 to 1 and -5.8 ps from 63 to 64 on seed 1. The code buffers' 1-fin first
+inverters drove the wide output inverters (up to 64 fins) so slowly that the MSB had not settled within two
+periods. With first inverters of a quarter of the second's fins (commit 0236764), every step rises on every
+seed:
+
+| Carry | Smallest over 30 seeds | Largest |
+|---|---|---|
+| 0 to 1 | 0.432 ps | 0.565 ps |
+| 1 to 2 | 0.424 ps | 0.574 ps |
+| 3 to 4 | 0.429 ps | 0.595 ps |
+| 7 to 8 | 0.399 ps | 0.566 ps |
+| 15 to 16 | 0.359 ps | 0.488 ps |
+| 31 to 32 | 0.341 ps | 0.515 ps |
+| 63 to 64 | 0.322 ps | 0.661 ps |
+| 126 to 127 | 0.391 ps | 0.611 ps |
+
+Most of the spread between seeds is the coarse time step. Only the code buffers' on-resistances carry
+device offsets into the weights, and they are under 1 % of each bit's resistor.
 
 ## Hazards
 
