@@ -108,3 +108,12 @@ up to 7 uA at the end codes. A ring at tt, band 4, Vctrl at mid-supply, ran at 6
 on n2 and 6.7769 GHz with the adjuster at code 64 (+0.64 %), 6.7842 GHz at code 0 and 6.7692 GHz at code 127.
 A 2-fin dummy inverter on n2 took back only 0.24 % of that, and a 2-fin dummy into a 4-fin stage no more, so
 it was left out. The oscillator deck of the vco, model and jitter benches still loads n2 with clock_buffer.
+
+The step depends on the shape of n2's edge, and the ring's own edge is not the bench's trapezoid. A short
+whole-core run from rest at tt (N = 24, band 4, Vctrl starting at mid-supply, 4 ns, loop not yet locked,
+fclk near 6.9 GHz) read a duty at fclk of 26.71, 27.15, 47.61, 48.88, 50.12, 69.50 and 69.89 % at codes 0, 1,
+60, 64, 68, 126 and 127. The range is wider than on the bench (-22/+21 % of the period against ±15 %), and a
+step is 0.31 % of the period near the centre and up to 0.44 % at code 0, against 0.24 % on the bench. That
+is still under the 0.6 % a step that the corrected duty allows at 7.5 GHz, but at 5.0 GHz 0.44 % is 0.88 ps.
+Only the bench's trapezoid was run at ss and ff.
+
