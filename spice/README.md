@@ -29,8 +29,8 @@ dcc_adjust sits between ring node n2 and clock_buffer. Its slicer sees n2 throug
 binary resistor DAC that the code buffers drive, so a code moves the level on n2's edge at which the slicer
 switches. On the bench's trapezoid (edges 35 % of the period) one code moves fclk's high time by about 0.24 %
 of the period at every corner (0.47 ps at 5.0 GHz), and codes 0 and 127 move it by about -15 % and +15 %. On
-the ring's own n2 the steps are larger towards the end codes, up to 0.44 % of the period at tt, and the range
-is about -22 % and +21 %.
+the ring's own n2 the steps grow towards the end codes, up to 0.59 % of the period at ss, and the range is
+about -25 % and +22 %.
 
 Note that n2 does not see a 2-fin inverter like n1 and n3, but a DC load of about 52 kOhm to the DAC's level,
 which sources or sinks up to 7 uA at the end codes. With the adjuster at code 64 the ring runs 0.64 % faster

@@ -109,11 +109,18 @@ on n2 and 6.7769 GHz with the adjuster at code 64 (+0.64 %), 6.7842 GHz at code 
 A 2-fin dummy inverter on n2 took back only 0.24 % of that, and a 2-fin dummy into a 4-fin stage no more, so
 it was left out. The oscillator deck of the vco, model and jitter benches still loads n2 with clock_buffer.
 
-The step depends on the shape of n2's edge, and the ring's own edge is not the bench's trapezoid. A short
-whole-core run from rest at tt (N = 24, band 4, Vctrl starting at mid-supply, 4 ns, loop not yet locked,
-fclk near 6.9 GHz) read a duty at fclk of 26.71, 27.15, 47.61, 48.88, 50.12, 69.50 and 69.89 % at codes 0, 1,
-60, 64, 68, 126 and 127. The range is wider than on the bench (-22/+21 % of the period against ±15 %), and a
-step is 0.31 % of the period near the centre and up to 0.44 % at code 0, against 0.24 % on the bench. That
-is still under the 0.6 % a step that the corrected duty allows at 7.5 GHz, but at 5.0 GHz 0.44 % is 0.88 ps.
-Only the bench's trapezoid was run at ss and ff.
+The step depends on the shape of n2's edge, and the ring's own edge is not the bench's trapezoid. Short
+whole-core runs from rest (N = 24, band 4, Vctrl starting at mid-supply, 4 ns, loop not yet locked) read the
+duty at fclk below. The range is wider than on the bench, and the steps grow towards the end codes, where
+the threshold reaches the rounded ends of n2's edge.
 
+| Corner | fclk | Code 0 / 1 | Code 60 / 68 | Code 126 / 127 | Step at 0, centre, 126 |
+|---|---|---|---|---|---|
+| tt | 6.91 GHz | 26.71 / 27.15 % | 47.61 / 50.12 % | 69.50 / 69.89 % | 0.44, 0.31, 0.39 % |
+| ss | 5.59 GHz | 23.54 / 24.13 % | 47.18 / 49.81 % | 70.51 / 70.98 % | 0.59, 0.33, 0.47 % |
+| ff | 8.45 GHz | 28.00 / 28.40 % | 47.94 / 50.26 % | 69.12 / 69.51 % | 0.40, 0.29, 0.39 % |
+
+Every step stays under the 0.6 % of the period that the corrected duty allows, but at ss the first step is
+1.06 ps and the last 0.84 ps, over the 0.8 ps that the dcc bench checks on its trapezoid. In the core the
+search lands near the centre (fclk reads 48.88 % at code 64 at tt), where the steps are about 0.3 % of the
+period.
