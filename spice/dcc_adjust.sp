@@ -19,7 +19,7 @@ Rlean level vss {360k*rscale}  $ about seven codes down, centres the untrimmed d
 * code buffers
 * Each bit's output inverter has fins in proportion to its weight, so its on-resistance keeps the same share
 * of the bit's resistor and the weights stay binary. The first inverters have a quarter of those fins, so
-* every bit settles within a period of 7.5 GHz after a code change.
+* a new code has settled by the next period at 7.5 GHz.
 Ncodebn0 codeb0 c0 vss vss nmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n
 Ncodebp0 codeb0 c0 vdd vdd pmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n
 Ncoden0 code0 codeb0 vss vss nmos_rvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134n pdej=134n

@@ -84,8 +84,9 @@ run at tt, 5.0 GHz over the 30 seeds, with the adjuster split into 1-fin units (
 at its averaged offsets, each code held for two periods and the second pulse measured, 50 time steps a period.
 The first run read -11.6 ps from 0 to 1 and -5.8 ps from 63 to 64 on seed 1. The code buffers' 1-fin first
 inverters drove the wide output inverters (up to 64 fins) so slowly that the MSB had not settled within two
-periods. With first inverters of a quarter of the second's fins (commit 0236764), every step rises on every
-seed:
+periods. With first inverters of a quarter of the second's fins (commit 0236764), a sweep of every code at
+ss, 7.5 GHz with two periods a code agrees with the three-period sweep within 0.15 ps, and every step rises
+on every seed:
 
 | Carry | Smallest over 30 seeds | Largest |
 |---|---|---|
