@@ -41,11 +41,11 @@ BIAS_DRIVEN = {"vdd", "vctrl", "up", "upb", "dn", "dnb", "d0", "d1", "d2", "d3",
                "hold_low", "hold_mid", "hold_high"}
 
 PORTS = ("ref div fclk b0 b1 b2 b3 b4 b5 b6 b7 d0 d1 d2 d3 m0 m1 m2 m3 cp_en bias_en "
-         "hold_low hold_mid hold_high dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 chop comparator_en "
+         "hold_low hold_mid hold_high dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 chop comparator_en "
          "above_high below_low duty_high").split()
 INPUTS = [port for port in PORTS if port not in ("ref", "div", "fclk", "above_high", "below_low", "duty_high")]
 # duty adjuster's centre code, which the loop decks hold; the duty search moves fclk's edges, not its frequency
-DUTY_CENTRE = 32
+DUTY_CENTRE = 64
 
 
 @dataclass
@@ -75,9 +75,9 @@ class Setting:
 
 
 def duty_levels(code):
-    if not 0 <= code <= 63:
-        raise spicelib.SimulationError(f"duty code {code} is outside 0 to 63")
-    return {f"dcc{k}": (code >> k) & 1 for k in range(6)}
+    if not 0 <= code <= 127:
+        raise spicelib.SimulationError(f"duty code {code} is outside 0 to 127")
+    return {f"dcc{k}": (code >> k) & 1 for k in range(7)}
 
 
 @dataclass
@@ -208,11 +208,11 @@ def bias_start(folder, corner, vctrl, temperature=None, prefix=""):
 
 def oscillator_deck(band, hold="", source=None, bias_from=None):
     """The ring with its real loads (div2 on n1, a dummy div2 on n3, the clock buffer and its 20 fF on n2),
-    its bias, and the ladder. In the core the duty adjuster comes between n2 and the buffer, but its input
-    stage is the same 2-fin inverter into a 4-fin stage as the buffer's first two, so n2 sees the same load.
-    It is left out here because its switched-off fingers leave nodes that float in a start from rest (the
-    start at ff, 0 C stopped on a time step too small) and it adds about half to the cost of the tuning runs. Vctrl is the loop filter node, held by the hold switches, or, with source,
-    driven by the source vvctrl at that voltage. With bias_from, bias_en rises only at that time."""
+    its bias, and the ladder. In the core the duty adjuster comes between n2 and the buffer. It is left out
+    here, so n2 sees the buffer's 2-fin first stage rather than the adjuster's 16 kOhm into its slicer, and
+    the ring runs about 0.6 % slower than in the core (tt, band 4). Vctrl is the loop filter node, held by
+    the hold switches, or, with source, driven by the source vvctrl at that voltage. With bias_from, bias_en
+    rises only at that time."""
     levels = {f"b{k}": int(k < band) for k in range(8)} | {"bias_en": 1}
     levels |= {name: int(name == hold) for name in TAPS}
     lines = ["vsupply vdd 0 {vdd}"]
