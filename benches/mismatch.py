@@ -20,8 +20,8 @@ UNITS = {
     "charge_pump": {"NPin1": 1, "NPin2": 1, "NNld1": 1, "NNld2": 1, "NPmaster": 1, "NPru": 1, "NNrd": 1,
                     "NPu0": 1, "NPu1": 1, "NPu2": 1, "NPu3": 1, "NNn0": 1, "NNn1": 1, "NNn2": 1, "NNn3": 1,
                     "NPtb": 1, "NNtbd": 1, "NNrt": 1, "NPrl1": 1, "NPrl2": 1, "NPst2": 1, "NNnm": 1,
-                    "NNfsb": 16, "NNfs0": 16, "NNfs1": 16, "NNfs2": 16, "NNfs3": 16, "NNft": 4, "NNra1": 4,
-                    "NNra2": 4},
+                    "NNfsb": 16, "NNfs0": 16, "NNfs1": 16, "NNfs2": 16, "NNfs3": 16, "NNft": 4, "NNra1": 1,
+                    "NNra2": 1, "NNf1": 1, "NNf2": 1, "NPfl1": 1, "NPfl2": 1},
 }
 
 # Blocks drawn wholly of repeated units of this many fins, for every device not listed above

@@ -48,7 +48,9 @@ each into repeated instances of the unit below, with a delvtrand each.
 | charge_pump | tail bias NNtbd and replica tail NNrt (8 fins each) | nmos_lvt, l = 84 nm, 1 fin |
 | charge_pump | follower tail NNft (16 fins) | nmos_lvt, l = 84 nm, 4 fins |
 | charge_pump | replica amplifier loads NPrl1, NPrl2 (8 fins each) and second stage NPst2 (64 fins) | pmos_slvt, l = 42 nm, 1 fin |
-| charge_pump | replica amplifier pair NNra1, NNra2 (8 fins each) | nmos_slvt, l = 21 nm, 4 fins |
+| charge_pump | replica amplifier pair NNra1, NNra2 (32 fins each) | nmos_slvt, l = 21 nm, 1 fin |
+| charge_pump | follower input pair NNf1 (70 fins), NNf2 (64 fins) | nmos_slvt, l = 21 nm, 1 fin |
+| charge_pump | follower loads NPfl1, NPfl2 (64 fins each) | pmos_slvt, l = 168 nm, 1 fin |
 | pfd | none merged: every gate is its own helper subcircuit instance | each device as drawn |
 | dcc_adjust | every device (fixed stacks of 126 to 130 fins, binary fingers of 1 to 32 fins, input, taper and code buffers) | 1 fin of its own kind |
 | duty_detector | none merged: the input swap and the output multiplexer are drawn as single instances, and its comparator is the comparator cell above | each device as drawn |
