@@ -49,8 +49,8 @@ each into repeated instances of the unit below, with a delvtrand each.
 | charge_pump | follower tail NNft (16 fins) | nmos_lvt, l = 84 nm, 4 fins |
 | charge_pump | replica amplifier loads NPrl1, NPrl2 (8 fins each) and second stage NPst2 (64 fins) | pmos_slvt, l = 42 nm, 1 fin |
 | charge_pump | replica amplifier pair NNra1, NNra2 (32 fins each) | nmos_slvt, l = 21 nm, 1 fin |
-| charge_pump | follower input pair NNf1 (70 fins), NNf2 (64 fins) | nmos_slvt, l = 21 nm, 1 fin |
-| charge_pump | follower loads NPfl1, NPfl2 (64 fins each) | pmos_slvt, l = 168 nm, 1 fin |
+| charge_pump | follower input pair NNf1 (146 fins), NNf2 (128 fins) | nmos_slvt, l = 21 nm, 1 fin |
+| charge_pump | follower loads NPfl1, NPfl2 (64 fins each) | pmos_slvt, l = 84 nm, 1 fin |
 | pfd | none merged: every gate is its own helper subcircuit instance | each device as drawn |
 | dcc_adjust | every device (fixed stacks of 126 to 130 fins, binary fingers of 1 to 32 fins, input, taper and code buffers) | 1 fin of its own kind |
 | duty_detector | none merged: the input swap and the output multiplexer are drawn as single instances, and its comparator is the comparator cell above | each device as drawn |
@@ -65,6 +65,11 @@ The duty adjuster would be 1692 instances a seed if split, so its benches keep e
 the mean of the offsets that its units would have drawn (mismatch.averaged). Units in parallel share gate and
 drain, so to first order this is the same current as the split device. The dcc bench treats the clock buffer
 the same way, while the buffer bench splits it.
+
+The buffer bench keeps the pump whole in the same way, in its up and down sweeps and in its detector runs,
+since a split pump took 17.6 s of CPU a seed for the nine points of the up and down sweep at tt against
+0.9 s. Over the 30 seeds at code 8, mid-window and tt, the split and the averaged pump gave a spread of
+6.98 % and 6.90 %, and their up less down differed by at most 0.44 % of the current on any seed.
 
 The detector is split one level deeper: every gate instance gets a copy of its helper subcircuit of its
 own, so each of its 62 devices has its own offset.
