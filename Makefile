@@ -74,7 +74,7 @@ crossings: venv
 $(addprefix crossing-,$(CROSSINGS)): crossing-%: venv
 	$(PYTHON) benches/crossings.py $* $(CROSSING_BENCHES)
 
-# spur of the whole loop at 6.0 GHz with the pump of the worst of the buffer bench's 30 seeds (tt)
+# spur of the whole loop at 6.0 GHz with the detector and pump of the largest static offset of 30 seeds (tt)
 pump_spur: venv
 	mkdir -p build
 	NBC_CORNER=tt $(PYTHON) benches/pump_spur.py | tee build/pump_spur.txt

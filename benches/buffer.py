@@ -1,4 +1,4 @@
-"""Buffer bench: forwarded-clock duty through the duty adjuster at its centre code, comparator offset and pump up/down currents over 30 mismatch seeds."""
+"""Buffer bench: forwarded-clock duty through the duty adjuster at its centre code, comparator offset, the detector and pump's static phase offset and reset pulse, and pump up/down currents over 30 mismatch seeds."""
 
 import numpy as np
 
@@ -26,9 +26,13 @@ SWEEP_SPAN = 45e-3
 SWEEP_STEP = 1e-3
 TAPS = {"above": 0.7, "below": 0.3}
 
-# pump: code 8 at mid-window. One seed a deck, because a deck of all 30 split pumps had not found its
-# operating point after 12 CPU-minutes, while a deck of one takes about 4 s.
+# pump: spread and static offset at code 8 and mid-window, up and down at three codes and three Vctrl levels
+# (shares of vdd). Every pump keeps its devices whole at the mean offset of their units (mismatch.averaged):
+# the split pump took 17.6 s of CPU a seed for the nine points at tt against 0.9 s, and up less down moved by
+# 0.1 to 0.3 % between the two.
 PUMP_CODE = 8
+UPDOWN_CODES = (4, 8, 15)
+UPDOWN_SHARES = (0.3, 0.5, 0.7)
 
 
 def duty_deck(corner, netlist):
@@ -67,37 +71,140 @@ def duties(folder, corner, netlist, log):
     return source, values
 
 
-# Detector reset pulse at zero phase error: one rising edge of ref and div together through the reference's
-# source impedance, every detector driving a pump at PUMP_CODE into Vctrl held at mid-window. Every latch
-# starts idle from an .ic on its output, since the operating point may as well leave one waiting with its
-# output on, and the pumps start from their operating point, as in lock between pulses.
-PULSE_START = 0.1e-9
-PULSE_TAIL = 0.25e-9
-PULSE_STEP = 1e-12
-PULSE_TAGS = ("nominal", *(f"seed{seed}" for seed in mismatch.SEEDS))
+# Detector and pump at zero phase error and either side of it: every seed's detector drives its own pump at
+# PUMP_CODE into Vctrl held at mid-window, one deck a seed, one reference cycle at each phase error. A positive
+# error makes the divided edge late, so the reference leads and the pump charges Vctrl. The zero-charge error
+# is the static phase offset, and the zero-error cycle gives the reset pulse. Every latch starts idle from an
+# .ic on its output, and the pump from its operating point, as in lock between pulses (a warm cycle ahead of
+# them moved the charge by 0.1 aC at tt).
+OFFSET_ERRORS = np.array([-10e-12, 0.0, 10e-12])
+OFFSET_START = 1e-9
+OFFSET_MAX_STEP = 20e-12
+TAGS = ("nominal", *(f"seed{seed}" for seed in mismatch.SEEDS))
+
+# The kit's devices report no truncation error, so the solver takes the largest step it is allowed. A dummy
+# source with a corner every PACE_STEP near each reference edge forces fine steps where the detector and pump
+# switch, and OFFSET_MAX_STEP holds between them. At tt the charges came within 0.2 aC of a run at a fixed
+# 1 ps step, which took four times as long. Corners every 2 ps, with no corners at the falling edges, stopped
+# on a time step too small at a falling edge.
+PACE_STEP = 1e-12
+PACE_RISE = (10e-12, 130e-12)
+PACE_FALL = (10e-12, 50e-12)
 
 
-def pulse_deck(corner, netlist):
-    edge = blocks.edge_train(PULSE_START, np.zeros(1), loopsetup.REF_PERIOD, corner.vdd)
-    stop = PULSE_START + PULSE_TAIL
+def pace_source(windows, step=PACE_STEP):
+    """PWL of a dummy source with a corner every step inside each (start, stop) window."""
+    points = [(0.0, 0.0)]
+    for start, stop in windows:
+        times = start + step * np.arange(int(round((stop - start) / step)) + 1)
+        points += [(time, 1e-3 * (k % 2)) for k, time in enumerate(times)]
+    return "pwl(" + " ".join(f"{time:.9e} {value:g}" for time, value in points) + ")"
+
+
+def offset_deck(corner, netlist, tag):
+    """The tag's detector and pump (nominal, or seedN) and the run's stop time. The pump keeps every device
+    whole at the mean offset of its units, as in the pump deck, because units in parallel carry the current
+    of one device at their mean offset to first order."""
+    period = loopsetup.REF_PERIOD
+    stop = OFFSET_START + len(OFFSET_ERRORS) * period
+    rises = OFFSET_START + period * np.arange(len(OFFSET_ERRORS))
+    windows = [(edge - PACE_RISE[0], edge + PACE_RISE[1]) for edge in rises]
+    windows += [(edge + period / 2 - PACE_FALL[0], edge + period / 2 + PACE_FALL[1]) for edge in rises]
     bits = {f"d{k}": bit for k, bit in enumerate(blocks.code_bits(PUMP_CODE))}
     lines = ["vsupply vdd 0 {vdd}", blocks.LADDER, f"vhold held 0 {0.5 * corner.vdd:.6g}",
-             f"vref_clock s_ref 0 {edge}", f"vdiv_clock s_div 0 {edge}",
+             f"vref_clock s_ref 0 {blocks.edge_train(OFFSET_START, np.zeros(len(OFFSET_ERRORS)), period, corner.vdd)}",
+             f"vdiv_clock s_div 0 {blocks.edge_train(OFFSET_START, OFFSET_ERRORS, period, corner.vdd)}",
+             f"vpace pace 0 {pace_source(sorted(windows))}", "rpace pace 0 1k",
              *blocks.level_sources(bits | {"cp_en": 1})]
-    for tag in PULSE_TAGS:
-        detector = "pfd"
-        if tag != "nominal":
-            detector = f"pfd_{tag}"
-            lines.append(mismatch.split_tree(netlist, "pfd", int(tag[4:]), detector))
-        lines += [f"rref_{tag} s_ref ref_{tag} {loopsetup.REF_IMPEDANCE}",
-                  f"rdiv_{tag} s_div div_{tag} {loopsetup.REF_IMPEDANCE}",
-                  f"xpfd_{tag} ref_{tag} div_{tag} up_{tag} upb_{tag} dn_{tag} dnb_{tag} vdd 0 {detector}",
-                  f"xpump_{tag} up_{tag} upb_{tag} dn_{tag} dnb_{tag} d0 d1 d2 d3 cp_en vref held vdd 0 charge_pump",
-                  f".ic v(xpfd_{tag}.qrb)={corner.vdd:g} v(xpfd_{tag}.qdb)={corner.vdd:g}"]
-    saved = " ".join(f"v(up_{tag}) v(dn_{tag})" for tag in PULSE_TAGS)
-    lines += [".options method=trap rshunt=1e12", f".tran {PULSE_STEP:g} {stop:.6e} 0 {PULSE_STEP:g}",
-              ".control", "run", f"write {{raw}} {saved}", 'echo "ninebandclock run complete"', ".endc"]
+    detector, pump = "pfd", "charge_pump"
+    if tag != "nominal":
+        seed = int(tag.removeprefix("seed"))
+        detector, pump = f"pfd_{tag}", f"charge_pump_{tag}"
+        lines += [mismatch.split_tree(netlist, "pfd", seed, detector), mismatch.averaged(netlist, "charge_pump", seed, pump)]
+    lines += [f"rref s_ref ref {loopsetup.REF_IMPEDANCE}", f"rdiv s_div div {loopsetup.REF_IMPEDANCE}",
+              f"xpfd ref div up upb dn dnb vdd 0 {detector}",
+              f"xpump up upb dn dnb d0 d1 d2 d3 cp_en vref out vdd 0 {pump}", "vprobe out held 0",
+              f".ic v(xpfd.qrb)={corner.vdd:g} v(xpfd.qdb)={corner.vdd:g}",
+              ".options method=trap rshunt=1e12", f".tran {PACE_STEP:g} {stop:.6e} 0 {OFFSET_MAX_STEP:g}",
+              ".control", "run", "write {raw} v(ref) v(div) v(up) v(dn) i(vprobe)",
+              'echo "ninebandclock run complete"', ".endc"]
     return "\n".join(lines), stop
+
+
+def zero_charge_error(errors, charges):
+    """Phase error at which the charge a cycle crosses zero, by linear interpolation between the two errors
+    that bracket it, and whether it lies within the errors run. A crossing outside them comes from the two
+    nearest errors, so it lies beyond the end one. The charge must rise with the error at every step."""
+    errors, charges = np.asarray(errors, dtype=float), np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape or errors.size < 2:
+        raise measure.MeasureError("the phase errors and charges differ in shape or are fewer than two")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise measure.MeasureError("a phase error or a charge is not a number")
+    if np.any(np.diff(errors) <= 0):
+        raise measure.MeasureError("the phase errors are not in rising order")
+    if np.any(np.diff(charges) <= 0):
+        raise measure.MeasureError("the charge does not rise with the phase error, so up and down are swapped "
+                                   "or the pump does not follow the detector")
+    if charges[0] > 0:
+        pair = 0
+    elif charges[-1] < 0:
+        pair = errors.size - 2
+    else:
+        pair = min(int(np.nonzero(charges >= 0)[0][0]) - 1, errors.size - 2)
+        pair = max(pair, 0)
+    low, high = errors[pair], errors[pair + 1]
+    slope = (charges[pair + 1] - charges[pair]) / (high - low)
+    found = low - charges[pair] / slope
+    return float(found), bool(errors[0] <= found <= errors[-1])
+
+
+def largest_offset(offsets):
+    """(seed, signed offset) of the seed whose zero-charge error is largest in magnitude."""
+    if not offsets:
+        raise measure.MeasureError("no static offsets over the seeds")
+    values = np.array(list(offsets.values()), dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasureError("a static offset is missing or not a number")
+    seed = list(offsets)[int(np.argmax(np.abs(values)))]
+    return seed, float(offsets[seed])
+
+
+def detector_cycles(folder, corner, netlist, tag, log):
+    """(zero-charge error, reset pulse at zero error) of the tag's detector and pump."""
+    name = f"offset_{tag}"
+    deck, stop = offset_deck(corner, netlist, tag)
+    spicelib.run(folder, name, deck, corner, stop_time=stop, title=f"detector and pump at three phase errors, {tag}")
+    data = spicelib.read_raw(folder / f"{name}.raw")
+    for vector in ("v(ref)", "v(div)", "v(up)", "v(dn)", "i(vprobe)"):
+        if vector not in data:
+            raise spicelib.SimulationError(f"{tag}: the offset run saved no {vector}")
+    time = data["time"]
+    edges = measure.crossings(time, data["v(ref)"], corner.vdd / 2)
+    divided = measure.crossings(time, data["v(div)"], corner.vdd / 2)
+    if edges.size != OFFSET_ERRORS.size or divided.size != OFFSET_ERRORS.size:
+        raise spicelib.SimulationError(f"{tag}: {edges.size} reference and {divided.size} divided edges, "
+                                       f"{OFFSET_ERRORS.size} expected")
+    if np.max(np.abs(divided - edges - OFFSET_ERRORS)) > 0.2e-12:
+        raise spicelib.SimulationError(f"{tag}: the detector's inputs are not at the intended phase errors")
+    charges = blocks.cycle_charges(time, data["i(vprobe)"], edges)
+    offset, inside = zero_charge_error(OFFSET_ERRORS, charges)
+
+    centre = int(np.argmin(np.abs(OFFSET_ERRORS)))
+    if OFFSET_ERRORS[centre] != 0:
+        raise measure.MeasureError("the phase errors hold no zero-error cycle for the reset pulse")
+    span = (time >= edges[centre] - loopsetup.REF_PERIOD / 4) & (time <= edges[centre] + loopsetup.REF_PERIOD / 4)
+    pulse = overlap(time[span], data["v(up)"][span], data["v(dn)"][span], corner.vdd / 2,
+                    edges[centre] - loopsetup.REF_PERIOD / 8)
+    log.write(f"{tag}: charge " + ", ".join(f"{error * 1e12:+.0f} ps {charge * 1e15:+.4f} fC"
+                                             for error, charge in zip(OFFSET_ERRORS, charges)) +
+              f"; zero charge at {offset * 1e12:+.2f} ps{'' if inside else ' (outside the errors run)'}; "
+              f"reset pulse {pulse * 1e12:.2f} ps\n")
+    return offset, pulse
+
+
+def detector_runs(folder, corner, netlist, log, tags=TAGS):
+    """{tag: (zero-charge error, reset pulse)} of the nominal detector and pump and of every seed's."""
+    return {tag: detector_cycles(folder, corner, netlist, tag, log) for tag in tags}
 
 
 def overlap(time, up, dn, level, start):
@@ -121,22 +228,6 @@ def overlap(time, up, dn, level, start):
     if width <= 0:
         raise measure.MeasureError("up and dn are never high together")
     return width
-
-
-def reset_pulses(folder, corner, netlist, log):
-    """{tag: reset pulse in seconds} of the nominal detector and of every seed's."""
-    deck, stop = pulse_deck(corner, netlist)
-    spicelib.run(folder, "pulse", deck, corner, stop_time=stop, title="detector reset pulse over the seeds")
-    data = spicelib.read_raw(folder / "pulse.raw")
-    start = PULSE_START / 2
-    widths = {}
-    for tag in PULSE_TAGS:
-        up, dn = data.get(f"v(up_{tag})"), data.get(f"v(dn_{tag})")
-        if up is None or dn is None:
-            raise spicelib.SimulationError(f"the pulse run saved no up or dn of {tag}")
-        widths[tag] = overlap(data["time"], up, dn, corner.vdd / 2, start)
-        log.write(f"{tag}: reset pulse {widths[tag] * 1e12:.2f} ps\n")
-    return widths
 
 
 def pulse_extremes(widths):
@@ -208,38 +299,84 @@ def comparator_offsets(folder, corner, netlist, log):
     return found
 
 
+def pump_points(corner):
+    """(code, Vctrl) of every point at which up and down are judged, in the order of the pump deck's select."""
+    return [(code, share * corner.vdd) for code in UPDOWN_CODES for share in UPDOWN_SHARES]
+
+
+def select_source(name, node, values):
+    """A source on node that takes values[k] while the swept select sits at k, stepping halfway between."""
+    points = []
+    for k, value in enumerate(values):
+        points += [f"{k - 0.4:g},{value:.6g}", f"{k + 0.4:g},{value:.6g}"]
+    return f"b{name} {node} 0 v=pwl(v(select),{','.join(points)})"
+
+
 def pump_deck(corner, netlist, seed):
-    """The seed's pump into Vctrl held mid-window. A two-point sweep of the steering steps it from down
-    alone (point 0) to up alone (point 1)."""
-    bits = " ".join("high" if bit else "low" for bit in blocks.code_bits(PUMP_CODE))
-    lines = ["vsupply vdd 0 {vdd}", blocks.LADDER, *blocks.level_sources({"high": 1, "low": 0}),
+    """The seed's pump into a held Vctrl. The outer sweep (select) steps through the codes and Vctrl levels of
+    pump_points, and the inner one steers the pump from down alone (steer low) to up alone (steer high)."""
+    points = pump_points(corner)
+    lines = ["vsupply vdd 0 {vdd}", blocks.LADDER, *blocks.level_sources({"high": 1}),
              "vsteer steer 0 0", "esteer_up s_up 0 steer 0 1", "esteer_upb s_upb 0 vdd steer 1",
              f"rup s_up up {loopsetup.LOGIC_IMPEDANCE:g}", f"rupb s_upb upb {loopsetup.LOGIC_IMPEDANCE:g}",
-             f"vhold held 0 {0.5 * corner.vdd:.6g}",
-             mismatch.split(netlist, "charge_pump", seed, f"charge_pump_seed{seed}"),
-             f"xpump up upb upb up {bits} high vref out vdd 0 charge_pump_seed{seed}",
-             "vprobe out held 0",
-             ".options rshunt=1e12", ".control", f"dc vsteer 0 {corner.vdd:.6g} {corner.vdd:.6g}",
-             "write {raw} i(vprobe)", 'echo "ninebandclock run complete"', ".endc"]
+             "vselect select 0 0", select_source("hold", "held", [vctrl for _, vctrl in points])]
+    for k in range(4):
+        levels = [corner.vdd * blocks.code_bits(code)[k] for code, _ in points]
+        lines += [select_source(f"d{k}", f"s_d{k}", levels), f"rd{k} s_d{k} d{k} {loopsetup.LOGIC_IMPEDANCE:g}"]
+    lines += [mismatch.averaged(netlist, "charge_pump", seed, f"charge_pump_seed{seed}"),
+              f"xpump up upb upb up d0 d1 d2 d3 high vref out vdd 0 charge_pump_seed{seed}",
+              "vprobe out held 0",
+              ".options rshunt=1e12", ".control",
+              f"dc vsteer 0 {corner.vdd:.6g} {corner.vdd:.6g} vselect 0 {len(points) - 1} 1",
+              "write {raw} v(steer) v(held) v(d0) v(d1) v(d2) v(d3) i(vprobe)", 'echo "ninebandclock run complete"',
+              ".endc"]
     return "\n".join(lines)
 
 
+def sweep_currents(data, corner):
+    """{(code, Vctrl): (up, down)} from the pump deck's vectors. Each sweep point is told by its own steering,
+    Vctrl and bits, and every point of pump_points must appear once steered each way."""
+    names = ("v(steer)", "v(held)", "v(d0)", "v(d1)", "v(d2)", "v(d3)", "i(vprobe)")
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise measure.MeasureError(f"the pump sweep saved no {', '.join(missing)}")
+    vectors = [np.asarray(data[name], dtype=float) for name in names]
+    if len({vector.shape for vector in vectors}) != 1 or not all(np.all(np.isfinite(v)) for v in vectors):
+        raise measure.MeasureError("the pump sweep's vectors are garbled")
+    steer, held, *bits, probe = vectors
+    found = {}
+    for k in range(steer.size):
+        code = sum(int(bits[bit][k] > corner.vdd / 2) << bit for bit in range(4))
+        direction = "up" if steer[k] > corner.vdd / 2 else "down"
+        key = (code, round(float(held[k]), 4), direction)
+        if key in found:
+            raise measure.MeasureError(f"the pump sweep holds code {code} at {held[k] * 1e3:.0f} mV twice")
+        # the probe's current flows from the pump into Vctrl, so the down current reads negative
+        found[key] = probe[k] if direction == "up" else -probe[k]
+    currents = {}
+    for code, vctrl in pump_points(corner):
+        pair = tuple(found.pop((code, round(vctrl, 4), direction), None) for direction in ("up", "down"))
+        if None in pair:
+            raise measure.MeasureError(f"the pump sweep misses code {code} at {vctrl * 1e3:.0f} mV")
+        currents[(code, vctrl)] = pair
+    if found:
+        raise measure.MeasureError(f"the pump sweep holds {len(found)} points that were not asked for")
+    return currents
+
+
 def pump_currents(folder, corner, netlist, log, seeds=mismatch.SEEDS):
-    """{seed: (up, down)} at code 8, mid-window."""
+    """{(seed, code, Vctrl): (up, down)} at every point of pump_points."""
     currents = {}
     for seed in seeds:
         name = f"pump{seed}"
         spicelib.run(folder, name, pump_deck(corner, netlist, seed), corner, title=f"pump up and down, seed {seed}")
-        probe = spicelib.read_raw(folder / f"{name}.raw").get("i(vprobe)")
-        if probe is None or len(probe) != 2:
-            raise spicelib.SimulationError(f"seed {seed}: the pump deck saved no current at both steering points")
-        # the probe's current flows from the pump into Vctrl, so the down current reads negative
-        down, up = -float(probe[0]), float(probe[1])
-        if not (up > 0 and down > 0):
-            raise spicelib.SimulationError(f"seed {seed}: up {up:.3g} A and down {down:.3g} A, not both flowing")
-        currents[seed] = (up, down)
-        log.write(f"seed {seed:2d}: pump up {up * 1e6:.3f} uA, down {down * 1e6:.3f} uA, "
-                  f"mismatch {mismatch_pct(up, down):+.2f} %\n")
+        for (code, vctrl), (up, down) in sweep_currents(spicelib.read_raw(folder / f"{name}.raw"), corner).items():
+            if not (up > 0 and down > 0):
+                raise spicelib.SimulationError(f"seed {seed}, code {code}, {vctrl * 1e3:.0f} mV: up {up:.3g} A and "
+                                               f"down {down:.3g} A, not both flowing")
+            currents[(seed, code, vctrl)] = (up, down)
+            log.write(f"seed {seed:2d}, code {code:2d}, Vctrl {vctrl * 1e3:.0f} mV: pump up {up * 1e6:.3f} uA, "
+                      f"down {down * 1e6:.3f} uA, mismatch {mismatch_pct(up, down):+.2f} %\n")
     return currents
 
 
@@ -296,7 +433,7 @@ def main():
     with open(folder / "buffer.txt", "w") as log:
         source, values = duties(folder, corner, netlist, log)
         low, low_at, high, high_at = measure.extremes(values)
-        pulses = reset_pulses(folder, corner, netlist, log)
+        detectors = detector_runs(folder, corner, netlist, log)
         offsets = comparator_offsets(folder, corner, netlist, log)
         currents = pump_currents(folder, corner, netlist, log)
 
@@ -306,21 +443,29 @@ def main():
     spicelib.figure("duty_min_seed", mismatch.SEEDS[low_at])
     spicelib.figure("duty_max_seed", mismatch.SEEDS[high_at])
     shortest, shortest_seed, longest, longest_seed = pulse_extremes(
-        {seed: pulses[f"seed{seed}"] for seed in mismatch.SEEDS})
-    spicelib.figure("reset_pulse_nominal_ps", 1e12 * pulses["nominal"])
+        {seed: detectors[f"seed{seed}"][1] for seed in mismatch.SEEDS})
+    spicelib.figure("reset_pulse_nominal_ps", 1e12 * detectors["nominal"][1])
     spicelib.figure("reset_pulse_min_ps", 1e12 * shortest)
     spicelib.figure("reset_pulse_max_ps", 1e12 * longest)
     spicelib.figure("reset_pulse_min_seed", shortest_seed)
     spicelib.figure("reset_pulse_max_seed", longest_seed)
+    seed, offset = largest_offset({seed: detectors[f"seed{seed}"][0] for seed in mismatch.SEEDS})
+    spicelib.figure("static_offset_max_ps", 1e12 * abs(offset))
+    spicelib.figure("static_offset_signed_ps", 1e12 * offset)
+    spicelib.figure("static_offset_seed", seed)
+    spicelib.figure("static_offset_nominal_ps", 1e12 * detectors["nominal"][0])
     worst, sigma, spread = offset_figures(np.concatenate([np.asarray(side) for side in offsets.values()]))
     spicelib.figure("comparator_offset_worst_mv", worst)
     spicelib.figure("comparator_offset_sigma_mv", sigma)
     spicelib.figure("comparator_offset_3sigma_mv", spread)
-    seed, share = worst_mismatch(currents)
-    spicelib.figure("pump_spread_3sigma_pct", spread_pct(currents))
-    spicelib.figure("pump_mean_ua", 1e6 * np.mean(checked_currents(currents)))
+    centre = {seed: currents[(seed, PUMP_CODE, 0.5 * corner.vdd)] for seed in mismatch.SEEDS}
+    spicelib.figure("pump_spread_3sigma_pct", spread_pct(centre))
+    spicelib.figure("pump_mean_ua", 1e6 * np.mean(checked_currents(centre)))
+    (seed, code, vctrl), share = worst_mismatch(currents)
     spicelib.figure("pump_updown_max_pct", abs(share))
     spicelib.figure("pump_updown_seed", seed)
+    spicelib.figure("pump_updown_code", code)
+    spicelib.figure("pump_updown_vctrl_mv", 1e3 * vctrl)
     spicelib.cpu_figure()
 
 

@@ -146,14 +146,3 @@ def test_pump_spread_refuses_bad_input():
             buffer.spread_pct(bad)
     with pytest.raises(MeasureError):
         buffer.worst_mismatch({1: (10e-6, 0.0)})
-
-
-def test_pump_deck_steps_one_split_pump_from_down_to_up():
-    import spicelib
-    corner = spicelib.corner_from_limits("tt")
-    deck = buffer.pump_deck(corner, spicelib.netlist_text(), 7)
-    assert deck.count(".subckt charge_pump_seed7 ") == 1
-    assert len(re.findall(r"(?m)^xpump ", deck)) == 1
-    # up, upb, dn, dnb: dn follows upb and dnb follows up, so the two points steer opposite sides
-    assert re.search(r"(?m)^xpump up upb upb up ", deck)
-    assert "dc vsteer 0 0.7 0.7" in deck

@@ -78,13 +78,3 @@ def test_detector_splits_into_a_copy_a_gate():
         mismatch.subcircuit(text, name)
     assert re.findall(r"delvtrand=(\S+)", mismatch.split_tree(netlist, "pfd", 4, "pfd_seed4")) == shifts
     assert re.findall(r"delvtrand=(\S+)", mismatch.split_tree(netlist, "pfd", 5, "pfd_seed5")) != shifts
-
-
-def test_pulse_deck_holds_every_seed():
-    deck, stop = buffer.pulse_deck(spicelib.corner_from_limits("tt"), spicelib.netlist_text())
-    for seed in mismatch.SEEDS:
-        assert f".subckt pfd_seed{seed} ref div up upb dn dnb vdd vss" in deck
-        assert re.search(rf"^xpfd_seed{seed} .* pfd_seed{seed}$", deck, re.M)
-        assert re.search(rf"^xpump_seed{seed} up_seed{seed} upb_seed{seed} dn_seed{seed} dnb_seed{seed} ", deck, re.M)
-    assert re.search(r"^xpfd_nominal .* pfd$", deck, re.M)
-    assert stop > buffer.PULSE_START
