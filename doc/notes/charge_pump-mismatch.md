@@ -66,3 +66,24 @@ That run took 36 CPU-minutes on a shared machine.
 
 The split pumps cost the bench about 4 s of CPU a seed at tt, with one seed a deck. A single deck of all
 30 seeds had not found its operating point after 12 CPU-minutes, so the bench runs them one by one.
+
+## Up and down across the window
+
+The row pump_updown is now judged at codes 4, 8 and 15 with Vctrl at VL, mid-window and VH (0.3, 0.5 and
+0.7 of vdd), and the figure is the worst of the nine points over 30 seeds. The buffer bench sweeps the nine
+points in one DC run a seed, with the pump kept whole at its units' mean offsets. The follower and replica
+pairs were rebuilt at the same time (see the note on static phase offset), which redraws every seed's
+offsets, so seed numbers do not match the table above.
+
+Worst seed at each point (buffer bench by hand at 3562dcd):
+
+| Corner | Code 4, VL / mid / VH | Code 8, VL / mid / VH | Code 15, VL / mid / VH | pump_spread_3sigma_pct |
+|---|---|---|---|---|
+| tt | 7.29 / 8.11 / 9.03 % | 5.44 / 5.11 / 5.50 % | 5.61 / 5.29 / 5.77 % | 8.38 % |
+| ss | 7.26 / 7.07 / 8.83 % | 5.04 / 4.09 / 6.94 % | 4.40 / 4.02 / 8.54 % | 8.03 % |
+| ff | 7.76 / 8.69 / 9.46 % | 5.83 / 5.45 / 5.44 % | 6.02 / 5.71 / 5.43 % | 8.50 % |
+
+Every point meets 10 %. Code 4 is worst because its 64 fins of sources and of sinks average fewer units
+than the higher codes, and seed 26 gives the worst of the nine at every corner. At VH the up current falls
+further than the down current (the sources have the least headroom there), which adds a few percent at ss
+at codes 8 and 15.
