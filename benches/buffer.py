@@ -29,7 +29,7 @@ TAPS = {"above": 0.7, "below": 0.3}
 # pump: spread and static offset at code 8 and mid-window, up and down at three codes and three Vctrl levels
 # (shares of vdd). Every pump keeps its devices whole at the mean offset of their units (mismatch.averaged):
 # the split pump took 17.6 s of CPU a seed for the nine points at tt against 0.9 s, and up less down moved by
-# 0.1 to 0.3 % between the two.
+# at most 0.44 % between the two over 30 seeds (code 8, mid-window).
 PUMP_CODE = 8
 UPDOWN_CODES = (4, 8, 15)
 UPDOWN_SHARES = (0.3, 0.5, 0.7)
@@ -145,13 +145,8 @@ def zero_charge_error(errors, charges):
     if np.any(np.diff(charges) <= 0):
         raise measure.MeasureError("the charge does not rise with the phase error, so up and down are swapped "
                                    "or the pump does not follow the detector")
-    if charges[0] > 0:
-        pair = 0
-    elif charges[-1] < 0:
-        pair = errors.size - 2
-    else:
-        pair = min(int(np.nonzero(charges >= 0)[0][0]) - 1, errors.size - 2)
-        pair = max(pair, 0)
+    # the first error whose charge is not negative closes the bracket
+    pair = int(np.clip(np.searchsorted(charges, 0.0) - 1, 0, errors.size - 2))
     low, high = errors[pair], errors[pair + 1]
     slope = (charges[pair + 1] - charges[pair]) / (high - low)
     found = low - charges[pair] / slope
