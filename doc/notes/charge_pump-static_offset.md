@@ -73,6 +73,10 @@ The detector and pump's gain near zero (blocks.detector_charge and blocks.gain_e
 model bench's codes) is 8.5 % at ff, code 7, and 9.1 % at ss, code 13, against 15.1 % and 11.1 % before. The
 model bench itself was not run.
 
+lock_fit was run once by hand at tt at 3562dcd. Its static error fell from 4.70 ps to 0.96 ps (band 5, pump
+code 7), the settled wander was 2.09 ps (2.03 ps before), the agreement 3.69 % (3.59 %) and the fitted
+gain ratio 0.978 (0.965), with no slip. loop_tt and the model bench were not run.
+
 ## Method
 
 Each seed's detector (every device split with its own offset) drives its own pump at code 8 into Vctrl held
