@@ -37,8 +37,9 @@ where their gate voltage also sits near that of NPfo at code 8, so the first sta
 offset. At ss with vctrl at VH this leaves 115 mV across the dump-side input device.
 
 The wide loads put a pole near 1 Grad/s on fa, close to the follower's unity gain. The Miller capacitor Cfc
-is now 100 fF (60 fF before). A 2 mV step on vctrl at code 1 then overshoots by 42 % at ff and 34 % at ss
-and settles within about 10 ns. The original follower overshot by 26 % and 27 %.
+is now 100 fF (60 fF before). A 2 mV step on vctrl at code 1, at VL, mid-window and VH, then overshoots
+once by 29 to 43 % at ss and ff and is within 0.1 mV of its final value 10 ns after the step. The original
+follower overshot by 26 % and 27 % at mid-window.
 
 The replica amplifier's pair (NNra1, NNra2) is also built from one-fin units, 32 a side. Its offset moves
 the replica midpoint, which changes the sinks' current only through their output conductance.
@@ -65,6 +66,10 @@ The buffer bench was run by hand at each corner at 3562dcd.
 | tt | -0.07 ps | -5.33 ps (seed 26) | 2.12 ps | 27.89 ps (26.84 to 28.36 ps) | 6.55 |
 | ss | +0.57 ps | -7.06 ps (seed 26) | 2.96 ps | 37.03 ps (35.57 to 37.75 ps) | 6.35 |
 | ff | -0.10 ps | -4.35 ps (seed 26) | 1.66 ps | 22.63 ps (21.84 to 23.10 ps) | 6.47 |
+
+With every wire load doubled (the detector runs alone, by hand with NBC_CWIRE at 0.3 fF) the worst seed
+is 5.44, 7.21 and 4.44 ps at tt, ss and ff, and the nominal offset -0.01, +0.72 and -0.09 ps. The reset
+pulse then reaches 41.05 ps at ss on one seed, as in the note on the reset pulse, and no row holds it.
 
 No seed's zero-charge point fell outside the three errors. The reset pulse now comes from each seed's
 detector driving its own pump, and it is within 0.3 ps of the separate pulse deck that it replaces.
