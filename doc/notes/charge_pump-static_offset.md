@@ -59,13 +59,14 @@ not carry over between tries.
 
 ## Results
 
-The buffer bench was run by hand at each corner at 3562dcd.
+The buffer bench was run by hand at each corner at 3562dcd and again at cfa1fe4, with the same figures.
+cpu_minutes is from the second runs (the first gave 6.55, 6.35 and 6.47 on a busier machine).
 
 | Corner | Nominal offset | Worst of 30 seeds | Sigma | Reset pulse, nominal (30 seeds) | cpu_minutes |
 |---|---|---|---|---|---|
-| tt | -0.07 ps | -5.33 ps (seed 26) | 2.12 ps | 27.89 ps (26.84 to 28.36 ps) | 6.55 |
-| ss | +0.57 ps | -7.06 ps (seed 26) | 2.96 ps | 37.03 ps (35.57 to 37.75 ps) | 6.35 |
-| ff | -0.10 ps | -4.35 ps (seed 26) | 1.66 ps | 22.63 ps (21.84 to 23.10 ps) | 6.47 |
+| tt | -0.07 ps | -5.33 ps (seed 26) | 2.12 ps | 27.89 ps (26.84 to 28.36 ps) | 5.70 |
+| ss | +0.57 ps | -7.06 ps (seed 26) | 2.96 ps | 37.03 ps (35.57 to 37.75 ps) | 5.65 |
+| ff | -0.10 ps | -4.35 ps (seed 26) | 1.66 ps | 22.63 ps (21.84 to 23.10 ps) | 6.14 |
 
 With every wire load doubled (the detector runs alone, by hand with NBC_CWIRE at 0.3 fF) the worst seed
 is 5.44, 7.21 and 4.44 ps at tt, ss and ff, and the nominal offset -0.01, +0.72 and -0.09 ps. The reset
