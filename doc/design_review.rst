@@ -9,8 +9,10 @@ read again, with the search and trim rules replayed on the measured curves, and 
 reading. Cases 27 to 34 came from a third reading, of the built design once every row of the specification
 read met: a fresh-clone CI run, the netlists with short block runs, an independent jitter estimate and the
 model refitted against an exact sampled loop. Cases 35 to 40 came from a reading of the control logic, with
-about thirty cases worked through its RTL, and of the plan for the duty-cycle corrector. The last column says what covers each case in this project
-today. Where a case is still open, it says so and the row is in signoff/pending.
+about thirty cases worked through its RTL, and of the plan for the duty-cycle corrector. Cases 41 to 49 came
+from a fourth reading: a fresh-clone CI run, the pump and detector over 30 seeds that the project had not run,
+36 logic cases written outside the project, and a reading of the revised plan. The last column says what covers
+each case in this project today. Where a case is still open, it says so and the row is in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -369,7 +371,81 @@ today. Where a case is still open, it says so and the row is in signoff/pending.
        input plus the buffer's +-2 % needs about +-12 %.
      - serious
      - Six bits, centre 32, step at most 0.8 ps and range at least +-12.5 % of the period at 5.0 and 7.5 GHz.
-     - Open. The adjuster in the core holds the untrimmed duty rows at code 32 (buffer bench), but it moves
-       the edge by only about 15 ps at tt and 12 ps at ff at 5.0 GHz, and its step reaches 1.36 ps at ss,
-       7.5 GHz (notes dcc_adjust-code_bounce and dcc_adjust-untrimmed_duty). With 31 codes above the centre,
-       a 0.8 ps step cannot reach 25 ps, so the two targets conflict. signoff/pending lists both.
+     - Replaced by case 43. The six-bit strength adjuster moved fclk's edge by only about 15 ps at tt and
+       12 ps at ff at 5.0 GHz, with steps up to 1.36 ps at ss, 7.5 GHz (notes dcc_adjust-code_bounce and
+       dcc_adjust-untrimmed_duty), and 31 codes of 0.8 ps cannot reach 25 ps.
+   * - 41
+     - Between pulses the pump's switch nodes rest at the dump's voltage, so every pulse shares charge that
+       turns the dump follower's offset into static phase offset, about 1.1 ps a mV at ss. The follower's
+       pair were single devices (dump 11 mV sigma from Vctrl), seeds outside the project settled at -32.4
+       and +16.9 ps at ss, and the nominal pump already sat at -3.4 ps at tt and -5.4 ps at ss. No bench ran
+       detector and pump together under mismatch.
+     - serious
+     - Follower pair of 146 and 128 one-fin units with degenerated loads of 64 units, replica amplifier pair
+       of 32 units a side, Miller capacitor 100 fF. The dump rests 2 to 4.5 mV below Vctrl, which centres
+       the nominal zero-charge point at -0.07, +0.57 and -0.10 ps at tt, ss and ff (note
+       charge_pump-static_offset, three tries).
+     - Row static_phase_offset and its doubled-wire row (buffer bench: the detector split into units and each
+       pump device at the mean offset of its units, 30 seeds, -10, 0 and +10 ps). make pump_spur runs the
+       seed of the largest offset.
+   * - 42
+     - pump_updown was judged at code 8, mid-window only. At VH the up current falls 6.7 % at ss against 4.5 %
+       for down, and seeds outside the project reached -9.5 % at code 15, VH, ss.
+     - moderate
+     - The row is judged at codes 4, 8 and 15 with Vctrl at VL, mid-window and VH.
+     - Row pump_updown (buffer bench, worst of the nine points over 30 seeds).
+   * - 43
+     - Six bits could not give a step of 0.8 ps and a range of 25 ps together (31 steps reach 24.8 ps), and a
+       strength adjuster's range follows the corner by 1.8 to 1.9 (12.3 ps at ff, 22.4 ps at ss, 5.0 GHz), so
+       a 40 or 60 % input stayed uncorrected. The range was short anyway, since each chopped search must
+       also reach the detector's offset: at ff, 5.0 GHz and 40 % input the search needs 26.7 ps.
+     - serious
+     - Seven bits, centre 64, range at least +-28 ps at 5.0 GHz and +-19 ps at 7.5 GHz. The adjuster is now a
+       slicer on n2 whose switching level a binary resistor DAC moves, so each step is a share of the ring's
+       edge and so of the period, about 0.24 % at every corner (note dcc_adjust-threshold_slicer, three
+       tries, two of them strength adjusters).
+     - The dcc bench's nominal sweep of every code (range, step, monotonicity at every corner) and rows
+       dcc_duty_low and dcc_duty_high. The step on the ring's own edge at ss and monotonicity under mismatch
+       at ss and ff are open, in signoff/pending.
+   * - 44
+     - A dcc bench that sweeps all 128 codes over 30 seeds takes about 27 CPU-minutes a run, and with it the
+       benches' budgets add up past the 600 CPU-minutes that CI has.
+     - moderate
+     - The two searches run step by step on transistors, each seed at the codes its own search visits, and
+       every code runs on one nominal instance. The 30-seed sweep of every code is make dcc_sweep, outside
+       CI.
+     - The dcc bench's cpu_minutes in every CI run, and the bench table of the datasheet.
+   * - 45
+     - The duty detector's time constant of 100 ns is 144 ns at ss, so 128 cycles are 3.6 time constants and
+       a large trial step leaves 0.9 of a step in the next decision.
+     - minor
+     - 350 kOhm and 200 fF, 70 ns at tt and 101 ns at ss, so a decision waits 5.1 time constants at ss.
+     - The dcc bench's step-by-step searches at ss.
+   * - 46
+     - Enabling the duty loop while locked ran a whole search whose trial codes reached fclk for 2000 cycles
+       with locked high, and after ref_lost the search went on stepping while the loop was parked.
+     - moderate
+     - A search starts only from the sequencer's duty step, with locked low, and stops with its last code as
+       soon as the loop opens (note logic-duty_in_lock).
+     - Logic bench cases duty_enabled_in_lock, reference_stops_in_duty_search and lock_lost_in_duty_search.
+   * - 47
+     - After a failed duty search with track set, tracking started from the end codes and undid the centre
+       code while duty_failed stood.
+     - minor
+     - A search that ends at 0 or 127 applies 64, sets both per-phase codes to 64, holds tracking while
+       duty_failed stands, and raises duty_failed and alarm. locked still rises (note logic-duty_failed).
+     - Logic bench cases duty_detector_stuck_high, duty_detector_stuck_low, duty_detector_follows_chop and
+       duty_detector_stuck_with_track.
+   * - 48
+     - After a pump code change the down current settles in 41 to 49 ns with a 12 % overshoot, and the
+       sequencer changed the code one cycle before cp_en rose.
+     - minor
+     - A 16-cycle settle step with Vctrl on the high tap follows the trim, so cp_en rises 17 cycles after the
+       code changes (note logic-pump_code_lead).
+     - Logic bench case pump_code_before_cp_en and the lead checked in every start and recalibration case.
+   * - 49
+     - A standby written during a drift recalibration's band search would leave through the fast relock on a
+       half-searched band, since the calibration-valid bit was still set.
+     - serious
+     - The calibration-valid bit is cleared at the start of every calibration.
+     - Open: standby is not built yet, and its rows are in signoff/pending.
