@@ -1,5 +1,7 @@
-"""Duty-cycle corrector bench: duty at fclk against the code over 30 mismatch seeds, the detector's thresholds and
-the replay of the logic's two duty searches."""
+"""Duty-cycle corrector bench: the two chopped duty searches on transistors over 30 seeds, and every code on a
+nominal instance."""
+
+import json
 
 import numpy as np
 
@@ -12,21 +14,29 @@ import spicelib
 
 FREQUENCIES = (5.0e9, 7.5e9)
 INPUT_DUTIES = (40, 50, 60)
-# Against a period/80 on one deck (tt, 7.5 GHz, 60 % input, 30 seeds) a period/50 moved the duties by up to
-# 0.11 % and the steps by 0.03 % a code, and a period/20 by 1.45 % and 1.9 %.
-STEPS = 50
-TOP = 63
-CENTRE = 32
+BITS = 7
+TOP = (1 << BITS) - 1
+CENTRE = 64
+CHOPS = dutydetector.CHOPS
 
-# Each code is held two cycles and the pulse that enters in the second is measured. The chain's latency is about
-# a period at 7.5 GHz, and with one cycle a code the repeated code 32 read up to 15 % apart there (tt, 60 %
-# input). The code moves at CODE_PHASE of the hold's first cycle, 0.2 of a period before the measured pulse
-# starts to rise and a period after its fall passes mid-level (60 % input).
-# The first code is 32 from the operating point and sets the latency. Its pulse reads up to 0.4 % off the
-# later ones, so it takes no part in the check that code 32 after 31 and after 63 agree within
-# SETTLE_TOLERANCE. The measured codes take in both sides of the carry of bits 3, 4 and 5; between them the
-# curve is interpolated, and only where the measured codes rise.
-CODES = (0, 7, 8, 31, 32, 47, 48, 63)
+# Step checked against a period/80 on one held-code deck (tt, 7.5 GHz, 40/50/60 % input, 30 seeds, code 32
+# of the six-bit adjuster): a period/50 moved the duties by up to 0.09 %, a period/40 by 0.14 % and a
+# period/30 by 0.38 %. The coarser steps saved no time, since the edges set the step, not the limit.
+STEPS = 50
+
+# Held-code decks: every instance keeps one code from the operating point, and the second pulse is read. The
+# first pulse out of the operating point reads 1.2 to 1.8 % low, the second agrees with the third within
+# 0.002 %. The chain's latency is about 1.0 period at 7.5 GHz, tt (1.3 at ss), and LATENCY_BOUND in seconds
+# leaves room for it at every corner.
+MEASURED_PULSE = 1
+LATENCY_BOUND = 220e-12
+FALL_ROOM = 0.75
+
+# Code sequence of the nominal sweep: each code held two cycles, and the pulse that enters in the second is
+# read. With one cycle a code the adjuster had not settled from the previous code (15 % apart at 7.5 GHz).
+# The code moves at CODE_PHASE of the hold's first cycle. The first pulse is left out of the check that
+# the repeated centre code agrees within SETTLE_TOLERANCE.
+CODES = tuple(range(TOP + 1))
 SEQUENCE = (CENTRE, *CODES, CENTRE)
 SETTLE_TOLERANCE = 0.1
 CODE_CYCLES = 2
@@ -47,6 +57,78 @@ def input_source(duty_pct, period, vdd):
     return f"pulse(0 {vdd:.6g} 0 {edge:.6e} {edge:.6e} {high:.6e} {period:.6e})"
 
 
+def frequency_tag(frequency):
+    return f"{frequency / 1e9:.1f}ghz".replace(".", "p")
+
+
+def seed_blocks(netlist, seed):
+    """The seed's adjuster and buffer, each device at the mean offset of its units."""
+    return [mismatch.averaged(netlist, "dcc_adjust", seed, f"dcc_adjust_seed{seed}"),
+            mismatch.averaged(netlist, "clock_buffer", seed, f"clock_buffer_seed{seed}")]
+
+
+def chain(tag, source, bits, seed):
+    """Source resistance, adjuster, buffer and load of one instance. seed None is the nominal instance."""
+    suffix = "" if seed is None else f"_seed{seed}"
+    return [f"rsource{tag} {source} in{tag} {buffer.SOURCE_RESISTANCE:g}",
+            f"xadjust{tag} in{tag} adjusted{tag} {bits} vdd 0 dcc_adjust{suffix}",
+            f"xbuffer{tag} adjusted{tag} fclk{tag} vdd 0 clock_buffer{suffix}",
+            f"cload{tag} fclk{tag} 0 {buffer.loopsetup.LOAD:g}"]
+
+
+def transient(period, stop, saved):
+    step = period / STEPS
+    # switched-off fingers leave nodes that only leakage holds, so the operating point needs a shunt. KLU
+    # cut the operating point of 90 instances from 177 to 16 CPU-seconds (Sparse spent it reordering).
+    return [".options method=trap rshunt=1e9 klu", f".tran {step:.4e} {stop:.6e} 0 {step:.4e}", ".control", "run",
+            f"write {{raw}} {saved}", 'echo "ninebandclock run complete"', ".endc"]
+
+
+# held codes
+
+def held_stop(period):
+    return (1 + buffer.EDGE_SHARE / 2 + MEASURED_PULSE) * period + LATENCY_BOUND + FALL_ROOM * period
+
+
+def held_deck(corner, netlist, frequency, runs):
+    """runs: (seed, input duty, code), each an instance of its own holding the code on its pins."""
+    if not runs:
+        raise CurveError("a held-code deck needs a run")
+    period = 1 / frequency
+    lines = ["vsupply vdd 0 {vdd}"]
+    for duty in sorted({duty for _, duty, _ in runs}):
+        lines.append(f"vclock{duty} source{duty} 0 {input_source(duty, period, corner.vdd)}")
+    for seed in sorted({seed for seed, _, _ in runs}):
+        lines += seed_blocks(netlist, seed)
+    for index, (seed, duty, code) in enumerate(runs):
+        if not 0 <= code <= TOP:
+            raise CurveError(f"code {code} is outside 0..{TOP}")
+        bits = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(BITS))
+        lines += chain(index, f"source{duty}", bits, seed)
+    stop = held_stop(period)
+    lines += transient(period, stop, " ".join(f"v(fclk{index})" for index in range(len(runs))))
+    return "\n".join(lines), stop
+
+
+def held_duty(time, wave, level, period):
+    """Duty of the held instance's pulse number MEASURED_PULSE, counted from the first out of the run."""
+    rise = latency(time, wave, level, period) + buffer.EDGE_SHARE * period / 2 + MEASURED_PULSE * period
+    return pulse_duty(time, wave, level, rise, period)
+
+
+def held_duties(data, runs, period, vdd):
+    """{run: duty in percent} from a held-code deck's run."""
+    out = {}
+    for index, run in enumerate(runs):
+        wave = data.get(f"v(fclk{index})")
+        if wave is None:
+            raise spicelib.SimulationError(f"the run saved no fclk of instance {index}")
+        out[run] = held_duty(data["time"], wave, vdd / 2, period)
+    return out
+
+
+# code sequence
+
 def code_start(index, period):
     return CODE_CYCLES * index * period
 
@@ -54,7 +136,7 @@ def code_start(index, period):
 def code_sources(codes, period, vdd):
     """One PWL source a code bit, stepping through codes, each held CODE_CYCLES from CODE_PHASE of its first."""
     lines = []
-    for bit in range(6):
+    for bit in range(BITS):
         points = [(0.0, vdd * ((codes[0] >> bit) & 1))]
         for index, code in enumerate(codes[1:], 1):
             level = vdd * ((code >> bit) & 1)
@@ -65,33 +147,29 @@ def code_sources(codes, period, vdd):
     return lines
 
 
-def deck(corner, netlist, duty_pct, frequency, seeds, codes=SEQUENCE):
+def sequence_deck(corner, netlist, duty_pct, frequency, seeds, codes=SEQUENCE):
+    """Instances stepping together through codes. A seed None is the nominal instance, tagged nominal."""
     period = 1 / frequency
     # the last pulse leaves the buffer up to 1.3 periods late (ss, 7.5 GHz) and must fall inside the run
     stop = code_start(len(codes), period) + 2 * period
-    bits = " ".join(f"c{bit}" for bit in range(6))
+    bits = " ".join(f"c{bit}" for bit in range(BITS))
     lines = ["vsupply vdd 0 {vdd}", f"vclock source 0 {input_source(duty_pct, period, corner.vdd)}",
              *code_sources(codes, period, corner.vdd)]
     for seed in seeds:
-        # every device keeps the mean of its units' offsets, the first-order equal of the split block
-        lines += [mismatch.averaged(netlist, "dcc_adjust", seed, f"dcc_adjust_seed{seed}"),
-                  mismatch.averaged(netlist, "clock_buffer", seed, f"clock_buffer_seed{seed}"),
-                  f"rsource{seed} source in{seed} {buffer.SOURCE_RESISTANCE:g}",
-                  f"xadjust{seed} in{seed} adjusted{seed} {bits} vdd 0 dcc_adjust_seed{seed}",
-                  f"xbuffer{seed} adjusted{seed} fclk{seed} vdd 0 clock_buffer_seed{seed}",
-                  f"cload{seed} fclk{seed} 0 {buffer.loopsetup.LOAD:g}"]
-    step = period / STEPS
-    saved = " ".join(f"v(fclk{seed})" for seed in seeds)
-    # switched-off fingers leave nodes that only leakage holds: the operating point needs a shunt
-    lines += [".options method=trap rshunt=1e9", f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
-              ".control", "run", f"write {{raw}} {saved}", 'echo "ninebandclock run complete"', ".endc"]
+        if seed is not None:
+            lines += seed_blocks(netlist, seed)
+        lines += chain(instance_tag(seed), "source", bits, seed)
+    lines += transient(period, stop, " ".join(f"v(fclk{instance_tag(seed)})" for seed in seeds))
     return "\n".join(lines), stop
+
+
+def instance_tag(seed):
+    return "nominal" if seed is None else str(seed)
 
 
 def latency(time, wave, level, period):
     """Delay from the input's first rising mid-level crossing to the output's first rising crossing. It can
-    exceed a period (about 1.0 of one at 7.5 GHz), so the first pulse must not be swallowed, and the sequence
-    opens at code 32."""
+    exceed a period (about 1.0 of one at 7.5 GHz), so the first pulse must not be swallowed."""
     first = buffer.EDGE_SHARE * period / 2
     rises = measure.crossings(time, wave, level, "rise")
     rises = rises[rises > first]
@@ -121,13 +199,13 @@ def pulse_duty(time, wave, level, rise_at, period):
 
 
 def measured_curves(data, seeds, codes, period, vdd):
-    """{seed: duty at each of codes} from one deck's run."""
+    """{seed: duty at each of codes} from a sequence deck's run."""
     time = data["time"]
     curves = {}
     for seed in seeds:
-        wave = data.get(f"v(fclk{seed})")
+        wave = data.get(f"v(fclk{instance_tag(seed)})")
         if wave is None:
-            raise spicelib.SimulationError(f"the run saved no fclk of seed {seed}")
+            raise spicelib.SimulationError(f"the run saved no fclk of instance {instance_tag(seed)}")
         delay = latency(time, wave, vdd / 2, period)
         rise = buffer.EDGE_SHARE * period / 2 + delay
         curves[seed] = [pulse_duty(time, wave, vdd / 2, code_start(index, period) + period + rise, period)
@@ -149,39 +227,36 @@ def settled_codes(duties, sequence=SEQUENCE, codes=CODES):
     return list(duties[1:-1]), float(np.ptp(repeats))
 
 
-def full_curve(codes, duties):
-    """Duty for every code 0..63, linear between the measured codes. Raises where the measured codes do not
-    rise, since an interpolation there would invent a monotonic curve."""
+# curve figures
+
+def checked_curve(codes, duties):
     codes, duties = np.asarray(codes), np.asarray(duties, dtype=float)
     if codes.shape != duties.shape or codes.ndim != 1 or codes.size < 2 or not np.all(np.isfinite(duties)):
         raise CurveError("codes and duties are missing, garbled or of different lengths")
-    if codes[0] != 0 or codes[-1] != TOP or np.any(np.diff(codes) <= 0):
-        raise CurveError("the measured codes must rise from 0 to 63")
-    falls = np.nonzero(np.diff(duties) < 0)[0]
-    if falls.size:
-        raise CurveError(f"duty falls from code {codes[falls[0]]} to {codes[falls[0] + 1]}")
-    return list(np.interp(np.arange(TOP + 1), codes, duties))
+    if np.any(np.diff(codes) <= 0):
+        raise CurveError("the codes must rise")
+    return codes, duties
 
 
 def falling_steps(codes, duties):
-    """Count of adjacent measured codes between which the duty falls."""
-    return int(np.sum(np.diff(np.asarray(duties, dtype=float)) < 0))
+    """Count of adjacent codes between which the duty falls."""
+    codes, duties = checked_curve(codes, duties)
+    return int(np.sum(np.diff(duties) < 0))
 
 
 def largest_step(codes, duties):
-    """Largest rise of duty a code between adjacent measured codes (percent of the period)."""
-    codes, duties = np.asarray(codes), np.asarray(duties, dtype=float)
-    if codes.shape != duties.shape or codes.size < 2 or not np.all(np.isfinite(duties)):
-        raise CurveError("codes and duties are missing or garbled")
-    return float(np.max(np.diff(duties) / np.diff(codes)))
+    """Largest change of duty a code between adjacent codes, rise or fall (percent of the period)."""
+    codes, duties = checked_curve(codes, duties)
+    return float(np.max(np.abs(np.diff(duties)) / np.diff(codes)))
 
 
 def ranges(codes, duties):
-    """(duty at 32 less duty at 0, duty at 63 less duty at 32), in percent of the period."""
-    lookup = dict(zip(codes, duties))
-    if not {0, 32, TOP} <= set(lookup):
-        raise CurveError("the range needs codes 0, 32 and 63")
-    return lookup[32] - lookup[0], lookup[TOP] - lookup[32]
+    """(duty at CENTRE less duty at 0, duty at TOP less duty at CENTRE), in percent of the period."""
+    codes, duties = checked_curve(codes, duties)
+    lookup = dict(zip(codes.tolist(), duties))
+    if not {0, CENTRE, TOP} <= set(lookup):
+        raise CurveError(f"the range needs codes 0, {CENTRE} and {TOP}")
+    return lookup[CENTRE] - lookup[0], lookup[TOP] - lookup[CENTRE]
 
 
 def detector_offsets(levels, vdd):
@@ -194,66 +269,207 @@ def detector_offsets(levels, vdd):
     return float(np.max(np.abs(pairs - 50))), float(np.max(np.abs(pairs.mean(axis=1) - 50)))
 
 
+def worst_comparator_offset(levels, vdd):
+    """The comparator offset of the seed whose offset is largest, signed, in percent of duty: half its
+    chop-low threshold less its chop-high threshold."""
+    if not levels:
+        raise CurveError("no detector thresholds")
+    pairs = 100 * np.asarray(list(levels.values()), dtype=float) / vdd
+    if pairs.ndim != 2 or pairs.shape[1] != 2 or not np.all(np.isfinite(pairs)):
+        raise CurveError("the detector thresholds are garbled")
+    offsets = (pairs[:, 0] - pairs[:, 1]) / 2
+    return float(offsets[np.argmax(np.abs(offsets))])
+
+
+def worst_duty(duties):
+    """The duty farthest from 50 %."""
+    duties = np.asarray(list(duties), dtype=float)
+    if duties.size == 0 or not np.all(np.isfinite(duties)):
+        raise CurveError("no duties, or duties that are not numbers")
+    return float(duties[np.argmax(np.abs(duties - 50))])
+
+
+# the searches
+
+class _Trial(Exception):
+    def __init__(self, code):
+        super().__init__(code)
+        self.code = code
+
+
+def trial_code(decisions):
+    """(code, done): the code the logic's search tries after the decisions so far (True for duty_high), or the
+    code it ends on once every bit is decided. The search itself is dutysearch's, the same rule as the RTL's."""
+    if len(decisions) > BITS:
+        raise CurveError(f"{len(decisions)} decisions for a search of {BITS} bits")
+    made = iter(decisions)
+
+    def decide(code):
+        try:
+            return bool(next(made))
+        except StopIteration:
+            raise _Trial(code) from None
+
+    try:
+        return dutysearch.search(decide), True
+    except _Trial as trial:
+        return trial.code, False
+
+
+def applied_code(code_low, code_high):
+    """The code the logic applies: the rounded mean, or CENTRE when either search ended on an end code."""
+    if dutysearch.failed(code_low) or dutysearch.failed(code_high):
+        return CENTRE
+    return dutysearch.mean_code(code_low, code_high)
+
+
+def check_interface():
+    if (dutysearch.BITS, dutysearch.TOP, dutysearch.CENTRE) != (BITS, TOP, CENTRE):
+        raise CurveError(f"the replay searches {dutysearch.BITS} bits from {dutysearch.CENTRE}, the bench "
+                         f"{BITS} from {CENTRE}")
+
+
+def run_held(folder, corner, netlist, frequency, runs, name, title):
+    deck, stop = held_deck(corner, netlist, frequency, runs)
+    spicelib.run(folder, name, deck, corner, stop_time=stop, title=title)
+    return held_duties(spicelib.read_raw(folder / f"{name}.raw"), runs, 1 / frequency, corner.vdd)
+
+
+def searches(folder, corner, netlist, seeds, thresholds, log):
+    """Both chopped searches of every seed and case, one held-code deck a step and frequency, then the applied
+    codes and their neighbours. Returns ({(seed, frequency, input duty, code): duty}, {(seed, frequency,
+    input duty): (code_low, code_high)})."""
+    measured = {}
+    decisions = {(seed, frequency, duty, chop): [] for seed in seeds for frequency in FREQUENCIES
+                 for duty in INPUT_DUTIES for chop in CHOPS}
+
+    def measure_missing(frequency, wanted, name, title):
+        runs = sorted({run for run in wanted if (run[0], frequency, *run[1:]) not in measured})
+        if runs:
+            for (seed, duty, code), value in run_held(folder, corner, netlist, frequency, runs, name, title).items():
+                measured[seed, frequency, duty, code] = value
+        log.write(f"{name}: {len(runs)} instances\n")
+
+    for step in range(BITS):
+        for frequency in FREQUENCIES:
+            wanted = [(seed, duty, trial_code(made)[0]) for (seed, f, duty, _), made in decisions.items()
+                      if f == frequency]
+            measure_missing(frequency, wanted, f"step{step + 1}_{frequency_tag(frequency)}",
+                            f"duty search step {step + 1} at {frequency / 1e9:.1f} GHz")
+        for (seed, frequency, duty, chop), made in decisions.items():
+            code = trial_code(made)[0]
+            threshold = thresholds[seed][CHOPS.index(chop)]
+            made.append(measured[seed, frequency, duty, code] > threshold)
+
+    ends = {}
+    for seed in seeds:
+        for frequency in FREQUENCIES:
+            for duty in INPUT_DUTIES:
+                pair = []
+                for chop in CHOPS:
+                    code, done = trial_code(decisions[seed, frequency, duty, chop])
+                    if not done:
+                        raise CurveError(f"seed {seed}: the search with chop {chop} did not end")
+                    pair.append(code)
+                ends[seed, frequency, duty] = tuple(pair)
+
+    for frequency in FREQUENCIES:
+        wanted = []
+        for (seed, f, duty), pair in ends.items():
+            if f == frequency:
+                code = applied_code(*pair)
+                wanted += [(seed, duty, near) for near in (code - 1, code, code + 1) if 0 <= near <= TOP]
+        measure_missing(frequency, wanted, f"applied_{frequency_tag(frequency)}",
+                        f"applied codes and their neighbours at {frequency / 1e9:.1f} GHz")
+    return measured, ends
+
+
+def case_result(measured, seed, frequency, duty, ends, thresholds):
+    """(duty at fclk, failed, applied code, local falling steps, local largest step in percent a code) of one
+    case. A failed search reads the worst duty its instance showed, so that it fails the row."""
+    code_low, code_high = ends
+    code = applied_code(code_low, code_high)
+    own = {c: value for (s, f, d, c), value in measured.items() if (s, f, d) == (seed, frequency, duty)}
+    curve = [own.get(c, float("nan")) for c in range(TOP + 1)]
+    replay = dutysearch.replay(curve, *thresholds)
+    if (replay["code_low"], replay["code_high"], replay["code"]) != (code_low, code_high, code):
+        raise CurveError(f"seed {seed}: the replay picks {replay['code_low']}, {replay['code_high']} and "
+                         f"{replay['code']}, the steps {code_low}, {code_high} and {code}")
+    near = [c for c in (code - 1, code, code + 1) if c in own]
+    values = [own[c] for c in near]
+    falls, step = falling_steps(near, values), largest_step(near, values)
+    if replay["failed"]:
+        return worst_duty(own.values()), True, code, falls, step
+    return own[code], False, code, falls, step
+
+
+def nominal_curves(folder, corner, netlist, log):
+    """{frequency: duty at every code} of the nominal instance at a 50 % input."""
+    curves = {}
+    for frequency in FREQUENCIES:
+        name = f"nominal_{frequency_tag(frequency)}"
+        deck, stop = sequence_deck(corner, netlist, 50, frequency, [None])
+        spicelib.run(folder, name, deck, corner, stop_time=stop,
+                     title=f"nominal duty at every code, 50 % input at {frequency / 1e9:.1f} GHz")
+        along = measured_curves(spicelib.read_raw(folder / f"{name}.raw"), [None], SEQUENCE, 1 / frequency,
+                                corner.vdd)[None]
+        duties, spread = settled_codes(along)
+        log.write(f"{name}: " + " ".join(f"{c}:{d:.3f}" for c, d in zip(CODES, duties)) + "\n")
+        if spread > SETTLE_TOLERANCE:
+            raise CurveError(f"{name}: code {CENTRE} reads {spread:.3f} % apart along the sequence")
+        curves[frequency] = duties
+    return curves
+
+
+def curve_record(corner, command, curve, offset):
+    return {"generated_by": command, "corner": corner.name, "frequency_hz": FREQUENCIES[0], "input_duty_pct": 50,
+            "codes": list(CODES), "duty_pct": [round(float(value), 4) for value in curve],
+            "detector_offset_pct": round(offset, 4)}
+
+
 def main():
+    check_interface()
     corner = spicelib.current_corner()
     folder = spicelib.work_folder("dcc")
     netlist = spicelib.netlist_text()
     seeds = mismatch.SEEDS
-    results, failures = [], []
-    nonmonotonic = 0
-    step_pct = step_ps = settle_error = 0.0
-    range_low = range_high = np.inf
     with open(folder / "dcc.txt", "w") as log:
         levels = dutydetector.thresholds(folder, corner, netlist, log, seeds)
-        for frequency in FREQUENCIES:
-            period = 1 / frequency
-            for duty_in in INPUT_DUTIES:
-                name = f"duty{duty_in}_{frequency / 1e9:.1f}ghz".replace(".", "p")
-                text, stop = deck(corner, netlist, duty_in, frequency, seeds)
-                spicelib.run(folder, name, text, corner, stop_time=stop,
-                             title=f"duty against code, {duty_in} % input at {frequency / 1e9:.1f} GHz")
-                curves = measured_curves(spicelib.read_raw(folder / f"{name}.raw"), seeds, SEQUENCE, period,
-                                         corner.vdd)
-                for seed, along in curves.items():
-                    log.write(f"{name} seed {seed:2d}: " + " ".join(f"{c}:{d:.2f}" for c, d in zip(SEQUENCE, along))
-                              + "\n")
-                    duties, spread = settled_codes(along)
-                    settle_error = max(settle_error, spread)
-                    nonmonotonic += falling_steps(CODES, duties)
-                    step = largest_step(CODES, duties)
-                    step_pct, step_ps = max(step_pct, step), max(step_ps, step * period * 1e10)
-                    low, high = ranges(CODES, duties)
-                    range_low, range_high = min(range_low, low), min(range_high, high)
-                    low_pct, high_pct = (100 * level / corner.vdd for level in levels[seed])
-                    try:
-                        if spread > SETTLE_TOLERANCE:
-                            raise CurveError(f"code {CENTRE} reads {spread:.3f} % apart along the sequence")
-                        replay = dutysearch.replay(full_curve(CODES, duties), low_pct, high_pct)
-                    except CurveError as error:
-                        # no settled, monotonic curve to search: a failed case, at its worst duty
-                        failures.append(name)
-                        log.write(f"{name} seed {seed:2d}: {error}\n")
-                        results.append(max(duties, key=lambda value: abs(value - 50)))
-                        continue
-                    if replay["failed"]:
-                        failures.append(name)
-                    log.write(f"{name} seed {seed:2d}: codes {replay['code_low']} and {replay['code_high']}, "
-                              f"applied {replay['code']} at {replay['duty']:.2f} %\n")
-                    results.append(replay["duty"])
+        thresholds = {seed: tuple(100 * level / corner.vdd for level in pair) for seed, pair in levels.items()}
+        curves = nominal_curves(folder, corner, netlist, log)
+        measured, ends = searches(folder, corner, netlist, seeds, thresholds, log)
+
+        results, failures = [], 0
+        nonmonotonic = sum(falling_steps(CODES, curve) for curve in curves.values())
+        step_ps = max(largest_step(CODES, curve) * 1e-2 / frequency * 1e12 for frequency, curve in curves.items())
+        for (seed, frequency, duty), pair in sorted(ends.items()):
+            value, failed, code, falls, step = case_result(measured, seed, frequency, duty, pair, thresholds[seed])
+            results.append(value)
+            failures += failed
+            nonmonotonic += falls
+            step_ps = max(step_ps, step * 1e-2 / frequency * 1e12)
+            log.write(f"seed {seed:2d} {duty} % at {frequency / 1e9:.1f} GHz: codes {pair[0]} and {pair[1]}, "
+                      f"applied {code} at {value:.3f} %{', FAILED' if failed else ''}\n")
 
     low, _, high, _ = measure.extremes(results)
     spicelib.figure("duty_min_pct", low)
     spicelib.figure("duty_max_pct", high)
+    for frequency, curve in curves.items():
+        down, up = ranges(CODES, curve)
+        tag = frequency_tag(frequency)
+        spicelib.figure(f"dcc_range_down_ps_{tag}", down * 1e-2 / frequency * 1e12)
+        spicelib.figure(f"dcc_range_up_ps_{tag}", up * 1e-2 / frequency * 1e12)
     spicelib.figure("dcc_step_max_ps", step_ps)
-    spicelib.figure("dcc_step_pct_max", step_pct)
-    spicelib.figure("dcc_range_low_pct", range_low)
-    spicelib.figure("dcc_range_high_pct", range_high)
     spicelib.figure("dcc_nonmonotonic", nonmonotonic)
-    spicelib.figure("dcc_settle_error_pct", settle_error)
-    spicelib.figure("dcc_failed", len(failures))
+    spicelib.figure("dcc_failed", failures)
     worst, mean = detector_offsets(levels, corner.vdd)
+    offset = worst_comparator_offset(levels, corner.vdd)
     spicelib.figure("detector_offset_max_pct", worst)
     spicelib.figure("detector_offset_mean_max_pct", mean)
+    spicelib.figure("detector_comparator_offset_pct", offset)
+    command = f"NBC_CORNER={corner.name} .venv/bin/python benches/dcc.py"
+    record = curve_record(corner, command, curves[FREQUENCIES[0]], offset)
+    (folder / f"dcc_curve_{corner.name}.json").write_text(json.dumps(record, indent=1) + "\n")
     spicelib.cpu_figure()
 
 

@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import dcc  # noqa: E402
+import dutysearch  # noqa: E402
 import measure  # noqa: E402
 import mismatch  # noqa: E402
 import spicelib  # noqa: E402
@@ -63,48 +64,43 @@ def test_latency_known_answer():
 
 # curves
 
-CODES = (0, 8, 31, 32, 63)
-
-
-def test_full_curve_interpolates_between_measured_codes():
-    curve = dcc.full_curve(CODES, [30.0, 34.0, 45.5, 46.0, 62.0])
-    assert len(curve) == 64
-    assert curve[4] == pytest.approx(32.0)
-    assert curve[32] == pytest.approx(46.0)
-
-
-def test_full_curve_refuses_a_falling_curve():
-    with pytest.raises(dcc.CurveError):
-        dcc.full_curve(CODES, [30.0, 34.0, 46.5, 46.0, 62.0])
-
-
-def test_full_curve_refuses_garbled_input():
-    with pytest.raises(dcc.CurveError):
-        dcc.full_curve(CODES, [30.0, 34.0, 46.0, 62.0])
-    with pytest.raises(dcc.CurveError):
-        dcc.full_curve(CODES, [30.0, 34.0, float("nan"), 46.0, 62.0])
-    with pytest.raises(dcc.CurveError):
-        dcc.full_curve((1, 8, 31, 32, 63), [30.0, 34.0, 45.5, 46.0, 62.0])
+CODES = (0, 8, 63, 64, 127)
 
 
 def test_largest_step_in_both_orders():
-    # 0.5 % a code from 0 to 8, then 1 % from 31 to 32
+    # 0.5 % a code from 0 to 8, then 1 % from 63 to 64
     first = [30.0, 34.0, 45.0, 46.0, 61.5]
     assert dcc.largest_step(CODES, first) == pytest.approx(1.0)
     second = [30.0, 38.0, 45.0, 45.5, 60.0]
     assert dcc.largest_step(CODES, second) == pytest.approx(1.0)
 
 
+def test_largest_step_counts_a_fall():
+    assert dcc.largest_step((10, 11, 12), [50.0, 49.0, 49.5]) == pytest.approx(1.0)
+    assert dcc.largest_step((10, 11, 12), [50.0, 50.5, 48.5]) == pytest.approx(2.0)
+
+
 def test_falling_steps_are_counted():
     assert dcc.falling_steps(CODES, [30.0, 34.0, 46.5, 46.0, 62.0]) == 1
     assert dcc.falling_steps(CODES, [30.0, 34.0, 45.5, 46.0, 62.0]) == 0
+    assert dcc.falling_steps(CODES, [34.0, 30.0, 46.5, 46.0, 62.0]) == 2
+
+
+def test_curve_figures_refuse_garbled_input():
+    for function in (dcc.falling_steps, dcc.largest_step, dcc.ranges):
+        with pytest.raises(dcc.CurveError):
+            function(CODES, [30.0, 34.0, 46.0, 62.0])
+        with pytest.raises(dcc.CurveError):
+            function(CODES, [30.0, 34.0, float("nan"), 46.0, 62.0])
+        with pytest.raises(dcc.CurveError):
+            function((0, 8, 64, 63, 127), [30.0, 34.0, 45.5, 46.0, 62.0])
 
 
 def test_ranges_known_answer():
     low, high = dcc.ranges(CODES, [30.0, 34.0, 45.5, 46.0, 62.5])
     assert (low, high) == (pytest.approx(16.0), pytest.approx(16.5))
     with pytest.raises(dcc.CurveError):
-        dcc.ranges((0, 8, 63), [30.0, 34.0, 62.0])
+        dcc.ranges((0, 8, 127), [30.0, 34.0, 62.0])
 
 
 def test_detector_offsets_in_both_orders():
@@ -135,9 +131,9 @@ def test_input_source_has_the_duty_between_mid_crossings():
 
 
 def test_code_sources_step_through_the_codes():
-    lines = dcc.code_sources((0, 32, 63), PERIOD, 0.7)
-    assert len(lines) == 6
-    top = [float(word) for word in re.search(r"pwl\((.*)\)", lines[5])[1].split()]
+    lines = dcc.code_sources((0, 64, 127), PERIOD, 0.7)
+    assert len(lines) == 7
+    top = [float(word) for word in re.search(r"pwl\((.*)\)", lines[6])[1].split()]
     levels = top[1::2]
     assert levels[0] == 0 and levels[-1] == pytest.approx(0.7)
     low = [float(word) for word in re.search(r"pwl\((.*)\)", lines[0])[1].split()]
@@ -231,3 +227,176 @@ def test_sequence_measures_each_pulse_once():
     short = time <= 2 * len(dcc.SEQUENCE) * PERIOD - 0.5 * PERIOD
     with pytest.raises(measure.MeasureError):
         dcc.measured_curves({"time": time[short], "v(fclk1)": wave[short]}, [1], dcc.SEQUENCE, PERIOD, 1.0)
+
+
+def test_sequence_output_of_a_missing_instance_fails():
+    time, wave = square(50.0, cycles=2 * len(dcc.SEQUENCE) + 1)
+    with pytest.raises(spicelib.SimulationError):
+        dcc.measured_curves({"time": time, "v(fclk2)": wave}, [1], dcc.SEQUENCE, PERIOD, 1.0)
+
+
+# detector offsets as duty
+
+def test_worst_comparator_offset_keeps_its_sign_in_both_orders():
+    vdd = 0.7
+    # seed 1: offset (50.6 - 49.4) / 2 = +0.6 %, seed 2: (49.0 - 50.8) / 2 = -0.9 %
+    levels = {1: (0.506 * vdd, 0.494 * vdd), 2: (0.490 * vdd, 0.508 * vdd)}
+    assert dcc.worst_comparator_offset(levels, vdd) == pytest.approx(-0.9)
+    swapped = {1: levels[2], 2: levels[1]}
+    assert dcc.worst_comparator_offset(swapped, vdd) == pytest.approx(-0.9)
+    flipped = {seed: (high, low) for seed, (low, high) in levels.items()}
+    assert dcc.worst_comparator_offset(flipped, vdd) == pytest.approx(0.9)
+
+
+def test_worst_comparator_offset_refuses_garbled_input():
+    with pytest.raises(dcc.CurveError):
+        dcc.worst_comparator_offset({}, 0.7)
+    with pytest.raises(dcc.CurveError):
+        dcc.worst_comparator_offset({1: (0.35, float("nan"))}, 0.7)
+
+
+def test_worst_duty_in_both_orders():
+    assert dcc.worst_duty([49.5, 51.8, 47.0]) == pytest.approx(47.0)
+    assert dcc.worst_duty([47.0, 51.8, 49.5]) == pytest.approx(47.0)
+    assert dcc.worst_duty([53.5, 51.8, 47.0]) == pytest.approx(53.5)
+    with pytest.raises(dcc.CurveError):
+        dcc.worst_duty([])
+    with pytest.raises(dcc.CurveError):
+        dcc.worst_duty([50.0, float("nan")])
+
+
+# search steps
+
+def test_trial_codes_follow_the_binary_search():
+    assert dcc.trial_code([]) == (64, False)
+    assert dcc.trial_code([True]) == (32, False)
+    assert dcc.trial_code([False]) == (96, False)
+    assert dcc.trial_code([False, True]) == (80, False)
+    assert dcc.trial_code([True] * 7) == (0, True)
+    assert dcc.trial_code([False] * 7) == (127, True)
+    with pytest.raises(dcc.CurveError):
+        dcc.trial_code([False] * 8)
+
+
+def test_trial_codes_visit_what_the_replay_visits():
+    curve = [40.0 + 0.16 * code for code in range(128)]
+    for threshold in (41.0, 47.3, 50.05, 59.9):
+        visited = []
+        final = dutysearch.search(lambda code: visited.append(code) or curve[code] > threshold)
+        made = []
+        for code in visited:
+            assert dcc.trial_code(made) == (code, False)
+            made.append(curve[code] > threshold)
+        assert dcc.trial_code(made) == (final, True)
+
+
+def test_applied_code_is_the_rounded_mean_or_the_centre():
+    assert dcc.applied_code(60, 67) == 64
+    assert dcc.applied_code(67, 60) == 64
+    assert dcc.applied_code(60, 66) == 63
+    assert dcc.applied_code(0, 70) == 64
+    assert dcc.applied_code(70, 127) == 64
+
+
+# held-code decks
+
+def test_held_deck_wires_each_code_to_the_rails():
+    netlist = spicelib.netlist_text()
+    corner = spicelib.corner_from_limits("tt")
+    text, stop = dcc.held_deck(corner, netlist, 5.0e9, [(3, 40, 5), (3, 60, 126)])
+    first = re.search(r"(?m)^xadjust0 (.*)$", text)[1].split()
+    second = re.search(r"(?m)^xadjust1 (.*)$", text)[1].split()
+    assert first[2:9] == ["vdd", "0", "vdd", "0", "0", "0", "0"]
+    assert second[2:9] == ["0", "vdd", "vdd", "vdd", "vdd", "vdd", "vdd"]
+    assert first[-1] == "dcc_adjust_seed3" and "rsource1 source60 in1" in text
+    assert text.count(".subckt dcc_adjust_seed3 ") == 1
+    assert stop > (2 + dcc.buffer.EDGE_SHARE / 2) * 200e-12 + dcc.LATENCY_BOUND
+    with pytest.raises(dcc.CurveError):
+        dcc.held_deck(corner, netlist, 5.0e9, [(3, 40, 128)])
+    with pytest.raises(dcc.CurveError):
+        dcc.held_deck(corner, netlist, 5.0e9, [])
+
+
+def test_held_duty_reads_the_second_pulse():
+    # a first pulse of 30 %, then 45 %: the bench reads the second
+    delay = 0.175 * PERIOD + 60e-12
+    time = np.linspace(0, 4 * PERIOD, 4001)
+    phase = (time - delay) / PERIOD
+    wave = (((phase >= 0) & (phase < 0.30)) | ((phase >= 1) & (phase % 1 < 0.45))).astype(float)
+    assert dcc.held_duty(time, wave, 0.5, PERIOD) == pytest.approx(45.0, abs=0.2)
+    assert dcc.held_duty(time, 1 - wave, 0.5, PERIOD) == pytest.approx(55.0, abs=0.2)
+    halved = (((phase >= 0) & (phase < 0.30)) | ((phase >= 1) & (phase % 1 < 0.225))).astype(float)
+    assert dcc.held_duty(time, halved, 0.5, PERIOD) == pytest.approx(22.5, abs=0.2)
+
+
+def test_held_duties_need_every_instance():
+    time, wave = square(45.0, cycles=4, delay=0.175 * PERIOD + 60e-12)
+    runs = [(1, 50, 64), (2, 50, 64)]
+    with pytest.raises(spicelib.SimulationError):
+        dcc.held_duties({"time": time, "v(fclk0)": wave}, runs, PERIOD, 1.0)
+    found = dcc.held_duties({"time": time, "v(fclk0)": wave, "v(fclk1)": square(60.0, 4)[1]}, runs, PERIOD, 1.0)
+    assert found == {runs[0]: pytest.approx(45.0, abs=0.3), runs[1]: pytest.approx(60.0, abs=0.3)}
+
+
+# the searches on a known curve
+
+def synthetic_duty(seed, frequency, duty, code):
+    """A seed's curve: 0.3 % a code, centred on the input's duty plus a seed's shift."""
+    return duty + 0.3 * (code - 64) + 0.2 * (seed - 2) + (0.5 if frequency > 6e9 else 0.0)
+
+
+@pytest.fixture
+def fake_runs(monkeypatch):
+    decks = []
+
+    def run_held(folder, corner, netlist, frequency, runs, name, title):
+        decks.append((name, len(runs)))
+        return {run: synthetic_duty(run[0], frequency, run[1], run[2]) for run in runs}
+
+    monkeypatch.setattr(dcc, "run_held", run_held)
+    return decks
+
+
+def test_searches_end_where_the_replay_ends(fake_runs, tmp_path):
+    thresholds = {1: (50.95, 49.15), 2: (49.45, 50.25), 3: (50.05, 50.05)}
+    with open(tmp_path / "log.txt", "w") as log:
+        measured, ends = dcc.searches(tmp_path, None, "", (1, 2, 3), thresholds, log)
+    assert len(fake_runs) == 2 * dcc.BITS + 2
+    assert fake_runs[0] == ("step1_5p0ghz", 9)
+    for (seed, frequency, duty), pair in ends.items():
+        curve = [synthetic_duty(seed, frequency, duty, code) for code in range(128)]
+        replay = dutysearch.replay(curve, *thresholds[seed])
+        assert pair == (replay["code_low"], replay["code_high"])
+        value, failed, code, falls, step = dcc.case_result(measured, seed, frequency, duty, pair, thresholds[seed])
+        assert (value, failed, code) == (pytest.approx(replay["duty"]), replay["failed"], replay["code"])
+        assert falls == 0 and step == pytest.approx(0.3)
+    # seed 1 at 40 % and 5.0 GHz: 50.95 % trips above code 101, 49.15 % above code 95, so 98 at 50.0 %
+    assert ends[1, 5.0e9, 40] == (101, 95)
+    assert dcc.case_result(measured, 1, 5.0e9, 40, ends[1, 5.0e9, 40], thresholds[1])[0] == pytest.approx(50.0)
+
+
+def test_a_failed_search_reads_its_worst_duty(fake_runs, tmp_path):
+    # a detector that always decides high drives both searches to code 0
+    thresholds = {1: (-1.0, -1.0)}
+    with open(tmp_path / "log.txt", "w") as log:
+        measured, ends = dcc.searches(tmp_path, None, "", (1,), thresholds, log)
+    assert ends[1, 5.0e9, 50] == (0, 0)
+    value, failed, code, _, _ = dcc.case_result(measured, 1, 5.0e9, 50, ends[1, 5.0e9, 50], thresholds[1])
+    assert failed and code == 64
+    assert value == pytest.approx(synthetic_duty(1, 5.0e9, 50, 1))
+
+
+def test_case_result_refuses_a_search_the_replay_disagrees_with(fake_runs, tmp_path):
+    thresholds = {1: (50.9, 49.1)}
+    with open(tmp_path / "log.txt", "w") as log:
+        measured, ends = dcc.searches(tmp_path, None, "", (1,), thresholds, log)
+    with pytest.raises(dcc.CurveError):
+        dcc.case_result(measured, 1, 5.0e9, 40, ends[1, 5.0e9, 40], (49.1, 50.9))
+
+
+def test_curve_record_keys():
+    corner = spicelib.corner_from_limits("tt")
+    record = dcc.curve_record(corner, "make dcc_sweep", [50.0] * 128, -0.7)
+    assert list(record) == ["generated_by", "corner", "frequency_hz", "input_duty_pct", "codes", "duty_pct",
+                            "detector_offset_pct"]
+    assert record["codes"] == list(range(128)) and record["frequency_hz"] == 5e9 and record["corner"] == "tt"
