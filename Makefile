@@ -13,7 +13,7 @@ CROSSINGS := ss_cold ff_hot_low ff_passives_high ss_passives_low
 # empty runs the default benches of benches/crossings.py
 CROSSING_BENCHES ?=
 
-.PHONY: all venv loop behavioural vco jitter jitter_corners flow pump_spur crossings $(addprefix crossing-,$(CROSSINGS)) test pytest signoff \
+.PHONY: all venv loop behavioural vco jitter jitter_corners flow pump_spur dcc_sweep crossings $(addprefix crossing-,$(CROSSINGS)) test pytest signoff \
         plots clean
 
 all: loop
@@ -73,6 +73,11 @@ crossings: venv
 
 $(addprefix crossing-,$(CROSSINGS)): crossing-%: venv
 	$(PYTHON) benches/crossings.py $* $(CROSSING_BENCHES)
+
+# every duty code on the nominal instance and 30 seeds at one corner (NBC_CORNER, default tt), outside CI:
+# benches/recorded/dcc_sweep_CORNER.txt and the nominal curve for the logic bench, dcc_curve_CORNER.json
+dcc_sweep: venv
+	$(PYTHON) benches/dcc_sweep.py
 
 # spur of the whole loop at 6.0 GHz with the pump of the worst of the buffer bench's 30 seeds (tt)
 pump_spur: venv

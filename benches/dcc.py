@@ -289,6 +289,52 @@ def worst_duty(duties):
     return float(duties[np.argmax(np.abs(duties - 50))])
 
 
+# the detector's decision pair
+
+def chop_senses(cases, decisions, found):
+    """{chop: True where the whole detector's output turns round the sense its swept thresholds give}. cases
+    are (seed, chop, level), decisions each case's outputs. A chop whose outputs neither all follow nor all
+    turn round the sweep raises, since no threshold then describes it."""
+    if len(cases) != len(decisions) or not cases:
+        raise CurveError("the detector check's cases and decisions are missing or do not pair up")
+    turned = {}
+    for (seed, chop, level), outputs in zip(cases, decisions):
+        if chop not in CHOPS or not outputs:
+            raise CurveError(f"seed {seed}: a check case with chop {chop!r} and outputs {outputs!r}")
+        above = level > found[seed][CHOPS.index(chop)]
+        for output in outputs:
+            turned.setdefault(chop, set()).add(bool(output) != above)
+    if set(turned) != set(CHOPS):
+        raise CurveError(f"the detector check covers chop {', '.join(sorted(turned))} only")
+    for chop, seen in turned.items():
+        if len(seen) != 1:
+            raise CurveError(f"with chop {chop} the detector's outputs do not follow its swept threshold")
+    return {chop: seen.pop() for chop, seen in turned.items()}
+
+
+def detector_senses(folder, corner, netlist, log, found, seeds):
+    """The whole detectors of seeds decide dutydetector.CHECK_MARGIN either side of each chop's swept
+    threshold. The sweep leaves out the latch and the output multiplexer, so the check gives each chop's sense."""
+    cases = [(seed, chop, found[seed][index] + sign * dutydetector.CHECK_MARGIN)
+             for seed in seeds for index, chop in enumerate(CHOPS) for sign in (1, -1)]
+    deck, stop = dutydetector.check_deck(corner, netlist, cases)
+    spicelib.run(folder, "detector_check", deck, corner, stop_time=stop,
+                 title="detector decisions beside the swept thresholds")
+    decisions = dutydetector.read_decisions(spicelib.read_raw(folder / "detector_check.raw"), len(cases),
+                                            corner.vdd)
+    for (seed, chop, level), outputs in zip(cases, decisions):
+        log.write(f"check seed {seed:2d} chop {chop:4s} level {1e3 * (level - found[seed][CHOPS.index(chop)]):+.1f} "
+                  f"mV from its threshold: outputs {''.join('H' if output else 'L' for output in outputs)}\n")
+    senses = chop_senses(cases, decisions, found)
+    for chop, turned in senses.items():
+        log.write(f"chop {chop}: the detector {'turns round' if turned else 'follows'} its swept threshold\n")
+    return senses
+
+
+def decides_high(duty, threshold, turned):
+    return (duty > threshold) != turned
+
+
 # the searches
 
 class _Trial(Exception):
@@ -335,7 +381,7 @@ def run_held(folder, corner, netlist, frequency, runs, name, title):
     return held_duties(spicelib.read_raw(folder / f"{name}.raw"), runs, 1 / frequency, corner.vdd)
 
 
-def searches(folder, corner, netlist, seeds, thresholds, log):
+def searches(folder, corner, netlist, seeds, thresholds, turned, log):
     """Both chopped searches of every seed and case, one held-code deck a step and frequency, then the applied
     codes and their neighbours. Returns ({(seed, frequency, input duty, code): duty}, {(seed, frequency,
     input duty): (code_low, code_high)})."""
@@ -359,7 +405,7 @@ def searches(folder, corner, netlist, seeds, thresholds, log):
         for (seed, frequency, duty, chop), made in decisions.items():
             code = trial_code(made)[0]
             threshold = thresholds[seed][CHOPS.index(chop)]
-            made.append(measured[seed, frequency, duty, code] > threshold)
+            made.append(decides_high(measured[seed, frequency, duty, code], threshold, turned[chop]))
 
     ends = {}
     for seed in seeds:
@@ -384,21 +430,32 @@ def searches(folder, corner, netlist, seeds, thresholds, log):
     return measured, ends
 
 
-def case_result(measured, seed, frequency, duty, ends, thresholds):
+def case_result(measured, seed, frequency, duty, ends, thresholds, turned):
     """(duty at fclk, failed, applied code, local falling steps, local largest step in percent a code) of one
     case. A failed search reads the worst duty its instance showed, so that it fails the row."""
     code_low, code_high = ends
-    code = applied_code(code_low, code_high)
     own = {c: value for (s, f, d, c), value in measured.items() if (s, f, d) == (seed, frequency, duty)}
-    curve = [own.get(c, float("nan")) for c in range(TOP + 1)]
-    replay = dutysearch.replay(curve, *thresholds)
-    if (replay["code_low"], replay["code_high"], replay["code"]) != (code_low, code_high, code):
-        raise CurveError(f"seed {seed}: the replay picks {replay['code_low']}, {replay['code_high']} and "
-                         f"{replay['code']}, the steps {code_low}, {code_high} and {code}")
+
+    def decide(chop):
+        threshold = thresholds[CHOPS.index(chop)]
+        return lambda code: decides_high(own[code], threshold, turned[chop])
+
+    # the search again, on what was measured: the step bookkeeping must reach the same ends
+    again = tuple(dutysearch.search(decide(chop)) for chop in CHOPS)
+    if again != (code_low, code_high):
+        raise CurveError(f"seed {seed}: the steps ended on {code_low} and {code_high}, the search on the measured "
+                         f"codes on {again[0]} and {again[1]}")
+    code = applied_code(code_low, code_high)
+    failed = dutysearch.failed(code_low) or dutysearch.failed(code_high)
+    if not any(turned.values()):
+        curve = [own.get(c, float("nan")) for c in range(TOP + 1)]
+        replay = dutysearch.replay(curve, *thresholds)
+        if (replay["code"], replay["failed"]) != (code, failed):
+            raise CurveError(f"seed {seed}: the replay applies {replay['code']}, the bench {code}")
     near = [c for c in (code - 1, code, code + 1) if c in own]
     values = [own[c] for c in near]
     falls, step = falling_steps(near, values), largest_step(near, values)
-    if replay["failed"]:
+    if failed:
         return worst_duty(own.values()), True, code, falls, step
     return own[code], False, code, falls, step
 
@@ -434,16 +491,20 @@ def main():
     netlist = spicelib.netlist_text()
     seeds = mismatch.SEEDS
     with open(folder / "dcc.txt", "w") as log:
-        levels = dutydetector.thresholds(folder, corner, netlist, log, seeds)
+        levels = dutydetector.thresholds(folder, corner, netlist, log, seeds, check=0)
+        vmid = dutydetector.MID_SHARE * corner.vdd
+        turned = detector_senses(folder, corner, netlist, log, levels,
+                                 dutydetector.worst_seeds(levels, vmid, dutydetector.CHECK_SEEDS))
         thresholds = {seed: tuple(100 * level / corner.vdd for level in pair) for seed, pair in levels.items()}
         curves = nominal_curves(folder, corner, netlist, log)
-        measured, ends = searches(folder, corner, netlist, seeds, thresholds, log)
+        measured, ends = searches(folder, corner, netlist, seeds, thresholds, turned, log)
 
         results, failures = [], 0
         nonmonotonic = sum(falling_steps(CODES, curve) for curve in curves.values())
         step_ps = max(largest_step(CODES, curve) * 1e-2 / frequency * 1e12 for frequency, curve in curves.items())
         for (seed, frequency, duty), pair in sorted(ends.items()):
-            value, failed, code, falls, step = case_result(measured, seed, frequency, duty, pair, thresholds[seed])
+            value, failed, code, falls, step = case_result(measured, seed, frequency, duty, pair, thresholds[seed],
+                                                           turned)
             results.append(value)
             failures += failed
             nonmonotonic += falls

@@ -340,6 +340,8 @@ def test_held_duties_need_every_instance():
 
 # the searches on a known curve
 
+FOLLOWS = {"low": False, "high": False}
+
 def synthetic_duty(seed, frequency, duty, code):
     """A seed's curve: 0.3 % a code, centred on the input's duty plus a seed's shift."""
     return duty + 0.3 * (code - 64) + 0.2 * (seed - 2) + (0.5 if frequency > 6e9 else 0.0)
@@ -360,28 +362,30 @@ def fake_runs(monkeypatch):
 def test_searches_end_where_the_replay_ends(fake_runs, tmp_path):
     thresholds = {1: (50.95, 49.15), 2: (49.45, 50.25), 3: (50.05, 50.05)}
     with open(tmp_path / "log.txt", "w") as log:
-        measured, ends = dcc.searches(tmp_path, None, "", (1, 2, 3), thresholds, log)
+        measured, ends = dcc.searches(tmp_path, None, "", (1, 2, 3), thresholds, FOLLOWS, log)
     assert len(fake_runs) == 2 * dcc.BITS + 2
     assert fake_runs[0] == ("step1_5p0ghz", 9)
     for (seed, frequency, duty), pair in ends.items():
         curve = [synthetic_duty(seed, frequency, duty, code) for code in range(128)]
         replay = dutysearch.replay(curve, *thresholds[seed])
         assert pair == (replay["code_low"], replay["code_high"])
-        value, failed, code, falls, step = dcc.case_result(measured, seed, frequency, duty, pair, thresholds[seed])
+        value, failed, code, falls, step = dcc.case_result(measured, seed, frequency, duty, pair, thresholds[seed],
+                                                           FOLLOWS)
         assert (value, failed, code) == (pytest.approx(replay["duty"]), replay["failed"], replay["code"])
         assert falls == 0 and step == pytest.approx(0.3)
     # seed 1 at 40 % and 5.0 GHz: 50.95 % trips above code 101, 49.15 % above code 95, so 98 at 50.0 %
     assert ends[1, 5.0e9, 40] == (101, 95)
-    assert dcc.case_result(measured, 1, 5.0e9, 40, ends[1, 5.0e9, 40], thresholds[1])[0] == pytest.approx(50.0)
+    assert dcc.case_result(measured, 1, 5.0e9, 40, ends[1, 5.0e9, 40], thresholds[1], FOLLOWS)[0] == pytest.approx(50.0)
 
 
 def test_a_failed_search_reads_its_worst_duty(fake_runs, tmp_path):
     # a detector that always decides high drives both searches to code 0
     thresholds = {1: (-1.0, -1.0)}
     with open(tmp_path / "log.txt", "w") as log:
-        measured, ends = dcc.searches(tmp_path, None, "", (1,), thresholds, log)
+        measured, ends = dcc.searches(tmp_path, None, "", (1,), thresholds, FOLLOWS, log)
     assert ends[1, 5.0e9, 50] == (0, 0)
-    value, failed, code, _, _ = dcc.case_result(measured, 1, 5.0e9, 50, ends[1, 5.0e9, 50], thresholds[1])
+    value, failed, code, _, _ = dcc.case_result(measured, 1, 5.0e9, 50, ends[1, 5.0e9, 50], thresholds[1],
+                                                     FOLLOWS)
     assert failed and code == 64
     assert value == pytest.approx(synthetic_duty(1, 5.0e9, 50, 1))
 
@@ -389,9 +393,9 @@ def test_a_failed_search_reads_its_worst_duty(fake_runs, tmp_path):
 def test_case_result_refuses_a_search_the_replay_disagrees_with(fake_runs, tmp_path):
     thresholds = {1: (50.9, 49.1)}
     with open(tmp_path / "log.txt", "w") as log:
-        measured, ends = dcc.searches(tmp_path, None, "", (1,), thresholds, log)
+        measured, ends = dcc.searches(tmp_path, None, "", (1,), thresholds, FOLLOWS, log)
     with pytest.raises(dcc.CurveError):
-        dcc.case_result(measured, 1, 5.0e9, 40, ends[1, 5.0e9, 40], (49.1, 50.9))
+        dcc.case_result(measured, 1, 5.0e9, 40, ends[1, 5.0e9, 40], (49.1, 50.9), FOLLOWS)
 
 
 def test_curve_record_keys():
@@ -400,3 +404,60 @@ def test_curve_record_keys():
     assert list(record) == ["generated_by", "corner", "frequency_hz", "input_duty_pct", "codes", "duty_pct",
                             "detector_offset_pct"]
     assert record["codes"] == list(range(128)) and record["frequency_hz"] == 5e9 and record["corner"] == "tt"
+
+
+def test_a_turned_chop_runs_its_search_to_an_end(fake_runs, tmp_path):
+    thresholds = {1: (50.95, 49.15)}
+    turned = {"low": False, "high": True}
+    with open(tmp_path / "log.txt", "w") as log:
+        measured, ends = dcc.searches(tmp_path, None, "", (1,), thresholds, turned, log)
+    for (seed, frequency, duty), pair in ends.items():
+        assert pair[1] in (0, 127)
+        value, failed, code, _, _ = dcc.case_result(measured, seed, frequency, duty, pair, thresholds[seed], turned)
+        assert failed and code == 64 and abs(value - 50) > 5
+
+
+# chop senses
+
+def check_cases(found, margin=3e-3):
+    return [(seed, chop, found[seed][index] + sign * margin) for seed in found
+            for index, chop in enumerate(dcc.CHOPS) for sign in (1, -1)]
+
+
+def test_chop_senses_follow_or_turn():
+    found = {4: (0.351, 0.349)}
+    cases = check_cases(found)
+    follows = [[True, True], [False, False], [True, True], [False, False]]
+    assert dcc.chop_senses(cases, follows, found) == {"low": False, "high": False}
+    high_turned = [[True, True], [False, False], [False, False], [True, True]]
+    assert dcc.chop_senses(cases, high_turned, found) == {"low": False, "high": True}
+    low_turned = [[False, False], [True, True], [True, True], [False, False]]
+    assert dcc.chop_senses(cases, low_turned, found) == {"low": True, "high": False}
+
+
+def test_chop_senses_refuse_a_detector_no_threshold_describes():
+    found = {4: (0.351, 0.349)}
+    cases = check_cases(found)
+    stuck = [[True, True], [True, True], [True, True], [False, False]]
+    with pytest.raises(dcc.CurveError):
+        dcc.chop_senses(cases, stuck, found)
+    with pytest.raises(dcc.CurveError):
+        dcc.chop_senses(cases[:2], [[True, True], [False, False]], found)
+    with pytest.raises(dcc.CurveError):
+        dcc.chop_senses(cases, [[True, True]] * 3, found)
+    with pytest.raises(dcc.CurveError):
+        dcc.chop_senses(cases, [[True, True], [False, False], [], [False, False]], found)
+
+
+# the sweep's table
+
+def test_sweep_row_known_answer():
+    import dcc_sweep
+    curve = [40.0 + 0.16 * code for code in range(128)]
+    row = dcc_sweep.summary_row(5.0e9, 3, curve, (50.05, 49.85))
+    # 0.16 % of 200 ps is 0.32 ps a code; 50.05 % trips above code 62, 49.85 % above code 61
+    assert row == ["5.0", "3", "20.48", "20.16", "0.320", "0", "62", "61", "62", "49.920", "no"]
+    assert dcc_sweep.summary_row(7.5e9, None, curve, None)[:2] == ["7.5", "nominal"]
+    assert dcc_sweep.summary_row(7.5e9, None, curve, None)[-1] == "-"
+    with pytest.raises(dcc.CurveError):
+        dcc_sweep.summary_row(5.0e9, 3, curve[:-1], (50.0, 50.0))
