@@ -26,18 +26,20 @@ STEPS = 50
 
 # Held-code decks: every instance keeps one code from the operating point, and the second pulse is read. The
 # first pulse out of the operating point reads 1.2 to 1.8 % low, the second agrees with the third within
-# 0.002 %. The chain's latency is about 1.0 period at 7.5 GHz, tt (1.3 at ss), and LATENCY_BOUND in seconds
-# leaves room for it at every corner.
+# 0.002 %. The run is sized from the nominal instance's latency at code 64 (about 1.0 period at 7.5 GHz, tt,
+# 1.4 at ss), and LATENCY_MARGIN covers the codes that rise later and the seeds.
 MEASURED_PULSE = 1
-LATENCY_BOUND = 220e-12
+LATENCY_MARGIN = 60e-12
 FALL_ROOM = 0.75
 
 # Code sequence of the nominal sweep: each code held two cycles, and the pulse that enters in the second is
 # read. With one cycle a code the adjuster had not settled from the previous code (15 % apart at 7.5 GHz).
-# The code moves at CODE_PHASE of the hold's first cycle. The first pulse is left out of the check that
-# the repeated centre code agrees within SETTLE_TOLERANCE.
+# The code moves at CODE_PHASE of the hold's first cycle. The centre code, entered from the code below, must
+# agree within SETTLE_TOLERANCE with the centre code held twice at the end. The pulse right after the top
+# code is left out, because at ss the end codes swallow the pulse and the chain needs a cycle to recover
+# (0.21 % at 7.5 GHz).
 CODES = tuple(range(TOP + 1))
-SEQUENCE = (CENTRE, *CODES, CENTRE)
+SEQUENCE = (CENTRE, *CODES, CENTRE, CENTRE)
 SETTLE_TOLERANCE = 0.1
 CODE_CYCLES = 2
 CODE_EDGE = 5e-12
@@ -86,12 +88,13 @@ def transient(period, stop, saved):
 
 # held codes
 
-def held_stop(period):
-    return (1 + buffer.EDGE_SHARE / 2 + MEASURED_PULSE) * period + LATENCY_BOUND + FALL_ROOM * period
+def held_stop(period, delay):
+    return (1 + buffer.EDGE_SHARE / 2 + MEASURED_PULSE + FALL_ROOM) * period + delay + LATENCY_MARGIN
 
 
-def held_deck(corner, netlist, frequency, runs):
-    """runs: (seed, input duty, code), each an instance of its own holding the code on its pins."""
+def held_deck(corner, netlist, frequency, runs, delay):
+    """runs: (seed, input duty, code), each an instance of its own holding the code on its pins. delay is the
+    nominal latency."""
     if not runs:
         raise CurveError("a held-code deck needs a run")
     period = 1 / frequency
@@ -105,25 +108,26 @@ def held_deck(corner, netlist, frequency, runs):
             raise CurveError(f"code {code} is outside 0..{TOP}")
         bits = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(BITS))
         lines += chain(index, f"source{duty}", bits, seed)
-    stop = held_stop(period)
+    stop = held_stop(period, delay)
     lines += transient(period, stop, " ".join(f"v(fclk{index})" for index in range(len(runs))))
     return "\n".join(lines), stop
 
 
-def held_duty(time, wave, level, period):
-    """Duty of the held instance's pulse number MEASURED_PULSE, counted from the first out of the run."""
-    rise = latency(time, wave, level, period) + buffer.EDGE_SHARE * period / 2 + MEASURED_PULSE * period
+def held_duty(time, wave, level, period, delay):
+    """Duty of the held instance's pulse number MEASURED_PULSE, found a nominal latency delay after its input
+    pulse. Each instance's own first pulse can't place it, since at ss the end codes swallow it."""
+    rise = (buffer.EDGE_SHARE / 2 + MEASURED_PULSE) * period + delay
     return pulse_duty(time, wave, level, rise, period)
 
 
-def held_duties(data, runs, period, vdd):
+def held_duties(data, runs, period, vdd, delay):
     """{run: duty in percent} from a held-code deck's run."""
     out = {}
     for index, run in enumerate(runs):
         wave = data.get(f"v(fclk{index})")
         if wave is None:
             raise spicelib.SimulationError(f"the run saved no fclk of instance {index}")
-        out[run] = held_duty(data["time"], wave, vdd / 2, period)
+        out[run] = held_duty(data["time"], wave, vdd / 2, period, delay)
     return out
 
 
@@ -214,17 +218,16 @@ def measured_curves(data, seeds, codes, period, vdd):
 
 
 def settled_codes(duties, sequence=SEQUENCE, codes=CODES):
-    """(duty at each of codes, spread of the duties measured at the code that sequence repeats, leaving out its
-    first pulse) from the duties measured along sequence, which is codes between two pulses at one code."""
+    """(duty at each of codes, the centre code's duty within codes less its duty at the end) from the duties
+    measured along sequence: the centre code, codes, then the centre code twice."""
     duties = np.asarray(duties, dtype=float)
     if duties.shape != (len(sequence),) or not np.all(np.isfinite(duties)):
         raise CurveError(f"{len(sequence)} duties expected along the code sequence, got {duties.size}")
-    if tuple(sequence[1:-1]) != tuple(codes) or sequence[0] != sequence[-1]:
-        raise CurveError("the sequence must be the codes between two pulses at one code")
-    repeats = [duties[index] for index, code in enumerate(sequence) if code == sequence[0] and index]
-    if len(repeats) < 2:
-        raise CurveError("the repeated code must also be among the measured codes")
-    return list(duties[1:-1]), float(np.ptp(repeats))
+    centre = sequence[0]
+    if tuple(sequence[1:-2]) != tuple(codes) or sequence[-2:] != (centre, centre) or centre not in codes:
+        raise CurveError("the sequence must be the codes between the centre code and the centre code twice")
+    inside = duties[1 + list(codes).index(centre)]
+    return list(duties[1:-2]), float(abs(inside - duties[-1]))
 
 
 # curve figures
@@ -375,15 +378,15 @@ def check_interface():
                          f"{BITS} from {CENTRE}")
 
 
-def run_held(folder, corner, netlist, frequency, runs, name, title):
-    deck, stop = held_deck(corner, netlist, frequency, runs)
+def run_held(folder, corner, netlist, frequency, runs, delay, name, title):
+    deck, stop = held_deck(corner, netlist, frequency, runs, delay)
     spicelib.run(folder, name, deck, corner, stop_time=stop, title=title)
-    return held_duties(spicelib.read_raw(folder / f"{name}.raw"), runs, 1 / frequency, corner.vdd)
+    return held_duties(spicelib.read_raw(folder / f"{name}.raw"), runs, 1 / frequency, corner.vdd, delay)
 
 
-def searches(folder, corner, netlist, seeds, thresholds, turned, log):
+def searches(folder, corner, netlist, seeds, thresholds, turned, delays, log):
     """Both chopped searches of every seed and case, one held-code deck a step and frequency, then the applied
-    codes and their neighbours. Returns ({(seed, frequency, input duty, code): duty}, {(seed, frequency,
+    codes and their neighbours. delays: {frequency: nominal latency}. Returns ({(seed, frequency, input duty, code): duty}, {(seed, frequency,
     input duty): (code_low, code_high)})."""
     measured = {}
     decisions = {(seed, frequency, duty, chop): [] for seed in seeds for frequency in FREQUENCIES
@@ -392,7 +395,8 @@ def searches(folder, corner, netlist, seeds, thresholds, turned, log):
     def measure_missing(frequency, wanted, name, title):
         runs = sorted({run for run in wanted if (run[0], frequency, *run[1:]) not in measured})
         if runs:
-            for (seed, duty, code), value in run_held(folder, corner, netlist, frequency, runs, name, title).items():
+            for (seed, duty, code), value in run_held(folder, corner, netlist, frequency, runs, delays[frequency], name,
+                                                    title).items():
                 measured[seed, frequency, duty, code] = value
         log.write(f"{name}: {len(runs)} instances\n")
 
@@ -461,21 +465,24 @@ def case_result(measured, seed, frequency, duty, ends, thresholds, turned):
 
 
 def nominal_curves(folder, corner, netlist, log):
-    """{frequency: duty at every code} of the nominal instance at a 50 % input."""
-    curves = {}
+    """({frequency: duty at every code}, {frequency: latency}) of the nominal instance at a 50 % input."""
+    curves, delays = {}, {}
     for frequency in FREQUENCIES:
         name = f"nominal_{frequency_tag(frequency)}"
         deck, stop = sequence_deck(corner, netlist, 50, frequency, [None])
         spicelib.run(folder, name, deck, corner, stop_time=stop,
                      title=f"nominal duty at every code, 50 % input at {frequency / 1e9:.1f} GHz")
-        along = measured_curves(spicelib.read_raw(folder / f"{name}.raw"), [None], SEQUENCE, 1 / frequency,
-                                corner.vdd)[None]
+        data = spicelib.read_raw(folder / f"{name}.raw")
+        along = measured_curves(data, [None], SEQUENCE, 1 / frequency, corner.vdd)[None]
+        delays[frequency] = latency(data["time"], data[f"v(fclk{instance_tag(None)})"], corner.vdd / 2,
+                                    1 / frequency)
         duties, spread = settled_codes(along)
-        log.write(f"{name}: " + " ".join(f"{c}:{d:.3f}" for c, d in zip(CODES, duties)) + "\n")
+        log.write(f"{name}: latency {delays[frequency] * 1e12:.1f} ps, " +
+                  " ".join(f"{c}:{d:.3f}" for c, d in zip(CODES, duties)) + "\n")
         if spread > SETTLE_TOLERANCE:
             raise CurveError(f"{name}: code {CENTRE} reads {spread:.3f} % apart along the sequence")
         curves[frequency] = duties
-    return curves
+    return curves, delays
 
 
 def curve_record(corner, command, curve, offset):
@@ -496,8 +503,8 @@ def main():
         turned = detector_senses(folder, corner, netlist, log, levels,
                                  dutydetector.worst_seeds(levels, vmid, dutydetector.CHECK_SEEDS))
         thresholds = {seed: tuple(100 * level / corner.vdd for level in pair) for seed, pair in levels.items()}
-        curves = nominal_curves(folder, corner, netlist, log)
-        measured, ends = searches(folder, corner, netlist, seeds, thresholds, turned, log)
+        curves, delays = nominal_curves(folder, corner, netlist, log)
+        measured, ends = searches(folder, corner, netlist, seeds, thresholds, turned, delays, log)
 
         results, failures = [], 0
         nonmonotonic = sum(falling_steps(CODES, curve) for curve in curves.values())

@@ -171,15 +171,15 @@ def test_latency_of_a_silent_output_fails():
 
 # code sequence
 
-def sequence_duties(first=46.0, middle=46.0, last=46.0):
+def sequence_duties(first=46.0, middle=46.0, after_top=46.0, last=46.0):
     duties = dict(zip(dcc.CODES, np.linspace(30.0, 62.0, len(dcc.CODES))))
-    along = [first] + [duties[code] for code in dcc.CODES] + [last]
+    along = [first] + [duties[code] for code in dcc.CODES] + [after_top, last]
     along[1 + dcc.CODES.index(dcc.CENTRE)] = middle
     return along
 
 
 def test_settled_codes_known_answer():
-    duties, spread = dcc.settled_codes(sequence_duties(45.0, 46.2, 46.05))
+    duties, spread = dcc.settled_codes(sequence_duties(45.0, 46.2, 48.0, 46.05))
     assert len(duties) == len(dcc.CODES)
     assert duties[0] == pytest.approx(30.0) and duties[-1] == pytest.approx(62.0)
     assert duties[dcc.CODES.index(dcc.CENTRE)] == pytest.approx(46.2)
@@ -187,10 +187,10 @@ def test_settled_codes_known_answer():
 
 
 def test_settle_spread_in_both_orders():
-    assert dcc.settled_codes(sequence_duties(46.0, 46.0, 46.5))[1] == pytest.approx(0.5)
-    assert dcc.settled_codes(sequence_duties(46.0, 46.5, 46.0))[1] == pytest.approx(0.5)
-    # the first pulse, from the operating point, is left out
-    assert dcc.settled_codes(sequence_duties(47.0, 46.0, 46.0))[1] == 0
+    assert dcc.settled_codes(sequence_duties(last=46.5))[1] == pytest.approx(0.5)
+    assert dcc.settled_codes(sequence_duties(middle=46.5))[1] == pytest.approx(0.5)
+    # the first pulse, from the operating point, and the one after the top code are left out
+    assert dcc.settled_codes(sequence_duties(first=47.0, after_top=49.0))[1] == 0
 
 
 def test_settled_codes_refuse_garbled_input():
@@ -201,10 +201,10 @@ def test_settled_codes_refuse_garbled_input():
     with pytest.raises(dcc.CurveError):
         dcc.settled_codes(along)
     with pytest.raises(dcc.CurveError):
-        dcc.settled_codes(sequence_duties(), sequence=(0, *dcc.CODES, 32))
+        dcc.settled_codes(sequence_duties(), sequence=(0, *dcc.CODES, 64, 64))
     with pytest.raises(dcc.CurveError):
-        dcc.settled_codes([46.0, 30.0, 62.0, 46.0], sequence=(32, 0, 63, 32), codes=(0, 63))
-    assert dcc.settled_codes([46.0, 30.0, 46.1, 62.0, 46.0], sequence=(32, 0, 32, 63, 32),
+        dcc.settled_codes([46.0, 30.0, 62.0, 46.0, 46.0], sequence=(32, 0, 63, 32, 32), codes=(0, 63))
+    assert dcc.settled_codes([46.0, 30.0, 46.1, 62.0, 47.0, 46.0], sequence=(32, 0, 32, 63, 32, 32),
                              codes=(0, 32, 63))[1] == pytest.approx(0.1)
 
 
@@ -303,18 +303,18 @@ def test_applied_code_is_the_rounded_mean_or_the_centre():
 def test_held_deck_wires_each_code_to_the_rails():
     netlist = spicelib.netlist_text()
     corner = spicelib.corner_from_limits("tt")
-    text, stop = dcc.held_deck(corner, netlist, 5.0e9, [(3, 40, 5), (3, 60, 126)])
+    text, stop = dcc.held_deck(corner, netlist, 5.0e9, [(3, 40, 5), (3, 60, 126)], 140e-12)
     first = re.search(r"(?m)^xadjust0 (.*)$", text)[1].split()
     second = re.search(r"(?m)^xadjust1 (.*)$", text)[1].split()
     assert first[2:9] == ["vdd", "0", "vdd", "0", "0", "0", "0"]
     assert second[2:9] == ["0", "vdd", "vdd", "vdd", "vdd", "vdd", "vdd"]
     assert first[-1] == "dcc_adjust_seed3" and "rsource1 source60 in1" in text
     assert text.count(".subckt dcc_adjust_seed3 ") == 1
-    assert stop > (2 + dcc.buffer.EDGE_SHARE / 2) * 200e-12 + dcc.LATENCY_BOUND
+    assert stop == pytest.approx((2.175 + dcc.FALL_ROOM) * 200e-12 + 140e-12 + dcc.LATENCY_MARGIN)
     with pytest.raises(dcc.CurveError):
-        dcc.held_deck(corner, netlist, 5.0e9, [(3, 40, 128)])
+        dcc.held_deck(corner, netlist, 5.0e9, [(3, 40, 128)], 140e-12)
     with pytest.raises(dcc.CurveError):
-        dcc.held_deck(corner, netlist, 5.0e9, [])
+        dcc.held_deck(corner, netlist, 5.0e9, [], 140e-12)
 
 
 def test_held_duty_reads_the_second_pulse():
@@ -323,24 +323,31 @@ def test_held_duty_reads_the_second_pulse():
     time = np.linspace(0, 4 * PERIOD, 4001)
     phase = (time - delay) / PERIOD
     wave = (((phase >= 0) & (phase < 0.30)) | ((phase >= 1) & (phase % 1 < 0.45))).astype(float)
-    assert dcc.held_duty(time, wave, 0.5, PERIOD) == pytest.approx(45.0, abs=0.2)
-    assert dcc.held_duty(time, 1 - wave, 0.5, PERIOD) == pytest.approx(55.0, abs=0.2)
+    assert dcc.held_duty(time, wave, 0.5, PERIOD, 60e-12) == pytest.approx(45.0, abs=0.2)
+    assert dcc.held_duty(time, 1 - wave, 0.5, PERIOD, 60e-12 + 0.45 * PERIOD) == pytest.approx(55.0, abs=0.2)
     halved = (((phase >= 0) & (phase < 0.30)) | ((phase >= 1) & (phase % 1 < 0.225))).astype(float)
-    assert dcc.held_duty(time, halved, 0.5, PERIOD) == pytest.approx(22.5, abs=0.2)
+    assert dcc.held_duty(time, halved, 0.5, PERIOD, 60e-12) == pytest.approx(22.5, abs=0.2)
+    # a swallowed pulse reads the level the output stayed at
+    assert dcc.held_duty(time, np.ones_like(time), 0.5, PERIOD, 60e-12) == 100.0
+    assert dcc.held_duty(time[:2000], wave[:2000], 0.5, PERIOD, 60e-12) == pytest.approx(45.0, abs=0.2)
+    with pytest.raises(dcc.CurveError):
+        dcc.held_duty(time[:1500], wave[:1500], 0.5, PERIOD, 60e-12)
 
 
 def test_held_duties_need_every_instance():
     time, wave = square(45.0, cycles=4, delay=0.175 * PERIOD + 60e-12)
     runs = [(1, 50, 64), (2, 50, 64)]
     with pytest.raises(spicelib.SimulationError):
-        dcc.held_duties({"time": time, "v(fclk0)": wave}, runs, PERIOD, 1.0)
-    found = dcc.held_duties({"time": time, "v(fclk0)": wave, "v(fclk1)": square(60.0, 4)[1]}, runs, PERIOD, 1.0)
+        dcc.held_duties({"time": time, "v(fclk0)": wave}, runs, PERIOD, 1.0, 60e-12)
+    found = dcc.held_duties({"time": time, "v(fclk0)": wave, "v(fclk1)": square(60.0, 4, delay=0.175 * PERIOD + 60e-12)[1]},
+                            runs, PERIOD, 1.0, 60e-12)
     assert found == {runs[0]: pytest.approx(45.0, abs=0.3), runs[1]: pytest.approx(60.0, abs=0.3)}
 
 
 # the searches on a known curve
 
 FOLLOWS = {"low": False, "high": False}
+DELAYS = {5.0e9: 140e-12, 7.5e9: 135e-12}
 
 def synthetic_duty(seed, frequency, duty, code):
     """A seed's curve: 0.3 % a code, centred on the input's duty plus a seed's shift."""
@@ -351,7 +358,7 @@ def synthetic_duty(seed, frequency, duty, code):
 def fake_runs(monkeypatch):
     decks = []
 
-    def run_held(folder, corner, netlist, frequency, runs, name, title):
+    def run_held(folder, corner, netlist, frequency, runs, delay, name, title):
         decks.append((name, len(runs)))
         return {run: synthetic_duty(run[0], frequency, run[1], run[2]) for run in runs}
 
@@ -362,7 +369,7 @@ def fake_runs(monkeypatch):
 def test_searches_end_where_the_replay_ends(fake_runs, tmp_path):
     thresholds = {1: (50.95, 49.15), 2: (49.45, 50.25), 3: (50.05, 50.05)}
     with open(tmp_path / "log.txt", "w") as log:
-        measured, ends = dcc.searches(tmp_path, None, "", (1, 2, 3), thresholds, FOLLOWS, log)
+        measured, ends = dcc.searches(tmp_path, None, "", (1, 2, 3), thresholds, FOLLOWS, DELAYS, log)
     assert len(fake_runs) == 2 * dcc.BITS + 2
     assert fake_runs[0] == ("step1_5p0ghz", 9)
     for (seed, frequency, duty), pair in ends.items():
@@ -382,7 +389,7 @@ def test_a_failed_search_reads_its_worst_duty(fake_runs, tmp_path):
     # a detector that always decides high drives both searches to code 0
     thresholds = {1: (-1.0, -1.0)}
     with open(tmp_path / "log.txt", "w") as log:
-        measured, ends = dcc.searches(tmp_path, None, "", (1,), thresholds, FOLLOWS, log)
+        measured, ends = dcc.searches(tmp_path, None, "", (1,), thresholds, FOLLOWS, DELAYS, log)
     assert ends[1, 5.0e9, 50] == (0, 0)
     value, failed, code, _, _ = dcc.case_result(measured, 1, 5.0e9, 50, ends[1, 5.0e9, 50], thresholds[1],
                                                      FOLLOWS)
@@ -393,7 +400,7 @@ def test_a_failed_search_reads_its_worst_duty(fake_runs, tmp_path):
 def test_case_result_refuses_a_search_the_replay_disagrees_with(fake_runs, tmp_path):
     thresholds = {1: (50.9, 49.1)}
     with open(tmp_path / "log.txt", "w") as log:
-        measured, ends = dcc.searches(tmp_path, None, "", (1,), thresholds, FOLLOWS, log)
+        measured, ends = dcc.searches(tmp_path, None, "", (1,), thresholds, FOLLOWS, DELAYS, log)
     with pytest.raises(dcc.CurveError):
         dcc.case_result(measured, 1, 5.0e9, 40, ends[1, 5.0e9, 40], (49.1, 50.9), FOLLOWS)
 
@@ -410,7 +417,7 @@ def test_a_turned_chop_runs_its_search_to_an_end(fake_runs, tmp_path):
     thresholds = {1: (50.95, 49.15)}
     turned = {"low": False, "high": True}
     with open(tmp_path / "log.txt", "w") as log:
-        measured, ends = dcc.searches(tmp_path, None, "", (1,), thresholds, turned, log)
+        measured, ends = dcc.searches(tmp_path, None, "", (1,), thresholds, turned, DELAYS, log)
     for (seed, frequency, duty), pair in ends.items():
         assert pair[1] in (0, 127)
         value, failed, code, _, _ = dcc.case_result(measured, seed, frequency, duty, pair, thresholds[seed], turned)
