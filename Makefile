@@ -75,9 +75,11 @@ $(addprefix crossing-,$(CROSSINGS)): crossing-%: venv
 	$(PYTHON) benches/crossings.py $* $(CROSSING_BENCHES)
 
 # every duty code on the nominal instance and 30 seeds at one corner (NBC_CORNER, default tt), outside CI:
-# benches/recorded/dcc_sweep_CORNER.txt and the nominal curve for the logic bench, dcc_curve_CORNER.json
+# benches/recorded/dcc_sweep_CORNER.txt and the nominal curve for the logic bench, dcc_curve_CORNER.json.
+# About 21 CPU-minutes a frequency at tt.
+DCC_SWEEP_GHZ ?= 5.0 7.5
 dcc_sweep: venv
-	$(PYTHON) benches/dcc_sweep.py
+	$(PYTHON) benches/dcc_sweep.py $(DCC_SWEEP_GHZ)
 
 # spur of the whole loop at 6.0 GHz with the pump of the worst of the buffer bench's 30 seeds (tt)
 pump_spur: venv

@@ -386,8 +386,8 @@ def run_held(folder, corner, netlist, frequency, runs, delay, name, title):
 
 def searches(folder, corner, netlist, seeds, thresholds, turned, delays, log):
     """Both chopped searches of every seed and case, one held-code deck a step and frequency, then the applied
-    codes and their neighbours. delays: {frequency: nominal latency}. Returns ({(seed, frequency, input duty, code): duty}, {(seed, frequency,
-    input duty): (code_low, code_high)})."""
+    codes and their neighbours. delays: {frequency: nominal latency}. Returns ({(seed, frequency, input duty,
+    code): duty}, {(seed, frequency, input duty): (code_low, code_high)})."""
     measured = {}
     decisions = {(seed, frequency, duty, chop): [] for seed in seeds for frequency in FREQUENCIES
                  for duty in INPUT_DUTIES for chop in CHOPS}
@@ -395,8 +395,8 @@ def searches(folder, corner, netlist, seeds, thresholds, turned, delays, log):
     def measure_missing(frequency, wanted, name, title):
         runs = sorted({run for run in wanted if (run[0], frequency, *run[1:]) not in measured})
         if runs:
-            for (seed, duty, code), value in run_held(folder, corner, netlist, frequency, runs, delays[frequency], name,
-                                                    title).items():
+            found = run_held(folder, corner, netlist, frequency, runs, delays[frequency], name, title)
+            for (seed, duty, code), value in found.items():
                 measured[seed, frequency, duty, code] = value
         log.write(f"{name}: {len(runs)} instances\n")
 

@@ -2,6 +2,7 @@
 
 import json
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import dcc
@@ -52,18 +53,28 @@ def summary_row(frequency, seed, curve, thresholds):
                   "yes" if replay["failed"] else "no"]
 
 
+def frequencies(arguments):
+    """Frequencies in Hz from arguments in GHz, each one of the bench's; none gives them all."""
+    chosen = [float(word) * 1e9 for word in arguments] or list(dcc.FREQUENCIES)
+    unknown = [f for f in chosen if not any(abs(f - known) < 1e6 for known in dcc.FREQUENCIES)]
+    if unknown or dcc.FREQUENCIES[0] not in chosen:
+        raise dcc.CurveError(f"sweep frequencies {arguments} must include 5.0 GHz and be among the bench's")
+    return [known for known in dcc.FREQUENCIES if any(abs(f - known) < 1e6 for f in chosen)]
+
+
 def main():
+    chosen = frequencies(sys.argv[1:])
     corner = spicelib.current_corner()
     folder = spicelib.work_folder("dcc_sweep")
     netlist = spicelib.netlist_text()
     seeds = [None, *mismatch.SEEDS]
-    command = f"make dcc_sweep NBC_CORNER={corner.name}"
+    ghz = " ".join(f"{frequency / 1e9:.1f}" for frequency in chosen)
+    command = f"make dcc_sweep NBC_CORNER={corner.name} DCC_SWEEP_GHZ='{ghz}'"
     with open(folder / "dcc_sweep.txt", "w") as log:
         levels = dutydetector.thresholds(folder, corner, netlist, log, mismatch.SEEDS)
     thresholds = {seed: tuple(100 * level / corner.vdd for level in pair) for seed, pair in levels.items()}
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        found = dict(zip(dcc.FREQUENCIES, pool.map(lambda frequency: sweep(folder, corner, netlist, frequency, seeds),
-                                                   dcc.FREQUENCIES)))
+        found = dict(zip(chosen, pool.map(lambda frequency: sweep(folder, corner, netlist, frequency, seeds), chosen)))
 
     columns = ["frequency_ghz", "seed", "range_down_ps", "range_up_ps", "step_max_ps", "falling_steps", "code_low",
                "code_high", "code", "duty_pct", "failed"]
@@ -85,7 +96,7 @@ def main():
     offset = dcc.worst_comparator_offset(levels, corner.vdd)
     record = dcc.curve_record(corner, command, found[dcc.FREQUENCIES[0]][None], offset)
     (RECORDED / f"dcc_curve_{corner.name}.json").write_text(json.dumps(record, indent=1) + "\n")
-    print("\n".join(lines[:3 + len(seeds) * len(dcc.FREQUENCIES)]))
+    print("\n".join(lines[:3 + len(seeds) * len(chosen)]))
     spicelib.cpu_figure()
 
 

@@ -339,8 +339,8 @@ def test_held_duties_need_every_instance():
     runs = [(1, 50, 64), (2, 50, 64)]
     with pytest.raises(spicelib.SimulationError):
         dcc.held_duties({"time": time, "v(fclk0)": wave}, runs, PERIOD, 1.0, 60e-12)
-    found = dcc.held_duties({"time": time, "v(fclk0)": wave, "v(fclk1)": square(60.0, 4, delay=0.175 * PERIOD + 60e-12)[1]},
-                            runs, PERIOD, 1.0, 60e-12)
+    other = square(60.0, 4, delay=0.175 * PERIOD + 60e-12)[1]
+    found = dcc.held_duties({"time": time, "v(fclk0)": wave, "v(fclk1)": other}, runs, PERIOD, 1.0, 60e-12)
     assert found == {runs[0]: pytest.approx(45.0, abs=0.3), runs[1]: pytest.approx(60.0, abs=0.3)}
 
 
@@ -468,3 +468,13 @@ def test_sweep_row_known_answer():
     assert dcc_sweep.summary_row(7.5e9, None, curve, None)[-1] == "-"
     with pytest.raises(dcc.CurveError):
         dcc_sweep.summary_row(5.0e9, 3, curve[:-1], (50.0, 50.0))
+
+
+def test_sweep_frequencies():
+    import dcc_sweep
+    assert dcc_sweep.frequencies([]) == [5.0e9, 7.5e9]
+    assert dcc_sweep.frequencies(["5.0"]) == [5.0e9]
+    assert dcc_sweep.frequencies(["7.5", "5"]) == [5.0e9, 7.5e9]
+    for wrong in (["7.5"], ["6.0"], ["5.0", "abc"]):
+        with pytest.raises((dcc.CurveError, ValueError)):
+            dcc_sweep.frequencies(wrong)
