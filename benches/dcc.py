@@ -19,9 +19,9 @@ TOP = (1 << BITS) - 1
 CENTRE = 64
 CHOPS = dutydetector.CHOPS
 
-# Step checked against a period/80 on one held-code deck (tt, 7.5 GHz, 40/50/60 % input, 30 seeds, code 32
-# of the six-bit adjuster): a period/50 moved the duties by up to 0.09 %, a period/40 by 0.14 % and a
-# period/30 by 0.38 %. The coarser steps saved no time, since the edges set the step, not the limit.
+# Step checked against a period/80 on one held-code deck (tt, 7.5 GHz, 40/50/60 % input, 30 seeds, code 64):
+# a period/50 moved the duties by up to 0.10 %, a period/40 by 0.18 % and a period/30 by 0.58 %, for 24.7,
+# 21.9 and 26.5 CPU-seconds against 32.5. The edges set the step, not the limit, so coarser steps save little.
 STEPS = 50
 
 # Held-code decks: every instance keeps one code from the operating point, and the second pulse is read. The
@@ -80,10 +80,11 @@ def chain(tag, source, bits, seed):
 
 def transient(period, stop, saved):
     step = period / STEPS
-    # switched-off fingers leave nodes that only leakage holds, so the operating point needs a shunt. KLU
-    # cut the operating point of 90 instances from 177 to 16 CPU-seconds (Sparse spent it reordering).
-    return [".options method=trap rshunt=1e9 klu", f".tran {step:.4e} {stop:.6e} 0 {step:.4e}", ".control", "run",
-            f"write {{raw}} {saved}", 'echo "ninebandclock run complete"', ".endc"]
+    # Nodes that only leakage holds need a shunt for the operating point. KLU cut the operating point of 90
+    # instances from 177 to 16 CPU-seconds (Sparse spent it reordering). gmin stepping failed on most held
+    # decks before source stepping found the same point, so it is skipped (107 to 32 CPU-seconds a deck).
+    return [".options method=trap rshunt=1e9 klu gminsteps=0", f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+            ".control", "run", f"write {{raw}} {saved}", 'echo "ninebandclock run complete"', ".endc"]
 
 
 # held codes
