@@ -32,8 +32,8 @@ MEASURED_PULSE = 1
 LATENCY_MARGIN = 60e-12
 FALL_ROOM = 0.75
 
-# Code sequence of the nominal sweep: each code held two cycles, and the pulse that enters in the second is
-# read. With one cycle a code the adjuster had not settled from the previous code (15 % apart at 7.5 GHz).
+# Code sequence of the nominal sweep: each code held three cycles, and the pulse that enters in the last is
+# read. With two, code 64 entered from 63 read 0.13 % under its settled duty (ff, 5.0 GHz, nominal).
 # The code moves at CODE_PHASE of the hold's first cycle. The centre code, entered from the code below, must
 # agree within SETTLE_TOLERANCE with the centre code held twice at the end. The pulse right after the top
 # code is left out, because at ss the end codes swallow the pulse and the chain needs a cycle to recover
@@ -41,7 +41,7 @@ FALL_ROOM = 0.75
 CODES = tuple(range(TOP + 1))
 SEQUENCE = (CENTRE, *CODES, CENTRE, CENTRE)
 SETTLE_TOLERANCE = 0.1
-CODE_CYCLES = 2
+CODE_CYCLES = 3
 CODE_EDGE = 5e-12
 CODE_PHASE = 0.8
 
@@ -212,8 +212,8 @@ def measured_curves(data, seeds, codes, period, vdd):
         if wave is None:
             raise spicelib.SimulationError(f"the run saved no fclk of instance {instance_tag(seed)}")
         delay = latency(time, wave, vdd / 2, period)
-        rise = buffer.EDGE_SHARE * period / 2 + delay
-        curves[seed] = [pulse_duty(time, wave, vdd / 2, code_start(index, period) + period + rise, period)
+        rise = buffer.EDGE_SHARE * period / 2 + delay + (CODE_CYCLES - 1) * period
+        curves[seed] = [pulse_duty(time, wave, vdd / 2, code_start(index, period) + rise, period)
                         for index in range(len(codes))]
     return curves
 

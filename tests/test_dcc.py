@@ -209,28 +209,29 @@ def test_settled_codes_refuse_garbled_input():
 
 
 def test_codes_move_once_a_hold_between_measured_pulses():
-    # the measured pulse enters at 1.0 of its hold and falls at 1.6 with a 60 % input
+    # the measured pulse enters at 2.0 of its hold and falls at 2.6 with a 60 % input
     for period in (1 / 5.0e9, 1 / 7.5e9):
         lines = dcc.code_sources(dcc.SEQUENCE, period, 0.7)
         points = [float(word) for line in lines for word in re.search(r"pwl\((.*)\)", line)[1].split()[::2]]
         moves = np.asarray(sorted(set(points))[1:]) / period
         assert moves.size == 2 * (len(dcc.SEQUENCE) - 1)
+        assert np.allclose(np.diff(moves[::2]), dcc.CODE_CYCLES)
         phase = moves % dcc.CODE_CYCLES
         assert np.all(phase > 0.7) and np.all(phase < 0.9)
 
 
 def test_sequence_measures_each_pulse_once():
-    time, wave = square(50.0, cycles=2 * len(dcc.SEQUENCE) + 1, delay=0.175 * PERIOD + 20e-12)
+    time, wave = square(50.0, cycles=dcc.CODE_CYCLES * len(dcc.SEQUENCE) + 1, delay=0.175 * PERIOD + 20e-12)
     curves = dcc.measured_curves({"time": time, "v(fclk1)": wave}, [1], dcc.SEQUENCE, PERIOD, 1.0)
     assert len(curves[1]) == len(dcc.SEQUENCE)
     assert curves[1] == [pytest.approx(50.0, abs=0.3)] * len(dcc.SEQUENCE)
-    short = time <= 2 * len(dcc.SEQUENCE) * PERIOD - 0.5 * PERIOD
+    short = time <= dcc.CODE_CYCLES * len(dcc.SEQUENCE) * PERIOD - 0.5 * PERIOD
     with pytest.raises(measure.MeasureError):
         dcc.measured_curves({"time": time[short], "v(fclk1)": wave[short]}, [1], dcc.SEQUENCE, PERIOD, 1.0)
 
 
 def test_sequence_output_of_a_missing_instance_fails():
-    time, wave = square(50.0, cycles=2 * len(dcc.SEQUENCE) + 1)
+    time, wave = square(50.0, cycles=dcc.CODE_CYCLES * len(dcc.SEQUENCE) + 1)
     with pytest.raises(spicelib.SimulationError):
         dcc.measured_curves({"time": time, "v(fclk2)": wave}, [1], dcc.SEQUENCE, PERIOD, 1.0)
 
