@@ -76,7 +76,7 @@ $(addprefix crossing-,$(CROSSINGS)): crossing-%: venv
 
 # every duty code on the nominal instance and 30 seeds at one corner (NBC_CORNER, default tt), outside CI:
 # benches/recorded/dcc_sweep_CORNER.txt and the nominal curve for the logic bench, dcc_curve_CORNER.json.
-# About 21 CPU-minutes a frequency at tt.
+# The two frequencies run side by side unless DCC_SWEEP_JOBS=1.
 DCC_SWEEP_GHZ ?= 5.0 7.5
 dcc_sweep: venv
 	$(PYTHON) benches/dcc_sweep.py $(DCC_SWEEP_GHZ)

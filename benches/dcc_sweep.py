@@ -1,6 +1,7 @@
 """Every duty code on the nominal instance and 30 seeds at one corner, written to benches/recorded (make dcc_sweep)."""
 
 import json
+import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +14,8 @@ import spicelib
 
 RECORDED = spicelib.ROOT / "benches" / "recorded"
 INPUT_DUTY = 50
-JOBS = 2
+# ngspice runs side by side, one a frequency
+JOBS = int(os.environ.get("DCC_SWEEP_JOBS", "2"))
 
 
 def commit():

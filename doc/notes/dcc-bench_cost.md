@@ -3,48 +3,56 @@
 The bench runs the two chopped duty searches the way the logic does, one step at a time. Each step is one
 held-code deck a frequency, in which every seed and input duty is an instance of its own that holds the code
 its search tries next, wired straight to the rails. The two chops try the same code until the search comes
-within the detector's offset of the target, so an instance is run once for both. After the seventh step a
-last deck a frequency runs the applied code and its two neighbours. That makes 16 held-code decks of 90 to
+within the detector's offset of the target, so such an instance is run once for both. After the seventh step
+a last deck a frequency runs the applied code and its two neighbours. That makes 16 held-code decks of 90 to
 about 110 instances, plus the detector's sweep and check and one nominal instance stepping through every code.
 
 ## Reading a held code
 
 The first pulse out of the operating point reads 1.2 to 1.8 % of duty low (tt, 7.5 GHz, 30 seeds at 40, 50 and
-60 % input, six-bit adjuster at code 32), while the second agrees with the third within 0.002 %. We therefore
+60 % input, strength adjuster at code 32), while the second agrees with the third within 0.002 %. We therefore
 read the second pulse, placed by the nominal instance's latency at code 64. An instance's own first pulse
-can't place it, because at ss the end codes swallow the pulse (duty 0 at codes 0 to 2 and 100 at 125 to 127,
-7.5 GHz, nominal).
+can't place it, because the end codes can swallow the pulse (the strength adjuster at ss, 7.5 GHz read 0 %
+at codes 0 to 2 and 100 % at 125 to 127).
 
 ## Operating point
 
 With ngspice's default sparse solver the operating point of a 90-instance deck took 177 CPU-seconds, 154 of
-them reordering the matrix. With KLU it takes 16, and the decks use KLU.
+them reordering the matrix. With KLU it takes 16. On the slicer adjuster, gmin stepping then failed on most
+held decks before source stepping found the operating point, so the decks skip it (gminsteps=0). Step 2 at
+7.5 GHz, tt went from 107 to 32 CPU-seconds, and all 101 duties came out the same.
 
 ## Time step
 
-One held-code deck (tt, 7.5 GHz, 30 seeds at three input duties, code 32) was run at four steps:
+One held-code deck of the slicer adjuster (tt, 7.5 GHz, 30 seeds at three input duties, code 64) was run at
+four steps:
 
 | Step | Largest duty difference from period/80 | CPU-seconds |
 |---|---|---|
-| period/80 | reference | 80 |
-| period/50 | 0.09 % | 62 |
-| period/40 | 0.14 % | 62 |
-| period/30 | 0.38 % | 70 |
+| period/80 | reference | 32.5 |
+| period/50 | 0.10 % | 24.7 |
+| period/40 | 0.18 % | 21.9 |
+| period/30 | 0.58 % | 26.5 |
 
-The edges set the step, not the limit, so the coarser steps save nothing and the bench stays at a fiftieth.
+The edges set the step, not the limit, so a coarser step saves at most a tenth of the time and costs a fifth
+of the 1 % window at period/40. The bench stays at a fiftieth.
 
-## Settle check at ss
+## Settle check of the nominal sweep
 
-The nominal sweep holds each code for two cycles and reads the pulse that enters in the second. The centre
-code is read again at the end to check that two cycles are enough. At ss, 7.5 GHz that repeat read 0.21 % off,
-against a tolerance of 0.1 %, because it came straight after code 127, which swallows the pulse, and the chain
-needs a cycle to recover. The sequence now ends with the centre code held twice, and the second of the two is
-compared with the centre code read inside the sweep (entered from code 63, where all seven bits change).
+The nominal sweep holds each code for a few cycles and reads the pulse that enters in the last. The centre
+code is read again at the end, held twice, and the two readings must agree within 0.1 %.
+
+The first repeat came straight after code 127. With the strength adjuster at ss, 7.5 GHz it read 0.21 % off,
+because code 127 swallows the pulse and the chain needs a cycle to recover. The sequence now ends with the
+centre code twice, and the second of the two is compared with the centre code read inside the sweep, entered
+from code 63 where all seven bits change.
+
+With two cycles a code, the slicer adjuster at ff, 5.0 GHz read code 64 after 63 at 50.84 % against 50.97 %
+settled (steps of 0.115 % into 64 and 0.357 % out of it). The code moves 0.8 of a period into its hold, so
+two cycles gave it only 0.375 of a period before the measured pulse. The sweep now holds each code for three
+cycles.
 
 ## Cost
-
-A held-code deck of 90 instances costs 90 to 130 CPU-seconds, so the searches alone take about 25 CPU-minutes
-a run, three times the 8-minute budget. The measured totals are in the table below.
 
 | Corner | cpu_minutes |
 |---|---|
