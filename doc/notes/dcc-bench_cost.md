@@ -54,5 +54,16 @@ cycles.
 
 ## Cost
 
-| Corner | cpu_minutes |
+A held-code deck of 90 instances costs 25 to 55 CPU-seconds with the slicer adjuster, so the bench takes about
+10.5 CPU-minutes a run against its budget of 8. It was run by hand at every corner:
+
+| Run | cpu_minutes |
 |---|---|
+| tt | 10.82 |
+| ss | 10.38 |
+| ff | 10.46 |
+| tt, wires doubled | 10.63 |
+| tt, planted detector fault | 15.24 |
+
+With the fault the chop-high searches leave the chop-low ones after the first step, so the decks hold nearly
+twice the instances.

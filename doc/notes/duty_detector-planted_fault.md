@@ -16,8 +16,8 @@ The patch was applied to a copy of the project and the dcc bench was run there b
 
 | Figure | With the fault | Without |
 |---|---|---|
-| duty_min_pct (at least 49) | 21.48 | |
-| duty_max_pct (at most 51) | 83.33 | |
+| duty_min_pct (at least 49) | 21.48 | 49.75 |
+| duty_max_pct (at most 51) | 83.33 | 50.11 |
 | dcc_failed | 180 of 180 | 0 |
 
 Both rows fail, and the fault is listed against dcc_duty_low. It was not run at ss or ff by hand.
