@@ -24,10 +24,10 @@ CHOPS = dutydetector.CHOPS
 # 21.9 and 26.5 CPU-seconds against 32.5. The edges set the step, not the limit, so coarser steps save little.
 STEPS = 50
 
-# Held-code decks: every instance keeps one code from the operating point, and the second pulse is read. The
-# first pulse out of the operating point reads 1.2 to 1.8 % low, the second agrees with the third within
-# 0.002 %. The run is sized from the nominal instance's latency at code 64 (about 1.0 period at 7.5 GHz, tt,
-# 1.4 at ss), and LATENCY_MARGIN covers the codes that rise later and the seeds.
+# Held-code decks: every instance keeps one code from the operating point, and the second pulse is read. On
+# the strength adjuster the first pulse out of the operating point read 1.2 to 1.8 % low, and the second
+# agreed with the third within 0.002 %. The run is sized from the nominal instance's latency at code 64 (77 ps
+# at tt, 7.5 GHz), and LATENCY_MARGIN covers the codes that rise later and the seeds.
 MEASURED_PULSE = 1
 LATENCY_MARGIN = 60e-12
 FALL_ROOM = 0.75
@@ -36,8 +36,8 @@ FALL_ROOM = 0.75
 # read. With two, code 64 entered from 63 read 0.13 % under its settled duty (ff, 5.0 GHz, nominal).
 # The code moves at CODE_PHASE of the hold's first cycle. The centre code, entered from the code below, must
 # agree within SETTLE_TOLERANCE with the centre code held twice at the end. The pulse right after the top
-# code is left out, because at ss the end codes swallow the pulse and the chain needs a cycle to recover
-# (0.21 % at 7.5 GHz).
+# code is left out, because an end code can swallow the pulse and the chain then needs a cycle to recover
+# (0.21 % on the strength adjuster at ss, 7.5 GHz).
 CODES = tuple(range(TOP + 1))
 SEQUENCE = (CENTRE, *CODES, CENTRE, CENTRE)
 SETTLE_TOLERANCE = 0.1
@@ -116,7 +116,7 @@ def held_deck(corner, netlist, frequency, runs, delay):
 
 def held_duty(time, wave, level, period, delay):
     """Duty of the held instance's pulse number MEASURED_PULSE, found a nominal latency delay after its input
-    pulse. Each instance's own first pulse can't place it, since at ss the end codes swallow it."""
+    pulse. Each instance's own first pulse can't place it, since an end code can swallow it."""
     rise = (buffer.EDGE_SHARE / 2 + MEASURED_PULSE) * period + delay
     return pulse_duty(time, wave, level, rise, period)
 
