@@ -63,7 +63,7 @@ A held-code deck of 90 instances costs 25 to 55 CPU-seconds with the slicer adju
 | ss | 10.38 |
 | ff | 10.46 |
 | tt, wires doubled | 10.63 |
-| tt, planted detector fault | 15.24 |
+| tt, planted detector fault | 16.10 |
 
 With the fault the chop-high searches leave the chop-low ones after the first step, so the decks hold nearly
 twice the instances.

@@ -12,7 +12,7 @@ outputs all turn it round is run inverted, and anything else fails the bench. Wi
 reads chop high turned round, every chop-high search runs to code 0 or 127, and each of those cases counts at
 its worst duty.
 
-The patch was applied to a copy of the project and the dcc bench was run there by hand at tt:
+The patch was applied to a copy of the project at b6cf79d and the dcc bench was run there by hand at tt:
 
 | Figure | With the fault | Without |
 |---|---|---|
