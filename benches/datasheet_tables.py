@@ -22,7 +22,7 @@ RESULTS_MARKERS = (".. begin results table", ".. end results table")
 # what each bench's figures come from
 SOURCES = {
     "vco": "schematic", "loop_tt": "schematic", "loop_short": "schematic", "power": "schematic",
-    "buffer": "schematic", "lock_fit": "schematic, ring fitted", "model": "model", "model_kat": "model",
+    "buffer": "schematic", "dcc": "schematic", "lock_fit": "schematic, ring fitted", "model": "model", "model_kat": "model",
     "jitter": "estimate", "logic": "RTL on the model", "reset": "RTL", "flow": "layout of the logic",
 }
 
