@@ -75,11 +75,13 @@ $(addprefix crossing-,$(CROSSINGS)): crossing-%: venv
 	$(PYTHON) benches/crossings.py $* $(CROSSING_BENCHES)
 
 # every duty code on the nominal instance and 30 seeds at one corner (NBC_CORNER, default tt), outside CI:
-# benches/recorded/dcc_sweep_CORNER.txt and the nominal curve for the logic bench, dcc_curve_CORNER.json.
+# benches/recorded/dcc_sweep_CORNER.txt, the nominal curve for the logic bench, dcc_curve_CORNER.json, and
+# doc/plots/duty_code.png.
 # The two frequencies run side by side unless DCC_SWEEP_JOBS=1.
 DCC_SWEEP_GHZ ?= 5.0 7.5
 dcc_sweep: venv
 	$(PYTHON) benches/dcc_sweep.py $(DCC_SWEEP_GHZ)
+	$(PYTHON) benches/plots.py duty benches/recorded/dcc_sweep_$${NBC_CORNER:-tt}.txt doc/plots/duty_code.png
 
 # spur of the whole loop at 6.0 GHz with the detector and pump of the largest static offset of 30 seeds (tt)
 pump_spur: venv

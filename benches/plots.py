@@ -1,5 +1,5 @@
 """Plots and the results table from a bench's run folder: plots.py lock RUN PNG, plots.py tuning RUN PNG [CORNER],
-plots.py phase_noise RUN PNG, plots.py layout RUN PNG, plots.py table LOG MD."""
+plots.py phase_noise RUN PNG, plots.py layout RUN PNG, plots.py duty SWEEP PNG, plots.py table LOG MD."""
 
 import re
 import sys
@@ -94,6 +94,46 @@ def layout(run, png):
     Image.open(png).convert("RGB").quantize(colors=48).save(png, optimize=True)
 
 
+def duty_curves(sweep):
+    """{(frequency in GHz, seed or 'nominal'): duty in percent at codes 0 to 127} from a recorded dcc sweep."""
+    curves, inside = {}, False
+    for line in sweep.read_text().splitlines():
+        if line.startswith("# duty_pct at codes"):
+            inside = True
+            continue
+        if not inside or not line.strip():
+            continue
+        frequency, seed, *duties = line.split()
+        if len(duties) != 128:
+            raise ValueError(f"{sweep}: {len(duties)} duties for {frequency} GHz, {seed}, not 128")
+        curves[(float(frequency), seed)] = np.array(duties, dtype=float)
+    if not curves:
+        raise ValueError(f"{sweep}: no duty curves")
+    return curves
+
+
+def duty(sweep, png):
+    curves = duty_curves(sweep)
+    corner = re.search(r"dcc_sweep_(\w+)\.txt$", sweep.name)
+    figure, axis = plt.subplots(figsize=(7, 5))
+    codes = np.arange(128)
+    for (frequency, seed), duties in curves.items():
+        color = "tab:blue" if frequency < 6 else "tab:orange"
+        if seed == "nominal":
+            axis.plot(codes, duties, color=color, linewidth=1.6, label=f"{frequency:.1f} GHz, nominal")
+        else:
+            axis.plot(codes, duties, color=color, linewidth=0.4, alpha=0.4)
+    axis.axhline(50, color="grey", linewidth=0.5)
+    axis.axvline(64, color="grey", linewidth=0.5)
+    axis.set_xlabel("duty code")
+    axis.set_ylabel("duty at fclk (%)")
+    axis.set_title(f"Duty against code from a 50 % input, {corner.group(1) if corner else ''}, nominal and 30 seeds "
+                   "(schematic)")
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(png, dpi=90)
+
+
 def table(log, markdown):
     rows = re.findall(r"(?m)^(\w+) = (\S+)$", Path(log).read_text())
     if not rows:
@@ -104,4 +144,5 @@ def table(log, markdown):
 
 if __name__ == "__main__":
     kind, source, target = sys.argv[1:4]
-    {"lock": lock, "tuning": tuning, "phase_noise": phase_noise, "layout": layout, "table": table}[kind](Path(source), Path(target), *sys.argv[4:])
+    {"lock": lock, "tuning": tuning, "phase_noise": phase_noise, "layout": layout, "duty": duty,
+     "table": table}[kind](Path(source), Path(target), *sys.argv[4:])

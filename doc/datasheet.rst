@@ -31,13 +31,16 @@ Block diagram
    cp_en, bias_en, hold_*, chop, comparator_en and dcc[6:0]; reads div, the two comparators and
    duty_high
 
-The duty adjuster (dcc_adjust) sits between ring node n2 and clock_buffer. Its input stage puts the same
-load on n2 as div2 and the dummy put on n1 and n3, a taper of five stages drives two adjusting stages whose
-pull-up and pull-down move in opposite directions with the code, and a small inverter drives the buffer. Code
-32 is the centre, and a higher code gives a higher duty. At code 32 the untrimmed duty rows hold (see Forwarded
-clock and matching). Its range is short of the plan's +-12.5 % of the period: codes 0 and 63 move fclk's edge
-by about 15 ps at tt, 22 ps at ss and 12 ps at ff at 5.0 GHz, so a 40 or 60 % input cannot be corrected there
-(nominal runs by hand, listed in signoff/pending).
+The duty adjuster (dcc_adjust) sits between ring node n2 and clock_buffer. It is a slicer: one inverter whose
+gate sums n2 through 16 kOhm with a binary resistor DAC driven by the code buffers (40.3 kOhm in all), so the code
+moves the level on n2's edge at which the slicer switches. n2's edge takes a fixed share of the period, and the
+weights are ratios of resistors that scale together, so each step is about 0.24 % of the period at every corner.
+The code is seven bits, 64 is the centre, and a higher code gives a higher duty. A 360 kOhm resistor to vss
+centres the untrimmed duty, and at code 64 the untrimmed duty rows hold (see Forwarded clock and matching). Two
+strength adjusters were tried first and dropped, because their range followed the corner by 1.9 and 2.2 between
+ss and ff, against the 1.8 that a range of 28 ps and a step of 0.8 ps allow (note
+dcc_adjust-threshold_slicer). The dcc bench gives the range and step at every corner (see Duty-cycle
+correction).
 
 Ports
 -----
