@@ -869,6 +869,16 @@ watchdog_in_lock_2ns_late = watchdog_quiet("2ns_late", 2.005)
 REF_LOST_EDGES = 66
 
 
+async def edges_to_ref_lost(dut):
+    """Divided edges from now until ref_lost rises, or None within 200."""
+    for count in range(1, 200):
+        await RisingEdge(dut.div)
+        await Timer(10, "ps")
+        if int(dut.dut.watchdog.ref_lost.value):
+            return count
+    return None
+
+
 def reference_stops(level):
     """In lock the reference stops high (or low). ref_lost must rise within 66 divided edges, and cp_en and
     locked fall with it, without the reference. When the reference is back the loop is parked with ref_lost
@@ -879,13 +889,7 @@ def reference_stops(level):
         await Timer(10, "us")
         await (RisingEdge(dut.ref_clk) if level else FallingEdge(dut.ref_clk))
         dut.ref_run.value = 0
-        edges = None
-        for count in range(1, 200):
-            await RisingEdge(dut.div)
-            await Timer(10, "ps")
-            if int(dut.dut.watchdog.ref_lost.value):
-                edges = count
-                break
+        edges = await edges_to_ref_lost(dut)
         record.notes["edges_to_ref_lost"] = edges
         record.check("ref_lost within 66 divided edges", edges is not None and edges <= REF_LOST_EDGES, edges)
         record.check("cp_en and locked fall without the reference",
@@ -1067,13 +1071,7 @@ async def reference_stops_in_duty_search(dut, record):
     dut.ref_run.value = 0
     await Timer(1, "ns")
     dut.div_free.value = 1
-    edges = None
-    for count in range(1, 200):
-        await RisingEdge(dut.div)
-        await Timer(10, "ps")
-        if int(dut.dut.watchdog.ref_lost.value):
-            edges = count
-            break
+    edges = await edges_to_ref_lost(dut)
     record.check("ref_lost within 66 divided edges", edges is not None and edges <= REF_LOST_EDGES, edges)
     stopped = (int(dut.cp_en.value), int(dut.locked.value), int(dut.dut.duty_run.value))
     record.check("cp_en, locked and the duty loop stop without the reference", stopped == (0, 0, 0), stopped)
