@@ -584,10 +584,9 @@ stretch rows are in their own table below.
 One row of the specification is missed at every corner: supply_pushing, the ring's frequency change with vdd
 at fixed Vctrl and code, at 2.9 to 4.3 times its Kvco against 1.0 (see Supply pushing). It stands in
 signoff/pending after five recorded tries, with the reason. The corrector's rows dcc_duty_low and dcc_duty_high
-are missed too: a run of the dcc bench by hand at tt, outside CI, gives 46.78 to 55.10 %, because the adjuster's
-range is short of what a 40 or 60 % input needs (a 50 % input is corrected to 49.69 to 50.15 %). The dcc bench
-is not in the configuration yet, since it takes 13.3 CPU-minutes against its budget of 8, so these rows have no
-CI figure here. dcc_settle is met on the logic bench. Standby is not built yet, so its rows (standby_power,
+hold at every corner with the seven-bit adjuster (see Duty-cycle correction), and dcc_settle is met on the logic
+bench. lock_typical_wander is missed at tt in this run, 3.66 ps against 3 ps, because loop_tt starts from a
+snapshot whose ring does not carry the adjuster's load (see Loop), and it stands in signoff/pending. Standby is not built yet, so its rows (standby_power,
 relock_time) are listed in signoff/pending as not built. Every other row of the specification and of the project
 holds at every corner at which it is judged.
 
@@ -735,20 +734,27 @@ The lock transient is loop_tt's run in the CI run.
 
 loop_tt runs the whole transistor loop at tt and 6.0 GHz (N = 24). The calibration picks band 5 and pump code 7
 from a count difference of 158, and the loop locks at Vctrl = 329.8 mV. It starts from a snapshot of every node in
-lock with the reference moved 400 ps ahead (399.7 ps measured at the first edge). Over the last 20 of 100 cycles
-the error is 1.38 ps peak to peak with a mean of 3.00 ps, with no slip. The mean is the static offset of the
-detector and pump. The model, started from the measured initial phase and frequency errors (-8.6 MHz), follows the
-transistor run within 1.52 % of the step. That figure alone would not see a loop gain that is off, since a model at
-0.7 of the gain stays within 20 % of the unscaled one. loop_tt therefore also fits the loop gain Icp·Kvco of its
-own run, by least squares over every reference edge on a scale of the model's gain, and the fitted gain is 0.996
-times the model's (row agreement_gain, 0.9 to 1.1).
+lock with the reference moved 400 ps ahead (399.4 ps measured at the first edge). Over the last 20 of 100 cycles
+the error wanders 3.66 ps peak to peak around a mean of 1.24 ps in magnitude, with no slip. The buffer bench's
+static offset of the nominal detector and pump alone is -0.07 ps, and the rest of the loop's mean has not been
+broken down.
+
+The wander misses its 3 ps row in this run. The calibration and the lock snapshot come from the oscillator deck,
+which loads ring node n2 with the buffer's first stages, while the core loads it with the slicer adjuster, and the
+core's ring runs about 0.6 % faster. So the loop starts 30.1 MHz off and is still settling over the last 20
+cycles (-4.05 to +0.41 ps), where the run at faa3d70 started 8.6 MHz off and wandered 1.42 ps. The fix is the
+adjuster in the oscillator deck (lock_typical_wander and vco_deck_adjuster in signoff/pending). The model, started from the measured initial phase and frequency errors, follows the transistor run within 3.13 % of the step. That
+figure alone would not see a loop gain that is off, since a model at 0.7 of the gain stays within 20 % of the
+unscaled one. loop_tt therefore also fits the loop gain Icp·Kvco of its own run, by least squares over every
+reference edge on a scale of the model's gain, and the fitted gain is 1.022 times the model's (row agreement_gain,
+0.9 to 1.1).
 
 loop_short starts every corner's loop from lock and checks ten cycles after a 100 ps lead and a 100 ps lag: no
-divided edge is gained or lost, and the first correction has the right sign both ways (+1.88 and -1.93 mV at tt).
+divided edge is gained or lost, and the first correction has the right sign both ways (+1.81 and -1.99 mV at tt).
 Its spur run at 200 steps a cycle gives the reference spur. lock_fit replaces the ring and dividers by their fitted
 phase-domain model around the transistor detector, pump and filter, which makes the 400 ps step cheap enough to run
-at every corner. It prints the same fitted gain ratio beside its agreement, though that is not a row there (0.965,
-1.015 and 0.926 at tt, ss and ff).
+at every corner. It prints the same fitted gain ratio beside its agreement, though that is not a row there (0.978,
+1.054 and 0.925 at tt, ss and ff).
 
 Jitter estimate
 ---------------
@@ -812,20 +818,22 @@ Reference spur
 loop_short's spur run holds the locked transistor loop at 6.0 GHz (N = 24) for two reference periods at 200 steps a
 VCO cycle. The forwarded clock's rising edges are fitted by a quadratic in the edge count together with tones at
 the reference frequency and its next harmonics, and the tone's excess phase gives the narrow-band FM sideband. It
-gives -72.0, -66.9 and -55.7 dBc at tt, ss and ff against -35 dBc, and -72.7, -63.9 and
--54.1 dBc with every wire load doubled. With the pump of the worst of the buffer
-bench's 30 mismatch seeds (seed 1, up and down 4.6 % apart), the whole loop at tt gives -56.9 dBc, keeps its count
-over ten cycles and corrects both ways by +1.96 and -2.03 mV (``make pump_spur``, run by hand on the matched pump
-before the detector and ring changes of the third cut). The spur bench runs from a clean supply (see Supply
+gives -46.7, -51.5 and -49.9 dBc at tt, ss and ff against -35 dBc, and -46.9, -51.9 and -50.7 dBc with every wire load doubled. With
+the detector and pump of the seed with the largest static offset of the buffer bench's 30 (seed 26, -5.33 ps at
+tt), the whole loop at tt gives -70.10 dBc, keeps its count over ten cycles and corrects both ways by +1.79 and
+-1.92 mV (``make pump_spur``, run by hand on the pump of commit cfa1fe4, before the seven-bit adjuster joined the
+core). The CI spur is about 20 dB worse than at faa3d70 (-72.0 dBc at tt). loop_short starts from the same
+snapshot as loop_tt, and the spur has not been separated from the snapshot's frequency offset described under Loop. The spur bench runs from a clean supply (see Supply
 pushing).
 
 Power
 -----
 
 The power bench runs the whole transistor loop in lock at 7.5 GHz (N = 30) at tt, with the forwarded clock into its
-20 fF load, and averages the supply power over two reference periods after the pump has turned on. It gives 1.46 mW
-against the 14 mW row and the 5 mW design target, and 1.47 mW with doubled wire loads. The ring and its bias take
-about 1.05 mW of it, 1.5 times the second cut's, and the matched pump draws about 40 uW more than before. The logic
+20 fF load, the duty adjuster at code 64 and the detector running, and averages the supply power over two
+reference periods after the pump has turned on. It gives 1.50 mW against the 14 mW row and the 5 mW design
+target, and 1.52 mW with doubled wire loads. The adjuster and buffer draw 0.13 to 0.18 mW of it at
+7.5 GHz (nominal runs by hand, note dcc_adjust-threshold_slicer). The logic
 is not in that figure. Its own estimate comes from the flow below.
 
 Control logic layout
@@ -884,16 +892,21 @@ flow_setup.
 Forwarded clock and matching
 ----------------------------
 
-The clock buffer is four inverters tapered from the duty adjuster into the 20 fF forwarded-clock load. The
-adjuster's input stage loads n2 as div2 and the dummy load n1 and n3. The duty rows below are untrimmed, with the
-adjuster at its centre code 32 ahead of every seed's buffer. Every matched device of the
-buffer, the comparator and the pump is drawn as repeated units, and the netlists merge each into one device so that
-the loop runs stay lean. The buffer bench splits them out again (units in spice/README.md) and gives every
-transistor instance its own threshold offset, with a 10 mV sigma, for 30 fixed seeds. The detector is split down to
-every device. The buffer is driven at 7.5 GHz by a 50 % trapezoid whose edges take 35 % of the period, as the ring
-nodes' do, through 1 kohm. The detector's reset pulse is taken at zero error, with ref and div through the
-reference's source impedance and each detector loading a pump at code 8. The pump runs at code 8 with Vctrl at
-mid-window.
+The clock buffer is four inverters tapered from the duty adjuster into the 20 fF forwarded-clock load. The duty
+rows below are untrimmed, with the adjuster at its centre code 64 ahead of every seed's buffer. Every matched
+device of the buffer, the comparator and the pump is drawn as repeated units, and the netlists merge each into one
+device so that the loop runs stay lean. The buffer bench gives every unit its own threshold offset, with a 10 mV
+sigma, for 30 fixed seeds (units in spice/README.md). The buffer, the comparator and the detector are split down
+to every device. The pump keeps each merged device whole at the mean offset of its units, because 30 split pumps
+at nine points cost 8.8 CPU-minutes against 0.9. Run side by side at tt, code 8, mid-window, the two gave a spread
+of 6.98 and 6.90 % and every seed's up/down within 0.44 % (note charge_pump-static_offset). The buffer is driven at
+7.5 GHz by a 50 % trapezoid whose edges take 35 % of the period, as the ring nodes' do, through 1 kohm.
+
+The static phase offset is the phase error at which the detector and pump at code 8, Vctrl at mid-window,
+deliver no net charge in a reference cycle, found between runs at -10, 0 and +10 ps. Its sign is the divided
+edge's time less the reference edge's. The detector's reset pulse is taken from the same runs at zero error, with
+ref and div through the reference's source impedance. Up and down are taken at codes 4, 8 and 15, each with Vctrl
+at VL, mid-window and VH.
 
 .. list-table::
    :header-rows: 1
@@ -903,16 +916,16 @@ mid-window.
      - tt
      - ss
      - ff
-   * - Duty cycle, lowest and highest, adjuster at code 32
+   * - Duty cycle, lowest and highest, adjuster at code 64
      - 47 to 53 %
-     - 49.48 to 52.45 %
-     - 47.64 to 51.98 %
-     - 49.94 to 52.54 %
+     - 49.64 to 52.38 %
+     - 48.72 to 52.28 %
+     - 49.95 to 52.39 %
    * - Same with every wire load doubled
      - 47 to 53 % (stretch)
-     - 49.57 to 52.63 %
-     - 47.89 to 52.66 %
-     - 49.97 to 52.61 %
+     - 49.73 to 52.61 %
+     - 48.86 to 52.82 %
+     - 49.98 to 52.49 %
    * - Comparator offset, mean plus 3 sigma of both comparators' preamplifiers (project row)
      - at most 15 mV
      - 9.93 mV
@@ -920,36 +933,143 @@ mid-window.
      - 9.93 mV
    * - Detector reset pulse, shortest and longest (project rows)
      - 20 to 40 ps
-     - 26.9 to 28.5 ps
-     - 35.6 to 37.8 ps
-     - 21.9 to 23.3 ps
-   * - Pump current, mean of up and down
+     - 26.8 to 28.4 ps
+     - 35.6 to 37.7 ps
+     - 21.8 to 23.1 ps
+   * - Static phase offset of detector and pump, largest over the seeds
+     - at most 10 ps
+     - 5.33 ps
+     - 7.06 ps
+     - 4.35 ps
+   * - Same with every wire load doubled
+     - at most 10 ps (stretch)
+     - 5.44 ps
+     - 7.21 ps
+     - 4.44 ps
+   * - Static phase offset of the nominal detector and pump
      - 
-     - 17.70 uA
+     - -0.07 ps
+     - 0.57 ps
+     - -0.10 ps
+   * - Pump current, mean of up and down at code 8, mid-window
+     - 
+     - 17.69 uA
      - 13.84 uA
-     - 23.47 uA
+     - 23.45 uA
    * - Pump current, 3 sigma over the mean
      - at most 10 %
-     - 7.94 %
-     - 7.71 %
-     - 7.97 %
-   * - Pump up less down over their mean, worst seed
+     - 8.38 %
+     - 8.03 %
+     - 8.50 %
+   * - Pump up less down over their mean, worst seed and worst of codes 4, 8 and 15 at VL, mid-window and VH
      - at most 10 %
-     - 4.61 %
-     - 4.43 %
-     - 4.86 %
+     - 9.03 %
+     - 8.83 %
+     - 9.46 %
 
-The duty spread comes mostly from the adjuster's input stage, whose two 1-fin units a side see the ring's slow
-edges, so the lowest seed at ss has the least margin (note dcc_adjust-untrimmed_duty). The comparator figure covers the preamplifier, whose input pair is 32
-one-fin units a side. The latch's own offset, divided by the preamplifier's gain of 2 to 2.9, is not in it. The
-logic bench's drift cases apply the bench's worst offset, 6.6 mV, on the side of the window that Vctrl comes
-nearest.
+The duty spread comes mostly from the adjuster's slicer, whose offset reaches n2's ramp scaled by the slope, so the
+lowest seed at ss has the least margin (note dcc_adjust-threshold_slicer). The comparator figure covers the
+preamplifier, whose input pair is 32 one-fin units a side. The latch's own offset, divided by the preamplifier's
+gain of 2 to 2.9, is not in it. The logic bench's drift cases apply the bench's worst offset, 6.6 mV, on the side
+of the window that Vctrl comes nearest.
+
+The static offset is set by the dump follower. Between pulses the pump's switch nodes rest at the dump's
+voltage, so every pulse shares charge that turns the dump's offset from Vctrl into phase offset, about 1 ps a mV.
+The follower's input pair is 146 units on the dump side against 128 on the Vctrl side, which holds the dump about
+3.5 mV below Vctrl and centres the nominal offset, and its loads are degenerated one-fin units, which brings the
+dump's spread to 1.9 mV sigma at ss. The worst seed sets both the static offset and the up/down row at every
+corner, at code 4 with Vctrl at VH for the latter.
 
 The pump's spread over 30 seeds is a sample estimate, known to about a tenth of itself. Most of it moves up and
 down together, which is the reference amplifier's offset and the master mirror, and the crossover and margin rows
-judge the loop with the pump at 0.9 and 1.1 of its fit to cover it. The reset pulse holds its range at every corner
-with nominal wire. With every wire load doubled its longest seed at ss reaches 41.1 ps, past 40 ps. No doubled-wire
-row covers the reset pulse, and a longer pulse only adds to the spur, which stays far inside its row.
+judge the loop with the pump at 0.9 and 1.1 of its fit to cover it. With every wire load doubled the reset
+pulse's longest seed at ss reaches 41.0 ps, past 40 ps. No doubled-wire row covers the reset
+pulse, and a longer pulse only adds to the spur, which stays far inside its row.
+
+Duty-cycle correction
+---------------------
+
+The duty search runs after frequency lock. The detector compares a low-pass of fclk (350 kOhm and 200 fF, 70 ns
+at tt) with the ladder's mid tap through a comparator whose inputs chop swaps, and the logic searches the seven
+bits once with chop low and once with chop high and applies the rounded mean of the two codes, which takes out
+the comparator's offset. Each bit waits 128 reference cycles, 5.1 time constants at ss, so the code is final
+1792 cycles (7.17 us) after the search starts.
+
+The dcc bench runs both searches step by step on transistors. Every seed and input duty is an instance of the
+adjuster, the clock buffer and the 20 fF load, held at the code its own search tries, one short deck a step for
+all of them, and each decision compares the measured duty with that seed's detector thresholds for the chop
+phase. A full transistor run of the worst seed's detector sets the sense of each chop phase, so a fault in the
+output multiplexer reaches the searches. Two more decks run the applied codes and their neighbours. One nominal
+instance steps through all 128 codes at both frequencies for the range, the step and monotonicity. The input is
+the buffer bench's trapezoid (edges 35 % of the period) at 40, 50 and 60 % duty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (dcc bench)
+     - Limit or target
+     - tt
+     - ss
+     - ff
+   * - Corrected duty over 40, 50 and 60 % input, 5.0 and 7.5 GHz, 30 seeds
+     - 49 to 51 %
+     - 49.75 to 50.11 %
+     - 49.74 to 50.10 %
+     - 49.73 to 50.10 %
+   * - Same with every wire load doubled
+     - 49 to 51 % (stretch)
+     - 49.77 to 50.11 %
+     - 49.74 to 50.10 %
+     - 49.75 to 50.15 %
+   * - Searches that ended at code 0 or 127
+     - 
+     - 0
+     - 0
+     - 0
+   * - Range, code 0 and code 127 against 64, 5.0 GHz
+     - at least 28 ps each way
+     - -30.6 / +28.7 ps
+     - -30.3 / +30.2 ps
+     - -30.1 / +29.7 ps
+   * - Range, 7.5 GHz
+     - at least 19 ps each way
+     - -21.1 / +21.1 ps
+     - -25.7 / +26.3 ps
+     - -20.6 / +20.5 ps
+   * - Largest step, nominal instance, both frequencies
+     - at most 0.8 ps
+     - 0.67 ps
+     - 0.63 ps
+     - 0.70 ps
+   * - Falling steps
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Worst seed's comparator offset, as duty
+     - 
+     - -1.05 %
+     - -1.12 %
+     - -1.00 %
+   * - CPU-minutes a run
+     - 8 (budget)
+     - 13.9
+     - 13.5
+     - 13.6
+
+The range is a share of the period, so at 7.5 GHz it is about two thirds of the range at 5.0 GHz, and it follows
+the corner little. The dcc bench exceeds its CPU budget of 8 minutes by about a third, and the 0.8 ps step target
+is not met on the ring's own edge at ss (see signoff/pending).
+
+``make dcc_sweep`` runs every code over 30 seeds at one corner, outside CI. Its run at tt (recorded in
+benches/recorded/dcc_sweep_tt.txt, from commit 5bb35de) spans -29.6 to -31.0 and +28.3 to +29.8 ps at 5.0 GHz and
+-20.7 to -21.4 and +20.8 to +21.9 ps at 7.5 GHz, with no falling step on any seed and a largest step of 0.805 ps
+(seed 17, 5.0 GHz). The nominal curve at 5.0 GHz and the worst seed's comparator offset of that run are what the
+logic bench's duty loop runs against (benches/recorded/dcc_curve_tt.json).
+
+.. image:: plots/duty_code.png
+
+The plot is drawn from that recorded sweep by ``benches/plots.py duty`` (schematic).
 
 Doubled wire loads
 ------------------
@@ -1218,8 +1338,12 @@ Three figures miss a row there:
 Bench run times
 ---------------
 
-Each bench prints its own CPU time. The figures below are from the CI run, with eight runs sharing the eight cores
-and the crossings running beside them, which makes each run slower than on an idle machine.
+Each bench prints its own CPU time. The figures below are from the CI run, with eight runs sharing the eight cores,
+which makes each run slower than on an idle machine. The budgets are the project's. The plan's budgets add up to
+more than the 600 CPU-minutes that a CI run of 75 minutes on eight cores allows once the fault reruns are
+counted, so the budgets here are set closer to the measured runs: with a standby bench of 3 CPU-minutes at three
+corners and the five faults' reruns (the vco and model benches at three corners, the logic and flow benches once,
+the dcc bench at three corners) they add up to 590 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -1231,28 +1355,28 @@ and the crossings running beside them, which makes each run slower than on an id
      - Time-out (minutes)
    * - vco
      - 6
-     - 7.7 to 8.6 (2x: 8.2 to 8.9)
+     - 8.7 to 9.8 (2x: 9.8 to 10.3)
      - 12
      - 30
    * - loop_tt
      - 1
-     - 37.8
-     - 60
+     - 37.6
+     - 45
      - 85
    * - loop_short
      - 6
-     - 10.5 to 12.3 (2x: 11.1 to 11.9)
-     - 22
+     - 10.4 to 11.7 (2x: 10.6 to 11.7)
+     - 14
      - 40
    * - power
      - 2
-     - 4.5 (2x: 4.7)
-     - 12
+     - 4.4 (2x: 4.6)
+     - 8
      - 25
    * - model
      - 6
-     - 6.4 to 8.2 (2x: 6.8 to 8.3)
-     - 18
+     - 7.4 to 9.2 (2x: 7.7 to 9.8)
+     - 12
      - 40
    * - model_kat
      - 1
@@ -1261,40 +1385,44 @@ and the crossings running beside them, which makes each run slower than on an id
      - 5
    * - jitter
      - 2
-     - 5.0 (2x: 5.3)
-     - 12
+     - 6.3 (2x: 6.1)
+     - 8
      - 20
    * - lock_fit
      - 6
-     - 2.7 to 3.3 (2x: 2.9 to 3.2)
-     - 9
+     - 3.1 to 3.5 (2x: 2.7 to 3.3)
+     - 5
      - 20
    * - buffer
      - 6
-     - 5.5 to 6.5 (2x: 5.4 to 6.7)
-     - 6
+     - 5.4 to 5.7 (2x: 5.8 to 6.1)
+     - 8
      - 15
+   * - dcc
+     - 6
+     - 13.5 to 13.9 (2x: 12.3 to 12.8)
+     - 8
+     - 20
    * - logic
      - 1
-     - 8.7
+     - 10.1
      - 12
      - 20
    * - reset
      - 1
-     - 0.04
+     - 0.03
      - seconds
      - 5
    * - flow
      - 1
-     - 10.5
+     - 13.4
      - 15
      - 25
 
-The buffer bench is over its budget of 6 at tt and ff, since its duty deck now carries the duty adjuster ahead
-of every seed's buffer (bench_budgets in signoff/pending). Every other run is inside its budget. loop_tt and
-loop_short cost about a third more than before, with the adjuster and the detector in the core. A time point's
-cost moves with the machine and its state, so
-the same run can differ between two machines.
+The dcc bench is over its budget of 8 by about two thirds in CI (10.4 to 10.8 on an idle machine), since its
+16 held-code decks of 90 to 110 instances each take most of a minute (bench_budgets in signoff/pending). Every
+other run is inside its budget. A time point's cost moves with the machine and its state, so the same run can
+differ between two machines.
 
 CI
 --

@@ -33,58 +33,57 @@ the ring and the clock buffer.
 | search margin (project row) | at least 60 mV | 90.2 / 104.6 / 76.5 mV | vco | schematic | met |
 | bias start from off (project row) | at most 2304 ns | 15.8 / 24.7 / 9.1 ns | vco | schematic | met |
 | supply_pushing | at most 1.0 Kvco | 3.43 / 4.27 / 2.93 | vco | schematic | missed at every corner after five recorded tries |
-| crossover_low | at least 3 MHz | 3.41 / 3.32 / 3.86 MHz | model | model | met |
-| crossover_high | at most 15 MHz | 11.41 / 10.76 / 12.38 MHz | model | model | met |
-| phase_margin | at least 45 deg | 54.0 / 49.9 / 52.2 deg | model | model | met |
-| crossover_low_spread, pump at 0.9 | at least 3 MHz | 3.12 / 3.02 / 3.56 MHz | model | model | met |
-| crossover_high_spread, pump at 1.1 | at most 15 MHz | 12.40 / 11.63 / 13.51 MHz | model | model | met |
-| phase_margin_spread | at least 45 deg | 52.2 / 47.8 / 50.7 deg | model | model | met |
-| ramp_phase_error, ramp_slips | at most 50 ps, 0 | 0.07 / 0.21 / 0.12 ps, 0 | model | model | met |
+| crossover_low | at least 3 MHz | 3.44 / 3.35 / 3.89 MHz | model | model | met |
+| crossover_high | at most 15 MHz | 11.51 / 10.85 / 12.48 MHz | model | model | met |
+| phase_margin | at least 45 deg | 53.8 / 49.7 / 52.3 deg | model | model | met |
+| crossover_low_spread, pump at 0.9 | at least 3 MHz | 3.14 / 3.05 / 3.58 MHz | model | model | met |
+| crossover_high_spread, pump at 1.1 | at most 15 MHz | 12.50 / 11.73 / 13.61 MHz | model | model | met |
+| phase_margin_spread | at least 45 deg | 52.0 / 47.6 / 50.8 deg | model | model | met |
+| ramp_phase_error, ramp_slips | at most 50 ps, 0 | 0.07 / 0.21 / 0.12 ps, 0 / 0 / 0 | model | model | met |
 | lock_time (stretch) | at most 1.5 us | 0.37 / 0.56 / 0.21 us | model | model | met |
 | search replica (project row) | 0 | 0 / 0 / 0 | model | model | met |
-| detector gain near zero (project row) | within 20 % | 2.9 / 4.3 / 5.0 % | model | model | met |
-| jitter | at most 5 ps | 3.42 ps at tt | jitter | estimate | met |
-| lock_typical_wander, error, slips | 3 ps, 20 ps, 0 | 1.42 ps, 3.00 ps, 0 at tt | loop_tt | schematic | met |
-| agreement_typical | at most 20 % | 1.53 % at tt | loop_tt | schematic and model | met |
-| agreement_gain | 0.9 to 1.1 | 0.996 at tt | loop_tt | schematic and model | met |
-| lock_corner_wander, error | 3 ps, 20 ps | 2.03 / 2.82 / 0.11 ps, 4.70 / 10.31 / 3.86 ps | lock_fit | schematic, ring fitted | met |
-| agreement_corner | at most 20 % | 3.59 / 2.40 / 4.39 % | lock_fit | schematic, ring fitted | met |
+| detector gain near zero (project row) | within 20 % | 6.1 / 8.6 / 7.2 % | model | model | met |
+| jitter | at most 5 ps | 3.40 ps at tt | jitter | estimate | met |
+| lock_typical_wander, error, slips | 3 ps, 20 ps, 0 | 3.66 ps, 1.24 ps, 0 at tt | loop_tt | schematic | wander missed, in signoff/pending |
+| agreement_typical | at most 20 % | 3.13 % at tt | loop_tt | schematic and model | met |
+| agreement_gain | 0.9 to 1.1 | 1.022 at tt | loop_tt | schematic and model | met |
+| lock_corner_wander, error | 3 ps, 20 ps | 2.09 / 2.59 / 0.23 ps, 0.96 / 5.93 / 0.60 ps | lock_fit | schematic, ring fitted | met |
+| agreement_corner | at most 20 % | 3.69 / 3.34 / 5.48 % | lock_fit | schematic, ring fitted | met |
 | lock_corner_count, sign | 0, 2 | 0 / 0 / 0, 2 / 2 / 2 | loop_short | schematic | met |
-| reference_spur | at most -35 dBc | -72.0 / -67.7 / -55.7 dBc | loop_short | schematic | met |
-| duty_low, duty_high, over 30 mismatch seeds | 47 to 53 % | 49.48-52.45 / 47.64-51.98 / 49.94-52.54 % | buffer | schematic | met |
-| pump_spread, 3 sigma over 30 seeds | at most 10 % | 7.94 / 7.71 / 7.97 % | buffer | schematic | met |
-| pump_updown, worst of 30 seeds | at most 10 % | 4.61 / 4.43 / 4.86 % | buffer | schematic | met |
+| reference_spur | at most -35 dBc | -46.7 / -51.5 / -49.9 dBc | loop_short | schematic | met |
+| duty_low, duty_high, over 30 mismatch seeds, code 64 | 47 to 53 % | 49.64-52.38 / 48.72-52.28 / 49.95-52.39 % | buffer | schematic | met |
+| pump_spread, 3 sigma over 30 seeds | at most 10 % | 8.38 / 8.03 / 8.50 % | buffer | schematic | met |
+| pump_updown, worst of 30 seeds, codes 4, 8 and 15 at VL, mid-window and VH | at most 10 % | 9.03 / 8.83 / 9.46 % | buffer | schematic | met |
+| static_phase_offset, largest of 30 seeds | at most 10 ps | 5.33 / 7.06 / 4.35 ps | buffer | schematic | met |
 | comparator offset, mean plus 3 sigma (project row) | at most 15 mV | 9.93 / 9.74 / 9.93 mV | buffer | schematic | met |
-| detector reset pulse over 30 seeds (project rows) | 20 to 40 ps | 26.9-28.5 / 35.6-37.8 / 21.9-23.3 ps | buffer | schematic | met |
-| power at 7.5 GHz | at most 14 mW | 2.49 mW at tt | power | schematic | met |
-| logic_bench, logic_cases | 0 failed, at least 6 | 0 failed of 49 at tt | logic | RTL on the model | met |
-| dcc_settle | at most 8 us | 6.15 us at tt | logic | RTL on the model | met |
-| dcc_duty_low, dcc_duty_high | 49 to 51 % | 46.78-55.10 % at tt, a run by hand outside CI | dcc | schematic | missed, in signoff/pending |
+| detector reset pulse over 30 seeds (project rows) | 20 to 40 ps | 26.8-28.4 / 35.6-37.7 / 21.8-23.1 ps | buffer | schematic | met |
+| power at 7.5 GHz | at most 14 mW | 1.50 mW at tt | power | schematic | met |
+| logic_bench, logic_cases | 0 failed, at least 6 | 0 failed of 57 at tt | logic | RTL on the model | met |
+| dcc_settle | at most 8 us | 7.17 us at tt | logic | RTL on the model | met |
+| dcc_duty_low, dcc_duty_high, 40 to 60 % input, 30 seeds | 49 to 51 % | 49.75-50.11 / 49.74-50.10 / 49.73-50.10 % | dcc | schematic | met |
 | monitor_detect, monitor_quiet | 0, 0 | 0, 0 at tt | logic | RTL on the model | met |
 | reset_known | 0 | 0 at tt | reset | RTL | met |
 | model_known_answer | 64.9 to 65.9 deg | 65.38 deg | model_kat | model | met |
-| flow_setup, flow_hold, worst of the slow and fast Liberty corners | at least 0 ns | 0.190 ns, 0.011 ns | flow | layout of the logic | met |
+| flow_setup, flow_hold, worst of the slow and fast Liberty corners | at least 0 ns | 0.199 ns, 0.013 ns | flow | layout of the logic | met |
 | flow_route | 0 | 0 | flow | layout of the logic | met |
 
 The analog figures are from the schematic (transistor netlists with estimated wire loads, no layout) or from
 the model fitted to it at the same corner; the logic's flow figures are from its routed layout. All come from
-one `signoff run` of the configuration in a clean clone through .ci/run at commit faa3d70 (66.3 minutes of
-wall time on 8 cores, the four planted faults included). That run ended SIGNOFF FAIL on its fault check, since
-the logic bench stopped with an error under the planted monitor fault instead of printing a failing figure. The
-bench is mended since, but not yet through a clean-clone run (see the datasheet's CI section). The dcc row is a
-run by hand, as marked. The buffer bench's figures are over 30 mismatch seeds
-of 10 mV sigma on every device. Every binding row that has a doubled-wire stretch row holds with every wire
-load doubled, except supply pushing. The jitter figure is an estimate from device noise, with reference noise
-excluded.
+one `signoff run` of the configuration in a clean clone through .ci/run at commit @CICOMMIT@ (@CIWALL@ minutes of
+wall time on 8 cores, the five planted faults included), whose verdict was @CIVERDICT@. The buffer and dcc
+benches' figures are over 30 mismatch seeds of 10 mV sigma on every device. Every binding row that has a
+doubled-wire stretch row holds with every wire load doubled, except supply pushing. The jitter figure is an
+estimate from device noise, with reference noise excluded.
 
-Three rows of the specification are missed. supply_pushing: at fixed Vctrl and code the ring moves 2.9 to 4.3
-times its Kvco per volt of vdd against 1.0, worst on the fastest band, because the band-centre current still
-comes from two diodes across the supply and the ring's own pushing differs between the bands. Five tries, two of
-them self-biased references, are recorded in doc/notes. dcc_duty_low and dcc_duty_high: the duty adjuster moves
-fclk's edge by only about 15 ps at tt, 5.0 GHz, against the 25 ps that a 40 to 60 % input needs, so the dcc bench
-(run by hand, not yet in the configuration) corrects a 50 % input to 49.69 to 50.15 % but not the others. All
-three stand in `signoff/pending`, which CI prints, with the design targets not yet met, the two crossing misses
-and the parts not built yet: standby and the fifth planted fault. The datasheet (doc/datasheet.rst) has the ports, registers, a results table with
+Two rows of the specification are missed. lock_typical_wander: loop_tt's error still moves 3.66 ps over its last
+20 cycles against 3 ps, because its calibration and lock snapshot come from an oscillator deck that does not yet
+carry the slicer adjuster on ring node n2, so the loop starts 30 MHz off. supply_pushing: at fixed Vctrl and code
+the ring moves 2.9 to 4.3 times
+its Kvco per volt of vdd against 1.0, worst on the fastest band, because the band-centre current still comes from
+two diodes across the supply and the ring's own pushing differs between the bands. Five tries, two of them
+self-biased references, are recorded in doc/notes. Both stand in `signoff/pending`, which CI prints, with the
+design targets not yet met (among them the duty adjuster's step on the ring's own edge at ss and the dcc bench's
+CPU budget), the two crossing misses and the part not built yet, standby. The datasheet (doc/datasheet.rst) has the ports, registers, a results table with
 margins, the tuning curves and supply pushing, the lock transient, the phase noise by source, the spur, the
 power, the routed logic, the doubled-wire table, the matching figures, the crossings and the run time of each
 bench.
@@ -101,9 +100,11 @@ Two commands do all the set-up on a fresh machine:
 `make vco` writes the tuning curves of one corner (NBC_CORNER=tt, ss or ff), `make jitter` runs the jitter
 estimate at tt and writes its phase-noise plot, `make jitter_corners` runs it at ss and ff, `make flow` runs the control logic through the stock OpenROAD
 flow and writes the picture of the routed logic, and `make behavioural` runs the sizing loop with ideal blocks.
-Two runs stay outside CI and are recorded in the datasheet: `make crossings` runs the vco, model and buffer
-benches at the four crossings of the specification's ranges and writes doc/crossings.rst, and `make pump_spur`
-runs the whole loop's spur at tt with the pump of the worst of the buffer bench's 30 mismatch seeds.
+Three runs stay outside CI and are recorded in the datasheet: `make crossings` runs the vco, model and buffer
+benches at the four crossings of the specification's ranges and writes doc/crossings.rst, `make pump_spur`
+runs the whole loop's spur at tt with the detector and pump of the buffer bench's seed with the largest static
+phase offset, and `make dcc_sweep` runs every duty code over 30 seeds at one corner and records the curves in
+benches/recorded (the logic bench's duty loop runs on that record).
 Every ngspice run prints a progress line with its name and the simulated time it has reached. A block's development decks sit in benches/dev and run with
 `.venv/bin/python benches/devrun.py benches/dev/DECK.sp tt`.
 
@@ -112,7 +113,7 @@ through bsimcmg.osdi), Python 3.11, Icarus Verilog (the logic bench runs cocotb 
 built-in slang front end, OpenROAD and KLayout with the OpenROAD flow scripts under FLOW_HOME (the flow bench
 runs their stock ASAP7 platform), and `signoff`, the sign-off command. `signoff run
 signoff/ninebandclock.toml` judges every row of the specification at every corner. Its last line is the verdict,
-and only SIGNOFF PASS is signed off. The missed supply pushing row and the parts not built yet keep it at
+and only SIGNOFF PASS is signed off. The two missed rows and the part not built yet keep it at
 SIGNOFF OPEN, so this IP is not signed off.
 
 ## Layout of the repository
