@@ -1427,15 +1427,14 @@ differ between two machines.
 CI
 --
 
-The last CI run is .ci/run in a clean clone of commit faa3d70, with an empty HOME: the venv, 448 pytest tests
-and ``signoff run`` with every bench above and the four planted faults. It took 66.3 minutes of wall time on 8
-cores against the 75 allowed, 46.6 of them for the benches and 18.2 for the fault reruns. Its verdict is SIGNOFF
-FAIL. spec is OPEN with 43 of 48 items met, and the five open ones are supply_pushing, dcc_duty_low,
-dcc_duty_high and the two standby rows, all in signoff/pending. The faults check failed: the logic bench with the
-planted monitor fault exited with an error, because no case reached the end of its duty search and the bench had
-no dcc_settle figure to print, so signoff had no monitor_detect figure to see fail. The bench now prints a
-failing dcc_settle figure (the longest case's whole run) in that case and goes on; that change has not been
-through a clean-clone CI run. The figures on this page and in the README come from the faa3d70 run, except the
-results and doubled-wire tables, which are still those of the CI run at bfa8bf5, since the failed run wrote no
-values file to make them from. An earlier clean-clone run at 59c5829 stopped the vco bench at ff (a start from
-rest with the adjuster in the oscillator deck), which faa3d70 mends.
+The last CI run is .ci/run in a clean clone of commit 358e291, with an empty HOME: the venv, 514 pytest tests and
+``signoff run`` with every bench above and the five planted faults. Its benches took 55.4 minutes of wall time on
+8 cores (spec check), and its fault stage was still running 92 minutes after the start, with the dcc bench's reruns under
+the planted detector fault last, when this page was written. spec has 45 of 49 items met. Of the four
+others, supply_pushing and the two standby rows are in signoff/pending, and lock_typical_wander (3.66 ps against
+3 ps) was not, so the run's verdict is SIGNOFF FAIL. The cause is described under Loop, and the row is now
+listed in signoff/pending. The whole run is over the 75 minutes that CI allows, because the dcc bench runs over
+its budget in both the bench and the fault stage. The figures on this page and in the README come from this run,
+except the results and doubled-wire tables, which are still those of the CI run at bfa8bf5. An earlier
+clean-clone run at 813e789 stopped every dcc run on two definitions of the comparator in signoff's netlist, which
+358e291 mends.

@@ -69,8 +69,9 @@ the ring and the clock buffer.
 
 The analog figures are from the schematic (transistor netlists with estimated wire loads, no layout) or from
 the model fitted to it at the same corner; the logic's flow figures are from its routed layout. All come from
-one `signoff run` of the configuration in a clean clone through .ci/run at commit @CICOMMIT@ (@CIWALL@ minutes of
-wall time on 8 cores, the five planted faults included), whose verdict was @CIVERDICT@. The buffer and dcc
+one `signoff run` of the configuration in a clean clone through .ci/run at commit 358e291. Its spec check took 55.4 minutes of wall
+time on 8 cores and failed on lock_typical_wander alone (now in signoff/pending), and its fault stage was still
+running 92 minutes after the start, past the 75 minutes that CI allows (see the datasheet's CI section). The buffer and dcc
 benches' figures are over 30 mismatch seeds of 10 mV sigma on every device. Every binding row that has a
 doubled-wire stretch row holds with every wire load doubled, except supply pushing. The jitter figure is an
 estimate from device noise, with reference noise excluded.
