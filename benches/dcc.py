@@ -263,24 +263,26 @@ def ranges(codes, duties):
     return lookup[CENTRE] - lookup[0], lookup[TOP] - lookup[CENTRE]
 
 
-def detector_offsets(levels, vdd):
-    """(largest |threshold - 50 %|, largest |mean of the two thresholds - 50 %|) over the seeds, in percent."""
+def threshold_pairs(levels, vdd):
+    """Each seed's (chop-low, chop-high) thresholds in percent of vdd, one row a seed."""
     if not levels:
         raise CurveError("no detector thresholds")
     pairs = 100 * np.asarray(list(levels.values()), dtype=float) / vdd
     if pairs.ndim != 2 or pairs.shape[1] != 2 or not np.all(np.isfinite(pairs)):
         raise CurveError("the detector thresholds are garbled")
+    return pairs
+
+
+def detector_offsets(levels, vdd):
+    """(largest |threshold - 50 %|, largest |mean of the two thresholds - 50 %|) over the seeds, in percent."""
+    pairs = threshold_pairs(levels, vdd)
     return float(np.max(np.abs(pairs - 50))), float(np.max(np.abs(pairs.mean(axis=1) - 50)))
 
 
 def worst_comparator_offset(levels, vdd):
     """The comparator offset of the seed whose offset is largest, signed, in percent of duty: half its
     chop-low threshold less its chop-high threshold."""
-    if not levels:
-        raise CurveError("no detector thresholds")
-    pairs = 100 * np.asarray(list(levels.values()), dtype=float) / vdd
-    if pairs.ndim != 2 or pairs.shape[1] != 2 or not np.all(np.isfinite(pairs)):
-        raise CurveError("the detector thresholds are garbled")
+    pairs = threshold_pairs(levels, vdd)
     offsets = (pairs[:, 0] - pairs[:, 1]) / 2
     return float(offsets[np.argmax(np.abs(offsets))])
 
