@@ -88,7 +88,9 @@ pump_spur: venv
 	mkdir -p build
 	NBC_CORNER=tt $(PYTHON) benches/pump_spur.py | tee build/pump_spur.txt
 
-test: pytest signoff
+# pytest (about a minute and a half on one core) runs beside the sign-off, whose benches take eight cores
+test: venv
+	$(MAKE) --no-print-directory -j2 pytest signoff
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

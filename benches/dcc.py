@@ -90,7 +90,10 @@ def transient(period, stop, saved):
 # held codes
 
 def held_stop(period, delay):
-    return (1 + buffer.EDGE_SHARE / 2 + MEASURED_PULSE + FALL_ROOM) * period + delay + LATENCY_MARGIN
+    """The read pulse enters at (EDGE_SHARE / 2 + MEASURED_PULSE) of a period, plus the nominal latency. The run
+    ends FALL_ROOM of a period and LATENCY_MARGIN after that. On the held decks of every corner, with the
+    planted detector fault too, the latest fall of a read pulse came 0.36 of a period before that end."""
+    return (buffer.EDGE_SHARE / 2 + MEASURED_PULSE + FALL_ROOM) * period + delay + LATENCY_MARGIN
 
 
 def held_deck(corner, netlist, frequency, runs, delay):
@@ -426,12 +429,16 @@ def searches(folder, corner, netlist, seeds, thresholds, turned, delays, log):
                     pair.append(code)
                 ends[seed, frequency, duty] = tuple(pair)
 
+    # A failed search applies the centre code, whose duty step 1 measured. Its case fails the duty rows on the
+    # worst duty it showed, so its neighbours are not run. With the planted detector fault every case fails,
+    # and the two applied decks held 174 instances each before.
     for frequency in FREQUENCIES:
         wanted = []
         for (seed, f, duty), pair in ends.items():
             if f == frequency:
                 code = applied_code(*pair)
-                wanted += [(seed, duty, near) for near in (code - 1, code, code + 1) if 0 <= near <= TOP]
+                around = (code,) if any(dutysearch.failed(end) for end in pair) else (code - 1, code, code + 1)
+                wanted += [(seed, duty, near) for near in around if 0 <= near <= TOP]
         measure_missing(frequency, wanted, f"applied_{frequency_tag(frequency)}",
                         f"applied codes and their neighbours at {frequency / 1e9:.1f} GHz")
     return measured, ends
@@ -439,7 +446,8 @@ def searches(folder, corner, netlist, seeds, thresholds, turned, delays, log):
 
 def case_result(measured, seed, frequency, duty, ends, thresholds, turned):
     """(duty at fclk, failed, applied code, local falling steps, local largest step in percent a code) of one
-    case. A failed search reads the worst duty its instance showed, so that it fails the row."""
+    case. A failed search reads the worst duty its instance showed, so that it fails the row, and has no local
+    steps (None), since its neighbours are not run."""
     code_low, code_high = ends
     own = {c: value for (s, f, d, c), value in measured.items() if (s, f, d) == (seed, frequency, duty)}
 
@@ -459,12 +467,11 @@ def case_result(measured, seed, frequency, duty, ends, thresholds, turned):
         replay = dutysearch.replay(curve, *thresholds)
         if (replay["code"], replay["failed"]) != (code, failed):
             raise CurveError(f"seed {seed}: the replay applies {replay['code']}, the bench {code}")
+    if failed:
+        return worst_duty(own.values()), True, code, None, None
     near = [c for c in (code - 1, code, code + 1) if c in own]
     values = [own[c] for c in near]
-    falls, step = falling_steps(near, values), largest_step(near, values)
-    if failed:
-        return worst_duty(own.values()), True, code, falls, step
-    return own[code], False, code, falls, step
+    return own[code], False, code, falling_steps(near, values), largest_step(near, values)
 
 
 def nominal_curves(folder, corner, netlist, log):
@@ -517,8 +524,9 @@ def main():
                                                            turned)
             results.append(value)
             failures += failed
-            nonmonotonic += falls
-            step_ps = max(step_ps, step * 1e-2 / frequency * 1e12)
+            if not failed:
+                nonmonotonic += falls
+                step_ps = max(step_ps, step * 1e-2 / frequency * 1e12)
             log.write(f"seed {seed:2d} {duty} % at {frequency / 1e9:.1f} GHz: codes {pair[0]} and {pair[1]}, "
                       f"applied {code} at {value:.3f} %{', FAILED' if failed else ''}\n")
 

@@ -18,7 +18,10 @@ import spicelib
 MID_SHARE = 0.5
 TAP_RESISTANCE = 5e3
 SWEEP_SPAN = 20e-3
-SWEEP_STEP = 1e-3
+# The crossing is interpolated between sweep points. At tt over 30 seeds a 4 mV step gave every threshold within
+# 8 uV (0.001 % of duty) of a 1 mV step's, for 25 CPU-seconds against 46: the first point's operating point
+# takes about 200 of the Newton iterations, each further point about 15.
+SWEEP_STEP = 4e-3
 # The span is over twice the farthest threshold of the 30 seeds at any corner (7.5 mV), and a threshold outside
 # it fails the sweep. Every node's shunt to ground. At the default 1e12 a deck of 30 seeds spent minutes on each
 # point of the sweep; at 1e11 it takes about 75 CPU-seconds, and the shunts on lp and its comparator input move the

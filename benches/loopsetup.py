@@ -206,15 +206,22 @@ def bias_start(folder, corner, vctrl, temperature=None, prefix=""):
     return {prefix + node: value for node, value in state.items() if node != "bias_en" or not prefix}
 
 
-def oscillator_deck(band, hold="", source=None, bias_from=None):
-    """The ring with its real loads (div2 on n1, a dummy div2 on n3, the clock buffer and its 20 fF on n2),
-    its bias, and the ladder. In the core the duty adjuster comes between n2 and the buffer. It is left out
-    here, so n2 sees the buffer's 2-fin first stage rather than the adjuster's 16 kOhm into its slicer, and
-    the ring runs about 0.6 % slower than in the core (tt, band 4). Vctrl is the loop filter node, held by
-    the hold switches, or, with source, driven by the source vvctrl at that voltage. With bias_from, bias_en
-    rises only at that time."""
+def oscillator_deck(band, hold="", source=None, bias_from=None, adjuster=False):
+    """The ring with its real loads (div2 on n1, a dummy div2 on n3, the clock buffer and its 20 fF on n2), its
+    bias, and the ladder. Vctrl is the loop filter node, held by the hold switches, or, with source, driven by
+    the source vvctrl at that voltage. With bias_from, bias_en rises only at that time.
+
+    In pll_core the duty adjuster comes between n2 and the buffer, and with adjuster it does here too, at its
+    centre code. n2 then sees the adjuster's 16 kOhm into its slicer rather than the buffer's 2-fin first stage,
+    and the ring runs 0.64 % faster (6.7786 against 6.7341 GHz at tt, band 4, Vctrl at mid-supply; 6.7769 GHz in
+    the core). The calibration's decks carry it, so that the loop runs start at the core's own lock voltage. The
+    vco bench and the ring decks of the model, jitter, lock_fit and logic benches leave it out: its 36 devices
+    made a sweep deck of the vco bench 18 % dearer (19.3 against 16.4 CPU-seconds at ff, code 4, 0 C), and the
+    start from rest at ff, 0 C then stopped on a time step too small at 89.8 of 90 ns."""
     levels = {f"b{k}": int(k < band) for k in range(8)} | {"bias_en": 1}
     levels |= {name: int(name == hold) for name in TAPS}
+    if adjuster:
+        levels |= duty_levels(DUTY_CENTRE)
     lines = ["vsupply vdd 0 {vdd}"]
     for name, level in levels.items():
         drive = f"{'{vdd}' if level else 0}"
@@ -225,9 +232,13 @@ def oscillator_deck(band, hold="", source=None, bias_from=None):
               "xbias vctrl bias_en vbp vbn vdd 0 vco_bias",
               "xring n1 n2 n3 vbp vbn b0 b1 b2 b3 b4 b5 b6 b7 vdd 0 ring",
               "xdiv2 n1 half halfb vdd 0 div2",
-              "xdummy n3 dummy dummyb vdd 0 div2",
-              "xbuffer n2 fclk vdd 0 clock_buffer",
-              f"cload fclk 0 {LOAD:g}"]
+              "xdummy n3 dummy dummyb vdd 0 div2"]
+    if adjuster:
+        lines += ["xdcc n2 adjusted dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 vdd 0 dcc_adjust",
+                  "xbuffer adjusted fclk vdd 0 clock_buffer"]
+    else:
+        lines.append("xbuffer n2 fclk vdd 0 clock_buffer")
+    lines.append(f"cload fclk 0 {LOAD:g}")
     if source is None:
         lines += ["xfilter vctrl 0 loop_filter",
                   "xhold vctrl vlow vmid vhigh hold_low hold_mid hold_high vdd 0 vctrl_hold"]
@@ -238,7 +249,8 @@ def oscillator_deck(band, hold="", source=None, bias_from=None):
 
 def tune(folder, corner, band, vctrl, hold, name):
     """The ring's frequency at fclk with Vctrl preset on the filter, held there where hold names a tap."""
-    lines = oscillator_deck(band, hold) + ic_lines(ring_kick(corner, vctrl, "") | bias_start(folder, corner, vctrl))
+    lines = oscillator_deck(band, hold, adjuster=True)
+    lines += ic_lines(ring_kick(corner, vctrl, "") | bias_start(folder, corner, vctrl))
     lines += [".options method=trap", f".tran {TUNE_STEP:g} {TUNE_TIME:g} 0 {TUNE_STEP:g} uic",
               ".control", "run", "write {raw} v(fclk)", 'echo "ninebandclock run complete"', ".endc"]
     spicelib.run(folder, name, "\n".join(lines), corner, stop_time=TUNE_TIME)

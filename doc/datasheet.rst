@@ -999,7 +999,8 @@ The dcc bench runs both searches step by step on transistors. Every seed and inp
 adjuster, the clock buffer and the 20 fF load, held at the code its own search tries, one short deck a step for
 all of them, and each decision compares the measured duty with that seed's detector thresholds for the chop
 phase. A full transistor run of the worst seed's detector sets the sense of each chop phase, so a fault in the
-output multiplexer reaches the searches. Two more decks run the applied codes and their neighbours. One nominal
+output multiplexer reaches the searches. Two more decks run the applied codes and their neighbours; a search
+that fails applies the centre code, which step 1 ran, and its neighbours are not run. One nominal
 instance steps through all 128 codes at both frequencies for the range, the step and monotonicity. The input is
 the buffer bench's trapezoid (edges 35 % of the period) at 40, 50 and 60 % duty.
 

@@ -311,7 +311,7 @@ def test_held_deck_wires_each_code_to_the_rails():
     assert second[2:9] == ["0", "vdd", "vdd", "vdd", "vdd", "vdd", "vdd"]
     assert first[-1] == "dcc_adjust_seed3" and "rsource1 source60 in1" in text
     assert text.count(".subckt dcc_adjust_seed3 ") == 1
-    assert stop == pytest.approx((2.175 + dcc.FALL_ROOM) * 200e-12 + 140e-12 + dcc.LATENCY_MARGIN)
+    assert stop == pytest.approx((1.175 + dcc.FALL_ROOM) * 200e-12 + 140e-12 + dcc.LATENCY_MARGIN)
     with pytest.raises(dcc.CurveError):
         dcc.held_deck(corner, netlist, 5.0e9, [(3, 40, 128)], 140e-12)
     with pytest.raises(dcc.CurveError):
@@ -392,10 +392,13 @@ def test_a_failed_search_reads_its_worst_duty(fake_runs, tmp_path):
     with open(tmp_path / "log.txt", "w") as log:
         measured, ends = dcc.searches(tmp_path, None, "", (1,), thresholds, FOLLOWS, DELAYS, log)
     assert ends[1, 5.0e9, 50] == (0, 0)
-    value, failed, code, _, _ = dcc.case_result(measured, 1, 5.0e9, 50, ends[1, 5.0e9, 50], thresholds[1],
-                                                     FOLLOWS)
-    assert failed and code == 64
+    value, failed, code, falls, step = dcc.case_result(measured, 1, 5.0e9, 50, ends[1, 5.0e9, 50], thresholds[1],
+                                                       FOLLOWS)
+    assert failed and code == 64 and falls is None and step is None
     assert value == pytest.approx(synthetic_duty(1, 5.0e9, 50, 1))
+    # the centre code was run at step 1 and its neighbours are not run, so no applied deck is needed
+    assert not any(name.startswith("applied") for name, _ in fake_runs)
+    assert {code for (_, _, _, code) in measured} == {64, 32, 16, 8, 4, 2, 1}
 
 
 def test_case_result_refuses_a_search_the_replay_disagrees_with(fake_runs, tmp_path):

@@ -126,3 +126,15 @@ def test_from_rest_lowers_the_filter_by_its_kick(monkeypatch):
     assert started["vbp"] == 0.35 and state["xbias.ref_filt"] == 0.3630
     with pytest.raises(SimulationError, match="ref_filt"):
         loopsetup.from_rest(Path("."), corner, 0, {"vbp": 0.35}, 0.35)
+
+
+def test_oscillator_deck_puts_the_adjuster_on_n2_only_when_asked():
+    plain = loopsetup.oscillator_deck(4, source="0.35")
+    assert "xbuffer n2 fclk vdd 0 clock_buffer" in plain
+    assert not any(line.startswith("xdcc") for line in plain)
+    carried = loopsetup.oscillator_deck(4, source="0.35", adjuster=True)
+    assert "xdcc n2 adjusted dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 dcc6 vdd 0 dcc_adjust" in carried
+    assert "xbuffer adjusted fclk vdd 0 clock_buffer" in carried
+    # centre code 64: only the top bit high
+    assert "vdcc6 s_dcc6 0 {vdd}" in carried
+    assert all(f"vdcc{k} s_dcc{k} 0 0" in carried for k in range(6))

@@ -67,3 +67,17 @@ A held-code deck of 90 instances costs 25 to 55 CPU-seconds with the slicer adju
 
 With the fault the chop-high searches leave the chop-low ones after the first step, so the decks hold nearly
 twice the instances.
+
+## Shorter held runs and a coarser detector sweep
+
+The held-code decks ran a whole period past the read pulse's nominal rise and fall room. Measured on the held
+decks of the runs above at every corner, the read pulse's latest fall came 0.43 of a period before the old end
+less that period (0.36 with the planted detector fault), so the period was dropped: a deck now ends FALL_ROOM
+of a period and LATENCY_MARGIN after the read pulse's nominal rise, 522 ps at 5.0 GHz against 722. A pulse
+that still falls outside the run fails the bench, as before.
+
+The detector sweep's crossing is interpolated between its points. At tt over 30 seeds a 4 mV step gave every
+threshold within 8 uV of the 1 mV step's, for 25 CPU-seconds against 46.
+
+At tt, by hand, the bench then took 7.88 CPU-minutes against 10.82. Every duty, range, step and count came out
+as before; the detector offsets moved by under 0.001 %.

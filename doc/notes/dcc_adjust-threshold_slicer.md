@@ -108,7 +108,10 @@ n2 is now loaded by about 52 kOhm to the DAC's level rather than by a 2-fin inve
 up to 7 uA at the end codes. A ring at tt, band 4, Vctrl at mid-supply, ran at 6.7341 GHz with clock_buffer
 on n2 and 6.7769 GHz with the adjuster at code 64 (+0.64 %), 6.7842 GHz at code 0 and 6.7692 GHz at code 127.
 A 2-fin dummy inverter on n2 took back only 0.24 % of that, and a 2-fin dummy into a 4-fin stage no more, so
-it was left out. The oscillator deck of the vco, model and jitter benches still loads n2 with clock_buffer.
+it was left out. The oscillator deck of the vco, model, jitter, lock_fit and logic benches loaded n2 with
+clock_buffer, so the calibration and lock snapshot of loop_tt started the core about 30 MHz off its lock
+and its wander missed 3 ps (3.66 ps in the CI run at 358e291). That deck now carries the adjuster at code
+64 between n2 and the buffer, as pll_core does, and the same ring reads 6.7786 GHz there (by hand, tt).
 
 The step depends on the shape of n2's edge, and the ring's own edge is not the bench's trapezoid. Short
 whole-core runs from rest (N = 24, band 4, Vctrl starting at mid-supply, 4 ns, loop not yet locked) read the
