@@ -88,9 +88,7 @@ pump_spur: venv
 	mkdir -p build
 	NBC_CORNER=tt $(PYTHON) benches/pump_spur.py | tee build/pump_spur.txt
 
-# pytest (about a minute and a half on one core) runs beside the sign-off, whose benches take eight cores
-test: venv
-	$(MAKE) --no-print-directory -j2 pytest signoff
+test: pytest signoff
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

@@ -123,7 +123,7 @@ def isf_runs(folder, corner, cal, nodes, bias, log):
     clean run's data and edges."""
     kicks = Kicks(nodes, 1 / CARRIER)
     traces = " ".join(f"v({net})" for net in nodes + bias) + " i(vring_supply)"
-    lines = loopsetup.oscillator_deck(cal.setting.band, source=f"{cal.lock_volts:.9g}")
+    lines = loopsetup.oscillator_deck(cal.setting.band, source=f"{cal.lock_volts:.9g}", adjuster=True)
     ring_line = next(k for k, line in enumerate(lines) if line.split()[0].lower() == "xring")
     # the ring alone draws from vdd_ring, so that the kick can be sized from its charge a cycle
     lines[ring_line] = " ".join("vdd_ring" if word == "vdd" else word for word in lines[ring_line].split())
@@ -194,7 +194,7 @@ def ring_noise(folder, corner, cal, nodes, bias, points):
     """Short-circuit current noise into each ring node at each point of the cycle, with the ring's nodes and bias
     nets held there by noiseless sources. Returns {node: (white A^2/Hz over the points, flicker A^2 a device
     and point)}."""
-    lines = bare(loopsetup.oscillator_deck(cal.setting.band, source="0"), ["xring"])
+    lines = bare(loopsetup.oscillator_deck(cal.setting.band, source="0", adjuster=True), ["xring", "xdcc"])
     lines = [line for line in lines if not line.startswith("vvctrl")]
     for net in nodes + bias:
         lines.append(f"vhold_{net} {net} 0 dc {points[net][0]:.6f} ac 1")
@@ -226,9 +226,10 @@ def ring_noise(folder, corner, cal, nodes, bias, points):
 
 
 def bare(lines, blocks):
-    """The oscillator deck's sources and the named blocks alone. The ring's loads are gates, which add no noise
-    current to a node held by a source, and with a ring node held the dividers' latches made the operating point
-    fail to converge."""
+    """The oscillator deck's sources and the named blocks alone. The dividers and the buffer load the ring with
+    gates, which add no noise current to a node held by a source, and with a ring node held the dividers'
+    latches made the operating point fail to converge. The duty adjuster loads n2 through its input resistor,
+    so the ring's noise runs keep it."""
     return [line for line in lines if line[0].lower() in "vr" or line.split()[0].lower() in blocks]
 
 
@@ -255,7 +256,7 @@ def ring_gains(folder, corner, cal, nodes, bias, levels):
     tran = f"tran {loopsetup.TUNE_STEP:g} {loopsetup.TUNE_TIME:g} 0 {loopsetup.TUNE_STEP:g} uic"
     probe = f"v({nodes[0]})"
 
-    base = loopsetup.oscillator_deck(cal.setting.band, source=f"{cal.lock_volts:.9g}")
+    base = loopsetup.oscillator_deck(cal.setting.band, source=f"{cal.lock_volts:.9g}", adjuster=True)
     runs = {"low": cal.lock_volts - KVCO_STEP_V, "high": cal.lock_volts + KVCO_STEP_V}
     control = [start, *loopsetup.ic_lines(loopsetup.bias_start(folder, corner, cal.lock_volts)), ".options method=trap",
                ".control"]
@@ -290,7 +291,8 @@ def frequency(path, probe, corner):
 def bias_noise(folder, corner, cal, nodes, bias, gains):
     """Frequency noise of the ring from its bias block (Hz^2/Hz), through the ring's gain to each bias net, with the
     ring's nodes held at mid-supply, and the gain from Vctrl to that frequency (Hz/V)."""
-    lines = bare(loopsetup.oscillator_deck(cal.setting.band, source=f"dc {cal.lock_volts:.9g} ac 1"), ["xring", "xbias"])
+    lines = bare(loopsetup.oscillator_deck(cal.setting.band, source=f"dc {cal.lock_volts:.9g} ac 1", adjuster=True),
+                 ["xring", "xbias"])
     lines += [f"vmid_{node} {node} 0 {corner.vdd / 2:g}" for node in nodes]
     # noiseless controlled sources add the nets' voltages weighted by the ring's gains, in GHz to keep the
     # operating point's numbers small
@@ -357,7 +359,7 @@ def main():
     folder = spicelib.work_folder("jitter")
     with open(folder / "jitter.txt", "w") as log:
         cal = loopsetup.calibrate(folder, corner, N, log)
-        deck = loopsetup.oscillator_deck(cal.setting.band, source="0")
+        deck = loopsetup.oscillator_deck(cal.setting.band, source="0", adjuster=True)
         nodes, bias = ring_nets(deck, spicelib.levels_above())
         log.write(f"ring nodes {nodes}, bias nets {bias}\n")
 

@@ -214,10 +214,12 @@ def oscillator_deck(band, hold="", source=None, bias_from=None, adjuster=False):
     In pll_core the duty adjuster comes between n2 and the buffer, and with adjuster it does here too, at its
     centre code. n2 then sees the adjuster's 16 kOhm into its slicer rather than the buffer's 2-fin first stage,
     and the ring runs 0.64 % faster (6.7786 against 6.7341 GHz at tt, band 4, Vctrl at mid-supply; 6.7769 GHz in
-    the core). The calibration's decks carry it, so that the loop runs start at the core's own lock voltage. The
-    vco bench and the ring decks of the model, jitter, lock_fit and logic benches leave it out: its 36 devices
-    made a sweep deck of the vco bench 18 % dearer (19.3 against 16.4 CPU-seconds at ff, code 4, 0 C), and the
-    start from rest at ff, 0 C then stopped on a time step too small at 89.8 of 90 ns."""
+    the core). The calibration's decks carry it, so that the loop runs start at the core's own lock voltage, and
+    so do the jitter bench's, whose kicks are timed on the carrier at that lock voltage: without it the ring ran
+    0.6 % off and a kick missed its node (CI at e17a448). The vco bench and the ring decks of the model, lock_fit
+    and logic benches leave it out: its 36 devices made a sweep deck of the vco bench 18 % dearer (19.3 against
+    16.4 CPU-seconds at ff, code 4, 0 C), and the start from rest at ff, 0 C then stopped on a time step too
+    small at 89.8 of 90 ns."""
     levels = {f"b{k}": int(k < band) for k in range(8)} | {"bias_en": 1}
     levels |= {name: int(name == hold) for name in TAPS}
     if adjuster:
