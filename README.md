@@ -43,21 +43,21 @@ the ring and the clock buffer.
 | lock_time (stretch) | at most 1.5 us | 0.37 / 0.56 / 0.21 us | model | model | met |
 | search replica (project row) | 0 | 0 / 0 / 0 | model | model | met |
 | detector gain near zero (project row) | within 20 % | 6.1 / 8.6 / 7.2 % | model | model | met |
-| jitter | at most 5 ps | 3.40 ps at tt | jitter | estimate | met |
-| lock_typical_wander, error, slips | 3 ps, 20 ps, 0 | 3.66 ps, 1.24 ps, 0 at tt | loop_tt | schematic | wander missed, in signoff/pending |
-| agreement_typical | at most 20 % | 3.13 % at tt | loop_tt | schematic and model | met |
-| agreement_gain | 0.9 to 1.1 | 1.022 at tt | loop_tt | schematic and model | met |
-| lock_corner_wander, error | 3 ps, 20 ps | 2.09 / 2.59 / 0.23 ps, 0.96 / 5.93 / 0.60 ps | lock_fit | schematic, ring fitted | met |
-| agreement_corner | at most 20 % | 3.69 / 3.34 / 5.48 % | lock_fit | schematic, ring fitted | met |
+| jitter | at most 5 ps | 3.45 ps at tt | jitter | estimate | met |
+| lock_typical_wander, error, slips | 3 ps, 20 ps, 0 | 1.91 ps, 1.63 ps, 0 at tt | loop_tt | schematic | met |
+| agreement_typical | at most 20 % | 2.40 % at tt | loop_tt | schematic and model | met |
+| agreement_gain | 0.9 to 1.1 | 1.015 at tt | loop_tt | schematic and model | met |
+| lock_corner_wander, error | 3 ps, 20 ps | 2.09 / 2.57 / 0.23 ps, 0.96 / 5.91 / 0.60 ps | lock_fit | schematic, ring fitted | met |
+| agreement_corner | at most 20 % | 3.69 / 3.36 / 5.48 % | lock_fit | schematic, ring fitted | met |
 | lock_corner_count, sign | 0, 2 | 0 / 0 / 0, 2 / 2 / 2 | loop_short | schematic | met |
-| reference_spur | at most -35 dBc | -46.7 / -51.5 / -49.9 dBc | loop_short | schematic | met |
+| reference_spur | at most -35 dBc | -61.8 / -72.0 / -57.5 dBc | loop_short | schematic | met |
 | duty_low, duty_high, over 30 mismatch seeds, code 64 | 47 to 53 % | 49.64-52.38 / 48.72-52.28 / 49.95-52.39 % | buffer | schematic | met |
 | pump_spread, 3 sigma over 30 seeds | at most 10 % | 8.38 / 8.03 / 8.50 % | buffer | schematic | met |
 | pump_updown, worst of 30 seeds, codes 4, 8 and 15 at VL, mid-window and VH | at most 10 % | 9.03 / 8.83 / 9.46 % | buffer | schematic | met |
 | static_phase_offset, largest of 30 seeds | at most 10 ps | 5.33 / 7.06 / 4.35 ps | buffer | schematic | met |
 | comparator offset, mean plus 3 sigma (project row) | at most 15 mV | 9.93 / 9.74 / 9.93 mV | buffer | schematic | met |
 | detector reset pulse over 30 seeds (project rows) | 20 to 40 ps | 26.8-28.4 / 35.6-37.7 / 21.8-23.1 ps | buffer | schematic | met |
-| power at 7.5 GHz | at most 14 mW | 1.50 mW at tt | power | schematic | met |
+| power at 7.5 GHz | at most 14 mW | 1.49 mW at tt | power | schematic | met |
 | logic_bench, logic_cases | 0 failed, at least 6 | 0 failed of 57 at tt | logic | RTL on the model | met |
 | dcc_settle | at most 8 us | 7.17 us at tt | logic | RTL on the model | met |
 | dcc_duty_low, dcc_duty_high, 40 to 60 % input, 30 seeds | 49 to 51 % | 49.75-50.11 / 49.74-50.10 / 49.73-50.10 % | dcc | schematic | met |
@@ -69,20 +69,17 @@ the ring and the clock buffer.
 
 The analog figures are from the schematic (transistor netlists with estimated wire loads, no layout) or from
 the model fitted to it at the same corner; the logic's flow figures are from its routed layout. All come from
-one `signoff run` of the configuration in a clean clone through .ci/run at commit 358e291. Its spec check took 55.4 minutes of wall
-time on 8 cores and failed on lock_typical_wander alone (now in signoff/pending), and its fault stage was still
-running 92 minutes after the start, past the 75 minutes that CI allows (see the datasheet's CI section). The buffer and dcc
+one `signoff run` of the configuration in a clean clone through .ci/run at commit 0e0e392, which passed in 72.1
+minutes of wall time on 8 cores (40 minutes of benches, 31 of fault reruns, every fault caught; see the
+datasheet's CI section). The buffer and dcc
 benches' figures are over 30 mismatch seeds of 10 mV sigma on every device. Every binding row that has a
 doubled-wire stretch row holds with every wire load doubled, except supply pushing. The jitter figure is an
 estimate from device noise, with reference noise excluded.
 
-Two rows of the specification are missed. lock_typical_wander: loop_tt's error still moves 3.66 ps over its last
-20 cycles against 3 ps, because its calibration and lock snapshot come from an oscillator deck that does not yet
-carry the slicer adjuster on ring node n2, so the loop starts 30 MHz off. supply_pushing: at fixed Vctrl and code
-the ring moves 2.9 to 4.3 times
+One row of the specification is missed. supply_pushing: at fixed Vctrl and code the ring moves 2.9 to 4.3 times
 its Kvco per volt of vdd against 1.0, worst on the fastest band, because the band-centre current still comes from
 two diodes across the supply and the ring's own pushing differs between the bands. Five tries, two of them
-self-biased references, are recorded in doc/notes. Both stand in `signoff/pending`, which CI prints, with the
+self-biased references, are recorded in doc/notes. It stands in `signoff/pending`, which CI prints, with the
 design targets not yet met (among them the duty adjuster's step on the ring's own edge at ss and the dcc bench's
 CPU budget), the two crossing misses and the part not built yet, standby. The datasheet (doc/datasheet.rst) has the ports, registers, a results table with
 margins, the tuning curves and supply pushing, the lock transient, the phase noise by source, the spur, the

@@ -81,3 +81,7 @@ threshold within 8 uV of the 1 mV step's, for 25 CPU-seconds against 46.
 
 At tt, by hand, the bench then took 7.88 CPU-minutes against 10.82. Every duty, range, step and count came out
 as before; the detector offsets moved by under 0.001 %.
+
+In the clean-clone CI run at 0e0e392 the bench took 7.5 to 7.9 CPU-minutes at the three corners, 7.8 to 8.01
+with doubled wires, and 9.7 to 10.7 in the three reruns under the planted detector fault, where a failed search's
+neighbours are no longer run. The whole CI run took 72.1 minutes against 75.
