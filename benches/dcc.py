@@ -92,7 +92,7 @@ def transient(period, stop, saved):
 def held_stop(period, delay):
     """The read pulse enters at (EDGE_SHARE / 2 + MEASURED_PULSE) of a period, plus the nominal latency. The run
     ends FALL_ROOM of a period and LATENCY_MARGIN after that. On the held decks of every corner, with the
-    planted detector fault too, the latest fall of a read pulse came 0.36 of a period before that end."""
+    planted detector fault too, every read pulse fell at least 0.36 of a period before that end."""
     return (buffer.EDGE_SHARE / 2 + MEASURED_PULSE + FALL_ROOM) * period + delay + LATENCY_MARGIN
 
 

@@ -213,7 +213,7 @@ def oscillator_deck(band, hold="", source=None, bias_from=None, adjuster=False):
 
     In pll_core the duty adjuster comes between n2 and the buffer, and with adjuster it does here too, at its
     centre code. n2 then sees the adjuster's 16 kOhm into its slicer rather than the buffer's 2-fin first stage,
-    and the ring runs 0.64 % faster (6.7786 against 6.7341 GHz at tt, band 4, Vctrl at mid-supply; 6.7769 GHz in
+    and the ring runs 0.66 % faster (6.7786 against 6.7341 GHz at tt, band 4, Vctrl at mid-supply; 6.7769 GHz in
     the core). The calibration's decks carry it, so that the loop runs start at the core's own lock voltage, and
     so do the jitter bench's, whose kicks are timed on the carrier at that lock voltage: without it the ring ran
     0.6 % off and a kick missed its node (CI at e17a448). The vco bench and the ring decks of the model, lock_fit

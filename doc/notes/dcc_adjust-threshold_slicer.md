@@ -110,8 +110,10 @@ on n2 and 6.7769 GHz with the adjuster at code 64 (+0.64 %), 6.7842 GHz at code 
 A 2-fin dummy inverter on n2 took back only 0.24 % of that, and a 2-fin dummy into a 4-fin stage no more, so
 it was left out. The oscillator deck of the vco, model, jitter, lock_fit and logic benches loaded n2 with
 clock_buffer, so the calibration and lock snapshot of loop_tt started the core about 30 MHz off its lock
-and its wander missed 3 ps (3.66 ps in the CI run at 358e291). That deck now carries the adjuster at code
-64 between n2 and the buffer, as pll_core does, and the same ring reads 6.7786 GHz there (by hand, tt).
+and its wander missed 3 ps (3.66 ps in the CI run at 358e291). The calibration's decks and the jitter
+bench's now carry the adjuster at code 64 between n2 and the buffer, as pll_core does, and the same ring reads
+6.7786 GHz there (by hand, tt); loop_tt's wander is 1.91 ps (CI at 0e0e392). The vco bench and the ring decks
+of the model, lock_fit and logic benches still leave it out (vco_deck_adjuster in signoff/pending).
 
 The step depends on the shape of n2's edge, and the ring's own edge is not the bench's trapezoid. Short
 whole-core runs from rest (N = 24, band 4, Vctrl starting at mid-supply, 4 ns, loop not yet locked) read the
