@@ -17,6 +17,7 @@ UNITS = {
                      "Nstage4n": 2, "Nstage4p": 2},
     "comparator": {"Nprep": 1, "Npren": 1, "Nloadn": 1, "Nloadp": 1, "Ncrossn": 1, "Ncrossp": 1, "Ninp": 1,
                    "Ninn": 1, "Nlatx": 1, "Nlaty": 1, "Nlupx": 1, "Nlupy": 1},
+    "vco_bias": {"Np_div": 1, "Nn_div": 1, "Nn_ref": 1, "Np_bp": 1, "Np_mirror": 1, "Nn_bn": 1},
     "charge_pump": {"NPin1": 1, "NPin2": 1, "NNld1": 1, "NNld2": 1, "NPmaster": 1, "NPru": 1, "NNrd": 1,
                     "NPu0": 1, "NPu1": 1, "NPu2": 1, "NPu3": 1, "NNn0": 1, "NNn1": 1, "NNn2": 1, "NNn3": 1,
                     "NPtb": 1, "NNtbd": 1, "NNrt": 1, "NPrl1": 1, "NPrl2": 1, "NPst2": 1, "NNnm": 1,

@@ -203,3 +203,30 @@ def worst_pushing(ratios):
             raise MeasureError(f"supply pushing at {key} is {ratio}")
     (temperature, code), ratio = max(ratios.items(), key=lambda item: item[1])
     return float(ratio), temperature, code
+
+
+def gain_temperature_ratios(cold, hot):
+    """Smallest and largest two-point Kvco at the hot end over the same code's at the cold end, from
+    {code: Kvco} at each end."""
+    if not cold or set(cold) != set(hot):
+        raise MeasureError("the two temperatures hold different codes")
+    ratios = []
+    for code in sorted(cold):
+        low, high = float(cold[code]), float(hot[code])
+        if not (np.isfinite(low) and np.isfinite(high)) or low <= 0 or high <= 0:
+            raise MeasureError(f"code {code} has a Kvco that is not a positive number")
+        ratios.append(high / low)
+    return min(ratios), max(ratios)
+
+
+def spread_sigma_pct(currents):
+    """Sample standard deviation over the mean of currents (one a seed), in percent."""
+    try:
+        values = np.asarray(currents, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"the currents are garbled: {error}") from None
+    if values.ndim != 1 or values.size < 2:
+        raise MeasureError("a spread needs two or more currents")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError("a current is missing, not a number or not flowing")
+    return float(100 * np.std(values, ddof=1) / np.mean(values))

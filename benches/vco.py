@@ -5,6 +5,7 @@ import numpy as np
 
 import loopsetup
 import measure
+import mismatch
 import spicelib
 import tuning
 
@@ -174,6 +175,51 @@ def pushed_frequencies(folder, corner, code, temperature, states, frequency):
     return freqs
 
 
+def starve_copy(netlist, node, seed):
+    """The ring's pmos starve device with its gate on node and its drain held at mid-supply by vdrain{seed}."""
+    lines = [line for line in mismatch.subcircuit(netlist, "ring_stage") if line.split()[:1] == ["Np_starve"]]
+    if len(lines) != 1:
+        raise spicelib.SimulationError("ring_stage holds no single Np_starve")
+    _, _, _, source, bulk, *rest = lines[0].split(" $ ")[0].split()
+    return [" ".join([f"Ncopy{seed}", f"drain{seed}", node, source, bulk, *rest]),
+            f"vdrain{seed} drain{seed} 0 {{vdd/2}}"]
+
+
+def reference_deck(corner, netlist, temperature, state):
+    """Every seed's bias, each device at the mean offset of its units (mismatch.averaged, a third of the split
+    deck's time), with Vctrl at mid-supply, each driving a starve copy without an offset of its own. Every copy
+    starts its operating-point search from the nominal bias's state, without which the deck of 30 copies did not
+    converge at ff, 0 C."""
+    lines = [f".temp {temperature}", "vsupply vdd 0 {vdd}", "ven bias_en 0 {vdd}", "vvctrl vctrl 0 {vdd/2}"]
+    for seed in mismatch.SEEDS:
+        lines += [mismatch.averaged(netlist, "vco_bias", seed, f"vco_bias_seed{seed}"),
+                  f"xbias{seed} vctrl bias_en vbp{seed} vbn{seed} vdd 0 vco_bias_seed{seed}",
+                  *starve_copy(netlist, f"vbp{seed}", seed)]
+        guesses = {(f"{node}{seed}" if node in ("vbp", "vbn") else f"xbias{seed}.{node}"): value
+                   for node, value in state.items() if node != "bias_en"}
+        entries = [f"v({node})={value:.6g}" for node, value in guesses.items()]
+        lines += [".nodeset " + " ".join(entries[k:k + 8]) for k in range(0, len(entries), 8)]
+    saved = " ".join(f"i(vdrain{seed})" for seed in mismatch.SEEDS)
+    lines += [".options rshunt=1e12", ".control", "op", f"write {{raw}} {saved}",
+              'echo "ninebandclock run complete"', ".endc"]
+    return "\n".join(lines)
+
+
+def reference_spread(folder, corner, temperature):
+    """Sigma over the mean, in percent, of the starve current that the band-centre reference sets at
+    mid-window, over the seeds."""
+    name = f"reference_t{temperature}"
+    folder = folder / "reference"
+    folder.mkdir(exist_ok=True)
+    state = loopsetup.bias_states(folder, corner, temperature, [("mid", 0.5 * corner.vdd, 0.0)])["mid"]
+    spicelib.run(folder, name, reference_deck(corner, spicelib.netlist_text(), temperature, state), corner)
+    data = spicelib.read_raw(folder / f"{name}.raw")
+    missing = [seed for seed in mismatch.SEEDS if f"i(vdrain{seed})" not in data]
+    if missing:
+        raise spicelib.SimulationError(f"{name}.raw holds no current for seeds {missing}")
+    return tuning.spread_sigma_pct([float(data[f"i(vdrain{seed})"][0]) for seed in mismatch.SEEDS])
+
+
 def trim_delta(curves, windows, temperature, n=SEARCH_N):
     """Count difference of the trim (hold_high less hold_low) on the band that the search picks for n."""
     vl, vh = windows[temperature]
@@ -221,6 +267,10 @@ def main():
     ratios = [tuning.gain_ratios(*curves[t][c], windows[t]) for t in TEMPS for c in range(9)]
     spicelib.figure("gain_ratio_min", min(low for low, _ in ratios))
     spicelib.figure("gain_ratio_max", max(high for _, high in ratios))
+    kvcos = {t: {c: tuning.two_point_kvco(*curves[t][c], windows[t]) for c in range(9)} for t in TEMPS}
+    low, high = tuning.gain_temperature_ratios(kvcos[TEMPS[0]], kvcos[TEMPS[-1]])
+    spicelib.figure("kvco_temperature_ratio_min", low)
+    spicelib.figure("kvco_temperature_ratio_max", high)
     for temperature in TEMPS:
         gains = [tuning.two_point_gain(*curves[temperature][c], windows[temperature]) for c in range(9)]
         spicelib.figure(f"kvco_min_fpv_t{temperature}", min(gains))
@@ -246,6 +296,7 @@ def main():
     spicelib.figure("supply_pushing_temp_c", temperature)
     spicelib.figure("supply_pushing_code", code)
 
+    spicelib.figure("reference_sigma_pct", max(reference_spread(folder, corner, t) for t in TEMPS))
     spicelib.figure("start_ns", max(start_time(folder, corner, temperature) for temperature in TEMPS) * 1e9)
     spicelib.cpu_figure()
 

@@ -217,3 +217,35 @@ def test_worst_pushing_missing_or_garbled_fails():
         tuning.worst_pushing({})
     with pytest.raises(MeasureError):
         tuning.worst_pushing({(0, 1): 0.5, (0, 2): np.nan})
+
+
+def test_gain_temperature_ratios_of_known_gains():
+    cold = {0: 1.0e9, 1: 2.0e9}
+    hot = {0: 0.7e9, 1: 2.4e9}
+    assert tuning.gain_temperature_ratios(cold, hot) == pytest.approx((0.7, 1.2))
+    # swapped ends give the inverse ratios, not the same ones
+    assert tuning.gain_temperature_ratios(hot, cold) == pytest.approx((1 / 1.2, 1 / 0.7))
+
+
+def test_gain_temperature_ratios_garbled_input_fails():
+    with pytest.raises(MeasureError):
+        tuning.gain_temperature_ratios({0: 1e9}, {1: 1e9})
+    with pytest.raises(MeasureError):
+        tuning.gain_temperature_ratios({}, {})
+    with pytest.raises(MeasureError):
+        tuning.gain_temperature_ratios({0: 1e9}, {0: float("nan")})
+    with pytest.raises(MeasureError):
+        tuning.gain_temperature_ratios({0: -1e9}, {0: 1e9})
+
+
+def test_spread_of_known_currents():
+    # mean 100, sample sigma 2
+    assert tuning.spread_sigma_pct([98.0, 100.0, 102.0]) == pytest.approx(2.0)
+    assert tuning.spread_sigma_pct([102.0, 100.0, 98.0]) == pytest.approx(2.0)
+    assert tuning.spread_sigma_pct([196.0, 200.0, 204.0]) == pytest.approx(2.0)
+
+
+def test_spread_garbled_input_fails():
+    for bad in ([], [1.0], [1.0, float("nan")], [1.0, -1.0], [[1.0, 2.0]], ["a", "b"]):
+        with pytest.raises(MeasureError):
+            tuning.spread_sigma_pct(bad)

@@ -48,3 +48,27 @@ def test_push_timing_without_a_frequency_fails():
     for frequency in (0.0, float("nan"), -1e9):
         with pytest.raises(MeasureError):
             vco.push_timing(4, frequency)
+
+
+def test_reference_deck_holds_every_seed_with_its_own_copy(corner):
+    netlist = spicelib.netlist_text()
+    state = {"vbp": 0.34, "vbn": 0.33, "bias_en": 0.7, "ref_gate": 0.3}
+    text = vco.reference_deck(corner, netlist, 0, state)
+    assert ".temp 0" in text
+    for seed in (1, 30):
+        assert re.search(rf"(?m)^xbias{seed} vctrl bias_en vbp{seed} vbn{seed} vdd 0 vco_bias_seed{seed}$", text)
+        # the copy is the ring's pmos starve device on this seed's vbp, its drain held at mid-supply
+        assert re.search(rf"(?m)^Ncopy{seed} drain{seed} vbp{seed} vdd vdd pmos_slvt l=80n nfin=144 ", text)
+        assert re.search(rf"(?m)^vdrain{seed} drain{seed} 0 \{{vdd/2\}}$", text)
+        assert f"v(xbias{seed}.ref_gate)=0.3" in text and f"v(vbp{seed})=0.34" in text
+    assert "bias_en)=" not in text
+    assert text.count(".subckt vco_bias_seed") == 30
+    # each seed's bias carries offsets of its own
+    first = re.search(r"(?m)^Nn_div .*delvtrand=(\S+)", text.split(".subckt vco_bias_seed2 ")[0])[1]
+    second = re.search(r"(?m)^Nn_div .*delvtrand=(\S+)", text.split(".subckt vco_bias_seed2 ")[1])[1]
+    assert first != second
+
+
+def test_starve_copy_needs_the_ring_device():
+    with pytest.raises(spicelib.SimulationError):
+        vco.starve_copy(".subckt ring_stage in out vbp vbn vdd vss\n.ends ring_stage", "vbp1", 1)

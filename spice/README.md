@@ -37,6 +37,36 @@ which sources or sinks up to 7 uA at the end codes. With the adjuster at code 64
 than with clock_buffer's first stage on n2 (tt, band 4, Vctrl at mid-supply), and codes 0 and 127 move it by
 +0.10 % and -0.11 %.
 
+## Model card and device lengths
+
+The kit has one BSIM-CMG card a device type, fitted at l = 21 nm (the kit's standard cells draw 20 nm). Every
+length above that is the card's equations carried past the length it was fitted at, so the output resistance,
+headroom and unit offsets of the long devices are extrapolations. On silicon a long device is drawn as a stack
+of minimum gates in series on the fixed gate pitch, whose inner diffusions the card does not see. The table gives
+each length in these netlists with the stack that a layout would draw for it (the nearest whole number of 20 nm
+gates), counted from the netlists of this folder.
+
+| Length | Stack of 20 nm gates | Devices |
+|---|---|---|
+| 20 nm, 21 nm | 1 | logic, switches and most small devices of every block; charge_pump's replica pair and follower pair (21 nm) |
+| 40 nm, 42 nm | 2 | ring_stage inverter (40 nm); charge_pump replica loads (42 nm) |
+| 60 nm | 3 | vco_bias tuning devices |
+| 80 nm, 84 nm | 4 | ring_stage starve devices and vco_bias mirrors (80 nm); charge_pump tails and follower loads (84 nm) |
+| 100 nm | 5 | vco_bias reference diodes and Nn_ref |
+| 117 nm, 127 nm | 6 | ring_stage fixed load and band units 0 and 1 |
+| 139 nm | 7 | ring_stage band unit 2 |
+| 150 nm, 164 nm | 8 | ring_stage band units 3 and 4 |
+| 179 nm | 9 | ring_stage band unit 5 |
+| 195 nm, 200 nm | 10 | ring_stage band unit 6; charge_pump reference amplifier loads (200 nm) |
+| 350 nm | 18 | ring_stage band unit 7 |
+| 400 nm | 20 | charge_pump reference amplifier pair |
+| 800 nm | 40 | charge_pump up sources, master, replica source and tail bias |
+| 1000 nm | 50 | charge_pump down sinks, replica sink, sink master and follower sinks |
+
+The band units are graded by length in steps smaller than one gate, so two neighbouring units can fall on the
+same stack (117 and 127 nm, 150 and 164 nm). A layout would grade them by stack and fin count together, and the
+steps would then be set again on the drawn units.
+
 ## Unit sizes of matched devices
 
 A block's matched devices are merged into one instance a node in these netlists. The mismatch benches split
@@ -44,9 +74,10 @@ each into repeated instances of the unit below, with a delvtrand each.
 
 | Block | Devices | Unit |
 |---|---|---|
-| ring_stage, vco_bias | Np_starve, Np_bp, Np_mirror (144 fins each) | pmos_slvt, l = 80 nm, 12 fins |
-| ring_stage, vco_bias | Nn_starve, Nn_bn (108 fins each) | nmos_slvt, l = 80 nm, 12 fins |
-| vco_bias | Nn_div (60 fins), Nn_ref (216 fins) | nmos_lvt, l = 100 nm, 12 fins |
+| ring_stage, vco_bias | Np_starve, Np_bp, Np_mirror (144 fins each) | pmos_slvt, l = 80 nm, 1 fin |
+| ring_stage, vco_bias | Nn_starve, Nn_bn (108 fins each) | nmos_slvt, l = 80 nm, 1 fin |
+| vco_bias | Np_div (180 fins) | pmos_slvt, l = 100 nm, 1 fin |
+| vco_bias | Nn_div (60 fins), Nn_ref (216 fins) | nmos_lvt, l = 100 nm, 1 fin |
 | clock_buffer | stages 1 to 3 (2, 4 and 10 fins) | 1 fin |
 | clock_buffer | output stage, 26 fins | 2 fins |
 | comparator | preamplifier input pair Nprep, Npren (32 fins), its loads Nloadn, Nloadp (20 fins) and Ncrossn, Ncrossp (10 fins); latch input pair Ninp, Ninn (12 fins) and latch Nlatx, Nlaty, Nlupx, Nlupy (6 fins) | 1 fin |
@@ -70,6 +101,14 @@ pump's bit inverters and gate switches sit in helper subcircuits and get none, b
 current. A DAC unit of the pump (2.2 uA at tt) is 16 fins of its source and 16 fins of its sink. The
 follower's sinks and tail carry no part of the output current, so they are split more coarsely than they
 are drawn, which gives them more offset than they would have.
+
+The vco bench gives the spread of the band-centre current over 30 seeds (reference_sigma_pct): every seed's bias
+at mid-window drives a copy of the ring's pmos starve device that has no offset of its own, and the bias keeps its
+devices whole at the mean offset of their units, as below. The diode pair, Nn_ref and the mirror Np_bp take most
+of it (14, 9.4, 9.6 and 4.1 % of current for 10 mV on the whole of Nn_ref, Nn_div, Np_bp and Np_div at tt, 0 C).
+The tuning devices and the enables are single instances with 10 mV each, so Nn_tune alone adds about 1.5 %.
+The bias's units were 12 fins until the reference was judged by its spread. A 12-fin unit at 80 to 100 nm with
+10 mV of its own overstates a device of that area, and with such units the diode pair gave 5.7 % at tt.
 
 The duty adjuster would be 360 instances a seed if split, so its benches keep every device whole and give it
 the mean of the offsets that its units would have drawn (mismatch.averaged). Units in parallel share gate and
