@@ -1335,6 +1335,19 @@ The whole transistor loop (lock_typical, agreement_typical and agreement_gain) r
 reset and known-answer rows hold no wire. The ring's devices are large enough that the wire load is a small
 share of each node's capacitance.
 
+Device models and lengths
+-------------------------
+
+The kit has one BSIM-CMG card a device type, fitted at l = 21 nm, and its standard cells draw 20 nm. Every
+longer device in the netlists is the card's equations carried past that length, so the output resistance,
+headroom and matching of the long devices are extrapolations. They are the ring's inverters at 40 nm, its starve
+devices and the bias mirrors at 80 nm, the tuning devices at 60 nm, the reference at 100 nm, the ring's fixed load
+and band units at 117 to 350 nm, and the charge pump's amplifier, mirrors and sources at 42 to 1000 nm (11 devices
+at 1000 nm). A layout would draw each as a stack of 20 nm gates in series, from 2 gates at 40 nm to 50 at
+1000 nm, and the card does not see the stack's inner diffusions. spice/README.md lists every length with its
+stack. The band units are graded in steps smaller than one gate, so a layout would grade them by stack and fin
+count together and set the steps again on the drawn units.
+
 Crossings
 ---------
 
