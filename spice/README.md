@@ -19,6 +19,13 @@ Resistors and capacitors are ideal elements scaled by the corner: `{10k*rscale}`
 a block drives, inside it or at an output port, carries `{cwire}` to vss, so every net of the core carries
 exactly one wire load. Input ports are loaded by the block that drives them.
 
+## Supplies
+
+pll_core puts every block on one vdd net and one vss net. vbp is a gate voltage referred to vdd, so vco_bias and
+the ring must share their vdd and vss, tied at the ring in a layout: 10 mV between the bias's vdd and the ring's
+moves the pmos starve current by 11 % (451.6 to 501.5 uA for a copy of the starve device with its drain at
+mid-supply, Vctrl at mid-supply, tt, 0 C, by hand).
+
 ## Logic levels
 
 band, dac, m, cp_en, bias_en and the hold controls are static logic levels from the control logic, active
