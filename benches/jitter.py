@@ -38,6 +38,8 @@ BIAS_STEP_V = 0.01
 # the varactors' inner nodes
 NOISE_OPTIONS = ".options sparse rshunt=1e12"
 KVCO_STEP_V = 0.02
+# the held ring is driven through the clean cycle this many times, and the last one is read
+DRIVE_CYCLES = 2
 
 # The detector holds up and dn high together for about 29 ps a reference cycle at zero offset (tt, pump as load,
 # from the detector's offset bench), and the pump's on-state noise flows for that share of the cycle.
@@ -100,6 +102,8 @@ class Kicks:
         self.times = (WARM_CYCLES + KICK_SPACING * np.arange(self.count) + phases) * period
         self.stop = self.times[-1] + KICK_SPACING * period
         self.width = 2 * KICK_RAMP_STEPS * self.step
+        # a kick's trapezoid (ramp, flat, ramp) carries its charge centred 1.5 ramps after its start
+        self.centre = 1.5 * KICK_RAMP_STEPS * self.step
 
     def sources(self, charge):
         """One PWL current source a node. A zero charge keeps every corner, so the clean run meets the same
@@ -149,6 +153,7 @@ def isf_runs(folder, corner, cal, nodes, bias, log):
     if kicked.size != clean.size or np.max(np.abs(kicked - clean)) > kicks.period / 4:
         raise spicelib.SimulationError("a kick moved the ring by more than a quarter cycle, so it is not small")
     phases, steps = noise.kick_response(kicks.times, kicked, clean, kicks.stop)
+    phases = (phases + kicks.centre / kicks.period) % 1.0
     log.write(f"kick {charge * 1e18:.1f} aC\n")
     result = {}
     for node in nodes:
@@ -183,10 +188,10 @@ def supply_charge(data, nodes, corner, kicks):
 
 # device noise of the ring
 
-def cycle_points(data, edges, nets):
-    """Net voltages at NOISE_POINTS equal steps of the last whole cycle of the clean run before the first kick."""
+def cycle_points(data, edges, nets, points=NOISE_POINTS):
+    """Net voltages at points equal steps of the last whole cycle of the clean run before the first kick."""
     period = edges[-1] - edges[-2]
-    times = edges[-2] + np.arange(NOISE_POINTS) / NOISE_POINTS * period
+    times = edges[-2] + np.arange(points) / points * period
     return {net: np.interp(times, data["time"], data[f"v({net})"]) for net in nets}
 
 
@@ -194,10 +199,7 @@ def ring_noise(folder, corner, cal, nodes, bias, points):
     """Short-circuit current noise into each ring node at each point of the cycle, with the ring's nodes and bias
     nets held there by noiseless sources. Returns {node: (white A^2/Hz over the points, flicker A^2 a device
     and point)}."""
-    lines = bare(loopsetup.oscillator_deck(cal.setting.band, source="0", adjuster=True), ["xring", "xdcc"])
-    lines = [line for line in lines if not line.startswith("vvctrl")]
-    for net in nodes + bias:
-        lines.append(f"vhold_{net} {net} 0 dc {points[net][0]:.6f} ac 1")
+    lines = held_ring(cal) + [f"vhold_{net} {net} 0 dc {points[net][0]:.6f} ac 1" for net in nodes + bias]
     for node in nodes:
         lines.append(f"hsense_{node} sense_{node} 0 vhold_{node} 1")
     control = [NOISE_OPTIONS, ".control"]
@@ -223,6 +225,66 @@ def ring_noise(folder, corner, cal, nodes, bias, points):
             raise spicelib.SimulationError(f"the noise runs of {node} list no device flicker")
         result[node] = (np.array(white), np.array(list(flicker.values())))
     return result
+
+
+def held_ring(cal):
+    """The ring and the duty adjuster alone, for decks that hold every ring node and bias net by a source
+    vhold_NET."""
+    lines = bare(loopsetup.oscillator_deck(cal.setting.band, source="0", adjuster=True), ["xring", "xdcc"])
+    return [line for line in lines if not line.startswith("vvctrl")]
+
+
+def ring_bias_currents(folder, corner, cal, nodes, bias, waves, period):
+    """Current into each ring node per volt on each bias net (A/V) at NOISE_POINTS equal steps of the cycle. The
+    held ring of ring_noise is driven through the clean cycle (waves, equal steps of one period), once as it is and
+    once with each bias net's hold stepped by BIAS_STEP_V. Returns {net: {node: A/V over the points}}.
+
+    Held at DC points instead, the ring gives the same charge a cycle within 1 % but not at the same moments, and
+    the gain weighs the current against a Gamma that changes sign within a few ps. The DC points read the gain to
+    vbp at 1.38 of the transient gain where the driven cycle reads 0.79, so the gains come from the driven cycle."""
+    lines = held_ring(cal) + driven_holds(nodes + bias, waves, period)
+    step = period / len(waves[nodes[0]])
+    tran = f"tran {step:.6e} {DRIVE_CYCLES * period:.6e} 0 {step:.6e}"
+    traces = " ".join(f"i(vhold_{node})" for node in nodes)
+    control = [NOISE_OPTIONS, ".options method=trap", ".control", tran, f"write drive_nominal.raw {traces}",
+               "destroy all"]
+    for net in bias:
+        control += [f"alter vhold_{net} dc={BIAS_STEP_V:g}", tran, f"write drive_{net}.raw {traces}", "destroy all",
+                    f"alter vhold_{net} dc=0"]
+    control += ['echo "ninebandclock run complete"', ".endc"]
+    spicelib.run(folder, "ring_drive", "\n".join(lines + control), corner)
+    start = (DRIVE_CYCLES - 1) * period
+    runs = {name: drive_currents(folder / f"drive_{name}.raw", nodes, start, period) for name in ["nominal"] + bias}
+    return {net: {node: (runs[net][node] - runs["nominal"][node]) / BIAS_STEP_V for node in nodes} for net in bias}
+
+
+def driven_holds(nets, waves, period):
+    """A hold vhold_NET on every net, a 0 V source in series with a table in time that repeats the net's wave for
+    DRIVE_CYCLES periods. A table in a B source sets no breakpoints, where a PWL source's 200 corners a cycle
+    took 880 time points a cycle."""
+    samples = len(waves[nets[0]])
+    times = period * np.arange(DRIVE_CYCLES * samples + 1) / samples
+    lines = []
+    for net in nets:
+        values = np.append(np.tile(waves[net], DRIVE_CYCLES), waves[net][0])
+        pairs = [f"{time:.6e}, {value:.6f}" for time, value in zip(times, values)]
+        rows = [", ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
+        lines += [f"bwave_{net} wave_{net} 0 v=pwl(time, " + ",\n+ ".join(rows) + ")",
+                  f"vhold_{net} {net} wave_{net} dc 0"]
+    return lines
+
+
+def drive_currents(path, nodes, start, period):
+    """Hold currents of one driven run at NOISE_POINTS equal steps of the period from start. A hold source's current
+    flows from its node into the source, so it is the current that the ring drives into the node."""
+    data = spicelib.read_raw(path)
+    if data["time"][-1] < (start + period) * (1 - 1e-6):
+        raise spicelib.SimulationError(f"{path} stopped at {data['time'][-1]:.4g} s")
+    missing = [node for node in nodes if f"i(vhold_{node})" not in data]
+    if missing:
+        raise spicelib.SimulationError(f"{path} holds no current of {', '.join(missing)}")
+    times = start + np.arange(NOISE_POINTS) / NOISE_POINTS * period
+    return {node: np.interp(times, data["time"], data[f"i(vhold_{node})"]) for node in nodes}
 
 
 def bare(lines, blocks):
@@ -290,7 +352,8 @@ def frequency(path, probe, corner):
 
 def bias_noise(folder, corner, cal, nodes, bias, gains):
     """Frequency noise of the ring from its bias block (Hz^2/Hz), through the ring's gain to each bias net, with the
-    ring's nodes held at mid-supply, and the gain from Vctrl to that frequency (Hz/V)."""
+    ring's nodes held at mid-supply, the gain from Vctrl to that frequency (Hz/V) and each bias net's own slope
+    against Vctrl (V/V), over KVCO_STEP_V either side of the lock voltage as the Kvco is."""
     lines = bare(loopsetup.oscillator_deck(cal.setting.band, source=f"dc {cal.lock_volts:.9g} ac 1", adjuster=True),
                  ["xring", "xbias"])
     lines += [f"vmid_{node} {node} 0 {corner.vdd / 2:g}" for node in nodes]
@@ -299,13 +362,22 @@ def bias_noise(folder, corner, cal, nodes, bias, gains):
     sums = ["0"] + [f"fsum{k}" for k in range(1, len(bias) + 1)]
     lines += [f"efreq{k} {sums[k]} {sums[k - 1]} {net} 0 {gains[net] / 1e9:.6e}" for k, net in enumerate(bias, 1)]
     control = [NOISE_OPTIONS, ".control", f"noise v({sums[-1]}) vvctrl {BIAS_SWEEP}",
-               *keep("bias_noise.raw", "frequency onoise_spectrum inoise_spectrum"), 'echo "ninebandclock run complete"',
-               ".endc"]
+               *keep("bias_noise.raw", "frequency onoise_spectrum inoise_spectrum"),
+               f"dc vvctrl {cal.lock_volts - KVCO_STEP_V:.6f} {cal.lock_volts + KVCO_STEP_V:.6f} {KVCO_STEP_V:g}",
+               "write bias_slope.raw v(vctrl) " + " ".join(f"v({net})" for net in bias),
+               'echo "ninebandclock run complete"', ".endc"]
     spicelib.run(folder, "bias_noise", "\n".join(lines + control), corner)
     data = spicelib.read_raw(folder / "bias_noise.raw")
     freqs, density = spectrum(folder / "bias_noise.raw")
     gain = 1e9 * data["onoise_spectrum"][0] / data["inoise_spectrum"][0]
-    return freqs, 1e18 * density, gain
+    sweep = spicelib.read_raw(folder / "bias_slope.raw")
+    if any(f"v({net})" not in sweep for net in ["vctrl"] + bias):
+        raise spicelib.SimulationError("the bias deck's sweep of Vctrl wrote no bias nets")
+    vctrl = sweep["v(vctrl)"]
+    if abs(vctrl[-1] - vctrl[0] - 2 * KVCO_STEP_V) > 1e-6:
+        raise spicelib.SimulationError("the bias deck's sweep of Vctrl did not cover its span")
+    slopes = {net: (sweep[f"v({net})"][-1] - sweep[f"v({net})"][0]) / (vctrl[-1] - vctrl[0]) for net in bias}
+    return freqs, 1e18 * density, gain, slopes
 
 
 def pump_noise(folder, corner, cal):
@@ -346,6 +418,12 @@ def output_noise(loop, ring_free, bias_free, pump_density, resistor_density, div
             "divider": noise.shaped(divider_density * flat, loop.ref_to_output(OFFSETS))}
 
 
+def ratio(value, reference, what):
+    if not (np.isfinite(value) and np.isfinite(reference)) or reference == 0:
+        raise measure.MeasureError(f"{what} can't be compared: {value:.4g} against {reference:.4g}")
+    return float(value / reference)
+
+
 def log_interp(freqs, values, where):
     if where[0] < freqs[0] * (1 - 1e-9) or where[-1] > freqs[-1] * (1 + 1e-9):
         raise spicelib.SimulationError("a noise sweep does not cover the offsets")
@@ -364,12 +442,14 @@ def main():
         log.write(f"ring nodes {nodes}, bias nets {bias}\n")
 
         sensitivity, clean_data, clean_edges = isf_runs(folder, corner, cal, nodes, bias, log)
-        points = cycle_points(clean_data, clean_edges[clean_edges < WARM_CYCLES / CARRIER], nodes + bias)
+        cycle = clean_edges[clean_edges < WARM_CYCLES / CARRIER]
+        points = cycle_points(clean_data, cycle, nodes + bias)
         device = ring_noise(folder, corner, cal, nodes, bias, points)
         ring_free = np.zeros_like(OFFSETS)
+        grids = {}
         for node in nodes:
             phases, samples, q_max = sensitivity[node]
-            gamma = noise.on_grid(phases, samples, NOISE_POINTS)
+            gamma = grids[node] = noise.on_grid(phases, samples, NOISE_POINTS)
             white, flicker = device[node]
             ring_free += noise.ring_phase_noise(OFFSETS, gamma, white, flicker, q_max)
             effective = np.sqrt(np.sum(np.mean(gamma * np.sqrt(flicker), axis=1) ** 2) / np.sum(flicker.mean(axis=1)))
@@ -377,14 +457,28 @@ def main():
                       f"{effective:.3f}, white {np.sqrt(white.mean()) * 1e12:.2f} pA/rtHz mean, "
                       f"{flicker.shape[0]} flicker sources\n")
 
+        waves = cycle_points(clean_data, cycle, nodes + bias, STEPS_PER_CYCLE)
+        currents = ring_bias_currents(folder, corner, cal, nodes, bias, waves, cycle[-1] - cycle[-2])
+        isf_gains = {net: sum(noise.isf_frequency_shift(grids[node], currents[net][node], sensitivity[node][2])
+                              for node in nodes) for net in bias}
+
         levels = {net: float(np.mean(points[net])) for net in bias}
         kvco, nominal, gains = ring_gains(folder, corner, cal, nodes, bias, levels)
         log.write(f"Kvco {kvco / 1e9:.3f} GHz/V, ring on held bias {nominal / 1e9:.4f} GHz, gains "
                   + ", ".join(f"{net} {gain / 1e9:.2f} GHz/V" for net, gain in gains.items()) + "\n")
-        bias_freqs, bias_density, bias_gain = bias_noise(folder, corner, cal, nodes, bias, gains)
+        bias_freqs, bias_density, bias_gain, bias_slopes = bias_noise(folder, corner, cal, nodes, bias, gains)
         # the bias path's gain from Vctrl must agree with the ring's Kvco, or the gains to the nets are wrong
         gain_ratio = noise.gain_agreement(bias_gain, kvco)
         log.write(f"bias path gain from Vctrl {bias_gain / 1e9:.3f} GHz/V, {gain_ratio:.3f} of the Kvco\n")
+
+        # the sensitivity's own gains test its scale, which the transient gains above can't
+        isf_ratios = {net: ratio(isf_gains[net], gains[net], f"the sensitivity's gain to {net}") for net in bias}
+        isf_kvco = sum(isf_gains[net] * bias_slopes[net] for net in bias)
+        isf_kvco_ratio = ratio(isf_kvco, kvco, "the sensitivity's Kvco")
+        log.write("gains from the sensitivity " + ", ".join(
+            f"{net} {isf_gains[net] / 1e9:.2f} GHz/V ({isf_ratios[net]:.3f} of the transient gain, bias slope "
+            f"{bias_slopes[net]:+.3f} V/V)" for net in bias) + f", Kvco {isf_kvco / 1e9:.3f} GHz/V, "
+            f"{isf_kvco_ratio:.3f} of the transient Kvco\n")
         icp, pump_on, pump_off = pump_noise(folder, corner, cal)
         for name, (freqs, density) in (("on", pump_on), ("off", pump_off)):
             log.write(f"pump {name}: " + ", ".join(f"{np.sqrt(log_interp(freqs, density, [f]))[0] * 1e12:.3g} pA/rtHz at "
@@ -426,6 +520,9 @@ def main():
     spicelib.figure("phase_margin_deg", margin)
     spicelib.figure("kvco_ghz_per_v", kvco / 1e9)
     spicelib.figure("bias_gain_ratio", gain_ratio)
+    for net in bias:
+        spicelib.figure(f"isf_gain_{net}_ratio", isf_ratios[net])
+    spicelib.figure("isf_kvco_ratio", isf_kvco_ratio)
     spicelib.figure("icp_ua", icp * 1e6)
     spicelib.figure("detector_gain_ratio", detector_ratio)
     spicelib.figure("band", cal.setting.band)

@@ -105,6 +105,20 @@ def gamma_dc(gamma):
     return float(np.mean(_finite("isf", gamma)))
 
 
+# frequency from the impulse sensitivity
+
+def isf_frequency_shift(gamma, current, q_max):
+    """Frequency shift (Hz) of a ring from a current into one node (A, positive into the node as the kicks inject
+    it), both sampled at equal steps of one cycle: the cycle mean of Gamma i over 2 pi q_max. A current per volt
+    of a bias net gives the ring's gain to that net (Hz/V)."""
+    gamma, current = _finite("isf", gamma, 2), _finite("current", current, 2)
+    if gamma.size != current.size:
+        raise MeasureError("sensitivity and current are sampled at different points of the cycle")
+    if not np.isfinite(q_max) or q_max <= 0:
+        raise MeasureError("q_max must be positive")
+    return float(np.mean(gamma * current) / (2 * np.pi * q_max))
+
+
 # device noise
 
 def white_and_flicker(freqs, density):

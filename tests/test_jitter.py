@@ -1,8 +1,11 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
 import jitter
 import loopsetup
+import measure
 import spicelib
 
 RING = """* ring
@@ -121,3 +124,61 @@ def test_loop_shaping_of_each_source():
     # the resistor's noise is high-passed by the loop and low-passed by the VCO's integration
     assert parts["resistor"][low] < 1e-3 * parts["resistor"].max()
     assert parts["resistor"][high] < 1e-2 * parts["resistor"].max()
+
+
+CALIBRATION = SimpleNamespace(setting=SimpleNamespace(band=4))
+NODES, BIAS = ["n1", "n2", "n3"], ["vbp", "vbn"]
+
+
+def test_held_ring_keeps_the_ring_and_the_adjuster_without_their_drive():
+    lines = jitter.held_ring(CALIBRATION)
+    assert any(line.startswith("xring") for line in lines) and any(line.startswith("xdcc") for line in lines)
+    assert not any(line.split()[0] in ("vvctrl", "xbias", "xdiv2", "xbuffer") for line in lines)
+
+
+def test_driven_holds_repeat_the_cycle_in_series_with_a_zero_volt_hold():
+    period = 1 / 6e9
+    waves = {net: np.linspace(0.1 * k, 0.1 * k + 0.5, 8, endpoint=False) for k, net in enumerate(NODES + BIAS)}
+    lines = jitter.driven_holds(NODES + BIAS, waves, period)
+    assert "vhold_vbn vbn wave_vbn dc 0" in lines
+    table = next(line for line in lines if line.startswith("bwave_n2 wave_n2 0 v=pwl(time, "))
+    pairs = np.array(table.split("pwl(time,")[1].rstrip(")").replace("\n+", " ").split(","), dtype=float).reshape(-1, 2)
+    assert pairs[:, 0] == pytest.approx(np.arange(8 * jitter.DRIVE_CYCLES + 1) * period / 8, rel=1e-6)
+    assert pairs[:, 1] == pytest.approx(np.append(np.tile(waves["n2"], jitter.DRIVE_CYCLES), waves["n2"][0]), abs=1e-6)
+
+
+def drive_raw(path, period, currents, stop=None):
+    """A driven run as ring_drive writes it, with hold currents that follow currents(phase in cycles)."""
+    time = np.linspace(0, jitter.DRIVE_CYCLES * period if stop is None else stop, 400)
+    names = ["time"] + [f"i(vhold_{node})" for node in currents]
+    return noise_raw(path, names, [time] + [shape(time / period) for shape in currents.values()])
+
+
+def test_drive_currents_are_read_at_the_points_of_the_last_cycle(tmp_path):
+    period = 1 / 6e9
+    shapes = {"n1": lambda x: 1e-4 * np.cos(2 * np.pi * x), "n2": lambda x: 2e-5 * x, "n3": lambda x: 0 * x}
+    got = jitter.drive_currents(drive_raw(tmp_path / "run.raw", period, shapes), NODES, period, period)
+    phases = np.arange(jitter.NOISE_POINTS) / jitter.NOISE_POINTS
+    assert got["n1"] == pytest.approx(1e-4 * np.cos(2 * np.pi * phases), abs=1e-7)
+    # the last cycle, not the first
+    assert got["n2"] == pytest.approx(2e-5 * (1 + phases), rel=1e-9)
+
+
+def test_short_or_incomplete_drive_run_fails(tmp_path):
+    period = 1 / 6e9
+    shapes = {node: (lambda x: 0 * x) for node in NODES}
+    short = drive_raw(tmp_path / "short.raw", period, shapes, stop=1.5 * period)
+    with pytest.raises(spicelib.SimulationError):
+        jitter.drive_currents(short, NODES, period, period)
+    partial = drive_raw(tmp_path / "partial.raw", period, {"n1": shapes["n1"], "n2": shapes["n2"]})
+    with pytest.raises(spicelib.SimulationError):
+        jitter.drive_currents(partial, NODES, period, period)
+    with pytest.raises(spicelib.SimulationError):
+        jitter.drive_currents(tmp_path / "absent.raw", NODES, period, period)
+
+
+def test_gain_ratio_needs_a_finite_reference():
+    assert jitter.ratio(-7.2e9, -7.5e9, "gain") == pytest.approx(0.96)
+    for args in ((1e9, 0.0), (np.nan, 1e9), (1e9, np.inf)):
+        with pytest.raises(measure.MeasureError):
+            jitter.ratio(*args, "gain")

@@ -185,6 +185,44 @@ def test_slipped_or_garbled_edges_fail():
         noise.on_grid([0.1, 0.1, 0.5], [1, 2, 3], 8)
 
 
+
+# frequency from the sensitivity
+
+def test_constant_current_on_a_constant_sensitivity_gives_its_frequency_shift():
+    # 0.5 x 2 uA / (2 pi x 5 fC) = 31.83 MHz, and the same current drawn out of the node slows the ring as much
+    gamma = np.full(24, 0.5)
+    assert noise.isf_frequency_shift(gamma, np.full(24, 2e-6), 5e-15) == pytest.approx(31.8310e6, rel=1e-5)
+    assert noise.isf_frequency_shift(gamma, np.full(24, -2e-6), 5e-15) == pytest.approx(-31.8310e6, rel=1e-5)
+
+
+def test_frequency_shift_agrees_with_the_kicks_that_measured_the_sensitivity():
+    # a kick of 80 aC steps the phase by 1e-3 cycles, so 1 uA is 12.5e9 such kicks a second, 12.5 MHz, whatever
+    # q_max the sensitivity was scaled by
+    for q_max in (3e-15, 8e-15):
+        gamma = noise.isf(np.full(16, 1e-3), 80e-18, q_max)
+        assert noise.isf_frequency_shift(gamma, np.full(16, 1e-6), q_max) == pytest.approx(12.5e6, rel=1e-9)
+
+
+def test_frequency_shift_weights_the_current_where_the_ring_is_sensitive():
+    phase = 2 * np.pi * np.arange(24) / 24
+    gamma = np.cos(phase)
+    # in phase: mean of cos^2 is 1/2; in quadrature: nothing
+    assert noise.isf_frequency_shift(gamma, 4e-6 * np.cos(phase), 2e-15) == pytest.approx(2e-6 / (4e-15 * np.pi))
+    assert noise.isf_frequency_shift(gamma, 4e-6 * np.sin(phase), 2e-15) == pytest.approx(0, abs=1e-3)
+    # a current only where Gamma is negative slows the ring
+    assert noise.isf_frequency_shift(gamma, np.where(gamma < 0, 1e-6, 0.0), 2e-15) < 0
+
+
+def test_garbled_frequency_shift_inputs_fail():
+    gamma = np.full(24, 0.5)
+    current = np.full(24, 1e-6)
+    for args in ((gamma, current[:12], 5e-15), (gamma, np.r_[current[:-1], np.nan], 5e-15),
+                 (np.r_[gamma[:-1], np.inf], current, 5e-15), (gamma, current, 0.0), (gamma, current, -5e-15),
+                 (gamma, current, np.nan), ([0.5], [1e-6], 5e-15), ([], [], 5e-15)):
+        with pytest.raises(MeasureError):
+            noise.isf_frequency_shift(*args)
+
+
 # device noise and loop-side densities
 
 def test_white_and_flicker_fit_recovers_both_terms():

@@ -112,6 +112,41 @@ build/jitter_ff.txt with the spectra beside them. On the wider ring (commit 7f1c
 | ss | 4.58 | 3.72 | 2.42 | 0.59 | 0.97 | 3 | 7.70 | 0.968 |
 | ff | 2.80 | 1.66 | 1.92 | 0.42 | 1.10 | 7 | 9.09 | 0.986 |
 
+## The ring's gains from its sensitivity
+
+bias_gain_ratio compares the bias path, weighted by gains taken from held-bias transients, with the transient
+Kvco, so it can't tell whether Gamma has the right scale. The bench therefore also takes the ring's gain to each
+bias net from Gamma itself. A constant current i into a node moves the ring's frequency by
+mean(Gamma i) / (2 pi q_max), with i positive into the node as the kicks inject it, and for a periodic current
+the mean runs over the cycle (noise.isf_frequency_shift). The current per volt comes from the noise decks' held
+ring, with every hold following the clean cycle for two periods, once as it is and once with each bias net's
+hold 10 mV higher. The change in each hold's current in the second period, at the 24 points of the cycle,
+is di/dV. Summed over the three nodes, this gives the gain to each net, and through each net's own slope
+against Vctrl (a dc sweep of Vctrl by 20 mV either side of the lock voltage in the bias noise deck) a Kvco.
+The bench prints the ratios in the table below. None of them is held to a limit.
+
+| Figure | Ratio | tt, band 5 |
+|---|---|---|
+| isf_gain_vbp_ratio | gain to vbp from Gamma over the held-bias transient gain | 0.943 |
+| isf_gain_vbn_ratio | the same for vbn | 1.052 |
+| isf_kvco_ratio | Kvco from Gamma and the bias slopes (-0.174 and +0.139 V/V) over the transient Kvco | 0.991 (against 7.12 GHz/V) |
+
+These figures are schematic and come from a run by hand at tt (`NBC_CORNER=tt .venv/bin/python
+benches/jitter.py`), which printed rms_ps = 3.442 and took 7.0 CPU-minutes on a loaded machine (the new deck
+itself takes about 5 CPU-seconds).
+
+The first version held the ring at the 24 DC points and stepped each bias net there. It read 1.38, 1.15 and
+1.20. The charge a cycle agreed with the driven run within 1 %, but the currents flow at other moments, and the
+gain to vbp is a small difference of large positive and negative parts. Moving Gamma by 0.03 cycle (5 ps) moved
+that ratio from 1.38 to 0.77 or 1.93. Driving the held ring also took care. A dc sweep for each point and net
+cost 21 CPU-seconds, because every op of the held ring starts with gmin stepping. PWL holds put 200
+breakpoints in a cycle and took 880 time points a cycle (20 CPU-seconds), while tables in B sources take
+about 200. A third period agreed with the second within 0.02 %.
+
+The same check found that Gamma was placed at the start of each kick, while the kick's trapezoid carries its
+charge centred 1.5 time steps (0.0075 cycle) later. With Gamma at the start the three ratios read 0.789, 0.974
+and 0.890, so the bench now places each kick at its charge's centre. That moved rms_ps from 3.446 to 3.442 ps.
+
 ## What the estimate leaves out
 
 The hold switches, comparators and ladder add noise on Vctrl that is not counted. The bias points are
