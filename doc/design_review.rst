@@ -11,8 +11,10 @@ read met: a fresh-clone CI run, the netlists with short block runs, an independe
 model refitted against an exact sampled loop. Cases 35 to 40 came from a reading of the control logic, with
 about thirty cases worked through its RTL, and of the plan for the duty-cycle corrector. Cases 41 to 49 came
 from a fourth reading: a fresh-clone CI run, the pump and detector over 30 seeds that the project had not run,
-36 logic cases written outside the project, and a reading of the revised plan. The last column says what covers
-each case in this project today. Where a case is still open, it says so and the row is in signoff/pending.
+36 logic cases written outside the project, and a reading of the revised plan. Cases 50 to 55 came from a
+fifth reading, of the oscillator: its supply pushing on every code with the bias's and the ring's supplies moved
+apart, its gain across the window and over temperature, and the checks of the jitter bench. The last column says
+what covers each case in this project today. Where a case is still open, it says so and the row is in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -449,3 +451,64 @@ each case in this project today. Where a case is still open, it says so and the 
      - serious
      - The calibration-valid bit is cleared at the start of every calibration.
      - Open: standby is not built yet, and its rows are in signoff/pending.
+   * - 50
+     - The ring pushed 3.43, 4.27 and 2.93 times its Kvco per volt of vdd at tt, ss and ff, worst on code 0.
+       The diode pair across the supply moves the starve current 2.6 to 2.8 times harder per volt than Vctrl
+       does, which alone gives about 3 on every code, and at a fixed current the ring's own pushing runs from
+       +0.47 Kvco on code 0 to -1.31 on code 8. A supply step of 35 mV after calibration would move Vctrl by
+       about 120 mV, more than the window keeps.
+     - serious
+     - A band-centre reference of transistors that does not follow the supply, drawn from matched units, band
+       units whose charge a cycle scales with the swing, and one vdd and vss net for bias and ring. The cause
+       of the ring's spread was found at a fixed current (note ring_stage-unit_pushing): the charge stored on
+       the starve nodes, which each unit dilutes, and rvt varactors whose charge grows faster than the swing.
+       Units of slvt varactors with varactors on the starve nodes halve the spread (supply_pushing-try6 to
+       try9), and a matched self-biased reference brings the ratio to 1.31 at tt (oscillator_reference-try1
+       to try3), but it rests on an ideal resistor and is not in the tree. The diode pair stays.
+     - supply_pushing (vco bench, every corner), open in signoff/pending. reference_spread (vco bench, every
+       corner) holds the bias's spread over 30 seeds to 3 %. spice/README.md says why bias and ring share
+       their supply nets.
+   * - 51
+     - With the pump at 0.9 of its fit the lowest crossover was 3.02 MHz at ss and 2.92 MHz at the slow, cold
+       crossing, because the local Kvco spanned 0.56 to 1.28 of the two-point value across the window at ss
+       and the two-point Kvco at 105 C was about 0.7 of its 0 C value.
+     - moderate
+     - The tuning arms have resistors in their sources, and a copy of each arm goes back onto vbp through a
+       mirror whose gain falls with temperature (notes oscillator_gain_knee-try1 to try4 and
+       oscillator_gain_temperature-try1 to try3). The Kvco at 105 C is now 0.89 to 1.11 of its 0 C value over
+       the corners, and the lowest crossover with the pump at 0.9 is 3.68, 3.94 and 3.81 MHz at tt, ss and ff
+       (model bench by hand).
+     - crossover_low_spread and crossover_high_spread (model bench, every corner), the vco bench's
+       gain_ratio_min/max and kvco_temperature_ratio_min/max, and the slow, cold crossing (make crossings).
+   * - 52
+     - The jitter bench's check of the ring's gains to vbp and vbn compared held-bias transient gains with a
+       transient Kvco, so it could not test the impulse sensitivity's scale.
+     - minor
+     - The bench takes the gains from the sensitivity itself: the held ring driven through the clean cycle,
+       with each bias net 10 mV higher, gives the current into each node at every step, weighted by Gamma. The
+       same check found each kick's phase taken at its start rather than at its charge's centre.
+     - isf_gain_vbp_ratio, isf_gain_vbn_ratio and isf_kvco_ratio of the jitter bench (tt).
+   * - 53
+     - The kit's BSIM-CMG card is one card at l = 21 nm, and the netlists use lengths up to 1000 nm (11
+       devices in the pump), whose output resistance, headroom and offsets are extrapolations.
+     - minor
+     - spice/README.md and the datasheet state it and list every length with the stack of 20 nm gates that a
+       layout would draw for it.
+     - spice/README.md (Model card and device lengths) and the datasheet.
+   * - 54
+     - Band units of ideal capacitors carrying half of code 8's charge would make it at least 11 % fast at ff
+       (cscale 0.8) on top of the transistors' 12 %, past the 22 % that the span absorbs.
+     - serious
+     - Units and fixed load stay device capacitance of the kind the node carries. Every try of the units
+       used varactors, and a unit of junction capacitance behind a transmission gate stalled the ring and was
+       dropped (note ring_stage-unit_pushing).
+     - coverage and search_margin (vco bench, every corner).
+   * - 55
+     - At 0.665 V a band picked 4.5 % from mid-window plus a 3 % drift needs 7.5 % of travel against 7.3 % to
+       60 mV inside VH, less where the local gain falls towards VH.
+     - moderate
+     - The drift target is a reach at the local gain, in practice 2.5 %. The drift is 2.28, 4.59 and 4.47 % at
+       tt, ss and ff, and the matched reference's even rise over the corners (1.15 to 1.17) is the fix that
+       the tries point to (oscillator_drift-try1 to try3).
+     - search_margin (vco bench, every corner, and at the crossings), open as oscillator_drift in
+       signoff/pending.
