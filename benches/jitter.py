@@ -98,8 +98,8 @@ class Kicks:
         self.step = period / STEPS_PER_CYCLE
         self.count = KICK_PHASES * len(nodes)
         self.nodes = [nodes[k % len(nodes)] for k in range(self.count)]
-        phases = (np.arange(self.count) // len(nodes) + 0.5) / KICK_PHASES
-        self.times = (WARM_CYCLES + KICK_SPACING * np.arange(self.count) + phases) * period
+        self.phases = (np.arange(self.count) // len(nodes) + 0.5) / KICK_PHASES
+        self.times = (WARM_CYCLES + KICK_SPACING * np.arange(self.count) + self.phases) * period
         self.stop = self.times[-1] + KICK_SPACING * period
         self.width = 2 * KICK_RAMP_STEPS * self.step
         # a kick's trapezoid (ramp, flat, ramp) carries its charge centred 1.5 ramps after its start
@@ -154,6 +154,12 @@ def isf_runs(folder, corner, cal, nodes, bias, log):
         raise spicelib.SimulationError("a kick moved the ring by more than a quarter cycle, so it is not small")
     phases, steps = noise.kick_response(kicks.times, kicked, clean, kicks.stop)
     phases = (phases + kicks.centre / kicks.period) % 1.0
+    # kicks timed on the carrier land at their phases only while the ring runs at the carrier
+    slip = noise.phase_slip(phases, kicks.phases)
+    log.write(f"kick phases within {slip:.4f} cycle of their intended ones\n")
+    if slip > 0.5 / KICK_PHASES:
+        raise spicelib.SimulationError(f"the kicks slipped {slip:.3f} cycle from their phases, so the ring ran off "
+                                       f"the carrier at the lock voltage")
     log.write(f"kick {charge * 1e18:.1f} aC\n")
     result = {}
     for node in nodes:
@@ -235,9 +241,12 @@ def held_ring(cal):
 
 
 def ring_bias_currents(folder, corner, cal, nodes, bias, waves, period):
-    """Current into each ring node per volt on each bias net (A/V) at NOISE_POINTS equal steps of the cycle. The
-    held ring of ring_noise is driven through the clean cycle (waves, equal steps of one period), once as it is and
-    once with each bias net's hold stepped by BIAS_STEP_V. Returns {net: {node: A/V over the points}}.
+    """Current into each ring node per volt on each bias net (A/V) at the steps of waves over the cycle. The held
+    ring of ring_noise is driven through the clean cycle (waves, equal steps of one period), once as it is and once
+    with each bias net's hold stepped by BIAS_STEP_V. Returns {net: {node: A/V over the steps}}.
+
+    The currents are read at every step of the run, since they flow in pulses a few steps wide around the
+    edges, which 24 points of the cycle would sample unevenly.
 
     Held at DC points instead, the ring gives the same charge a cycle within 1 % but not at the same moments, and
     the gain weighs the current against a Gamma that changes sign within a few ps. The DC points read the gain to
@@ -254,7 +263,9 @@ def ring_bias_currents(folder, corner, cal, nodes, bias, waves, period):
     control += ['echo "ninebandclock run complete"', ".endc"]
     spicelib.run(folder, "ring_drive", "\n".join(lines + control), corner)
     start = (DRIVE_CYCLES - 1) * period
-    runs = {name: drive_currents(folder / f"drive_{name}.raw", nodes, start, period) for name in ["nominal"] + bias}
+    samples = len(waves[nodes[0]])
+    runs = {name: drive_currents(folder / f"drive_{name}.raw", nodes, start, period, samples)
+            for name in ["nominal"] + bias}
     return {net: {node: (runs[net][node] - runs["nominal"][node]) / BIAS_STEP_V for node in nodes} for net in bias}
 
 
@@ -274,8 +285,8 @@ def driven_holds(nets, waves, period):
     return lines
 
 
-def drive_currents(path, nodes, start, period):
-    """Hold currents of one driven run at NOISE_POINTS equal steps of the period from start. A hold source's current
+def drive_currents(path, nodes, start, period, points=NOISE_POINTS):
+    """Hold currents of one driven run at points equal steps of the period from start. A hold source's current
     flows from its node into the source, so it is the current that the ring drives into the node."""
     data = spicelib.read_raw(path)
     if data["time"][-1] < (start + period) * (1 - 1e-6):
@@ -283,7 +294,7 @@ def drive_currents(path, nodes, start, period):
     missing = [node for node in nodes if f"i(vhold_{node})" not in data]
     if missing:
         raise spicelib.SimulationError(f"{path} holds no current of {', '.join(missing)}")
-    times = start + np.arange(NOISE_POINTS) / NOISE_POINTS * period
+    times = start + np.arange(points) / points * period
     return {node: np.interp(times, data["time"], data[f"i(vhold_{node})"]) for node in nodes}
 
 
@@ -459,7 +470,8 @@ def main():
 
         waves = cycle_points(clean_data, cycle, nodes + bias, STEPS_PER_CYCLE)
         currents = ring_bias_currents(folder, corner, cal, nodes, bias, waves, cycle[-1] - cycle[-2])
-        isf_gains = {net: sum(noise.isf_frequency_shift(grids[node], currents[net][node], sensitivity[node][2])
+        fine = {node: noise.on_grid(*sensitivity[node][:2], STEPS_PER_CYCLE) for node in nodes}
+        isf_gains = {net: sum(noise.isf_frequency_shift(fine[node], currents[net][node], sensitivity[node][2])
                               for node in nodes) for net in bias}
 
         levels = {net: float(np.mean(points[net])) for net in bias}

@@ -55,6 +55,17 @@ def kick_response(kick_times, kicked, clean, stop):
     return phases, steps
 
 
+def phase_slip(measured, intended):
+    """Largest departure (cycles) of the kicks' measured phases from their intended ones, once the common offset is
+    taken out. A ring off the frequency that timed the kicks slips by a share of a cycle from kick to kick."""
+    measured, intended = _finite("measured phases", measured, 2), _finite("intended phases", intended, 2)
+    if measured.size != intended.size:
+        raise MeasureError("measured and intended phases differ in length")
+    offsets = (measured - intended + 0.5) % 1.0 - 0.5
+    centre = np.angle(np.mean(np.exp(2j * np.pi * offsets))) / (2 * np.pi)
+    return float(np.max(np.abs((offsets - centre + 0.5) % 1.0 - 0.5)))
+
+
 def kick_capacitance(time, kicked, clean, kick_times, pulse, charge):
     """Capacitance of a node from the voltage step each kick of charge makes on it: charge over the largest rise of
     kicked less clean within the pulse, from its value at the kick. The two runs share their time points. The node

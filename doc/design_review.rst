@@ -473,13 +473,15 @@ what covers each case in this project today. Where a case is still open, it says
        crossing, because the local Kvco spanned 0.56 to 1.28 of the two-point value across the window at ss
        and the two-point Kvco at 105 C was about 0.7 of its 0 C value.
      - moderate
-     - The tuning arms have resistors in their sources, and a copy of each arm goes back onto vbp through a
-       mirror whose gain falls with temperature (notes oscillator_gain_knee-try1 to try4 and
-       oscillator_gain_temperature-try1 to try3). The Kvco at 105 C is now 0.89 to 1.11 of its 0 C value over
-       the corners, and the lowest crossover with the pump at 0.9 is 3.68, 3.94 and 3.81 MHz at tt, ss and ff
-       (model bench by hand).
+     - Open. A tuning path with resistors in its arms' sources and a copy of each arm taken back onto vbp
+       through a mirror whose gain falls with temperature brought the Kvco at 105 C to 0.89 to 1.11 of its
+       0 C value and the lowest crossover with the pump at 0.9 to 3.68, 3.94 and 3.81 MHz at tt, ss and ff
+       (oscillator_gain_knee-try1 to try4, oscillator_gain_temperature-try1 to try3). It was taken out again,
+       because the whole transistor loop then fitted a loop gain 1.19 times the model's (note
+       vco_bias-tuning_candidate_loop).
      - crossover_low_spread and crossover_high_spread (model bench, every corner), the vco bench's
-       gain_ratio_min/max and kvco_temperature_ratio_min/max, and the slow, cold crossing (make crossings).
+       gain_ratio_min/max and kvco_temperature_ratio_min/max, and the slow, cold crossing, open as
+       oscillator_gain_knee, oscillator_gain_temperature and crossing_ss_cold in signoff/pending.
    * - 52
      - The jitter bench's check of the ring's gains to vbp and vbn compared held-bias transient gains with a
        transient Kvco, so it could not test the impulse sensitivity's scale.
@@ -507,7 +509,7 @@ what covers each case in this project today. Where a case is still open, it says
      - At 0.665 V a band picked 4.5 % from mid-window plus a 3 % drift needs 7.5 % of travel against 7.3 % to
        60 mV inside VH, less where the local gain falls towards VH.
      - moderate
-     - The drift target is a reach at the local gain, in practice 2.5 %. The drift is 2.28, 4.59 and 4.47 % at
+     - The drift target is a reach at the local gain, in practice 2.5 %. The drift is 2.12, 5.11 and 4.38 % at
        tt, ss and ff, and the matched reference's even rise over the corners (1.15 to 1.17) is the fix that
        the tries point to (oscillator_drift-try1 to try3).
      - search_margin (vco bench, every corner, and at the crossings), open as oscillator_drift in

@@ -44,44 +44,15 @@ C_fast_b fast_b vss {cwire}
 C_fast_mid fast_mid vss {cwire}
 
 * band-centre and tuning currents
-* Vctrl drives an nmos that adds current to vbp and a pmos that takes it away, each with a resistor in its
-* source. Without the resistors the nmos slope kept rising into the top of the window while the ring's
-* df/dI fell there. With them each arm's slope is nearly flat once it conducts, and the arms cross over
-* near mid-window.
+* Vctrl drives an nmos that adds current to vbp and a pmos that takes it away. Each is strongest at
+* one end of the window, so their summed slope stays close to flat across it.
 Nn_ref vbp ref_filt vss vss nmos_lvt l=100n nfin=216 asej=2.3328e-13 adej=2.3328e-13 psej=28944n pdej=28944n  $ copy of Nn_div, band-centre current, sized with the ring's fixed load
-Nn_tune vbp vctrl tune_src vss nmos_rvt l=60n nfin=166 asej=1.7928e-13 adej=1.7928e-13 psej=22244n pdej=22244n  $ slope in the upper half of the window
-R_tune tune_src tune_deg {270*rscale}
-Nn_tune_en tune_deg bias_en vss vss nmos_rvt l=20n nfin=24 asej=2.592e-14 adej=2.592e-14 psej=3216n pdej=3216n  $ enable
-Np_tune vbp vctrl ptune_src vdd pmos_rvt l=60n nfin=112 asej=1.2096e-13 adej=1.2096e-13 psej=15008n pdej=15008n  $ slope in the lower half of the window
-R_ptune ptune_src ptune_deg {270*rscale}
-Np_tune_en ptune_deg en_b vdd vdd pmos_rvt l=20n nfin=36 asej=3.888e-14 adej=3.888e-14 psej=4824n pdej=4824n  $ enable
+Nn_tune vbp vctrl tune_src vss nmos_lvt l=60n nfin=22 asej=2.376e-14 adej=2.376e-14 psej=2948n pdej=2948n  $ lvt, carries the slope in the upper half of the window, sets the hot count difference of band 0 at ss
+Nn_tune_en tune_src bias_en vss vss nmos_rvt l=20n nfin=24 asej=2.592e-14 adej=2.592e-14 psej=3216n pdej=3216n  $ enable
+Np_tune vbp vctrl ptune_src vdd pmos_lvt l=60n nfin=9 asej=9.72e-15 adej=9.72e-15 psej=1206n pdej=1206n  $ lvt, takes current off vbp in the lower half of the window
+Np_tune_en ptune_src en_b vdd vdd pmos_rvt l=20n nfin=36 asej=3.888e-14 adej=3.888e-14 psej=4824n pdej=4824n  $ enable
 C_tune_src tune_src vss {cwire}
-C_tune_deg tune_deg vss {cwire}
 C_ptune_src ptune_src vss {cwire}
-C_ptune_deg ptune_deg vss {cwire}
-
-* tuning gain against temperature
-* From 0 to 105 C the ring's df/dI at the band-centre current falls to about 0.8, so the tuning slope has to
-* rise by a fifth to hold the Kvco. Each arm has a smaller copy whose current is mirrored back onto vbp
-* against it, through a mirror from a high-threshold diode to a low-threshold output. That mirror's gain
-* goes as the exponential of the threshold gap over nUt and falls as the temperature rises, so less of each
-* arm is taken back when hot.
-Nn_tune_copy tune_mirror vctrl tune_copy_src vss nmos_lvt l=60n nfin=76 asej=8.208e-14 adej=8.208e-14 psej=10184n pdej=10184n  $ copy of the nmos arm
-R_tune_copy tune_copy_src tune_copy_deg {1200*rscale}
-Nn_tune_copy_en tune_copy_deg bias_en vss vss nmos_rvt l=20n nfin=8 asej=8.64e-15 adej=8.64e-15 psej=1072n pdej=1072n  $ enable
-Np_tune_diode tune_mirror tune_mirror vdd vdd pmos_rvt l=60n nfin=100 asej=1.08e-13 adej=1.08e-13 psej=13400n pdej=13400n  $ high-threshold diode
-Np_tune_back vbp tune_mirror vdd vdd pmos_slvt l=60n nfin=11 asej=1.188e-14 adej=1.188e-14 psej=1474n pdej=1474n  $ slvt output, its gain falls with temperature
-Np_ptune_copy ptune_mirror vctrl ptune_copy_src vdd pmos_lvt l=60n nfin=61 asej=6.588e-14 adej=6.588e-14 psej=8174n pdej=8174n  $ copy of the pmos arm
-R_ptune_copy ptune_copy_src ptune_copy_deg {544*rscale}
-Np_ptune_copy_en ptune_copy_deg en_b vdd vdd pmos_rvt l=20n nfin=12 asej=1.296e-14 adej=1.296e-14 psej=1608n pdej=1608n  $ enable
-Nn_ptune_diode ptune_mirror ptune_mirror vss vss nmos_lvt l=60n nfin=100 asej=1.08e-13 adej=1.08e-13 psej=13400n pdej=13400n  $ high-threshold diode
-Nn_ptune_back vbp ptune_mirror vss vss nmos_slvt l=60n nfin=30 asej=3.24e-14 adej=3.24e-14 psej=4020n pdej=4020n  $ slvt output, its gain falls with temperature
-C_tune_mirror tune_mirror vss {cwire}
-C_tune_copy_src tune_copy_src vss {cwire}
-C_tune_copy_deg tune_copy_deg vss {cwire}
-C_ptune_mirror ptune_mirror vss {cwire}
-C_ptune_copy_src ptune_copy_src vss {cwire}
-C_ptune_copy_deg ptune_copy_deg vss {cwire}
 
 * mirrors to the ring
 Np_bp vbp vbp vdd vdd pmos_slvt l=80n nfin=144 asej=1.5552e-13 adej=1.5552e-13 psej=19296n pdej=19296n  $ 1:1 with the ring pmos starve

@@ -302,3 +302,24 @@ def test_gain_agreement_garbled_input_fails():
     for args in ((np.nan, 7.4e9), (7.4e9, 0.0), (7.4e9, np.inf)):
         with pytest.raises(MeasureError):
             noise.gain_agreement(*args)
+
+
+def test_phase_slip_of_kicks_on_and_off_the_carrier():
+    intended = (np.arange(16) + 0.5) / 16
+    # a common offset, wrapped past the end of the cycle, is no slip
+    assert noise.phase_slip((intended + 0.9) % 1.0, intended) == pytest.approx(0.0, abs=1e-12)
+    # a ring 1 % slow slips 0.03 cycle from kick to kick over three cycles between kicks
+    drifted = (intended - 0.03 * np.arange(16)) % 1.0
+    assert noise.phase_slip(drifted, intended) == pytest.approx(0.225, abs=1e-9)
+    # one kick 0.05 cycle late, in either order of the arrays' roles
+    late = intended.copy()
+    late[5] += 0.05
+    assert noise.phase_slip(late, intended) == pytest.approx(0.05 * 15 / 16, abs=1e-4)
+    assert noise.phase_slip(intended, late) == pytest.approx(0.05 * 15 / 16, abs=1e-4)
+
+
+def test_phase_slip_garbled_input_fails():
+    with pytest.raises(MeasureError):
+        noise.phase_slip([0.1, 0.2], [0.1])
+    with pytest.raises(MeasureError):
+        noise.phase_slip([0.1, float("nan")], [0.1, 0.2])

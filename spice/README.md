@@ -85,8 +85,6 @@ each into repeated instances of the unit below, with a delvtrand each.
 | ring_stage, vco_bias | Nn_starve, Nn_bn (108 fins each) | nmos_slvt, l = 80 nm, 1 fin |
 | vco_bias | Np_div (180 fins) | pmos_slvt, l = 100 nm, 1 fin |
 | vco_bias | Nn_div (60 fins), Nn_ref (216 fins) | nmos_lvt, l = 100 nm, 1 fin |
-| vco_bias | tuning arms Nn_tune (166 fins) and Np_tune (112 fins) | nmos_rvt and pmos_rvt, l = 60 nm, 1 fin |
-| vco_bias | arm copies Nn_tune_copy (76 fins), Np_ptune_copy (61 fins), their diodes Np_tune_diode, Nn_ptune_diode (100 fins each) and outputs Np_tune_back (11 fins), Nn_ptune_back (30 fins) | their own kinds, l = 60 nm, 1 fin |
 | clock_buffer | stages 1 to 3 (2, 4 and 10 fins) | 1 fin |
 | clock_buffer | output stage, 26 fins | 2 fins |
 | comparator | preamplifier input pair Nprep, Npren (32 fins), its loads Nloadn, Nloadp (20 fins) and Ncrossn, Ncrossp (10 fins); latch input pair Ninp, Ninn (12 fins) and latch Nlatx, Nlaty, Nlupx, Nlupy (6 fins) | 1 fin |
@@ -115,9 +113,9 @@ The vco bench gives the spread of the band-centre current over 30 seeds (referen
 at mid-window drives a copy of the ring's pmos starve device that has no offset of its own, and the bias keeps its
 devices whole at the mean offset of their units, as below. The diode pair, Nn_ref and the mirror Np_bp take most
 of it (14, 9.4, 9.6 and 4.1 % of current for 10 mV on the whole of Nn_ref, Nn_div, Np_bp and Np_div at tt, 0 C).
-The enables are single instances with 10 mV each.
+The tuning devices and the enables are single instances with 10 mV each, so Nn_tune alone adds about 1.5 %.
 The bias's units were 12 fins until the reference was judged by its spread. A 12-fin unit at 80 to 100 nm with
-10 mV of its own overstates a device of that area, and with such units the bias, with its earlier tuning devices, gave 5.7 % at tt.
+10 mV of its own overstates a device of that area, and with such units the diode pair gave 5.7 % at tt.
 
 The duty adjuster would be 360 instances a seed if split, so its benches keep every device whole and give it
 the mean of the offsets that its units would have drawn (mismatch.averaged). Units in parallel share gate and

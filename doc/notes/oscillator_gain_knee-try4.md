@@ -55,3 +55,7 @@ Runs: benches/dev/tune_dc.py at tt and ss, the vco bench by hand at tt, ss and f
 deck at tt. The model, loop and power benches and the doubled-wire rows were not run.
 
 Kept: yes, as the candidate. The local Kvco at tt and ff is still short at the top of the window at 105 C.
+
+It went into vco_bias and came out again the same day: the whole transistor loop at tt started 74.6 MHz off
+its target and fitted a loop gain 1.19 times the model's, against the row agreement_gain's 0.9 to 1.1 (note on
+the flat tuning path and the whole loop).

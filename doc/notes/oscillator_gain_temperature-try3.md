@@ -29,3 +29,7 @@ Runs: benches/dev/mirror_flavours.sp, benches/dev/vco_bias_tune_dc.sp and benche
 the vco bench by hand at tt and ss, and with the sizes of try 4 for the gain knee at tt, ss and ff.
 
 Kept: the scheme is kept, with the sizes of try 4 for the gain knee.
+
+With the sizes of try 4 it went into vco_bias and came out again the same day, since the whole transistor loop
+at tt then missed agreement_gain (note on the flat tuning path and the whole loop). The vco bench's ratio in
+Hz per volt, which the loop sees, is 0.956 to 0.980 at tt, 1.048 to 1.108 at ss and 0.894 to 0.903 at ff.
