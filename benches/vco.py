@@ -186,10 +186,10 @@ def starve_copy(netlist, node, seed):
 
 
 def reference_deck(corner, netlist, temperature, state):
-    """Every seed's bias, each device at the mean offset of its units (mismatch.averaged, a third of the split
-    deck's time), with Vctrl at mid-supply, each driving a starve copy without an offset of its own. Every copy
-    starts its operating-point search from the nominal bias's state, without which the deck of 30 copies did not
-    converge at ff, 0 C."""
+    """Every seed's bias, each device at the mean offset of its units (mismatch.averaged, which ran in a sixth of
+    the time of a deck split into 12-fin units), with Vctrl at mid-supply, each driving a starve copy without an
+    offset of its own. Every copy starts its operating-point search from the nominal bias's state, without which
+    the deck of 30 copies did not converge at ff, 0 C."""
     lines = [f".temp {temperature}", "vsupply vdd 0 {vdd}", "ven bias_en 0 {vdd}", "vvctrl vctrl 0 {vdd/2}"]
     for seed in mismatch.SEEDS:
         lines += [mismatch.averaged(netlist, "vco_bias", seed, f"vco_bias_seed{seed}"),

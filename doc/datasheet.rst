@@ -591,7 +591,7 @@ stretch rows are in their own table below.
 
 One row of the specification is missed at every corner: supply_pushing, the ring's frequency change with vdd
 at fixed Vctrl and code, at 2.9 to 4.3 times its Kvco against 1.0 (see Supply pushing). It stands in
-signoff/pending after five recorded tries, with the reason. The corrector's rows dcc_duty_low and dcc_duty_high
+signoff/pending after nine recorded tries, with the reason. The corrector's rows dcc_duty_low and dcc_duty_high
 hold at every corner with the seven-bit adjuster (see Duty-cycle correction), and dcc_settle is met on the logic
 bench. Standby is not built yet, so its rows (standby_power, relock_time) are listed in signoff/pending as not built. Every other row of the specification and of the project
 holds at every corner at which it is judged.
@@ -644,9 +644,18 @@ The tuning curves and the table are from the vco bench's runs in the CI run.
      - 0.72 to 1.15
 
 The gain is given as the frequency's relative change a volt (f/V). Three figures of the oscillator are still
-outside the design targets, though the rows that depend on them hold: the drift at ss and ff (target 3 %), the
+outside the design targets, though the rows that depend on them hold: the drift at ss and ff (target 2.5 %), the
 local gain at the ends of the window (target 0.75 to 1.25 of the two-point value), and the gain at 105 C, about 0.7
-of its 0 C value (target +-10 %). The design notes in doc/notes hold the tries made on each.
+of its 0 C value (target +-10 %, printed by the bench as kvco_temperature_ratio_min and _max in Hz per volt). A
+tuning path with resistors in its arms and copies taken back through mirrors whose gain falls with temperature
+met the last target on the vco bench and lifted the lowest crossover with the pump at 0.9 to 3.68 MHz or more,
+but with its 415 fins of gate on Vctrl the whole transistor loop then fitted a loop gain 1.19 times the model's,
+so it is not in the tree (note vco_bias-tuning_candidate_loop). The design notes in doc/notes hold the tries made
+on each target.
+
+The vco bench also runs the bias at mid-window over 30 seeds of 10 mV on every unit and prints the spread of the
+starve current it sets (row reference_spread, at most 3 %). The diode pair and its mirrors are drawn from 1-fin
+units, listed in spice/README.md with every other matched device.
 
 Supply pushing
 ~~~~~~~~~~~~~~
@@ -654,13 +663,20 @@ Supply pushing
 The vco bench also runs every code at both temperature ends with every supply of its deck 10 mV below and above
 vdd, Vctrl held at mid-window, and divides the frequency change a volt by the code's two-point Kvco. The row allows
 1.0. The ring moves 3.43, 4.27 and 2.93 times its Kvco at tt, ss and ff, worst on code 0, so the row is missed.
-Most of it comes through the band-centre diodes across the supply, and the rest through the ring itself, whose own
-pushing differs by about 2 Kvco between the codes. The row was tried five times (records supply_pushing-try1 to
-try5 and the note on rows missed at release). The second self-biased band-centre reference took the ratio to 1.54
-at tt, but its current moves 12.4 % (sigma) under threshold mismatch against 1.7 % for the diode pair, so it is not
-kept (note vco_bias-self_biased_reference). The reference spur row holds because its bench runs from a clean
-supply. A tone of 1 mV on the supply at 250 MHz would give a sideband of about -25 dBc at this pushing, so the
-supply of the IP must be filtered well below that until the reference is replaced.
+About 3 of it comes through the band-centre diodes across the supply, on every code. The rest is the ring's own
+pushing, which at a fixed starve current runs from +0.34 f/V on code 0 to -1.74 f/V on code 8 at tt and 0 C
+(note ring_stage-unit_pushing). Charge stored on the starve nodes while the inverter's device is off reaches
+the output at each edge and grows with the supply, which pushes code 0 up, and every band unit dilutes that
+share. The rvt varactors add the rest, because their charge grows faster than the swing. The row was tried nine
+times (records supply_pushing-try1 to try9). Units of slvt varactors with varactors on the starve nodes halve
+the spread between the codes (try 9), and a matched self-biased reference took the ratio to 1.31 at tt
+(oscillator_reference-try3), but neither is in the tree: the units cost the slow codes their gain with the
+diode pair still in place, and the reference rests on an ideal resistor. The reference spur row holds because its
+bench runs from a clean supply. A tone of 1 mV on the supply at 250 MHz would give a sideband of about -25 dBc at
+this pushing, so the supply of the IP must be filtered well below that until the reference is replaced.
+
+pll_core puts the bias and the ring on one vdd and one vss net. A layout must tie them at the ring, since 10 mV
+between the bias's vdd and the ring's moves the pmos starve current by 11 % (tt, 0 C, by hand).
 
 Calibration
 -----------
@@ -770,8 +786,16 @@ ngspice has no periodic noise analysis, so the random jitter is an estimate. The
 from 48 small charge kicks in one transient, the device noise from .noise at 24 points of the cycle with BSIM-CMG's
 default noise parameters (the kit's model cards carry none), and the bias, pump, filter resistor and a stated 150
 fs of divider and detector edge jitter are further sources. The model's closed loop shapes each. Reference noise is
-excluded. The bench also checks its own bias path: the ring's gain to Vctrl through the impulse sensitivity at vbp
-and vbn must lie within 15 % of the transient Kvco, and it is 0.979 of it.
+excluded. The bench also checks its own bias path: the ring's gain to Vctrl through its transient gains at vbp
+and vbn must lie within 15 % of the transient Kvco, and it is 0.979 of it. That check can't test the impulse
+sensitivity's scale, so the bench also takes the ring's gains to vbp and vbn from the sensitivity itself. The
+held ring of the noise runs is driven through the clean cycle, once as it is and once with each bias net 10 mV
+higher, and the change of the current into each node at every step of the cycle, weighted by the sensitivity,
+gives the gain. It reads 0.944 and 1.052 of the transient gains to vbp and vbn, and through the bias's own
+slopes 0.991 of the transient Kvco (isf_gain_vbp_ratio, isf_gain_vbn_ratio, isf_kvco_ratio, by hand at tt). Each
+kick is placed at its charge's centre, 1.5 time steps after its start, and the bench fails if the kicks slip
+more than half a kick spacing from the phases they were timed for, as they do when the ring runs off the
+carrier at the calibrated lock voltage.
 
 .. image:: plots/phase_noise.png
 

@@ -288,7 +288,7 @@ what covers each case in this project today. Where a case is still open, it says
        reference moves only -0.8 to +1.1 % per 10 mV and brings the ratio to 1.54 at tt, but its current
        moves 12.4 % (sigma) under mismatch against 1.7 % for the diode pair, so it is not kept. The ring's
        own pushing differs by about 2 Kvco between the codes, so a bias term that is the same for every
-       code cannot bring every code within 1.0.
+       code cannot bring every code within 1.0. Case 50 has the later tries.
      - supply_pushing row (vco bench, every corner), open in signoff/pending.
    * - 31
      - The jitter estimate of 4.66 ps left 0.7 dB to the 5 ps row, so 16 % more thermal noise than the

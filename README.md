@@ -32,7 +32,7 @@ the ring and the clock buffer.
 | coverage | at least 60 mV | 86.4 / 75.3 / 73.0 mV | vco | schematic | met |
 | search margin (project row) | at least 60 mV | 90.2 / 104.6 / 76.5 mV | vco | schematic | met |
 | bias start from off (project row) | at most 2304 ns | 15.8 / 24.7 / 9.1 ns | vco | schematic | met |
-| supply_pushing | at most 1.0 Kvco | 3.43 / 4.27 / 2.93 | vco | schematic | missed at every corner after five recorded tries |
+| supply_pushing | at most 1.0 Kvco | 3.43 / 4.27 / 2.93 | vco | schematic | missed at every corner after nine recorded tries |
 | crossover_low | at least 3 MHz | 3.44 / 3.35 / 3.89 MHz | model | model | met |
 | crossover_high | at most 15 MHz | 11.51 / 10.85 / 12.48 MHz | model | model | met |
 | phase_margin | at least 45 deg | 53.8 / 49.7 / 52.3 deg | model | model | met |
