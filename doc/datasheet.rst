@@ -1494,12 +1494,14 @@ CPU-minutes in the CI run at 358e291 with longer held decks, against 10.4 to 10.
 CI
 --
 
-The last CI run is .ci/run in a clean clone of commit 0e0e392, with an empty HOME: the venv, 515 pytest tests and
-``signoff run`` with every bench above and the five planted faults. It took 72.1 minutes of wall time on 8 cores
-(4326 s, exit code 0): 40 minutes of benches (spec check), then 31 minutes of fault reruns, each fault's corners
-one after another on one core, the dcc bench's reruns under the planted detector fault last. spec has 46 of 49
-items met, and the other three (supply_pushing and the two standby rows) are in signoff/pending, so the verdict is
-SIGNOFF OPEN. All five faults are caught. The figures on this page and in the README come from this run. The run
-before it, at e17a448, stopped on two benches: the jitter bench's kicks missed their node while only the
-calibration carried the duty adjuster, and the flow's own make took the jobserver flags of a make -j2 around
-pytest and the sign-off; 0e0e392 mends both.
+The last CI run is .ci/run in a clean clone of commit 3999068, with an empty HOME: the venv, 532 pytest tests and
+``signoff run`` with every bench above and the five planted faults. It took 108.9 minutes of wall time on 8 cores
+(6534 s, exit code 0): 60 minutes of benches (spec check), then 47 minutes of fault reruns, each fault's
+corners one after another on one core. spec has 47 of 50 items met, and the other three (supply_pushing and the
+two standby rows) are in signoff/pending, so the verdict is SIGNOFF OPEN. All five faults are caught. The run is past the 75 minutes that
+CI allows. Its netlists are those of 0e0e392 but for the vco bench's new reference spread (about 0.2 CPU-minutes
+a run) and the jitter bench's sensitivity gains (about 5 CPU-seconds), and every bench took 1.4 to 1.9 times the
+CPU of that run (loop_tt 43.2 against 26.8 CPU-minutes), so the machine was slower, which is the spread that the
+plan's cost figures allow between machines (bench_budgets in signoff/pending). Every row's figure is the same as
+in the run at 0e0e392, which passed in 72.1 minutes (4326 s), so the plots and the bench times above still come
+from that run.

@@ -70,9 +70,10 @@ the ring and the clock buffer.
 
 The analog figures are from the schematic (transistor netlists with estimated wire loads, no layout) or from
 the model fitted to it at the same corner; the logic's flow figures are from its routed layout. All come from
-one `signoff run` of the configuration in a clean clone through .ci/run at commit 0e0e392, which passed in 72.1
-minutes of wall time on 8 cores (40 minutes of benches, 31 of fault reruns, every fault caught; see the
-datasheet's CI section). The buffer and dcc
+one `signoff run` of the configuration in a clean clone through .ci/run at commit 3999068 (exit code 0,
+108.9 minutes of wall time on 8 cores: 60 minutes of benches, 47 of fault reruns; all five faults are caught; see the
+datasheet's CI section, which says why that run is past 75 minutes). The figures are those of the run at 0e0e392, which
+passed in 72.1 minutes. The buffer and dcc
 benches' figures are over 30 mismatch seeds of 10 mV sigma on every device. Every binding row that has a
 doubled-wire stretch row holds with every wire load doubled, except supply pushing. The jitter figure is an
 estimate from device noise, with reference noise excluded.
