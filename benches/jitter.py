@@ -249,8 +249,9 @@ def ring_bias_currents(folder, corner, cal, nodes, bias, waves, period):
     edges, which 24 points of the cycle would sample unevenly.
 
     Held at DC points instead, the ring gives the same charge a cycle within 1 % but not at the same moments, and
-    the gain weighs the current against a Gamma that changes sign within a few ps. The DC points read the gain to
-    vbp at 1.38 of the transient gain where the driven cycle reads 0.79, so the gains come from the driven cycle."""
+    the gain weighs the current against a Gamma that changes sign within a few ps. With Gamma placed at the kicks'
+    start, the DC points read the gain to vbp at 1.38 of the transient gain where the driven cycle read 0.79 (0.944
+    once Gamma sits at the kicks' centre), so the gains come from the driven cycle."""
     lines = held_ring(cal) + driven_holds(nodes + bias, waves, period)
     step = period / len(waves[nodes[0]])
     tran = f"tran {step:.6e} {DRIVE_CYCLES * period:.6e} 0 {step:.6e}"
@@ -457,10 +458,9 @@ def main():
         points = cycle_points(clean_data, cycle, nodes + bias)
         device = ring_noise(folder, corner, cal, nodes, bias, points)
         ring_free = np.zeros_like(OFFSETS)
-        grids = {}
         for node in nodes:
             phases, samples, q_max = sensitivity[node]
-            gamma = grids[node] = noise.on_grid(phases, samples, NOISE_POINTS)
+            gamma = noise.on_grid(phases, samples, NOISE_POINTS)
             white, flicker = device[node]
             ring_free += noise.ring_phase_noise(OFFSETS, gamma, white, flicker, q_max)
             effective = np.sqrt(np.sum(np.mean(gamma * np.sqrt(flicker), axis=1) ** 2) / np.sum(flicker.mean(axis=1)))
