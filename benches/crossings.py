@@ -26,6 +26,14 @@ CROSSINGS = {
 CWIRE = 0.15e-15
 
 BENCHES = ("vco", "model", "buffer")
+# where a bench's deck differs from pll_core, said below its table
+DECK_NOTES = {
+    "vco": "The vco bench's ring deck loads ring node n2 with the clock buffer's first stage, where pll_core puts "
+           "the duty adjuster at code 64, so its ring runs about 0.6 % slower than the core's. Its "
+           "search_margin_mv is measured without the adjuster. With the adjuster, as in the core, the margin is "
+           "lower. No crossing was run with the adjuster, which took the margin at the ff corner from 76.5 to "
+           "61.4 mV (vco bench by hand, vco_deck_adjuster in signoff/pending).",
+}
 TAIL_LINES = 20
 WIDTH = 112
 
@@ -276,6 +284,8 @@ def table_text(results):
         rows.append(["wall minutes", *[f"{runs[name]['wall_minutes']:.1f}" for name in crossings]])
         rows.append(["CPU minutes", *[f"{runs[name]['cpu_minutes']:.1f}" for name in crossings]])
         lines += [bench, "-" * len(bench), ""] + grid(rows) + [""]
+        if bench in DECK_NOTES:
+            lines += paragraph(DECK_NOTES[bench])
         absent = [name for name in CROSSINGS if name not in runs]
         if absent:
             lines += paragraph(f"Not run at {', '.join(absent)}.")

@@ -5,7 +5,8 @@ Reads the values that signoff wrote for every row and corner of a CI run. The re
 the specification and of the project its worst figure over the corners, the margin to its limit, the corner
 and run that gave it, and whether it comes from the model, the schematic, an estimate or a layout. The
 doubled-wire table sets each binding row's figure and margin at 0.15 fF beside those of its doubled-wire
-stretch row (NAME_2x) at 0.3 fF. Each table replaces what stands between its two marker comments."""
+stretch row (NAME_2x) at 0.3 fF. A row whose bench deck differs from pll_core says so in both tables. Each
+table replaces what stands between its two marker comments."""
 
 import csv
 import sys
@@ -24,6 +25,12 @@ SOURCES = {
     "vco": "schematic", "loop_tt": "schematic", "loop_short": "schematic", "power": "schematic",
     "buffer": "schematic", "dcc": "schematic", "lock_fit": "schematic, ring fitted", "model": "model", "model_kat": "model",
     "jitter": "estimate", "logic": "RTL on the model", "reset": "RTL", "flow": "layout of the logic",
+}
+# rows whose bench deck differs from pll_core, with what the core's deck gave
+DECK_NOTES = {
+    "search_margin": "measured without the duty adjuster that pll_core puts on ring node n2. With it, the vco "
+                     "bench at ff and 0.15 fF gave 61.4 mV (by hand, vco_deck_adjuster in signoff/pending), and "
+                     "no other corner or wire load was run with it",
 }
 
 
@@ -131,6 +138,8 @@ def results_table(values, limits, pending, commit):
             state = "missed, pending"
         else:
             state = "missed"
+        if name in DECK_NOTES:
+            state = f"{state}, {DECK_NOTES[name]}"
         lines += [f"   * - {label}", f"     - {bound(low, high, unit)}", f"     - {value:.4g} {unit}".rstrip(),
                   f"     - {room:+.4g}", f"     - {corner}", f"     - {bench}", f"     - {SOURCES[bench]}",
                   f"     - {state}"]
@@ -159,7 +168,8 @@ def wire_table(values, limits, commit):
                     continue
                 value = worst(found, low, high)
                 cells.append(f"{value:.4g} ({margin(value, low, high):+.3g}), {bench}")
-        lines += [f"   * - {name}", f"     - {bound(low, high, unit)}", *[f"     - {cell}" for cell in cells]]
+        label = f"{name}, {DECK_NOTES[name]}" if name in DECK_NOTES else name
+        lines += [f"   * - {label}", f"     - {bound(low, high, unit)}", *[f"     - {cell}" for cell in cells]]
     if missing:
         raise TableError(f"no doubled-wire value for {', '.join(missing)}")
     return "\n".join(lines) + "\n"

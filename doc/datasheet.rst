@@ -545,7 +545,7 @@ stretch rows are in their own table below.
      - ff
      - vco
      - schematic
-     - met
+     - met, measured without the duty adjuster that pll_core puts on ring node n2. With it, the vco bench at ff and 0.15 fF gave 61.4 mV (by hand, vco_deck_adjuster in signoff/pending), and no other corner or wire load was run with it
    * - reference_spread (project row)
      - <= 3 %
      - 2.794 %
@@ -1349,7 +1349,7 @@ judge the row.
      - 50.1 (+0.895), dcc
      - 50.1 (+0.901), dcc
      - 50.15 (+0.852), dcc
-   * - search_margin
+   * - search_margin, measured without the duty adjuster that pll_core puts on ring node n2. With it, the vco bench at ff and 0.15 fF gave 61.4 mV (by hand, vco_deck_adjuster in signoff/pending), and no other corner or wire load was run with it
      - >= 60 mV
      - 90.17 (+30.2), vco
      - 86.46 (+26.5), vco
@@ -1361,12 +1361,15 @@ judge the row.
 .. end doubled-wire table
 
 Every binding row that has a doubled-wire stretch row holds at 0.3 fF at every corner, and so do the lock time
-and the project's search margin (74.7 mV at ff), except supply_pushing, which misses at both wire loads. The
-margins move little: the coverage margin loses 0.8 mV at ss, the lowest crossover with the pump at 0.9 loses
-0.001 MHz at ss, and the reference spur at ff loses 1.5 dB. The remaining binding rows have no doubled-wire run.
-The whole transistor loop (lock_typical, agreement_typical and agreement_gain) runs once at tt, and the logic,
-reset and known-answer rows hold no wire. The ring's devices are large enough that the wire load is a small
-share of each node's capacitance.
+and the project's search margin (73.45 mV at ff), except supply_pushing, which misses at both wire loads. Every
+search margin here is measured without the duty adjuster that pll_core puts on ring node n2. With the adjuster
+the margin is lower. At ff and 0.15 fF it fell from 76.5 to 61.4 mV (vco bench by hand, vco_deck_adjuster in
+signoff/pending), and no search margin at 0.3 fF was run with it. The margins move little: the coverage
+margin loses 0.8 mV at ss, the lowest crossover with the pump at 0.9 loses 0.001 MHz at ss, and the reference
+spur at ff loses 1.5 dB. The remaining binding rows have no doubled-wire run. The whole transistor loop
+(lock_typical, agreement_typical and agreement_gain) runs once at tt, and the logic, reset and known-answer rows
+hold no wire. The ring's devices are large enough that the wire load is a small share of each node's
+capacitance.
 
 Device models and lengths
 -------------------------
@@ -1396,7 +1399,10 @@ Three figures miss a row there:
 * The supply pushing is 2.9 to 4.3 times Kvco, as at the corners (supply_pushing).
 * The search margin at ff, 105 C and 0.665 V is 58.1 mV against 60 mV (34.1 mV on the second cut). At N = 28
   the band searched at 0 C runs faster at 105 C, because at the low supply the lvt reference's current rises
-  with temperature. It is listed as crossing_ff_hot_low in signoff/pending.
+  with temperature. The vco bench measures it without the duty adjuster that pll_core puts on ring node n2.
+  With the adjuster, as in the core, the margin there is lower. The crossing was not run with the adjuster,
+  which took the margin at the ff corner from 76.5 to 61.4 mV. It is listed as crossing_ff_hot_low in
+  signoff/pending.
 * The lowest crossover with the pump at 0.9 of its fit is 2.92 MHz at ss, 0 C and 0.665 V with passives 20 %
   up, against 3 MHz (3.21 MHz with the pump at its fit). The trim target of 1170 is the highest that lets band 0
   trim at ss and 105 C, so this case has no room left. It is listed as crossing_ss_cold.

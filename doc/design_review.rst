@@ -514,3 +514,9 @@ what covers each case in this project today. Where a case is still open, it says
        the tries point to (oscillator_drift-try1 to try3).
      - search_margin (vco bench, every corner, and at the crossings), open as oscillator_drift in
        signoff/pending.
+   * - 56
+     - The documents gave the vco bench's search margins, whose ring deck lacks the duty adjuster on n2, as the
+       core's.
+     - minor
+     - Each figure says so. With the adjuster, ff gives 61.4 mV.
+     - search_margin, open as vco_deck_adjuster in signoff/pending.

@@ -32,6 +32,9 @@ def test_figure_is_read_and_tabled(tmp_path):
     assert row.split() == ["cover_margin_mv", "71.25"]
     assert "Not run at ff_hot_low, ff_passives_high, ss_passives_low." in text
     assert "No run of model or buffer is recorded." in text
+    note = crossings.paragraph(crossings.DECK_NOTES["vco"])[0]
+    assert "duty adjuster" in crossings.DECK_NOTES["vco"]
+    assert text.index("cover_margin_mv") < text.index(note)
 
 
 def test_failed_run_is_kept_with_its_last_lines(tmp_path):
@@ -49,6 +52,7 @@ def test_failed_run_is_kept_with_its_last_lines(tmp_path):
     assert status.split() == ["exit", "status", "0", "1,", "failed"]
     assert "The run at ff_hot_low failed with exit status 1" in text
     assert "   ModelError: search failed" in text
+    assert "duty adjuster" not in text
 
 
 @pytest.mark.parametrize("text", [

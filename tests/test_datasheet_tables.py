@@ -147,3 +147,30 @@ def test_pending_rows_read_only_row_keys():
     text = ("ninebandclock:spec:detector_gain   18 % at tt\nfault_layout   not built\n"
             "oscillator_drift   2.2 %\n\nninebandclock:spec:search_replica   1 at ss\n")
     assert datasheet_tables.pending_rows(text) == {"detector_gain", "search_replica"}
+
+
+def test_deck_note_stands_in_its_row_alone():
+    limits = datasheet_tables.rows(LIMITS + """
+[[spec]]
+name = "search_margin"
+figure = "vco.search_margin_mv"
+min = 60
+unit = "mV"
+[[spec]]
+name = "search_margin_2x"
+figure = "vco.search_margin_mv"
+min = 60
+stretch = true
+""")
+    values = {("coverage", "tt"): [84.4], ("coverage_2x", "tt"): [83.6], ("reference_spur", "tt"): [-64.3],
+              ("reference_spur_2x", "tt"): [-63.1], ("search_margin", "ff"): [76.5],
+              ("search_margin_2x", "ff"): [73.4]}
+    note = datasheet_tables.DECK_NOTES["search_margin"]
+    assert "duty adjuster" in note and "61.4 mV" in note
+    results = datasheet_tables.results_table(values, limits, set(), "abc1234")
+    assert results_cells(results, "search_margin")[-1] == f"met, {note}"
+    assert results_cells(results, "coverage")[-1] == "met"
+    wires = datasheet_tables.wire_table(values, limits, "abc1234")
+    assert f"   * - search_margin, {note}" in wires.splitlines()
+    assert "   * - coverage" in wires.splitlines()
+    assert wires.count(note) == 1 and results.count(note) == 1

@@ -30,7 +30,7 @@ the ring and the clock buffer.
 | Row | Limit | tt / ss / ff | Bench | Source | State |
 |---|---|---|---|---|---|
 | coverage | at least 60 mV | 86.4 / 75.3 / 73.0 mV | vco | schematic | met |
-| search margin (project row) | at least 60 mV | 90.2 / 104.6 / 76.5 mV | vco | schematic | met |
+| search margin (project row) | at least 60 mV | 90.2 / 104.6 / 76.5 mV, measured without the duty adjuster that pll_core puts on ring node n2. With it, 61.4 mV at ff (vco bench by hand), and tt and ss were not run with it | vco | schematic | met |
 | reference spread over 30 seeds (project row) | at most 3 % sigma | 2.53 / 2.79 / 2.31 % | vco | schematic | met |
 | bias start from off (project row) | at most 2304 ns | 15.8 / 24.7 / 9.1 ns | vco | schematic | met |
 | supply_pushing | at most 1.0 Kvco | 3.43 / 4.27 / 2.93 | vco | schematic | missed at every corner after nine recorded tries |
