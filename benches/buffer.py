@@ -13,9 +13,14 @@ import spicelib
 PERIOD = 1 / 7.5e9
 EDGE_SHARE = 0.35
 SOURCE_RESISTANCE = 1e3
-DUTY_CYCLES = 6
-DUTY_SKIP = 2
-DUTY_STEPS = 200
+# Every wave is measured from its own second rising edge. The first output cycle after the operating point
+# is up to 0.28 % off at ss with doubled wires, where the first edge comes 1.02 periods in, and the second is
+# within 0.002 % of the later ones. Four cycles leave two whole periods at tt and one at ss with doubled wires.
+DUTY_CYCLES = 4
+# 100 steps a cycle rather than the usual 50, because the buffer's 15 ps edges need them. Against 200 steps,
+# 50 moved a seed's duty by up to 0.08 % at tt and 100 by 0.02 %, while duty_high with doubled wires has
+# 0.18 % of margin at ss.
+DUTY_STEPS = 100
 DUTY_CODE = 64
 
 # comparator: the preamplifier's input offset, from a sweep of inp against inn with the clock high (latch in
@@ -58,14 +63,22 @@ def duty_deck(corner, netlist):
     return "\n".join(lines), DUTY_CYCLES * PERIOD
 
 
+def settled_duty(time, wave, level):
+    """Duty in percent over the whole periods from the wave's second rising edge on, so that its first cycle
+    out of the operating point is left out wherever it falls."""
+    rises = measure.crossings(time, wave, level, "rise")
+    if rises.size < 3:
+        raise measure.MeasureError(f"{rises.size} rising edges, too few for a whole period after the first cycle")
+    return measure.duty_pct(time, wave, level, rises[1])
+
+
 def duties(folder, corner, netlist, log):
     deck, stop = duty_deck(corner, netlist)
     spicelib.run(folder, "duty", deck, corner, stop_time=stop, title="buffer duty over the seeds")
     data = spicelib.read_raw(folder / "duty.raw")
-    start = DUTY_SKIP * PERIOD
-    source = measure.duty_pct(data["time"], data["v(in1)"], corner.vdd / 2, start)
+    source = settled_duty(data["time"], data["v(in1)"], corner.vdd / 2)
     log.write(f"input duty {source:.2f} %\n")
-    values = [measure.duty_pct(data["time"], data[f"v(out{seed})"], corner.vdd / 2, start) for seed in mismatch.SEEDS]
+    values = [settled_duty(data["time"], data[f"v(out{seed})"], corner.vdd / 2) for seed in mismatch.SEEDS]
     for seed, value in zip(mismatch.SEEDS, values):
         log.write(f"seed {seed:2d}: duty {value:.2f} %\n")
     return source, values
@@ -79,15 +92,19 @@ def duties(folder, corner, netlist, log):
 # them moved the charge by 0.1 aC at tt).
 OFFSET_ERRORS = np.array([-10e-12, 0.0, 10e-12])
 OFFSET_START = 1e-9
-OFFSET_MAX_STEP = 20e-12
+# between the paced windows the pump is off and its current a smooth tail of a few nA
+OFFSET_MAX_STEP = 50e-12
 TAGS = ("nominal", *(f"seed{seed}" for seed in mismatch.SEEDS))
 
 # The kit's devices report no truncation error, so the solver takes the largest step it is allowed. A dummy
 # source with a corner every PACE_STEP near each reference edge forces fine steps where the detector and pump
-# switch, and OFFSET_MAX_STEP holds between them. At tt the charges came within 0.2 aC of a run at a fixed
-# 1 ps step, which took four times as long. Corners every 2 ps, with no corners at the falling edges, stopped
-# on a time step too small at a falling edge.
-PACE_STEP = 1e-12
+# switch, and OFFSET_MAX_STEP holds between them. After each corner ngspice restarts at a tenth of the step
+# and doubles it, so corners every 2 ps still give steps of 0.1 to 0.8 ps. Over the 31 detectors at tt and
+# ss the zero-charge error moved by at most 0.02 ps and the reset pulse by 0.01 ps from corners every 1 ps,
+# and for two seeds at tt both stayed within 0.03 ps of a run at a fixed 1 ps step. Corners every 3 or 4 ps
+# moved the zero-charge error by 0.04 ps, and corners every 2 ps with none at the falling edges stopped on a
+# time step too small at a falling edge.
+PACE_STEP = 2e-12
 PACE_RISE = (10e-12, 130e-12)
 PACE_FALL = (10e-12, 50e-12)
 

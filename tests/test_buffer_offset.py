@@ -85,6 +85,58 @@ def corner():
     return spicelib.corner_from_limits("tt")
 
 
+def test_offset_deck_paces_every_edge_and_steps_coarsely_between():
+    deck, stop = buffer.offset_deck(corner(), spicelib.netlist_text(), "nominal")
+    assert re.search(r"(?m)^\.tran 2e-12 1\.300000e-08 0 5e-11$", deck)
+    pace = re.search(r"(?m)^vpace pace 0 (pwl\(.*\))$", deck)[1]
+    times = np.array([float(word) for word in pace.removeprefix("pwl(").removesuffix(")").split()[0::2]])
+    # 140 ps at each rising edge and 60 ps at each falling edge, a corner every 2 ps
+    assert times.size == 1 + 3 * (71 + 31)
+    for edge in 1e-9 + 4e-9 * np.arange(3):
+        for start, stop_at in ((edge - 10e-12, edge + 130e-12), (edge + 1.99e-9, edge + 2.05e-9)):
+            inside = times[(times >= start - 1e-15) & (times <= stop_at + 1e-15)]
+            assert np.allclose(np.diff(inside), 2e-12)
+            assert inside[0] == pytest.approx(start, abs=1e-15) and inside[-1] == pytest.approx(stop_at, abs=1e-15)
+
+
+def test_duty_deck_runs_four_cycles_at_100_steps():
+    deck, stop = buffer.duty_deck(corner(), spicelib.netlist_text())
+    period = 1 / 7.5e9
+    assert stop == pytest.approx(4 * period)
+    assert re.search(r"(?m)^\.tran 1\.3333e-12 5\.333333e-10 0 1\.3333e-12$", deck)
+    assert len(re.findall(r"(?m)^xbuffer\d+ ", deck)) == len(mismatch.SEEDS)
+
+
+def duty_wave(time, delay, period, high, first_high=None):
+    """A 0.7 V clock high for high of each period with 15 ps edges, off until delay; the first cycle may
+    stay high for first_high instead."""
+    phase = np.mod(time - delay, period)
+    cycle = np.floor((time - delay) / period)
+    width = np.where(cycle == 0, high if first_high is None else first_high, high)
+    wave = np.clip(np.minimum(phase, width - phase + 15e-12) / 15e-12, 0, 1) * 0.7
+    wave[time < delay] = 0
+    return wave
+
+
+def test_settled_duty_leaves_out_the_first_cycle_wherever_it_falls():
+    period = 1 / 7.5e9
+    time = np.arange(0, 4 * period + 1e-15, period / buffer.DUTY_STEPS)
+    # a first cycle 3 % longer than the rest, and the first edge either side of one period
+    for delay in (0.2 * period, 0.75 * period, 1.03 * period):
+        wave = duty_wave(time, delay, period, 0.52 * period, first_high=0.55 * period)
+        assert buffer.settled_duty(time, wave, 0.35) == pytest.approx(52, abs=0.05)
+    assert buffer.settled_duty(time, duty_wave(time, 0.5 * period, period, 0.47 * period), 0.35) == \
+        pytest.approx(47, abs=0.05)
+
+
+def test_settled_duty_needs_a_whole_period_after_the_first_cycle():
+    period = 1 / 7.5e9
+    time = np.arange(0, 4 * period + 1e-15, period / buffer.DUTY_STEPS)
+    for wave in (duty_wave(time, 2.1 * period, period, 0.5 * period), np.zeros_like(time)):
+        with pytest.raises(MeasureError):
+            buffer.settled_duty(time, wave, 0.35)
+
+
 def test_offset_deck_drives_the_seeds_pump_from_its_detector():
     deck, stop = buffer.offset_deck(corner(), spicelib.netlist_text(), "seed7")
     assert ".subckt pfd_seed7 ref div up upb dn dnb vdd vss" in deck
