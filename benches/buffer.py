@@ -99,21 +99,27 @@ TAGS = ("nominal", *(f"seed{seed}" for seed in mismatch.SEEDS))
 # The kit's devices report no truncation error, so the solver takes the largest step it is allowed. A dummy
 # source with a corner every PACE_STEP near each reference edge forces fine steps where the detector and pump
 # switch, and OFFSET_MAX_STEP holds between them. After each corner ngspice restarts at a tenth of the step
-# and doubles it, so corners every 2 ps still give steps of 0.1 to 0.8 ps. Over the 31 detectors at tt and
-# ss the zero-charge error moved by at most 0.02 ps and the reset pulse by 0.01 ps from corners every 1 ps,
-# and for two seeds at tt both stayed within 0.03 ps of a run at a fixed 1 ps step. Corners every 3 or 4 ps
-# moved the zero-charge error by 0.04 ps, and corners every 2 ps with none at the falling edges stopped on a
-# time step too small at a falling edge.
+# and doubles it, so corners every 2 ps still give steps of 0.1 to 0.8 ps. Over the 31 detectors at tt, ss
+# and ff the zero-charge error moved by at most 0.03 ps and the reset pulse by 0.01 ps from corners every
+# 1 ps, and for two seeds at tt both stayed within 0.03 ps of a run at a fixed 1 ps step. Corners every 3 or
+# 4 ps moved the zero-charge error by 0.04 ps, and corners every 2 ps with none at the falling edges stopped
+# on a time step too small at a falling edge.
 PACE_STEP = 2e-12
 PACE_RISE = (10e-12, 130e-12)
 PACE_FALL = (10e-12, 50e-12)
+# The falling edges carry no charge, since up and dn are both low by then, and want corners only to keep the
+# solver going. Corners every 4 ps there left three detectors' zero-charge error and reset pulse at tt the
+# same to 0.0001 ps, and every seed's at ss the same to 0.01 ps.
+PACE_FALL_STEP = 4e-12
 
 
 def pace_source(windows, step=PACE_STEP):
-    """PWL of a dummy source with a corner every step inside each (start, stop) window."""
+    """PWL of a dummy source with a corner every step inside each (start, stop) window, or every window's own
+    step where it names one as a third item."""
     points = [(0.0, 0.0)]
-    for start, stop in windows:
-        times = start + step * np.arange(int(round((stop - start) / step)) + 1)
+    for start, stop, *own in windows:
+        step_here = own[0] if own else step
+        times = start + step_here * np.arange(int(round((stop - start) / step_here)) + 1)
         points += [(time, 1e-3 * (k % 2)) for k, time in enumerate(times)]
     return "pwl(" + " ".join(f"{time:.9e} {value:g}" for time, value in points) + ")"
 
@@ -125,8 +131,9 @@ def offset_deck(corner, netlist, tag):
     period = loopsetup.REF_PERIOD
     stop = OFFSET_START + len(OFFSET_ERRORS) * period
     rises = OFFSET_START + period * np.arange(len(OFFSET_ERRORS))
-    windows = [(edge - PACE_RISE[0], edge + PACE_RISE[1]) for edge in rises]
-    windows += [(edge + period / 2 - PACE_FALL[0], edge + period / 2 + PACE_FALL[1]) for edge in rises]
+    windows = [(edge - PACE_RISE[0], edge + PACE_RISE[1], PACE_STEP) for edge in rises]
+    windows += [(edge + period / 2 - PACE_FALL[0], edge + period / 2 + PACE_FALL[1], PACE_FALL_STEP)
+                for edge in rises]
     bits = {f"d{k}": bit for k, bit in enumerate(blocks.code_bits(PUMP_CODE))}
     lines = ["vsupply vdd 0 {vdd}", blocks.LADDER, f"vhold held 0 {0.5 * corner.vdd:.6g}",
              f"vref_clock s_ref 0 {blocks.edge_train(OFFSET_START, np.zeros(len(OFFSET_ERRORS)), period, corner.vdd)}",

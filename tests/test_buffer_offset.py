@@ -79,6 +79,10 @@ def test_pace_source_puts_a_corner_every_step_in_each_window():
     assert times.size == 1 + 11 + 6
     assert np.all(np.diff(times) > 0)
     assert np.allclose(np.diff(times[1:12]), 1e-12)
+    own = buffer.pace_source([(1e-9, 1.01e-9, 2e-12), (3e-9, 3.008e-9, 4e-12)], 1e-12)
+    times = np.array([float(word) for word in own.removeprefix("pwl(").removesuffix(")").split()[0::2]])
+    assert times.size == 1 + 6 + 3 and np.allclose(np.diff(times[1:7]), 2e-12)
+    assert np.allclose(np.diff(times[7:]), 4e-12)
 
 
 def corner():
@@ -90,12 +94,12 @@ def test_offset_deck_paces_every_edge_and_steps_coarsely_between():
     assert re.search(r"(?m)^\.tran 2e-12 1\.300000e-08 0 5e-11$", deck)
     pace = re.search(r"(?m)^vpace pace 0 (pwl\(.*\))$", deck)[1]
     times = np.array([float(word) for word in pace.removeprefix("pwl(").removesuffix(")").split()[0::2]])
-    # 140 ps at each rising edge and 60 ps at each falling edge, a corner every 2 ps
-    assert times.size == 1 + 3 * (71 + 31)
+    # 140 ps at each rising edge, a corner every 2 ps, and 60 ps at each falling edge, one every 4 ps
+    assert times.size == 1 + 3 * (71 + 16)
     for edge in 1e-9 + 4e-9 * np.arange(3):
-        for start, stop_at in ((edge - 10e-12, edge + 130e-12), (edge + 1.99e-9, edge + 2.05e-9)):
+        for start, stop_at, step in ((edge - 10e-12, edge + 130e-12, 2e-12), (edge + 1.99e-9, edge + 2.05e-9, 4e-12)):
             inside = times[(times >= start - 1e-15) & (times <= stop_at + 1e-15)]
-            assert np.allclose(np.diff(inside), 2e-12)
+            assert np.allclose(np.diff(inside), step)
             assert inside[0] == pytest.approx(start, abs=1e-15) and inside[-1] == pytest.approx(stop_at, abs=1e-15)
 
 
