@@ -9,6 +9,7 @@ from measure import MeasureError
 
 # window of the tuning curves, as shares of vdd, and how far the sweep reaches past it
 WINDOW = (0.3, 0.7)
+BANDS = 9
 REACH = 0.02
 GRID_STEP = 0.01
 MAX_SPACING = 0.02
@@ -50,12 +51,12 @@ def ramp_source(corner, band):
     return text, turn, stop
 
 
-def ring_step(fastest):
-    """RING_STEP, or less where the ring runs so fast that it would get fewer than STEPS_PER_CYCLE steps a
+def ring_step(fastest, longest=RING_STEP):
+    """longest, or less where the ring runs so fast that it would get fewer than STEPS_PER_CYCLE steps a
     cycle, rounded down to 10 fs."""
     if not fastest > 0:
         raise MeasureError(f"a ring at {fastest} Hz has no cycle to step")
-    return min(RING_STEP, np.floor(1e14 / (STEPS_PER_CYCLE * fastest)) / 1e14)
+    return min(longest, np.floor(1e14 / (STEPS_PER_CYCLE * fastest)) / 1e14)
 
 
 def ramp_deck(corner, band, temperature, bias, step=RING_STEP):
@@ -118,7 +119,31 @@ def ramp_curve(time, clock, vctrl, level, turn, grid, max_spacing=MAX_SPACING):
     return mean, float(np.max(np.abs(falling - rising) / (2 * mean)))
 
 
-def ring_sweep(folder, corner, temps=(0, 105), bands=range(9), log=None):
+def ramp_run(folder, corner, band, temperature, bias, step=RING_STEP):
+    """(frequencies on the sweep grid, up and down split, step) of one ramp run of band at temperature. The run
+    repeats at a finer step while the ring's fastest frequency on the grid gets fewer than STEPS_PER_CYCLE
+    steps a cycle."""
+    grid = sweep_grid(corner)
+    name = f"ring_b{band}_t{temperature:g}"
+    for _ in range(3):
+        deck, turn, stop = ramp_deck(corner, band, temperature, bias, step)
+        spicelib.run(folder, name, deck, corner, stop_time=stop)
+        data = spicelib.read_raw(folder / f"{name}.raw")
+        freqs, split = ramp_curve(data["time"], data["v(fclk)"], data["v(vctrl)"], corner.vdd / 2, turn, grid)
+        if ring_step(freqs.max(), longest=np.inf) >= step:
+            return freqs, split, step
+        step = ring_step(1.02 * freqs.max())
+    raise spicelib.SimulationError(f"band {band} at {temperature:g} C still runs faster than "
+                                   f"{STEPS_PER_CYCLE} steps a cycle at {step:g} s")
+
+
+def log_ramp(log, band, temperature, freqs, split, step):
+    if log is not None:
+        log.write(f"ring band {band} at {temperature:g} C: {freqs[0] / 1e9:.4f} to {freqs[-1] / 1e9:.4f} GHz, "
+                  f"up and down {100 * split:.2f} % apart, step {step * 1e12:.2f} ps\n")
+
+
+def ring_sweep(folder, corner, temps=(0, 105), bands=range(BANDS), log=None):
     """{temp_c: {band: (volts, freqs)}} of the ring with its real loads, one ramp run a band and temperature."""
     grid = sweep_grid(corner)
     sweep = {}
@@ -126,24 +151,10 @@ def ring_sweep(folder, corner, temps=(0, 105), bands=range(9), log=None):
         sweep[temperature] = {}
         bias = loopsetup.bias_start(folder, corner, window(corner)[0] - RAMP_MARGIN, temperature)
         for band in bands:
-            name = f"ring_b{band}_t{temperature:g}"
-            step = RING_STEP
             # the fastest bands at ff pass 10 GHz, so they run again at a finer step
-            for _ in range(3):
-                deck, turn, stop = ramp_deck(corner, band, temperature, bias, step)
-                spicelib.run(folder, name, deck, corner, stop_time=stop)
-                data = spicelib.read_raw(folder / f"{name}.raw")
-                freqs, split = ramp_curve(data["time"], data["v(fclk)"], data["v(vctrl)"], corner.vdd / 2, turn, grid)
-                if ring_step(freqs.max()) >= step:
-                    break
-                step = ring_step(1.02 * freqs.max())
-            else:
-                raise spicelib.SimulationError(f"band {band} at {temperature:g} C still runs faster than "
-                                               f"{STEPS_PER_CYCLE} steps a cycle at {step:g} s")
+            freqs, split, step = ramp_run(folder, corner, band, temperature, bias)
             sweep[temperature][band] = (grid.copy(), freqs)
-            if log is not None:
-                log.write(f"ring band {band} at {temperature:g} C: {freqs[0] / 1e9:.4f} to {freqs[-1] / 1e9:.4f} GHz, "
-                          f"up and down {100 * split:.2f} % apart, step {step * 1e12:.2f} ps\n")
+            log_ramp(log, band, temperature, freqs, split, step)
     return sweep
 
 
@@ -248,10 +259,11 @@ def edge_train(first, delays, period, vdd):
     return "pwl(0 0 " + " ".join(f"{t:.9e} {v:.6g}" for t, v in points) + ")"
 
 
-def detector_errors(offsets):
-    """Phase error of every cycle of the detector run: zeros to warm up, the offsets, and a zero again so
-    that the run shows how much one cycle remembers of the last."""
-    return np.concatenate([np.zeros(WARM_CYCLES), np.asarray(offsets, dtype=float), [0.0]])
+def detector_errors(offsets, warm_cycles=WARM_CYCLES, closing_zero=True):
+    """Phase error of every cycle of the detector run: zeros to warm up, the offsets, and with closing_zero a
+    zero again, so that the run shows how much one cycle remembers of the last."""
+    closing = [0.0] if closing_zero else []
+    return np.concatenate([np.zeros(warm_cycles), np.asarray(offsets, dtype=float), closing])
 
 
 def detector_deck(corner, errors, code, vctrl):
@@ -293,12 +305,13 @@ def cycle_charges(time, current, edges, lead=LEAD):
     return np.diff(np.interp(bounds, time, charge))
 
 
-def detector_charge(folder, corner, offsets_s, code, vctrl=None, log=None):
+def detector_charge(folder, corner, offsets_s, code, vctrl=None, log=None, warm_cycles=WARM_CYCLES,
+                    closing_zero=True):
     """(offsets, charge into Vctrl a reference cycle) at each phase error, with Vctrl held at vctrl
-    (mid-window by default)."""
+    (mid-window by default), after warm_cycles at zero error."""
     vctrl = 0.5 * corner.vdd if vctrl is None else vctrl
     offsets = np.asarray(offsets_s, dtype=float)
-    errors = detector_errors(offsets)
+    errors = detector_errors(offsets, warm_cycles, closing_zero)
     deck, stop = detector_deck(corner, errors, code, vctrl)
     spicelib.run(folder, "detector", deck, corner, stop_time=stop)
     data = spicelib.read_raw(folder / "detector.raw")
@@ -311,12 +324,14 @@ def detector_charge(folder, corner, offsets_s, code, vctrl=None, log=None):
     measured = divided - edges
     if np.max(np.abs(measured - errors)) > 0.2e-12:
         raise spicelib.SimulationError("the detector's inputs are not at the intended phase errors")
+    measured_charges = charges[warm_cycles:warm_cycles + offsets.size]
     if log is not None:
-        log.write(f"detector at code {code}, Vctrl {vctrl * 1e3:.0f} mV: zero-error charge {charges[WARM_CYCLES - 1] * 1e15:.3f} fC "
-                  f"before the offsets and {charges[-1] * 1e15:.3f} fC after them\n")
-        for error, charge in zip(offsets, charges[WARM_CYCLES:-1]):
+        after = f" and {charges[-1] * 1e15:.3f} fC after them" if closing_zero else ""
+        log.write(f"detector at code {code}, Vctrl {vctrl * 1e3:.0f} mV: zero-error charge "
+                  f"{charges[warm_cycles - 1] * 1e15:.3f} fC before the offsets{after}\n")
+        for error, charge in zip(offsets, measured_charges):
             log.write(f"  {error * 1e12:+6.1f} ps: {charge * 1e15:+8.3f} fC\n")
-    return offsets, charges[WARM_CYCLES:-1]
+    return offsets, measured_charges
 
 
 def gain_error_pct(offsets, charges, small=(2e-12, 5e-12), large=20e-12):

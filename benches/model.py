@@ -19,10 +19,19 @@ from model import Filter  # noqa: E402
 from model.calibration import calibrate  # noqa: E402
 from model.errors import ModelError  # noqa: E402
 from model.pump import PumpModel  # noqa: E402
-from model.ring import RingModel  # noqa: E402
-from model.rows import bench_rows  # noqa: E402
+from model.ring import Curve, RingModel  # noqa: E402
+from model.rows import DIVIDES, bench_rows  # noqa: E402
 
-OFFSETS = blocks.DETECTOR_OFFSETS
+# Phase errors of the detector run. The fit and the gain figures read the charge at zero, within 5 ps of it
+# and at 20 ps, so the 10 ps errors of blocks.DETECTOR_OFFSETS are left out.
+OFFSETS = np.array([-20, -5, -3, -2, 0, 2, 3, 5, 20]) * 1e-12
+# One zero-error cycle is enough to warm up: at tt its successor's charge came within 0.01 aC of the
+# zero-error cycle amid the offsets (CI at 28edc68).
+WARM_CYCLES = 1
+TEMPS = (0, 105)
+# Fastest frequency of a band over that of the next slower band, 1.069 to 1.139 at tt, ss and ff (band 7
+# over band 8 the widest). The first run of a band steps from its neighbour's speed and these bounds.
+BAND_RATIO = (1.06, 1.15)
 # the detector runs at the code that the trim gives at N = 24 at the corner's temperature
 DETECTOR_N = 24
 ROWS = ("crossover_min_mhz", "crossover_max_mhz", "phase_margin_min_deg", "ramp_phase_error_ps", "ramp_slips",
@@ -38,13 +47,71 @@ def detector_code(ring, corner):
     return cal.code
 
 
+class SweptRing(RingModel):
+    """The ring model, whose bands are swept at both temperature ends when a search or a loop first asks for
+    them. The searches reach only five to seven of the nine bands at a corner, and a band that no N reaches
+    bears on no row."""
+
+    def __init__(self, folder, corner, log=None, temps=TEMPS):
+        super().__init__({float(temperature): {} for temperature in temps})
+        self.folder, self.corner, self.log = folder, corner, log
+        self.biases = {}
+        # fastest frequency on the grid of every (band, temperature) swept
+        self.fastest = {}
+
+    def _curves(self, band):
+        if band not in self.curves[self.temps[0]]:
+            if band not in range(blocks.BANDS):
+                raise ModelError(f"the ring has no band {band}")
+            for temperature in self.temps:
+                self.sweep(band, temperature)
+            self.bands = sorted(self.curves[self.temps[0]])
+        return super()._curves(band)
+
+    def sweep(self, band, temperature):
+        if temperature not in self.biases:
+            self.biases[temperature] = loopsetup.bias_start(
+                self.folder, self.corner, blocks.window(self.corner)[0] - blocks.RAMP_MARGIN, temperature)
+        bias = self.biases[temperature]
+        step = first_step(self.fastest, band, temperature)
+        try:
+            freqs, split, step = blocks.ramp_run(self.folder, self.corner, band, temperature, bias, step)
+        except spicelib.SimulationError:
+            # ASAP7 may fail to converge at the coarser steps of the slow bands
+            if step <= blocks.RING_STEP:
+                raise
+            freqs, split, step = blocks.ramp_run(self.folder, self.corner, band, temperature, bias)
+        self.fastest[band, temperature] = float(freqs.max())
+        self.curves[temperature][band] = Curve(blocks.sweep_grid(self.corner), freqs,
+                                               what=f"band {band} at {temperature:g} C")
+        blocks.log_ramp(self.log, band, temperature, freqs, split, step)
+
+
+def first_step(fastest, band, temperature):
+    """Step of a band's first ramp run: 50 steps a cycle of the fastest frequency that the band can have, from
+    the same band at the other end (the hot end runs slower at every corner, so the colder one is taken) or
+    else from the nearest band swept at this temperature. With nothing swept yet it is blocks.RING_STEP."""
+    same = [speed for (swept, _), speed in fastest.items() if swept == band]
+    if same:
+        return blocks.ring_step(1.02 * max(same), longest=np.inf)
+    here = {swept: speed for (swept, at), speed in fastest.items() if at == temperature}
+    if not here:
+        return blocks.RING_STEP
+    nearest = min(here, key=lambda swept: abs(swept - band))
+    ratio = BAND_RATIO[1] if band < nearest else 1 / BAND_RATIO[0]
+    return blocks.ring_step(1.02 * here[nearest] * ratio ** abs(nearest - band), longest=np.inf)
+
+
 def measure_blocks(folder, corner, log):
-    sweep = blocks.ring_sweep(folder, corner, log=log)
-    pumps = blocks.pump_sweep(folder, corner)
-    ring = RingModel.fit(sweep)
-    pump = PumpModel.fit(pumps)
+    ring = SweptRing(folder, corner, log)
+    # every band that a search or trim reaches, ahead of the pump and detector runs
+    for n in DIVIDES:
+        for end in ring.temps:
+            calibrate(ring, n, end, corner.vdd, loopsetup.TRIM_TARGET)
+    pump = PumpModel.fit(blocks.pump_sweep(folder, corner))
     code = detector_code(ring, corner)
-    offsets, charges = blocks.detector_charge(folder, corner, OFFSETS, code, log=log)
+    offsets, charges = blocks.detector_charge(folder, corner, OFFSETS, code, log=log, warm_cycles=WARM_CYCLES,
+                                              closing_zero=False)
     return ring, pump, code, offsets, charges
 
 
