@@ -13,8 +13,8 @@ TEMPS = (0, 105)
 # sweep points as shares of vdd, a little past the window (0.3 to 0.7 of vdd) at both ends
 SHARES = (0.24, 0.3, 0.37, 0.44, 0.5, 0.56, 0.63, 0.7, 0.76)
 
-# Vctrl steps through the points in one run a code. Dwell and time step grow with the code as its period does,
-# so every code costs the same number of time points. The first point also covers the start from the kick.
+# Vctrl steps through the points in one run a code. The first code at the cold end runs on fixed times (dwell and
+# step grow with the code as its period does), and the first point also covers the start from the kick.
 DWELL = 0.8e-9
 FIRST_EXTRA = 0.6e-9
 STEP = 1.6e-12
@@ -26,9 +26,29 @@ SETTLE_SHARE = 0.25
 MIN_EDGES = 3
 LONG = 3
 
+# Every other code is planned in periods of its own ring, taken as the code before it over the ratio of the two
+# before that (code 0 hot from code 0 cold). The code's fastest point sets a step of 50 a cycle. Over the corners
+# and with the starve fault the plan came within -4.8 to +0.6 % of the measured curve, and code 0 ran slower hot
+# than cold at its fastest point, so the step is planned 2 % finer. A run that still gives fewer than 50 steps a
+# cycle at its fastest point is run again on its own measured curve.
+STEPS_A_CYCLE = 50
+PLAN_HEADROOM = 1.02
+# code 1 follows code 0 alone at the smallest ratio of neighbouring codes seen (1.08, ss hot)
+FIRST_RATIO = 1.08
+# Timed over two periods from three cycles after the kick, or from one and a half after a Vctrl step, the
+# frequency came within 0.045 % of the settled one in every sweep of the last CI run at tt, ss and ff.
+START_CYCLES = 3
+SETTLE_CYCLES = 1.5
+# 3.25 periods hold MIN_EDGES edges with the ring up to 7 % slower than planned
+MEASURE_CYCLES = 3.25
+
 START_AT = 1e-9
-# the bias's fast start bypasses its reference low-pass for 28 to 65 ns over the corners, and the run covers it
-START_STOP = 90e-9
+# The bias's fast start bypasses its reference low-pass for 28 to 65 ns over the corners. A run of the bias alone
+# times its release, and the start run goes START_TAIL past it. After the release C_filt moves only with its
+# 10 us time constant, so the ring's period cannot leave its 2 % band later in the run.
+FAST_START_STOP = 120e-9
+FAST_START_STEP = 100e-12
+START_TAIL = 10e-9
 # a period within 2 % needs no more than 20 steps a cycle, so the long start run takes three times the sweep's step
 START_STEP_SCALE = 3
 # a period counts as settled within 2 % of the last one
@@ -38,113 +58,181 @@ SEARCH_N = 24
 TRIM_CYCLES = 512
 
 # Supply pushing: every supply of the deck moves together by PUSH_STEP either way, with Vctrl held at
-# mid-window and the bias started from its operating point at that supply. The ring is timed after
-# PUSH_SETTLE for PUSH_MEASURE (both scaled with the code as the sweep is), or over PUSH_PERIODS after as
-# many periods of the swept mid-window frequency where that is longer, so a slow ring still gives its edges.
+# mid-window and the bias started from its operating point at that supply. The ring is timed over PUSH_CYCLES
+# periods of the swept mid-window frequency after START_CYCLES from the kick. Raised by PUSH_STEP, the supply
+# runs the ring up to 3 % faster than the swept frequency, so the step is planned 6 % finer.
 PUSH_STEP = 0.01
-PUSH_SETTLE = 0.6e-9
-PUSH_MEASURE = 0.6e-9
-PUSH_PERIODS = 6
+PUSH_CYCLES = 4
+PUSH_HEADROOM = 1.06
 
 
-def timing(code, stretch=1):
-    """Dwell a point, extra time on the first point and time step of a code's run."""
+def fixed_timing(code, stretch=1):
+    """Time step and (start, settled, stop) of each point, from the fixed times scaled with the code."""
     scale = GROWTH ** code
-    return DWELL * scale * stretch, FIRST_EXTRA * scale, STEP * scale
-
-
-def schedule(code, stretch=1):
-    """(start, stop) of each point's dwell."""
-    dwell, extra, _ = timing(code, stretch)
+    dwell, extra = DWELL * scale * stretch, FIRST_EXTRA * scale
     spans, start = [], 0.0
     for index in range(len(SHARES)):
         stop = start + dwell + (extra if index == 0 else 0.0)
-        spans.append((start, stop))
+        settled = extra if index == 0 else start + SETTLE_SHARE * dwell
+        spans.append((start, settled, stop))
         start = stop
-    return spans
+    return STEP * scale, spans
 
 
-def staircase(corner, code, stretch=1):
+def planned_timing(freqs, stretch=1):
+    """Time step and (start, settled, stop) of each point, in periods of the frequencies planned for them."""
+    freqs = np.asarray(freqs, dtype=float)
+    if freqs.shape != (len(SHARES),) or not np.all(np.isfinite(freqs) & (freqs > 0)):
+        raise measure.MeasureError(f"a plan needs {len(SHARES)} positive frequencies")
+    spans, start = [], 0.0
+    for index, frequency in enumerate(freqs):
+        settled = start + (START_CYCLES if index == 0 else SETTLE_CYCLES) / frequency
+        stop = settled + MEASURE_CYCLES * stretch / frequency
+        spans.append((start, settled, stop))
+        start = stop
+    return 1 / (STEPS_A_CYCLE * PLAN_HEADROOM * freqs.max()), spans
+
+
+def planned_freqs(curves, temperature, code):
+    """Frequencies to plan code's points for, from the codes measured before it, or None for the first code."""
+    here = {c: np.asarray(freqs) for c, (_, freqs) in curves.get(temperature, {}).items()}
+    if code >= 2 and {code - 1, code - 2} <= set(here):
+        return here[code - 1] ** 2 / here[code - 2]
+    if code == 1 and 0 in here:
+        return here[0] / FIRST_RATIO
+    colder = [t for t in curves if t < temperature and code in curves[t]]
+    if code == 0 and colder:
+        return np.asarray(curves[max(colder)][0][1])
+    return None
+
+
+def staircase(corner, spans):
     points = []
-    for (start, stop), share in zip(schedule(code, stretch), SHARES):
+    for (start, _, stop), share in zip(spans, SHARES):
         volts = share * corner.vdd
         points += [f"{start + 1e-12:.6e} {volts:.6g}", f"{stop:.6e} {volts:.6g}"]
     return f"pwl(0 {SHARES[0] * corner.vdd:.6g} " + " ".join(points) + ")"
 
 
-def deck(corner, name, code, temperature, bias, stretch=1):
-    _, _, step = timing(code, stretch)
-    stop = schedule(code, stretch)[-1][1]
-    lines = [f".temp {temperature}", *loopsetup.oscillator_deck(code, source=staircase(corner, code, stretch)),
+def deck(corner, code, temperature, bias, step, spans):
+    stop = spans[-1][2]
+    lines = [f".temp {temperature}", *loopsetup.oscillator_deck(code, source=staircase(corner, spans)),
              f".ic v(n1)=0 v(n2)={corner.vdd:g} v(n3)=0", *loopsetup.ic_lines(bias), ".options method=trap",
              f".tran {step:.4g} {stop:.6e} 0 {step:.4g} uic", ".control", "run",
              "write {raw} v(fclk) v(vlow) v(vhigh)", 'echo "ninebandclock run complete"', ".endc"]
     return "\n".join(lines), stop
 
 
-def read_sweep(folder, name, corner, code, stretch, stop):
+def read_sweep(folder, name, corner, spans):
     """Frequency at each point and the ladder's window, from one code's raw file. Points with too few edges
     come back as None."""
+    stop = spans[-1][2]
     data = spicelib.read_raw(folder / f"{name}.raw")
     if data["time"][-1] < stop * (1 - 1e-6):
         raise spicelib.SimulationError(f"{name} stopped at {data['time'][-1]:.3g} s")
     edges = measure.crossings(data["time"], data["v(fclk)"], corner.vdd / 2)
     freqs = []
-    for start, end in schedule(code, stretch):
-        settled = start + SETTLE_SHARE * (end - start) if start > 0 else FIRST_EXTRA * GROWTH ** code
+    for _, settled, end in spans:
         inside = edges[(edges >= settled) & (edges <= end)]
         freqs.append(measure.frequency(inside) if inside.size >= MIN_EDGES else None)
     return freqs, (float(data["v(vlow)"][-1]), float(data["v(vhigh)"][-1]))
 
 
-def sweep(folder, corner, code, temperature, bias):
-    for stretch in (1, LONG):
-        name = f"c{code}_t{temperature}" + ("_long" if stretch > 1 else "")
-        text, stop = deck(corner, name, code, temperature, bias, stretch)
+def sweep(folder, corner, code, temperature, bias, plan=None):
+    """Vctrl, frequency at each point and the ladder's window of one code, planned for the frequencies plan
+    or on the fixed times where plan is None."""
+    def timing(stretch):
+        return fixed_timing(code, stretch) if plan is None else planned_timing(plan, stretch)
+
+    base = f"c{code}_t{temperature}"
+    runs = [(base, timing(1)), (base + "_long", timing(LONG))]
+    while runs:
+        name, (step, spans) = runs.pop(0)
+        text, stop = deck(corner, code, temperature, bias, step, spans)
         spicelib.run(folder, name, text, corner, stop_time=stop)
-        freqs, window = read_sweep(folder, name, corner, code, stretch, stop)
-        if None not in freqs:
-            return np.array([share * corner.vdd for share in SHARES]), np.array(freqs), window
+        freqs, window = read_sweep(folder, name, corner, spans)
+        if None in freqs:
+            continue
+        if step * max(freqs) * STEPS_A_CYCLE > 1 + 1e-9 and not name.endswith("_fine"):
+            runs = [(base + "_fine", planned_timing(freqs))]
+            continue
+        return np.array([share * corner.vdd for share in SHARES]), np.array(freqs), window
     raise measure.MeasureError(f"code {code} at {temperature} C gave fewer than {MIN_EDGES} edges at some point "
                                f"even over {LONG} times the dwell")
 
 
-def start_deck(corner, temperature):
+def fast_start_release(folder, corner, temperature):
+    """Time after bias_en rises at which the bias's fast start releases its bypass, from a run of the bias
+    alone from every node discharged."""
+    name = f"fast_start_t{temperature}"
+    mid = loopsetup.TAPS["hold_mid"] * corner.vdd
+    edge = loopsetup.REF_EDGE
+    lines = [f".temp {temperature}", "vsupply vdd 0 {vdd}",
+             f"ven s_bias_en 0 pwl(0 0 {START_AT:.6e} 0 {START_AT + edge:.6e} {{vdd}})",
+             f"ren s_bias_en bias_en {loopsetup.LOGIC_IMPEDANCE:g}", f"vvctrl vctrl 0 {mid:.6g}",
+             "xbias vctrl bias_en vbp vbn vdd 0 vco_bias", ".options method=trap",
+             f".tran {FAST_START_STEP:g} {FAST_START_STOP:g} 0 {FAST_START_STEP:g} uic", ".control", "run",
+             "write {raw} v(bias_en) v(xbias.fast)", 'echo "ninebandclock run complete"', ".endc"]
+    spicelib.run(folder, name, "\n".join(lines), corner, stop_time=FAST_START_STOP)
+    data = spicelib.read_raw(folder / f"{name}.raw")
+    return release_time(data, corner.vdd / 2)
+
+
+def release_time(data, level):
+    """Time from bias_en's rise to the fall of the fast-start node, which must have risen first."""
+    enable = measure.crossings(data["time"], data["v(bias_en)"], level)
+    fast = data["v(xbias.fast)"]
+    falling = measure.crossings(data["time"], fast, level, edge="fall")
+    if enable.size == 0 or fast.max() < level:
+        raise measure.MeasureError("the fast start never turned on")
+    falling = falling[falling > enable[0]]
+    if falling.size == 0:
+        raise measure.MeasureError("the fast start did not release within the run")
+    return float(falling[0] - enable[0])
+
+
+def start_deck(corner, temperature, stop):
     """Every node discharged but Vctrl, hold_mid on, slowest band, bias_en rising at START_AT.
 
     Vctrl and the filter's inner node start at the mid tap. From 0 V they creep up through the hold switch with
     a time constant of about 0.3 us, which would set the figure by the run's length rather than by the bias."""
-    step = START_STEP_SCALE * timing(8)[2]
+    step = START_STEP_SCALE * fixed_timing(8)[0]
     mid = loopsetup.TAPS["hold_mid"] * corner.vdd
     lines = [f".temp {temperature}", *loopsetup.oscillator_deck(8, "hold_mid", bias_from=START_AT),
              f".ic v(vctrl)={mid:.6g} v(xfilter.zero)={mid:.6g}",
-             ".options method=trap", f".tran {step:.4g} {START_STOP:g} 0 {step:.4g} uic",
-             ".control", "run", "write {raw} v(fclk) v(bias_en)", 'echo "ninebandclock run complete"', ".endc"]
+             ".options method=trap", f".tran {step:.4g} {stop:.6e} 0 {step:.4g} uic",
+             ".control", "run", "write {raw} v(fclk) v(bias_en) v(xbias.fast)", 'echo "ninebandclock run complete"',
+             ".endc"]
     return "\n".join(lines)
 
 
 def start_time(folder, corner, temperature):
+    stop = START_AT + fast_start_release(folder, corner, temperature) + START_TAIL
     name = f"start_t{temperature}"
-    spicelib.run(folder, name, start_deck(corner, temperature), corner, stop_time=START_STOP)
+    spicelib.run(folder, name, start_deck(corner, temperature, stop), corner, stop_time=stop)
     data = spicelib.read_raw(folder / f"{name}.raw")
-    enable = measure.crossings(data["time"], data["v(bias_en)"], corner.vdd / 2)
-    edges = measure.crossings(data["time"], data["v(fclk)"], corner.vdd / 2)
+    half = corner.vdd / 2
+    # the ring's own load on the bias must not move the release into the tail
+    if START_AT + release_time(data, half) > stop - START_TAIL / 2:
+        raise measure.MeasureError(f"{name}: the fast start released less than {START_TAIL / 2 * 1e9:g} ns "
+                                   "before the end of the run")
+    enable = measure.crossings(data["time"], data["v(bias_en)"], half)
+    edges = measure.crossings(data["time"], data["v(fclk)"], half)
     return measure.settling_time(edges, START_TOLERANCE) - enable[0]
 
 
-def push_timing(code, frequency):
-    """Time step, settling time and stop time of a supply run of code, whose ring runs near frequency."""
-    scale = GROWTH ** code
+def push_timing(frequency):
+    """Time step, settling time and stop time of a supply run whose ring runs near frequency."""
     if not frequency > 0:
-        raise measure.MeasureError(f"code {code} has no frequency to time its supply runs by")
-    settle = max(PUSH_SETTLE * scale, PUSH_PERIODS / frequency)
-    return STEP * scale, settle, settle + max(PUSH_MEASURE * scale, PUSH_PERIODS / frequency)
+        raise measure.MeasureError("a supply run needs a frequency to be timed by")
+    settle = START_CYCLES / frequency
+    return 1 / (STEPS_A_CYCLE * PUSH_HEADROOM * frequency), settle, settle + PUSH_CYCLES / frequency
 
 
 def push_deck(corner, code, temperature, offset, bias, frequency):
     """The oscillator deck with every supply moved by offset and Vctrl held at mid-window, from the bias's
     operating point at that supply."""
-    step, _, stop = push_timing(code, frequency)
+    step, _, stop = push_timing(frequency)
     lines = loopsetup.oscillator_deck(code, source=f"{0.5 * corner.vdd:.6g}")
     lines = [line.replace("{vdd}", "{vdd+dsupply}") for line in lines]
     if sum("{vdd+dsupply}" in line for line in lines) < 2:
@@ -162,16 +250,23 @@ def push_points(corner):
 
 def pushed_frequencies(folder, corner, code, temperature, states, frequency):
     """Ring frequency at the supply less and more PUSH_STEP, Vctrl at mid-window; frequency is the swept one
-    there, which sets the run's length."""
-    _, settle, _ = push_timing(code, frequency)
+    there, which sets the run's length. A run with fewer than 50 steps a cycle is run again, timed by the
+    frequency it gave."""
     freqs = []
     for label, _, offset in push_points(corner):
         name = f"push_c{code}_t{temperature}_{label}"
-        text, stop = push_deck(corner, code, temperature, offset, states[label], frequency)
-        spicelib.run(folder, name, text, corner, stop_time=stop)
-        data = spicelib.read_raw(folder / f"{name}.raw")
-        edges = measure.crossings(data["time"], data["v(fclk)"], corner.vdd / 2)
-        freqs.append(measure.frequency(edges, start=settle))
+        timed_by = frequency
+        for _ in range(2):
+            text, stop = push_deck(corner, code, temperature, offset, states[label], timed_by)
+            spicelib.run(folder, name, text, corner, stop_time=stop)
+            data = spicelib.read_raw(folder / f"{name}.raw")
+            edges = measure.crossings(data["time"], data["v(fclk)"], corner.vdd / 2)
+            step, settle, _ = push_timing(timed_by)
+            measured = measure.frequency(edges, start=settle)
+            if step * measured * STEPS_A_CYCLE <= 1 + 1e-9:
+                break
+            timed_by, name = measured, name + "_fine"
+        freqs.append(measured)
     return freqs
 
 
@@ -244,7 +339,8 @@ def main():
                                for label, vctrl, offset in points}
         for code in range(9):
             volts, freqs, windows[temperature] = sweep(folder, corner, code, temperature,
-                                                       states[temperature]["sweep"])
+                                                       states[temperature]["sweep"],
+                                                       planned_freqs(curves, temperature, code))
             curves[temperature][code] = (volts, freqs)
             rows += [(temperature, code, v, f) for v, f in zip(volts, freqs)]
     np.savetxt(folder / "tuning.csv", np.array(rows), delimiter=",", header="temp_c,code,vctrl_v,freq_hz", comments="")

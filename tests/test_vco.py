@@ -1,5 +1,6 @@
 import re
 
+import numpy as np
 import pytest
 
 import spicelib
@@ -22,7 +23,7 @@ def test_push_deck_moves_every_supply_and_holds_vctrl(corner):
     assert re.search(r"(?m)^vvctrl vctrl 0 0\.35$", text)
     assert "v(n2)=0.71" in text and "v(xbias.ref_gate)=0.3" in text
     assert ".temp 105" in text
-    assert stop == pytest.approx((vco.PUSH_SETTLE + vco.PUSH_MEASURE) * vco.GROWTH ** 4)
+    assert stop == pytest.approx((vco.START_CYCLES + vco.PUSH_CYCLES) / 10e9)
 
 
 def test_push_points_straddle_the_supply_at_mid_window(corner):
@@ -32,22 +33,89 @@ def test_push_points_straddle_the_supply_at_mid_window(corner):
     assert all(vctrl == pytest.approx(0.35) for _, vctrl, _ in points)
 
 
-def test_push_timing_covers_a_slow_ring():
-    step, settle, stop = vco.push_timing(4, 10e9)
-    assert settle == pytest.approx(vco.PUSH_SETTLE * vco.GROWTH ** 4)
-    assert stop == pytest.approx((vco.PUSH_SETTLE + vco.PUSH_MEASURE) * vco.GROWTH ** 4)
-    # at 2.5 GHz code 8 gets six periods to settle and six to be timed
-    step, settle, stop = vco.push_timing(8, 2.5e9)
-    assert settle == pytest.approx(2.4e-9)
-    assert stop == pytest.approx(4.8e-9)
-    assert step == pytest.approx(vco.STEP * vco.GROWTH ** 8)
+def test_push_timing_counts_periods_of_the_ring():
+    step, settle, stop = vco.push_timing(10e9)
+    assert settle == pytest.approx(0.3e-9)
+    assert stop == pytest.approx(0.7e-9)
+    # 50 steps a cycle with the headroom for the raised supply
+    assert step == pytest.approx(0.1e-9 / 53)
+    step, settle, stop = vco.push_timing(2.5e9)
+    assert (settle, stop) == (pytest.approx(1.2e-9), pytest.approx(2.8e-9))
+    assert step == pytest.approx(0.4e-9 / 53)
 
 
 def test_push_timing_without_a_frequency_fails():
     from measure import MeasureError
     for frequency in (0.0, float("nan"), -1e9):
         with pytest.raises(MeasureError):
-            vco.push_timing(4, frequency)
+            vco.push_timing(frequency)
+
+
+def test_fixed_timing_keeps_the_sweep_of_code_0():
+    step, spans = vco.fixed_timing(0)
+    assert step == pytest.approx(1.6e-12)
+    assert spans[0] == (0.0, pytest.approx(0.6e-9), pytest.approx(1.4e-9))
+    assert spans[1] == (pytest.approx(1.4e-9), pytest.approx(1.6e-9), pytest.approx(2.2e-9))
+    assert spans[-1][2] == pytest.approx(7.8e-9)
+    step, spans = vco.fixed_timing(2, vco.LONG)
+    assert step == pytest.approx(1.6e-12 * 1.09 ** 2)
+    assert spans[1][2] - spans[1][0] == pytest.approx(2.4e-9 * 1.09 ** 2)
+
+
+def test_planned_timing_counts_periods_at_each_point():
+    freqs = np.linspace(4e9, 8e9, len(vco.SHARES))
+    step, spans = vco.planned_timing(freqs)
+    # 50 steps a cycle at the fastest point, less the plan's headroom
+    assert step == pytest.approx(1 / (50 * 1.02 * 8e9))
+    start, settled, stop = spans[0]
+    assert (start, settled, stop) == (0.0, pytest.approx(0.75e-9), pytest.approx(1.5625e-9))
+    start, settled, stop = spans[-1]
+    assert settled - start == pytest.approx(1.5 / 8e9)
+    assert stop - settled == pytest.approx(3.25 / 8e9)
+    assert all(a[2] == b[0] for a, b in zip(spans, spans[1:]))
+    _, stretched = vco.planned_timing(freqs, vco.LONG)
+    assert stretched[-1][2] - stretched[-1][1] == pytest.approx(3 * 3.25 / 8e9)
+
+
+def test_planned_timing_refuses_garbled_frequencies():
+    from measure import MeasureError
+    for freqs in ([5e9] * 8, [5e9] * 8 + [float("nan")], [5e9] * 8 + [0.0], [[5e9] * 9]):
+        with pytest.raises(MeasureError):
+            vco.planned_timing(freqs)
+
+
+def test_planned_freqs_follow_the_codes_before():
+    volts = np.array(vco.SHARES) * 0.7
+    cold = {0: (volts, np.full(9, 10e9)), 1: (volts, np.full(9, 9e9))}
+    curves = {0: cold, 105: {}}
+    # code 2 goes on at the ratio of codes 0 and 1
+    assert vco.planned_freqs(curves, 0, 2) == pytest.approx(np.full(9, 8.1e9))
+    assert vco.planned_freqs({0: {0: cold[0]}}, 0, 1) == pytest.approx(np.full(9, 10e9 / vco.FIRST_RATIO))
+    # code 0 when hot from code 0 cold, and nothing for the first code of all
+    assert vco.planned_freqs(curves, 105, 0) == pytest.approx(np.full(9, 10e9))
+    assert vco.planned_freqs({0: {}}, 0, 0) is None
+
+
+def test_staircase_holds_each_share_over_its_span(corner):
+    _, spans = vco.planned_timing(np.full(9, 10e9))
+    text = vco.staircase(corner, spans)
+    values = [float(v) for v in text[4:-1].split()]
+    times, levels = values[2::2], values[3::2]
+    assert levels[::2] == pytest.approx([share * 0.7 for share in vco.SHARES])
+    assert times[-1] == pytest.approx(spans[-1][2])
+
+
+def test_release_time_finds_the_fast_start_falling():
+    time = np.linspace(0, 100e-9, 1001)
+    enable = np.where(time > 1e-9, 0.7, 0.0)
+    fast = np.where((time > 1.2e-9) & (time < 45e-9), 0.7, 0.0)
+    data = {"time": time, "v(bias_en)": enable, "v(xbias.fast)": fast}
+    assert vco.release_time(data, 0.35) == pytest.approx(44e-9, abs=0.2e-9)
+    from measure import MeasureError
+    with pytest.raises(MeasureError):
+        vco.release_time(data | {"v(xbias.fast)": np.where(time > 1.2e-9, 0.7, 0.0)}, 0.35)
+    with pytest.raises(MeasureError):
+        vco.release_time(data | {"v(xbias.fast)": np.zeros_like(time)}, 0.35)
 
 
 def test_reference_deck_holds_every_seed_with_its_own_copy(corner):
@@ -72,3 +140,23 @@ def test_reference_deck_holds_every_seed_with_its_own_copy(corner):
 def test_starve_copy_needs_the_ring_device():
     with pytest.raises(spicelib.SimulationError):
         vco.starve_copy(".subckt ring_stage in out vbp vbn vdd vss\n.ends ring_stage", "vbp1", 1)
+
+
+def test_sweep_runs_again_when_short_of_edges_or_steps(corner, monkeypatch):
+    names = []
+    monkeypatch.setattr(vco.spicelib, "run", lambda folder, name, *args, **kwargs: names.append(name))
+    monkeypatch.setattr(vco.loopsetup, "oscillator_deck", lambda *args, **kwargs: [])
+    fast = list(np.full(9, 20e9))
+    answers = {"c3_t0": [None] + fast[1:], "c3_t0_long": fast, "c3_t0_fine": list(np.full(9, 10e9))}
+    monkeypatch.setattr(vco, "read_sweep", lambda folder, name, corner, spans: (answers[name], (0.21, 0.49)))
+    volts, freqs, window = vco.sweep(None, corner, 3, 0, {}, np.full(9, 10e9))
+    # a point short of edges stretches the dwell; 20 GHz on a plan for 10 GHz is too coarse a step
+    assert names == ["c3_t0", "c3_t0_long", "c3_t0_fine"]
+    assert freqs == pytest.approx(np.full(9, 10e9))
+    assert window == (0.21, 0.49)
+    names.clear()
+    answers = {"c3_t0": [None] * 9, "c3_t0_long": [None] * 9}
+    from measure import MeasureError
+    with pytest.raises(MeasureError):
+        vco.sweep(None, corner, 3, 0, {}, None)
+    assert names == ["c3_t0", "c3_t0_long"]

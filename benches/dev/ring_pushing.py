@@ -65,7 +65,7 @@ def ring_deck(corner, code, temperature, gates, loads, frequency, move="dsupply"
     """The ring at fixed gate drive (vbp a fixed drop below vdd, vbn fixed above vss), run at vdd less and
     more STEP in one deck."""
     source_gate, gate = gates
-    step, settle, stop = vco.push_timing(code, frequency)
+    step, settle, stop = vco.push_timing(frequency)
     lines = [f".temp {temperature}", ".param dsupply=0 dgate=0", "vsupply vdd 0 {vdd+dsupply}",
              "vring vdd_ring 0 {vdd+dsupply}", f"vvbp vbp 0 {{vdd+dsupply-{source_gate:.9g}-dgate}}",
              f"vvbn vbn 0 {{{gate:.9g}+dgate}}"]
