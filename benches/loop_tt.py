@@ -18,7 +18,13 @@ from model.timedomain import step_response  # noqa: E402
 
 N = 24
 STEP = 400e-12
+# In the model at the tt pump and ring gain, the loop's slow closed-loop pole (beside the filter zero) decays
+# by e in 20.4 reference cycles, and its tail is what the wander row sees over the last 20. From a 400 ps step
+# that takes 100 cycles. CI's run at tt (28edc68) gave a wander of 1.9 ps over its last 20 cycles, and 2.6,
+# 3.6 and 8.8 ps over the last 20 of its first 90, 80 and 60, against the row's 3 ps.
 CYCLES = 100
+# The rule for frequency runs. Edges read from every other point of CI's run moved by up to 0.4 ps and the
+# wander by 0.5 ps, so the measurement needs this grid as well.
 STEPS_PER_CYCLE = 50
 # detector errors that the initial frequency error is fitted over
 FIT_CYCLES = 8

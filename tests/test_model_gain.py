@@ -1,3 +1,6 @@
+import tomllib
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -59,6 +62,23 @@ def test_short_or_garbled_runs_fail():
 def test_a_gain_beyond_the_fitted_range_fails():
     with pytest.raises(MeasureError):
         fitted(run_at(6.0))
+
+
+def wander_limit():
+    limits = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff/ninebandclock.limits.toml").read_text())
+    (row,) = [spec for spec in limits["spec"] if spec.get("figure") == "loop_tt.settled_wander_ps"]
+    return row["max"] * 1e-12
+
+
+def test_the_run_outlasts_the_slow_mode():
+    # pump current and ring gain of the loop at tt, and no frequency error to hasten the tail
+    errors = loop_tt.model_errors(np.full(loop_tt.CYCLES + 1, loop_tt.STEP), 15.5e-6, 7.09e9, FILTER, 0.0, 0.0)
+    wander, _ = measure.settled(errors)
+    assert wander < wander_limit()
+
+    # the tail decays by e in 20.4 cycles, so a run 20 cycles shorter leaves 2.66 times the wander
+    shorter, _ = measure.settled(errors[:-20])
+    assert shorter / wander == pytest.approx(np.exp(20 / 20.4), rel=0.05)
 
 
 def test_compare_prints_the_agreement_and_returns_the_ratio(monkeypatch, tmp_path, capsys):
