@@ -24,12 +24,20 @@ CHOPS = dutydetector.CHOPS
 # 21.9 and 26.5 CPU-seconds against 32.5. The edges set the step, not the limit, so coarser steps save little.
 STEPS = 50
 
-# Held-code decks: every instance keeps one code from the operating point, and the second pulse is read. On
-# the strength adjuster the first pulse out of the operating point read 1.2 to 1.8 % low, and the second
-# agreed with the third within 0.002 %. The run is sized from the nominal instance's latency at code 64 (77 ps
-# at tt, 7.5 GHz), and LATENCY_MARGIN covers the codes that rise later and the seeds.
-MEASURED_PULSE = 1
-LATENCY_MARGIN = 60e-12
+# Held-code decks: every instance keeps one code from the operating point. At 5.0 GHz the first pulse is read,
+# after the input has held low for LEAD_IN of a period, so that the run's first, finer steps are over and the
+# edge meets the same steps as every later one. On the step 7 deck at tt (168 instances) that first pulse read
+# within 0.0002 % of the second, against up to 0.086 % with no lead-in. At 7.5 GHz the fall before a rise has
+# not settled when the rise begins, so the first pulse reads low: 0.008 to 0.016 % at tt near 50 %, more
+# at ss (every search there ended one code higher), and 4.6 % at 82 % duty. The second pulse is read there,
+# with no lead-in. The second and third pulses agree within 1e-8 %.
+FIRST_PULSE_BELOW = 6e9
+LEAD_IN = 0.1
+# The run is sized from the nominal instance's latency at code 64 (77 ps at tt, 7.5 GHz). In the CI run at
+# 28edc68 every read pulse rose within 0.27 of a period of that place and fell at most 0.62 of a period after
+# it at every corner and wire load, and 0.71 under the planted detector fault, where the searches reach the
+# end codes. The run ends FALL_ROOM of a period and LATENCY_MARGIN after it.
+LATENCY_MARGIN = 20e-12
 FALL_ROOM = 0.75
 
 # Code sequence of the nominal sweep: each code held three cycles, and the pulse that enters in the last is
@@ -50,13 +58,14 @@ class CurveError(measure.MeasureError):
     pass
 
 
-def input_source(duty_pct, period, vdd):
-    """Trapezoid with edges of EDGE_SHARE of the period, duty_pct high between its mid-level crossings."""
+def input_source(duty_pct, period, vdd, lead=0.0):
+    """Trapezoid with edges of EDGE_SHARE of the period, duty_pct high between its mid-level crossings, its
+    first rise starting after lead seconds."""
     edge = buffer.EDGE_SHARE * period
     high = duty_pct / 100 * period - edge
     if high <= 0:
         raise CurveError(f"a {duty_pct} % input has no room for its edges")
-    return f"pulse(0 {vdd:.6g} 0 {edge:.6e} {edge:.6e} {high:.6e} {period:.6e})"
+    return f"pulse(0 {vdd:.6g} {lead:.6e} {edge:.6e} {edge:.6e} {high:.6e} {period:.6e})"
 
 
 def frequency_tag(frequency):
@@ -78,22 +87,37 @@ def chain(tag, source, bits, seed):
             f"cload{tag} fclk{tag} 0 {buffer.loopsetup.LOAD:g}"]
 
 
-def transient(period, stop, saved):
+def transient(period, stop, saved, held=False):
     step = period / STEPS
     # Nodes that only leakage holds need a shunt for the operating point. KLU cut the operating point of 90
     # instances from 177 to 16 CPU-seconds (Sparse spent it reordering). gmin stepping failed on most held
     # decks before source stepping found the same point, so it is skipped (107 to 32 CPU-seconds a deck).
-    return [".options method=trap rshunt=1e9 klu gminsteps=0", f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+    options = ".options method=trap rshunt=1e9 klu gminsteps=0"
+    if held:
+        # The plain Newton start spends its 100 iterations and fails on a held deck before source stepping
+        # finds the point, so we go to source stepping at once. Step 1 at 5.0 GHz, tt took 88 iterations
+        # to its operating point against 189, and its raw file came out bit for bit the same.
+        options += " noopiter"
+    return [options, f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
             ".control", "run", f"write {{raw}} {saved}", 'echo "ninebandclock run complete"', ".endc"]
 
 
 # held codes
 
+def held_pulse(period):
+    """(lead-in, number of the read pulse), both in periods."""
+    return (LEAD_IN, 0) if 1 / period < FIRST_PULSE_BELOW else (0.0, 1)
+
+
+def held_rise(period, delay):
+    """Nominal rise of the read pulse: its input's mid-level crossing plus the nominal latency delay."""
+    lead, pulse = held_pulse(period)
+    return (lead + buffer.EDGE_SHARE / 2 + pulse) * period + delay
+
+
 def held_stop(period, delay):
-    """The read pulse enters at (EDGE_SHARE / 2 + MEASURED_PULSE) of a period, plus the nominal latency. The run
-    ends FALL_ROOM of a period and LATENCY_MARGIN after that. On the held decks of every corner, with the
-    planted detector fault too, every read pulse fell at least 0.36 of a period before that end."""
-    return (buffer.EDGE_SHARE / 2 + MEASURED_PULSE + FALL_ROOM) * period + delay + LATENCY_MARGIN
+    """The run ends FALL_ROOM of a period and LATENCY_MARGIN after the read pulse's nominal rise."""
+    return held_rise(period, delay) + FALL_ROOM * period + LATENCY_MARGIN
 
 
 def held_deck(corner, netlist, frequency, runs, delay):
@@ -104,7 +128,7 @@ def held_deck(corner, netlist, frequency, runs, delay):
     period = 1 / frequency
     lines = ["vsupply vdd 0 {vdd}"]
     for duty in sorted({duty for _, duty, _ in runs}):
-        lines.append(f"vclock{duty} source{duty} 0 {input_source(duty, period, corner.vdd)}")
+        lines.append(f"vclock{duty} source{duty} 0 {input_source(duty, period, corner.vdd, held_pulse(period)[0] * period)}")
     for seed in sorted({seed for seed, _, _ in runs}):
         lines += seed_blocks(netlist, seed)
     for index, (seed, duty, code) in enumerate(runs):
@@ -113,15 +137,13 @@ def held_deck(corner, netlist, frequency, runs, delay):
         bits = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(BITS))
         lines += chain(index, f"source{duty}", bits, seed)
     stop = held_stop(period, delay)
-    lines += transient(period, stop, " ".join(f"v(fclk{index})" for index in range(len(runs))))
+    lines += transient(period, stop, " ".join(f"v(fclk{index})" for index in range(len(runs))), held=True)
     return "\n".join(lines), stop
 
 
 def held_duty(time, wave, level, period, delay):
-    """Duty of the held instance's pulse number MEASURED_PULSE, found a nominal latency delay after its input
-    pulse. Each instance's own first pulse can't place it, since an end code can swallow it."""
-    rise = (buffer.EDGE_SHARE / 2 + MEASURED_PULSE) * period + delay
-    return pulse_duty(time, wave, level, rise, period)
+    """Duty of the held instance's read pulse, found a nominal latency delay after its input pulse. The instance's own output can't place it, since an end code can swallow the pulse."""
+    return pulse_duty(time, wave, level, held_rise(period, delay), period)
 
 
 def held_duties(data, runs, period, vdd, delay):

@@ -128,6 +128,9 @@ def test_input_source_has_the_duty_between_mid_crossings():
     _, high, _, rise, fall, width, period = words
     assert high == 0.7 and period == PERIOD
     assert (rise / 2 + width + fall / 2) / period == pytest.approx(0.40)
+    held = dcc.input_source(40, PERIOD, 0.7, lead=20e-12)
+    assert re.search(r"pulse\(0 0\.7 (\S+) ", held)[1] == "2.000000e-11"
+    assert held.split()[3:] == text.split()[3:]
 
 
 def test_code_sources_step_through_the_codes():
@@ -311,36 +314,42 @@ def test_held_deck_wires_each_code_to_the_rails():
     assert second[2:9] == ["0", "vdd", "vdd", "vdd", "vdd", "vdd", "vdd"]
     assert first[-1] == "dcc_adjust_seed3" and "rsource1 source60 in1" in text
     assert text.count(".subckt dcc_adjust_seed3 ") == 1
-    assert stop == pytest.approx((1.175 + dcc.FALL_ROOM) * 200e-12 + 140e-12 + dcc.LATENCY_MARGIN)
+    assert stop == pytest.approx((0.275 + dcc.FALL_ROOM) * 200e-12 + 140e-12 + dcc.LATENCY_MARGIN)
+    assert "vclock40 source40 0 pulse(0 0.7 2.000000e-11 " in text
+    assert re.search(r"(?m)^\.options .*\bnoopiter\b", text)
     with pytest.raises(dcc.CurveError):
         dcc.held_deck(corner, netlist, 5.0e9, [(3, 40, 128)], 140e-12)
     with pytest.raises(dcc.CurveError):
         dcc.held_deck(corner, netlist, 5.0e9, [], 140e-12)
 
 
-def test_held_duty_reads_the_second_pulse():
-    # a first pulse of 30 %, then 45 %: the bench reads the second
-    delay = 0.175 * PERIOD + 60e-12
+def test_held_duty_reads_the_first_pulse_after_the_lead_in():
+    # the input rises after a tenth of a period: a first pulse of 45 %, then 30 %
+    assert dcc.held_pulse(PERIOD) == (0.1, 0) and dcc.held_pulse(1 / 7.5e9) == (0.0, 1)
+    delay = 0.275 * PERIOD + 60e-12
     time = np.linspace(0, 4 * PERIOD, 4001)
     phase = (time - delay) / PERIOD
-    wave = (((phase >= 0) & (phase < 0.30)) | ((phase >= 1) & (phase % 1 < 0.45))).astype(float)
+    wave = (((phase >= 0) & (phase < 0.45)) | ((phase >= 1) & (phase % 1 < 0.30))).astype(float)
     assert dcc.held_duty(time, wave, 0.5, PERIOD, 60e-12) == pytest.approx(45.0, abs=0.2)
     assert dcc.held_duty(time, 1 - wave, 0.5, PERIOD, 60e-12 + 0.45 * PERIOD) == pytest.approx(55.0, abs=0.2)
-    halved = (((phase >= 0) & (phase < 0.30)) | ((phase >= 1) & (phase % 1 < 0.225))).astype(float)
+    halved = (((phase >= 0) & (phase < 0.225)) | ((phase >= 1) & (phase % 1 < 0.30))).astype(float)
     assert dcc.held_duty(time, halved, 0.5, PERIOD, 60e-12) == pytest.approx(22.5, abs=0.2)
+    # a pulse a period late is not taken for the read one
+    late = ((phase >= 1) & (phase % 1 < 0.30)).astype(float)
+    assert dcc.held_duty(time, late, 0.5, PERIOD, 60e-12) == 0.0
     # a swallowed pulse reads the level the output stayed at
     assert dcc.held_duty(time, np.ones_like(time), 0.5, PERIOD, 60e-12) == 100.0
-    assert dcc.held_duty(time[:2000], wave[:2000], 0.5, PERIOD, 60e-12) == pytest.approx(45.0, abs=0.2)
+    assert dcc.held_duty(time[:1300], wave[:1300], 0.5, PERIOD, 60e-12) == pytest.approx(45.0, abs=0.2)
     with pytest.raises(dcc.CurveError):
-        dcc.held_duty(time[:1500], wave[:1500], 0.5, PERIOD, 60e-12)
+        dcc.held_duty(time[:1000], wave[:1000], 0.5, PERIOD, 60e-12)
 
 
 def test_held_duties_need_every_instance():
-    time, wave = square(45.0, cycles=4, delay=0.175 * PERIOD + 60e-12)
+    time, wave = square(45.0, cycles=4, delay=0.275 * PERIOD + 60e-12)
     runs = [(1, 50, 64), (2, 50, 64)]
     with pytest.raises(spicelib.SimulationError):
         dcc.held_duties({"time": time, "v(fclk0)": wave}, runs, PERIOD, 1.0, 60e-12)
-    other = square(60.0, 4, delay=0.175 * PERIOD + 60e-12)[1]
+    other = square(60.0, 4, delay=0.275 * PERIOD + 60e-12)[1]
     found = dcc.held_duties({"time": time, "v(fclk0)": wave, "v(fclk1)": other}, runs, PERIOD, 1.0, 60e-12)
     assert found == {runs[0]: pytest.approx(45.0, abs=0.3), runs[1]: pytest.approx(60.0, abs=0.3)}
 

@@ -9,11 +9,24 @@ about 110 instances, plus the detector's sweep and check and one nominal instanc
 
 ## Reading a held code
 
-The first pulse out of the operating point reads 1.2 to 1.8 % of duty low (tt, 7.5 GHz, 30 seeds at 40, 50 and
-60 % input, strength adjuster at code 32), while the second agrees with the third within 0.002 %. We therefore
-read the second pulse, placed by the nominal instance's latency at code 64. An instance's own first pulse
-can't place it, because the end codes can swallow the pulse (the strength adjuster at ss, 7.5 GHz read 0 %
-at codes 0 to 2 and 100 % at 125 to 127).
+The first pulse out of the operating point read 1.2 to 1.8 % of duty low on the strength adjuster (tt,
+7.5 GHz, 30 seeds at 40, 50 and 60 % input, code 32), while the second agreed with the third within 0.002 %,
+so the bench read the second pulse. On the slicer adjuster the first pulse is good at 5.0 GHz once its edge
+meets the same time steps as the later ones. ngspice starts a run with steps fifty times finer than the
+limit, and with the input rising at time zero the first pulse read up to 0.086 % off the second (step 7 at
+5.0 GHz, tt, 168 instances). With the input held low for a tenth of a period before its first rise, the
+first pulse read within 0.0002 % of the second, so the 5.0 GHz decks now read it.
+
+At 7.5 GHz the first pulse reads low, because in the periodic wave the fall before a rise has not settled
+when the rise begins. On the step 7 deck at tt it read 0.008 to 0.016 % low (its rise 11 to 22 fs late, its
+fall in place), the same for lead-ins of 0.1, 0.2 and 0.3 of a period. Under the planted detector fault it
+read 62.39 % against 62.55 % at code 64 and 78.0 % against 82.6 % at code 126, and in a whole run at ss every
+one of the 90 searches at 7.5 GHz ended one code higher than in CI. The 7.5 GHz decks therefore still read
+the second pulse. The second and third pulses agree within 1e-8 % at both frequencies.
+
+The read pulse is placed by the nominal instance's latency at code 64. An instance's own output can't place
+it, because the end codes can swallow the pulse (the strength adjuster at ss, 7.5 GHz read 0 % at codes 0 to
+2 and 100 % at 125 to 127).
 
 ## Operating point
 
@@ -85,3 +98,20 @@ as before; the detector offsets moved by under 0.001 %.
 In the clean-clone CI run at 0e0e392 the bench took 7.5 to 7.9 CPU-minutes at the three corners, 7.8 to 8.01
 with doubled wires, and 9.7 to 10.7 in the three reruns under the planted detector fault, where a failed search's
 neighbours are no longer run. The whole CI run took 72.1 minutes against 75.
+
+## First pulse and shorter tails
+
+The held decks at 5.0 GHz read the first pulse (see above), every held deck ends 20 ps rather than 60 ps past
+FALL_ROOM, and the operating point starts with source stepping (option noopiter), because the plain Newton
+start spent 100 iterations and failed on every held deck. In the CI run at 28edc68 every read pulse fell at
+most 0.62 of a period after its nominal rise (0.71 under the planted detector fault), so an end 0.85 of a
+period (5.0 GHz) or 0.9 (7.5 GHz) after it leaves room. The step 1 deck at 5.0 GHz, tt (90 instances), run
+with `rusage all`, went from 195 to 115 time points and from 867 to 468 Newton iterations (189 to 88 for the
+operating point, 678 to 380 in the transient). A 7.5 GHz deck at tt goes from 217 to 196 time points
+(ss 232 to 209).
+
+Run by hand at tt, every figure and every case's codes came out as in the CI run at 28edc68. At ss every
+figure came out the same, and two of the 180 cases (seeds 21 and 26, 40 % input at 5.0 GHz) ended their
+chop-low search one code higher, so their applied duty read 50.05 and 50.04 % against 49.82 and 49.80 %.
+Their decisions lay within the first pulse's small error of the threshold.
+
