@@ -142,7 +142,8 @@ def held_deck(corner, netlist, frequency, runs, delay):
 
 
 def held_duty(time, wave, level, period, delay):
-    """Duty of the held instance's read pulse, found a nominal latency delay after its input pulse. The instance's own output can't place it, since an end code can swallow the pulse."""
+    """Duty of the held instance's read pulse, found a nominal latency delay after its input pulse. The
+    instance's own output can't place it, since an end code can swallow the pulse."""
     return pulse_duty(time, wave, level, held_rise(period, delay), period)
 
 

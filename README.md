@@ -29,22 +29,22 @@ the ring and the clock buffer.
 
 | Row | Limit | tt / ss / ff | Bench | Source | State |
 |---|---|---|---|---|---|
-| coverage | at least 60 mV | 86.4 / 75.3 / 73.0 mV | vco | schematic | met |
-| search margin (project row) | at least 60 mV | 90.2 / 104.6 / 76.5 mV, measured without the duty adjuster that pll_core puts on ring node n2. With it, 61.4 mV at ff (vco bench by hand), and tt and ss were not run with it | vco | schematic | met |
+| coverage | at least 60 mV | 86.3 / 74.9 / 73.0 mV | vco | schematic | met |
+| search margin (project row) | at least 60 mV | 89.9 / 104.2 / 76.6 mV, measured without the duty adjuster that pll_core puts on ring node n2. With it, 61.4 mV at ff (vco bench by hand), and tt and ss were not run with it | vco | schematic | met |
 | reference spread over 30 seeds (project row) | at most 3 % sigma | 2.53 / 2.79 / 2.31 % | vco | schematic | met |
-| bias start from off (project row) | at most 2304 ns | 15.8 / 24.7 / 9.1 ns | vco | schematic | met |
-| supply_pushing | at most 1.0 Kvco | 3.43 / 4.27 / 2.93 | vco | schematic | missed at every corner after nine recorded tries |
-| crossover_low | at least 3 MHz | 3.44 / 3.35 / 3.89 MHz | model | model | met |
-| crossover_high | at most 15 MHz | 11.51 / 10.85 / 12.48 MHz | model | model | met |
-| phase_margin | at least 45 deg | 53.8 / 49.7 / 52.3 deg | model | model | met |
-| crossover_low_spread, pump at 0.9 | at least 3 MHz | 3.14 / 3.05 / 3.58 MHz | model | model | met |
-| crossover_high_spread, pump at 1.1 | at most 15 MHz | 12.50 / 11.73 / 13.61 MHz | model | model | met |
-| phase_margin_spread | at least 45 deg | 52.0 / 47.6 / 50.8 deg | model | model | met |
-| ramp_phase_error, ramp_slips | at most 50 ps, 0 | 0.07 / 0.21 / 0.12 ps, 0 / 0 / 0 | model | model | met |
+| bias start from off (project row) | at most 2304 ns | 15.3 / 25.4 / 10.4 ns | vco | schematic | met |
+| supply_pushing | at most 1.0 Kvco | 3.42 / 4.26 / 2.92 | vco | schematic | missed at every corner after nine recorded tries |
+| crossover_low | at least 3 MHz | 3.41 / 3.35 / 3.89 MHz | model | model | met |
+| crossover_high | at most 15 MHz | 11.50 / 10.88 / 12.35 MHz | model | model | met |
+| phase_margin | at least 45 deg | 53.8 / 49.6 / 52.4 deg | model | model | met |
+| crossover_low_spread, pump at 0.9 | at least 3 MHz | 3.12 / 3.05 / 3.58 MHz | model | model | met |
+| crossover_high_spread, pump at 1.1 | at most 15 MHz | 12.50 / 11.76 / 13.47 MHz | model | model | met |
+| phase_margin_spread | at least 45 deg | 52.0 / 47.5 / 50.9 deg | model | model | met |
+| ramp_phase_error, ramp_slips | at most 50 ps, 0 | 0.08 / 0.21 / 0.12 ps, 0 / 0 / 0 | model | model | met |
 | lock_time (stretch) | at most 1.5 us | 0.37 / 0.56 / 0.21 us | model | model | met |
 | search replica (project row) | 0 | 0 / 0 / 0 | model | model | met |
-| detector gain near zero (project row) | within 20 % | 6.1 / 8.6 / 7.2 % | model | model | met |
-| jitter | at most 5 ps | 3.45 ps at tt | jitter | estimate | met |
+| detector gain near zero (project row) | within 20 % | 6.1 / 8.7 / 7.2 % | model | model | met |
+| jitter | at most 5 ps | 3.44 ps at tt | jitter | estimate | met |
 | lock_typical_wander, error, slips | 3 ps, 20 ps, 0 | 1.91 ps, 1.63 ps, 0 at tt | loop_tt | schematic | met |
 | agreement_typical | at most 20 % | 2.40 % at tt | loop_tt | schematic and model | met |
 | agreement_gain | 0.9 to 1.1 | 1.015 at tt | loop_tt | schematic and model | met |
@@ -52,12 +52,12 @@ the ring and the clock buffer.
 | agreement_corner | at most 20 % | 3.69 / 3.36 / 5.48 % | lock_fit | schematic, ring fitted | met |
 | lock_corner_count, sign | 0, 2 | 0 / 0 / 0, 2 / 2 / 2 | loop_short | schematic | met |
 | reference_spur | at most -35 dBc | -61.8 / -72.0 / -57.5 dBc | loop_short | schematic | met |
-| duty_low, duty_high, over 30 mismatch seeds, code 64 | 47 to 53 % | 49.64-52.38 / 48.72-52.28 / 49.95-52.39 % | buffer | schematic | met |
+| duty_low, duty_high, over 30 mismatch seeds, code 64 | 47 to 53 % | 49.63-52.36 / 48.72-52.27 / 49.94-52.38 % | buffer | schematic | met |
 | pump_spread, 3 sigma over 30 seeds | at most 10 % | 8.38 / 8.03 / 8.50 % | buffer | schematic | met |
 | pump_updown, worst of 30 seeds, codes 4, 8 and 15 at VL, mid-window and VH | at most 10 % | 9.03 / 8.83 / 9.46 % | buffer | schematic | met |
-| static_phase_offset, largest of 30 seeds | at most 10 ps | 5.33 / 7.06 / 4.35 ps | buffer | schematic | met |
+| static_phase_offset, largest of 30 seeds | at most 10 ps | 5.34 / 7.06 / 4.34 ps | buffer | schematic | met |
 | comparator offset, mean plus 3 sigma (project row) | at most 15 mV | 9.93 / 9.74 / 9.93 mV | buffer | schematic | met |
-| detector reset pulse over 30 seeds (project rows) | 20 to 40 ps | 26.8-28.4 / 35.6-37.7 / 21.8-23.1 ps | buffer | schematic | met |
+| detector reset pulse over 30 seeds (project rows) | 20 to 40 ps | 26.8-28.4 / 35.6-37.8 / 21.8-23.1 ps | buffer | schematic | met |
 | power at 7.5 GHz | at most 14 mW | 1.49 mW at tt | power | schematic | met |
 | logic_bench, logic_cases | 0 failed, at least 6 | 0 failed of 57 at tt | logic | RTL on the model | met |
 | dcc_settle | at most 8 us | 7.17 us at tt | logic | RTL on the model | met |
@@ -70,10 +70,10 @@ the ring and the clock buffer.
 
 The analog figures are from the schematic (transistor netlists with estimated wire loads, no layout) or from
 the model fitted to it at the same corner; the logic's flow figures are from its routed layout. All come from
-one `signoff run` of the configuration in a clean clone through .ci/run at commit 3999068 (exit code 0,
-108.9 minutes of wall time on 8 cores: 60 minutes of benches, 47 of fault reruns; all five faults are caught; see the
-datasheet's CI section, which says why that run is past 75 minutes). The figures are those of the run at 0e0e392, which
-passed in 72.1 minutes. The buffer and dcc
+one `signoff run` of the configuration in a clean clone through .ci/run at commit 952bd3e (exit code 0,
+SIGNOFF OPEN, all five faults caught, 141.5 minutes of wall time on 8 cores: 86 minutes of benches and 51 of
+fault reruns, on a machine slower than the plan's; see the datasheet's CI section, which says why that run is
+past 75 minutes). The buffer and dcc
 benches' figures are over 30 mismatch seeds of 10 mV sigma on every device. Every binding row that has a
 doubled-wire stretch row holds with every wire load doubled, except supply pushing. The jitter figure is an
 estimate from device noise, with reference noise excluded.
