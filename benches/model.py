@@ -55,7 +55,6 @@ class SweptRing(RingModel):
     def __init__(self, folder, corner, log=None, temps=TEMPS):
         super().__init__({float(temperature): {} for temperature in temps})
         self.folder, self.corner, self.log = folder, corner, log
-        self.biases = {}
         # fastest frequency on the grid of every (band, temperature) swept
         self.fastest = {}
 
@@ -69,10 +68,9 @@ class SweptRing(RingModel):
         return super()._curves(band)
 
     def sweep(self, band, temperature):
-        if temperature not in self.biases:
-            self.biases[temperature] = loopsetup.bias_start(
-                self.folder, self.corner, blocks.window(self.corner)[0] - blocks.RAMP_MARGIN, temperature)
-        bias = self.biases[temperature]
+        # loopsetup runs the bias once a folder, corner and temperature
+        bias = loopsetup.bias_start(self.folder, self.corner, blocks.window(self.corner)[0] - blocks.RAMP_MARGIN,
+                                    temperature)
         step = first_step(self.fastest, band, temperature)
         try:
             freqs, split, step = blocks.ramp_run(self.folder, self.corner, band, temperature, bias, step)
