@@ -88,7 +88,14 @@ pump_spur: venv
 	mkdir -p build
 	NBC_CORNER=tt $(PYTHON) benches/pump_spur.py | tee build/pump_spur.txt
 
-test: pytest signoff
+# pytest runs beside sign-off, so that its few CPU-minutes don't add to CI's time, and its log follows
+test: venv
+	@mkdir -p build
+	@$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	  $(MAKE) --no-print-directory signoff; signed=$$?; \
+	  wait $$tests; passed=$$?; \
+	  echo "pytest (build/pytest.log):"; cat build/pytest.log; \
+	  test $$signed -eq 0 && test $$passed -eq 0
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
