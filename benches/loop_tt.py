@@ -1,4 +1,4 @@
-"""Whole transistor loop at 6.0 GHz (N = 24) from a 400 ps phase step until settled, and the phase-domain model
+"""Whole transistor loop at 5.0 GHz (N = 20) from a 400 ps phase step until settled, and the phase-domain model
 of the same step from the loop's own measured pump and ring."""
 
 import sys
@@ -16,12 +16,14 @@ from model.loop import Filter, Loop  # noqa: E402
 from model.pump import PumpModel  # noqa: E402
 from model.timedomain import step_response  # noqa: E402
 
-N = 24
+# The range's lowest frequency: 100 cycles there are 2,000 ring cycles against 2,400 at 6.0 GHz (N = 24), and
+# the calibration trims the pump at every N.
+N = 20
 STEP = 400e-12
-# In the model at the tt pump and ring gain, the loop's slow closed-loop pole (beside the filter zero) decays
-# by e in 20.4 reference cycles, and its tail is what the wander row sees over the last 20. From a 400 ps step
-# that takes 100 cycles. CI's run at tt (28edc68) gave a wander of 1.9 ps over its last 20 cycles, and 2.6,
-# 3.6 and 8.8 ps over the last 20 of its first 90, 80 and 60, against the row's 3 ps.
+# In the model at the pump current and ring gain of the run at tt, the loop's slow closed-loop pole (beside the
+# filter zero) decays by e in 21.1 reference cycles, and its tail is what the wander row sees over the last 20.
+# From a 400 ps step that takes 100 cycles. A run by hand at tt gave a wander of 1.2 ps over its last 20 cycles,
+# and 2.2 and 3.4 ps over the last 20 of its first 90 and 80, against the row's 3 ps.
 CYCLES = 100
 # The rule for frequency runs. Edges read from every other point of CI's run moved by up to 0.4 ps and the
 # wander by 0.5 ps, so the measurement needs this grid as well.

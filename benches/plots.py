@@ -22,7 +22,7 @@ def lock(run, png):
     top.plot(errors[:, 0] * 1e9, errors[:, 1] * 1e12, ".-", markersize=3)
     top.axhline(0, color="grey", linewidth=0.5)
     top.set_ylabel("detector error (ps)")
-    top.set_title("Whole transistor loop, tt, 6.0 GHz, 400 ps step (schematic)")
+    top.set_title("Whole transistor loop, tt, 5.0 GHz, 400 ps step (schematic)")
     bottom.plot(vctrl[:, 0] * 1e9, vctrl[:, 1] * 1e3, linewidth=0.8)
     bottom.set_ylabel("Vctrl (mV)")
     bottom.set_xlabel("time (ns)")

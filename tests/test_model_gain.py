@@ -72,13 +72,13 @@ def wander_limit():
 
 def test_the_run_outlasts_the_slow_mode():
     # pump current and ring gain of the loop at tt, and no frequency error to hasten the tail
-    errors = loop_tt.model_errors(np.full(loop_tt.CYCLES + 1, loop_tt.STEP), 15.5e-6, 7.09e9, FILTER, 0.0, 0.0)
+    errors = loop_tt.model_errors(np.full(loop_tt.CYCLES + 1, loop_tt.STEP), 15.5e-6, 6.32e9, FILTER, 0.0, 0.0)
     wander, _ = measure.settled(errors)
     assert wander < wander_limit()
 
-    # the tail decays by e in 20.4 cycles, so a run 20 cycles shorter leaves 2.66 times the wander
+    # the tail decays by e in 21.1 cycles, so a run 20 cycles shorter leaves 2.58 times the wander
     shorter, _ = measure.settled(errors[:-20])
-    assert shorter / wander == pytest.approx(np.exp(20 / 20.4), rel=0.05)
+    assert shorter / wander == pytest.approx(np.exp(20 / 21.1), rel=0.05)
 
 
 def test_compare_prints_the_agreement_and_returns_the_ratio(monkeypatch, tmp_path, capsys):
