@@ -761,7 +761,7 @@ conservative figure.
 
 .. image:: plots/lock_transient.png
 
-The lock transient is loop_tt's run in the CI run at 0e0e392.
+The lock transient is loop_tt's run by hand at tt at 092c0bd (schematic).
 
 loop_tt runs the whole transistor loop at tt and 6.0 GHz (N = 24). The calibration picks band 5 and pump code 7
 from a count difference of 158, and the loop locks at Vctrl = 324.6 mV. It starts from a snapshot of every node in
