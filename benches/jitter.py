@@ -22,8 +22,12 @@ OFFSETS = np.logspace(np.log10(LOW), np.log10(HIGH), 241)
 # kicks
 STEPS_PER_CYCLE = 200
 KICK_PHASES = 16
-KICK_SPACING = 3
+# Each step is read at the last edge before the next kick, one to two cycles after its own kick. There it came
+# within 3e-5 cycle rms of the edge a cycle later (0.8 % of the rms step, CI run three cycles apart at tt).
+KICK_SPACING = 2
 WARM_CYCLES = 10
+# the clean run's period comes from its last edges before the first kick, as the kick's size does
+PERIOD_EDGES = 5
 KICK_SHARE = 0.01
 # the pulse ramps for one time step, stays flat for one and falls for one
 KICK_RAMP_STEPS = 1
@@ -47,6 +51,11 @@ PUMP_ON_TIME = 29e-12
 # Stated figure, not simulated: about twenty gates in the divided path and the detector at about 30 fs of thermal
 # edge jitter each, added in power and rounded up.
 DIVIDER_JITTER = 150e-15
+
+# Detector run. The gain ratio reads the charge at zero, within 5 ps of it and at 20 ps, so the model bench's
+# errors serve, without the 10 ps ones. One warm-up cycle at zero error is enough, as on the model bench.
+DETECTOR_OFFSETS = np.array([-20, -5, -3, -2, 0, 2, 3, 5, 20]) * 1e-12
+DETECTOR_WARM_CYCLES = 1
 
 SOURCES = ("ring", "bias", "pump", "resistor", "divider")
 
@@ -100,14 +109,15 @@ class Kicks:
         self.nodes = [nodes[k % len(nodes)] for k in range(self.count)]
         self.phases = (np.arange(self.count) // len(nodes) + 0.5) / KICK_PHASES
         self.times = (WARM_CYCLES + KICK_SPACING * np.arange(self.count) + self.phases) * period
-        self.stop = self.times[-1] + KICK_SPACING * period
+        # half a cycle more, so that the edge the last kick is read at lies a quarter cycle or more before the end
+        self.stop = self.times[-1] + (KICK_SPACING + 0.5) * period
         self.width = 2 * KICK_RAMP_STEPS * self.step
         # a kick's trapezoid (ramp, flat, ramp) carries its charge centred 1.5 ramps after its start
         self.centre = 1.5 * KICK_RAMP_STEPS * self.step
 
     def sources(self, charge):
-        """One PWL current source a node. A zero charge keeps every corner, so the clean run meets the same
-        breakpoints as the kicked one."""
+        """One PWL current source a node. A zero charge keeps every corner, so the clean run is the same deck as
+        the kicked one up to the first kick."""
         ramp = KICK_RAMP_STEPS * self.step
         peak = charge / self.width
         lines = []
@@ -123,8 +133,14 @@ class Kicks:
 
 
 def isf_runs(folder, corner, cal, nodes, bias, log):
-    """Clean run, then a kicked run of the same time points. Returns {node: (kick phases, Gamma, q_max)} and the
-    clean run's data and edges."""
+    """Clean run up to the first kick, then the kicked run. Returns {node: (kick phases, Gamma, q_max)} and the
+    clean run's data and edges.
+
+    The free-running ring's edges lie on a straight line once it has warmed up, so the clean run stops at the
+    first kick and its edges are continued at its own period. On the clean and kicked runs of CI at tt, run in
+    full at three cycles apart, that moved ring_ps by 0.0001 ps. The clean node that each kick's voltage step is
+    read against is the kicked node one period earlier, since the accumulated lead of the kicked run made that
+    step scatter against the clean run."""
     kicks = Kicks(nodes, 1 / CARRIER)
     traces = " ".join(f"v({net})" for net in nodes + bias) + " i(vring_supply)"
     lines = loopsetup.oscillator_deck(cal.setting.band, source=f"{cal.lock_volts:.9g}", adjuster=True)
@@ -133,22 +149,30 @@ def isf_runs(folder, corner, cal, nodes, bias, log):
     lines[ring_line] = " ".join("vdd_ring" if word == "vdd" else word for word in lines[ring_line].split())
     lines.append("vring_supply vdd vdd_ring 0")
     start = " ".join(f"v({node})={corner.vdd if k == 1 else 0:g}" for k, node in enumerate(nodes))
-    control = [".options method=trap", f".ic {start}", *loopsetup.ic_lines(loopsetup.bias_start(folder, corner, cal.lock_volts)),
-               f".tran {kicks.step:.6e} {kicks.stop:.6e} 0 {kicks.step:.6e} uic",
-               ".control", "run", f"write {{raw}} {traces}", 'echo "ninebandclock run complete"', ".endc"]
+    lines += [".options method=trap", f".ic {start}",
+              *loopsetup.ic_lines(loopsetup.bias_start(folder, corner, cal.lock_volts))]
+    control = [".control", "run", f"write {{raw}} {traces}", 'echo "ninebandclock run complete"', ".endc"]
     data = {}
-    for name in ("clean", "kicked"):
+    for name, stop in (("clean", kicks.times[0]), ("kicked", kicks.stop)):
         charge = KICK_SHARE * supply_charge(data["clean"], nodes, corner, kicks) if data else 0.0
-        spicelib.run(folder, name, "\n".join(lines + kicks.sources(charge) + control), corner, stop_time=kicks.stop)
+        tran = f".tran {kicks.step:.6e} {stop:.6e} 0 {kicks.step:.6e} uic"
+        spicelib.run(folder, name, "\n".join(lines + kicks.sources(charge) + [tran] + control), corner,
+                     stop_time=stop)
         data[name] = spicelib.read_raw(folder / f"{name}.raw")
-    shared = np.isin(data["kicked"]["time"], data["clean"]["time"]).mean()
-    log.write(f"{shared:.1%} of the kicked run's time points are the clean run's\n")
+    # both runs are the same deck up to the first kick
+    warm = data["kicked"]["time"] <= data["clean"]["time"][-1]
+    shared = np.isin(data["kicked"]["time"][warm], data["clean"]["time"]).mean()
+    log.write(f"{shared:.1%} of the kicked run's time points before the first kick are the clean run's\n")
     if shared < 0.9:
-        raise spicelib.SimulationError(f"only {shared:.1%} of the kicked run's time points are the clean run's")
+        raise spicelib.SimulationError(f"only {shared:.1%} of the kicked run's time points before the first kick "
+                                       f"are the clean run's")
 
     half = corner.vdd / 2
     edges = {name: measure.crossings(data[name]["time"], data[name][f"v({nodes[0]})"], half) for name in data}
-    clean = edges["clean"][edges["clean"] < kicks.stop - kicks.period / 4]
+    warm_edges = edges["clean"][edges["clean"] < kicks.times[0] - kicks.period / 4]
+    continued, period = noise.continued_edges(warm_edges, PERIOD_EDGES, kicks.stop)
+    log.write(f"clean period {period * 1e12:.5f} ps from its last {PERIOD_EDGES} edges\n")
+    clean = continued[continued < kicks.stop - kicks.period / 4]
     kicked = edges["kicked"][:clean.size]
     if kicked.size != clean.size or np.max(np.abs(kicked - clean)) > kicks.period / 4:
         raise spicelib.SimulationError("a kick moved the ring by more than a quarter cycle, so it is not small")
@@ -162,19 +186,20 @@ def isf_runs(folder, corner, cal, nodes, bias, log):
                                        f"the carrier at the lock voltage")
     log.write(f"kick {charge * 1e18:.1f} aC\n")
     result = {}
+    time = data["kicked"]["time"]
     for node in nodes:
         chosen = np.array([target == node for target in kicks.nodes])
-        capacitance = np.median(noise.kick_capacitance(data["clean"]["time"], data["kicked"][f"v({node})"],
-                                                       data["clean"][f"v({node})"], kicks.times[chosen],
-                                                       3 * kicks.width / 2, charge))
-        cycle = (data["clean"]["time"] >= clean[-3]) & (data["clean"]["time"] <= clean[-2])
+        trace = data["kicked"][f"v({node})"]
+        capacitance = np.median(noise.kick_capacitance(time, trace, np.interp(time - period, time, trace),
+                                                       kicks.times[chosen], 3 * kicks.width / 2, charge))
+        cycle = (data["clean"]["time"] >= warm_edges[-2]) & (data["clean"]["time"] <= warm_edges[-1])
         swing = np.ptp(data["clean"][f"v({node})"][cycle])
         q_max = capacitance * swing
         gamma = noise.isf(steps[chosen], charge, q_max)
         result[node] = (phases[chosen], gamma, q_max)
         log.write(f"{node}: C {capacitance * 1e15:.2f} fF, swing {swing * 1e3:.0f} mV, q_max {q_max * 1e15:.2f} fC, "
                   "Gamma " + " ".join(f"{p:.3f}:{g:+.3f}" for p, g in zip(phases[chosen], gamma)) + "\n")
-    return result, data["clean"], clean
+    return result, data["clean"], warm_edges
 
 
 def supply_charge(data, nodes, corner, kicks):
@@ -498,8 +523,9 @@ def main():
         log.write(f"Icp {icp * 1e6:.2f} uA\n")
 
         # the loop in lock sees the detector and pump's gain near zero error, not the pump's own current
-        offsets, charges = blocks.detector_charge(folder, corner, blocks.DETECTOR_OFFSETS, cal.setting.code,
-                                                  vctrl=cal.lock_volts, log=log)
+        offsets, charges = blocks.detector_charge(folder, corner, DETECTOR_OFFSETS, cal.setting.code,
+                                                  vctrl=cal.lock_volts, log=log, warm_cycles=DETECTOR_WARM_CYCLES,
+                                                  closing_zero=False)
         detector_ratio = blocks.detector_gain_ratio(offsets, charges)
         loop_icp = icp * detector_ratio
         log.write(f"detector gain near zero over its gain at 20 ps {detector_ratio:.3f}\n")

@@ -20,25 +20,40 @@ def _finite(name, values, minimum=1):
 # impulse sensitivity from edge shifts
 
 def edge_shift(kicked, clean, times):
-    """Phase lead of the kicked run over the clean one at each of times, in seconds: the mean of clean less
-    kicked over the two clean edges nearest before that time, paired by index."""
+    """Phase lead of the kicked run over the clean one at each of times, in seconds: clean less kicked at the last
+    clean edge before that time, paired by index."""
     kicked, clean = _finite("kicked edges", kicked, 3), _finite("clean edges", clean, 3)
     if kicked.size != clean.size:
         raise MeasureError(f"{kicked.size} kicked edges against {clean.size} clean ones, so a kick slipped an edge")
     lead = clean - kicked
     shifts = []
     for time in np.atleast_1d(times):
-        before = np.nonzero(clean < time)[0][-2:]
-        if before.size < 2:
-            raise MeasureError(f"fewer than two edges before {time:.4g} s")
-        shifts.append(lead[before].mean())
+        before = np.nonzero(clean < time)[0]
+        if before.size == 0:
+            raise MeasureError(f"no edge before {time:.4g} s")
+        shifts.append(lead[before[-1]])
     return np.array(shifts)
+
+
+def continued_edges(edges, fit_count, stop):
+    """Edges of a free-running clean run, continued up to stop at the period of a least-squares line through its
+    last fit_count edges. Returns (edges, period)."""
+    edges = _finite("clean edges", edges, 2)
+    if fit_count < 2 or edges.size < fit_count or np.any(np.diff(edges) <= 0):
+        raise MeasureError(f"{edges.size} clean edges in order are too few for a period from {fit_count}")
+    index = np.arange(edges.size)
+    period, start = np.polyfit(index[-fit_count:], edges[-fit_count:], 1)
+    if not (np.isfinite(period) and period > 0) or stop <= edges[-1]:
+        raise MeasureError("the clean edges give no period, or stop is not past them")
+    more = np.arange(edges.size, edges.size + int((stop - edges[-1]) / period) + 2)
+    extra = start + period * more
+    return np.concatenate([edges, extra[extra < stop]]), float(period)
 
 
 def kick_response(kick_times, kicked, clean, stop):
     """Phase step of each kick, in cycles (positive: the edges move earlier), and the phase of the kick in
-    cycles after the nearest earlier edge of the kicked run. Each step is read from the edges just
-    before the next kick (stop for the last), against the edges just before the kick itself."""
+    cycles after the nearest earlier edge of the kicked run. Each step is read from the last edge before the next
+    kick (stop for the last), against the last edge before the kick itself."""
     kick_times = _finite("kick times", kick_times)
     clean = _finite("clean edges", clean, 3)
     if np.any(np.diff(kick_times) <= 0):
@@ -68,11 +83,12 @@ def phase_slip(measured, intended):
 
 def kick_capacitance(time, kicked, clean, kick_times, pulse, charge):
     """Capacitance of a node from the voltage step each kick of charge makes on it: charge over the largest rise of
-    kicked less clean within the pulse, from its value at the kick. The two runs share their time points. The node
-    discharges a little during the pulse, so this reads slightly high."""
+    kicked less clean within the pulse, from its value at the kick. Both traces are on the same time points, and
+    clean is the node as it would run without the kick. The node discharges a little during the pulse, so this
+    reads slightly high."""
     time, kicked, clean = _finite("time", time, 2), _finite("kicked node", kicked, 2), _finite("clean node", clean, 2)
     if not time.size == kicked.size == clean.size:
-        raise MeasureError("the kicked and clean runs differ in their time points")
+        raise MeasureError("the kicked and clean traces differ in their time points")
     difference = kicked - clean
     kick_times = _finite("kick times", kick_times)
     if kick_times[0] < time[0] or kick_times[-1] + pulse > time[-1] or pulse <= 0 or charge <= 0:

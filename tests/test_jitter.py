@@ -52,6 +52,18 @@ def test_kicks_cover_every_node_and_the_cycle():
     assert kicks.stop > kicks.times[-1] + 2 * period
 
 
+def test_detector_errors_serve_the_gain_ratio():
+    from model.detector import DetectorModel
+
+    offsets = jitter.DETECTOR_OFFSETS
+    model = DetectorModel.fit(offsets, 1e-6 * offsets)
+    assert model.gain_near_zero() == pytest.approx(1e-6)
+    # a fifth more gain within 5 ps of zero reads as 1.2
+    charges = 1e-6 * (offsets + 0.2 * np.clip(offsets, -5e-12, 5e-12))
+    far = (20 + 1) / 20
+    assert jitter.blocks.detector_gain_ratio(offsets, charges) == pytest.approx(1.2 / far, rel=1e-9)
+
+
 def test_kick_sources_carry_the_charge_and_a_clean_run_keeps_the_corners():
     kicks = jitter.Kicks(["n1", "n2", "n3"], 1 / 6e9)
     charge = 80e-18

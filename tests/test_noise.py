@@ -147,6 +147,42 @@ def test_edge_shifts_give_each_kick_its_step_and_phase():
     assert got_phases == pytest.approx(phases + np.r_[0, np.cumsum(steps)[:-1]], abs=1e-9)
 
 
+def test_steps_are_read_at_the_last_edge_before_the_next_kick():
+    # two cycles apart, the first edge after each kick has moved by only half its step
+    steps = np.array([2e-3, -1e-3, 4e-3, 1e-3])
+    kicks, kicked, clean, stop, _ = kicked_ring(steps, spacing=2, phases=[0.2, 0.4, 0.6, 0.8])
+    unsettled = kicked.copy()
+    for time, step in zip(kicks, steps):
+        first = np.searchsorted(clean, time)
+        unsettled[first] += 0.5 * step / 6e9
+    _, got = noise.kick_response(kicks, unsettled, clean, stop)
+    assert got == pytest.approx(steps, abs=1e-12)
+
+
+def test_clean_edges_continue_at_their_own_period():
+    period = 1 / 5.97e9
+    edges = 3e-12 + period * np.arange(10)
+    # the first edges of a starting ring come late, and only the last ones set the period
+    edges[:3] += [2e-12, 0.5e-12, 0.1e-12]
+    continued, got = noise.continued_edges(edges, 5, 40 * period)
+    assert got == pytest.approx(period, rel=1e-9)
+    assert continued[:10] == pytest.approx(edges, abs=1e-18)
+    assert continued[10:] == pytest.approx(3e-12 + period * np.arange(10, 40), abs=1e-18)
+    assert continued[-1] < 40 * period
+
+
+def test_too_few_or_garbled_clean_edges_fail():
+    edges = np.arange(10) / 6e9
+    with pytest.raises(MeasureError):
+        noise.continued_edges(edges[:3], 5, 1e-9)
+    with pytest.raises(MeasureError):
+        noise.continued_edges(edges[::-1], 5, 1e-9)
+    with pytest.raises(MeasureError):
+        noise.continued_edges(np.where(edges > 1e-9, np.nan, edges), 5, 3e-9)
+    with pytest.raises(MeasureError):
+        noise.continued_edges(edges, 5, edges[-1])
+
+
 def test_late_edges_read_as_negative_sensitivity():
     kicks, kicked, clean, stop, _ = kicked_ring([-2e-3, -2e-3])
     _, got = noise.kick_response(kicks, kicked, clean, stop)

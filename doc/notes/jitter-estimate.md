@@ -11,15 +11,18 @@ integrates from 10 kHz to 125 MHz. Reference noise is left out, and the bench sa
 1. The calibration of the loop benches (band search, two-point trim, lock voltage) sets the band, the pump code
    and Vctrl.
 2. The oscillator deck (ring, bias, ladder and the ring's real loads) runs with Vctrl driven at the lock
-   voltage, at 200 steps a VCO cycle, twice over the same time points. The second run carries 48 kicks, 16 on
-   each ring node, spread over the cycle and three cycles apart. Each kick is a trapezoid of current that
-   carries 1 % of the ring's supply charge a cycle and node, which came to 1.2 % of the node's C V on the
-   first ring and 1.5 % on the second cut. The first run has the same PWL sources at zero, so both runs take
-   exactly the same time points. The phase step of each kick is read from the rising edges of the first ring
-   node against the clean run, just before the next kick, and gives Gamma = 2 pi dphi q_max / dq. q_max is
-   C_node times the swing, with C_node read from the voltage step that each kick makes on its node (3.7 fF on
-   the first ring, 22 fF on the second cut). The phase noise does not depend on q_max, since it enters Gamma
-   and the formula below alike.
+   voltage, at 200 steps a VCO cycle. A clean run covers ten warm-up cycles, and the kicked run repeats them
+   and goes on with 48 kicks, 16 on each ring node, spread over the cycle and two cycles apart. Each kick is a
+   trapezoid of current that carries 1 % of the ring's supply charge a cycle and node, which came to 1.2 % of
+   the node's C V on the first ring and 1.5 % on the second cut. The clean run has the same PWL sources at
+   zero, so up to the first kick both runs are the same deck on the same time points. Once warm, the
+   free-running ring's edges lie on a straight line, so the clean edges are continued past the clean run at
+   the period of its last four cycles. The phase step of each kick is read at the last rising edge of the
+   first ring node before the next kick, one to two cycles after the kick, against those continued edges, and
+   gives Gamma = 2 pi dphi q_max / dq. q_max is C_node times the swing, with C_node read from the voltage step
+   that each kick makes on its node against the same node one period earlier (3.7 fF on the first ring, 22 fF
+   on the second cut). The phase noise does not depend on q_max, since it enters Gamma and the formula below
+   alike.
 3. The ring's nodes and bias nets are taken at 24 equal steps of one clean cycle and held there by sources,
    and .noise gives the short-circuit current noise into each node (thermal and flicker, with BSIM-CMG's
    default noise parameters, since the kit's model cards carry none). Each node's phase noise is
@@ -46,6 +49,24 @@ cycles apart is enough. Kicks of twice the charge (57 aC) moved Gamma_rms by les
 (1.341 against 1.334 on n1), so the kicks are in the linear range. On the second cut, recomputing the
 free-running ring from the same runs with every other kick (8 a node) read 0.4 dB lower at 1 MHz, and with
 every other noise point (12 a cycle) 0.02 dB higher, so the grids are close enough.
+
+The kicks were three cycles apart, each read from the mean of the two edges before the next kick, with a clean
+run as long as the kicked one (31,640 time points each at tt). The CI run at tt of that version (commit
+952bd3e) showed that both can be shortened. The edge one to two cycles after each kick came within 3e-5 cycle
+rms (0.8 % of the rms step, 1.2e-4 cycle at most) of the edge a cycle later. Reading each step there, on the
+same runs, moved ring_ps from 2.558 to 2.551 ps and the free-running ring at 1 MHz by 0.02 dB. At ss, in a
+run by hand of the calibration and the two kick decks alone, three cycles apart, that edge came within 5.4e-5
+cycle rms (1.2 % of the rms step) of the next, and reading there lowered Gamma_rms by 0.5 %. Continuing
+the clean edges at the period of the last warm cycles instead of the full clean run moved ring_ps by 0.0001
+ps. Read against the clean run, the voltage steps of the later kicks scattered from 26 to 62 fF, because the
+kicked run had drifted by up to 3 ps from it, while against the same node one period earlier they kept
+within 30 to 39 fF.
+
+The detector run now takes only the errors that the gain ratio reads, after one warm-up cycle and with no
+closing cycle, as on the model bench. With the three changes, runs by hand at tt printed rms_ps = 3.438 ps
+(ring 2.553 ps) and, with every wire load doubled, 3.420 ps (ring 2.546 ps), against 3.442 and 3.425 ps in that
+CI run. The three ratios of the sensitivity's gains read 0.958, 1.054 and 0.997, against 0.944, 1.052 and 0.991.
+The bench took 8.2 CPU-minutes at tt where CI took 14.8, and its decks 76,857 time points instead of 132,020.
 
 ## Results
 
