@@ -252,6 +252,125 @@ class Plant:
         self._run(ref_edge + self.ref_period, edges)
         return edges
 
+    def cycles(self, controls, ref_edges, temps=None):
+        """cycle() at each of ref_edges in turn, with temp_c set to temps[k] ahead of cycle k where temps is
+        given. Returns every divided edge on the way.
+
+        The long runs (temperature ramps and lock times) spend their time here. With the hold open, the bias
+        on and no reset delay, the loop runs on local variables with the ring's table lookup and the free
+        filter's step written out. That path does the arithmetic of _run in the same order, so it gives the
+        same edges to the last bit. Any other state takes cycle() a cycle at a time."""
+        ref_edges = [float(edge) for edge in ref_edges]
+        temps = [self.temp_c] * len(ref_edges) if temps is None else [float(temp) for temp in temps]
+        if len(temps) != len(ref_edges):
+            raise ModelError(f"{len(temps)} temperatures for {len(ref_edges)} reference edges")
+        self._apply(controls)
+        if (self._hold is not None or not self._bias_en or self.reset_delay > 0 or self.reset_at is not None
+                or (self.up and self.down)):
+            divided = []
+            for edge, temp in zip(ref_edges, temps):
+                self.temp_c = temp
+                divided += self.cycle(controls, edge)
+            return divided
+        if self.time is None and ref_edges:
+            self.time = ref_edges[0]
+
+        ring, pump, band, n, code, cp_en = self.ring, self.pump, self._band, self._n, self._code, self._cp_en
+        period = self.ref_period
+        longest = period / self.pieces
+        c1, c2, r, total, tau = self.filter.c1, self.filter.c2, self.filter.r, self.total, self.tau
+        longest_decay = math.exp(-longest / tau)
+        high, low = TAPS["high"] * self.vdd, TAPS["low"] * self.vdd
+        time, phase, v, z, up, down = self.time, self.phase, self.vctrl, self.zero, self.up, self.down
+        cold = hot = weight = None
+        # the last Vctrl looked up and its frequency, since each piece starts where the last one ended
+        last = [None, 0.0]
+        divided = []
+
+        def frequency(v):
+            if v == last[0]:
+                return last[1]
+            low, step, freqs, _, temp = cold
+            x = (v - low) / step
+            k = int(x) if x >= 0 else -1
+            if 0 <= k < len(freqs) - 1:
+                f = freqs[k] + (x - k) * (freqs[k + 1] - freqs[k])
+            else:
+                f = float(ring.frequency(band, v, temp))
+            if weight:
+                low, step, freqs, _, temp = hot
+                x = (v - low) / step
+                k = int(x) if x >= 0 else -1
+                if 0 <= k < len(freqs) - 1:
+                    g = freqs[k] + (x - k) * (freqs[k + 1] - freqs[k])
+                else:
+                    g = float(ring.frequency(band, v, temp))
+                f += weight * (g - f)
+            last[0], last[1] = v, f if f > 0 else 0.0
+            return last[1]
+
+        def run(until):
+            nonlocal time, phase, v, z, up, down
+            while time < until:
+                if not cp_en or up == down:
+                    current = 0.0
+                elif up:
+                    current = pump.current(code, v, "up")
+                else:
+                    current = -pump.current(code, v, "down")
+                settled = current * r * c1 / total
+                edge = None
+                f1 = frequency(v)
+                while time < until:
+                    h = min(longest, until - time)
+                    f0 = f1
+                    charge = c1 * z + c2 * v + current * h
+                    decay = longest_decay if h == longest else math.exp(-h / tau)
+                    difference = settled + (v - z - settled) * decay
+                    v1, z1 = (charge + c1 * difference) / total, (charge - c2 * difference) / total
+                    f1 = frequency(v1)
+                    gained = (f0 + f1) / 2 * h
+                    if phase + gained >= n:
+                        step = self._crossing(n - phase, f0, f1, h)
+                        charge = c1 * z + c2 * v + current * step
+                        difference = settled + (v - z - settled) * math.exp(-step / tau)
+                        v, z = (charge + c1 * difference) / total, (charge - c2 * difference) / total
+                        time += step
+                        phase = 0.0
+                        edge = time
+                        break
+                    v, z = v1, z1
+                    phase += gained
+                    time += h
+                if edge is not None:
+                    divided.append(edge)
+                    if up:
+                        up = False
+                    else:
+                        down = True
+
+        for edge, temp in zip(ref_edges, temps):
+            if edge < time - 1e-18:
+                raise ModelError(f"time runs backwards: {edge} after {time}")
+            self.temp_c = temp
+            cold_temp, hot_temp, weight = ring.bracket(temp)
+            cold, hot = self._table(band, cold_temp), self._table(band, hot_temp)
+            last[0] = None
+            run(edge)
+            if down:
+                down = False
+            else:
+                up = True
+            run(edge + period / 2)
+            seen = v + self.comparator_offset
+            above, below = seen > high, seen < low
+            run(edge + period)
+            self.above_high, self.below_low = above, below
+
+        self.time, self.phase, self.vctrl, self.zero, self.up, self.down = time, phase, v, z, up, down
+        self._bracket_temp = None
+        return divided
+
     def lock_voltage(self, band, frequency):
         """Vctrl at which the ring runs at frequency, at the present temperature"""
         def offset(v):
@@ -370,9 +489,8 @@ def temperature_ramp(ring, pump, filter, vdd, n, band, code, start_c, stop_c, du
     cycles = int(round(duration / ref_period))
     divided = plant.advance(controls, 0.0)
     reference = ref_period * np.arange(cycles + 1)
-    for k, edge in enumerate(reference):
-        plant.temp_c = start_c + (stop_c - start_c) * k / cycles
-        divided += plant.cycle(controls, edge)
+    temps = [start_c + (stop_c - start_c) * k / cycles for k in range(cycles + 1)]
+    divided += plant.cycles(controls, reference, temps)
     errors, slips = pair_errors(reference, divided, ref_period)
     if errors.size < reference.size - 1:
         raise ModelError(f"{errors.size} divided edges for {reference.size} reference edges")
@@ -393,8 +511,7 @@ def lock_time(ring, pump, filter, vdd, temp_c, n, band, code, step=0.01, ref_per
     cycles = int(LOCK_RUN / new_period)
     reference = new_period * np.arange(cycles)
     divided = plant.advance(controls, 0.0)
-    for edge in reference:
-        divided += plant.cycle(controls, edge)
+    divided += plant.cycles(controls, reference)
     errors, _ = pair_errors(reference, divided, new_period)
     outside = np.nonzero(np.abs(errors) > LOCK_BAND)[0]
     if errors.size < cycles - 1 or (outside.size and outside[-1] >= errors.size - 1):

@@ -198,3 +198,75 @@ def test_lock_time_matches_the_settling_of_the_step_response():
     outside = np.nonzero(np.abs(errors) > LOCK_BAND)[0]
     assert taken == pytest.approx((outside[-1] + 1) * TREF / 1.01, abs=2 * TREF)
     assert 0.2e-6 < taken < 1.5e-6
+
+
+def curved_ring():
+    """Two bands with curved tuning at 0 and 105 C."""
+    from model.ring import RingModel
+    volts = np.linspace(-0.2, 0.9, 23)
+    sweep = {}
+    for temp, scale in ((0, 1.0), (105, 0.96)):
+        sweep[temp] = {band: (volts, scale * F0 * (1 - 0.1 * band) * (1 + 0.8 * (volts - 0.35) - 0.3 * (volts - 0.35) ** 2))
+                       for band in (0, 1)}
+    return RingModel.fit(sweep)
+
+
+def pumped_pump():
+    from model.pump import PumpModel
+    volts = np.linspace(0.19, 0.51, 9)
+    return PumpModel.fit({code: {"up": (volts, code * 2e-6 * (1.1 - 0.3 * volts)),
+                                 "down": (volts, code * 2e-6 * (0.9 + 0.3 * volts))} for code in (3, 5)})
+
+
+@pytest.mark.parametrize("band, code, pieces, step", [(0, 3, 2, 0.0), (1, 5, 4, 0.02), (0, 5, 4, -0.03)])
+def test_cycles_give_the_edges_of_cycle_to_the_last_bit(band, code, pieces, step):
+    from model.timedomain import locked_plant
+    edges, temps, states = [], [], []
+    for batch in (False, True):
+        plant, setting = locked_plant(curved_ring(), pumped_pump(), Filter.at(), VDD, 20.0, 24, band, code)
+        plant.pieces = pieces
+        plant.ref_period = TREF / (1 + step)
+        reference = plant.ref_period * np.arange(300)
+        ramp = [20.0 + 0.2 * k for k in range(reference.size)]
+        divided = plant.advance(setting, 0.0)
+        if batch:
+            divided += plant.cycles(setting, reference, ramp)
+        else:
+            for edge, temp in zip(reference, ramp):
+                plant.temp_c = temp
+                divided += plant.cycle(setting, edge)
+        edges.append(divided)
+        states.append((plant.time, plant.phase, plant.vctrl, plant.zero, plant.up, plant.down, plant.temp_c,
+                       plant.above_high, plant.below_low))
+    assert len(edges[0]) > 290 and edges[1] == edges[0] and states[1] == states[0]
+    # a step of the reference moves the loop, so the runs are not trivially at rest
+    if step:
+        assert np.ptp(np.diff(edges[0])) > 1e-12
+
+
+def test_cycles_take_the_slow_path_with_a_hold_or_a_reset_delay():
+    from model.timedomain import locked_plant
+    edges = []
+    for batch in (False, True):
+        plant, setting = locked_plant(curved_ring(), pumped_pump(), Filter.at(), VDD, 0.0, 24, 0, 3)
+        plant.reset_delay = 30e-12
+        plant.ref_period = TREF / 1.01
+        reference = plant.ref_period * np.arange(100)
+        divided = plant.advance(setting, 0.0)
+        if batch:
+            divided += plant.cycles(setting, reference)
+        else:
+            for edge in reference:
+                divided += plant.cycle(setting, edge)
+        edges.append(divided)
+    assert edges[1] == edges[0]
+
+
+def test_cycles_refuse_garbled_input():
+    from model.timedomain import locked_plant
+    plant, setting = locked_plant(curved_ring(), pumped_pump(), Filter.at(), VDD, 0.0, 24, 0, 3)
+    with pytest.raises(ModelError):
+        plant.cycles(setting, [0.0, TREF], [0.0])
+    plant.cycles(setting, [0.0, TREF])
+    with pytest.raises(ModelError):
+        plant.cycles(setting, [0.0])
