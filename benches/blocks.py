@@ -266,16 +266,16 @@ def detector_errors(offsets, warm_cycles=WARM_CYCLES, closing_zero=True):
     return np.concatenate([np.zeros(warm_cycles), np.asarray(offsets, dtype=float), closing])
 
 
-def detector_deck(corner, errors, code, vctrl):
+def detector_deck(corner, errors, code, vctrl, start=DETECTOR_START, tail=0.0):
     """Reference and divided clock through the reference's source impedance into the detector, which drives
     the pump at code into Vctrl held at vctrl through a probe. A positive error makes the divided edge late,
-    so the reference leads."""
+    so the reference leads. The run stops tail short of a whole period after the last edge."""
     period = loopsetup.REF_PERIOD
-    stop = DETECTOR_START + len(errors) * period
+    stop = start + len(errors) * period - tail
     bits = {f"d{k}": bit for k, bit in enumerate(code_bits(code))}
     lines = ["vsupply vdd 0 {vdd}", LADDER, f"vhold held 0 {vctrl:.6g}",
-             f"vref_clock s_ref 0 {edge_train(DETECTOR_START, np.zeros(len(errors)), period, corner.vdd)}",
-             f"vdiv_clock s_div 0 {edge_train(DETECTOR_START, errors, period, corner.vdd)}",
+             f"vref_clock s_ref 0 {edge_train(start, np.zeros(len(errors)), period, corner.vdd)}",
+             f"vdiv_clock s_div 0 {edge_train(start, errors, period, corner.vdd)}",
              f"rref s_ref ref {loopsetup.REF_IMPEDANCE}", f"rdiv s_div div {loopsetup.REF_IMPEDANCE}",
              *level_sources(bits | {"cp_en": 1}),
              "xpfd ref div up upb dn dnb vdd 0 pfd",
@@ -306,13 +306,14 @@ def cycle_charges(time, current, edges, lead=LEAD):
 
 
 def detector_charge(folder, corner, offsets_s, code, vctrl=None, log=None, warm_cycles=WARM_CYCLES,
-                    closing_zero=True):
+                    closing_zero=True, start=DETECTOR_START, tail=0.0):
     """(offsets, charge into Vctrl a reference cycle) at each phase error, with Vctrl held at vctrl
-    (mid-window by default), after warm_cycles at zero error."""
+    (mid-window by default), after warm_cycles at zero error. The first edge comes at start, and the run
+    stops tail short of a whole period after the last edge."""
     vctrl = 0.5 * corner.vdd if vctrl is None else vctrl
     offsets = np.asarray(offsets_s, dtype=float)
     errors = detector_errors(offsets, warm_cycles, closing_zero)
-    deck, stop = detector_deck(corner, errors, code, vctrl)
+    deck, stop = detector_deck(corner, errors, code, vctrl, start=start, tail=tail)
     spicelib.run(folder, "detector", deck, corner, stop_time=stop)
     data = spicelib.read_raw(folder / "detector.raw")
     edges = measure.crossings(data["time"], data["v(ref)"], corner.vdd / 2)

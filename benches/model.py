@@ -28,6 +28,11 @@ OFFSETS = np.array([-20, -5, -3, -2, 0, 2, 3, 5, 20]) * 1e-12
 # One zero-error cycle is enough to warm up: at tt its successor's charge came within 0.01 aC of the
 # zero-error cycle amid the offsets (CI at 28edc68).
 WARM_CYCLES = 1
+# The detector deck starts from its operating point and holds still until the first edge, so the first edge
+# comes just after the lead that its cycle is integrated from. The last cycle is read up to a lead before
+# the next edge would come, so the run ends there, with 0.1 ns to spare for the edges' own delay.
+DETECTOR_START = blocks.LEAD + 0.1e-9
+DETECTOR_TAIL = blocks.LEAD - 0.1e-9
 TEMPS = (0, 105)
 # Fastest frequency of a band over that of the next slower band, 1.069 to 1.139 at tt, ss and ff (band 7
 # over band 8 the widest). The first run of a band steps from its neighbour's speed and these bounds.
@@ -100,16 +105,28 @@ def first_step(fastest, band, temperature):
     return blocks.ring_step(1.02 * here[nearest] * ratio ** abs(nearest - band), longest=np.inf)
 
 
-def measure_blocks(folder, corner, log):
-    ring = SweptRing(folder, corner, log)
-    # every band that a search or trim reaches, ahead of the pump and detector runs
+def trimmed_codes(ring, corner):
+    """Pump codes of every calibration that succeeds, over N and both temperature ends. These are the only
+    codes whose currents a row reads."""
+    codes = set()
     for n in DIVIDES:
         for end in ring.temps:
-            calibrate(ring, n, end, corner.vdd, loopsetup.TRIM_TARGET)
-    pump = PumpModel.fit(blocks.pump_sweep(folder, corner))
+            cal = calibrate(ring, n, end, corner.vdd, loopsetup.TRIM_TARGET)
+            if not cal.failed:
+                codes.add(cal.code)
+    if not codes:
+        raise ModelError("no N calibrates at either temperature end, so no pump code is trimmed")
+    return sorted(codes)
+
+
+def measure_blocks(folder, corner, log):
+    ring = SweptRing(folder, corner, log)
+    # the calibrations sweep every band that a search or trim reaches
+    codes = trimmed_codes(ring, corner)
     code = detector_code(ring, corner)
+    pump = PumpModel.fit(blocks.pump_sweep(folder, corner, codes))
     offsets, charges = blocks.detector_charge(folder, corner, OFFSETS, code, log=log, warm_cycles=WARM_CYCLES,
-                                              closing_zero=False)
+                                              closing_zero=False, start=DETECTOR_START, tail=DETECTOR_TAIL)
     return ring, pump, code, offsets, charges
 
 

@@ -204,6 +204,24 @@ def test_edge_train_delays_each_rising_edge():
     assert np.all(np.diff(times) > 0)
 
 
+
+def test_detector_deck_starts_and_stops_where_asked():
+    errors = blocks.detector_errors([5e-12, -5e-12], 1, False)
+    deck, stop = blocks.detector_deck(CORNER, errors, 7, 0.35)
+    assert stop == pytest.approx(2e-9 + 3 * 4e-9)
+    deck, stop = blocks.detector_deck(CORNER, errors, 7, 0.35, start=1.1e-9, tail=0.9e-9)
+    assert stop == pytest.approx(1.1e-9 + 3 * 4e-9 - 0.9e-9)
+    assert f".tran 1e-12 {stop:.6e}" in deck
+    reference = next(line for line in deck.splitlines() if line.startswith("vref_clock"))
+    times = [float(x) for x in reference.split("pwl(")[1][:-1].split()[0::2]]
+    # first rising edge at the start, then every period
+    assert times[1] == pytest.approx(1.1e-9) and times[5] == pytest.approx(5.1e-9)
+    # the last cycle is still read in full from a run that ends there
+    edges = np.array([times[1], times[5], times[9]]) + 10e-12
+    t = np.linspace(0, stop, 20001)
+    assert blocks.cycle_charges(t, np.zeros(t.size), edges) == pytest.approx([0, 0, 0])
+
+
 OFFSETS = np.array([-20, -10, -5, -3, -2, 0, 2, 3, 5, 10, 20]) * 1e-12
 
 

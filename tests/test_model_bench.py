@@ -32,7 +32,8 @@ def pump_sweep(folder, corner, codes=range(1, 16)):
             for code in codes}
 
 
-def detector_charge(folder, corner, offsets, code, vctrl=None, log=None, warm_cycles=2, closing_zero=True):
+def detector_charge(folder, corner, offsets, code, vctrl=None, log=None, warm_cycles=2, closing_zero=True,
+                    start=blocks.DETECTOR_START, tail=0.0):
     offsets = np.asarray(offsets, dtype=float)
     return offsets, code * 2.2e-6 * offsets
 
@@ -81,7 +82,8 @@ def falling_ring(folder, corner, band, temperature, bias, step=blocks.RING_STEP)
 
 def wrong_way_pump(folder, corner, codes=range(1, 16)):
     sweep = pump_sweep(folder, corner, codes)
-    sweep[5]["down"] = (VOLTS, -sweep[5]["down"][1])
+    first = min(sweep)
+    sweep[first]["down"] = (VOLTS, -sweep[first]["down"][1])
     return sweep
 
 
@@ -209,6 +211,20 @@ def test_detector_runs_one_warm_cycle_and_no_closing_zero(stand_ins, monkeypatch
 
     monkeypatch.setattr(bench.blocks, "detector_charge", spy)
     bench.measure_blocks(tmp_path, CORNER, None)
-    assert seen == {"warm_cycles": 1, "closing_zero": False}
-    errors = blocks.detector_errors(bench.OFFSETS, **seen)
+    assert seen == {"warm_cycles": 1, "closing_zero": False, "start": pytest.approx(1.1e-9),
+                    "tail": pytest.approx(0.9e-9)}
+    errors = blocks.detector_errors(bench.OFFSETS, seen["warm_cycles"], seen["closing_zero"])
     assert errors.size == 10 and errors[0] == 0 and errors[-1] == 20e-12
+
+
+def test_pump_is_swept_at_the_trimmed_codes_only(stand_ins, monkeypatch, tmp_path):
+    asked = []
+
+    def spy(folder, corner, codes=range(1, 16)):
+        asked.append(list(codes))
+        return pump_sweep(folder, corner, codes)
+
+    monkeypatch.setattr(bench.blocks, "pump_sweep", spy)
+    _, pump, code, _, _ = bench.measure_blocks(tmp_path, CORNER, None)
+    # the synthetic bands share one gain in shares of f, so every N and end trims to code 9
+    assert asked == [[9]] and code == 9 and pump.codes == [9]
