@@ -2,6 +2,7 @@
 nominal instance."""
 
 import json
+import re
 
 import numpy as np
 
@@ -28,11 +29,17 @@ STEPS = 50
 # after the input has held low for LEAD_IN of a period, so that the run's first, finer steps are over and the
 # edge meets the same steps as every later one. On the step 7 deck at tt (168 instances) that first pulse read
 # within 0.0002 % of the second, against up to 0.086 % with no lead-in. At 7.5 GHz the fall before a rise has
-# not settled when the rise begins, so the first pulse reads low: 0.008 to 0.016 % at tt near 50 %, more
-# at ss (every search there ended one code higher), and 4.6 % at 82 % duty. The second pulse is read there,
-# with no lead-in. The second and third pulses agree within 1e-8 %.
+# not settled when the rise begins, so a first pulse out of a low input reads low: 0.008 to 0.016 % at tt near
+# 50 %, more at ss (every search there ended one code higher), and 4.6 % at 82 % duty. There the input starts
+# high and falls first, each duty at its own time, so that every input rises FALLING_LEAD of a period after
+# the start, and the pulse of that rise is read. On the step 7 deck at tt it read within 0.00006 % of the
+# second pulse out of a low input (167 instances at 48.9 to 51.1 %), and within 0.0002 % under the planted
+# detector fault (180 at 21 to 83 %), in 171 time points against 196. The rises must meet on one instant:
+# lined up by pulse sources they came a rounding error apart, and ngspice took 262 time points instead of
+# 171. The second and third pulses agree within 1e-8 %.
 FIRST_PULSE_BELOW = 6e9
 LEAD_IN = 0.1
+FALLING_LEAD = 1 - min(INPUT_DUTIES) / 100
 # The run is sized from the nominal instance's latency at code 64 (77 ps at tt, 7.5 GHz). In the CI run at
 # 28edc68 every read pulse rose within 0.27 of a period of that place and fell at most 0.62 of a period after
 # it at every corner and wire load, and 0.71 under the planted detector fault, where the searches reach the
@@ -68,6 +75,25 @@ def input_source(duty_pct, period, vdd, lead=0.0):
     return f"pulse(0 {vdd:.6g} {lead:.6e} {edge:.6e} {edge:.6e} {high:.6e} {period:.6e})"
 
 
+def falling_source(duty_pct, period, vdd, rise, stop):
+    """Piecewise-linear input with the trapezoid's edges and duty, which starts high, falls, and from rise
+    (seconds) repeats the trapezoid up to stop. Inputs of any duty meet every rise at the same instant."""
+    edge = buffer.EDGE_SHARE * period
+    high = duty_pct / 100 * period
+    fall = rise - (period - high)
+    if high <= edge or period - high <= edge:
+        raise CurveError(f"a {duty_pct} % input has no room for its edges")
+    if fall < -1e-6 * period:
+        raise CurveError(f"a {duty_pct} % input can't fall before the run starts")
+    fall = max(fall, 0.0)
+    points = [(0.0, vdd)] + ([(fall, vdd)] if fall > 1e-6 * period else []) + [(fall + edge, 0.0)]
+    start = rise
+    while start < stop:
+        points += [(start, 0.0), (start + edge, vdd), (start + high, vdd), (start + high + edge, 0.0)]
+        start += period
+    return "pwl(" + " ".join(f"{time:.6e} {level:.6g}" for time, level in points) + ")"
+
+
 def frequency_tag(frequency):
     return f"{frequency / 1e9:.1f}ghz".replace(".", "p")
 
@@ -78,11 +104,55 @@ def seed_blocks(netlist, seed):
             mismatch.averaged(netlist, "clock_buffer", seed, f"clock_buffer_seed{seed}")]
 
 
-def chain(tag, source, bits, seed):
+def held_name(seed, code):
+    return f"dcc_adjust_held_seed{seed}_code{code}"
+
+
+# In a held deck the code never moves. Each bit's first inverter then only holds the gate of the bit's output
+# inverter at a rail, and of the output inverter only the device that is on sets the bit's weight, since the
+# off one adds no more than its leakage through the on one. Both are left out, which keeps 23 of an instance's
+# 44 transistors and about halves a held deck's CPU at the same time points and Newton iterations. On the
+# step 7 deck at 7.5 GHz, tt the duties moved by at most 0.00003 % (0.0003 % under the planted detector fault,
+# at 21 to 83 %).
+def held_adjuster(netlist, seed, code):
+    """The seed's adjuster holding code, without the first code inverters and without the output inverters'
+    off devices. Its ports codeb0 to codeb6 take the complement of the code at the rails."""
+    lines = mismatch.averaged(netlist, "dcc_adjust", seed, held_name(seed, code)).splitlines()
+    head = lines[0].split()
+    if head[4:4 + BITS] != [f"c{bit}" for bit in range(BITS)]:
+        raise CurveError(f"dcc_adjust's ports {' '.join(head[2:])} do not hold the code at c0 to c{BITS - 1}")
+    kept, first, off = [], 0, 0
+    for line in lines[1:]:
+        match = mismatch.DEVICE.match(line)
+        if match:
+            _, drain, gate, source, _, model, _ = match.groups()
+            rail = {"nmos": "vss", "pmos": "vdd"}.get(model[:4])
+            bit = re.fullmatch(r"c(\d)|codeb(\d)", gate)
+            if bit and rail == source:
+                number = int(bit[1] or bit[2])
+                if bit[1] and drain == f"codeb{number}":
+                    first += 1
+                    continue
+                # a set bit drives code high through the pmos device
+                if bit[2] and drain == f"code{number}" and (rail == "vdd") != bool((code >> number) & 1):
+                    off += 1
+                    continue
+        kept.append(line)
+    if (first, off) != (2 * BITS, BITS):
+        raise CurveError(f"dcc_adjust has {first} of the {2 * BITS} devices of its first code inverters and "
+                         f"{off} of the {BITS} off devices of its output inverters")
+    if any(re.search(r"\bc\d\b", line) for line in kept):
+        raise CurveError("a code input of dcc_adjust drives more than its first inverter")
+    head[4:4 + BITS] = [f"codeb{bit}" for bit in range(BITS)]
+    return "\n".join([" ".join(head), *kept])
+
+
+def chain(tag, source, bits, seed, adjuster=None):
     """Source resistance, adjuster, buffer and load of one instance. seed None is the nominal instance."""
     suffix = "" if seed is None else f"_seed{seed}"
+    adjuster = adjuster or f"dcc_adjust{suffix}"
     return [f"rsource{tag} {source} in{tag} {buffer.SOURCE_RESISTANCE:g}",
-            f"xadjust{tag} in{tag} adjusted{tag} {bits} vdd 0 dcc_adjust{suffix}",
+            f"xadjust{tag} in{tag} adjusted{tag} {bits} vdd 0 {adjuster}",
             f"xbuffer{tag} adjusted{tag} fclk{tag} vdd 0 clock_buffer{suffix}",
             f"cload{tag} fclk{tag} 0 {buffer.loopsetup.LOAD:g}"]
 
@@ -104,15 +174,22 @@ def transient(period, stop, saved, held=False):
 
 # held codes
 
-def held_pulse(period):
-    """(lead-in, number of the read pulse), both in periods."""
-    return (LEAD_IN, 0) if 1 / period < FIRST_PULSE_BELOW else (0.0, 1)
+def held_lead(period):
+    """Start of the read pulse's input rise, in periods."""
+    return LEAD_IN if 1 / period < FIRST_PULSE_BELOW else FALLING_LEAD
+
+
+def held_source(duty_pct, period, vdd, stop):
+    """The input of a held-code deck: a rise after LEAD_IN, or at 7.5 GHz a fall first."""
+    lead = held_lead(period) * period
+    if 1 / period < FIRST_PULSE_BELOW:
+        return input_source(duty_pct, period, vdd, lead)
+    return falling_source(duty_pct, period, vdd, lead, stop)
 
 
 def held_rise(period, delay):
     """Nominal rise of the read pulse: its input's mid-level crossing plus the nominal latency delay."""
-    lead, pulse = held_pulse(period)
-    return (lead + buffer.EDGE_SHARE / 2 + pulse) * period + delay
+    return (held_lead(period) + buffer.EDGE_SHARE / 2) * period + delay
 
 
 def held_stop(period, delay):
@@ -126,17 +203,20 @@ def held_deck(corner, netlist, frequency, runs, delay):
     if not runs:
         raise CurveError("a held-code deck needs a run")
     period = 1 / frequency
+    stop = held_stop(period, delay)
     lines = ["vsupply vdd 0 {vdd}"]
     for duty in sorted({duty for _, duty, _ in runs}):
-        lines.append(f"vclock{duty} source{duty} 0 {input_source(duty, period, corner.vdd, held_pulse(period)[0] * period)}")
-    for seed in sorted({seed for seed, _, _ in runs}):
-        lines += seed_blocks(netlist, seed)
-    for index, (seed, duty, code) in enumerate(runs):
+        lines.append(f"vclock{duty} source{duty} 0 {held_source(duty, period, corner.vdd, stop)}")
+    for seed, code in sorted({(seed, code) for seed, _, code in runs}):
         if not 0 <= code <= TOP:
             raise CurveError(f"code {code} is outside 0..{TOP}")
-        bits = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(BITS))
-        lines += chain(index, f"source{duty}", bits, seed)
-    stop = held_stop(period, delay)
+        lines.append(held_adjuster(netlist, seed, code))
+    for seed in sorted({seed for seed, _, _ in runs}):
+        lines.append(mismatch.averaged(netlist, "clock_buffer", seed, f"clock_buffer_seed{seed}"))
+    for index, (seed, duty, code) in enumerate(runs):
+        # the held adjuster takes the code's complement
+        bits = " ".join("0" if (code >> bit) & 1 else "vdd" for bit in range(BITS))
+        lines += chain(index, f"source{duty}", bits, seed, adjuster=held_name(seed, code))
     lines += transient(period, stop, " ".join(f"v(fclk{index})" for index in range(len(runs))), held=True)
     return "\n".join(lines), stop
 

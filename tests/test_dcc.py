@@ -133,6 +133,42 @@ def test_input_source_has_the_duty_between_mid_crossings():
     assert held.split()[3:] == text.split()[3:]
 
 
+def pwl_points(text):
+    values = [float(word) for word in re.search(r"pwl\((.*)\)", text)[1].split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_falling_source_rises_on_time_with_its_duty():
+    period = 1 / 7.5e9
+    edge = 0.35 * period
+    for duty in (40, 50, 60):
+        times, levels = pwl_points(dcc.falling_source(duty, period, 0.7, 0.6 * period, 2.2 * period))
+        assert levels[0] == 0.7 and np.all(np.diff(times) > 0)
+        falls = measure.crossings(times, levels, 0.35, "fall")
+        rises = measure.crossings(times, levels, 0.35, "rise")
+        # the first rise's mid-level crossing after the run's start, then the duty between crossings
+        assert rises[0] == pytest.approx(0.6 * period + edge / 2, rel=1e-5)
+        assert (rises[0] - falls[0]) / period == pytest.approx(1 - duty / 100, abs=1e-5)
+        assert (falls[1] - rises[0]) / period == pytest.approx(duty / 100, abs=1e-5)
+        assert times[-1] > 2.2 * period
+    # every duty meets the rise at one instant, written alike
+    starts = {re.findall(r"\S+ 0 (\S+) 0\.7", dcc.falling_source(duty, period, 0.7, 0.6 * period, 2.2 * period))[0]
+              for duty in (40, 50, 60)}
+    assert len(starts) == 1
+    with pytest.raises(dcc.CurveError):
+        dcc.falling_source(30, period, 0.7, 0.6 * period, 2.2 * period)
+    with pytest.raises(dcc.CurveError):
+        dcc.falling_source(70, period, 0.7, 0.6 * period, 2.2 * period)
+
+
+def test_held_source_falls_first_at_the_higher_frequency():
+    period = 1 / 7.5e9
+    assert dcc.held_lead(PERIOD) == 0.1 and dcc.held_lead(period) == pytest.approx(0.6)
+    assert dcc.held_source(50, PERIOD, 0.7, 1e-9) == dcc.input_source(50, PERIOD, 0.7, lead=0.1 * PERIOD)
+    assert dcc.held_source(50, period, 0.7, 1e-9).startswith("pwl(0.000000e+00 0.7 ")
+    assert dcc.held_rise(period, 77e-12) == pytest.approx(0.775 * period + 77e-12)
+
+
 def test_code_sources_step_through_the_codes():
     lines = dcc.code_sources((0, 64, 127), PERIOD, 0.7)
     assert len(lines) == 7
@@ -310,10 +346,12 @@ def test_held_deck_wires_each_code_to_the_rails():
     text, stop = dcc.held_deck(corner, netlist, 5.0e9, [(3, 40, 5), (3, 60, 126)], 140e-12)
     first = re.search(r"(?m)^xadjust0 (.*)$", text)[1].split()
     second = re.search(r"(?m)^xadjust1 (.*)$", text)[1].split()
-    assert first[2:9] == ["vdd", "0", "vdd", "0", "0", "0", "0"]
-    assert second[2:9] == ["0", "vdd", "vdd", "vdd", "vdd", "vdd", "vdd"]
-    assert first[-1] == "dcc_adjust_seed3" and "rsource1 source60 in1" in text
-    assert text.count(".subckt dcc_adjust_seed3 ") == 1
+    # the held adjuster takes the complement of the code
+    assert first[2:9] == ["0", "vdd", "0", "vdd", "vdd", "vdd", "vdd"]
+    assert second[2:9] == ["vdd", "0", "0", "0", "0", "0", "0"]
+    assert first[-1] == "dcc_adjust_held_seed3_code5" and "rsource1 source60 in1" in text
+    assert text.count(".subckt dcc_adjust_held_seed3_code126 ") == 1
+    assert text.count(".subckt clock_buffer_seed3 ") == 1
     assert stop == pytest.approx((0.275 + dcc.FALL_ROOM) * 200e-12 + 140e-12 + dcc.LATENCY_MARGIN)
     assert "vclock40 source40 0 pulse(0 0.7 2.000000e-11 " in text
     assert re.search(r"(?m)^\.options .*\bnoopiter\b", text)
@@ -323,9 +361,33 @@ def test_held_deck_wires_each_code_to_the_rails():
         dcc.held_deck(corner, netlist, 5.0e9, [], 140e-12)
 
 
+def test_held_adjuster_keeps_the_devices_that_set_the_weights():
+    netlist = spicelib.netlist_text()
+    whole = mismatch.averaged(netlist, "dcc_adjust", 3)
+    held = dcc.held_adjuster(netlist, 3, 5)
+    devices = [line.split() for line in held.splitlines() if line.startswith("N")]
+    assert len(devices) == sum(line.startswith("N") for line in whole.splitlines()) - 3 * dcc.BITS
+    assert held.splitlines()[0].split()[2:] == ["in", "out", *[f"codeb{bit}" for bit in range(7)], "vdd", "vss"]
+    # code 5: bits 0 and 2 drive their code node high through the pmos device, every other bit low
+    drivers = {words[1]: words[5][:4] for words in devices if words[1].startswith("code")}
+    assert drivers == {"code0": "pmos", "code1": "nmos", "code2": "pmos", "code3": "nmos", "code4": "nmos",
+                       "code5": "nmos", "code6": "nmos"}
+    # every device left keeps its own offset
+    offsets = {line.split()[0]: line.split()[-1] for line in whole.splitlines() if line.startswith("N")}
+    assert all(offsets[words[0]] == words[-1] for words in devices)
+    assert not any(words[2].startswith("c") and words[2][1:].isdigit() for words in devices)
+
+
+def test_held_adjuster_refuses_an_adjuster_of_another_shape():
+    netlist = spicelib.netlist_text()
+    with pytest.raises(dcc.CurveError):
+        dcc.held_adjuster(netlist.replace("Ncodebn3 codeb3 c3", "Ncodebn3 codeb3 c2"), 3, 5)
+    with pytest.raises(dcc.CurveError):
+        dcc.held_adjuster(re.sub(r"(?m)^(\.subckt dcc_adjust in out) c0", r"\1 cx", netlist), 3, 5)
+
+
 def test_held_duty_reads_the_first_pulse_after_the_lead_in():
     # the input rises after a tenth of a period: a first pulse of 45 %, then 30 %
-    assert dcc.held_pulse(PERIOD) == (0.1, 0) and dcc.held_pulse(1 / 7.5e9) == (0.0, 1)
     delay = 0.275 * PERIOD + 60e-12
     time = np.linspace(0, 4 * PERIOD, 4001)
     phase = (time - delay) / PERIOD

@@ -115,3 +115,41 @@ figure came out the same, and two of the 180 cases (seeds 21 and 26, 40 % input 
 chop-low search one code higher, so their applied duty read 50.05 and 50.04 % against 49.82 and 49.80 %.
 Their decisions lay within the first pulse's small error of the threshold.
 
+
+## Held adjuster and a falling start at 7.5 GHz
+
+In a held-code deck the code never moves. Each bit's first inverter then does nothing but hold the gate of
+the bit's output inverter at a rail, and of the output inverter only the device that is on sets the bit's
+weight, since the off one adds no more than its leakage through the on one. The held decks therefore define
+an adjuster for each seed and code they hold (dcc_adjust_held_seedS_codeC) without the first inverters and
+without the off devices, and tie the remaining gates to the complement of the code. Every device that is left
+keeps its own offset. An instance keeps 23 of its 44 transistors, and a held deck takes about half the CPU at
+the same time points and Newton iterations. The nominal sweep keeps the whole adjuster, because its code
+moves.
+
+At 7.5 GHz the held decks read the second pulse, because a first pulse out of a low input reads low. The
+input now starts high and falls first, so the read rise follows a fall as it does in the periodic wave, and
+the first pulse is read. Each duty falls at its own time so that all three inputs rise at the same instant,
+0.6 of a period into the run. The inputs are piecewise linear, because three pulse sources lined up this way
+put their rises a rounding error apart, and ngspice then took 262 time points instead of 171 on a step deck.
+
+| Step 7 deck at tt | Time points | Newton iterations | Transistors an instance | CPU-seconds |
+|---|---|---|---|---|
+| 5.0 GHz, 168 instances, before | 115 | 479 | 44 | 43.4 |
+| 5.0 GHz, after | 115 | 479 | 23 | 25.9 |
+| 7.5 GHz, 167 instances, before | 196 | 780 | 44 | 72.4 |
+| 7.5 GHz, after | 170 | 659 | 23 | 35.2 |
+
+The iterations were counted with `rusage all` on copies of the decks of the CI run at 952bd3e and of a run
+by hand, on the same machine under a load that varied, so the CPU-seconds compare only roughly.
+The nominal sweep, the detector sweep and the detector check are unchanged.
+
+Run by hand at tt, every case's codes and every figure came out as in the CI run at 952bd3e. Each of the
+1,880 held measurements (16 decks) read within 0.0001 % of its CI value, and ten applied duties moved in their
+third decimal. Under the planted detector fault the step 7 deck at 7.5 GHz, whose duties span 21 to 83 %, read
+within 0.0002 %.
+
+We also tried a coarser time step in the detector check, whose 1,753 points are set by its 4 ps limit. At
+20 ps it took 291 points for 16 % less CPU, and at 40 ps two of its four decisions came out wrong, so the
+check keeps its step. Skipping the plain Newton start of the detector sweep's operating point saved 17 of its
+360 iterations, which is not worth a change.
