@@ -29,17 +29,11 @@ STEPS = 50
 # after the input has held low for LEAD_IN of a period, so that the run's first, finer steps are over and the
 # edge meets the same steps as every later one. On the step 7 deck at tt (168 instances) that first pulse read
 # within 0.0002 % of the second, against up to 0.086 % with no lead-in. At 7.5 GHz the fall before a rise has
-# not settled when the rise begins, so a first pulse out of a low input reads low: 0.008 to 0.016 % at tt near
-# 50 %, more at ss (every search there ended one code higher), and 4.6 % at 82 % duty. There the input starts
-# high and falls first, each duty at its own time, so that every input rises FALLING_LEAD of a period after
-# the start, and the pulse of that rise is read. On the step 7 deck at tt it read within 0.00006 % of the
-# second pulse out of a low input (167 instances at 48.9 to 51.1 %), and within 0.0002 % under the planted
-# detector fault (180 at 21 to 83 %), in 171 time points against 196. The rises must meet on one instant:
-# lined up by pulse sources they came a rounding error apart, and ngspice took 262 time points instead of
-# 171. The second and third pulses agree within 1e-8 %.
+# not settled when the rise begins, so the first pulse reads low: 0.008 to 0.016 % at tt near 50 %, more
+# at ss (every search there ended one code higher), and 4.6 % at 82 % duty. The second pulse is read there,
+# with no lead-in. The second and third pulses agree within 1e-8 %.
 FIRST_PULSE_BELOW = 6e9
 LEAD_IN = 0.1
-FALLING_LEAD = 1 - min(INPUT_DUTIES) / 100
 # The run is sized from the nominal instance's latency at code 64 (77 ps at tt, 7.5 GHz). In the CI run at
 # 28edc68 every read pulse rose within 0.27 of a period of that place and fell at most 0.62 of a period after
 # it at every corner and wire load, and 0.71 under the planted detector fault, where the searches reach the
@@ -75,25 +69,6 @@ def input_source(duty_pct, period, vdd, lead=0.0):
     return f"pulse(0 {vdd:.6g} {lead:.6e} {edge:.6e} {edge:.6e} {high:.6e} {period:.6e})"
 
 
-def falling_source(duty_pct, period, vdd, rise, stop):
-    """Piecewise-linear input with the trapezoid's edges and duty, which starts high, falls, and from rise
-    (seconds) repeats the trapezoid up to stop. Inputs of any duty meet every rise at the same instant."""
-    edge = buffer.EDGE_SHARE * period
-    high = duty_pct / 100 * period
-    fall = rise - (period - high)
-    if high <= edge or period - high <= edge:
-        raise CurveError(f"a {duty_pct} % input has no room for its edges")
-    if fall < -1e-6 * period:
-        raise CurveError(f"a {duty_pct} % input can't fall before the run starts")
-    fall = max(fall, 0.0)
-    points = [(0.0, vdd)] + ([(fall, vdd)] if fall > 1e-6 * period else []) + [(fall + edge, 0.0)]
-    start = rise
-    while start < stop:
-        points += [(start, 0.0), (start + edge, vdd), (start + high, vdd), (start + high + edge, 0.0)]
-        start += period
-    return "pwl(" + " ".join(f"{time:.6e} {level:.6g}" for time, level in points) + ")"
-
-
 def frequency_tag(frequency):
     return f"{frequency / 1e9:.1f}ghz".replace(".", "p")
 
@@ -111,9 +86,9 @@ def held_name(seed, code):
 # In a held deck the code never moves. Each bit's first inverter then only holds the gate of the bit's output
 # inverter at a rail, and of the output inverter only the device that is on sets the bit's weight, since the
 # off one adds no more than its leakage through the on one. Both are left out, which keeps 23 of an instance's
-# 44 transistors and about halves a held deck's CPU at the same time points and Newton iterations. On the
-# step 7 deck at 7.5 GHz, tt the duties moved by at most 0.00003 % (0.0003 % under the planted detector fault,
-# at 21 to 83 %).
+# 44 transistors and about halves a held deck's CPU at the same time points and Newton iterations. Run by hand
+# at tt, every one of the bench's 1,880 held duties read within 0.0001 % of the CI run's at 952bd3e, and
+# within 0.0003 % under the planted detector fault, where they span 21 to 83 %.
 def held_adjuster(netlist, seed, code):
     """The seed's adjuster holding code, without the first code inverters and without the output inverters'
     off devices. Its ports codeb0 to codeb6 take the complement of the code at the rails."""
@@ -174,22 +149,15 @@ def transient(period, stop, saved, held=False):
 
 # held codes
 
-def held_lead(period):
-    """Start of the read pulse's input rise, in periods."""
-    return LEAD_IN if 1 / period < FIRST_PULSE_BELOW else FALLING_LEAD
-
-
-def held_source(duty_pct, period, vdd, stop):
-    """The input of a held-code deck: a rise after LEAD_IN, or at 7.5 GHz a fall first."""
-    lead = held_lead(period) * period
-    if 1 / period < FIRST_PULSE_BELOW:
-        return input_source(duty_pct, period, vdd, lead)
-    return falling_source(duty_pct, period, vdd, lead, stop)
+def held_pulse(period):
+    """(lead-in, number of the read pulse), both in periods."""
+    return (LEAD_IN, 0) if 1 / period < FIRST_PULSE_BELOW else (0.0, 1)
 
 
 def held_rise(period, delay):
     """Nominal rise of the read pulse: its input's mid-level crossing plus the nominal latency delay."""
-    return (held_lead(period) + buffer.EDGE_SHARE / 2) * period + delay
+    lead, pulse = held_pulse(period)
+    return (lead + buffer.EDGE_SHARE / 2 + pulse) * period + delay
 
 
 def held_stop(period, delay):
@@ -203,10 +171,10 @@ def held_deck(corner, netlist, frequency, runs, delay):
     if not runs:
         raise CurveError("a held-code deck needs a run")
     period = 1 / frequency
-    stop = held_stop(period, delay)
+    lead = held_pulse(period)[0] * period
     lines = ["vsupply vdd 0 {vdd}"]
     for duty in sorted({duty for _, duty, _ in runs}):
-        lines.append(f"vclock{duty} source{duty} 0 {held_source(duty, period, corner.vdd, stop)}")
+        lines.append(f"vclock{duty} source{duty} 0 {input_source(duty, period, corner.vdd, lead)}")
     for seed, code in sorted({(seed, code) for seed, _, code in runs}):
         if not 0 <= code <= TOP:
             raise CurveError(f"code {code} is outside 0..{TOP}")
@@ -217,6 +185,7 @@ def held_deck(corner, netlist, frequency, runs, delay):
         # the held adjuster takes the code's complement
         bits = " ".join("0" if (code >> bit) & 1 else "vdd" for bit in range(BITS))
         lines += chain(index, f"source{duty}", bits, seed, adjuster=held_name(seed, code))
+    stop = held_stop(period, delay)
     lines += transient(period, stop, " ".join(f"v(fclk{index})" for index in range(len(runs))), held=True)
     return "\n".join(lines), stop
 

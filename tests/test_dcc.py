@@ -133,42 +133,6 @@ def test_input_source_has_the_duty_between_mid_crossings():
     assert held.split()[3:] == text.split()[3:]
 
 
-def pwl_points(text):
-    values = [float(word) for word in re.search(r"pwl\((.*)\)", text)[1].split()]
-    return np.array(values[0::2]), np.array(values[1::2])
-
-
-def test_falling_source_rises_on_time_with_its_duty():
-    period = 1 / 7.5e9
-    edge = 0.35 * period
-    for duty in (40, 50, 60):
-        times, levels = pwl_points(dcc.falling_source(duty, period, 0.7, 0.6 * period, 2.2 * period))
-        assert levels[0] == 0.7 and np.all(np.diff(times) > 0)
-        falls = measure.crossings(times, levels, 0.35, "fall")
-        rises = measure.crossings(times, levels, 0.35, "rise")
-        # the first rise's mid-level crossing after the run's start, then the duty between crossings
-        assert rises[0] == pytest.approx(0.6 * period + edge / 2, rel=1e-5)
-        assert (rises[0] - falls[0]) / period == pytest.approx(1 - duty / 100, abs=1e-5)
-        assert (falls[1] - rises[0]) / period == pytest.approx(duty / 100, abs=1e-5)
-        assert times[-1] > 2.2 * period
-    # every duty meets the rise at one instant, written alike
-    starts = {re.findall(r"\S+ 0 (\S+) 0\.7", dcc.falling_source(duty, period, 0.7, 0.6 * period, 2.2 * period))[0]
-              for duty in (40, 50, 60)}
-    assert len(starts) == 1
-    with pytest.raises(dcc.CurveError):
-        dcc.falling_source(30, period, 0.7, 0.6 * period, 2.2 * period)
-    with pytest.raises(dcc.CurveError):
-        dcc.falling_source(70, period, 0.7, 0.6 * period, 2.2 * period)
-
-
-def test_held_source_falls_first_at_the_higher_frequency():
-    period = 1 / 7.5e9
-    assert dcc.held_lead(PERIOD) == 0.1 and dcc.held_lead(period) == pytest.approx(0.6)
-    assert dcc.held_source(50, PERIOD, 0.7, 1e-9) == dcc.input_source(50, PERIOD, 0.7, lead=0.1 * PERIOD)
-    assert dcc.held_source(50, period, 0.7, 1e-9).startswith("pwl(0.000000e+00 0.7 ")
-    assert dcc.held_rise(period, 77e-12) == pytest.approx(0.775 * period + 77e-12)
-
-
 def test_code_sources_step_through_the_codes():
     lines = dcc.code_sources((0, 64, 127), PERIOD, 0.7)
     assert len(lines) == 7
@@ -388,6 +352,7 @@ def test_held_adjuster_refuses_an_adjuster_of_another_shape():
 
 def test_held_duty_reads_the_first_pulse_after_the_lead_in():
     # the input rises after a tenth of a period: a first pulse of 45 %, then 30 %
+    assert dcc.held_pulse(PERIOD) == (0.1, 0) and dcc.held_pulse(1 / 7.5e9) == (0.0, 1)
     delay = 0.275 * PERIOD + 60e-12
     time = np.linspace(0, 4 * PERIOD, 4001)
     phase = (time - delay) / PERIOD

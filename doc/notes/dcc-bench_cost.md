@@ -116,7 +116,7 @@ chop-low search one code higher, so their applied duty read 50.05 and 50.04 % ag
 Their decisions lay within the first pulse's small error of the threshold.
 
 
-## Held adjuster and a falling start at 7.5 GHz
+## Held adjuster
 
 In a held-code deck the code never moves. Each bit's first inverter then does nothing but hold the gate of
 the bit's output inverter at a rail, and of the output inverter only the device that is on sets the bit's
@@ -127,29 +127,50 @@ keeps its own offset. An instance keeps 23 of its 44 transistors, and a held dec
 the same time points and Newton iterations. The nominal sweep keeps the whole adjuster, because its code
 moves.
 
-At 7.5 GHz the held decks read the second pulse, because a first pulse out of a low input reads low. The
-input now starts high and falls first, so the read rise follows a fall as it does in the periodic wave, and
-the first pulse is read. Each duty falls at its own time so that all three inputs rise at the same instant,
-0.6 of a period into the run. The inputs are piecewise linear, because three pulse sources lined up this way
-put their rises a rounding error apart, and ngspice then took 262 time points instead of 171 on a step deck.
-
-| Step 7 deck at tt | Time points | Newton iterations | Transistors an instance | CPU-seconds |
+| Held deck at tt | Time points | Newton iterations | Transistors an instance | CPU-seconds |
 |---|---|---|---|---|
-| 5.0 GHz, 168 instances, before | 115 | 479 | 44 | 43.4 |
-| 5.0 GHz, after | 115 | 479 | 23 | 25.9 |
-| 7.5 GHz, 167 instances, before | 196 | 780 | 44 | 72.4 |
-| 7.5 GHz, after | 170 | 659 | 23 | 35.2 |
+| step 1, 5.0 GHz, 90 instances, before | 115 | 468 | 44 | 22.2 |
+| step 1, 5.0 GHz, after | 115 | 468 | 23 | 12.0 |
+| step 7, 5.0 GHz, 168 instances, before | 115 | 479 | 44 | 43.4 |
+| step 7, 5.0 GHz, after | 115 | 479 | 23 | 25.9 |
+| step 7, 7.5 GHz, 167 instances, before | 196 | 780 | 44 | 72.4 |
+| step 7, 7.5 GHz, after | 196 | 780 | 23 | 27.9 |
 
-The iterations were counted with `rusage all` on copies of the decks of the CI run at 952bd3e and of a run
-by hand, on the same machine under a load that varied, so the CPU-seconds compare only roughly.
-The nominal sweep, the detector sweep and the detector check are unchanged.
+The iterations were counted with `rusage all` on copies of the decks of the CI run at 952bd3e and of runs
+by hand, on the same machine under a load that varied, so the CPU-seconds compare only roughly. The nominal
+sweep, the detector sweep and the detector check are unchanged.
 
 Run by hand at tt, every case's codes and every figure came out as in the CI run at 952bd3e. Each of the
-1,880 held measurements (16 decks) read within 0.0001 % of its CI value, and ten applied duties moved in their
-third decimal. Under the planted detector fault the step 7 deck at 7.5 GHz, whose duties span 21 to 83 %, read
-within 0.0002 %.
+1,880 held duties (16 decks) read within 0.0001 % of its CI value, and eight applied duties moved in their
+third decimal. Under the planted detector fault every code came out as in CI, and the held duties, which
+span 21 to 83 %, read within 0.0003 %. At ff every figure and code came out the same as well. At ss the held
+duties read within 0.0002 %, and two searches at 5.0 GHz ended one code higher (seed 22 at 50 % and seed 25
+at 60 % input), because the duty at code 66 and 22 moved across the chop-low threshold by 0.00005 and
+0.00013 %. Their applied duties read 50.00 and 50.09 % against 49.79 and 49.88 %, and duty_max_pct read
+50.0974 against 50.0975.
 
-We also tried a coarser time step in the detector check, whose 1,753 points are set by its 4 ps limit. At
-20 ps it took 291 points for 16 % less CPU, and at 40 ps two of its four decisions came out wrong, so the
-check keeps its step. Skipping the plain Newton start of the detector sweep's operating point saved 17 of its
-360 iterations, which is not worth a change.
+| Run by hand | cpu_minutes | CI at 952bd3e |
+|---|---|---|
+| tt | 8.81 | 14.50 |
+| ss | 8.75 | 14.12 |
+| ff | 8.55 | 14.29 |
+| tt, planted detector fault | 10.27 | 16.77 |
+
+The held decks made about four fifths of the bench's cost, so the bench does 38 to 40 % less work. It is still
+above its budget of 8 CPU-minutes. The operating point of a held deck (88 to 90 Newton iterations by source
+stepping) is the largest part left that no figure reads, but on step 1 at 5.0 GHz a plain Newton start took
+569 iterations in all against 468, and gmin stepping 2,447.
+
+## Trials that were not kept
+
+At 7.5 GHz we let the input start high and fall first, so that the read rise follows a fall as in the periodic
+wave and the first pulse can be read. The three inputs were piecewise linear and rose on one instant, since
+pulse sources lined up this way put their rises a rounding error apart and ngspice then took 262 time points
+instead of 171. At tt the first pulse read within 0.00006 % of the second (0.0002 % under the planted detector
+fault) in 170 time points against 196. At ss, whose resistors and capacitors are 1.2 times larger, it read
+0.015 to 0.04 % high, and 18 of the 90 cases at 7.5 GHz ended on other codes, so the decks still read the
+second pulse.
+
+The detector check's 1,753 points are set by its 4 ps limit. At 20 ps it took 291 points for 16 % less CPU,
+and at 40 ps two of its four decisions came out wrong, so the check keeps its step. Skipping the plain Newton
+start of the detector sweep's operating point saved 17 of its 360 iterations, which is not worth a change.
