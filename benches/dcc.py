@@ -2,6 +2,7 @@
 nominal instance."""
 
 import json
+import re
 
 import numpy as np
 
@@ -78,11 +79,55 @@ def seed_blocks(netlist, seed):
             mismatch.averaged(netlist, "clock_buffer", seed, f"clock_buffer_seed{seed}")]
 
 
-def chain(tag, source, bits, seed):
+def held_name(seed, code):
+    return f"dcc_adjust_held_seed{seed}_code{code}"
+
+
+# In a held deck the code never moves. Each bit's first inverter then only holds the gate of the bit's output
+# inverter at a rail, and of the output inverter only the device that is on sets the bit's weight, since the
+# off one adds no more than its leakage through the on one. Both are left out, which keeps 23 of an instance's
+# 44 transistors and about halves a held deck's CPU at the same time points and Newton iterations. Run by hand
+# at tt, every one of the bench's 1,880 held duties read within 0.0001 % of the CI run's at 952bd3e, and
+# within 0.0003 % under the planted detector fault, where they span 21 to 83 %.
+def held_adjuster(netlist, seed, code):
+    """The seed's adjuster holding code, without the first code inverters and without the output inverters'
+    off devices. Its ports codeb0 to codeb6 take the complement of the code at the rails."""
+    lines = mismatch.averaged(netlist, "dcc_adjust", seed, held_name(seed, code)).splitlines()
+    head = lines[0].split()
+    if head[4:4 + BITS] != [f"c{bit}" for bit in range(BITS)]:
+        raise CurveError(f"dcc_adjust's ports {' '.join(head[2:])} do not hold the code at c0 to c{BITS - 1}")
+    kept, first, off = [], 0, 0
+    for line in lines[1:]:
+        match = mismatch.DEVICE.match(line)
+        if match:
+            _, drain, gate, source, _, model, _ = match.groups()
+            rail = {"nmos": "vss", "pmos": "vdd"}.get(model[:4])
+            bit = re.fullmatch(r"c(\d)|codeb(\d)", gate)
+            if bit and rail == source:
+                number = int(bit[1] or bit[2])
+                if bit[1] and drain == f"codeb{number}":
+                    first += 1
+                    continue
+                # a set bit drives code high through the pmos device
+                if bit[2] and drain == f"code{number}" and (rail == "vdd") != bool((code >> number) & 1):
+                    off += 1
+                    continue
+        kept.append(line)
+    if (first, off) != (2 * BITS, BITS):
+        raise CurveError(f"dcc_adjust has {first} of the {2 * BITS} devices of its first code inverters and "
+                         f"{off} of the {BITS} off devices of its output inverters")
+    if any(re.search(r"\bc\d\b", line) for line in kept):
+        raise CurveError("a code input of dcc_adjust drives more than its first inverter")
+    head[4:4 + BITS] = [f"codeb{bit}" for bit in range(BITS)]
+    return "\n".join([" ".join(head), *kept])
+
+
+def chain(tag, source, bits, seed, adjuster=None):
     """Source resistance, adjuster, buffer and load of one instance. seed None is the nominal instance."""
     suffix = "" if seed is None else f"_seed{seed}"
+    adjuster = adjuster or f"dcc_adjust{suffix}"
     return [f"rsource{tag} {source} in{tag} {buffer.SOURCE_RESISTANCE:g}",
-            f"xadjust{tag} in{tag} adjusted{tag} {bits} vdd 0 dcc_adjust{suffix}",
+            f"xadjust{tag} in{tag} adjusted{tag} {bits} vdd 0 {adjuster}",
             f"xbuffer{tag} adjusted{tag} fclk{tag} vdd 0 clock_buffer{suffix}",
             f"cload{tag} fclk{tag} 0 {buffer.loopsetup.LOAD:g}"]
 
@@ -126,16 +171,20 @@ def held_deck(corner, netlist, frequency, runs, delay):
     if not runs:
         raise CurveError("a held-code deck needs a run")
     period = 1 / frequency
+    lead = held_pulse(period)[0] * period
     lines = ["vsupply vdd 0 {vdd}"]
     for duty in sorted({duty for _, duty, _ in runs}):
-        lines.append(f"vclock{duty} source{duty} 0 {input_source(duty, period, corner.vdd, held_pulse(period)[0] * period)}")
-    for seed in sorted({seed for seed, _, _ in runs}):
-        lines += seed_blocks(netlist, seed)
-    for index, (seed, duty, code) in enumerate(runs):
+        lines.append(f"vclock{duty} source{duty} 0 {input_source(duty, period, corner.vdd, lead)}")
+    for seed, code in sorted({(seed, code) for seed, _, code in runs}):
         if not 0 <= code <= TOP:
             raise CurveError(f"code {code} is outside 0..{TOP}")
-        bits = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(BITS))
-        lines += chain(index, f"source{duty}", bits, seed)
+        lines.append(held_adjuster(netlist, seed, code))
+    for seed in sorted({seed for seed, _, _ in runs}):
+        lines.append(mismatch.averaged(netlist, "clock_buffer", seed, f"clock_buffer_seed{seed}"))
+    for index, (seed, duty, code) in enumerate(runs):
+        # the held adjuster takes the code's complement
+        bits = " ".join("0" if (code >> bit) & 1 else "vdd" for bit in range(BITS))
+        lines += chain(index, f"source{duty}", bits, seed, adjuster=held_name(seed, code))
     stop = held_stop(period, delay)
     lines += transient(period, stop, " ".join(f"v(fclk{index})" for index in range(len(runs))), held=True)
     return "\n".join(lines), stop

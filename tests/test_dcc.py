@@ -310,10 +310,12 @@ def test_held_deck_wires_each_code_to_the_rails():
     text, stop = dcc.held_deck(corner, netlist, 5.0e9, [(3, 40, 5), (3, 60, 126)], 140e-12)
     first = re.search(r"(?m)^xadjust0 (.*)$", text)[1].split()
     second = re.search(r"(?m)^xadjust1 (.*)$", text)[1].split()
-    assert first[2:9] == ["vdd", "0", "vdd", "0", "0", "0", "0"]
-    assert second[2:9] == ["0", "vdd", "vdd", "vdd", "vdd", "vdd", "vdd"]
-    assert first[-1] == "dcc_adjust_seed3" and "rsource1 source60 in1" in text
-    assert text.count(".subckt dcc_adjust_seed3 ") == 1
+    # the held adjuster takes the complement of the code
+    assert first[2:9] == ["0", "vdd", "0", "vdd", "vdd", "vdd", "vdd"]
+    assert second[2:9] == ["vdd", "0", "0", "0", "0", "0", "0"]
+    assert first[-1] == "dcc_adjust_held_seed3_code5" and "rsource1 source60 in1" in text
+    assert text.count(".subckt dcc_adjust_held_seed3_code126 ") == 1
+    assert text.count(".subckt clock_buffer_seed3 ") == 1
     assert stop == pytest.approx((0.275 + dcc.FALL_ROOM) * 200e-12 + 140e-12 + dcc.LATENCY_MARGIN)
     assert "vclock40 source40 0 pulse(0 0.7 2.000000e-11 " in text
     assert re.search(r"(?m)^\.options .*\bnoopiter\b", text)
@@ -321,6 +323,31 @@ def test_held_deck_wires_each_code_to_the_rails():
         dcc.held_deck(corner, netlist, 5.0e9, [(3, 40, 128)], 140e-12)
     with pytest.raises(dcc.CurveError):
         dcc.held_deck(corner, netlist, 5.0e9, [], 140e-12)
+
+
+def test_held_adjuster_keeps_the_devices_that_set_the_weights():
+    netlist = spicelib.netlist_text()
+    whole = mismatch.averaged(netlist, "dcc_adjust", 3)
+    held = dcc.held_adjuster(netlist, 3, 5)
+    devices = [line.split() for line in held.splitlines() if line.startswith("N")]
+    assert len(devices) == sum(line.startswith("N") for line in whole.splitlines()) - 3 * dcc.BITS
+    assert held.splitlines()[0].split()[2:] == ["in", "out", *[f"codeb{bit}" for bit in range(7)], "vdd", "vss"]
+    # code 5: bits 0 and 2 drive their code node high through the pmos device, every other bit low
+    drivers = {words[1]: words[5][:4] for words in devices if words[1].startswith("code")}
+    assert drivers == {"code0": "pmos", "code1": "nmos", "code2": "pmos", "code3": "nmos", "code4": "nmos",
+                       "code5": "nmos", "code6": "nmos"}
+    # every device left keeps its own offset
+    offsets = {line.split()[0]: line.split()[-1] for line in whole.splitlines() if line.startswith("N")}
+    assert all(offsets[words[0]] == words[-1] for words in devices)
+    assert not any(words[2].startswith("c") and words[2][1:].isdigit() for words in devices)
+
+
+def test_held_adjuster_refuses_an_adjuster_of_another_shape():
+    netlist = spicelib.netlist_text()
+    with pytest.raises(dcc.CurveError):
+        dcc.held_adjuster(netlist.replace("Ncodebn3 codeb3 c3", "Ncodebn3 codeb3 c2"), 3, 5)
+    with pytest.raises(dcc.CurveError):
+        dcc.held_adjuster(re.sub(r"(?m)^(\.subckt dcc_adjust in out) c0", r"\1 cx", netlist), 3, 5)
 
 
 def test_held_duty_reads_the_first_pulse_after_the_lead_in():
