@@ -284,14 +284,16 @@ def reference_deck(corner, netlist, temperature, state):
     """Every seed's bias, each device at the mean offset of its units (mismatch.averaged, which ran in a sixth of
     the time of a deck split into 12-fin units), with Vctrl at mid-supply, each driving a starve copy without an
     offset of its own. Every copy starts its operating-point search from the nominal bias's state, without which
-    the deck of 30 copies did not converge at ff, 0 C."""
+    the deck of 30 copies did not converge at ff, 0 C. The state names the bias's nodes as in the oscillator deck
+    (xbias.ref_filt), which become xbias{seed}.ref_filt here. Set on nodes that exist, the guesses let the
+    operating point converge in six iterations rather than by gmin stepping."""
     lines = [f".temp {temperature}", "vsupply vdd 0 {vdd}", "ven bias_en 0 {vdd}", "vvctrl vctrl 0 {vdd/2}"]
     for seed in mismatch.SEEDS:
         lines += [mismatch.averaged(netlist, "vco_bias", seed, f"vco_bias_seed{seed}"),
                   f"xbias{seed} vctrl bias_en vbp{seed} vbn{seed} vdd 0 vco_bias_seed{seed}",
                   *starve_copy(netlist, f"vbp{seed}", seed)]
-        guesses = {(f"{node}{seed}" if node in ("vbp", "vbn") else f"xbias{seed}.{node}"): value
-                   for node, value in state.items() if node != "bias_en"}
+        guesses = {(f"{node}{seed}" if node in ("vbp", "vbn") else f"xbias{seed}.{node.removeprefix('xbias.')}"):
+                   value for node, value in state.items() if node != "bias_en"}
         entries = [f"v({node})={value:.6g}" for node, value in guesses.items()]
         lines += [".nodeset " + " ".join(entries[k:k + 8]) for k in range(0, len(entries), 8)]
     saved = " ".join(f"i(vdrain{seed})" for seed in mismatch.SEEDS)

@@ -120,8 +120,10 @@ def test_release_time_finds_the_fast_start_falling():
 
 def test_reference_deck_holds_every_seed_with_its_own_copy(corner):
     netlist = spicelib.netlist_text()
-    state = {"vbp": 0.34, "vbn": 0.33, "bias_en": 0.7, "ref_gate": 0.3}
+    state = {"vbp": 0.34, "vbn": 0.33, "bias_en": 0.7, "ref_gate": 0.3, "xbias.ref_filt": 0.35}
     text = vco.reference_deck(corner, netlist, 0, state)
+    # bias nodes named as in the oscillator deck land inside each seed's own bias
+    assert "v(xbias1.ref_filt)=0.35" in text and ".xbias." not in text
     assert ".temp 0" in text
     for seed in (1, 30):
         assert re.search(rf"(?m)^xbias{seed} vctrl bias_en vbp{seed} vbn{seed} vdd 0 vco_bias_seed{seed}$", text)
