@@ -21,9 +21,10 @@ STEP = 1.6e-12
 GROWTH = 1.09
 # share of each dwell left for the bias and ring to settle after a Vctrl step
 SETTLE_SHARE = 0.25
-# a code with a point that gives fewer rising edges than this is run again with LONG times the dwell, so that a
-# slow ring is measured rather than lost; one still short of them there has stalled
-MIN_EDGES = 3
+# A point is read from the last whole period in its window. A code with a point that gives fewer rising edges
+# than this is run again with LONG times the dwell, so that a slow ring is measured rather than lost; one still
+# short of them there has stalled.
+MIN_EDGES = 2
 LONG = 3
 
 # Every other code is planned in periods of its own ring, taken as the code before it over the ratio of the two
@@ -35,20 +36,26 @@ STEPS_A_CYCLE = 50
 PLAN_HEADROOM = 1.02
 # code 1 follows code 0 alone at the smallest ratio of neighbouring codes seen (1.08, ss hot)
 FIRST_RATIO = 1.08
-# Timed over two periods from three cycles after the kick, or from one and a half after a Vctrl step, the
-# frequency came within 0.045 % of the settled one in every sweep of the last CI run at tt, ss and ff.
+# Each point is read from the last whole period that ends within MEASURE_CYCLES of its settle, three cycles
+# after the kick or one and a half after a Vctrl step. At ss and 0 C the bias still moves the period by 0.3 %
+# one cycle after a step, so the settle stays. Read this way from the sweeps of the CI run at 952bd3e (tt, ss,
+# ff, each also with doubled wires), every point came within 0.074 % of the frequency timed over the 3.25
+# periods used before, and cover_margin_mv moved by 0.16 mV at most.
 START_CYCLES = 3
 SETTLE_CYCLES = 1.5
-# 3.25 periods hold MIN_EDGES edges with the ring up to 7 % slower than planned
-MEASURE_CYCLES = 3.25
+# 2.15 periods hold MIN_EDGES edges with the ring up to 7 % slower than planned
+MEASURE_CYCLES = 2.15
 
 START_AT = 1e-9
 # The bias's fast start bypasses its reference low-pass for 28 to 65 ns over the corners. A run of the bias alone
 # times its release, and the start run goes START_TAIL past it. After the release C_filt moves only with its
-# 10 us time constant, so the ring's period cannot leave its 2 % band later in the run.
+# 10 us time constant, so the ring's period cannot leave its 2 % band later in the run. Cut at 5 rather than
+# 10 ns past the release, the start runs of the CI run at 952bd3e gave start_ns within 1.1 ns of their own
+# figure at every corner, and each run within 2 ns. The coarse step leaves a ripple of up to 1.7 % on the
+# period, and the last period, which sets the band, moves the figure by that much from one cut to another.
 FAST_START_STOP = 120e-9
 FAST_START_STEP = 100e-12
-START_TAIL = 10e-9
+START_TAIL = 5e-9
 # a period within 2 % needs no more than 20 steps a cycle, so the long start run takes three times the sweep's step
 START_STEP_SCALE = 3
 # a period counts as settled within 2 % of the last one
@@ -58,11 +65,16 @@ SEARCH_N = 24
 TRIM_CYCLES = 512
 
 # Supply pushing: every supply of the deck moves together by PUSH_STEP either way, with Vctrl held at
-# mid-window and the bias started from its operating point at that supply. The ring is timed over PUSH_CYCLES
-# periods of the swept mid-window frequency after START_CYCLES from the kick. Raised by PUSH_STEP, the supply
-# runs the ring up to 3 % faster than the swept frequency, so the step is planned 6 % finer.
+# mid-window and the bias started from its operating point at that supply. The ring is read from the last
+# whole period within PUSH_CYCLES of the swept mid-window frequency, after PUSH_SETTLE_CYCLES from the kick.
+# The low and high runs start alike, so what is left of the start cancels in their difference. Read that way
+# from the supply runs of the CI run at 952bd3e (tt, ss, ff, each also with doubled wires), the worst ratio
+# moved by 0.4 % at most and no code's by more than 1.5 %, as with three cycles from the kick (1.4 %).
+# Raised by PUSH_STEP, the supply runs the ring up to 3 % faster than the swept frequency, so the step is
+# planned 6 % finer.
 PUSH_STEP = 0.01
-PUSH_CYCLES = 4
+PUSH_SETTLE_CYCLES = 2
+PUSH_CYCLES = 2.15
 PUSH_HEADROOM = 1.06
 
 
@@ -123,6 +135,18 @@ def deck(corner, code, temperature, bias, step, spans):
     return "\n".join(lines), stop
 
 
+def last_period(edges, start, stop):
+    """Frequency of the last whole period between start and stop, or None with fewer than MIN_EDGES edges
+    there."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError("the edges are garbled")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < MIN_EDGES:
+        return None
+    return 1 / (inside[-1] - inside[-2])
+
+
 def read_sweep(folder, name, corner, spans):
     """Frequency at each point and the ladder's window, from one code's raw file. Points with too few edges
     come back as None."""
@@ -131,10 +155,7 @@ def read_sweep(folder, name, corner, spans):
     if data["time"][-1] < stop * (1 - 1e-6):
         raise spicelib.SimulationError(f"{name} stopped at {data['time'][-1]:.3g} s")
     edges = measure.crossings(data["time"], data["v(fclk)"], corner.vdd / 2)
-    freqs = []
-    for _, settled, end in spans:
-        inside = edges[(edges >= settled) & (edges <= end)]
-        freqs.append(measure.frequency(inside) if inside.size >= MIN_EDGES else None)
+    freqs = [last_period(edges, settled, end) for _, settled, end in spans]
     return freqs, (float(data["v(vlow)"][-1]), float(data["v(vhigh)"][-1]))
 
 
@@ -225,7 +246,7 @@ def push_timing(frequency):
     """Time step, settling time and stop time of a supply run whose ring runs near frequency."""
     if not frequency > 0:
         raise measure.MeasureError("a supply run needs a frequency to be timed by")
-    settle = START_CYCLES / frequency
+    settle = PUSH_SETTLE_CYCLES / frequency
     return 1 / (STEPS_A_CYCLE * PUSH_HEADROOM * frequency), settle, settle + PUSH_CYCLES / frequency
 
 
@@ -262,7 +283,9 @@ def pushed_frequencies(folder, corner, code, temperature, states, frequency):
             data = spicelib.read_raw(folder / f"{name}.raw")
             edges = measure.crossings(data["time"], data["v(fclk)"], corner.vdd / 2)
             step, settle, _ = push_timing(timed_by)
-            measured = measure.frequency(edges, start=settle)
+            measured = last_period(edges, settle, stop)
+            if measured is None:
+                raise measure.MeasureError(f"{name} gave fewer than {MIN_EDGES} edges after its settle")
             if step * measured * STEPS_A_CYCLE <= 1 + 1e-9:
                 break
             timed_by, name = measured, name + "_fine"

@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -23,7 +24,7 @@ def test_push_deck_moves_every_supply_and_holds_vctrl(corner):
     assert re.search(r"(?m)^vvctrl vctrl 0 0\.35$", text)
     assert "v(n2)=0.71" in text and "v(xbias.ref_gate)=0.3" in text
     assert ".temp 105" in text
-    assert stop == pytest.approx((vco.START_CYCLES + vco.PUSH_CYCLES) / 10e9)
+    assert stop == pytest.approx((vco.PUSH_SETTLE_CYCLES + vco.PUSH_CYCLES) / 10e9)
 
 
 def test_push_points_straddle_the_supply_at_mid_window(corner):
@@ -35,12 +36,12 @@ def test_push_points_straddle_the_supply_at_mid_window(corner):
 
 def test_push_timing_counts_periods_of_the_ring():
     step, settle, stop = vco.push_timing(10e9)
-    assert settle == pytest.approx(0.3e-9)
-    assert stop == pytest.approx(0.7e-9)
+    assert settle == pytest.approx(0.2e-9)
+    assert stop == pytest.approx(0.415e-9)
     # 50 steps a cycle with the headroom for the raised supply
     assert step == pytest.approx(0.1e-9 / 53)
     step, settle, stop = vco.push_timing(2.5e9)
-    assert (settle, stop) == (pytest.approx(1.2e-9), pytest.approx(2.8e-9))
+    assert (settle, stop) == (pytest.approx(0.8e-9), pytest.approx(1.66e-9))
     assert step == pytest.approx(0.4e-9 / 53)
 
 
@@ -68,13 +69,52 @@ def test_planned_timing_counts_periods_at_each_point():
     # 50 steps a cycle at the fastest point, less the plan's headroom
     assert step == pytest.approx(1 / (50 * 1.02 * 8e9))
     start, settled, stop = spans[0]
-    assert (start, settled, stop) == (0.0, pytest.approx(0.75e-9), pytest.approx(1.5625e-9))
+    assert (start, settled, stop) == (0.0, pytest.approx(0.75e-9), pytest.approx(1.2875e-9))
     start, settled, stop = spans[-1]
     assert settled - start == pytest.approx(1.5 / 8e9)
-    assert stop - settled == pytest.approx(3.25 / 8e9)
+    assert stop - settled == pytest.approx(2.15 / 8e9)
     assert all(a[2] == b[0] for a, b in zip(spans, spans[1:]))
     _, stretched = vco.planned_timing(freqs, vco.LONG)
-    assert stretched[-1][2] - stretched[-1][1] == pytest.approx(3 * 3.25 / 8e9)
+    assert stretched[-1][2] - stretched[-1][1] == pytest.approx(3 * 2.15 / 8e9)
+
+
+def test_last_period_reads_the_latest_whole_period_in_the_window():
+    edges = np.array([0.0, 100e-12, 200e-12, 290e-12, 390e-12])
+    assert vco.last_period(edges, 50e-12, 300e-12) == pytest.approx(1 / 90e-12)
+    assert vco.last_period(edges, 150e-12, 400e-12) == pytest.approx(10e9)
+    # a window that holds one edge gives no period
+    assert vco.last_period(edges, 150e-12, 250e-12) is None
+    assert vco.last_period(edges[:1], 0.0, 1e-9) is None
+    from measure import MeasureError
+    for garbled in (edges[::-1], np.array([0.0, 100e-12, float("nan")]), np.array([0.0, 0.0, 1e-10])):
+        with pytest.raises(MeasureError):
+            vco.last_period(garbled, 0.0, 1e-9)
+
+
+def test_pushed_frequencies_read_a_period_after_the_settle(corner, monkeypatch):
+    names = []
+    monkeypatch.setattr(vco.spicelib, "run", lambda folder, name, *args, **kwargs: names.append(name))
+    rings = {"low": 9.8e9, "high": 10.2e9}
+
+    def raw(path):
+        _, stop = vco.push_deck(corner, 4, 0, 0.0, {}, 10e9)
+        time = np.linspace(0, stop, 4001)
+        # 15 % slower over the first 2.5 cycles, as if the ring were still starting
+        frequency = rings[path.stem.split("_")[-1]]
+        phase = frequency * time + np.where(time < 2.5e-10, 0.15 * frequency * (2.5e-10 - time), 0.0)
+        return {"time": time, "v(fclk)": 0.35 + 0.3 * np.sin(2 * np.pi * phase)}
+
+    monkeypatch.setattr(vco.spicelib, "read_raw", raw)
+    low, high = vco.pushed_frequencies(Path("."), corner, 4, 0, {"low": {}, "high": {}}, 10e9)
+    assert names == ["push_c4_t0_low", "push_c4_t0_high"]
+    assert low == pytest.approx(9.8e9, rel=1e-3)
+    assert high == pytest.approx(10.2e9, rel=1e-3)
+    # a ring that never runs gives no period to read
+    monkeypatch.setattr(vco.spicelib, "read_raw", lambda path: {"time": np.linspace(0, 1e-9, 101),
+                                                                "v(fclk)": np.zeros(101)})
+    from measure import MeasureError
+    with pytest.raises(MeasureError):
+        vco.pushed_frequencies(Path("."), corner, 4, 0, {"low": {}, "high": {}}, 10e9)
 
 
 def test_planned_timing_refuses_garbled_frequencies():

@@ -93,9 +93,12 @@ def pushed(folder, corner, code, temperature, gates, loads, frequency, move="dsu
     for label, offset in (("low", -STEP), ("high", STEP)):
         data = spicelib.read_raw(folder / f"{name}_{label}.raw")
         edges = measure.crossings(data["time"], data["v(n2)"], 0.5 * (corner.vdd + (offset if move == "dsupply" else 0)))
-        freqs.append(measure.frequency(edges, start=settle))
-        # ring supply current over whole periods
-        edges = edges[edges >= settle]
+        measured = vco.last_period(edges, settle, data["time"][-1])
+        if measured is None:
+            raise measure.MeasureError(f"{name}_{label} gave no whole period after its settle")
+        freqs.append(measured)
+        # ring supply current over the period read
+        edges = edges[edges >= settle][-2:]
         inside = (data["time"] >= edges[0]) & (data["time"] <= edges[-1])
         current = np.trapezoid(data["i(vring)"][inside], data["time"][inside]) / (edges[-1] - edges[0])
         powers.append(-current * (corner.vdd + (offset if move == "dsupply" else 0)))
