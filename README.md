@@ -94,7 +94,7 @@ Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make` | makes the Python venv, runs the whole transistor loop at the typical corner (6.0 GHz, 400 ps step), writes doc/plots/lock_transient.png and prints the result table |
+| `make` | makes the Python venv, runs the whole transistor loop at the typical corner (5.0 GHz, 400 ps step), writes doc/plots/lock_transient.png and prints the result table |
 | `make test` | runs the pytest suite and `signoff run` on every configuration in signoff/; CI runs exactly this through .ci/run |
 
 `make vco` writes the tuning curves of one corner (NBC_CORNER=tt, ss or ff), `make jitter` runs the jitter
