@@ -29,11 +29,11 @@ the ring and the clock buffer.
 
 | Row | Limit | tt / ss / ff | Bench | Source | State |
 |---|---|---|---|---|---|
-| coverage | at least 60 mV | 86.3 / 74.9 / 73.0 mV | vco | schematic | met |
-| search margin (project row) | at least 60 mV | 89.9 / 104.2 / 76.6 mV, measured without the duty adjuster that pll_core puts on ring node n2. With it, 61.4 mV at ff (vco bench by hand), and tt and ss were not run with it | vco | schematic | met |
+| coverage | at least 60 mV | 86.3 / 74.7 / 73.0 mV | vco | schematic | met |
+| search margin (project row) | at least 60 mV | 89.9 / 104.3 / 76.6 mV, measured without the duty adjuster that pll_core puts on ring node n2. With it, 61.4 mV at ff (vco bench by hand), and tt and ss were not run with it | vco | schematic | met |
 | reference spread over 30 seeds (project row) | at most 3 % sigma | 2.53 / 2.79 / 2.31 % | vco | schematic | met |
-| bias start from off (project row) | at most 2304 ns | 15.3 / 25.4 / 10.4 ns | vco | schematic | met |
-| supply_pushing | at most 1.0 Kvco | 3.42 / 4.26 / 2.92 | vco | schematic | missed at every corner after nine recorded tries |
+| bias start from off (project row) | at most 2304 ns | 15.3 / 25.8 / 9.3 ns | vco | schematic | met |
+| supply_pushing | at most 1.0 Kvco | 3.43 / 4.25 / 2.93 | vco | schematic | missed at every corner after nine recorded tries |
 | crossover_low | at least 3 MHz | 3.41 / 3.35 / 3.89 MHz | model | model | met |
 | crossover_high | at most 15 MHz | 11.50 / 10.88 / 12.35 MHz | model | model | met |
 | phase_margin | at least 45 deg | 53.8 / 49.6 / 52.4 deg | model | model | met |
@@ -45,9 +45,9 @@ the ring and the clock buffer.
 | search replica (project row) | 0 | 0 / 0 / 0 | model | model | met |
 | detector gain near zero (project row) | within 20 % | 6.1 / 8.7 / 7.2 % | model | model | met |
 | jitter | at most 5 ps | 3.44 ps at tt | jitter | estimate | met |
-| lock_typical_wander, error, slips | 3 ps, 20 ps, 0 | 1.91 ps, 1.63 ps, 0 at tt | loop_tt | schematic | met |
-| agreement_typical | at most 20 % | 2.40 % at tt | loop_tt | schematic and model | met |
-| agreement_gain | 0.9 to 1.1 | 1.015 at tt | loop_tt | schematic and model | met |
+| lock_typical_wander, error, slips | 3 ps, 20 ps, 0 | 1.17 ps, 1.73 ps, 0 at tt (5.0 GHz) | loop_tt | schematic | met |
+| agreement_typical | at most 20 % | 1.87 % at tt | loop_tt | schematic and model | met |
+| agreement_gain | 0.9 to 1.1 | 1.006 at tt | loop_tt | schematic and model | met |
 | lock_corner_wander, error | 3 ps, 20 ps | 2.09 / 2.57 / 0.23 ps, 0.96 / 5.91 / 0.60 ps | lock_fit | schematic, ring fitted | met |
 | agreement_corner | at most 20 % | 3.69 / 3.36 / 5.48 % | lock_fit | schematic, ring fitted | met |
 | lock_corner_count, sign | 0, 2 | 0 / 0 / 0, 2 / 2 / 2 | loop_short | schematic | met |
@@ -70,10 +70,9 @@ the ring and the clock buffer.
 
 The analog figures are from the schematic (transistor netlists with estimated wire loads, no layout) or from
 the model fitted to it at the same corner; the logic's flow figures are from its routed layout. All come from
-one `signoff run` of the configuration in a clean clone through .ci/run at commit 952bd3e (exit code 0,
-SIGNOFF OPEN, all five faults caught, 141.5 minutes of wall time on 8 cores: 86 minutes of benches and 51 of
-fault reruns, on a machine slower than the plan's; see the datasheet's CI section, which says why that run is
-past 75 minutes). The buffer and dcc
+one `signoff run` of the configuration in a clean clone through .ci/run at commit 7b83b84 (exit code 0,
+SIGNOFF OPEN, all five faults caught, 86.5 minutes of wall time on 8 cores: 64 minutes of benches and 22 of
+fault reruns; see the datasheet's CI section, which says why that run is past 75 minutes). The buffer and dcc
 benches' figures are over 30 mismatch seeds of 10 mV sigma on every device. Every binding row that has a
 doubled-wire stretch row holds with every wire load doubled, except supply pushing. The jitter figure is an
 estimate from device noise, with reference noise excluded.

@@ -47,3 +47,36 @@ machine about 1.2 times slower again than at 28edc68: loop_tt took 71.2 CPU-minu
 minutes. The fault stage took 51 minutes, with the dcc bench under its planted fault at 16.0 to 18.0 CPU-minutes
 a corner as the longest chain, against 60 minutes cut off by time-outs before. On such a machine CI cannot
 finish within 75 minutes while loop_tt runs its 100 cycles on one core.
+
+## Second round
+
+CI's own machine then ran past its 120 minutes on the same commit, so the benches on the two paths were cut
+again. loop_tt could not lose cycles: its slow tail is set by the loop, and a smaller frequency error at the
+start makes the tail larger, not smaller (the model from a 400 ps step gives a wander of 2.5 ps over the last
+20 of 100 cycles with no frequency error, against 1.4 ps from the -12 MHz that the snapshot starts with).
+
+| Bench | Change | Work |
+|---|---|---|
+| loop_tt | the whole loop at 5.0 GHz (N = 20), the bottom of the range, rather than 6.0 GHz | 101,616 time points against 121,696 |
+| jitter | the clean run stops at the first kick, and its edges are continued at the period of its last warm cycles; kicks two cycles apart; the detector run reads only the errors that its gain ratio uses | 76,857 time points against 132,020 |
+| dcc | a held-code deck carries only the adjuster devices that its code uses, with their own offsets (23 of 44 transistors an instance) | about 40 % less device evaluation |
+| vco | each point read from its last whole period; supply runs settle 2 cycles; start runs end 5 ns after the release; the reference deck's operating-point guesses named on real nodes | -21 % time points, reference deck from 2,088 to 6 iterations |
+| model | the long temperature ramps run a batch of reference cycles at a time, with the same arithmetic; the pump swept only at the trimmed codes; the detector deck starts its first edge sooner | Python time at tt from 226 to 79 s |
+| all | pytest runs beside sign-off | about 3 minutes of wall time |
+
+At 5.0 GHz the calibration picks band 7 and pump code 7, and loop_tt's wander is 1.17 ps, its mean 1.73 ps,
+its agreement with the model 1.87 % and its fitted gain 1.006 (1.91 ps, 1.63 ps, 2.40 % and 1.015 at 6.0 GHz).
+Over the last 20 of its first 90 and 80 cycles the wander reads 2.2 and 3.4 ps, so the run keeps 100. Every
+other figure that a row judges moved by less than 0.3 %, apart from bias_start at ff (10.35 to 9.33 ns against
+a limit of 2304), which moves with the cut of its start run by up to the 1.7 % ripple on the period that sets
+its band.
+
+The clean-clone CI run at 7b83b84 took 86.5 minutes (exit code 0, SIGNOFF OPEN, all five faults caught), with
+64 minutes of benches and 22 of fault reruns. Its machine was about 1.2 times faster than at 952bd3e (26.6
+against 32 ms a time point of the whole core), so on the slower machine the same run would take about 105
+minutes. loop_tt, started 12 minutes in, still sets the spec stage, and the flow under its planted fault (20.3
+CPU-minutes) and the dcc bench's chain of three corners (22 CPU-minutes) set the fault stage.
+
+A power grid without the platform's M2 rails cut the flow's detailed router by a sixth, but the worst IR drop
+on VDD at the slow corner grew from 2.8 to 6.9 mV, so it was not taken. Moving the flow's placement, its
+routing layers or ABC's area mapping did not shorten the router.
