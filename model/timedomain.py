@@ -286,26 +286,14 @@ class Plant:
         # the last Vctrl looked up and its frequency, since each piece starts where the last one ended
         last = [None, 0.0]
         divided = []
+        lookup = self._lookup
 
         def frequency(v):
             if v == last[0]:
                 return last[1]
-            low, step, freqs, _, temp = cold
-            x = (v - low) / step
-            k = int(x) if x >= 0 else -1
-            if 0 <= k < len(freqs) - 1:
-                f = freqs[k] + (x - k) * (freqs[k + 1] - freqs[k])
-            else:
-                f = float(ring.frequency(band, v, temp))
+            f = lookup(cold, v)
             if weight:
-                low, step, freqs, _, temp = hot
-                x = (v - low) / step
-                k = int(x) if x >= 0 else -1
-                if 0 <= k < len(freqs) - 1:
-                    g = freqs[k] + (x - k) * (freqs[k + 1] - freqs[k])
-                else:
-                    g = float(ring.frequency(band, v, temp))
-                f += weight * (g - f)
+                f += weight * (lookup(hot, v) - f)
             last[0], last[1] = v, f if f > 0 else 0.0
             return last[1]
 
