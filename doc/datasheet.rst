@@ -1503,11 +1503,13 @@ corner, the vco bench 5.1 to 5.6, the model bench 4.8 to 6.0, the logic bench 9.
 CI
 --
 
-The last CI run is .ci/run in a clean clone of commit 7b83b84, with an empty HOME: the venv, then 565 pytest tests
+The CI run behind these tables is .ci/run in a clean clone of commit 7b83b84, with an empty HOME: the venv, then 565 pytest tests
 beside ``signoff run`` with every bench above and the five planted faults. It took 86.5 minutes of wall time on
 8 cores (5187 s, exit code 0): 64 minutes of benches (spec check), then 22 minutes of fault reruns, each fault's
 corners one after another on one core. spec has 47 of 50 items met, and the other three (supply_pushing and the
-two standby rows) are in signoff/pending, so the verdict is SIGNOFF OPEN. All five faults are caught.
+two standby rows) are in signoff/pending, so the verdict is SIGNOFF OPEN. All five faults are caught. A second
+clean-clone run, of 0a4f61b, which changed documents alone, gave the same values and took 80.9 minutes (4854 s,
+54 of benches and 26 of fault reruns).
 
 The run is past the 75 minutes that CI allows (ci_wall_time in signoff/pending). loop_tt starts once the first
 wave of benches has freed a core, 12 minutes in, and its loop deck then needs one core for 45 minutes, which sets
