@@ -77,6 +77,11 @@ against 32 ms a time point of the whole core), so on the slower machine the same
 minutes. loop_tt, started 12 minutes in, still sets the spec stage, and the flow under its planted fault (20.3
 CPU-minutes) and the dcc bench's chain of three corners (22 CPU-minutes) set the fault stage.
 
+The vco bench's reference deck of 30 bias copies had been solving its operating point by gmin stepping
+(2,088 iterations at tt, 0 C), because its node guesses were named xbias{seed}.xbias.ref_filt, a level too
+deep, and ngspice ignored every one but vbp and vbn. Named xbias{seed}.ref_filt, as the copies are placed, the
+guesses let it converge in six iterations, with reference_sigma_pct the same to 1e-5.
+
 A power grid without the platform's M2 rails cut the flow's detailed router by a sixth, but the worst IR drop
 on VDD at the slow corner grew from 2.8 to 6.9 mV, so it was not taken. Moving the flow's placement, its
 routing layers or ABC's area mapping did not shorten the router.
